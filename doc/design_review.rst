@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan, and a second set of cases was found later by reading the plan and the specification.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. "Not built yet" marks a part that a later release builds; its rule is
+carried in its row of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Charge between settled states is the same for both edges and every slew (nor3_2 A,
+       6.491 against 6.493 fF), so rise equals fall everywhere and the swapped rise/fall fault
+       has nothing to act on.
+     - high
+     - Driver-facing C_ramp over the input ramp, tabulated over slew and load; the settled
+       charge is kept for the Miller part.
+     - ``tests/reference_point.rs`` (nor3_2 C rise 4.43 fF, fall 4.10 fF, beyond the bound);
+       ``pincap verify`` at unseen slews and loads; ``swap_rise_fall.patch``
+   * - 2
+     - A 1 mV settle rule is never met: nor3_2 net3 with A rising and B=C=0 is still 10 mV off
+       after 2 us.
+     - high
+     - Fixed window end, ten output transitions after the ramp; no window waits for
+       leakage-held nets.
+     - C_ramp windows end at the ramp; the C_total window is not built yet
+   * - 3
+     - Clamping only the output leaves the Miller part at zero on pins that drive an inner
+       stage (buf_8 A).
+     - medium
+     - C_held clamps every net reached by a drain or source of a pin-gated transistor.
+     - not built yet (``zante:held_capacitance``)
+   * - 4
+     - ``get_property capacitance`` gives one value for a pin; ``rise_capacitance`` is not a
+       property.
+     - medium
+     - Per-edge load read from a one-gate probe design in min and max analysis.
+     - ``sta/pin_load.tcl`` and ``tests/sta_readback.rs`` on every written pin
+   * - 5
+     - The bias-dependence rule fired on every single-state pin.
+     - medium
+     - Rule on the clamped C-V span and the shipped value's place in it.
+     - not built yet (``zante:findings``)
+   * - 6
+     - ebufn_2 TE_B is not in the function "A", so its sense cannot come from the function.
+     - low
+     - Sense from the ``three_state`` expression.
+     - not built yet (sg13g2_ebufn_2 row)
+   * - 7
+     - One ``when`` arc per side state gives 180 arc-edges, mux4_1 alone 128, on one core.
+     - high
+     - Side states screened and grouped; one deck per arc and edge.
+     - one deck per arc and edge is built; grouping is not built yet, and cells that need it
+       are refused with a message
+   * - 8
+     - Refinement bounded rounds but not points, up to 9,409 points a table.
+     - high
+     - Split only the failing interval of the missing axis, at most 10 points an axis; a table
+       that still misses is left out and listed.
+     - unit tests in ``src/measure/nldm.rs`` (an axis stops at 10, a kinked table is listed, the
+       worst cell gets the last point in either order); ``src/characterise.rs`` (a missed table
+       is not written)
+   * - 9
+     - The ebufn_2 disable arc has no 50 percent crossing into a pure capacitance.
+     - medium
+     - Disable measured into a pull resistor to a 10 percent move of Z.
+     - not built yet (sg13g2_ebufn_2 row)
+   * - 10
+     - At 1 MHz the leakage-held stack nodes follow their DC level, so the free C-V curve
+       disagrees with the transient.
+     - medium
+     - C-V at 100 MHz; the integral check uses the clamped curve.
+     - not built yet (``zante:cv_sweep``)
+   * - 11
+     - The extraction tech file holds nominal, high and low blocks about 9 percent apart.
+     - low
+     - The reader takes the nominal block.
+     - not built yet (``zante:wire_model``)
+   * - 12
+     - The kit writes ``.LIB mos_tt`` in upper case, and the ngspice version was not in the
+       cache key.
+     - low
+     - Case-blind closure, version line in the key, a missing file is an error.
+     - ``tests/cache.rs``, ``tests/kit.rs``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With ``rise_capacitance_range`` and ``fall_capacitance_range`` written, OpenSTA loads a
+       net with a range end and ignores the reference-point values. The run showed it takes each
+       edge's own range, the lower end in min analysis and the upper end in max, rather than one
+       end for both edges.
+     - high
+     - Ranges are left out of the written Liberty and kept in ``capacitance.csv``.
+     - ``tests/sta_readback.rs``: OpenSTA reports the written rise and fall values on every
+       written pin, and range ends on a library that has ranges
+   * - S2
+     - No row compared the written ``rise_capacitance`` and ``fall_capacitance`` with anything
+       tighter than the sign-off's factor of 1.35, and no row held them to the shipped median.
+     - high
+     - ``pincap verify`` compares each written value with direct reference-point runs (5 percent
+       or 0.05 fF) and gates the median error against the shipped values at 25 percent; the
+       swap is planted in the writer.
+     - ``pincap verify`` in CI; ``swap_rise_fall.patch``
+   * - S3
+     - A ring of a22oi_1 through A1 is timed with the slowest side state, because OpenSTA keeps
+       the arc without ``when`` enabled beside the matching one. Not simulated here.
+     - medium
+     - Ring Tcl sets ``sta_cond_default_arcs_enabled`` to 0, one stated set of tie levels is
+       used in OpenSTA and ngspice, and an a22oi_1 ring joins the 10 percent gate.
+     - not built yet (``zante:ring``)
+   * - S4
+     - Opening the ring leaves the last stage with no gate load, so its delay and transition are
+       short. Not simulated here.
+     - medium
+     - A copy of the first stage after the break is the load, and the path ends at its input.
+     - not built yet (``zante:ring``)
+   * - S5
+     - The Miller cause names Miller for any shipped value but the midpoint of C_held and
+       C_total.
+     - medium
+     - Name Miller only where the shipped value matches C_held or C_total within the bound and
+       the measured value does not match that same one; a grossly wrong shipped value gives
+       none known.
+     - not built yet (``zante:findings``)
+
+Design changes
+--------------
+
+Two changes to the plan came from runs and are in the reference manual. The starting axes are
+seven points even in log(x + offset) with alternating double and single steps, and refinement
+splits at the point that halves an interval in that measure, worst cell first. A geometric
+seven-point axis with splits at arithmetic midpoints left sg13g2_inv_1 at 1.63 times half the
+bound with both axes at ten points. The capacitance ranges are not written to the Liberty (case
+S1).

@@ -1,0 +1,228 @@
+zante-pincap reference manual
+=============================
+
+zante-pincap measures the input capacitance of IHP SG13G2 standard cells with ngspice and
+writes a Liberty library of its own for them, with NLDM delay and transition tables as the
+means to time them. The physics follows the lecture on integrated passives (section "MOS
+capacitors"): a gate input is a MOS capacitor whose charge depends on bias and on the
+direction of the edge, and the gate-drain overlap adds a Miller part whenever the output
+swings.
+
+Data flow
+---------
+
+``pincap characterise`` reads the kit, plans the decks, runs them in the job pool, and writes
+the library, the C_ramp tables and a report.
+
+============  ==========================================  ==========================================
+stage         input                                       output
+============  ==========================================  ==========================================
+kit           ``$PDK_ROOT``, corner name                  model section, cell netlists, LEF areas
+shipped       sg13g2_stdcell Liberty of the corner        header, thresholds, functions, limits
+reference     sg13g2_inv_1 driving four copies            reference slew per edge and load
+nldm          arcs, axes                                  delay and transition tables
+c_ramp        pins, edges, side states, axes              C_ramp tables and reference values
+write         tables, shipped header                      Liberty, ``capacitance.csv``, report
+============  ==========================================  ==========================================
+
+Results go under ``build/``: the library in ``build/lib/CORNER/``, the C_ramp tables and the
+reference point in ``build/models/CORNER/``, and the reports in ``build/reports/``.
+``build/lib/CORNER/misses.txt`` lists every table left out of the library.
+
+Kit and corners
+---------------
+
+The kit is ``$PDK_ROOT/ihp-sg13g2``. A run with no ``PDK_ROOT``, a missing kit folder or a kit
+name other than ihp-sg13g2 stops with an error that names it. Every ngspice process runs with
+``PDK=ihp-sg13g2`` and the configured ``PDK_ROOT``, because the kit's ``.spiceinit`` finds its
+OSDI models through ``$PDK`` and the machine default names another kit.
+
+A corner is named as the shipped Liberty file is (``typ_1p20V_25C``). Its supply and temperature
+come from the name, its model section from the process word (typ, slow, fast to ``mos_tt``,
+``mos_ss``, ``mos_ff``), and the section must be present in ``cornerMOSlv.lib``, matched without
+regard to case. The shipped header's ``nom_voltage`` and ``nom_temperature`` must agree with the
+corner.
+
+Cell subcircuits and port order come from the kit's ``sg13g2_stdcell.spice``, area from
+``sg13g2_stdcell.lef``, and pin directions, functions and ``max_capacitance`` from the shipped
+Liberty. The subcircuit text is written into each deck, so a change to the netlist changes the
+deck and its cache key.
+
+Job pool and cache
+------------------
+
+The pool runs ``ngspice -b`` in a fixed number of workers (2 by default, ``--jobs N``), each in
+its own folder ``build/runs/wN`` with a copy of the kit's ``.spiceinit``. Every deck sets
+``num_threads=1``, because ngspice otherwise starts a second model thread that takes a core of
+its own (seen here: 10 s of CPU for a 5.3 s run). Each deck loads the models once and measures
+many points in its ``.control`` block.
+
+A job fails when ngspice exits non-zero, prints an error, or leaves a planned record missing or
+``failed``. No point is given a default. A failed job keeps its deck and log in ``build/failed/``
+and fails the run.
+
+The cache key is the BLAKE3 hash of the deck, the ``.spiceinit``, the ngspice version line and
+every model file in the deck's closure (``.lib``, ``.include`` and ``osdi`` lines, matched without
+regard to case, resolved through the kit's ``sourcepath``). A file that cannot be found is an
+error. Entries are written to a temporary file and renamed. An entry that does not parse is
+reported and simulated again.
+
+Decks
+-----
+
+Each deck in ``decks/`` is a SPICE file with a title line and ``{{name}}`` fields. The block
+between ``*@point`` and ``*@end`` is written once for each point. A rendered copy of any job can
+be run with ``ngspice -b`` beside the kit's ``.spiceinit``.
+
+===================  ===========================================================================
+deck                 contents
+===================  ===========================================================================
+``nldm.sp``          one arc and output edge, delay and transition at many slew and load points
+``c_ramp.sp``        one pin, input edge and side state, charge over the ramp at many points
+``reference.sp``     sg13g2_inv_1 after two shaping stages, driving four copies of itself
+``direct_cap.sp``    one point, a fixed fine step, for ``pincap verify``
+===================  ===========================================================================
+
+The input is an ideal ramp whose 20 to 80 percent time equals the table slew, so the full ramp
+lasts slew / 0.6 with the shipped thresholds and ``slew_derate_from_library`` of 1. Delay is taken
+between the 50 percent crossings and transition between the 20 and 80 percent crossings, all
+read from the shipped header.
+
+The step of a table point is the smaller of the ramp and the expected output transition,
+divided by 20, and the window runs to ten expected transitions after the ramp. The expected
+transition comes from a screening run at the four corners of each table, interpolated
+bilinearly. A point whose measured transition shows the step was more than half as coarse as
+planned is run once more with the measured value, and fails if it is still too coarse. A point
+may take at most 40,000 steps.
+
+Capacitance
+-----------
+
+The charge drawn from the input source is integrated over the input ramp, and the gate's DC
+current before the edge, times the window, is taken out. C_ramp is that charge over VDD. It is
+the charge a driver sees while it is still moving, so it differs between edges and grows toward
+the settled value as the ramp slows.
+
+C_ramp is tabulated for every pin, input edge and side state over the slew axis and the load
+axis of the cell's output, and at the reference point. The reference point is the output
+transition and load of sg13g2_inv_1 driving four copies of itself, measured in the same run:
+rising input pins take the rising transition, falling ones the falling transition, and both
+the mean load.
+
+=====================  =====================================================================
+Liberty attribute      value
+=====================  =====================================================================
+``rise_capacitance``   C_ramp of the rising edge at the reference point, mean over side states
+``fall_capacitance``   the same for the falling edge
+``capacitance``        mean of rise and fall
+=====================  =====================================================================
+
+The least and greatest C_ramp over side states and the grid are printed in the report and kept
+in ``capacitance.csv``, but not written as ``rise_capacitance_range`` and
+``fall_capacitance_range``. Where a range is present, OpenSTA 3.1.0 loads a net with the range's
+lower end in min analysis and its upper end in max analysis, for each edge, and never uses the
+reference-point values (``tests/cases/sta/probe_inv_range.lib`` against
+``probe_inv_no_range.lib`` with ``sta/pin_load.tcl``). The C_ramp tables are not written as
+receiver capacitance either: OpenSTA reads ``receiver_capacitance1_rise`` and its kin with no
+warning but none of its six delay calculators changed a delay or slew with them.
+
+NLDM tables
+-----------
+
+Each arc gets ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. The arcs
+of the cells built so far each have one side state that lets the output follow the pin, so no
+``when`` is written; cells whose arcs need side-state grouping are refused with a message.
+``timing_sense`` comes from the function.
+
+Both axes start at seven points, even in log(x + offset) with steps of two, one, two, one, two
+and one units, which is the ten-point axis with three points left out. The slew axis runs from
+0.0186 ns to the shipped ``default_max_transition`` (2.5074 ns) with an offset of 20 ps, and the
+load axis from 1 fF to the output pin's ``max_capacitance`` with an offset of 2 fF. Delay bends
+where the output transition is near the input slew, which is spread over the whole table, and
+the offsets keep points from crowding where the table is flat.
+
+Every cell centre of a table is simulated. Where bilinear interpolation misses it by more than
+half of 5 percent or 2 ps (delay or transition), the cell's four mid-edge points are simulated,
+and the axis whose linear interpolation misses more is split in that interval, at the point that
+halves the interval in log(x + offset). Cells are taken worst first, so the last free points of
+an axis go where the miss is greatest. An axis stops at ten points. A table that still misses is
+left out of the library and listed in ``misses.txt``, and must stand in ``signoff/pending``.
+
+A geometric seven-point axis from the smallest value, split at arithmetic midpoints in the order
+found, used its three splits near the small end and left sg13g2_inv_1 at 1.63 times half the
+bound with both axes full. Simulating a 25 by 25 grid of six arcs and replaying the refinement
+on it chose the offsets and steps above.
+
+Liberty writer
+--------------
+
+The header copies from the shipped Liberty of the same corner: ``delay_model``, the units,
+input, output and slew thresholds, ``slew_derate_from_library``, nominal process, voltage and
+temperature, ``default_max_transition``, ``operating_conditions`` and
+``default_operating_conditions``. The writer adds ``voltage_map`` for VDD and VSS, ``pg_pin``
+groups from the netlist's supply ports, ``related_power_pin`` and ``related_ground_pin`` on every
+pin, and one ``lu_table_template`` for each pair of axes. Values are converted to the shipped
+units. No table is copied.
+
+A small sample of the written library is committed as
+``liberty/zante_pincap_typ_1p20V_25C.lib`` and the sign-off compares it with the one just built.
+
+Own checks
+----------
+
+``pincap verify`` compares the written library and the C_ramp tables with direct ngspice runs of
+``decks/direct_cap.sp``, one point a deck with a step of the ramp over 250 (at most 0.25 ps).
+
+===============================================  ====================================  ==========
+check                                            bound                                 fails CI
+===============================================  ====================================  ==========
+each written ``rise_capacitance`` and            5 percent or 0.05 fF, the larger      yes
+``fall_capacitance`` against the mean of direct
+runs over side states at the reference point
+C_ramp at the points of                          5 percent or 0.05 fF, the larger      yes
+``tests/cases/unseen_points.toml``
+median error of the written capacitances         25 percent                            yes
+against the shipped ones
+OpenSTA loads each net with the written rise     exact                                 yes
+and fall values (``tests/sta_readback.rs``)
+===============================================  ====================================  ==========
+
+The unseen points lie between the table's axis points, with one in the last interval of each
+axis, for both edges. ``pincap verify`` refuses a point that lies on an axis or outside the table.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the
+project.
+
+===============================  ======================================  ===========================
+patch                            what it plants                          caught by
+===============================  ======================================  ===========================
+``pf_as_ff.patch``               capacitance written in fF under a pF    sign-off pin capacitance
+                                 unit
+``long_input_transistor.patch``  XN0 of sg13g2_nor3_2 twice as long in   sign-off delays and slews
+                                 the netlist the characteriser reads
+``swap_rise_fall.patch``         rise and fall capacitance exchanged     ``pincap verify``
+                                 on sg13g2_nor3_2 C
+===============================  ======================================  ===========================
+
+Figures
+-------
+
+The figures below come from ``pincap characterise`` and ``pincap verify`` at typ_1p20V_25C on
+2 workers, on the commit that added this section.
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+reference point                                         0.0897 ns rising, 0.0758 ns
+                                                        falling, 15.0 fF
+characterisation of the three cells                     202 s, 92 decks
+table sizes after refinement                            8 to 10 points an axis
+worst cell-centre miss of a written table               0.91 of half the bound
+sg13g2_nor3_2 C rise and fall capacitance               4.430 fF and 4.102 fF
+worst direct-run error, written capacitance             0.20 percent
+worst direct-run error, C_ramp at unseen points         1.12 percent
+median error against the shipped capacitances           9.8 percent
+======================================================  ============================

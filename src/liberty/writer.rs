@@ -1,0 +1,297 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+use anyhow::{anyhow, bail, Result};
+
+use super::ast::{AttrValue, Group};
+use crate::logic::Sense;
+use crate::measure::table::Table2;
+
+/// Header attributes taken from the shipped Liberty of the same corner, in this order.
+pub const HEADER_SIMPLE: &[&str] = &[
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "input_threshold_pct_fall",
+    "input_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "nom_process",
+    "nom_temperature",
+    "nom_voltage",
+    "default_max_transition",
+];
+pub const HEADER_COMPLEX: &[&str] = &["capacitive_load_unit"];
+
+#[derive(Debug, Clone)]
+pub struct LibraryModel {
+    pub name: String,
+    pub vdd: f64,
+    pub cells: Vec<CellModel>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellModel {
+    pub name: String,
+    pub area: f64,
+    pub power: String,
+    pub ground: String,
+    pub inputs: Vec<InputPin>,
+    pub output: OutputPin,
+}
+
+/// Capacitances in farads.
+#[derive(Debug, Clone)]
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub max_transition: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    pub timing: Vec<TimingGroup>,
+}
+
+/// Tables in seconds over input slew (s) and load (F).
+#[derive(Debug, Clone)]
+pub struct TimingGroup {
+    pub related_pin: String,
+    pub timing_sense: Sense,
+    pub timing_type: String,
+    pub when: Option<String>,
+    pub cell_rise: Option<Table2>,
+    pub rise_transition: Option<Table2>,
+    pub cell_fall: Option<Table2>,
+    pub fall_transition: Option<Table2>,
+}
+
+/// Units of the written library, from the shipped header.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Units {
+    pub time: f64,
+    pub capacitance: f64,
+}
+
+impl Units {
+    pub fn from_header(library: &Group) -> Result<Units> {
+        let time_text = library
+            .simple("time_unit")
+            .map(|value| value.as_str().to_string())
+            .ok_or_else(|| anyhow!("the shipped header has no time_unit"))?;
+        let time = scaled_unit(&time_text, "s")?;
+        let load = library
+            .complex("capacitive_load_unit")
+            .ok_or_else(|| anyhow!("the shipped header has no capacitive_load_unit"))?;
+        let [amount, unit] = load else { bail!("capacitive_load_unit does not have two values") };
+        let amount = amount.as_f64().ok_or_else(|| anyhow!("capacitive_load_unit amount is not a number"))?;
+        let unit = unit.as_str().to_ascii_lowercase();
+        let scale = unit.strip_suffix('f').ok_or_else(|| anyhow!("capacitive_load_unit {unit:?} is not in farads"))?;
+        let capacitance = amount * prefix(scale)?;
+        Ok(Units { time, capacitance })
+    }
+}
+
+/// "1ns" in seconds, "10ps" and so on.
+fn scaled_unit(text: &str, base: &str) -> Result<f64> {
+    let text = text.trim();
+    let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
+    let amount: f64 = text[..split].parse().map_err(|_| anyhow!("unit {text:?} has no amount"))?;
+    let rest = text[split..].trim();
+    let Some(scale) = rest.strip_suffix(base) else { bail!("unit {text:?} is not in {base}") };
+    Ok(amount * prefix(scale)?)
+}
+
+fn prefix(text: &str) -> Result<f64> {
+    Ok(match text {
+        "" => 1.0,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        other => bail!("unknown unit prefix {other:?}"),
+    })
+}
+
+/// Writes the library. Values are converted to the shipped units; no table is copied.
+pub fn write(model: &LibraryModel, shipped: &Group) -> Result<String> {
+    let units = Units::from_header(shipped)?;
+    let mut out = String::new();
+    writeln!(out, "library ({}) {{", model.name)?;
+    writeln!(out, "  comment : \"characterised by zante-pincap with ngspice from the kit's transistor netlists\";")?;
+
+    // header from the shipped library
+    for name in HEADER_SIMPLE {
+        let value = shipped.simple(name).ok_or_else(|| anyhow!("the shipped header has no {name}"))?;
+        writeln!(out, "  {name} : {} ;", value.raw())?;
+    }
+    for name in HEADER_COMPLEX {
+        let values = shipped.complex(name).ok_or_else(|| anyhow!("the shipped header has no {name}"))?;
+        let joined: Vec<String> = values.iter().map(|value| value.raw().to_string()).collect();
+        writeln!(out, "  {name} ({}) ;", joined.join(", "))?;
+    }
+    let conditions = shipped
+        .groups_of("operating_conditions")
+        .next()
+        .ok_or_else(|| anyhow!("the shipped header has no operating_conditions"))?;
+    let conditions_name = conditions.name().ok_or_else(|| anyhow!("operating_conditions has no name"))?;
+    writeln!(out, "  operating_conditions ({conditions_name}) {{")?;
+    for attribute in &conditions.attributes {
+        if let AttrValue::Simple(value) = &attribute.value {
+            writeln!(out, "    {} : {} ;", attribute.name, value.raw())?;
+        }
+    }
+    writeln!(out, "  }}")?;
+    writeln!(out, "  default_operating_conditions : {conditions_name} ;")?;
+
+    // supplies
+    writeln!(out, "  voltage_map (VDD, {}) ;", number(model.vdd))?;
+    writeln!(out, "  voltage_map (VSS, 0) ;")?;
+
+    // templates, one per distinct pair of axes
+    let mut templates: BTreeMap<String, String> = BTreeMap::new();
+    let mut template_of = |table: &Table2| -> String {
+        let index_1 = list(&table.index_1, units.time);
+        let index_2 = list(&table.index_2, units.capacitance);
+        let key = format!("{index_1}|{index_2}");
+        let count = templates.len();
+        let entry = templates
+            .entry(key)
+            .or_insert_with(|| format!("delay_{}x{}_{}", table.index_1.len(), table.index_2.len(), count + 1));
+        entry.clone()
+    };
+    let mut cells_text = String::new();
+    for cell in &model.cells {
+        write_cell(&mut cells_text, cell, units, &mut template_of)?;
+    }
+    let mut ordered: Vec<(String, String)> = templates.into_iter().map(|(key, name)| (name, key)).collect();
+    ordered.sort();
+    for (name, key) in ordered {
+        let (index_1, index_2) = key.split_once('|').unwrap_or_default();
+        writeln!(out, "  lu_table_template ({name}) {{")?;
+        writeln!(out, "    variable_1 : input_net_transition ;")?;
+        writeln!(out, "    variable_2 : total_output_net_capacitance ;")?;
+        writeln!(out, "    index_1 (\"{index_1}\") ;")?;
+        writeln!(out, "    index_2 (\"{index_2}\") ;")?;
+        writeln!(out, "  }}")?;
+    }
+    out.push_str(&cells_text);
+    writeln!(out, "}}")?;
+    Ok(out)
+}
+
+fn write_cell(out: &mut String, cell: &CellModel, units: Units, template_of: &mut dyn FnMut(&Table2) -> String) -> Result<()> {
+    writeln!(out, "  cell ({}) {{", cell.name)?;
+    writeln!(out, "    area : {} ;", number(cell.area))?;
+    for (name, kind) in [(&cell.power, "primary_power"), (&cell.ground, "primary_ground")] {
+        writeln!(out, "    pg_pin ({name}) {{")?;
+        writeln!(out, "      voltage_name : {name} ;")?;
+        writeln!(out, "      pg_type : {kind} ;")?;
+        writeln!(out, "    }}")?;
+    }
+
+    let output = &cell.output;
+    writeln!(out, "    pin ({}) {{", output.name)?;
+    writeln!(out, "      direction : output ;")?;
+    writeln!(out, "      function : \"{}\" ;", output.function)?;
+    writeln!(out, "      related_power_pin : {} ;", cell.power)?;
+    writeln!(out, "      related_ground_pin : {} ;", cell.ground)?;
+    writeln!(out, "      max_capacitance : {} ;", number(output.max_capacitance / units.capacitance))?;
+    for timing in &output.timing {
+        writeln!(out, "      timing () {{")?;
+        writeln!(out, "        related_pin : \"{}\" ;", timing.related_pin)?;
+        writeln!(out, "        timing_sense : {} ;", timing.timing_sense.liberty())?;
+        writeln!(out, "        timing_type : {} ;", timing.timing_type)?;
+        if let Some(when) = &timing.when {
+            writeln!(out, "        when : \"{when}\" ;")?;
+        }
+        for (name, table) in [
+            ("cell_rise", &timing.cell_rise),
+            ("rise_transition", &timing.rise_transition),
+            ("cell_fall", &timing.cell_fall),
+            ("fall_transition", &timing.fall_transition),
+        ] {
+            let Some(table) = table else { continue };
+            let template = template_of(table);
+            writeln!(out, "        {name} ({template}) {{")?;
+            writeln!(out, "          index_1 (\"{}\") ;", list(&table.index_1, units.time))?;
+            writeln!(out, "          index_2 (\"{}\") ;", list(&table.index_2, units.capacitance))?;
+            let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row, units.time))).collect();
+            writeln!(out, "          values ( \\\n            {} ) ;", rows.join(", \\\n            "))?;
+            writeln!(out, "        }}")?;
+        }
+        writeln!(out, "      }}")?;
+    }
+    writeln!(out, "    }}")?;
+
+    for input in &cell.inputs {
+        let rise = input.rise_capacitance / units.capacitance;
+        let fall = input.fall_capacitance / units.capacitance;
+        writeln!(out, "    pin ({}) {{", input.name)?;
+        writeln!(out, "      direction : input ;")?;
+        writeln!(out, "      related_power_pin : {} ;", cell.power)?;
+        writeln!(out, "      related_ground_pin : {} ;", cell.ground)?;
+        writeln!(out, "      capacitance : {} ;", number(0.5 * (rise + fall)))?;
+        writeln!(out, "      rise_capacitance : {} ;", number(rise))?;
+        writeln!(out, "      fall_capacitance : {} ;", number(fall))?;
+        writeln!(out, "      max_transition : {} ;", number(input.max_transition / units.time))?;
+        writeln!(out, "    }}")?;
+    }
+    writeln!(out, "  }}")?;
+    Ok(())
+}
+
+fn list(values: &[f64], unit: f64) -> String {
+    values.iter().map(|value| number(value / unit)).collect::<Vec<_>>().join(", ")
+}
+
+/// Six significant figures in plain decimal form.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let magnitude = value.abs().log10().floor() as i32;
+    let decimals = (5 - magnitude).max(0) as usize;
+    let text = format!("{value:.decimals$}");
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn numbers_keep_six_figures() {
+        assert_eq!(number(0.00526367412), "0.00526367");
+        assert_eq!(number(2.5074), "2.5074");
+        assert_eq!(number(16.329600000000003), "16.3296");
+        assert_eq!(number(-0.0123456789), "-0.0123457");
+        assert_eq!(number(1.0), "1");
+    }
+
+    #[test]
+    fn units_read_from_text() {
+        assert_eq!(scaled_unit("1ns", "s").unwrap(), 1e-9);
+        assert_eq!(scaled_unit("10ps", "s").unwrap(), 10e-12);
+        assert!(scaled_unit("1nF", "s").is_err());
+        assert!(scaled_unit("ns", "s").is_err());
+        assert!(prefix("k").is_err());
+    }
+}

@@ -1,0 +1,99 @@
+use std::fs;
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use anyhow::{anyhow, Context, Result};
+use clap::{Parser, Subcommand};
+
+use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, Options, CELLS, CORNER};
+use pincap::kit::Kit;
+use pincap::liberty::parse_liberty;
+use pincap::measure::direct::{self, UnseenPoints};
+use pincap::measure::reference::ReferencePoint;
+use pincap::measure::Thresholds;
+use pincap::pool::Pool;
+
+#[derive(Parser)]
+#[command(name = "pincap", about = "Pin capacitance and NLDM characterisation of IHP SG13G2 cells with ngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise the built cells and write their Liberty under build/lib/CORNER/
+    Characterise {
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = CORNER)]
+        corner: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Cells to characterise, comma separated (default: every built cell)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+    /// Compare the written capacitances with direct ngspice runs and the shipped library
+    Verify {
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long, default_value = CORNER)]
+        corner: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/unseen_points.toml")]
+        points: PathBuf,
+    },
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::FAILURE,
+        Err(error) => {
+            eprintln!("pincap: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<bool> {
+    let kit = Kit::from_env()?;
+    match cli.command {
+        Command::Characterise { jobs, corner, build, cells } => {
+            let options = Options {
+                jobs,
+                build,
+                corner,
+                cells: if cells.is_empty() { CELLS.iter().map(|cell| cell.to_string()).collect() } else { cells },
+            };
+            let summary = characterise::run(&kit, &options)?;
+            print!("{}", summary.report);
+            println!("wrote {}", summary.library.display());
+            Ok(true)
+        }
+        Command::Verify { jobs, corner, build, points } => {
+            let corner = kit.corner(&corner)?;
+            let shipped = shipped_library(&kit, &corner)?;
+            let thresholds = Thresholds::from_header(&shipped)?;
+            let path = library_path(&build, &corner.name);
+            let text = fs::read_to_string(&path).with_context(|| format!("cannot read the written library {}", path.display()))?;
+            let written = parse_liberty(&text).map_err(|error| anyhow!("{}: {error}", path.display()))?;
+            let models = models_dir(&build, &corner.name);
+            let reference_text = fs::read_to_string(models.join("reference.csv")).context("cannot read reference.csv")?;
+            let reference = ReferencePoint::from_csv(&reference_text)?;
+            let capacitance_csv = fs::read_to_string(models.join("capacitance.csv")).context("cannot read capacitance.csv")?;
+            let unseen = UnseenPoints::read(&points)?;
+            let names: Vec<String> = written.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect();
+            let cells = cell_specs(&kit, &shipped, &names)?;
+            let pool = Pool::new(jobs, &build, kit.sim_env())?;
+            let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &reference, &capacitance_csv, &unseen)?;
+            let reports = build.join("reports");
+            fs::create_dir_all(&reports)?;
+            fs::write(reports.join(format!("verify_{}.txt", corner.name)), &verdict.report)?;
+            print!("{}", verdict.report);
+            Ok(verdict.passed)
+        }
+    }
+}

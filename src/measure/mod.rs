@@ -1,0 +1,296 @@
+pub mod charge;
+pub mod direct;
+pub mod nldm;
+pub mod reference;
+pub mod table;
+
+use anyhow::{anyhow, bail, Result};
+
+use crate::deck::{spice, Vars};
+use crate::kit::{CellNetlist, Corner};
+use crate::liberty::Group;
+use crate::logic::{Expr, State};
+
+/// Every deck starts its edge here, after the operating point.
+pub const T_START: f64 = 50e-12;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Edge> {
+        match text {
+            "rise" => Ok(Edge::Rise),
+            "fall" => Ok(Edge::Fall),
+            other => bail!("edge {other:?} is neither rise nor fall"),
+        }
+    }
+}
+
+/// Measurement thresholds in percent of the supply, from the shipped header.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(library: &Group) -> Result<Thresholds> {
+        let number = |name: &str| -> Result<f64> {
+            library
+                .simple(name)
+                .and_then(|value| value.as_f64())
+                .ok_or_else(|| anyhow!("the shipped header has no number for {name}"))
+        };
+        let thresholds = Thresholds {
+            input_rise: number("input_threshold_pct_rise")?,
+            input_fall: number("input_threshold_pct_fall")?,
+            output_rise: number("output_threshold_pct_rise")?,
+            output_fall: number("output_threshold_pct_fall")?,
+            slew_lower_rise: number("slew_lower_threshold_pct_rise")?,
+            slew_upper_rise: number("slew_upper_threshold_pct_rise")?,
+            slew_lower_fall: number("slew_lower_threshold_pct_fall")?,
+            slew_upper_fall: number("slew_upper_threshold_pct_fall")?,
+            slew_derate: number("slew_derate_from_library")?,
+        };
+        if !(thresholds.slew_upper_rise > thresholds.slew_lower_rise && thresholds.slew_upper_fall > thresholds.slew_lower_fall) {
+            bail!("the shipped slew thresholds are not in order");
+        }
+        if !(thresholds.slew_derate > 0.0) {
+            bail!("slew_derate_from_library must be positive");
+        }
+        Ok(thresholds)
+    }
+
+    /// The full rail-to-rail time of an ideal ramp whose table slew is `slew`.
+    pub fn ramp(&self, slew: f64, edge: Edge) -> f64 {
+        let (lower, upper) = self.slew_band(edge);
+        slew / self.slew_derate / ((upper - lower) / 100.0)
+    }
+
+    /// The table slew of a measured threshold-to-threshold time.
+    pub fn table_slew(&self, measured: f64) -> f64 {
+        measured * self.slew_derate
+    }
+
+    pub fn slew_band(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
+            Edge::Fall => (self.slew_lower_fall, self.slew_upper_fall),
+        }
+    }
+
+    pub fn input(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.input_rise,
+            Edge::Fall => self.input_fall,
+        }
+    }
+
+    pub fn output(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.output_rise,
+            Edge::Fall => self.output_fall,
+        }
+    }
+
+    /// The two slew crossings in the order the edge meets them.
+    pub fn slew_crossings(&self, edge: Edge, vdd: f64) -> (f64, f64) {
+        let (lower, upper) = self.slew_band(edge);
+        match edge {
+            Edge::Rise => (lower / 100.0 * vdd, upper / 100.0 * vdd),
+            Edge::Fall => (upper / 100.0 * vdd, lower / 100.0 * vdd),
+        }
+    }
+}
+
+/// A combinational cell as the characteriser sees it.
+#[derive(Debug, Clone)]
+pub struct CellSpec {
+    pub netlist: CellNetlist,
+    pub area: f64,
+    pub output: String,
+    pub function: Expr,
+    pub function_text: String,
+    pub inputs: Vec<String>,
+    pub max_capacitance: f64,
+}
+
+impl CellSpec {
+    pub fn name(&self) -> &str {
+        &self.netlist.name
+    }
+
+    /// Reads pins and function from the shipped Liberty and checks them against the netlist.
+    pub fn from_shipped(netlist: CellNetlist, area: f64, shipped: &Group) -> Result<CellSpec> {
+        let name = netlist.name.clone();
+        let cell = shipped
+            .group("cell", &name)
+            .ok_or_else(|| anyhow!("cell {name} is not in the shipped Liberty"))?;
+        let mut inputs = Vec::new();
+        let mut outputs = Vec::new();
+        for pin in cell.groups_of("pin") {
+            let pin_name = pin.name().ok_or_else(|| anyhow!("cell {name}: a pin has no name"))?.to_string();
+            match pin.simple("direction").map(|value| value.as_str()) {
+                Some("input") => inputs.push(pin_name),
+                Some("output") => outputs.push((pin_name, pin)),
+                other => bail!("cell {name} pin {pin_name}: direction {other:?} is not built"),
+            }
+        }
+        let [(output, output_pin)] = outputs.as_slice() else {
+            bail!("cell {name}: only cells with one output are built");
+        };
+        if output_pin.simple("three_state").is_some() {
+            bail!("cell {name}: three-state outputs are not built");
+        }
+        let function_text = output_pin
+            .simple("function")
+            .map(|value| value.as_str().to_string())
+            .ok_or_else(|| anyhow!("cell {name} pin {output}: no function"))?;
+        let function = Expr::parse(&function_text)?;
+        let max_capacitance = output_pin
+            .simple("max_capacitance")
+            .and_then(|value| value.as_f64())
+            .ok_or_else(|| anyhow!("cell {name} pin {output}: no max_capacitance"))?;
+
+        let ports = netlist.signal_ports();
+        for pin in inputs.iter().chain(std::iter::once(output)) {
+            if !ports.contains(pin) {
+                bail!("cell {name}: Liberty pin {pin} is not a port of the netlist");
+            }
+        }
+        if ports.len() != inputs.len() + 1 {
+            bail!("cell {name}: netlist ports {ports:?} do not match the Liberty pins");
+        }
+        for pin in function.pins() {
+            if !inputs.contains(&pin) {
+                bail!("cell {name}: function names {pin}, which is not an input");
+            }
+        }
+        inputs.sort();
+        Ok(CellSpec {
+            netlist,
+            area,
+            output: output.clone(),
+            function,
+            function_text,
+            inputs,
+            max_capacitance,
+        })
+    }
+}
+
+/// One pin of a cell driven by a ramp, with the other inputs held at a side state.
+#[derive(Debug, Clone)]
+pub struct Bench<'a> {
+    pub corner: &'a Corner,
+    pub thresholds: &'a Thresholds,
+    pub cell: &'a CellSpec,
+    pub pin: String,
+    pub input_edge: Edge,
+    pub state: State,
+}
+
+impl Bench<'_> {
+    /// Fields shared by the nldm, c_ramp and direct_cap decks.
+    pub fn globals(&self) -> Result<Vars> {
+        let vdd = self.corner.vdd;
+        let level = |high: bool| if high { format!("{vdd}") } else { "0".to_string() };
+        let mut sides = Vec::new();
+        for (pin, high) in &self.state {
+            if *pin == self.pin || !self.cell.inputs.contains(pin) {
+                bail!("side state names pin {pin}, which is not a side input of {}", self.cell.name());
+            }
+            sides.push(format!("vside_{pin} {pin} 0 {}", level(*high)));
+        }
+        if sides.len() + 1 != self.cell.inputs.len() {
+            bail!("side state {:?} does not cover every side input of {}", self.state, self.cell.name());
+        }
+        let connections: Vec<String> = self
+            .cell
+            .netlist
+            .ports
+            .iter()
+            .map(|port| match port.as_str() {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "vss".to_string(),
+                other => other.to_string(),
+            })
+            .collect();
+        let rising = self.input_edge == Edge::Rise;
+
+        let mut vars = Vars::new();
+        for (key, value) in [
+            ("cell", self.cell.name().to_string()),
+            ("pin", self.pin.clone()),
+            ("output", self.cell.output.clone()),
+            ("edge", self.input_edge.name().to_string()),
+            ("state", state_label(&self.state)),
+            ("section", self.corner.section.clone()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("vdd", format!("{vdd}")),
+            ("subckt", self.cell.netlist.text.trim_end().to_string()),
+            ("sides", sides.join("\n")),
+            ("connections", connections.join(" ")),
+            ("v_start", level(!rising)),
+            ("v_end", level(rising)),
+            ("t_start", spice(T_START)),
+        ] {
+            vars.insert(key.to_string(), value);
+        }
+        Ok(vars)
+    }
+}
+
+pub fn state_label(state: &State) -> String {
+    if state.is_empty() {
+        return "no side inputs".to_string();
+    }
+    state
+        .iter()
+        .map(|(pin, high)| format!("{pin}={}", u8::from(*high)))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// Step and stop time of one transient point. The step resolves the faster of the input
+/// ramp and the expected output transition, and the window covers ten output transitions.
+pub fn transient(ramp: f64, expected_transition: f64) -> (f64, f64) {
+    let step = ramp.min(expected_transition) / 20.0;
+    let stop = T_START + ramp + 10.0 * expected_transition;
+    (step, stop)
+}
+
+/// Most steps one transient point may take.
+pub const MAX_STEPS: f64 = 40_000.0;
+
+pub fn check_steps(name: &str, step: f64, stop: f64) -> Result<()> {
+    if stop / step > MAX_STEPS {
+        bail!("{name}: {:.0} steps exceed the limit of {MAX_STEPS}", stop / step);
+    }
+    Ok(())
+}

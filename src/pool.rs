@@ -1,0 +1,560 @@
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, ExitStatus, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::thread;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+pub use crate::cache::Records;
+use crate::cache::{sourcepath_from_spiceinit, Cache, Lookup};
+
+#[derive(Debug, Clone)]
+pub struct SimEnv {
+    pub pdk_root: PathBuf,
+    pub pdk: String,
+    pub spiceinit: PathBuf,
+}
+
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+    pub records: Vec<String>,
+}
+
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct PoolStats {
+    pub simulated: usize,
+    pub hits: usize,
+    pub garbled: usize,
+}
+
+pub struct Pool {
+    workers: usize,
+    runs: PathBuf,
+    failed: PathBuf,
+    env: SimEnv,
+    spiceinit: Vec<u8>,
+    cache: Cache,
+    simulated: AtomicUsize,
+    hits: AtomicUsize,
+    garbled: AtomicUsize,
+    busy: Mutex<()>,
+}
+
+struct Failure {
+    reasons: Vec<String>,
+}
+
+impl Pool {
+    pub fn new(workers: usize, build: &Path, env: SimEnv) -> Result<Pool> {
+        if workers == 0 {
+            bail!("the pool needs at least one worker");
+        }
+        let spiceinit = fs::read(&env.spiceinit).with_context(|| {
+            format!("cannot read the kit .spiceinit {}", env.spiceinit.display())
+        })?;
+        let sourcepath = sourcepath_from_spiceinit(
+            &String::from_utf8_lossy(&spiceinit),
+            &env.pdk_root,
+            &env.pdk,
+        );
+
+        // folders
+        let runs = build.join("runs");
+        let failed = build.join("failed");
+        for worker in 0..workers {
+            let folder = runs.join(format!("w{worker}"));
+            fs::create_dir_all(&folder)
+                .with_context(|| format!("cannot create {}", folder.display()))?;
+        }
+        fs::create_dir_all(&failed)
+            .with_context(|| format!("cannot create {}", failed.display()))?;
+
+        let version = ngspice_version(&env, build)?;
+        let cache = Cache::new(
+            build.join("cache"),
+            version,
+            spiceinit.clone(),
+            sourcepath,
+            env.pdk_root.clone(),
+            env.pdk.clone(),
+        );
+
+        Ok(Pool {
+            workers,
+            runs,
+            failed,
+            env,
+            spiceinit,
+            cache,
+            simulated: AtomicUsize::new(0),
+            hits: AtomicUsize::new(0),
+            garbled: AtomicUsize::new(0),
+            busy: Mutex::new(()),
+        })
+    }
+
+    pub fn stats(&self) -> PoolStats {
+        PoolStats {
+            simulated: self.simulated.load(Ordering::SeqCst),
+            hits: self.hits.load(Ordering::SeqCst),
+            garbled: self.garbled.load(Ordering::SeqCst),
+        }
+    }
+
+    pub fn run(&self, jobs: &[Job]) -> Result<Vec<Records>> {
+        check_jobs(jobs)?;
+
+        // one run at a time, because the worker folders are shared
+        let _guard = self
+            .busy
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+
+        let next = AtomicUsize::new(0);
+        let mut outcomes: Vec<Option<std::result::Result<Records, Failure>>> =
+            (0..jobs.len()).map(|_| None).collect();
+        let threads = self.workers.min(jobs.len());
+        let finished: Vec<Vec<(usize, std::result::Result<Records, Failure>)>> =
+            thread::scope(|scope| {
+                let handles: Vec<_> = (0..threads)
+                    .map(|worker| {
+                        let next = &next;
+                        scope.spawn(move || {
+                            let folder = self.runs.join(format!("w{worker}"));
+                            let mut done = Vec::new();
+                            loop {
+                                let index = next.fetch_add(1, Ordering::SeqCst);
+                                let Some(job) = jobs.get(index) else {
+                                    break;
+                                };
+                                done.push((index, self.process(job, &folder)));
+                            }
+                            done
+                        })
+                    })
+                    .collect();
+                handles
+                    .into_iter()
+                    .map(|handle| {
+                        handle
+                            .join()
+                            .unwrap_or_else(|panic| std::panic::resume_unwind(panic))
+                    })
+                    .collect()
+            });
+        for (index, outcome) in finished.into_iter().flatten() {
+            outcomes[index] = Some(outcome);
+        }
+
+        let mut results = Vec::with_capacity(jobs.len());
+        let mut failures = Vec::new();
+        for (job, outcome) in jobs.iter().zip(outcomes) {
+            match outcome {
+                Some(Ok(records)) => results.push(records),
+                Some(Err(failure)) => failures.push((job.name.as_str(), failure)),
+                None => failures.push((
+                    job.name.as_str(),
+                    Failure {
+                        reasons: vec!["never run".to_string()],
+                    },
+                )),
+            }
+        }
+        if failures.is_empty() {
+            return Ok(results);
+        }
+
+        let mut message = format!(
+            "{} of {} jobs failed, logs in {}:",
+            failures.len(),
+            jobs.len(),
+            self.failed.display()
+        );
+        for (name, failure) in &failures {
+            let first = failure
+                .reasons
+                .first()
+                .map(String::as_str)
+                .unwrap_or("no reason recorded");
+            message.push_str(&format!("\n  {name}: {first}"));
+            if failure.reasons.len() > 1 {
+                message.push_str(&format!(" (and {} more)", failure.reasons.len() - 1));
+            }
+        }
+        Err(anyhow!(message))
+    }
+
+    fn process(&self, job: &Job, folder: &Path) -> std::result::Result<Records, Failure> {
+        let key = match self.cache.key(&job.deck) {
+            Ok(key) => key,
+            Err(error) => {
+                let reason = format!("no cache key: {error:#}");
+                return Err(self.keep_failure(job, format!("{reason}\n").as_bytes(), vec![reason]));
+            }
+        };
+
+        match self.cache.get(&key) {
+            Lookup::Hit(stored) => match planned_subset(&stored, &job.records) {
+                Ok(records) => {
+                    self.hits.fetch_add(1, Ordering::SeqCst);
+                    return Ok(records);
+                }
+                Err(why) => self.report_garbled(job, &key, &why),
+            },
+            Lookup::Garbled(why) => self.report_garbled(job, &key, &why),
+            Lookup::Miss => {}
+        }
+
+        let (status, log) = match self.simulate(job, folder) {
+            Ok(outcome) => outcome,
+            Err(error) => {
+                let _ = clear_folder(folder);
+                let reason = format!("{error:#}");
+                return Err(self.keep_failure(job, format!("{reason}\n").as_bytes(), vec![reason]));
+            }
+        };
+        let cleared = clear_folder(folder);
+
+        let text = String::from_utf8_lossy(&log);
+        let mut reasons = match records_from_log(&text, &job.records) {
+            Ok(records) if status.success() && cleared.is_ok() => {
+                return match self.cache.put(&key, &records) {
+                    Ok(()) => {
+                        let _ = fs::remove_file(self.failed.join(format!("{}.sp", job.name)));
+                        let _ = fs::remove_file(self.failed.join(format!("{}.log", job.name)));
+                        Ok(records)
+                    }
+                    Err(error) => Err(self.keep_failure(job, &log, vec![format!("{error:#}")])),
+                };
+            }
+            Ok(_) => Vec::new(),
+            Err(reasons) => reasons,
+        };
+        if !status.success() {
+            reasons.push(match status.code() {
+                Some(code) => format!("ngspice exited with status {code}"),
+                None => format!("ngspice ended abnormally ({status})"),
+            });
+        }
+        if let Err(error) = cleared {
+            reasons.push(format!("{error:#}"));
+        }
+        Err(self.keep_failure(job, &log, reasons))
+    }
+
+    fn simulate(&self, job: &Job, folder: &Path) -> Result<(ExitStatus, Vec<u8>)> {
+        clear_folder(folder)?;
+        let deck = format!("{}.sp", job.name);
+        let log_path = folder.join(format!("{}.log", job.name));
+        fs::write(folder.join(&deck), &job.deck)
+            .with_context(|| format!("cannot write {deck} in {}", folder.display()))?;
+        fs::write(folder.join(".spiceinit"), &self.spiceinit)
+            .with_context(|| format!("cannot write .spiceinit in {}", folder.display()))?;
+
+        // stdout and stderr share one file so the log keeps ngspice's own order
+        let log = fs::File::create(&log_path)
+            .with_context(|| format!("cannot create {}", log_path.display()))?;
+        let log_copy = log.try_clone().context("cannot share the log file")?;
+
+        self.simulated.fetch_add(1, Ordering::SeqCst);
+        let status = Command::new("ngspice")
+            .arg("-b")
+            .arg(&deck)
+            .current_dir(folder)
+            .env("PDK", &self.env.pdk)
+            .env("PDK_ROOT", &self.env.pdk_root)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(log)
+            .stderr(log_copy)
+            .status()
+            .context("cannot start ngspice")?;
+
+        let text =
+            fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
+        Ok((status, text))
+    }
+
+    fn report_garbled(&self, job: &Job, key: &str, why: &str) {
+        self.garbled.fetch_add(1, Ordering::SeqCst);
+        eprintln!(
+            "pincap: {}: cache entry {key} is garbled ({why}), simulating again",
+            job.name
+        );
+    }
+
+    fn keep_failure(&self, job: &Job, log: &[u8], mut reasons: Vec<String>) -> Failure {
+        if reasons.is_empty() {
+            reasons.push("no reason recorded".to_string());
+        }
+        let deck = self.failed.join(format!("{}.sp", job.name));
+        let log_path = self.failed.join(format!("{}.log", job.name));
+        if let Err(error) = fs::write(&deck, &job.deck) {
+            reasons.push(format!("cannot keep {}: {error}", deck.display()));
+        }
+        if let Err(error) = fs::write(&log_path, log) {
+            reasons.push(format!("cannot keep {}: {error}", log_path.display()));
+        }
+        Failure { reasons }
+    }
+}
+
+fn ngspice_version(env: &SimEnv, folder: &Path) -> Result<String> {
+    let output = Command::new("ngspice")
+        .arg("-v")
+        .current_dir(folder)
+        .env("PDK", &env.pdk)
+        .env("PDK_ROOT", &env.pdk_root)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .output()
+        .context("cannot run `ngspice -v`")?;
+    if !output.status.success() {
+        bail!("`ngspice -v` failed ({})", output.status);
+    }
+    let text = String::from_utf8_lossy(&output.stdout);
+    text.lines()
+        .map(str::trim)
+        .find(|line| line.contains("ngspice-"))
+        .map(str::to_string)
+        .ok_or_else(|| anyhow!("`ngspice -v` printed no version line"))
+}
+
+fn check_jobs(jobs: &[Job]) -> Result<()> {
+    let mut names = BTreeSet::new();
+    for job in jobs {
+        let name = &job.name;
+        let safe = !name.is_empty()
+            && !name.starts_with('.')
+            && name
+                .chars()
+                .all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.' | '+'));
+        if !safe {
+            bail!("job name {name:?} cannot be used as a file name");
+        }
+        if !names.insert(name.as_str()) {
+            bail!("job name {name} appears twice");
+        }
+        if job.records.is_empty() {
+            bail!("job {name} plans no records");
+        }
+        let mut planned = BTreeSet::new();
+        for record in &job.records {
+            if record.is_empty() || record.contains('=') || record.chars().any(char::is_whitespace)
+            {
+                bail!("job {name} plans a bad record name {record:?}");
+            }
+            // ngspice prints vector names in lower case
+            if !planned.insert(record.to_ascii_lowercase()) {
+                bail!("job {name} plans {record} twice");
+            }
+        }
+    }
+    Ok(())
+}
+
+fn planned_subset(stored: &Records, planned: &[String]) -> std::result::Result<Records, String> {
+    let mut records = Records::new();
+    for name in planned {
+        let value = stored
+            .get(name)
+            .ok_or_else(|| format!("entry lacks {name}"))?;
+        records.insert(name.clone(), *value);
+    }
+    Ok(records)
+}
+
+pub fn records_from_log(
+    log: &str,
+    planned: &[String],
+) -> std::result::Result<Records, Vec<String>> {
+    let lookup = |token: &str| planned.iter().find(|name| name.eq_ignore_ascii_case(token));
+    let mut reasons = Vec::new();
+    let mut printed: Vec<Option<(f64, f64)>> = vec![None; planned.len()];
+    let mut failed = BTreeSet::new();
+
+    // ngspice rewrites its progress line with carriage returns
+    for line in log.split(['\n', '\r']) {
+        let line = line.trim();
+        if line.is_empty() {
+            continue;
+        }
+
+        if line.ends_with("failed!") {
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            let is_measure = tokens
+                .first()
+                .is_some_and(|word| word.eq_ignore_ascii_case("meas"));
+            let named: Vec<&String> = if is_measure {
+                tokens
+                    .get(2)
+                    .and_then(|token| lookup(token))
+                    .into_iter()
+                    .collect()
+            } else {
+                reasons.push(format!("ngspice: {line}"));
+                tokens.iter().filter_map(|token| lookup(token)).collect()
+            };
+            for name in named {
+                if failed.insert(name.as_str()) {
+                    reasons.push(format!("{name} failed: {line}"));
+                }
+            }
+            continue;
+        }
+
+        if let Some(rest) = strip_prefix_ignore_case(line, "error: measure") {
+            if let Some(name) = rest.split_whitespace().next().and_then(lookup) {
+                if failed.insert(name.as_str()) {
+                    reasons.push(format!("{name} failed: {line}"));
+                }
+            }
+            continue;
+        }
+
+        if is_error_line(line) {
+            reasons.push(format!("ngspice: {line}"));
+            continue;
+        }
+
+        let Some((left, right)) = line.split_once('=') else {
+            continue;
+        };
+        let Some(index) = planned
+            .iter()
+            .position(|name| name.eq_ignore_ascii_case(left.trim()))
+        else {
+            continue;
+        };
+        let name = &planned[index];
+        let token = right.split_whitespace().next().unwrap_or("");
+        let value = match token.parse::<f64>() {
+            Ok(value) if value.is_finite() => value,
+            Ok(_) => {
+                reasons.push(format!("{name} is not finite: {line}"));
+                continue;
+            }
+            Err(_) => {
+                reasons.push(format!("{name} is not a number: {line}"));
+                continue;
+            }
+        };
+        let current = (value, last_digit_unit(token));
+        printed[index] = match printed[index] {
+            None => Some(current),
+            Some(earlier) => match merge_printings(earlier, current) {
+                Some(kept) => Some(kept),
+                None => {
+                    let first = earlier.0;
+                    reasons.push(format!(
+                        "{name} printed twice with different values ({first:e} and {value:e})"
+                    ));
+                    Some(earlier)
+                }
+            },
+        };
+    }
+
+    let mut records = Records::new();
+    for (name, value) in planned.iter().zip(&printed) {
+        match value {
+            Some((value, _)) => {
+                records.insert(name.clone(), *value);
+            }
+            None if failed.contains(name.as_str()) => {}
+            None => reasons.push(format!("{name} is missing")),
+        }
+    }
+    if reasons.is_empty() {
+        Ok(records)
+    } else {
+        Err(reasons)
+    }
+}
+
+fn is_error_line(line: &str) -> bool {
+    const MARKERS: [&str; 20] = [
+        "timestep too small",
+        "singular matrix",
+        "no such vector",
+        "unknown subckt",
+        "unknown model",
+        "unknown device",
+        "unknown parameter",
+        "could not find",
+        "can't find",
+        "cannot find",
+        "couldn't be loaded",
+        "undefined parameter",
+        "cannot compute",
+        "no such command",
+        "is not a valid",
+        "is not available",
+        "simulation interrupted",
+        "simulation(s) aborted",
+        "no convergence",
+        "fatal",
+    ];
+    let lower = line.to_ascii_lowercase();
+    if lower.starts_with("circuit:") || lower.starts_with("reset re-loads circuit") {
+        return false;
+    }
+    lower.starts_with("error") || MARKERS.iter().any(|marker| lower.contains(marker))
+}
+
+// meas prints six digits and print seven, so a record printed by both differs in the last
+// digit. two printings agree within half a last digit of each, and the finer one is kept.
+fn merge_printings(first: (f64, f64), second: (f64, f64)) -> Option<(f64, f64)> {
+    let ((first_value, first_unit), (second_value, second_unit)) = (first, second);
+    let tolerance = 0.5 * (first_unit + second_unit) * (1.0 + 1e-9);
+    if (first_value - second_value).abs() > tolerance {
+        return None;
+    }
+    Some(if second_unit < first_unit {
+        second
+    } else {
+        first
+    })
+}
+
+fn last_digit_unit(token: &str) -> f64 {
+    let (mantissa, exponent) = match token.find(['e', 'E']) {
+        Some(position) => (
+            &token[..position],
+            token[position + 1..].parse::<i32>().unwrap_or(0),
+        ),
+        None => (token, 0),
+    };
+    let decimals = mantissa
+        .split_once('.')
+        .map_or(0, |(_, fraction)| fraction.len() as i32);
+    10f64.powi(exponent - decimals)
+}
+
+fn strip_prefix_ignore_case<'a>(line: &'a str, prefix: &str) -> Option<&'a str> {
+    let head = line.get(..prefix.len())?;
+    head.eq_ignore_ascii_case(prefix)
+        .then(|| &line[prefix.len()..])
+}
+
+fn clear_folder(folder: &Path) -> Result<()> {
+    let entries =
+        fs::read_dir(folder).with_context(|| format!("cannot list {}", folder.display()))?;
+    for entry in entries {
+        let entry = entry.with_context(|| format!("cannot list {}", folder.display()))?;
+        let path = entry.path();
+        let is_folder = entry.file_type().is_ok_and(|kind| kind.is_dir());
+        let removed = if is_folder {
+            fs::remove_dir_all(&path)
+        } else {
+            fs::remove_file(&path)
+        };
+        removed.with_context(|| format!("cannot remove {}", path.display()))?;
+    }
+    Ok(())
+}

@@ -1,0 +1,3 @@
+* middle level of the test kit
+.inc 'leaf.mod'
+.param mid_scale = 1

@@ -1,0 +1,246 @@
+library (probe_receiver_lib) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_operating_conditions : typical;
+  operating_conditions (typical) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 1.0");
+    index_2 ("0.001, 0.02, 0.1");
+  }
+  lu_table_template (receiver_3) {
+    variable_1 : input_net_transition;
+    index_1 ("0.02, 0.2, 1.0");
+  }
+  lu_table_template (receiver_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 1.0");
+    index_2 ("0.001, 0.02, 0.1");
+  }
+  output_current_template (current_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    variable_3 : time;
+  }
+  cell (probe_inv) {
+    area : 5.4432;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0045;
+      rise_capacitance : 0.0050;
+      fall_capacitance : 0.0040;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ("0.0206, 0.1120, 0.4210", \
+                  "0.0512, 0.1530, 0.4690", \
+                  "0.1090, 0.2610, 0.6240");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.0126, 0.0910, 0.4080", \
+                  "0.0610, 0.1230, 0.4190", \
+                  "0.2010, 0.2620, 0.5180");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.0199, 0.0905, 0.3420", \
+                  "0.0487, 0.1310, 0.3880", \
+                  "0.1180, 0.2390, 0.5170");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.0101, 0.0712, 0.3190", \
+                  "0.0502, 0.1010, 0.3310", \
+                  "0.1790, 0.2210, 0.4230");
+        }
+        output_current_rise () {
+          vector (current_2x2) {
+            reference_time : 0.010;
+            index_1 ("0.02");
+            index_2 ("0.001");
+            index_3 ("0.0100, 0.0150, 0.0200, 0.0250, 0.0300, 0.0350, 0.0400, 0.0450");
+            values ("240.000, 88.291, 32.480, 11.949, 4.396, 1.617, 0.595, 0.219");
+          }
+          vector (current_2x2) {
+            reference_time : 0.010;
+            index_1 ("0.02");
+            index_2 ("0.02");
+            index_3 ("0.0100, 0.1100, 0.2100, 0.3100, 0.4100, 0.5100, 0.6100, 0.7100");
+            values ("240.000, 88.291, 32.480, 11.949, 4.396, 1.617, 0.595, 0.219");
+          }
+          vector (current_2x2) {
+            reference_time : 0.100;
+            index_1 ("0.2");
+            index_2 ("0.001");
+            index_3 ("0.1000, 0.1050, 0.1100, 0.1150, 0.1200, 0.1250, 0.1300, 0.1350");
+            values ("240.000, 88.291, 32.480, 11.949, 4.396, 1.617, 0.595, 0.219");
+          }
+          vector (current_2x2) {
+            reference_time : 0.100;
+            index_1 ("0.2");
+            index_2 ("0.02");
+            index_3 ("0.1000, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.7000, 0.8000");
+            values ("240.000, 88.291, 32.480, 11.949, 4.396, 1.617, 0.595, 0.219");
+          }
+        }
+        output_current_fall () {
+          vector (current_2x2) {
+            reference_time : 0.010;
+            index_1 ("0.02");
+            index_2 ("0.001");
+            index_3 ("0.0100, 0.0150, 0.0200, 0.0250, 0.0300, 0.0350, 0.0400, 0.0450");
+            values ("-240.000, -88.291, -32.480, -11.949, -4.396, -1.617, -0.595, -0.219");
+          }
+          vector (current_2x2) {
+            reference_time : 0.010;
+            index_1 ("0.02");
+            index_2 ("0.02");
+            index_3 ("0.0100, 0.1100, 0.2100, 0.3100, 0.4100, 0.5100, 0.6100, 0.7100");
+            values ("-240.000, -88.291, -32.480, -11.949, -4.396, -1.617, -0.595, -0.219");
+          }
+          vector (current_2x2) {
+            reference_time : 0.100;
+            index_1 ("0.2");
+            index_2 ("0.001");
+            index_3 ("0.1000, 0.1050, 0.1100, 0.1150, 0.1200, 0.1250, 0.1300, 0.1350");
+            values ("-240.000, -88.291, -32.480, -11.949, -4.396, -1.617, -0.595, -0.219");
+          }
+          vector (current_2x2) {
+            reference_time : 0.100;
+            index_1 ("0.2");
+            index_2 ("0.02");
+            index_3 ("0.1000, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.7000, 0.8000");
+            values ("-240.000, -88.291, -32.480, -11.949, -4.396, -1.617, -0.595, -0.219");
+          }
+        }
+      }
+    }
+  }
+  cell (probe_inv_rcv) {
+    area : 5.4432;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0045;
+      rise_capacitance : 0.0050;
+      fall_capacitance : 0.0040;
+      receiver_capacitance () {
+        receiver_capacitance1_rise (receiver_3) {
+          values ("0.0200, 0.0210, 0.0220");
+        }
+        receiver_capacitance2_rise (receiver_3) {
+          values ("0.0300, 0.0310, 0.0320");
+        }
+        receiver_capacitance1_fall (receiver_3) {
+          values ("0.0150, 0.0160, 0.0170");
+        }
+        receiver_capacitance2_fall (receiver_3) {
+          values ("0.0250, 0.0260, 0.0270");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ("0.0206, 0.1120, 0.4210", \
+                  "0.0512, 0.1530, 0.4690", \
+                  "0.1090, 0.2610, 0.6240");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.0126, 0.0910, 0.4080", \
+                  "0.0610, 0.1230, 0.4190", \
+                  "0.2010, 0.2620, 0.5180");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.0199, 0.0905, 0.3420", \
+                  "0.0487, 0.1310, 0.3880", \
+                  "0.1180, 0.2390, 0.5170");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.0101, 0.0712, 0.3190", \
+                  "0.0502, 0.1010, 0.3310", \
+                  "0.1790, 0.2210, 0.4230");
+        }
+        receiver_capacitance1_rise (receiver_3x3) {
+          values ("0.0200, 0.0200, 0.0200", \
+                  "0.0210, 0.0210, 0.0210", \
+                  "0.0220, 0.0220, 0.0220");
+        }
+        receiver_capacitance2_rise (receiver_3x3) {
+          values ("0.0300, 0.0300, 0.0300", \
+                  "0.0310, 0.0310, 0.0310", \
+                  "0.0320, 0.0320, 0.0320");
+        }
+        receiver_capacitance1_fall (receiver_3x3) {
+          values ("0.0150, 0.0150, 0.0150", \
+                  "0.0160, 0.0160, 0.0160", \
+                  "0.0170, 0.0170, 0.0170");
+        }
+        receiver_capacitance2_fall (receiver_3x3) {
+          values ("0.0250, 0.0250, 0.0250", \
+                  "0.0260, 0.0260, 0.0260", \
+                  "0.0270, 0.0270, 0.0270");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,53 @@
+# zante-pincap
+
+zante-pincap characterises IHP SG13G2 standard cells with ngspice and writes its own Liberty
+for them. For each input pin it measures the capacitance a driver sees, by integrating the
+charge drawn over the input ramp for rising and falling edges, and it builds NLDM delay and
+transition tables for every arc. Every number in the written library comes from the project's
+own ngspice runs on the kit's transistor netlists. The shipped sg13g2_stdcell Liberty is read
+for its header, pin functions and limits, and for the capacitances it is compared against.
+
+The cells built at this release are sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at the
+typical corner (typ_1p20V_25C). Everything else the project is meant to build stands in
+`signoff/pending` with its reason.
+
+## Commands
+
+The kit is taken from `$PDK_ROOT/ihp-sg13g2`. The tool sets `PDK=ihp-sg13g2` for every ngspice
+process, whatever the caller's environment holds.
+
+| command | what it does |
+|---|---|
+| `cargo build --release --locked` | builds the `pincap` binary |
+| `target/release/pincap characterise` | characterises the built cells on 2 workers (`--jobs N`) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the C_ramp tables in `build/models/typ_1p20V_25C/capacitance.csv` and a report in `build/reports/` |
+| `target/release/pincap verify` | compares the written capacitances with direct ngspice runs and with the shipped library, and fails on a miss |
+| `cargo test --release --locked` | the tests |
+| `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
+
+Simulation results are cached in `build/cache`, so a second `characterise` with unchanged decks
+and models takes seconds.
+
+## Sign-off
+
+The project needs the `signoff` command installed on the machine. CI runs
+`signoff run signoff/pincap.toml` whole on what it has just built. Only a run whose last line is
+`SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the verdict is
+`SIGNOFF OPEN`, and no release is made.
+
+`signoff/pincap.limits.toml` is a copy of the specification's locked limits and is never edited
+here.
+
+## Figures
+
+The figures below come from one `pincap characterise` and one `pincap verify` run on 2 workers
+at typ_1p20V_25C, on the commit that added this section.
+
+| figure | value |
+|---|---|
+| reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
+| characterisation time, 3 cells, 2 workers | 202 s |
+| worst direct-run error of a written rise or fall capacitance | 0.20 percent |
+| worst direct-run error of C_ramp at the unseen points | 1.1 percent |
+| median error of the written capacitances against the shipped ones | 9.8 percent |
+
+The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
