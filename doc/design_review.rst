@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the
-plan, and a second set of cases was found later by reading the plan and the specification.
-Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. "Not built yet" marks a part that a later release builds; its rule is
+Each row gives a case that fails the plan as first written, its severity, the fix or the reason
+for none, and the test or run that covers it. The first set came from the design review held
+before design work, the second from cases found later by reading the plan and the
+specification. "Not built yet" marks a part that a later release builds; its rule is
 carried in its row of ``signoff/pending``.
 
 First review

@@ -73,6 +73,11 @@ fn fill(deck: &str, text: &str, globals: &Vars, point: Option<&Vars>) -> Result<
     Ok(out)
 }
 
+/// Deck fields from name and value pairs.
+pub fn vars<const N: usize>(pairs: [(&str, String); N]) -> Vars {
+    pairs.into_iter().map(|(key, value)| (key.to_string(), value)).collect()
+}
+
 /// A time or capacitance in SPICE form with an exponent, exact enough for a cache key.
 pub fn spice(value: f64) -> String {
     format!("{value:.6e}")

@@ -40,9 +40,9 @@ fn the_reference_load_is_near_four_inverter_gates() {
 
     // the oxide bound is 16.1 fF; depletion below threshold takes some of it, so the measured
     // load sits a little under it, and a factor of 2 either way falls outside
-    let hand = four_inverter_gates();
-    let ratio = point.load() / hand;
-    assert!((0.6..1.4).contains(&ratio), "load {:.3} fF against {:.3} fF by hand", point.load() * 1e15, hand * 1e15);
+    let oxide = four_inverter_gates();
+    let ratio = point.load() / oxide;
+    assert!((0.6..1.4).contains(&ratio), "load {:.3} fF against an oxide estimate of {:.3} fF", point.load() * 1e15, oxide * 1e15);
     for load in [point.load_rise, point.load_fall] {
         assert!((load / point.load() - 1.0).abs() < 0.05, "rise and fall loads differ: {point:?}");
     }
@@ -78,4 +78,72 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
         capacitance.fall * 1e15
     );
     assert!(capacitance.rise > capacitance.fall);
+}
+
+/// Whether signoff/pending lists a miss under this key.
+fn listed_miss(key: &str) -> bool {
+    let pending = std::fs::read_to_string("signoff/pending").expect("signoff/pending must exist");
+    pending.lines().any(|line| line.split_whitespace().next() == Some(key))
+}
+
+// A second simulation of the reference transitions, in a deck of its own: an FO4 chain with
+// three shaping stages and a finer step. The rising and falling transitions differ by about
+// 17 percent, so an exchanged edge falls outside the 5 percent bound.
+#[test]
+fn the_reference_transitions_agree_with_a_second_chain() {
+    let kit = kit();
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
+    let (point, _) = reference(&kit, &pool);
+    let deck = std::fs::read_to_string("tests/cases/reference/fo4_chain.sp").unwrap();
+    let job = pincap::pool::Job { name: "fo4_chain".to_string(), deck, records: vec!["out_rise".to_string(), "out_fall".to_string()] };
+    let records = &pool.run(&[job]).unwrap()[0];
+    for (name, reference) in [("out_rise", point.rise_transition), ("out_fall", point.fall_transition)] {
+        let second = records[name];
+        let error = (second - reference).abs() / reference;
+        assert!(error < 0.05, "{name}: second chain {:.2} ps, reference {:.2} ps", second * 1e12, reference * 1e12);
+    }
+}
+
+// The reference transitions against sg13g2_inv_1 driven by an ideal ramp at the reference slew
+// into a plain capacitor of the reference load. This misses by about 24 percent: the reference
+// deck's input is gate-driven and its loads switch, which a ramp into a capacitor does not show.
+// The miss is listed in signoff/pending and does not fail CI; once it passes, the row must go.
+#[test]
+fn the_reference_transitions_against_a_ramp_into_a_capacitor() {
+    use pincap::measure::nldm::{self, PointRequest};
+    use pincap::measure::{Bench, Edge};
+
+    let kit = kit();
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
+    let (point, thresholds) = reference(&kit, &pool);
+    let corner = kit.corner("typ_1p20V_25C").unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
+    let cells = cell_specs(&kit, &shipped, &[REFERENCE_CELL.to_string()]).unwrap();
+
+    let mut jobs = Vec::new();
+    for output_edge in [Edge::Rise, Edge::Fall] {
+        let input_edge = output_edge.opposite();
+        let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "A".to_string(), input_edge, state: Default::default() };
+        let request = PointRequest { slew: point.slew(input_edge), load: point.load(), expected_transition: point.slew(output_edge) };
+        jobs.push(nldm::job(&format!("ramp_{}", output_edge.name()), &bench, &[request]).unwrap());
+    }
+    let results = pool.run(&jobs).unwrap();
+    let mut misses = Vec::new();
+    for (records, output_edge) in results.iter().zip([Edge::Rise, Edge::Fall]) {
+        let sample = nldm::samples_from(records, 1, &thresholds).unwrap()[0];
+        let reference = point.slew(output_edge);
+        let error = (sample.transition - reference).abs() / reference;
+        if error >= 0.05 {
+            misses.push(format!("{}: ramp {:.2} ps, reference {:.2} ps", output_edge.name(), sample.transition * 1e12, reference * 1e12));
+        }
+    }
+    let listed = listed_miss("zante:ramp_reference");
+    if misses.is_empty() {
+        assert!(!listed, "the ramp-driven case passes, so its row in signoff/pending must go");
+    } else {
+        assert!(listed, "unlisted miss: {misses:?}");
+        println!("listed miss zante:ramp_reference: {misses:?}");
+    }
 }

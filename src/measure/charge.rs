@@ -3,7 +3,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use super::reference::ReferencePoint;
 use super::table::Table2;
 use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, Thresholds, T_START};
-use crate::deck::{spice, Vars, C_RAMP};
+use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
 use crate::logic::{states, State};
 use crate::pool::{Job, Pool, Records};
@@ -54,7 +54,7 @@ pub struct RampPoint {
 
 pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
     let globals = bench.globals()?;
-    let mut vars = Vec::new();
+    let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let ramp = bench.thresholds.ramp(point.slew, bench.input_edge);
@@ -62,8 +62,7 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
         let t_end = T_START + ramp;
         let stop = t_end + 0.05 * ramp;
         check_steps(name, step, stop)?;
-        let mut point_vars = Vars::new();
-        for (key, value) in [
+        let fields = vars([
             ("index", index.to_string()),
             ("ramp", spice(ramp)),
             ("load", spice(point.load)),
@@ -71,14 +70,12 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
             ("stop", spice(stop)),
             ("t_base", spice(0.5 * T_START)),
             ("t_end", spice(t_end)),
-        ] {
-            point_vars.insert(key.to_string(), value);
-        }
-        vars.push(point_vars);
+        ]);
+        point_fields.push(fields);
         records.push(format!("base_{index}"));
         records.push(format!("charge_{index}"));
     }
-    let deck = C_RAMP.render(&globals, &vars).with_context(|| name.to_string())?;
+    let deck = C_RAMP.render(&globals, &point_fields).with_context(|| name.to_string())?;
     Ok(Job { name: name.to_string(), deck, records })
 }
 

@@ -9,7 +9,7 @@ use serde::Deserialize;
 use super::charge::{capacitance, table_from_csv};
 use super::reference::ReferencePoint;
 use super::{state_label, Bench, CellSpec, Edge, Thresholds, T_START};
-use crate::deck::{spice, DIRECT_CAP};
+use crate::deck::{spice, vars, DIRECT_CAP};
 use crate::kit::Corner;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
@@ -133,20 +133,18 @@ struct DirectPoint {
 }
 
 fn job(name: &str, bench: &Bench, slew: f64, load: f64) -> Result<(Job, f64)> {
-    let mut vars = bench.globals()?;
     let ramp = bench.thresholds.ramp(slew, bench.input_edge);
     let step = direct_step(ramp);
     let t_end = T_START + ramp;
-    for (key, value) in [
+    let mut fields = bench.globals()?;
+    fields.extend(vars([
         ("load", spice(load)),
         ("step", spice(step)),
         ("stop", spice(t_end + 0.05 * ramp)),
         ("t_base", spice(0.5 * T_START)),
         ("t_end", spice(t_end)),
-    ] {
-        vars.insert(key.to_string(), value);
-    }
-    let deck = DIRECT_CAP.render(&vars, &[])?;
+    ]));
+    let deck = DIRECT_CAP.render(&fields, &[])?;
     Ok((Job { name: name.to_string(), deck, records: vec!["base".to_string(), "charge".to_string()] }, ramp))
 }
 
@@ -295,7 +293,7 @@ pub fn verify(
 
     let mut report = String::new();
     writeln!(report, "pincap verify at {}", corner.name)?;
-    writeln!(report, "bound: {} percent or {} fF, the larger; shipped median at most {} percent", BOUND_RELATIVE * 100.0, BOUND_ABSOLUTE * 1e15, SHIPPED_MEDIAN * 100.0)?;
+    writeln!(report, "bound: {:.0} percent or {:.2} fF, the larger; shipped median at most {:.0} percent", BOUND_RELATIVE * 100.0, BOUND_ABSOLUTE * 1e15, SHIPPED_MEDIAN * 100.0)?;
     writeln!(report)?;
     writeln!(report, "{:<18} {:<56} {:>10} {:>10} {:>8} {:>6}", "quantity", "item", "model fF", "direct fF", "error %", "bound")?;
     for comparison in &comparisons {

@@ -6,7 +6,7 @@ pub mod table;
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::deck::{spice, Vars};
+use crate::deck::{spice, vars, Vars};
 use crate::kit::{CellNetlist, Corner};
 use crate::liberty::Group;
 use crate::logic::{Expr, State};
@@ -243,8 +243,7 @@ impl Bench<'_> {
             .collect();
         let rising = self.input_edge == Edge::Rise;
 
-        let mut vars = Vars::new();
-        for (key, value) in [
+        let fields = vars([
             ("cell", self.cell.name().to_string()),
             ("pin", self.pin.clone()),
             ("output", self.cell.output.clone()),
@@ -259,10 +258,8 @@ impl Bench<'_> {
             ("v_start", level(!rising)),
             ("v_end", level(rising)),
             ("t_start", spice(T_START)),
-        ] {
-            vars.insert(key.to_string(), value);
-        }
-        Ok(vars)
+        ]);
+        Ok(fields)
     }
 }
 

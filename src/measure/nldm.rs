@@ -4,7 +4,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::table::{miss_ratio, offset_middle, round_sig, Table2};
 use super::{check_steps, transient, Bench, Edge, CellSpec, Thresholds};
-use crate::deck::{spice, Vars, NLDM};
+use crate::deck::{spice, vars, NLDM};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
 use crate::pool::{Job, Pool, Records};
@@ -290,14 +290,13 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
     };
     let (first, second) = thresholds.slew_crossings(output_edge, vdd);
 
-    let mut vars = Vec::new();
+    let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let ramp = thresholds.ramp(point.slew, bench.input_edge);
         let (step, stop) = transient(ramp, point.expected_transition);
         check_steps(name, step, stop)?;
-        let mut point_vars = Vars::new();
-        for (key, value) in [
+        let fields = vars([
             ("index", index.to_string()),
             ("ramp", spice(ramp)),
             ("load", spice(point.load)),
@@ -309,14 +308,12 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
             ("output_edge", output_edge.name().to_string()),
             ("v_slew_first", format!("{first}")),
             ("v_slew_second", format!("{second}")),
-        ] {
-            point_vars.insert(key.to_string(), value);
-        }
-        vars.push(point_vars);
+        ]);
+        point_fields.push(fields);
         records.push(format!("delay_{index}"));
         records.push(format!("transition_{index}"));
     }
-    let deck = NLDM.render(&globals, &vars).with_context(|| name.to_string())?;
+    let deck = NLDM.render(&globals, &point_fields).with_context(|| name.to_string())?;
     Ok(Job { name: name.to_string(), deck, records })
 }
 

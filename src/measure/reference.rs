@@ -1,7 +1,7 @@
 use anyhow::{anyhow, bail, Result};
 
 use super::{Edge, Thresholds};
-use crate::deck::{spice, Vars, REFERENCE};
+use crate::deck::{spice, vars, REFERENCE};
 use crate::kit::{CellNetlist, Corner};
 use crate::pool::{Job, Records};
 
@@ -81,8 +81,7 @@ pub fn job(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist) -> 
     let vdd = corner.vdd;
     let (rise_first, rise_second) = thresholds.slew_crossings(Edge::Rise, vdd);
     let (fall_first, fall_second) = thresholds.slew_crossings(Edge::Fall, vdd);
-    let mut vars = Vars::new();
-    for (key, value) in [
+    let fields = vars([
         ("section", corner.section.clone()),
         ("temp", format!("{}", corner.temp)),
         ("vdd", format!("{vdd}")),
@@ -97,10 +96,8 @@ pub fn job(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist) -> 
         ("rise_second", format!("{rise_second}")),
         ("fall_first", format!("{fall_first}")),
         ("fall_second", format!("{fall_second}")),
-    ] {
-        vars.insert(key.to_string(), value);
-    }
-    let deck = REFERENCE.render(&vars, &[])?;
+    ]);
+    let deck = REFERENCE.render(&fields, &[])?;
     let records = ["rise_transition", "fall_transition", "base_rise", "charge_rise", "base_fall", "charge_fall"]
         .iter()
         .map(|name| name.to_string())

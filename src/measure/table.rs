@@ -56,12 +56,6 @@ pub fn locate(axis: &[f64], value: f64) -> (usize, f64) {
     (index, fraction)
 }
 
-/// Linear interpolation on one axis.
-pub fn interpolate(axis: &[f64], values: &[f64], value: f64) -> f64 {
-    let (index, fraction) = locate(axis, value);
-    values[index] * (1.0 - fraction) + values[index + 1] * fraction
-}
-
 /// The bound of the specification between a model and a direct run: a relative part or an
 /// absolute floor, the larger. Returns the miss as a multiple of the bound.
 pub fn miss_ratio(model: f64, direct: f64, relative: f64, absolute: f64) -> f64 {
@@ -90,14 +84,6 @@ pub fn offset_axis(first: f64, last: f64, offset: f64, steps: &[u32]) -> Vec<f64
 /// The point that halves an interval in log(x + offset), rounded to five figures.
 pub fn offset_middle(low: f64, high: f64, offset: f64) -> f64 {
     round_sig(((low + offset) * (high + offset)).sqrt() - offset, 5)
-}
-
-/// Geometric axis of `count` points from `first` to `last`.
-pub fn geometric_axis(first: f64, last: f64, count: usize) -> Vec<f64> {
-    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
-    (0..count)
-        .map(|index| if index + 1 == count { last } else { round_sig(first * ratio.powi(index as i32), 4) })
-        .collect()
 }
 
 /// Rounds to `digits` significant figures.
@@ -193,14 +179,5 @@ mod tests {
         let middle = offset_middle(1.0, 7.0, 1.0);
         assert!((middle - 3.0).abs() < 1e-12);
         assert!((offset_middle(1.0, 7.0, 0.0) - 7f64.sqrt()).abs() < 1e-4);
-    }
-
-    #[test]
-    fn geometric_axis_ends_exactly() {
-        let axis = geometric_axis(0.0186, 2.5074, 7);
-        assert_eq!(axis.len(), 7);
-        assert_eq!(axis[0], 0.0186);
-        assert_eq!(axis[6], 2.5074);
-        assert!(axis.windows(2).all(|pair| pair[1] > pair[0]));
     }
 }
