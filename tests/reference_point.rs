@@ -1,25 +1,37 @@
 use std::path::PathBuf;
 
 use pincap::characterise::{cell_specs, shipped_library};
-use pincap::kit::{Kit, KIT_NAME};
+use pincap::kit::{Corner, Kit, KIT_NAME};
 use pincap::measure::charge::{self, RampSpec};
 use pincap::measure::direct::bound_ratio;
 use pincap::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
-use pincap::measure::Thresholds;
+use pincap::measure::{CellSpec, Thresholds};
 use pincap::pool::Pool;
 
-fn kit() -> Kit {
-    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2"));
-    Kit::open(&root, KIT_NAME).unwrap()
+struct Setup {
+    _build: tempfile::TempDir,
+    pool: Pool,
+    corner: Corner,
+    thresholds: Thresholds,
+    point: ReferencePoint,
+    cells: Vec<CellSpec>,
 }
 
-fn reference(kit: &Kit, pool: &Pool) -> (ReferencePoint, Thresholds) {
+/// The kit, a pool in a folder of its own, and the reference point run on it.
+fn setup(cells: &[&str]) -> Setup {
+    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2"));
+    let kit = Kit::open(&root, KIT_NAME).unwrap();
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
     let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(kit, &corner).unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
     let thresholds = Thresholds::from_header(&shipped).unwrap();
     let inverter = kit.cell(REFERENCE_CELL).unwrap();
     let results = pool.run(&[reference::job(&corner, &thresholds, &inverter).unwrap()]).unwrap();
-    (reference::from_records(&results[0], &thresholds, corner.vdd).unwrap(), thresholds)
+    let point = reference::from_records(&results[0], &thresholds, corner.vdd).unwrap();
+    let names: Vec<String> = cells.iter().map(|cell| cell.to_string()).collect();
+    let cells = cell_specs(&kit, &shipped, &names).unwrap();
+    Setup { _build: build, pool, corner, thresholds, point, cells }
 }
 
 /// Four inv_1 gates as oxide capacitors: eps_ox W L / tox, with toxo of the kit's PSP
@@ -33,10 +45,7 @@ fn four_inverter_gates() -> f64 {
 
 #[test]
 fn the_reference_load_is_near_four_inverter_gates() {
-    let kit = kit();
-    let build = tempfile::tempdir().unwrap();
-    let pool = Pool::new(1, build.path(), kit.sim_env()).unwrap();
-    let (point, _) = reference(&kit, &pool);
+    let Setup { _build, point, .. } = setup(&[]);
 
     // the oxide bound is 16.1 fF; depletion below threshold takes some of it, so the measured
     // load sits a little under it, and a factor of 2 either way falls outside
@@ -53,18 +62,12 @@ fn the_reference_load_is_near_four_inverter_gates() {
 
 #[test]
 fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
-    let kit = kit();
-    let build = tempfile::tempdir().unwrap();
-    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
-    let (point, thresholds) = reference(&kit, &pool);
-    let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(&kit, &corner).unwrap();
-    let cells = cell_specs(&kit, &shipped, &["sg13g2_nor3_2".to_string()]).unwrap();
+    let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&["sg13g2_nor3_2"]);
 
     let specs: Vec<RampSpec> = charge::specs_of(&cells, 0).into_iter().filter(|spec| spec.pin == "C").collect();
     assert_eq!(specs.len(), 8);
     let slews = [point.rise_transition.min(point.fall_transition), point.rise_transition.max(point.fall_transition) * 1.5];
-    let loads = |_: &pincap::measure::CellSpec| vec![point.load() * 0.5, point.load() * 2.0];
+    let loads = |_: &CellSpec| vec![point.load() * 0.5, point.load() * 2.0];
     let expected = |spec: &RampSpec, _: f64, _: f64| Some(point.slew(spec.edge));
     let results = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads, &point, &expected).unwrap();
     let all: Vec<&charge::RampResult> = results.iter().collect();
@@ -91,10 +94,7 @@ fn listed_miss(key: &str) -> bool {
 // 17 percent, so an exchanged edge falls outside the 5 percent bound.
 #[test]
 fn the_reference_transitions_agree_with_a_second_chain() {
-    let kit = kit();
-    let build = tempfile::tempdir().unwrap();
-    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
-    let (point, _) = reference(&kit, &pool);
+    let Setup { _build, pool, point, .. } = setup(&[]);
     let deck = std::fs::read_to_string("tests/cases/reference/fo4_chain.sp").unwrap();
     let job = pincap::pool::Job { name: "fo4_chain".to_string(), deck, records: vec!["out_rise".to_string(), "out_fall".to_string()] };
     let records = &pool.run(&[job]).unwrap()[0];
@@ -114,13 +114,7 @@ fn the_reference_transitions_against_a_ramp_into_a_capacitor() {
     use pincap::measure::nldm::{self, PointRequest};
     use pincap::measure::{Bench, Edge};
 
-    let kit = kit();
-    let build = tempfile::tempdir().unwrap();
-    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
-    let (point, thresholds) = reference(&kit, &pool);
-    let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(&kit, &corner).unwrap();
-    let cells = cell_specs(&kit, &shipped, &[REFERENCE_CELL.to_string()]).unwrap();
+    let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&[REFERENCE_CELL]);
 
     let mut jobs = Vec::new();
     for output_edge in [Edge::Rise, Edge::Fall] {

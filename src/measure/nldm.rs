@@ -279,15 +279,13 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
     let globals = bench.globals()?;
     let thresholds = bench.thresholds;
     let vdd = bench.corner.vdd;
-    let output_edge = match bench.cell.function.eval(&with_pin(&bench.state, &bench.pin, true))?
-        == bench.cell.function.eval(&with_pin(&bench.state, &bench.pin, false))?
-    {
-        true => bail!("{name}: the output does not follow {} in this state", bench.pin),
-        false => {
-            let high_after = bench.cell.function.eval(&with_pin(&bench.state, &bench.pin, bench.input_edge == Edge::Rise))?;
-            if high_after { Edge::Rise } else { Edge::Fall }
-        }
-    };
+    let function = &bench.cell.function;
+    let before = function.eval(&with_pin(&bench.state, &bench.pin, bench.input_edge == Edge::Fall))?;
+    let after = function.eval(&with_pin(&bench.state, &bench.pin, bench.input_edge == Edge::Rise))?;
+    if before == after {
+        bail!("{name}: the output does not follow {} in this state", bench.pin);
+    }
+    let output_edge = if after { Edge::Rise } else { Edge::Fall };
     let (first, second) = thresholds.slew_crossings(output_edge, vdd);
 
     let mut point_fields = Vec::new();
