@@ -1,5 +1,7 @@
 direct_cap {{cell}} {{pin}} {{edge}} with {{state}}
-* one point, fixed step, no table: the independent run behind pincap verify
+* one point, no table: charge over the ramp with a fixed fine step, then charge to the window
+* end, free and clamped, with a step of its own; the window takes the output transition this
+* run measures, so no table under test sets it
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
 .option reltol=1e-4 num_threads=1
@@ -9,13 +11,28 @@ direct_cap {{cell}} {{pin}} {{edge}} with {{state}}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sides}}
+
 vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
-xdut {{connections}} {{cell}}
+xfree {{free_ports}}
 cload {{output}} 0 {{load}}
 
+vin_held held_{{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+xheld {{held_ports}}
+cload_held held_{{output}} 0 {{load}}
+{{held_clamps}}
+
 .control
-tran {{step}} {{stop}} 0 {{step}}
+op
+{{held_levels}}
+tran {{step}} {{ramp_stop}} 0 {{step}}
 meas tran base find i(vin) at={{t_base}}
 meas tran charge integ i(vin) from={{t_start}} to={{t_end}}
+tran {{window_step}} {{stop}} 0 {{window_step}}
+{{window}}
+print window_end
+meas tran base_total find i(vin) at={{t_base}}
+meas tran charge_total integ i(vin) from={{t_start}} to=$&window_end
+meas tran base_held find i(vin_held) at={{t_base}}
+meas tran charge_held integ i(vin_held) from={{t_start}} to=$&window_end
 .endc
 .end

@@ -4,7 +4,7 @@ Design review
 Each row gives a case that fails the plan as first written, its severity, the fix or the reason
 for none, and the test or run that covers it. The first set came from the design review held
 before design work, the second from cases found later by reading the plan and the
-specification. "Not built yet" marks a part that a later release builds; its rule is
+specification, and the third from runs of the held capacitance. "Not built yet" marks a part that a later release builds; its rule is
 carried in its row of ``signoff/pending``.
 
 First review
@@ -34,13 +34,16 @@ First review
      - high
      - Fixed window end, ten output transitions after the ramp; no window waits for
        leakage-held nets.
-     - C_ramp windows end at the ramp; the C_total window is not built yet
+     - ``tests/held_capacitance.rs``: nor3_2 A rising with B=1, C=0 runs within its step count
+       and its C_total, C_held and Miller agree with a direct run (Miller -0.1454 against
+       -0.1457 fF)
    * - 3
      - Clamping only the output leaves the Miller part at zero on pins that drive an inner
        stage (buf_8 A).
      - medium
      - C_held clamps every net reached by a drain or source of a pin-gated transistor.
-     - not built yet (``zante:held_capacitance``)
+     - ``tests/held_capacitance.rs`` on nor3_2 A falling with B=C=0 (net3 and Y clamped
+       4.84 fF, Y alone 5.71 fF); buf_8 itself comes with its cell
    * - 4
      - ``get_property capacitance`` gives one value for a pin; ``rise_capacitance`` is not a
        property.
@@ -81,7 +84,9 @@ First review
        disagrees with the transient.
      - medium
      - C-V at 100 MHz; the integral check uses the clamped curve.
-     - not built yet (``zante:cv_sweep``)
+     - ``pincap verify``: the clamped mean over 0 to VDD against C_held on every pin, edge and
+       side state; ``tests/held_capacitance.rs`` (Miller on nor3_2 C against the free and
+       clamped C-V means, 1.81 against 1.56 fF)
    * - 11
      - The extraction tech file holds nominal, high and low blocks about 9 percent apart.
      - low
@@ -145,6 +150,43 @@ Second review
        none known.
      - not built yet (``zante:findings``)
 
+Found in runs
+-------------
+
+Cases found while building the held capacitance and the C-V curves, by running them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - C_total and C_held taken at the reference slew alone miss the bound off it. On nor3_2 A
+       rising with B=1 and C=0, net3 floats once XP0 turns off and settles where the ramp
+       leaves it, so the Miller part runs from -0.179 fF at 18.6 ps to -0.089 fF at 2.5 ns.
+     - medium
+     - C_total and C_held are tabulated over the slew axis and the reference slew.
+     - ``[[held]]`` point of ``tests/cases/unseen_points.toml`` at 2.2 ns on that state
+   * - R2
+     - A direct run whose window ended at ten rough transitions read C_total of nor3_2 C
+       falling with A=0 and B=1 at 3.590 fF against the model's 3.664 fF, and its Miller part
+       6 percent off, because net2 keeps creeping toward Y through XP2 in subthreshold.
+     - medium
+     - The direct window follows the model's rule with the output transition that the run
+       measures, and the run fails if the window ends past its stop time.
+     - ``[[held]]`` point on that state at 0.045 ns and 0.1 pF
+   * - R3
+     - A window end past the stop time is clipped by ngspice without a word (seen with a
+       0.9 ns input on nand2_1 B, whose output transition follows the slow input).
+     - medium
+     - The window end is printed as a record and checked against the stop time; the stop
+       allows fifteen times the rough transition plus the ramp.
+     - ``pincap verify`` fails with the window and the stop time named
+
 Design changes
 --------------
 
@@ -154,3 +196,9 @@ splits at the point that halves an interval in that measure, worst cell first. A
 seven-point axis with splits at arithmetic midpoints left sg13g2_inv_1 at 1.63 times half the
 bound with both axes at ten points. The capacitance ranges are not written to the Liberty (case
 S1).
+
+C_total and C_held are tables over slew rather than one value a pin, edge and state (case R1).
+The free and clamped C-V curves of a pin and side state share one bias grid, so a midpoint is
+added where any of the three misses. The direct C-V points run in a template of their own,
+``decks/direct_cv.sp``, beside ``decks/direct_cap.sp``, because an AC sweep and a transient do
+not share a deck well.

@@ -22,12 +22,16 @@ shipped       sg13g2_stdcell Liberty of the corner        header, thresholds, fu
 reference     sg13g2_inv_1 driving four copies            reference slew per edge and load
 nldm          arcs, axes                                  delay and transition tables
 c_ramp        pins, edges, side states, axes              C_ramp tables and reference values
-write         tables, shipped header                      Liberty, ``capacitance.csv``, report
+c_held        pins, edges, side states, slew axis         C_total and C_held over slew
+cv            pins, side states                           C-V curves on refined bias grids
+write         tables, shipped header                      Liberty, CSV tables, C-V plots, report
 ============  ==========================================  ==========================================
 
-Results go under ``build/``: the library in ``build/lib/CORNER/``, the C_ramp tables and the
-reference point in ``build/models/CORNER/``, and the reports in ``build/reports/``.
-``build/lib/CORNER/misses.txt`` lists every table left out of the library.
+Results go under ``build/``: the library in ``build/lib/CORNER/``, the model tables in
+``build/models/CORNER/`` (``reference.csv``, ``capacitance.csv``, ``held.csv``, ``cv.csv`` and one
+SVG plot a pin and side state in ``cv/``), and the reports in ``build/reports/``.
+``build/lib/CORNER/misses.txt`` lists every table left out of the library and every C-V curve
+that still misses after refinement.
 
 Kit and corners
 ---------------
@@ -80,7 +84,13 @@ deck                 contents
 ``nldm.sp``          one arc and output edge, delay and transition at many slew and load points
 ``c_ramp.sp``        one pin, input edge and side state, charge over the ramp at many points
 ``reference.sp``     sg13g2_inv_1 after two shaping stages, driving four copies of itself
-``direct_cap.sp``    one point, a fixed fine step, for ``pincap verify``
+``c_held.sp``        one pin, input edge and side state, charge to the window end of a free cell
+                     and of a clamped copy, at many slews
+``cv.sp``            one pin and side state, small-signal capacitance of a free cell and of two
+                     clamped copies at many biases
+``direct_cap.sp``    one point for ``pincap verify``: C_ramp with a fixed fine step, then C_total
+                     and C_held with a step and window of its own
+``direct_cv.sp``     one bias point for ``pincap verify``
 ===================  ===========================================================================
 
 The input is an ideal ramp whose 20 to 80 percent time equals the table slew, so the full ramp
@@ -122,9 +132,75 @@ in ``capacitance.csv``, but not written as ``rise_capacitance_range`` and
 ``fall_capacitance_range``. Where a range is present, OpenSTA 3.1.0 loads a net with the range's
 lower end in min analysis and its upper end in max analysis, for each edge, and never uses the
 reference-point values (``tests/cases/sta/probe_inv_range.lib`` against
-``probe_inv_no_range.lib`` with ``sta/pin_load.tcl``). The C_ramp tables are not written as
-receiver capacitance either: OpenSTA reads ``receiver_capacitance1_rise`` and its kin with no
-warning but none of its six delay calculators changed a delay or slew with them.
+``probe_inv_no_range.lib`` with ``sta/pin_load.tcl``).
+
+The C_ramp tables stay in ``capacitance.csv`` and are not written as receiver capacitance.
+Liberty's ``receiver_capacitance1`` holds the charge up to the delay threshold and
+``receiver_capacitance2`` the charge after it, while C_ramp is taken over the whole ramp, so
+either attribute would state something that was not measured. OpenSTA 3.1.0 reads those groups
+with no warning, but none of its six delay calculators changed a delay or slew with them
+(``tests/cases/sta/probe_inv_receiver.lib``). Yosys and the sign-off were not run on a library
+holding them.
+
+Held and switching capacitance
+------------------------------
+
+Each pin, input edge and side state is also run to a fixed window end, once on a free cell
+(C_total) and once on a copy whose pin-gated nets are clamped (C_held). The two share one deck,
+``c_held.sp``. The clamped nets are every net that a drain or source of a transistor gated by the
+pin reaches in the kit's flat netlist, leaving out the supplies and the cell's inputs. They are
+brought out as extra ports of a renamed subcircuit, and each is held by a voltage source at the
+level the free cell's operating point gives it before the edge. The Miller part is C_total less
+C_held.
+
+======================  ====================================================
+pin of sg13g2_nor3_2    clamped nets
+======================  ====================================================
+A                       net3, Y
+B                       net2, net3, Y
+C                       Y, net2
+======================  ====================================================
+
+The window ends ten output transitions after the ramp. The output transition is the one the
+arc's tables give at that slew and load. Where the output does not follow the pin in a side
+state, ten reference transitions of the same edge are used, because inner nets still move. No
+window waits for a net that reaches its DC level only through leakage. The end must be the same
+in every run that is compared, because a net fed through a transistor in subthreshold keeps
+drawing charge: C_total of sg13g2_nor3_2 C falling with A=0 and B=1 reads 3.664 fF at a 0.9 ns
+window, 3.636 fF at 2 ns and 3.590 fF at 10 ns, as net2 creeps toward Y.
+
+C_total and C_held are tabulated over the starting slew axis and the reference slew, at the
+reference load, and read between slews by linear interpolation. Load was left out because it
+moved neither value by more than 0.02 fF from 5 fF to 0.4 pF on the states tried. Slew was kept
+because a net left floating by the edge settles where the ramp leaves it: C_total of
+sg13g2_nor3_2 A rising with B=1 and C=0 goes from 5.001 fF at 18.6 ps to 5.093 fF at 2.5 ns, and
+its Miller part from -0.179 fF to -0.089 fF, which is more than 0.05 fF. The report and
+``held.csv`` give the values at the reference slew.
+
+The Miller part is negative where a clamp holds a net that the free cell lets follow the pin. On
+sg13g2_nor3_2 C falling with A=0 and B=1, net2 starts at 1.157 V between two off PMOS and
+falls with C once XP2 turns on, so the clamped copy keeps a fuller channel under XP2 than the
+free cell does.
+
+C-V curves
+----------
+
+``cv.sp`` sweeps the DC bias of the pin from 0 to VDD with a 1 V AC source at 100 MHz, and takes
+C as the imaginary part of the source current over 2 pi f. Three copies of the cell are run at
+each bias: a free one, whose output and inner nets take their DC levels, and two clamped ones,
+with the nets of C_held held at their levels before a rising and before a falling edge. The mean
+of a clamped curve over 0 to VDD is C_held of that edge, because a clamped cell's gate charge
+depends on the pin's voltage alone. At 100 MHz the leakage-held stack nodes float, as they do in
+an edge. The free curve shows the Miller peak near the switching threshold, but its mean is not
+C_total, because at 100 MHz the output follows the bias less than in a settled sweep.
+
+The three curves of a pin and side state share one bias grid. It starts at 13 even points. Each
+round simulates the midpoint of every open interval, and where linear interpolation between the
+interval's ends misses any of the three curves there by more than half of 5 percent or 0.05 fF,
+the midpoint joins the grid and both halves are checked in the next round. Six rounds may split,
+down to 1.5625 mV, and a seventh only checks. A curve that still misses there is listed in
+``misses.txt`` under ``cv:CELL/PIN/STATE`` and must stand in ``signoff/pending``. The grid
+points are written to ``cv.csv`` and each pin and side state is drawn as an SVG plot.
 
 NLDM tables
 -----------
@@ -170,8 +246,12 @@ A small sample of the written library is committed as
 Own checks
 ----------
 
-``pincap verify`` compares the written library and the C_ramp tables with direct ngspice runs of
-``decks/direct_cap.sp``, one point a deck with a step of the ramp over 250 (at most 0.25 ps).
+``pincap verify`` compares the written library and the model tables with direct ngspice runs,
+one point a deck. ``decks/direct_cap.sp`` takes C_ramp with a step of the ramp over 250 (at most
+0.25 ps), then C_total and C_held with a step of the shorter of ramp and transition over 40 (no
+more than 20,000 steps a window). Its window follows the rule of the c_held decks, but takes the
+output transition the run itself measures, so no table under test sets it, and the run fails if
+the window ends past its stop time. ``decks/direct_cv.sp`` runs one C-V bias.
 
 ===============================================  ====================================  ==========
 check                                            bound                                 fails CI
@@ -179,8 +259,16 @@ check                                            bound                          
 each written ``rise_capacitance`` and            5 percent or 0.05 fF, the larger      yes
 ``fall_capacitance`` against the mean of direct
 runs over side states at the reference point
-C_ramp at the points of                          5 percent or 0.05 fF, the larger      yes
+C_ramp at the ``[[c_ramp]]`` points of          5 percent or 0.05 fF, the larger      yes
 ``tests/cases/unseen_points.toml``
+C_total, C_held and Miller of every pin and      5 percent or 0.05 fF, the larger      yes
+edge, mean over side states, at the reference
+point
+C_total, C_held and Miller at the ``[[held]]``   5 percent or 0.05 fF, the larger      yes
+points
+each C-V curve at the ``[[cv]]`` points          5 percent or 0.05 fF, the larger      yes
+mean of each clamped C-V curve over 0 to VDD     5 percent or 0.05 fF, the larger      yes
+against C_held, every pin, edge and side state
 median error of the written capacitances         25 percent                            yes
 against the shipped ones
 OpenSTA loads each net with the written rise     exact                                 yes
@@ -188,7 +276,11 @@ and fall values (``tests/sta_readback.rs``)
 ===============================================  ====================================  ==========
 
 The unseen points lie between the table's axis points, with one in the last interval of each
-axis, for both edges. ``pincap verify`` refuses a point that lies on an axis or outside the table.
+axis, for both edges. The ``[[held]]`` points lie between the slews of the C_total table, at
+loads other than the reference load. The ``[[cv]]`` biases lie between grid points and off every
+multiple of VDD / 1536, the finest point that refinement or its last check can reach.
+``pincap verify`` refuses a point that lies on an axis, on a reachable bias or outside the
+table.
 
 Planted faults
 --------------
@@ -205,6 +297,8 @@ patch                            what it plants                          caught 
                                  the netlist the characteriser reads
 ``swap_rise_fall.patch``         rise and fall capacitance exchanged     ``pincap verify``
                                  on sg13g2_nor3_2 C
+``miller_output_held.patch``     C_total of sg13g2_nor3_2 C taken from   ``pincap verify`` (C_total
+                                 the copy with Y and net2 clamped        and Miller)
 ===============================  ======================================  ===========================
 
 Figures

@@ -9,10 +9,13 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
 use crate::liberty::{parse_liberty, Library};
 use crate::measure::charge::{self, PinCapacitance, RampResult};
+use crate::measure::cv::{self, Curve, CvResult};
+use crate::measure::held::{self, HeldResult};
 use crate::measure::nldm::{self, Arc, ArcTables};
 use crate::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::table::offset_axis;
-use crate::measure::{CellSpec, Edge, Thresholds};
+use crate::measure::{pin_specs, state_code, CellSpec, Edge, PinSpec, Thresholds};
+use crate::plot;
 use crate::pool::Pool;
 
 /// Cells built at this release, in the order they are written.
@@ -139,9 +142,9 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     // C_ramp
     let mut specs = Vec::new();
     for index in 0..cells.len() {
-        specs.extend(charge::specs_of(&cells, index));
+        specs.extend(pin_specs(&cells, index));
     }
-    let output_transition = |spec: &charge::RampSpec, slew: f64, load: f64| -> Option<f64> {
+    let output_transition = |spec: &PinSpec, slew: f64, load: f64| -> Option<f64> {
         arcs.iter()
             .zip(&tables)
             .find(|(arc, _)| arc.cell == spec.cell && arc.pin == spec.pin && arc.input_edge == spec.edge && arc.state == spec.state)
@@ -150,8 +153,28 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let ramps = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     fs::write(models.join("capacitance.csv"), charge::to_csv(&ramps, &cells))?;
 
+    // C_total and C_held
+    let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &reference, &output_transition)?;
+    fs::write(models.join("held.csv"), held::to_csv(&held, &cells))?;
+
+    // C-V curves
+    let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load())?;
+    fs::write(models.join("cv.csv"), cv::to_csv(&curves, &cells)?)?;
+    let plots = models.join("cv");
+    fs::create_dir_all(&plots)?;
+    for result in &curves {
+        let name = format!("{}_{}_{}.svg", cells[result.cell].name(), result.pin, state_code(&result.state));
+        let series: Vec<(&str, Vec<f64>)> = Curve::ALL.iter().map(|curve| Ok((curve.name(), result.grid.curve(*curve)?))).collect::<Result<_>>()?;
+        plot::curves_svg(&plots.join(name), &format!("{} at {}", result.label(&cells), corner.name), "bias (V)", &result.grid.grid, &series)?;
+    }
+
     // library
     let mut misses = Vec::new();
+    for result in &curves {
+        if let Some(miss) = &result.grid.miss {
+            misses.push(format!("{}  {miss}", result.key(&cells)));
+        }
+    }
     let model = library_model(&corner, &cells, &arcs, &tables, &ramps, &slews, units, &mut misses)?;
     let text = writer::write(&model, &shipped)?;
     let library = library_path(&options.build, &corner.name);
@@ -159,7 +182,8 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     fs::write(&library, &text)?;
     fs::write(library.with_file_name("misses.txt"), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
 
-    let report = report(&corner, &reference, &cells, &arcs, &tables, &ramps, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
+    let measured = Measured { arcs: &arcs, tables: &tables, ramps: &ramps, held: &held, curves: &curves };
+    let report = report(&corner, &reference, &cells, &measured, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
     let reports = options.build.join("reports");
     fs::create_dir_all(&reports)?;
     fs::write(reports.join(format!("characterise_{}.txt", corner.name)), &report)?;
@@ -253,14 +277,20 @@ fn library_model(
     Ok(LibraryModel { name: library_name(&corner.name), vdd: corner.vdd, cells: models })
 }
 
+struct Measured<'a> {
+    arcs: &'a [Arc],
+    tables: &'a [ArcTables],
+    ramps: &'a [RampResult],
+    held: &'a [HeldResult],
+    curves: &'a [CvResult],
+}
+
 #[allow(clippy::too_many_arguments)]
 fn report(
     corner: &Corner,
     reference: &ReferencePoint,
     cells: &[CellSpec],
-    arcs: &[Arc],
-    tables: &[ArcTables],
-    ramps: &[RampResult],
+    measured: &Measured,
     model: &LibraryModel,
     units: writer::Units,
     pool: &Pool,
@@ -280,7 +310,8 @@ fn report(
     )?;
     writeln!(out)?;
     writeln!(out, "{:<34} {:>6} {:>12} {:>10} {:>10}", "arc", "size", "worst centre", "at ns", "at pF")?;
-    for (arc, arc_tables) in arcs.iter().zip(tables) {
+    let Measured { arcs, tables, ramps, held, curves } = measured;
+    for (arc, arc_tables) in arcs.iter().zip(tables.iter()) {
         writeln!(
             out,
             "{:<34} {:>6} {:>11.2}x {:>10.4} {:>10.4}",
@@ -314,6 +345,24 @@ fn report(
         }
     }
     writeln!(out)?;
+    writeln!(out, "C_total and C_held at the reference point, mean over side states")?;
+    writeln!(out, "{:<16} {:<4} {:<5} {:>10} {:>10} {:>10}", "cell", "pin", "edge", "total fF", "held fF", "Miller fF")?;
+    for (index, cell) in cells.iter().enumerate() {
+        for pin in &cell.inputs {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (total, held) = held::pin_means(held, index, pin, edge)?;
+                writeln!(out, "{:<16} {:<4} {:<5} {:>10.4} {:>10.4} {:>10.4}", cell.name(), pin, edge.name(), total * 1e15, held * 1e15, (total - held) * 1e15)?;
+            }
+        }
+    }
+    writeln!(out)?;
+    writeln!(out, "C-V bias grids (free and clamped curves share one grid per pin and side state)")?;
+    writeln!(out, "{:<34} {:>6} {:>7} {:>12}", "pin and side state", "points", "rounds", "worst check")?;
+    for result in curves.iter() {
+        writeln!(out, "{:<34} {:>6} {:>7} {:>11.2}x", result.label(cells), result.grid.grid.len(), result.grid.rounds, result.grid.worst)?;
+    }
+    writeln!(out, "(worst check: linear interpolation at an accepted midpoint as a multiple of half of 5 percent or 0.05 fF)")?;
+    writeln!(out)?;
     let stats = pool.stats();
     writeln!(
         out,
@@ -324,9 +373,9 @@ fn report(
     writeln!(out, "time units of the library: {:e} s, capacitance units: {:e} F", units.time, units.capacitance)?;
     writeln!(out, "wall time: {seconds:.1} s")?;
     if misses.is_empty() {
-        writeln!(out, "tables left out: none")?;
+        writeln!(out, "tables left out and curves listed: none")?;
     } else {
-        writeln!(out, "tables left out:")?;
+        writeln!(out, "tables left out and curves listed:")?;
         for miss in misses {
             writeln!(out, "  {miss}")?;
         }
@@ -339,7 +388,6 @@ mod tests {
     use super::*;
     use crate::kit::CellNetlist;
     use crate::logic::{Expr, Sense, State};
-    use crate::measure::charge::RampSpec;
     use crate::measure::nldm::Sample;
     use crate::measure::table::Table2;
 
@@ -378,7 +426,7 @@ mod tests {
         let arcs = vec![arc(Edge::Rise), arc(Edge::Fall)];
         let tables = vec![filled(Some("sg13g2_inv_1/A/Y/rise: misses")), filled(None)];
         let ramp = |edge: Edge| RampResult {
-            spec: RampSpec { cell: 0, pin: "A".to_string(), edge, state: State::new() },
+            spec: PinSpec { cell: 0, pin: "A".to_string(), edge, state: State::new() },
             table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(),
             reference: 3e-15,
         };

@@ -8,6 +8,9 @@ pub const NLDM: Template = Template { name: "nldm.sp", text: include_str!("../de
 pub const C_RAMP: Template = Template { name: "c_ramp.sp", text: include_str!("../decks/c_ramp.sp") };
 pub const REFERENCE: Template = Template { name: "reference.sp", text: include_str!("../decks/reference.sp") };
 pub const DIRECT_CAP: Template = Template { name: "direct_cap.sp", text: include_str!("../decks/direct_cap.sp") };
+pub const C_HELD: Template = Template { name: "c_held.sp", text: include_str!("../decks/c_held.sp") };
+pub const CV: Template = Template { name: "cv.sp", text: include_str!("../decks/cv.sp") };
+pub const DIRECT_CV: Template = Template { name: "direct_cv.sp", text: include_str!("../decks/direct_cv.sp") };
 
 const POINT_BEGIN: &str = "*@point";
 const POINT_END: &str = "*@end";
@@ -113,7 +116,7 @@ mod tests {
 
     #[test]
     fn shipped_templates_have_title_lines() {
-        for template in [NLDM, C_RAMP, REFERENCE, DIRECT_CAP] {
+        for template in [NLDM, C_RAMP, REFERENCE, DIRECT_CAP, C_HELD, CV, DIRECT_CV] {
             let first = template.text.lines().next().unwrap_or("");
             assert!(!first.trim().is_empty() && !first.starts_with('.'), "{} has no title line", template.name);
             // ngspice starts two model threads unless told otherwise

@@ -225,6 +225,64 @@ impl CellNetlist {
             .cloned()
             .collect()
     }
+
+    /// Nets that a drain or source of a transistor gated by `pin` reaches, in netlist order,
+    /// leaving out the supplies and the cell's inputs, which the bench drives anyway.
+    pub fn gated_nets(&self, pin: &str, inputs: &[String]) -> Result<Vec<String>> {
+        if !self.ports.iter().any(|port| port == pin) {
+            bail!("cell {}: {pin} is not a port", self.name);
+        }
+        let mut nets: Vec<String> = Vec::new();
+        for device in self.transistors.iter().filter(|device| device.gate == pin) {
+            let model = device.model.to_ascii_lowercase();
+            if !(model.ends_with("nmos") || model.ends_with("pmos")) {
+                bail!("cell {}: {} is not a transistor, so the netlist is not flat", self.name, device.name);
+            }
+            for net in [&device.drain, &device.source] {
+                let supply = net.starts_with("VDD") || net.starts_with("VSS");
+                if !supply && !inputs.contains(net) && !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        if nets.is_empty() {
+            bail!("cell {}: no transistor gated by {pin} reaches a net to clamp", self.name);
+        }
+        Ok(nets)
+    }
+
+    /// The subcircuit under a new name with inner nets brought out as extra ports, after the
+    /// kit's own ports.
+    pub fn with_ports(&self, name: &str, nets: &[String]) -> Result<String> {
+        let mut lines = self.text.lines();
+        lines.next();
+        let mut extra = Vec::new();
+        for net in nets {
+            if !self.ports.contains(net) {
+                let used = self.transistors.iter().any(|device| [&device.drain, &device.gate, &device.source].contains(&net));
+                if !used {
+                    bail!("cell {}: net {net} is not in the netlist", self.name);
+                }
+                extra.push(net.as_str());
+            }
+        }
+        let mut text = format!(".subckt {name} {}", self.ports.join(" "));
+        for net in extra {
+            text.push(' ');
+            text.push_str(net);
+        }
+        text.push('\n');
+        for line in lines {
+            text.push_str(line);
+            text.push('\n');
+        }
+        Ok(text)
+    }
+
+    /// Inner nets of `nets`, those that are not ports, in the order given.
+    pub fn inner<'a>(&self, nets: &'a [String]) -> Vec<&'a String> {
+        nets.iter().filter(|net| !self.ports.contains(net)).collect()
+    }
 }
 
 // LEF

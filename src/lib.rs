@@ -5,4 +5,5 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
+pub mod plot;
 pub mod pool;

@@ -8,7 +8,7 @@ use clap::{Parser, Subcommand};
 use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, Options, CELLS, CORNER};
 use pincap::kit::Kit;
 use pincap::liberty::parse_liberty;
-use pincap::measure::direct::{self, UnseenPoints};
+use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::reference::ReferencePoint;
 use pincap::measure::Thresholds;
 use pincap::pool::Pool;
@@ -81,14 +81,21 @@ fn run(cli: Cli) -> Result<bool> {
             let text = fs::read_to_string(&path).with_context(|| format!("cannot read the written library {}", path.display()))?;
             let written = parse_liberty(&text).map_err(|error| anyhow!("{}: {error}", path.display()))?;
             let models = models_dir(&build, &corner.name);
-            let reference_text = fs::read_to_string(models.join("reference.csv")).context("cannot read reference.csv")?;
-            let reference = ReferencePoint::from_csv(&reference_text)?;
-            let capacitance_csv = fs::read_to_string(models.join("capacitance.csv")).context("cannot read capacitance.csv")?;
+            let read = |name: &str| -> Result<String> {
+                let path = models.join(name);
+                fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
+            };
+            let models = Models {
+                reference: ReferencePoint::from_csv(&read("reference.csv")?)?,
+                capacitance_csv: read("capacitance.csv")?,
+                held_csv: read("held.csv")?,
+                cv_csv: read("cv.csv")?,
+            };
             let unseen = UnseenPoints::read(&points)?;
             let names: Vec<String> = written.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect();
             let cells = cell_specs(&kit, &shipped, &names)?;
             let pool = Pool::new(jobs, &build, kit.sim_env())?;
-            let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &reference, &capacitance_csv, &unseen)?;
+            let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen)?;
             let reports = build.join("reports");
             fs::create_dir_all(&reports)?;
             fs::write(reports.join(format!("verify_{}.txt", corner.name)), &verdict.report)?;

@@ -1,45 +1,15 @@
-use std::path::PathBuf;
+mod common;
 
-use pincap::characterise::{cell_specs, shipped_library};
-use pincap::kit::{Corner, Kit, KIT_NAME};
-use pincap::measure::charge::{self, RampSpec};
+use common::{setup, Setup, EPS_OX, TOX_NMOS, TOX_PMOS};
+use pincap::measure::charge;
 use pincap::measure::direct::bound_ratio;
-use pincap::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
-use pincap::measure::{CellSpec, Thresholds};
-use pincap::pool::Pool;
+use pincap::measure::reference::REFERENCE_CELL;
+use pincap::measure::{pin_specs, CellSpec, PinSpec};
 
-struct Setup {
-    _build: tempfile::TempDir,
-    pool: Pool,
-    corner: Corner,
-    thresholds: Thresholds,
-    point: ReferencePoint,
-    cells: Vec<CellSpec>,
-}
-
-/// The kit, a pool in a folder of its own, and the reference point run on it.
-fn setup(cells: &[&str]) -> Setup {
-    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2"));
-    let kit = Kit::open(&root, KIT_NAME).unwrap();
-    let build = tempfile::tempdir().unwrap();
-    let pool = Pool::new(2, build.path(), kit.sim_env()).unwrap();
-    let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(&kit, &corner).unwrap();
-    let thresholds = Thresholds::from_header(&shipped).unwrap();
-    let inverter = kit.cell(REFERENCE_CELL).unwrap();
-    let results = pool.run(&[reference::job(&corner, &thresholds, &inverter).unwrap()]).unwrap();
-    let point = reference::from_records(&results[0], &thresholds, corner.vdd).unwrap();
-    let names: Vec<String> = cells.iter().map(|cell| cell.to_string()).collect();
-    let cells = cell_specs(&kit, &shipped, &names).unwrap();
-    Setup { _build: build, pool, corner, thresholds, point, cells }
-}
-
-/// Four inv_1 gates as oxide capacitors: eps_ox W L / tox, with toxo of the kit's PSP
-/// parameters (2.2404 nm NMOS, 1.9704 nm PMOS) and the netlist's 0.74 um and 1.12 um by 0.13 um.
+/// Four inv_1 gates as oxide capacitors, with the netlist's 0.74 um and 1.12 um by 0.13 um.
 fn four_inverter_gates() -> f64 {
-    let eps_ox = 3.9 * 8.854e-12;
-    let nmos = eps_ox * 0.74e-6 * 0.13e-6 / 2.2404e-9;
-    let pmos = eps_ox * 1.12e-6 * 0.13e-6 / 1.9704e-9;
+    let nmos = EPS_OX * 0.74e-6 * 0.13e-6 / TOX_NMOS;
+    let pmos = EPS_OX * 1.12e-6 * 0.13e-6 / TOX_PMOS;
     4.0 * (nmos + pmos)
 }
 
@@ -64,11 +34,11 @@ fn the_reference_load_is_near_four_inverter_gates() {
 fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
     let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&["sg13g2_nor3_2"]);
 
-    let specs: Vec<RampSpec> = charge::specs_of(&cells, 0).into_iter().filter(|spec| spec.pin == "C").collect();
+    let specs: Vec<PinSpec> = pin_specs(&cells, 0).into_iter().filter(|spec| spec.pin == "C").collect();
     assert_eq!(specs.len(), 8);
     let slews = [point.rise_transition.min(point.fall_transition), point.rise_transition.max(point.fall_transition) * 1.5];
     let loads = |_: &CellSpec| vec![point.load() * 0.5, point.load() * 2.0];
-    let expected = |spec: &RampSpec, _: f64, _: f64| Some(point.slew(spec.edge));
+    let expected = |spec: &PinSpec, _: f64, _: f64| Some(point.slew(spec.edge));
     let results = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads, &point, &expected).unwrap();
     let all: Vec<&charge::RampResult> = results.iter().collect();
     let capacitance = charge::pin_capacitance(&all).unwrap();

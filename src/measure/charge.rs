@@ -2,47 +2,16 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::reference::ReferencePoint;
 use super::table::Table2;
-use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, Thresholds, T_START};
+use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
-use crate::logic::{states, State};
 use crate::pool::{Job, Pool, Records};
-
-/// C_ramp of one pin, input edge and side state.
-#[derive(Debug, Clone)]
-pub struct RampSpec {
-    pub cell: usize,
-    pub pin: String,
-    pub edge: Edge,
-    pub state: State,
-}
-
-impl RampSpec {
-    pub fn label(&self, cells: &[CellSpec]) -> String {
-        format!("{}/{}/{}/{}", cells[self.cell].name(), self.pin, self.edge.name(), state_label(&self.state))
-    }
-}
 
 #[derive(Debug, Clone)]
 pub struct RampResult {
-    pub spec: RampSpec,
+    pub spec: PinSpec,
     pub table: Table2,
     pub reference: f64,
-}
-
-/// Every pin of a cell, both input edges and every side state.
-pub fn specs_of(cells: &[CellSpec], index: usize) -> Vec<RampSpec> {
-    let cell = &cells[index];
-    let mut specs = Vec::new();
-    for pin in &cell.inputs {
-        let sides: Vec<String> = cell.inputs.iter().filter(|name| *name != pin).cloned().collect();
-        for edge in [Edge::Rise, Edge::Fall] {
-            for state in states(&sides) {
-                specs.push(RampSpec { cell: index, pin: pin.clone(), edge, state });
-            }
-        }
-    }
-    specs
 }
 
 pub struct RampPoint {
@@ -114,11 +83,11 @@ pub fn characterise(
     corner: &Corner,
     thresholds: &Thresholds,
     cells: &[CellSpec],
-    specs: &[RampSpec],
+    specs: &[PinSpec],
     slews: &[f64],
     loads_of: &dyn Fn(&CellSpec) -> Vec<f64>,
     reference: &ReferencePoint,
-    output_transition: &dyn Fn(&RampSpec, f64, f64) -> Option<f64>,
+    output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
 ) -> Result<Vec<RampResult>> {
     let mut jobs = Vec::new();
     let mut plans: Vec<(Vec<f64>, Vec<f64>)> = Vec::new();
@@ -142,8 +111,7 @@ pub fn characterise(
             input_edge: spec.edge,
             state: spec.state.clone(),
         };
-        let state_code: String = spec.state.values().map(|high| if *high { '1' } else { '0' }).collect();
-        let name = format!("c_ramp_{}_{}_{}_{}", cell.name(), spec.pin, spec.edge.name(), if state_code.is_empty() { "x".to_string() } else { state_code });
+        let name = format!("c_ramp_{}", spec.job_name(cells));
         jobs.push(job(&name, &bench, &points)?);
         let ramps: Vec<f64> = points.iter().map(|point| thresholds.ramp(point.slew, spec.edge)).collect();
         plans.push((loads, ramps));

@@ -7,13 +7,17 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
 use super::charge::{capacitance, table_from_csv};
+use super::cv::{self, Curve, CvSample, FREQUENCY};
+use super::held::{self, Copies};
+use super::nldm::rough_transition;
 use super::reference::ReferencePoint;
-use super::{state_label, Bench, CellSpec, Edge, Thresholds, T_START};
-use crate::deck::{spice, vars, DIRECT_CAP};
+use super::table::interpolate;
+use super::{check_steps, side_states, state_code, state_label, Bench, CellSpec, Edge, Thresholds, T_START};
+use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV};
 use crate::kit::Corner;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
-use crate::logic::{states, State};
+use crate::logic::State;
 use crate::pool::{Job, Pool};
 
 /// The bound of the specification on capacitance: 5 percent or 0.05 fF, the larger.
@@ -36,8 +40,11 @@ pub fn bound_ratio(model: f64, direct: f64) -> f64 {
 #[serde(deny_unknown_fields)]
 pub struct UnseenPoints {
     pub c_ramp: Vec<UnseenRamp>,
+    pub held: Vec<UnseenRamp>,
+    pub cv: Vec<UnseenBias>,
 }
 
+/// A slew and load between axis points, for C_ramp or for C_total and C_held.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct UnseenRamp {
@@ -49,17 +56,38 @@ pub struct UnseenRamp {
     pub load_pf: f64,
 }
 
+/// A bias between C-V grid points.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnseenBias {
+    pub cell: String,
+    pub pin: String,
+    pub state: String,
+    pub curve: String,
+    pub bias_v: f64,
+}
+
 impl UnseenPoints {
     pub fn read(path: &Path) -> Result<UnseenPoints> {
         let text = fs::read_to_string(path).with_context(|| format!("cannot read the unseen points {}", path.display()))?;
         let points: UnseenPoints = toml::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
-        if points.c_ramp.is_empty() {
-            bail!("{} lists no C_ramp points", path.display());
+        for (name, count) in [("c_ramp", points.c_ramp.len()), ("held", points.held.len()), ("cv", points.cv.len())] {
+            if count == 0 {
+                bail!("{} lists no {name} points", path.display());
+            }
         }
-        for point in &points.c_ramp {
+        for point in points.c_ramp.iter().chain(&points.held) {
             Edge::parse(&point.edge)?;
+            parse_state(&point.state)?;
             if !(point.slew_ns > 0.0 && point.load_pf > 0.0) {
                 bail!("unseen point {point:?} needs a positive slew and load");
+            }
+        }
+        for point in &points.cv {
+            Curve::parse(&point.curve)?;
+            parse_state(&point.state)?;
+            if !point.bias_v.is_finite() {
+                bail!("unseen point {point:?} needs a bias");
             }
         }
         Ok(points)
@@ -123,49 +151,133 @@ pub fn median(values: &[f64]) -> Option<f64> {
     Some(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
 }
 
-struct DirectPoint {
-    bench_cell: usize,
-    pin: String,
-    edge: Edge,
-    state: State,
-    slew: f64,
-    load: f64,
+pub struct DirectPoint {
+    pub cell: usize,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: State,
+    pub slew: f64,
+    pub load: f64,
 }
 
-fn job(name: &str, bench: &Bench, slew: f64, load: f64) -> Result<(Job, f64)> {
-    let ramp = bench.thresholds.ramp(slew, bench.input_edge);
+/// C_ramp, C_total and C_held of one direct run.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DirectValues {
+    pub ramp: f64,
+    pub total: f64,
+    pub held: f64,
+}
+
+impl DirectValues {
+    pub fn miller(&self) -> f64 {
+        self.total - self.held
+    }
+}
+
+/// Most steps of a direct run's window; past that the step grows with the window.
+pub const WINDOW_STEPS: f64 = 20_000.0;
+
+fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint) -> Result<(Job, f64)> {
+    let thresholds = bench.thresholds;
+    let vdd = bench.corner.vdd;
+    let ramp = thresholds.ramp(slew, bench.input_edge);
     let step = direct_step(ramp);
     let t_end = T_START + ramp;
+
+    // the window runs ten output transitions past the ramp, as in the c_held decks, but the
+    // transition is the one this run measures; a rough one only bounds the run
+    let (window, stop, transition) = match bench.output_edge()? {
+        Some(output_edge) => {
+            let (first, second) = thresholds.slew_crossings(output_edge, vdd);
+            let lines = [
+                format!("meas tran output_transition trig v({output}) val={first} {edge}=1 targ v({output}) val={second} {edge}=1", output = bench.cell.output, edge = output_edge.name()),
+                format!("let window_end = {} + 10 * {} * output_transition", spice(t_end), thresholds.slew_derate),
+            ];
+            // a slow input slows the output too, so the bound takes the ramp as well
+            let rough = rough_transition(load);
+            (lines.join("\n"), t_end + 15.0 * (rough + ramp), rough)
+        }
+        None => {
+            let end = t_end + 10.0 * reference.slew(bench.input_edge);
+            (format!("let window_end = {}", spice(end)), end + 0.05 * ramp, reference.slew(bench.input_edge))
+        }
+    };
+    let window_step = (ramp.min(transition) / 40.0).max((stop - T_START) / WINDOW_STEPS);
+    check_steps(name, step, t_end + 0.05 * ramp)?;
+    check_steps(name, window_step, stop)?;
+
+    let copies = Copies::new(bench.cell, &bench.pin)?;
     let mut fields = bench.globals()?;
+    fields.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
     fields.extend(vars([
         ("load", spice(load)),
         ("step", spice(step)),
-        ("stop", spice(t_end + 0.05 * ramp)),
+        ("ramp_stop", spice(t_end + 0.05 * ramp)),
+        ("window_step", spice(window_step)),
+        ("stop", spice(stop)),
+        ("window", window),
         ("t_base", spice(0.5 * T_START)),
         ("t_end", spice(t_end)),
     ]));
     let deck = DIRECT_CAP.render(&fields, &[])?;
-    Ok((Job { name: name.to_string(), deck, records: vec!["base".to_string(), "charge".to_string()] }, ramp))
+    let records = ["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"].iter().map(|name| name.to_string()).collect();
+    Ok((Job { name: name.to_string(), deck, records }, stop))
 }
 
-fn run_direct(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], points: &[DirectPoint]) -> Result<Vec<f64>> {
+/// Runs one direct deck for each point.
+pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], reference: &ReferencePoint, points: &[DirectPoint]) -> Result<Vec<DirectValues>> {
     let mut jobs = Vec::new();
-    let mut ramps = Vec::new();
+    let mut stops = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let cell = &cells[point.bench_cell];
+        let cell = &cells[point.cell];
         let bench = Bench { corner, thresholds, cell, pin: point.pin.clone(), input_edge: point.edge, state: point.state.clone() };
-        let (job, ramp) = job(&format!("direct_cap_{}_{}_{}_{index}", cell.name(), point.pin, point.edge.name()), &bench, point.slew, point.load)?;
+        let name = format!("direct_cap_{}_{}_{}_{}_{index}", cell.name(), point.pin, point.edge.name(), state_code(&point.state));
+        let (job, stop) = job(&name, &bench, point.slew, point.load, reference)?;
         jobs.push(job);
-        ramps.push(ramp);
+        stops.push(stop);
     }
     let results = pool.run(&jobs)?;
     results
         .iter()
-        .zip(points.iter().zip(&ramps))
-        .map(|(records, (point, ramp))| {
-            let charge = records.get("charge").copied().ok_or_else(|| anyhow!("record charge is missing"))?;
-            let base = records.get("base").copied().ok_or_else(|| anyhow!("record base is missing"))?;
-            capacitance(point.edge, charge, base, *ramp, corner.vdd)
+        .zip(points.iter().zip(&stops))
+        .map(|(records, (point, stop))| {
+            let get = |name: &str| records.get(name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
+            let ramp = thresholds.ramp(point.slew, point.edge);
+            // ngspice ends an integral at the stop time without a word, so a window past it fails here
+            let window_end = get("window_end")?;
+            if !(window_end > T_START + ramp && window_end <= *stop) {
+                bail!("{} {}: the window ends at {window_end:e} s, outside the run's {:e} to {stop:e} s", cells[point.cell].name(), point.pin, T_START + ramp);
+            }
+            let window = window_end - T_START;
+            Ok(DirectValues {
+                ramp: capacitance(point.edge, get("charge")?, get("base")?, ramp, corner.vdd)?,
+                total: capacitance(point.edge, get("charge_total")?, get("base_total")?, window, corner.vdd)?,
+                held: capacitance(point.edge, get("charge_held")?, get("base_held")?, window, corner.vdd)?,
+            })
+        })
+        .collect()
+}
+
+/// Runs one direct C-V deck for each bias and returns the three curves there.
+pub fn run_biases(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], load: f64, points: &[(usize, String, State, f64)]) -> Result<Vec<CvSample>> {
+    let mut jobs = Vec::new();
+    for (index, (cell_index, pin, state, bias)) in points.iter().enumerate() {
+        let cell = &cells[*cell_index];
+        let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: Edge::Rise, state: state.clone() };
+        let copies = Copies::new(cell, pin)?;
+        let mut fields = bench.globals()?;
+        fields.extend(copies.fields(cell, pin, &["rise", "fall"]));
+        fields.extend(vars([("load", spice(load)), ("frequency", spice(FREQUENCY)), ("bias", format!("{bias:.9}"))]));
+        let name = format!("direct_cv_{}_{pin}_{}_{index}", cell.name(), state_code(state));
+        let deck = DIRECT_CV.render(&fields, &[])?;
+        jobs.push(Job { name, deck, records: vec!["free".to_string(), "rise".to_string(), "fall".to_string()] });
+    }
+    let results = pool.run(&jobs)?;
+    results
+        .iter()
+        .map(|records| {
+            let get = |name: &str| records.get(name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
+            Ok(CvSample { free: get("free")?, rise: get("rise")?, fall: get("fall")? })
         })
         .collect()
 }
@@ -177,8 +289,16 @@ pub struct Verdict {
     pub passed: bool,
 }
 
-/// Compares the written library and the C_ramp tables with direct runs, and the written
-/// capacitances with the shipped ones.
+/// The tables pincap characterise wrote for a corner, as text.
+pub struct Models {
+    pub reference: ReferencePoint,
+    pub capacitance_csv: String,
+    pub held_csv: String,
+    pub cv_csv: String,
+}
+
+/// Compares the written library and the model tables with direct runs, the clamped C-V
+/// integrals with C_held, and the written capacitances with the shipped ones.
 #[allow(clippy::too_many_arguments)]
 pub fn verify(
     pool: &Pool,
@@ -187,17 +307,19 @@ pub fn verify(
     cells: &[CellSpec],
     written: &Group,
     shipped: &Group,
-    reference: &ReferencePoint,
-    capacitance_csv: &str,
+    models: &Models,
     unseen: &UnseenPoints,
 ) -> Result<Verdict> {
+    let reference = &models.reference;
     let units = Units::from_header(written)?;
+    let held_rows = held::rows_from_csv(&models.held_csv)?;
     let cell_index = |name: &str| cells.iter().position(|cell| cell.name() == name).ok_or_else(|| anyhow!("cell {name} is not characterised"));
 
-    // Liberty rise and fall capacitance at the reference point
+    // Liberty rise and fall capacitance, and C_total and C_held, at the reference point
     let mut points = Vec::new();
     let mut owners = Vec::new();
     let mut written_values = Vec::new();
+    let mut held_means = Vec::new();
     let mut written_cells = 0;
     for cell in written.groups_of("cell") {
         written_cells += 1;
@@ -214,18 +336,17 @@ pub fn verify(
                     .and_then(|value| value.as_f64())
                     .ok_or_else(|| anyhow!("{name} {pin_name} has no {attribute}"))?;
                 written_values.push((name.to_string(), pin_name.clone(), attribute, value * units.capacitance));
-                let sides: Vec<String> = cells[index].inputs.iter().filter(|input| **input != pin_name).cloned().collect();
                 let first = points.len();
-                for state in states(&sides) {
-                    points.push(DirectPoint {
-                        bench_cell: index,
-                        pin: pin_name.clone(),
-                        edge,
-                        state,
-                        slew: reference.slew(edge),
-                        load: reference.load(),
-                    });
+                let (mut total, mut held) = (0.0, 0.0);
+                let states = side_states(&cells[index], &pin_name);
+                for state in &states {
+                    let (slews, totals, helds) = held::table_of(&held_rows, name, &pin_name, edge, &state_label(state))?;
+                    total += interpolate(&slews, &totals, reference.slew(edge));
+                    held += interpolate(&slews, &helds, reference.slew(edge));
+                    points.push(DirectPoint { cell: index, pin: pin_name.clone(), edge, state: state.clone(), slew: reference.slew(edge), load: reference.load() });
                 }
+                let count = states.len() as f64;
+                held_means.push((format!("{name}/{pin_name}/{}", edge.name()), total / count, held / count));
                 owners.push((written_values.len() - 1, first..points.len()));
             }
         }
@@ -241,36 +362,101 @@ pub fn verify(
         let index = cell_index(&point.cell)?;
         let edge = Edge::parse(&point.edge)?;
         let state = parse_state(&point.state)?;
-        let table = table_from_csv(capacitance_csv, &point.cell, &point.pin, edge, &state_label(&state))?;
+        let table = table_from_csv(&models.capacitance_csv, &point.cell, &point.pin, edge, &state_label(&state))?;
         let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
         for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
-            if axis.iter().any(|grid| (grid - value).abs() <= 1e-6 * grid.abs()) {
-                bail!("unseen point {point:?}: the {what} lies on the table's axis");
-            }
-            if value > *axis.last().unwrap_or(&0.0) || value < axis[0] {
-                bail!("unseen point {point:?}: the {what} lies outside the table");
-            }
+            off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
         }
         table_values.push(table.lookup(slew, load));
-        points.push(DirectPoint { bench_cell: index, pin: point.pin.clone(), edge, state, slew, load });
+        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }
 
-    let direct = run_direct(pool, corner, thresholds, cells, &points)?;
+    // C_total and C_held slew tables at unseen points
+    let held_start = points.len();
+    let mut held_values = Vec::new();
+    for point in &unseen.held {
+        let index = cell_index(&point.cell)?;
+        let edge = Edge::parse(&point.edge)?;
+        let state = parse_state(&point.state)?;
+        let (slews, totals, helds) = held::table_of(&held_rows, &point.cell, &point.pin, edge, &state_label(&state))?;
+        let slew = point.slew_ns * 1e-9;
+        off_axis(&slews, slew).map_err(|why| anyhow!("unseen point {point:?}: the slew {why}"))?;
+        held_values.push((interpolate(&slews, &totals, slew), interpolate(&slews, &helds, slew)));
+        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load: point.load_pf * 1e-12 });
+    }
+
+    // C-V curves at unseen biases
+    let mut bias_points = Vec::new();
+    let mut bias_values = Vec::new();
+    for point in &unseen.cv {
+        let index = cell_index(&point.cell)?;
+        let state = parse_state(&point.state)?;
+        let curve = Curve::parse(&point.curve)?;
+        let (biases, values) = cv::curve_from_csv(&models.cv_csv, &point.cell, &point.pin, &state_label(&state), curve)?;
+        unseen_bias(point.bias_v, corner.vdd, &biases).map_err(|why| anyhow!("unseen point {point:?}: the bias {why}"))?;
+        bias_values.push(cv::value_at(&biases, &values, point.bias_v));
+        bias_points.push((index, point.pin.clone(), state, point.bias_v));
+    }
+
+    let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
+    let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
 
     let mut comparisons = Vec::new();
-    for (value_index, range) in owners {
+    for ((value_index, range), (item, total, held)) in owners.into_iter().zip(held_means) {
         let (cell, pin, attribute, value) = &written_values[value_index];
         let runs = &direct[range];
-        let mean = runs.iter().sum::<f64>() / runs.len() as f64;
-        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean });
+        let count = runs.len() as f64;
+        let mean = |pick: fn(&DirectValues) -> f64| runs.iter().map(pick).sum::<f64>() / count;
+        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean(|run| run.ramp) });
+        comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: total, direct: mean(|run| run.total) });
+        comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: held, direct: mean(|run| run.held) });
+        comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: mean(DirectValues::miller) });
     }
-    for ((point, value), measured) in unseen.c_ramp.iter().zip(&table_values).zip(&direct[table_start..]) {
+    for ((point, value), measured) in unseen.c_ramp.iter().zip(&table_values).zip(&direct[table_start..held_start]) {
         comparisons.push(Comparison {
             quantity: "c_ramp".to_string(),
             item: format!("{}/{}/{}/{} at {} ns, {} pF", point.cell, point.pin, point.edge, point.state, point.slew_ns, point.load_pf),
             model: *value,
-            direct: *measured,
+            direct: measured.ramp,
         });
+    }
+    for ((point, (total, held)), measured) in unseen.held.iter().zip(&held_values).zip(&direct[held_start..]) {
+        let item = format!("{}/{}/{}/{} at {} ns, {} pF", point.cell, point.pin, point.edge, point.state, point.slew_ns, point.load_pf);
+        comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: *total, direct: measured.total });
+        comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: *held, direct: measured.held });
+        comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
+    }
+    for ((point, value), measured) in unseen.cv.iter().zip(&bias_values).zip(&direct_biases) {
+        comparisons.push(Comparison {
+            quantity: format!("cv_{}", point.curve),
+            item: format!("{}/{}/{} at {} V", point.cell, point.pin, point.state, point.bias_v),
+            model: *value,
+            direct: measured.get(Curve::parse(&point.curve)?),
+        });
+    }
+
+    // the clamped C-V mean over the swing against C_held, every pin, edge and state
+    for cell in written.groups_of("cell") {
+        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
+        let index = cell_index(name)?;
+        for pin in &cells[index].inputs {
+            for state in side_states(&cells[index], pin) {
+                let label = state_label(&state);
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let (biases, values) = cv::curve_from_csv(&models.cv_csv, name, pin, &label, Curve::clamped(edge))?;
+                    if biases[0].abs() > 1e-9 || (biases[biases.len() - 1] - corner.vdd).abs() > 1e-9 {
+                        bail!("cv.csv: the {} curve of {name} {pin} {label} does not span 0 to {} V", Curve::clamped(edge).name(), corner.vdd);
+                    }
+                    let (slews, _, helds) = held::table_of(&held_rows, name, pin, edge, &label)?;
+                    comparisons.push(Comparison {
+                        quantity: "cv_integral".to_string(),
+                        item: format!("{name}/{pin}/{}/{label}", edge.name()),
+                        model: cv::mean_over_swing(&biases, &values)?,
+                        direct: interpolate(&slews, &helds, reference.slew(edge)),
+                    });
+                }
+            }
+        }
     }
 
     // written against shipped
@@ -294,12 +480,13 @@ pub fn verify(
     let mut report = String::new();
     writeln!(report, "pincap verify at {}", corner.name)?;
     writeln!(report, "bound: {:.0} percent or {:.2} fF, the larger; shipped median at most {:.0} percent", BOUND_RELATIVE * 100.0, BOUND_ABSOLUTE * 1e15, SHIPPED_MEDIAN * 100.0)?;
+    writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held, both from the models")?;
     writeln!(report)?;
-    writeln!(report, "{:<18} {:<56} {:>10} {:>10} {:>8} {:>6}", "quantity", "item", "model fF", "direct fF", "error %", "bound")?;
+    writeln!(report, "{:<18} {:<64} {:>10} {:>10} {:>8} {:>6}", "quantity", "item", "model fF", "direct fF", "error %", "bound")?;
     for comparison in &comparisons {
         writeln!(
             report,
-            "{:<18} {:<56} {:>10.4} {:>10.4} {:>8.2} {:>5.2}x{}",
+            "{:<18} {:<64} {:>10.4} {:>10.4} {:>8.2} {:>5.2}x{}",
             comparison.quantity,
             comparison.item,
             comparison.model * 1e15,
@@ -316,7 +503,7 @@ pub fn verify(
     }
     for (quantity, list) in &by_quantity {
         if let Some(worst) = worst(list) {
-            writeln!(report, "worst {quantity}: {} at {:+.2} % ({:.2} of the bound)", worst.item, worst.error_percent(), worst.ratio())?;
+            writeln!(report, "worst {quantity}: {} at {:+.2} % ({:.2} of the bound) over {} values", worst.item, worst.error_percent(), worst.ratio(), list.len())?;
         }
     }
     writeln!(report)?;
@@ -337,6 +524,26 @@ pub fn verify(
     }
     writeln!(report, "{}", if passed { "verify PASS" } else { "verify FAIL" })?;
     Ok(Verdict { comparisons, shipped_median, report, passed })
+}
+
+/// An unseen bias must lie inside the curve, on none of its points and on no point that
+/// refinement or its checks could add.
+pub fn unseen_bias(bias: f64, vdd: f64, biases: &[f64]) -> std::result::Result<(), String> {
+    if cv::on_reachable_grid(bias, vdd) {
+        return Err("lies on a point that C-V refinement can reach".to_string());
+    }
+    off_axis(biases, bias)
+}
+
+/// An unseen value must lie inside an axis and on none of its points.
+pub fn off_axis(axis: &[f64], value: f64) -> std::result::Result<(), String> {
+    if axis.iter().any(|grid| (grid - value).abs() <= 1e-6 * grid.abs().max(1e-3 * value.abs())) {
+        return Err("lies on the table's axis".to_string());
+    }
+    if axis.is_empty() || value > axis[axis.len() - 1] || value < axis[0] {
+        return Err("lies outside the table".to_string());
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -387,6 +594,57 @@ mod tests {
         assert!(parse_state("A=2").is_err());
         assert!(parse_state("A").is_err());
         assert!(parse_state("no side inputs").unwrap().is_empty());
+    }
+
+    #[test]
+    fn unseen_values_off_and_on_the_axis() {
+        let axis = [0.1, 0.2, 0.4];
+        assert!(off_axis(&axis, 0.3).is_ok());
+        assert!(off_axis(&axis, 0.399).is_ok());
+        assert!(off_axis(&axis, 0.2).is_err());
+        assert!(off_axis(&axis, 0.41).is_err());
+        assert!(off_axis(&axis, 0.05).is_err());
+        assert!(off_axis(&[], 0.3).is_err());
+    }
+
+    #[test]
+    fn an_unseen_bias_on_a_reachable_point_is_refused() {
+        let grid: Vec<f64> = (0..=12).map(|step| 0.1 * step as f64).collect();
+        assert!(unseen_bias(0.4337, 1.2, &grid).is_ok());
+        // 0.45 V is a midpoint that one split adds, and 0.4375 V one that four splits add
+        assert!(unseen_bias(0.45, 1.2, &grid).unwrap_err().contains("refinement"));
+        assert!(unseen_bias(0.4375, 1.2, &grid).is_err());
+        assert!(unseen_bias(1.2513, 1.2, &grid).unwrap_err().contains("outside"));
+    }
+
+    const POINTS: &str = "[[c_ramp]]\ncell = \"c\"\npin = \"A\"\nedge = \"rise\"\nstate = \"B=1\"\nslew_ns = 0.1\nload_pf = 0.01\n\n\
+        [[held]]\ncell = \"c\"\npin = \"A\"\nedge = \"fall\"\nstate = \"B=1\"\nslew_ns = 0.1\nload_pf = 0.01\n\n\
+        [[cv]]\ncell = \"c\"\npin = \"A\"\nstate = \"B=1\"\ncurve = \"free\"\nbias_v = 0.4337\n";
+
+    #[test]
+    fn a_point_file_with_every_section_reads() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("points.toml");
+        fs::write(&path, POINTS).unwrap();
+        let points = UnseenPoints::read(&path).unwrap();
+        assert_eq!((points.c_ramp.len(), points.held.len(), points.cv.len()), (1, 1, 1));
+    }
+
+    #[test]
+    fn a_point_file_short_of_a_section_or_with_a_bad_value_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("points.toml");
+        for broken in [
+            POINTS.replace("[[cv]]", "[[unknown]]"),
+            POINTS[..POINTS.find("[[cv]]").unwrap()].to_string(),
+            POINTS.replace("curve = \"free\"", "curve = \"held\""),
+            POINTS.replace("edge = \"fall\"", "edge = \"down\""),
+            POINTS.replace("state = \"B=1\"\ncurve", "state = \"B\"\ncurve"),
+            POINTS.replace("bias_v = 0.4337", "bias_v = \"high\""),
+        ] {
+            fs::write(&path, &broken).unwrap();
+            assert!(UnseenPoints::read(&path).is_err(), "{broken}");
+        }
     }
 
     #[test]

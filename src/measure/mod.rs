@@ -1,5 +1,7 @@
 pub mod charge;
+pub mod cv;
 pub mod direct;
+pub mod held;
 pub mod nldm;
 pub mod reference;
 pub mod table;
@@ -9,7 +11,7 @@ use anyhow::{anyhow, bail, Result};
 use crate::deck::{spice, vars, Vars};
 use crate::kit::{CellNetlist, Corner};
 use crate::liberty::Group;
-use crate::logic::{Expr, State};
+use crate::logic::{states, Expr, State};
 
 /// Every deck starts its edge here, after the operating point.
 pub const T_START: f64 = 50e-12;
@@ -216,6 +218,18 @@ pub struct Bench<'a> {
 }
 
 impl Bench<'_> {
+    /// The output edge where the output follows the pin in this state, else None.
+    pub fn output_edge(&self) -> Result<Option<Edge>> {
+        let level = |high: bool| {
+            let mut state = self.state.clone();
+            state.insert(self.pin.clone(), high);
+            self.cell.function.eval(&state)
+        };
+        let before = level(self.input_edge == Edge::Fall)?;
+        let after = level(self.input_edge == Edge::Rise)?;
+        Ok((before != after).then_some(if after { Edge::Rise } else { Edge::Fall }))
+    }
+
     /// Fields shared by the nldm, c_ramp and direct_cap decks.
     pub fn globals(&self) -> Result<Vars> {
         let vdd = self.corner.vdd;
@@ -261,6 +275,54 @@ impl Bench<'_> {
         ]);
         Ok(fields)
     }
+}
+
+/// One pin of a cell, one input edge and one side state.
+#[derive(Debug, Clone)]
+pub struct PinSpec {
+    pub cell: usize,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: State,
+}
+
+impl PinSpec {
+    pub fn label(&self, cells: &[CellSpec]) -> String {
+        format!("{}/{}/{}/{}", cells[self.cell].name(), self.pin, self.edge.name(), state_label(&self.state))
+    }
+
+    /// A job name part such as sg13g2_nor3_2_C_rise_01.
+    pub fn job_name(&self, cells: &[CellSpec]) -> String {
+        format!("{}_{}_{}_{}", cells[self.cell].name(), self.pin, self.edge.name(), state_code(&self.state))
+    }
+}
+
+/// Every pin of a cell, both input edges and every side state.
+pub fn pin_specs(cells: &[CellSpec], index: usize) -> Vec<PinSpec> {
+    let cell = &cells[index];
+    let mut specs = Vec::new();
+    for pin in &cell.inputs {
+        for edge in [Edge::Rise, Edge::Fall] {
+            for state in side_states(cell, pin) {
+                specs.push(PinSpec { cell: index, pin: pin.clone(), edge, state });
+            }
+        }
+    }
+    specs
+}
+
+/// Every level of the other inputs of `pin`.
+pub fn side_states(cell: &CellSpec, pin: &str) -> Vec<State> {
+    let sides: Vec<String> = cell.inputs.iter().filter(|name| *name != pin).cloned().collect();
+    states(&sides)
+}
+
+/// Side levels as bits in pin order, or x for a cell with one input.
+pub fn state_code(state: &State) -> String {
+    if state.is_empty() {
+        return "x".to_string();
+    }
+    state.values().map(|high| if *high { '1' } else { '0' }).collect()
 }
 
 pub fn state_label(state: &State) -> String {

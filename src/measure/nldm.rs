@@ -279,13 +279,9 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
     let globals = bench.globals()?;
     let thresholds = bench.thresholds;
     let vdd = bench.corner.vdd;
-    let function = &bench.cell.function;
-    let before = function.eval(&with_pin(&bench.state, &bench.pin, bench.input_edge == Edge::Fall))?;
-    let after = function.eval(&with_pin(&bench.state, &bench.pin, bench.input_edge == Edge::Rise))?;
-    if before == after {
+    let Some(output_edge) = bench.output_edge()? else {
         bail!("{name}: the output does not follow {} in this state", bench.pin);
-    }
-    let output_edge = if after { Edge::Rise } else { Edge::Fall };
+    };
     let (first, second) = thresholds.slew_crossings(output_edge, vdd);
 
     let mut point_fields = Vec::new();
@@ -313,12 +309,6 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
     }
     let deck = NLDM.render(&globals, &point_fields).with_context(|| name.to_string())?;
     Ok(Job { name: name.to_string(), deck, records })
-}
-
-fn with_pin(state: &State, pin: &str, high: bool) -> State {
-    let mut state = state.clone();
-    state.insert(pin.to_string(), high);
-    state
 }
 
 pub fn samples_from(records: &Records, count: usize, thresholds: &Thresholds) -> Result<Vec<Sample>> {

@@ -47,6 +47,12 @@ impl Table2 {
     }
 }
 
+/// Linear interpolation along one axis, extrapolating from the first or last interval.
+pub fn interpolate(axis: &[f64], values: &[f64], x: f64) -> f64 {
+    let (i, t) = locate(axis, x);
+    values[i] * (1.0 - t) + values[i + 1] * t
+}
+
 /// The interval that holds `value` (the first or last one outside the axis) and the
 /// fraction across it.
 pub fn locate(axis: &[f64], value: f64) -> (usize, f64) {
@@ -137,6 +143,15 @@ mod tests {
         let table = table();
         assert!((table.lookup(3.0, 10.0) - 3.0).abs() < 1e-12);
         assert!((table.lookup(1.0, 15.0) - 2.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn one_axis_interpolation_off_the_grid_and_in_the_last_interval() {
+        let axis = [0.0, 0.1, 0.3];
+        let values = [2.0, 5.0, 4.0];
+        assert!((interpolate(&axis, &values, 0.025) - 2.75).abs() < 1e-12);
+        assert!((interpolate(&axis, &values, 0.25) - 4.25).abs() < 1e-12);
+        assert_eq!(interpolate(&axis, &values, 0.1), 5.0);
     }
 
     #[test]

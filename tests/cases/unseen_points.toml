@@ -1,5 +1,5 @@
 # C_ramp points that lie between the table's axis points, with one in the last interval of
-# each axis; no table deck simulates them, and pincap verify compares the table there with
+# each axis; no table deck simulates them, and pincap verify compares the model there with
 # a direct run
 
 [[c_ramp]]
@@ -65,3 +65,144 @@ edge = "fall"
 state = "no side inputs"
 slew_ns = 2.2
 load_pf = 0.25
+
+# C_total and C_held: slews between the points of each slew table, at loads other than the
+# reference load, both edges, one in the last slew interval
+
+[[held]]
+cell = "sg13g2_nor3_2"
+pin = "C"
+edge = "rise"
+state = "A=0 B=0"
+slew_ns = 0.2
+load_pf = 0.05
+
+[[held]]
+cell = "sg13g2_nor3_2"
+pin = "C"
+edge = "fall"
+state = "A=0 B=1"
+slew_ns = 0.045
+load_pf = 0.1
+
+[[held]]
+cell = "sg13g2_nor3_2"
+pin = "A"
+edge = "rise"
+state = "B=1 C=0"
+slew_ns = 2.2
+load_pf = 0.015
+
+[[held]]
+cell = "sg13g2_nor3_2"
+pin = "A"
+edge = "fall"
+state = "B=0 C=0"
+slew_ns = 0.03
+load_pf = 0.25
+
+[[held]]
+cell = "sg13g2_nor3_2"
+pin = "B"
+edge = "fall"
+state = "A=1 C=0"
+slew_ns = 0.25
+load_pf = 0.02
+
+[[held]]
+cell = "sg13g2_nand2_1"
+pin = "B"
+edge = "fall"
+state = "A=1"
+slew_ns = 0.9
+load_pf = 0.003
+
+[[held]]
+cell = "sg13g2_nand2_1"
+pin = "A"
+edge = "rise"
+state = "B=0"
+slew_ns = 0.5
+load_pf = 0.04
+
+[[held]]
+cell = "sg13g2_inv_1"
+pin = "A"
+edge = "rise"
+state = "no side inputs"
+slew_ns = 0.11
+load_pf = 0.2
+
+[[held]]
+cell = "sg13g2_inv_1"
+pin = "A"
+edge = "fall"
+state = "no side inputs"
+slew_ns = 1.9
+load_pf = 0.008
+
+# C-V: biases between grid points and off every point that refinement or its checks can
+# reach (multiples of VDD / 1536), on each curve, one in the first and one in the last interval
+
+[[cv]]
+cell = "sg13g2_nor3_2"
+pin = "C"
+state = "A=0 B=0"
+curve = "free"
+bias_v = 0.5713
+
+[[cv]]
+cell = "sg13g2_nor3_2"
+pin = "C"
+state = "A=0 B=0"
+curve = "clamped_rise"
+bias_v = 0.4337
+
+[[cv]]
+cell = "sg13g2_nor3_2"
+pin = "C"
+state = "A=0 B=1"
+curve = "clamped_fall"
+bias_v = 1.1777
+
+[[cv]]
+cell = "sg13g2_nor3_2"
+pin = "A"
+state = "B=0 C=0"
+curve = "clamped_fall"
+bias_v = 0.0333
+
+[[cv]]
+cell = "sg13g2_nor3_2"
+pin = "B"
+state = "A=1 C=1"
+curve = "free"
+bias_v = 0.8521
+
+[[cv]]
+cell = "sg13g2_nand2_1"
+pin = "A"
+state = "B=1"
+curve = "free"
+bias_v = 0.6291
+
+[[cv]]
+cell = "sg13g2_nand2_1"
+pin = "B"
+state = "A=1"
+curve = "clamped_rise"
+bias_v = 0.3119
+
+[[cv]]
+cell = "sg13g2_inv_1"
+pin = "A"
+state = "no side inputs"
+curve = "free"
+bias_v = 0.5533
+
+[[cv]]
+cell = "sg13g2_inv_1"
+pin = "A"
+state = "no side inputs"
+curve = "clamped_fall"
+bias_v = 0.7411

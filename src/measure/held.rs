@@ -1,0 +1,426 @@
+use anyhow::{anyhow, bail, Context, Result};
+
+use super::charge::capacitance;
+use super::reference::ReferencePoint;
+use super::table::interpolate;
+use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use crate::deck::{spice, vars, Vars, C_HELD};
+use crate::kit::Corner;
+use crate::pool::{Job, Pool, Records};
+
+/// A cell with the nets that `pin`'s drains and sources reach brought out as ports, so a deck
+/// can hold a free copy beside copies with those nets clamped.
+#[derive(Debug, Clone)]
+pub struct Copies {
+    pub name: String,
+    pub subckt: String,
+    pub clamped: Vec<String>,
+    inner: Vec<String>,
+}
+
+impl Copies {
+    pub fn new(cell: &CellSpec, pin: &str) -> Result<Copies> {
+        let nets = cell.netlist.gated_nets(pin, &cell.inputs)?;
+        Copies::with_clamps(cell, nets)
+    }
+
+    pub fn with_clamps(cell: &CellSpec, clamped: Vec<String>) -> Result<Copies> {
+        let name = format!("{}_nets", cell.name());
+        let inner: Vec<String> = cell.netlist.inner(&clamped).into_iter().cloned().collect();
+        let subckt = cell.netlist.with_ports(&name, &inner)?;
+        Ok(Copies { name, subckt, clamped, inner })
+    }
+
+    /// The instance line after its name: nodes in port order and the subcircuit. The free
+    /// copy (`copy` None) keeps the bench's pin and output nodes.
+    pub fn ports(&self, cell: &CellSpec, pin: &str, copy: Option<&str>) -> String {
+        let node = |net: &str| match copy {
+            Some(copy) if net == pin || net == cell.output || self.inner.iter().any(|inner| inner == net) => format!("{copy}_{net}"),
+            None if self.inner.iter().any(|inner| inner == net) => format!("free_{net}"),
+            _ => net.to_string(),
+        };
+        let mut nodes: Vec<String> = cell
+            .netlist
+            .ports
+            .iter()
+            .map(|port| match port.as_str() {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "vss".to_string(),
+                other => node(other),
+            })
+            .collect();
+        nodes.extend(self.inner.iter().map(|net| node(net)));
+        nodes.push(self.name.clone());
+        nodes.join(" ")
+    }
+
+    /// Clamp sources of one copy, at 0 V until the deck sets their levels.
+    pub fn clamps(&self, copy: &str) -> String {
+        self.clamped.iter().map(|net| format!("vclamp_{copy}_{net} {copy}_{net} 0 0")).collect::<Vec<_>>().join("\n")
+    }
+
+    /// Control lines that set a copy's clamps to the free copy's present operating point.
+    pub fn levels(&self, cell: &CellSpec, copy: &str) -> String {
+        let mut lines = Vec::new();
+        for net in &self.clamped {
+            let free = if *net == cell.output { net.clone() } else { format!("free_{net}") };
+            lines.push(format!("let {copy}_level_{net} = v({free})"));
+            lines.push(format!("alter vclamp_{copy}_{net} dc = {copy}_level_{net}"));
+        }
+        lines.join("\n")
+    }
+
+    /// Deck fields for a free copy and the named clamped copies.
+    pub fn fields(&self, cell: &CellSpec, pin: &str, copies: &[&str]) -> Vars {
+        let mut fields = vars([("subckt", self.subckt.trim_end().to_string()), ("free_ports", self.ports(cell, pin, None))]);
+        for copy in copies {
+            fields.insert(format!("{copy}_ports"), self.ports(cell, pin, Some(copy)));
+            fields.insert(format!("{copy}_clamps"), self.clamps(copy));
+            fields.insert(format!("{copy}_levels"), self.levels(cell, copy));
+        }
+        fields
+    }
+}
+
+/// C_total and C_held of one pin, edge and side state over input slew at the reference load,
+/// with the reference slew among the points.
+#[derive(Debug, Clone)]
+pub struct HeldResult {
+    pub spec: PinSpec,
+    pub slews: Vec<f64>,
+    pub total: Vec<f64>,
+    pub held: Vec<f64>,
+    pub reference_slew: f64,
+    pub load: f64,
+}
+
+impl HeldResult {
+    pub fn total_at(&self, slew: f64) -> f64 {
+        interpolate(&self.slews, &self.total, slew)
+    }
+
+    pub fn held_at(&self, slew: f64) -> f64 {
+        interpolate(&self.slews, &self.held, slew)
+    }
+
+    pub fn miller_at(&self, slew: f64) -> f64 {
+        self.total_at(slew) - self.held_at(slew)
+    }
+
+    pub fn reference(&self) -> (f64, f64) {
+        (self.total_at(self.reference_slew), self.held_at(self.reference_slew))
+    }
+}
+
+pub struct HeldPoint {
+    pub slew: f64,
+    /// The output transition where the output follows the pin, else None.
+    pub output_transition: Option<f64>,
+}
+
+/// The window runs ten output transitions past the ramp. Where the output does not follow the
+/// pin, the reference transition of the same edge stands in, because inner nets still move.
+pub fn window(ramp: f64, output_transition: Option<f64>, reference: &ReferencePoint, edge: Edge) -> (f64, f64) {
+    let transition = output_transition.unwrap_or(reference.slew(edge));
+    let (step, _) = transient(ramp, transition);
+    (step, T_START + ramp + 10.0 * transition)
+}
+
+pub fn job(name: &str, bench: &Bench, copies: &Copies, load: f64, reference: &ReferencePoint, points: &[HeldPoint]) -> Result<Job> {
+    let mut globals = bench.globals()?;
+    globals.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
+    globals.insert("load".to_string(), spice(load));
+    let mut point_fields = Vec::new();
+    let mut records = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let ramp = bench.thresholds.ramp(point.slew, bench.input_edge);
+        let (step, stop) = window(ramp, point.output_transition, reference, bench.input_edge);
+        check_steps(name, step, stop)?;
+        point_fields.push(vars([
+            ("index", index.to_string()),
+            ("ramp", spice(ramp)),
+            ("step", spice(step)),
+            ("stop", spice(stop)),
+            ("t_base", spice(0.5 * T_START)),
+        ]));
+        for record in ["base_free", "charge_free", "base_held", "charge_held"] {
+            records.push(format!("{record}_{index}"));
+        }
+    }
+    let deck = C_HELD.render(&globals, &point_fields).with_context(|| name.to_string())?;
+    Ok(Job { name: name.to_string(), deck, records })
+}
+
+/// C_total and C_held of each point from its records.
+pub fn values_from(records: &Records, windows: &[f64], edge: Edge, vdd: f64) -> Result<Vec<(f64, f64)>> {
+    let get = |name: String| records.get(&name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
+    windows
+        .iter()
+        .enumerate()
+        .map(|(index, window)| {
+            let total = capacitance(edge, get(format!("charge_free_{index}"))?, get(format!("base_free_{index}"))?, *window, vdd);
+            let held = capacitance(edge, get(format!("charge_held_{index}"))?, get(format!("base_held_{index}"))?, *window, vdd);
+            Ok((total.with_context(|| format!("C_total at point {index}"))?, held.with_context(|| format!("C_held at point {index}"))?))
+        })
+        .collect()
+}
+
+/// Runs one deck per pin, edge and side state over the slew axis and the reference slew, at
+/// the reference load.
+#[allow(clippy::too_many_arguments)]
+pub fn characterise(
+    pool: &Pool,
+    corner: &Corner,
+    thresholds: &Thresholds,
+    cells: &[CellSpec],
+    specs: &[PinSpec],
+    slews: &[f64],
+    reference: &ReferencePoint,
+    output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
+) -> Result<Vec<HeldResult>> {
+    let load = reference.load();
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for spec in specs {
+        let cell = &cells[spec.cell];
+        let reference_slew = reference.slew(spec.edge);
+        let mut axis: Vec<f64> = slews.to_vec();
+        if axis.iter().any(|slew| (slew - reference_slew).abs() <= 1e-6 * reference_slew) {
+            bail!("{}: the reference slew lies on the slew axis", spec.label(cells));
+        }
+        axis.push(reference_slew);
+        axis.sort_by(f64::total_cmp);
+        let points: Vec<HeldPoint> = axis.iter().map(|&slew| HeldPoint { slew, output_transition: output_transition(spec, slew, load) }).collect();
+        let windows: Vec<f64> = points
+            .iter()
+            .map(|point| {
+                let ramp = thresholds.ramp(point.slew, spec.edge);
+                window(ramp, point.output_transition, reference, spec.edge).1 - T_START
+            })
+            .collect();
+
+        let bench = Bench { corner, thresholds, cell, pin: spec.pin.clone(), input_edge: spec.edge, state: spec.state.clone() };
+        let copies = Copies::new(cell, &spec.pin)?;
+        jobs.push(job(&format!("c_held_{}", spec.job_name(cells)), &bench, &copies, load, reference, &points)?);
+        plans.push((axis, windows));
+    }
+
+    let results = pool.run(&jobs)?;
+    let mut out = Vec::new();
+    for ((spec, (axis, windows)), records) in specs.iter().zip(plans).zip(&results) {
+        let values = values_from(records, &windows, spec.edge, corner.vdd).with_context(|| spec.label(cells))?;
+        out.push(HeldResult {
+            spec: spec.clone(),
+            slews: axis,
+            total: values.iter().map(|value| value.0).collect(),
+            held: values.iter().map(|value| value.1).collect(),
+            reference_slew: reference.slew(spec.edge),
+            load,
+        });
+    }
+    Ok(out)
+}
+
+/// Mean C_total and C_held over side states at the reference point, for one pin and edge.
+pub fn pin_means(results: &[HeldResult], cell: usize, pin: &str, edge: Edge) -> Result<(f64, f64)> {
+    let chosen: Vec<&HeldResult> = results.iter().filter(|result| result.spec.cell == cell && result.spec.pin == pin && result.spec.edge == edge).collect();
+    if chosen.is_empty() {
+        bail!("no C_total for pin {pin} on the {} edge", edge.name());
+    }
+    let count = chosen.len() as f64;
+    let total = chosen.iter().map(|result| result.reference().0).sum::<f64>() / count;
+    let held = chosen.iter().map(|result| result.reference().1).sum::<f64>() / count;
+    Ok((total, held))
+}
+
+const CSV_HEADER: &str = "cell,pin,edge,state,slew_ns,load_pf,c_total_ff,c_held_ff,miller_ff";
+
+/// held.csv: one row per slew, in fF, ns and pF; the reference slew is among the rows.
+pub fn to_csv(results: &[HeldResult], cells: &[CellSpec]) -> String {
+    let mut out = format!("{CSV_HEADER}\n");
+    for result in results {
+        let spec = &result.spec;
+        for ((slew, total), held) in result.slews.iter().zip(&result.total).zip(&result.held) {
+            out.push_str(&format!(
+                "{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6}\n",
+                cells[spec.cell].name(),
+                spec.pin,
+                spec.edge.name(),
+                state_label(&spec.state),
+                slew * 1e9,
+                result.load * 1e12,
+                total * 1e15,
+                held * 1e15,
+                (total - held) * 1e15
+            ));
+        }
+    }
+    out
+}
+
+/// One row of held.csv, in SI units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HeldRow {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: String,
+    pub slew: f64,
+    pub load: f64,
+    pub total: f64,
+    pub held: f64,
+}
+
+pub fn rows_from_csv(text: &str) -> Result<Vec<HeldRow>> {
+    let mut lines = text.lines();
+    if lines.next() != Some(CSV_HEADER) {
+        bail!("held.csv has no header line");
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 9 {
+            bail!("held.csv line {}: {} fields", number + 2, fields.len());
+        }
+        let parse = |text: &str| -> Result<f64> {
+            text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("held.csv line {}: {text:?} is not a number", number + 2))
+        };
+        let (total, held, miller) = (parse(fields[6])?, parse(fields[7])?, parse(fields[8])?);
+        if (total - held - miller).abs() > 2e-6 {
+            bail!("held.csv line {}: Miller {miller} is not C_total {total} less C_held {held}", number + 2);
+        }
+        rows.push(HeldRow {
+            cell: fields[0].to_string(),
+            pin: fields[1].to_string(),
+            edge: Edge::parse(fields[2]).with_context(|| format!("held.csv line {}", number + 2))?,
+            state: fields[3].to_string(),
+            slew: parse(fields[4])? * 1e-9,
+            load: parse(fields[5])? * 1e-12,
+            total: total * 1e-15,
+            held: held * 1e-15,
+        });
+    }
+    Ok(rows)
+}
+
+/// The slew table of one pin, edge and state from held.csv rows: slews, C_total and C_held.
+pub fn table_of(rows: &[HeldRow], cell: &str, pin: &str, edge: Edge, state: &str) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
+    let mut chosen: Vec<&HeldRow> = rows.iter().filter(|row| row.cell == cell && row.pin == pin && row.edge == edge && row.state == state).collect();
+    if chosen.len() < 2 {
+        bail!("held.csv has no slew table for {cell} {pin} {} {state}", edge.name());
+    }
+    chosen.sort_by(|a, b| a.slew.total_cmp(&b.slew));
+    if chosen.windows(2).any(|pair| !(pair[1].slew > pair[0].slew)) {
+        bail!("held.csv lists a slew twice for {cell} {pin} {} {state}", edge.name());
+    }
+    Ok((chosen.iter().map(|row| row.slew).collect(), chosen.iter().map(|row| row.total).collect(), chosen.iter().map(|row| row.held).collect()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::CellNetlist;
+    use crate::logic::Expr;
+
+    const NOR3: &str = ".subckt sg13g2_nor3_2 Y A B C VDD VSS
+XP2 Y C net2 VDD sg13_lv_pmos w=2.24u l=130.00n
+XP1 net2 B net3 VDD sg13_lv_pmos w=2.24u l=130.00n
+XP0 net3 A VDD VDD sg13_lv_pmos w=2.24u l=130.00n
+XN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=130.00n
+XN1 Y B VSS VSS sg13_lv_nmos w=1.48u l=130.00n
+XN2 Y C VSS VSS sg13_lv_nmos w=1.48u l=130.00n
+.ends
+";
+
+    fn nor3() -> CellSpec {
+        CellSpec {
+            netlist: CellNetlist::read(NOR3, "sg13g2_nor3_2").unwrap(),
+            area: 16.3296,
+            output: "Y".to_string(),
+            function: Expr::parse("!(A+B+C)").unwrap(),
+            function_text: "!(A+B+C)".to_string(),
+            inputs: vec!["A".to_string(), "B".to_string(), "C".to_string()],
+            max_capacitance: 0.3,
+        }
+    }
+
+    #[test]
+    fn clamps_follow_the_pin_gated_drains_and_sources() {
+        let cell = nor3();
+        assert_eq!(Copies::new(&cell, "A").unwrap().clamped, ["net3", "Y"]);
+        assert_eq!(Copies::new(&cell, "B").unwrap().clamped, ["net2", "net3", "Y"]);
+        assert_eq!(Copies::new(&cell, "C").unwrap().clamped, ["Y", "net2"]);
+    }
+
+    #[test]
+    fn copies_bring_inner_nets_out_and_rename_their_nodes() {
+        let cell = nor3();
+        let copies = Copies::new(&cell, "A").unwrap();
+        assert!(copies.subckt.starts_with(".subckt sg13g2_nor3_2_nets Y A B C VDD VSS net3\n"), "{}", copies.subckt);
+        assert_eq!(copies.ports(&cell, "A", None), "Y A B C vdd vss free_net3 sg13g2_nor3_2_nets");
+        assert_eq!(copies.ports(&cell, "A", Some("held")), "held_Y held_A B C vdd vss held_net3 sg13g2_nor3_2_nets");
+        assert_eq!(copies.clamps("held"), "vclamp_held_net3 held_net3 0 0\nvclamp_held_Y held_Y 0 0");
+        let levels = copies.levels(&cell, "held");
+        assert!(levels.contains("let held_level_net3 = v(free_net3)"), "{levels}");
+        assert!(levels.contains("let held_level_Y = v(Y)"), "{levels}");
+    }
+
+    #[test]
+    fn a_net_outside_the_netlist_is_refused() {
+        let cell = nor3();
+        assert!(Copies::with_clamps(&cell, vec!["net9".to_string()]).is_err());
+        assert!(cell.netlist.gated_nets("D", &cell.inputs).is_err());
+    }
+
+    #[test]
+    fn the_window_covers_ten_transitions_or_ten_reference_slews() {
+        let reference = ReferencePoint { rise_transition: 90e-12, fall_transition: 75e-12, load_rise: 15e-15, load_fall: 15e-15 };
+        let (_, stop) = window(150e-12, Some(40e-12), &reference, Edge::Rise);
+        assert!((stop - (T_START + 150e-12 + 400e-12)).abs() < 1e-18);
+        let (_, stop) = window(150e-12, None, &reference, Edge::Fall);
+        assert!((stop - (T_START + 150e-12 + 750e-12)).abs() < 1e-18);
+    }
+
+    fn result() -> HeldResult {
+        HeldResult {
+            spec: PinSpec { cell: 0, pin: "C".to_string(), edge: Edge::Rise, state: [("A".to_string(), false), ("B".to_string(), true)].into_iter().collect() },
+            slews: vec![20e-12, 90e-12, 300e-12],
+            total: vec![6.0e-15, 6.2e-15, 6.6e-15],
+            held: vec![4.0e-15, 4.1e-15, 4.3e-15],
+            reference_slew: 90e-12,
+            load: 15e-15,
+        }
+    }
+
+    #[test]
+    fn held_tables_read_back_from_csv() {
+        let cells = vec![nor3()];
+        let text = to_csv(&[result()], &cells);
+        let rows = rows_from_csv(&text).unwrap();
+        let (slews, total, held) = table_of(&rows, "sg13g2_nor3_2", "C", Edge::Rise, "A=0 B=1").unwrap();
+        assert_eq!(slews.len(), 3);
+        assert!((total[1] - 6.2e-15).abs() < 1e-21 && (held[2] - 4.3e-15).abs() < 1e-21);
+        assert!(table_of(&rows, "sg13g2_nor3_2", "C", Edge::Fall, "A=0 B=1").is_err());
+    }
+
+    #[test]
+    fn garbled_held_csv_fails() {
+        let cells = vec![nor3()];
+        let text = to_csv(&[result()], &cells);
+        assert!(rows_from_csv(&text.replacen("cell,", "cel,", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen("6.200000", "6.2x", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen(",rise,", ",up,", 1)).is_err());
+        // a Miller column that is not the difference of the other two
+        assert!(rows_from_csv(&text.replacen("2.100000", "2.200000", 1)).is_err());
+        let cut = &text[..text.len() - 10];
+        assert!(rows_from_csv(cut).is_err());
+    }
+
+    #[test]
+    fn miller_between_slews_is_interpolated() {
+        let result = result();
+        // half way from 90 to 300 ps: total 6.4 fF, held 4.2 fF
+        assert!((result.miller_at(195e-12) - 2.2e-15).abs() < 1e-21);
+        assert_eq!(result.reference(), (6.2e-15, 4.1e-15));
+    }
+}

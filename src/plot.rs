@@ -1,0 +1,66 @@
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Result};
+use plotters::prelude::*;
+
+const COLOURS: [RGBColor; 3] = [RGBColor(0, 90, 170), RGBColor(200, 60, 30), RGBColor(40, 140, 60)];
+
+/// Draws curves against one x axis as an SVG file: x in the given unit, y in fF.
+pub fn curves_svg(path: &Path, title: &str, x_label: &str, x: &[f64], curves: &[(&str, Vec<f64>)]) -> Result<()> {
+    if x.len() < 2 || curves.is_empty() || curves.iter().any(|(_, values)| values.len() != x.len()) {
+        bail!("{}: a plot needs two or more points and one value each", path.display());
+    }
+    let values: Vec<f64> = curves.iter().flat_map(|(_, values)| values.iter().map(|value| value * 1e15)).collect();
+    if values.iter().chain(x).any(|value| !value.is_finite()) {
+        bail!("{}: a curve holds a value that is not a number", path.display());
+    }
+    let (least, greatest) = values.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(*value), high.max(*value)));
+    let margin = 0.05 * (greatest - least).max(0.1);
+    let failed = |error: &dyn std::fmt::Display| anyhow!("cannot draw {}: {error}", path.display());
+
+    let root = SVGBackend::new(path, (720, 440)).into_drawing_area();
+    root.fill(&WHITE).map_err(|error| failed(&error))?;
+    let mut chart = ChartBuilder::on(&root)
+        .caption(title, ("sans-serif", 16))
+        .margin(12)
+        .x_label_area_size(40)
+        .y_label_area_size(56)
+        .build_cartesian_2d(x[0]..x[x.len() - 1], (least - margin).max(0.0)..greatest + margin)
+        .map_err(|error| failed(&error))?;
+    chart.configure_mesh().x_desc(x_label).y_desc("C (fF)").draw().map_err(|error| failed(&error))?;
+    for ((name, values), colour) in curves.iter().zip(COLOURS.iter().cycle()) {
+        let points: Vec<(f64, f64)> = x.iter().zip(values).map(|(x, y)| (*x, y * 1e15)).collect();
+        chart
+            .draw_series(LineSeries::new(points, colour.stroke_width(2)))
+            .map_err(|error| failed(&error))?
+            .label(*name)
+            .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], colour.stroke_width(2)));
+    }
+    chart.configure_series_labels().background_style(WHITE.mix(0.8)).border_style(BLACK).draw().map_err(|error| failed(&error))?;
+    root.present().map_err(|error| failed(&error))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_plot_is_written_with_its_legend() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("cv.svg");
+        let x = [0.0, 0.6, 1.2];
+        curves_svg(&path, "inv A", "bias (V)", &x, &[("free", vec![3e-15, 9e-15, 3e-15]), ("clamped_rise", vec![3e-15, 3.2e-15, 2.9e-15])]).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("<svg") && text.contains("clamped_rise") && text.contains("inv A"));
+    }
+
+    #[test]
+    fn bad_curves_are_refused() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("bad.svg");
+        assert!(curves_svg(&path, "t", "x", &[0.0, 1.0], &[("a", vec![1e-15])]).is_err());
+        assert!(curves_svg(&path, "t", "x", &[0.0, 1.0], &[("a", vec![1e-15, f64::NAN])]).is_err());
+        assert!(curves_svg(&path, "t", "x", &[0.0], &[("a", vec![1e-15])]).is_err());
+    }
+}
