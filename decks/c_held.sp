@@ -6,7 +6,7 @@ c_held {{cell}} {{pin}} {{edge}} with {{state}}
 .option reltol=1e-4 num_threads=1
 
 {{subckt}}
-.param ramp=100p
+.param ramp=100p load=1f
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -14,16 +14,17 @@ vss vss 0 0
 
 vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} '{{t_start}}+ramp' {{v_end}})
 xfree {{free_ports}}
-cload {{output}} 0 {{load}}
+cload {{output}} 0 'load'
 
 vin_held held_{{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} '{{t_start}}+ramp' {{v_end}})
 xheld {{held_ports}}
-cload_held held_{{output}} 0 {{load}}
+cload_held held_{{output}} 0 'load'
 {{held_clamps}}
 
 .control
 *@point
 alterparam ramp = {{ramp}}
+alterparam load = {{load}}
 reset
 * reset drops every alter, so the clamps take the free cell's operating point again
 op

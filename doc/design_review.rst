@@ -153,7 +153,9 @@ Second review
 Found in runs
 -------------
 
-Cases found while building the held capacitance and the C-V curves, by running them.
+Cases found while building the held capacitance and the C-V curves, by running them, and by a
+review of the changed design by a reviewer who had the specification, the plan and the new
+sections of the reference manual.
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +171,32 @@ Cases found while building the held capacitance and the C-V curves, by running t
        rising with B=1 and C=0, net3 floats once XP0 turns off and settles where the ramp
        leaves it, so the Miller part runs from -0.179 fF at 18.6 ps to -0.089 fF at 2.5 ns.
      - medium
-     - C_total and C_held are tabulated over the slew axis and the reference slew.
+     - C_total and C_held are tabulated over slew.
      - ``[[held]]`` point of ``tests/cases/unseen_points.toml`` at 2.2 ns on that state
+   * - R4
+     - With slew alone in the table, the Miller part of nor3_2 A rising with B=C=0 misses by
+       1.07 of the bound at 0.03 ns and 0.6 pF (1.559 fF direct, 1.476 fF table), because the
+       ten-transition window grows with the load and net3 keeps drawing charge in subthreshold.
+       Found by a second review of the held capacitance.
+     - high
+     - C_total and C_held are tabulated over slew and load (5 by 5 points).
+     - ``[[held]]`` point on that state at 0.03 ns and 0.55 pF (Miller 1.557 against 1.560 fF)
+   * - R5
+     - An unseen bias a microvolt off a grid point passed the reachable-point rule, so the C-V
+       check compared a curve with itself. A bias given in volts also falls outside the curve
+       at a corner with a lower supply.
+     - low
+     - Unseen biases are shares of VDD and lie at least a quarter of VDD / 1536 from every
+       reachable point.
+     - unit tests in ``src/measure/cv.rs`` and ``src/measure/direct.rs``
+   * - R6
+     - The clamp rule finds no net for a three-state output (sg13g2_ebufn_2 Z is gated by no
+       transistor), so C_total, C_held and the C-V curves of Z cannot be run as built, and the
+       decks' load would sit on the pin being measured.
+     - medium
+     - Not built yet. Z needs a rule of its own with the driver off: no load on Z, C_held equal
+       to C_total and the free C-V curve alone.
+     - ``zante:three_state`` row of ``signoff/pending``
    * - R2
      - A direct run whose window ended at ten rough transitions read C_total of nor3_2 C
        falling with A=0 and B=1 at 3.590 fF against the model's 3.664 fF, and its Miller part
@@ -197,7 +223,8 @@ seven-point axis with splits at arithmetic midpoints left sg13g2_inv_1 at 1.63 t
 bound with both axes at ten points. The capacitance ranges are not written to the Liberty (case
 S1).
 
-C_total and C_held are tables over slew rather than one value a pin, edge and state (case R1).
+C_total and C_held are tables over slew and load rather than one value a pin, edge and state
+(cases R1 and R4).
 The free and clamped C-V curves of a pin and side state share one bias grid, so a midpoint is
 added where any of the three misses. The direct C-V points run in a template of their own,
 ``decks/direct_cv.sp``, beside ``decks/direct_cap.sp``, because an AC sweep and a transient do

@@ -85,7 +85,7 @@ deck                 contents
 ``c_ramp.sp``        one pin, input edge and side state, charge over the ramp at many points
 ``reference.sp``     sg13g2_inv_1 after two shaping stages, driving four copies of itself
 ``c_held.sp``        one pin, input edge and side state, charge to the window end of a free cell
-                     and of a clamped copy, at many slews
+                     and of a clamped copy, at many slews and loads
 ``cv.sp``            one pin and side state, small-signal capacitance of a free cell and of two
                      clamped copies at many biases
 ``direct_cap.sp``    one point for ``pincap verify``: C_ramp with a fixed fine step, then C_total
@@ -169,13 +169,14 @@ in every run that is compared, because a net fed through a transistor in subthre
 drawing charge: C_total of sg13g2_nor3_2 C falling with A=0 and B=1 reads 3.664 fF at a 0.9 ns
 window, 3.636 fF at 2 ns and 3.590 fF at 10 ns, as net2 creeps toward Y.
 
-C_total and C_held are tabulated over the starting slew axis and the reference slew, at the
-reference load, and read between slews by linear interpolation. Load was left out because it
-moved neither value by more than 0.02 fF from 5 fF to 0.4 pF on the states tried. Slew was kept
-because a net left floating by the edge settles where the ramp leaves it: C_total of
-sg13g2_nor3_2 A rising with B=1 and C=0 goes from 5.001 fF at 18.6 ps to 5.093 fF at 2.5 ns, and
-its Miller part from -0.179 fF to -0.089 fF, which is more than 0.05 fF. The report and
-``held.csv`` give the values at the reference slew.
+C_total and C_held are tabulated over every other point of the starting slew and load axes,
+the last point included, with the reference slew and load put in (5 by 5 points), and read
+between points by bilinear interpolation. Neither can be taken as one value a state. A net left
+floating by the edge settles where the ramp leaves it, so the Miller part of sg13g2_nor3_2 A
+rising with B=1 and C=0 goes from -0.179 fF at 18.6 ps to -0.089 fF at 2.5 ns. The window grows
+with the load, so a net fed in subthreshold draws more charge before it ends: the Miller part of
+sg13g2_nor3_2 A rising with B=C=0 is 1.48 fF at the reference load and 1.56 fF at 0.6 pF. Both
+changes exceed 0.05 fF. The report and ``held.csv`` give the values at the reference point.
 
 The Miller part is negative where a clamp holds a net that the free cell lets follow the pin. On
 sg13g2_nor3_2 C falling with A=0 and B=1, net2 starts at 1.157 V between two off PMOS and
@@ -251,7 +252,9 @@ one point a deck. ``decks/direct_cap.sp`` takes C_ramp with a step of the ramp o
 0.25 ps), then C_total and C_held with a step of the shorter of ramp and transition over 40 (no
 more than 20,000 steps a window). Its window follows the rule of the c_held decks, but takes the
 output transition the run itself measures, so no table under test sets it, and the run fails if
-the window ends past its stop time. ``decks/direct_cv.sp`` runs one C-V bias.
+the window ends past its stop time. ``decks/direct_cv.sp`` runs one C-V bias. Both direct decks
+take their clamped nets and clamp levels from the same rule as the table decks, so the direct
+runs check the tables and their interpolation but not the clamp rule itself.
 
 ===============================================  ====================================  ==========
 check                                            bound                                 fails CI
@@ -276,9 +279,11 @@ and fall values (``tests/sta_readback.rs``)
 ===============================================  ====================================  ==========
 
 The unseen points lie between the table's axis points, with one in the last interval of each
-axis, for both edges. The ``[[held]]`` points lie between the slews of the C_total table, at
-loads other than the reference load. The ``[[cv]]`` biases lie between grid points and off every
-multiple of VDD / 1536, the finest point that refinement or its last check can reach.
+axis, for both edges. The ``[[held]]`` points lie between the slews and loads of the C_total
+tables, with one in the last interval of each axis. The ``[[cv]]`` biases are given as shares of VDD, between
+grid points and at least a quarter of VDD / 1536 from every multiple of it, the finest points
+that refinement or its last check can reach, because a bias closer than that compares the curve
+with a simulated point.
 ``pincap verify`` refuses a point that lies on an axis, on a reachable bias or outside the
 table.
 
@@ -304,19 +309,26 @@ patch                            what it plants                          caught 
 Figures
 -------
 
-The figures below come from ``pincap characterise`` and ``pincap verify`` at typ_1p20V_25C on
-2 workers, on the commit that added this section.
+The figures below come from ``bash .ci/run`` on a clean clone on 2 cores, on the commit that
+added the held capacitance and the C-V curves (``pincap characterise`` and ``pincap verify`` at
+typ_1p20V_25C on 2 workers).
 
 ======================================================  ============================
 figure                                                  value
 ======================================================  ============================
 reference point                                         0.0897 ns rising, 0.0758 ns
                                                         falling, 15.0 fF
-characterisation of the three cells                     202 s, 92 decks
+characterisation of the three cells                     270 s, 167 decks
 table sizes after refinement                            8 to 10 points an axis
 worst cell-centre miss of a written table               0.91 of half the bound
 sg13g2_nor3_2 C rise and fall capacitance               4.430 fF and 4.102 fF
+C-V grids after refinement                              13 to 31 points, at most 4
+                                                        rounds, none listed
 worst direct-run error, written capacitance             0.20 percent
 worst direct-run error, C_ramp at unseen points         1.12 percent
+worst direct-run error, C_total and C_held              0.10 and 0.04 percent
+worst direct-run error, Miller part                     0.07 of the bound
+worst direct-run error, C-V at unseen biases            1.69 percent (free curve)
+worst clamped C-V mean against C_held                   0.19 percent
 median error against the shipped capacitances           9.8 percent
 ======================================================  ============================

@@ -154,7 +154,7 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     fs::write(models.join("capacitance.csv"), charge::to_csv(&ramps, &cells))?;
 
     // C_total and C_held
-    let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &reference, &output_transition)?;
+    let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     fs::write(models.join("held.csv"), held::to_csv(&held, &cells))?;
 
     // C-V curves

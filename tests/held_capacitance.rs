@@ -5,7 +5,7 @@ use pincap::logic::State;
 use pincap::measure::cv::{self, mean_over_swing, Curve};
 use pincap::measure::direct::{self, bound_ratio, DirectPoint};
 use pincap::measure::held::{self, Copies, HeldPoint};
-use pincap::measure::{Bench, Edge, PinSpec};
+use pincap::measure::{Bench, CellSpec, Edge, PinSpec};
 
 fn state(pairs: &[(&str, bool)]) -> State {
     pairs.iter().map(|(pin, high)| (pin.to_string(), *high)).collect()
@@ -18,8 +18,8 @@ fn state(pairs: &[(&str, bool)]) -> State {
 fn nor3_a_rising_with_b_high_completes_and_matches_its_direct_run() {
     let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&["sg13g2_nor3_2"]);
     let spec = PinSpec { cell: 0, pin: "A".to_string(), edge: Edge::Rise, state: state(&[("B", true), ("C", false)]) };
-    let slews = [0.0186e-9, 2.5074e-9];
-    let results = held::characterise(&pool, &corner, &thresholds, &cells, std::slice::from_ref(&spec), &slews, &point, &|_, _, _| None).unwrap();
+    let (slews, loads) = ([0.0186e-9, 2.5074e-9], |_: &CellSpec| vec![1e-15, 0.6e-12]);
+    let results = held::characterise(&pool, &corner, &thresholds, &cells, std::slice::from_ref(&spec), &slews, &loads, &point, &|_, _, _| None).unwrap();
     let (total, held) = results[0].reference();
 
     let direct_point = DirectPoint { cell: 0, pin: "A".to_string(), edge: Edge::Rise, state: spec.state.clone(), slew: point.slew(Edge::Rise), load: point.load() };
@@ -41,10 +41,10 @@ fn clamping_the_inner_net_lowers_held_capacitance_on_nor3_a() {
     assert_eq!(inner.clamped, ["net3", "Y"]);
     let output_only = Copies::with_clamps(cell, vec!["Y".to_string()]).unwrap();
 
-    let points = [HeldPoint { slew: point.slew(Edge::Fall), output_transition: Some(point.slew(Edge::Rise)) }];
+    let points = [HeldPoint { slew: point.slew(Edge::Fall), load: point.load(), output_transition: Some(point.slew(Edge::Rise)) }];
     let jobs = [
-        held::job("held_inner", &bench, &inner, point.load(), &point, &points).unwrap(),
-        held::job("held_output_only", &bench, &output_only, point.load(), &point, &points).unwrap(),
+        held::job("held_inner", &bench, &inner, &point, &points).unwrap(),
+        held::job("held_output_only", &bench, &output_only, &point, &points).unwrap(),
     ];
     let records = pool.run(&jobs).unwrap();
     let ramp = thresholds.ramp(point.slew(Edge::Fall), Edge::Fall);
@@ -89,7 +89,8 @@ fn miller_on_nor3_c_agrees_with_the_cv_integrals() {
     let side = state(&[("A", false), ("B", false)]);
     let spec = PinSpec { cell: 0, pin: "C".to_string(), edge: Edge::Rise, state: side.clone() };
     let output_transition = |_: &PinSpec, _: f64, _: f64| Some(point.slew(Edge::Fall));
-    let results = held::characterise(&pool, &corner, &thresholds, &cells, &[spec], &[0.0186e-9, 2.5074e-9], &point, &output_transition).unwrap();
+    let loads = |_: &CellSpec| vec![1e-15, 0.6e-12];
+    let results = held::characterise(&pool, &corner, &thresholds, &cells, &[spec], &[0.0186e-9, 2.5074e-9], &loads, &point, &output_transition).unwrap();
     let (total, held) = results[0].reference();
 
     let bench = Bench { corner: &corner, thresholds: &thresholds, cell, pin: "C".to_string(), input_edge: Edge::Rise, state: side };

@@ -187,10 +187,11 @@ pub fn finest_step(vdd: f64) -> f64 {
     vdd / (START_INTERVALS as f64 * 2f64.powi(MAX_ROUNDS as i32 + 1))
 }
 
-/// True where a bias lies on a point that refinement or its checks can reach.
+/// True where a bias lies within a quarter of the finest step of a point that refinement or
+/// its checks can reach, where the curve is too near a simulated point to test anything.
 pub fn on_reachable_grid(bias: f64, vdd: f64) -> bool {
     let steps = bias / finest_step(vdd);
-    (steps - steps.round()).abs() < 1e-4
+    (steps - steps.round()).abs() < 0.25
 }
 
 /// The mean capacitance over 0 to VDD: the trapezoid integral over the span.
@@ -439,10 +440,14 @@ mod tests {
 
     #[test]
     fn reachable_points_are_known() {
+        let step = finest_step(1.2);
         assert!(on_reachable_grid(0.45, 1.2));
-        assert!(on_reachable_grid(0.1 + 3.0 * finest_step(1.2), 1.2));
-        assert!(!on_reachable_grid(0.4337, 1.2));
-        assert!(!on_reachable_grid(0.45 + finest_step(1.2) / 3.0, 1.2));
+        assert!(on_reachable_grid(0.1 + 3.0 * step, 1.2));
+        // a microvolt off a grid point is as good as on it, a quarter step is not
+        assert!(on_reachable_grid(0.450001, 1.2));
+        assert!(on_reachable_grid(0.45 + 0.24 * step, 1.2));
+        assert!(!on_reachable_grid(0.45 + 0.26 * step, 1.2));
+        assert!(!on_reachable_grid(0.45 + 0.5 * step, 1.2));
     }
 
     #[test]

@@ -11,7 +11,6 @@ use super::cv::{self, Curve, CvSample, FREQUENCY};
 use super::held::{self, Copies};
 use super::nldm::rough_transition;
 use super::reference::ReferencePoint;
-use super::table::interpolate;
 use super::{check_steps, side_states, state_code, state_label, Bench, CellSpec, Edge, Thresholds, T_START};
 use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV};
 use crate::kit::Corner;
@@ -56,7 +55,7 @@ pub struct UnseenRamp {
     pub load_pf: f64,
 }
 
-/// A bias between C-V grid points.
+/// A bias between C-V grid points, as a share of the supply so it serves every corner.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct UnseenBias {
@@ -64,7 +63,7 @@ pub struct UnseenBias {
     pub pin: String,
     pub state: String,
     pub curve: String,
-    pub bias_v: f64,
+    pub bias_share: f64,
 }
 
 impl UnseenPoints {
@@ -86,8 +85,8 @@ impl UnseenPoints {
         for point in &points.cv {
             Curve::parse(&point.curve)?;
             parse_state(&point.state)?;
-            if !point.bias_v.is_finite() {
-                bail!("unseen point {point:?} needs a bias");
+            if !(point.bias_share > 0.0 && point.bias_share < 1.0) {
+                bail!("unseen point {point:?} needs a bias between 0 and 1 of the supply");
             }
         }
         Ok(points)
@@ -340,9 +339,9 @@ pub fn verify(
                 let (mut total, mut held) = (0.0, 0.0);
                 let states = side_states(&cells[index], &pin_name);
                 for state in &states {
-                    let (slews, totals, helds) = held::table_of(&held_rows, name, &pin_name, edge, &state_label(state))?;
-                    total += interpolate(&slews, &totals, reference.slew(edge));
-                    held += interpolate(&slews, &helds, reference.slew(edge));
+                    let (totals, helds) = held::tables_of(&held_rows, name, &pin_name, edge, &state_label(state))?;
+                    total += totals.lookup(reference.slew(edge), reference.load());
+                    held += helds.lookup(reference.slew(edge), reference.load());
                     points.push(DirectPoint { cell: index, pin: pin_name.clone(), edge, state: state.clone(), slew: reference.slew(edge), load: reference.load() });
                 }
                 let count = states.len() as f64;
@@ -371,18 +370,20 @@ pub fn verify(
         points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }
 
-    // C_total and C_held slew tables at unseen points
+    // C_total and C_held tables at unseen points
     let held_start = points.len();
     let mut held_values = Vec::new();
     for point in &unseen.held {
         let index = cell_index(&point.cell)?;
         let edge = Edge::parse(&point.edge)?;
         let state = parse_state(&point.state)?;
-        let (slews, totals, helds) = held::table_of(&held_rows, &point.cell, &point.pin, edge, &state_label(&state))?;
-        let slew = point.slew_ns * 1e-9;
-        off_axis(&slews, slew).map_err(|why| anyhow!("unseen point {point:?}: the slew {why}"))?;
-        held_values.push((interpolate(&slews, &totals, slew), interpolate(&slews, &helds, slew)));
-        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load: point.load_pf * 1e-12 });
+        let (totals, helds) = held::tables_of(&held_rows, &point.cell, &point.pin, edge, &state_label(&state))?;
+        let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
+        for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
+            off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
+        }
+        held_values.push((totals.lookup(slew, load), helds.lookup(slew, load)));
+        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }
 
     // C-V curves at unseen biases
@@ -393,9 +394,10 @@ pub fn verify(
         let state = parse_state(&point.state)?;
         let curve = Curve::parse(&point.curve)?;
         let (biases, values) = cv::curve_from_csv(&models.cv_csv, &point.cell, &point.pin, &state_label(&state), curve)?;
-        unseen_bias(point.bias_v, corner.vdd, &biases).map_err(|why| anyhow!("unseen point {point:?}: the bias {why}"))?;
-        bias_values.push(cv::value_at(&biases, &values, point.bias_v));
-        bias_points.push((index, point.pin.clone(), state, point.bias_v));
+        let bias = point.bias_share * corner.vdd;
+        unseen_bias(bias, corner.vdd, &biases).map_err(|why| anyhow!("unseen point {point:?}: the bias {why}"))?;
+        bias_values.push(cv::value_at(&biases, &values, bias));
+        bias_points.push((index, point.pin.clone(), state, bias));
     }
 
     let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
@@ -429,7 +431,7 @@ pub fn verify(
     for ((point, value), measured) in unseen.cv.iter().zip(&bias_values).zip(&direct_biases) {
         comparisons.push(Comparison {
             quantity: format!("cv_{}", point.curve),
-            item: format!("{}/{}/{} at {} V", point.cell, point.pin, point.state, point.bias_v),
+            item: format!("{}/{}/{} at {:.4} V", point.cell, point.pin, point.state, point.bias_share * corner.vdd),
             model: *value,
             direct: measured.get(Curve::parse(&point.curve)?),
         });
@@ -447,12 +449,12 @@ pub fn verify(
                     if biases[0].abs() > 1e-9 || (biases[biases.len() - 1] - corner.vdd).abs() > 1e-9 {
                         bail!("cv.csv: the {} curve of {name} {pin} {label} does not span 0 to {} V", Curve::clamped(edge).name(), corner.vdd);
                     }
-                    let (slews, _, helds) = held::table_of(&held_rows, name, pin, edge, &label)?;
+                    let (_, helds) = held::tables_of(&held_rows, name, pin, edge, &label)?;
                     comparisons.push(Comparison {
                         quantity: "cv_integral".to_string(),
                         item: format!("{name}/{pin}/{}/{label}", edge.name()),
                         model: cv::mean_over_swing(&biases, &values)?,
-                        direct: interpolate(&slews, &helds, reference.slew(edge)),
+                        direct: helds.lookup(reference.slew(edge), reference.load()),
                     });
                 }
             }
@@ -610,16 +612,16 @@ mod tests {
     #[test]
     fn an_unseen_bias_on_a_reachable_point_is_refused() {
         let grid: Vec<f64> = (0..=12).map(|step| 0.1 * step as f64).collect();
-        assert!(unseen_bias(0.4337, 1.2, &grid).is_ok());
+        assert!(unseen_bias(0.4340, 1.2, &grid).is_ok());
         // 0.45 V is a midpoint that one split adds, and 0.4375 V one that four splits add
         assert!(unseen_bias(0.45, 1.2, &grid).unwrap_err().contains("refinement"));
         assert!(unseen_bias(0.4375, 1.2, &grid).is_err());
-        assert!(unseen_bias(1.2513, 1.2, &grid).unwrap_err().contains("outside"));
+        assert!(unseen_bias(1.2004, 1.2, &grid).unwrap_err().contains("outside"));
     }
 
     const POINTS: &str = "[[c_ramp]]\ncell = \"c\"\npin = \"A\"\nedge = \"rise\"\nstate = \"B=1\"\nslew_ns = 0.1\nload_pf = 0.01\n\n\
         [[held]]\ncell = \"c\"\npin = \"A\"\nedge = \"fall\"\nstate = \"B=1\"\nslew_ns = 0.1\nload_pf = 0.01\n\n\
-        [[cv]]\ncell = \"c\"\npin = \"A\"\nstate = \"B=1\"\ncurve = \"free\"\nbias_v = 0.4337\n";
+        [[cv]]\ncell = \"c\"\npin = \"A\"\nstate = \"B=1\"\ncurve = \"free\"\nbias_share = 0.3613\n";
 
     #[test]
     fn a_point_file_with_every_section_reads() {
@@ -640,7 +642,8 @@ mod tests {
             POINTS.replace("curve = \"free\"", "curve = \"held\""),
             POINTS.replace("edge = \"fall\"", "edge = \"down\""),
             POINTS.replace("state = \"B=1\"\ncurve", "state = \"B\"\ncurve"),
-            POINTS.replace("bias_v = 0.4337", "bias_v = \"high\""),
+            POINTS.replace("bias_share = 0.3613", "bias_share = \"high\""),
+            POINTS.replace("bias_share = 0.3613", "bias_share = 1.3613"),
         ] {
             fs::write(&path, &broken).unwrap();
             assert!(UnseenPoints::read(&path).is_err(), "{broken}");

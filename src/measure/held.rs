@@ -2,8 +2,8 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::charge::capacitance;
 use super::reference::ReferencePoint;
-use super::table::interpolate;
-use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use super::table::Table2;
+use super::{check_steps, instance_nodes, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::deck::{spice, vars, Vars, C_HELD};
 use crate::kit::Corner;
 use crate::pool::{Job, Pool, Records};
@@ -39,16 +39,7 @@ impl Copies {
             None if self.inner.iter().any(|inner| inner == net) => format!("free_{net}"),
             _ => net.to_string(),
         };
-        let mut nodes: Vec<String> = cell
-            .netlist
-            .ports
-            .iter()
-            .map(|port| match port.as_str() {
-                "VDD" => "vdd".to_string(),
-                "VSS" => "vss".to_string(),
-                other => node(other),
-            })
-            .collect();
+        let mut nodes = instance_nodes(&cell.netlist.ports, node);
         nodes.extend(self.inner.iter().map(|net| node(net)));
         nodes.push(self.name.clone());
         nodes.join(" ")
@@ -82,38 +73,46 @@ impl Copies {
     }
 }
 
-/// C_total and C_held of one pin, edge and side state over input slew at the reference load,
-/// with the reference slew among the points.
+/// C_total and C_held of one pin, edge and side state over input slew and load, with the
+/// reference slew and load among the axis points.
 #[derive(Debug, Clone)]
 pub struct HeldResult {
     pub spec: PinSpec,
-    pub slews: Vec<f64>,
-    pub total: Vec<f64>,
-    pub held: Vec<f64>,
-    pub reference_slew: f64,
-    pub load: f64,
+    pub total: Table2,
+    pub held: Table2,
+    pub reference: (f64, f64),
 }
 
 impl HeldResult {
-    pub fn total_at(&self, slew: f64) -> f64 {
-        interpolate(&self.slews, &self.total, slew)
-    }
-
-    pub fn held_at(&self, slew: f64) -> f64 {
-        interpolate(&self.slews, &self.held, slew)
-    }
-
-    pub fn miller_at(&self, slew: f64) -> f64 {
-        self.total_at(slew) - self.held_at(slew)
+    pub fn at(&self, slew: f64, load: f64) -> (f64, f64) {
+        (self.total.lookup(slew, load), self.held.lookup(slew, load))
     }
 
     pub fn reference(&self) -> (f64, f64) {
-        (self.total_at(self.reference_slew), self.held_at(self.reference_slew))
+        self.at(self.reference.0, self.reference.1)
     }
+}
+
+/// Every other point of a starting axis, with the reference value put in. Refused where the
+/// reference value lands on an axis point, because the report reads it from its own point.
+pub fn held_axis(axis: &[f64], reference: f64) -> Result<Vec<f64>> {
+    let mut points: Vec<f64> = axis.iter().step_by(2).copied().collect();
+    if let Some(last) = axis.last() {
+        if points.last() != Some(last) {
+            points.push(*last);
+        }
+    }
+    if points.iter().any(|point| (point - reference).abs() <= 1e-6 * reference.abs()) {
+        bail!("the reference value {reference:e} lies on an axis point");
+    }
+    points.push(reference);
+    points.sort_by(f64::total_cmp);
+    Ok(points)
 }
 
 pub struct HeldPoint {
     pub slew: f64,
+    pub load: f64,
     /// The output transition where the output follows the pin, else None.
     pub output_transition: Option<f64>,
 }
@@ -126,10 +125,9 @@ pub fn window(ramp: f64, output_transition: Option<f64>, reference: &ReferencePo
     (step, T_START + ramp + 10.0 * transition)
 }
 
-pub fn job(name: &str, bench: &Bench, copies: &Copies, load: f64, reference: &ReferencePoint, points: &[HeldPoint]) -> Result<Job> {
+pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoint, points: &[HeldPoint]) -> Result<Job> {
     let mut globals = bench.globals()?;
     globals.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
-    globals.insert("load".to_string(), spice(load));
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
@@ -139,6 +137,7 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, load: f64, reference: &Re
         point_fields.push(vars([
             ("index", index.to_string()),
             ("ramp", spice(ramp)),
+            ("load", spice(point.load)),
             ("step", spice(step)),
             ("stop", spice(stop)),
             ("t_base", spice(0.5 * T_START)),
@@ -165,8 +164,8 @@ pub fn values_from(records: &Records, windows: &[f64], edge: Edge, vdd: f64) -> 
         .collect()
 }
 
-/// Runs one deck per pin, edge and side state over the slew axis and the reference slew, at
-/// the reference load.
+/// Runs one deck per pin, edge and side state over every other point of the starting slew and
+/// load axes, with the reference slew and load put in.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(
     pool: &Pool,
@@ -175,47 +174,44 @@ pub fn characterise(
     cells: &[CellSpec],
     specs: &[PinSpec],
     slews: &[f64],
+    loads_of: &dyn Fn(&CellSpec) -> Vec<f64>,
     reference: &ReferencePoint,
     output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
 ) -> Result<Vec<HeldResult>> {
-    let load = reference.load();
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
     for spec in specs {
         let cell = &cells[spec.cell];
-        let reference_slew = reference.slew(spec.edge);
-        let mut axis: Vec<f64> = slews.to_vec();
-        if axis.iter().any(|slew| (slew - reference_slew).abs() <= 1e-6 * reference_slew) {
-            bail!("{}: the reference slew lies on the slew axis", spec.label(cells));
+        let slew_axis = held_axis(slews, reference.slew(spec.edge)).with_context(|| format!("{} slew axis", spec.label(cells)))?;
+        let load_axis = held_axis(&loads_of(cell), reference.load()).with_context(|| format!("{} load axis", spec.label(cells)))?;
+        let mut points = Vec::new();
+        for &slew in &slew_axis {
+            for &load in &load_axis {
+                points.push(HeldPoint { slew, load, output_transition: output_transition(spec, slew, load) });
+            }
         }
-        axis.push(reference_slew);
-        axis.sort_by(f64::total_cmp);
-        let points: Vec<HeldPoint> = axis.iter().map(|&slew| HeldPoint { slew, output_transition: output_transition(spec, slew, load) }).collect();
         let windows: Vec<f64> = points
             .iter()
-            .map(|point| {
-                let ramp = thresholds.ramp(point.slew, spec.edge);
-                window(ramp, point.output_transition, reference, spec.edge).1 - T_START
-            })
+            .map(|point| window(thresholds.ramp(point.slew, spec.edge), point.output_transition, reference, spec.edge).1 - T_START)
             .collect();
 
         let bench = Bench { corner, thresholds, cell, pin: spec.pin.clone(), input_edge: spec.edge, state: spec.state.clone() };
         let copies = Copies::new(cell, &spec.pin)?;
-        jobs.push(job(&format!("c_held_{}", spec.job_name(cells)), &bench, &copies, load, reference, &points)?);
-        plans.push((axis, windows));
+        jobs.push(job(&format!("c_held_{}", spec.job_name(cells)), &bench, &copies, reference, &points)?);
+        plans.push((slew_axis, load_axis, windows));
     }
 
     let results = pool.run(&jobs)?;
     let mut out = Vec::new();
-    for ((spec, (axis, windows)), records) in specs.iter().zip(plans).zip(&results) {
+    for ((spec, (slew_axis, load_axis, windows)), records) in specs.iter().zip(plans).zip(&results) {
         let values = values_from(records, &windows, spec.edge, corner.vdd).with_context(|| spec.label(cells))?;
+        let columns = load_axis.len();
+        let rows = |pick: fn(&(f64, f64)) -> f64| -> Vec<Vec<f64>> { values.chunks(columns).map(|row| row.iter().map(pick).collect()).collect() };
         out.push(HeldResult {
             spec: spec.clone(),
-            slews: axis,
-            total: values.iter().map(|value| value.0).collect(),
-            held: values.iter().map(|value| value.1).collect(),
-            reference_slew: reference.slew(spec.edge),
-            load,
+            total: Table2::new(slew_axis.clone(), load_axis.clone(), rows(|value| value.0))?,
+            held: Table2::new(slew_axis, load_axis, rows(|value| value.1))?,
+            reference: (reference.slew(spec.edge), reference.load()),
         });
     }
     Ok(out)
@@ -235,24 +231,27 @@ pub fn pin_means(results: &[HeldResult], cell: usize, pin: &str, edge: Edge) -> 
 
 const CSV_HEADER: &str = "cell,pin,edge,state,slew_ns,load_pf,c_total_ff,c_held_ff,miller_ff";
 
-/// held.csv: one row per slew, in fF, ns and pF; the reference slew is among the rows.
+/// held.csv: one row per table point, in fF, ns and pF; the reference point is among them.
 pub fn to_csv(results: &[HeldResult], cells: &[CellSpec]) -> String {
     let mut out = format!("{CSV_HEADER}\n");
     for result in results {
         let spec = &result.spec;
-        for ((slew, total), held) in result.slews.iter().zip(&result.total).zip(&result.held) {
-            out.push_str(&format!(
-                "{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6}\n",
-                cells[spec.cell].name(),
-                spec.pin,
-                spec.edge.name(),
-                state_label(&spec.state),
-                slew * 1e9,
-                result.load * 1e12,
-                total * 1e15,
-                held * 1e15,
-                (total - held) * 1e15
-            ));
+        for (i, slew) in result.total.index_1.iter().enumerate() {
+            for (j, load) in result.total.index_2.iter().enumerate() {
+                let (total, held) = (result.total.values[i][j], result.held.values[i][j]);
+                out.push_str(&format!(
+                    "{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6}\n",
+                    cells[spec.cell].name(),
+                    spec.pin,
+                    spec.edge.name(),
+                    state_label(&spec.state),
+                    slew * 1e9,
+                    load * 1e12,
+                    total * 1e15,
+                    held * 1e15,
+                    (total - held) * 1e15
+                ));
+            }
         }
     }
     out
@@ -303,17 +302,32 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<HeldRow>> {
     Ok(rows)
 }
 
-/// The slew table of one pin, edge and state from held.csv rows: slews, C_total and C_held.
-pub fn table_of(rows: &[HeldRow], cell: &str, pin: &str, edge: Edge, state: &str) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
-    let mut chosen: Vec<&HeldRow> = rows.iter().filter(|row| row.cell == cell && row.pin == pin && row.edge == edge && row.state == state).collect();
-    if chosen.len() < 2 {
-        bail!("held.csv has no slew table for {cell} {pin} {} {state}", edge.name());
+/// The C_total and C_held tables of one pin, edge and state from held.csv rows.
+pub fn tables_of(rows: &[HeldRow], cell: &str, pin: &str, edge: Edge, state: &str) -> Result<(Table2, Table2)> {
+    let chosen: Vec<&HeldRow> = rows.iter().filter(|row| row.cell == cell && row.pin == pin && row.edge == edge && row.state == state).collect();
+    let what = || format!("held.csv table {cell} {pin} {} {state}", edge.name());
+    let axis = |pick: fn(&HeldRow) -> f64| -> Vec<f64> {
+        let mut values: Vec<f64> = chosen.iter().map(|row| pick(row)).collect();
+        values.sort_by(f64::total_cmp);
+        values.dedup();
+        values
+    };
+    let (slews, loads) = (axis(|row| row.slew), axis(|row| row.load));
+    if chosen.len() != slews.len() * loads.len() {
+        bail!("{}: {} rows do not fill {} slews by {} loads", what(), chosen.len(), slews.len(), loads.len());
     }
-    chosen.sort_by(|a, b| a.slew.total_cmp(&b.slew));
-    if chosen.windows(2).any(|pair| !(pair[1].slew > pair[0].slew)) {
-        bail!("held.csv lists a slew twice for {cell} {pin} {} {state}", edge.name());
+    let mut total = vec![vec![f64::NAN; loads.len()]; slews.len()];
+    let mut held = total.clone();
+    for row in &chosen {
+        let i = slews.iter().position(|slew| *slew == row.slew).unwrap_or(0);
+        let j = loads.iter().position(|load| *load == row.load).unwrap_or(0);
+        total[i][j] = row.total;
+        held[i][j] = row.held;
     }
-    Ok((chosen.iter().map(|row| row.slew).collect(), chosen.iter().map(|row| row.total).collect(), chosen.iter().map(|row| row.held).collect()))
+    Ok((
+        Table2::new(slews.clone(), loads.clone(), total).with_context(what)?,
+        Table2::new(slews, loads, held).with_context(what)?,
+    ))
 }
 
 #[cfg(test)]
@@ -381,14 +395,25 @@ XN2 Y C VSS VSS sg13_lv_nmos w=1.48u l=130.00n
         assert!((stop - (T_START + 150e-12 + 750e-12)).abs() < 1e-18);
     }
 
+    #[test]
+    fn held_axes_take_every_other_point_and_the_reference() {
+        let axis = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0];
+        assert_eq!(held_axis(&axis, 2.5).unwrap(), [1.0, 2.5, 3.0, 5.0, 7.0]);
+        assert_eq!(held_axis(&axis[..6], 4.5).unwrap(), [1.0, 3.0, 4.5, 5.0, 6.0]);
+        assert!(held_axis(&axis, 3.0).is_err());
+    }
+
+    // every corner differs, so a swapped axis or a wrong interval shows
     fn result() -> HeldResult {
+        let slews = vec![20e-12, 90e-12, 300e-12];
+        let loads = vec![2e-15, 15e-15, 100e-15];
+        let total = vec![vec![6.0e-15, 6.1e-15, 6.3e-15], vec![6.2e-15, 6.25e-15, 6.5e-15], vec![6.6e-15, 6.7e-15, 6.9e-15]];
+        let held = vec![vec![4.0e-15, 4.0e-15, 4.05e-15], vec![4.1e-15, 4.1e-15, 4.12e-15], vec![4.3e-15, 4.31e-15, 4.33e-15]];
         HeldResult {
             spec: PinSpec { cell: 0, pin: "C".to_string(), edge: Edge::Rise, state: [("A".to_string(), false), ("B".to_string(), true)].into_iter().collect() },
-            slews: vec![20e-12, 90e-12, 300e-12],
-            total: vec![6.0e-15, 6.2e-15, 6.6e-15],
-            held: vec![4.0e-15, 4.1e-15, 4.3e-15],
-            reference_slew: 90e-12,
-            load: 15e-15,
+            total: Table2::new(slews.clone(), loads.clone(), total).unwrap(),
+            held: Table2::new(slews, loads, held).unwrap(),
+            reference: (90e-12, 15e-15),
         }
     }
 
@@ -397,10 +422,13 @@ XN2 Y C VSS VSS sg13_lv_nmos w=1.48u l=130.00n
         let cells = vec![nor3()];
         let text = to_csv(&[result()], &cells);
         let rows = rows_from_csv(&text).unwrap();
-        let (slews, total, held) = table_of(&rows, "sg13g2_nor3_2", "C", Edge::Rise, "A=0 B=1").unwrap();
-        assert_eq!(slews.len(), 3);
-        assert!((total[1] - 6.2e-15).abs() < 1e-21 && (held[2] - 4.3e-15).abs() < 1e-21);
-        assert!(table_of(&rows, "sg13g2_nor3_2", "C", Edge::Fall, "A=0 B=1").is_err());
+        let (total, held) = tables_of(&rows, "sg13g2_nor3_2", "C", Edge::Rise, "A=0 B=1").unwrap();
+        assert_eq!((total.index_1.len(), total.index_2.len()), (3, 3));
+        assert!((total.values[1][2] - 6.5e-15).abs() < 1e-21 && (held.values[2][0] - 4.3e-15).abs() < 1e-21);
+        assert!(tables_of(&rows, "sg13g2_nor3_2", "C", Edge::Fall, "A=0 B=1").is_err());
+        // a row short of the grid
+        let short: Vec<HeldRow> = rows.iter().skip(1).cloned().collect();
+        assert!(tables_of(&short, "sg13g2_nor3_2", "C", Edge::Rise, "A=0 B=1").is_err());
     }
 
     #[test]
@@ -408,19 +436,24 @@ XN2 Y C VSS VSS sg13_lv_nmos w=1.48u l=130.00n
         let cells = vec![nor3()];
         let text = to_csv(&[result()], &cells);
         assert!(rows_from_csv(&text.replacen("cell,", "cel,", 1)).is_err());
-        assert!(rows_from_csv(&text.replacen("6.200000", "6.2x", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen("6.250000", "6.2x", 1)).is_err());
         assert!(rows_from_csv(&text.replacen(",rise,", ",up,", 1)).is_err());
         // a Miller column that is not the difference of the other two
-        assert!(rows_from_csv(&text.replacen("2.100000", "2.200000", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen("2.150000", "2.250000", 1)).is_err());
         let cut = &text[..text.len() - 10];
         assert!(rows_from_csv(cut).is_err());
     }
 
     #[test]
-    fn miller_between_slews_is_interpolated() {
+    fn miller_off_the_grid_in_both_axes_and_in_the_last_interval() {
         let result = result();
-        // half way from 90 to 300 ps: total 6.4 fF, held 4.2 fF
-        assert!((result.miller_at(195e-12) - 2.2e-15).abs() < 1e-21);
-        assert_eq!(result.reference(), (6.2e-15, 4.1e-15));
+        // half way in slew from 90 to 300 ps, a quarter in load from 15 to 100 fF:
+        // total 6.25, 6.5, 6.7, 6.9 and held 4.1, 4.12, 4.31, 4.33 at the corners
+        let (total, held) = result.at(195e-12, 36.25e-15);
+        let expected_total = 0.5 * 0.75 * 6.25 + 0.5 * 0.25 * 6.5 + 0.5 * 0.75 * 6.7 + 0.5 * 0.25 * 6.9;
+        let expected_held = 0.5 * 0.75 * 4.1 + 0.5 * 0.25 * 4.12 + 0.5 * 0.75 * 4.31 + 0.5 * 0.25 * 4.33;
+        assert!((total * 1e15 - expected_total).abs() < 1e-9, "{total:e}");
+        assert!((held * 1e15 - expected_held).abs() < 1e-9, "{held:e}");
+        assert_eq!(result.reference(), (6.25e-15, 4.1e-15));
     }
 }

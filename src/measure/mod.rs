@@ -244,17 +244,7 @@ impl Bench<'_> {
         if sides.len() + 1 != self.cell.inputs.len() {
             bail!("side state {:?} does not cover every side input of {}", self.state, self.cell.name());
         }
-        let connections: Vec<String> = self
-            .cell
-            .netlist
-            .ports
-            .iter()
-            .map(|port| match port.as_str() {
-                "VDD" => "vdd".to_string(),
-                "VSS" => "vss".to_string(),
-                other => other.to_string(),
-            })
-            .collect();
+        let connections = instance_nodes(&self.cell.netlist.ports, |port| port.to_string());
         let rising = self.input_edge == Edge::Rise;
 
         let fields = vars([
@@ -323,6 +313,18 @@ pub fn state_code(state: &State) -> String {
         return "x".to_string();
     }
     state.values().map(|high| if *high { '1' } else { '0' }).collect()
+}
+
+/// Nodes of a cell instance in port order: the supplies on the bench rails, other ports renamed.
+pub fn instance_nodes(ports: &[String], rename: impl Fn(&str) -> String) -> Vec<String> {
+    ports
+        .iter()
+        .map(|port| match port.as_str() {
+            "VDD" => "vdd".to_string(),
+            "VSS" => "vss".to_string(),
+            other => rename(other),
+        })
+        .collect()
 }
 
 pub fn state_label(state: &State) -> String {

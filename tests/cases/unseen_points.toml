@@ -66,8 +66,8 @@ state = "no side inputs"
 slew_ns = 2.2
 load_pf = 0.25
 
-# C_total and C_held: slews between the points of each slew table, at loads other than the
-# reference load, both edges, one in the last slew interval
+# C_total and C_held: slews and loads between the points of each table, both edges, one in the
+# last interval of each axis
 
 [[held]]
 cell = "sg13g2_nor3_2"
@@ -83,7 +83,7 @@ pin = "C"
 edge = "fall"
 state = "A=0 B=1"
 slew_ns = 0.045
-load_pf = 0.1
+load_pf = 0.2
 
 [[held]]
 cell = "sg13g2_nor3_2"
@@ -91,7 +91,15 @@ pin = "A"
 edge = "rise"
 state = "B=1 C=0"
 slew_ns = 2.2
-load_pf = 0.015
+load_pf = 0.04
+
+[[held]]
+cell = "sg13g2_nor3_2"
+pin = "A"
+edge = "rise"
+state = "B=0 C=0"
+slew_ns = 0.03
+load_pf = 0.55
 
 [[held]]
 cell = "sg13g2_nor3_2"
@@ -141,68 +149,69 @@ state = "no side inputs"
 slew_ns = 1.9
 load_pf = 0.008
 
-# C-V: biases between grid points and off every point that refinement or its checks can
-# reach (multiples of VDD / 1536), on each curve, one in the first and one in the last interval
+# C-V: biases as shares of VDD between grid points, half way between points that refinement or
+# its checks can reach (multiples of VDD / 1536), on each curve, one in the first and one in
+# the last interval
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "C"
 state = "A=0 B=0"
 curve = "free"
-bias_v = 0.5713
+bias_share = 0.476237
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "C"
 state = "A=0 B=0"
 curve = "clamped_rise"
-bias_v = 0.4337
+bias_share = 0.361654
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "C"
 state = "A=0 B=1"
 curve = "clamped_fall"
-bias_v = 1.1777
+bias_share = 0.981445
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "A"
 state = "B=0 C=0"
 curve = "clamped_fall"
-bias_v = 0.0333
+bias_share = 0.027669
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "B"
 state = "A=1 C=1"
 curve = "free"
-bias_v = 0.8521
+bias_share = 0.709961
 
 [[cv]]
 cell = "sg13g2_nand2_1"
 pin = "A"
 state = "B=1"
 curve = "free"
-bias_v = 0.6291
+bias_share = 0.524414
 
 [[cv]]
 cell = "sg13g2_nand2_1"
 pin = "B"
 state = "A=1"
 curve = "clamped_rise"
-bias_v = 0.3119
+bias_share = 0.260091
 
 [[cv]]
 cell = "sg13g2_inv_1"
 pin = "A"
 state = "no side inputs"
 curve = "free"
-bias_v = 0.5533
+bias_share = 0.461263
 
 [[cv]]
 cell = "sg13g2_inv_1"
 pin = "A"
 state = "no side inputs"
 curve = "clamped_fall"
-bias_v = 0.7411
+bias_share = 0.617513

@@ -4,7 +4,10 @@ zante-pincap characterises IHP SG13G2 standard cells with ngspice and writes its
 for them. For each input pin it measures the capacitance a driver sees, by integrating the
 charge drawn over the input ramp for rising and falling edges, and it builds NLDM delay and
 transition tables for every arc. Every number in the written library comes from the project's
-own ngspice runs on the kit's transistor netlists. The shipped sg13g2_stdcell Liberty is read
+own ngspice runs on the kit's transistor netlists. Beside the driver-facing C_ramp, each pin
+gets its settled capacitance with the output switching (C_total) and with every net its
+transistors drain into clamped (C_held), their difference (the Miller part), and small-signal
+C-V curves against DC bias at 100 MHz. The shipped sg13g2_stdcell Liberty is read
 for its header, pin functions and limits, and for the capacitances it is compared against.
 
 The cells built at this release are sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at the
@@ -19,8 +22,8 @@ process, whatever the caller's environment holds.
 | command | what it does |
 |---|---|
 | `cargo build --release --locked` | builds the `pincap` binary |
-| `target/release/pincap characterise` | characterises the built cells on 2 workers (`--jobs N`) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the C_ramp tables in `build/models/typ_1p20V_25C/capacitance.csv` and a report in `build/reports/` |
-| `target/release/pincap verify` | compares the written capacitances with direct ngspice runs and with the shipped library, and fails on a miss |
+| `target/release/pincap characterise` | characterises the built cells on 2 workers (`--jobs N`) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
+| `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
 
@@ -39,15 +42,17 @@ here.
 
 ## Figures
 
-The figures below come from one `pincap characterise` and one `pincap verify` run on 2 workers
-at typ_1p20V_25C, on the commit that added this section.
+The figures below come from `bash .ci/run` on a clean clone on 2 cores at typ_1p20V_25C, on the
+commit that added the held capacitance and the C-V curves.
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time, 3 cells, 2 workers | 202 s |
+| characterisation time, 3 cells, 2 workers | 270 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
 | worst direct-run error of C_ramp at the unseen points | 1.1 percent |
+| worst direct-run error of C_total, C_held and the Miller part | 0.10 percent, 0.04 percent, 0.07 of the bound |
+| worst direct-run error of a C-V curve at an unseen bias | 1.7 percent |
 | median error of the written capacitances against the shipped ones | 9.8 percent |
 
 The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
