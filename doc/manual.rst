@@ -167,7 +167,8 @@ state, ten reference transitions of the same edge are used, because inner nets s
 window waits for a net that reaches its DC level only through leakage. The end must be the same
 in every run that is compared, because a net fed through a transistor in subthreshold keeps
 drawing charge: C_total of sg13g2_nor3_2 C falling with A=0 and B=1 reads 3.664 fF at a 0.9 ns
-window, 3.636 fF at 2 ns and 3.590 fF at 10 ns, as net2 creeps toward Y.
+window, 3.636 fF at 2 ns and 3.590 fF at 10 ns, as net2 creeps toward Y (single-point decks of
+the same bench, run while this rule was set).
 
 C_total and C_held are tabulated over every other point of the starting slew and load axes,
 the last point included, with the reference slew and load put in (5 by 5 points), and read
@@ -176,7 +177,8 @@ floating by the edge settles where the ramp leaves it, so the Miller part of sg1
 rising with B=1 and C=0 goes from -0.179 fF at 18.6 ps to -0.089 fF at 2.5 ns. The window grows
 with the load, so a net fed in subthreshold draws more charge before it ends: the Miller part of
 sg13g2_nor3_2 A rising with B=C=0 is 1.48 fF at the reference load and 1.56 fF at 0.6 pF. Both
-changes exceed 0.05 fF. The report and ``held.csv`` give the values at the reference point.
+changes exceed 0.05 fF (``held.csv`` of the run in Figures). The report and ``held.csv`` give
+the values at the reference point.
 
 The Miller part is negative where a clamp holds a net that the free cell lets follow the pin. On
 sg13g2_nor3_2 C falling with A=0 and B=1, net2 starts at 1.157 V between two off PMOS and
@@ -309,16 +311,16 @@ patch                            what it plants                          caught 
 Figures
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone on 2 cores, on the commit that
-added the held capacitance and the C-V curves (``pincap characterise`` and ``pincap verify`` at
-typ_1p20V_25C on 2 workers).
+The figures below come from ``bash .ci/run`` on a clean clone on 2 cores (``pincap
+characterise`` and ``pincap verify`` at typ_1p20V_25C on 2 workers), run on the code of the
+commit that added them.
 
 ======================================================  ============================
 figure                                                  value
 ======================================================  ============================
 reference point                                         0.0897 ns rising, 0.0758 ns
                                                         falling, 15.0 fF
-characterisation of the three cells                     270 s, 167 decks
+characterisation of the three cells                     312 s, 167 decks
 table sizes after refinement                            8 to 10 points an axis
 worst cell-centre miss of a written table               0.91 of half the bound
 sg13g2_nor3_2 C rise and fall capacitance               4.430 fF and 4.102 fF
@@ -326,9 +328,9 @@ C-V grids after refinement                              13 to 31 points, at most
                                                         rounds, none listed
 worst direct-run error, written capacitance             0.20 percent
 worst direct-run error, C_ramp at unseen points         1.12 percent
-worst direct-run error, C_total and C_held              0.10 and 0.04 percent
-worst direct-run error, Miller part                     0.07 of the bound
-worst direct-run error, C-V at unseen biases            1.69 percent (free curve)
+worst direct-run error, C_total and C_held              0.05 and 0.06 percent
+worst direct-run error, Miller part                     0.04 of the bound
+worst direct-run error, C-V at unseen biases            1.76 percent (free curve)
 worst clamped C-V mean against C_held                   0.19 percent
 median error against the shipped capacitances           9.8 percent
 ======================================================  ============================

@@ -208,17 +208,5 @@ pub fn table_from_csv(text: &str, cell: &str, pin: &str, edge: Edge, state: &str
     if points.is_empty() {
         bail!("capacitance.csv has no table for {cell} {pin} {} {state}", edge.name());
     }
-    let mut slews: Vec<f64> = points.iter().map(|point| point.0).collect();
-    slews.sort_by(f64::total_cmp);
-    slews.dedup();
-    let mut loads: Vec<f64> = points.iter().map(|point| point.1).collect();
-    loads.sort_by(f64::total_cmp);
-    loads.dedup();
-    let mut values = vec![vec![f64::NAN; loads.len()]; slews.len()];
-    for (slew, load, value) in points {
-        let i = slews.iter().position(|x| *x == slew).unwrap_or(0);
-        let j = loads.iter().position(|x| *x == load).unwrap_or(0);
-        values[i][j] = value;
-    }
-    Table2::new(slews, loads, values).with_context(|| format!("capacitance.csv table {cell} {pin} {} {state}", edge.name()))
+    Table2::from_points(&points).with_context(|| format!("capacitance.csv table {cell} {pin} {} {state}", edge.name()))
 }

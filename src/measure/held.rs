@@ -306,28 +306,12 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<HeldRow>> {
 pub fn tables_of(rows: &[HeldRow], cell: &str, pin: &str, edge: Edge, state: &str) -> Result<(Table2, Table2)> {
     let chosen: Vec<&HeldRow> = rows.iter().filter(|row| row.cell == cell && row.pin == pin && row.edge == edge && row.state == state).collect();
     let what = || format!("held.csv table {cell} {pin} {} {state}", edge.name());
-    let axis = |pick: fn(&HeldRow) -> f64| -> Vec<f64> {
-        let mut values: Vec<f64> = chosen.iter().map(|row| pick(row)).collect();
-        values.sort_by(f64::total_cmp);
-        values.dedup();
-        values
-    };
-    let (slews, loads) = (axis(|row| row.slew), axis(|row| row.load));
-    if chosen.len() != slews.len() * loads.len() {
-        bail!("{}: {} rows do not fill {} slews by {} loads", what(), chosen.len(), slews.len(), loads.len());
+    if chosen.is_empty() {
+        bail!("{}: no rows", what());
     }
-    let mut total = vec![vec![f64::NAN; loads.len()]; slews.len()];
-    let mut held = total.clone();
-    for row in &chosen {
-        let i = slews.iter().position(|slew| *slew == row.slew).unwrap_or(0);
-        let j = loads.iter().position(|load| *load == row.load).unwrap_or(0);
-        total[i][j] = row.total;
-        held[i][j] = row.held;
-    }
-    Ok((
-        Table2::new(slews.clone(), loads.clone(), total).with_context(what)?,
-        Table2::new(slews, loads, held).with_context(what)?,
-    ))
+    let total: Vec<(f64, f64, f64)> = chosen.iter().map(|row| (row.slew, row.load, row.total)).collect();
+    let held: Vec<(f64, f64, f64)> = chosen.iter().map(|row| (row.slew, row.load, row.held)).collect();
+    Ok((Table2::from_points(&total).with_context(what)?, Table2::from_points(&held).with_context(what)?))
 }
 
 #[cfg(test)]

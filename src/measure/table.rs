@@ -27,6 +27,27 @@ impl Table2 {
         Ok(Table2 { index_1, index_2, values })
     }
 
+    /// A table from (index_1, index_2, value) points that must fill the grid once each.
+    pub fn from_points(points: &[(f64, f64, f64)]) -> Result<Table2> {
+        let axis = |pick: fn(&(f64, f64, f64)) -> f64| -> Vec<f64> {
+            let mut values: Vec<f64> = points.iter().map(pick).collect();
+            values.sort_by(f64::total_cmp);
+            values.dedup();
+            values
+        };
+        let (index_1, index_2) = (axis(|point| point.0), axis(|point| point.1));
+        if points.len() != index_1.len() * index_2.len() {
+            bail!("{} points do not fill {} by {} once each", points.len(), index_1.len(), index_2.len());
+        }
+        let mut values = vec![vec![f64::NAN; index_2.len()]; index_1.len()];
+        for &(x, y, value) in points {
+            let i = index_1.iter().position(|axis_value| *axis_value == x).unwrap_or(0);
+            let j = index_2.iter().position(|axis_value| *axis_value == y).unwrap_or(0);
+            values[i][j] = value;
+        }
+        Table2::new(index_1, index_2, values)
+    }
+
     /// Bilinear interpolation, extrapolating linearly beyond the last interval as OpenSTA does.
     pub fn lookup(&self, x: f64, y: f64) -> f64 {
         let (i, tx) = locate(&self.index_1, x);
@@ -157,6 +178,15 @@ mod tests {
     #[test]
     fn beyond_the_axis_extrapolates_from_the_last_interval() {
         assert!((table().lookup(5.0, 50.0) - 24.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn tables_from_points_fill_the_grid_once() {
+        let points = [(2.0, 10.0, 3.0), (1.0, 10.0, 1.0), (1.0, 20.0, 2.0), (2.0, 20.0, 4.0)];
+        let table = Table2::from_points(&points).unwrap();
+        assert_eq!(table.values, [[1.0, 2.0], [3.0, 4.0]]);
+        assert!(Table2::from_points(&points[..3]).is_err());
+        assert!(Table2::from_points(&[(1.0, 10.0, 1.0), (1.0, 10.0, 2.0), (2.0, 20.0, 3.0), (2.0, 20.0, 4.0)]).is_err());
     }
 
     #[test]

@@ -42,17 +42,17 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone on 2 cores at typ_1p20V_25C, on the
-commit that added the held capacitance and the C-V curves.
+The figures below come from `bash .ci/run` on a clean clone on 2 cores at typ_1p20V_25C, run on
+the code of the commit that added them.
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time, 3 cells, 2 workers | 270 s |
+| characterisation time, 3 cells, 2 workers | 312 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
 | worst direct-run error of C_ramp at the unseen points | 1.1 percent |
-| worst direct-run error of C_total, C_held and the Miller part | 0.10 percent, 0.04 percent, 0.07 of the bound |
-| worst direct-run error of a C-V curve at an unseen bias | 1.7 percent |
+| worst direct-run error of C_total, C_held and the Miller part | 0.05 percent, 0.06 percent, 0.04 of the bound |
+| worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
 | median error of the written capacitances against the shipped ones | 9.8 percent |
 
 The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
