@@ -320,7 +320,7 @@ figure                                                  value
 ======================================================  ============================
 reference point                                         0.0897 ns rising, 0.0758 ns
                                                         falling, 15.0 fF
-characterisation of the three cells                     312 s, 167 decks
+characterisation of the three cells                     336 s, 167 decks
 table sizes after refinement                            8 to 10 points an axis
 worst cell-centre miss of a written table               0.91 of half the bound
 sg13g2_nor3_2 C rise and fall capacitance               4.430 fF and 4.102 fF

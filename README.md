@@ -48,7 +48,7 @@ the code of the commit that added them.
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time, 3 cells, 2 workers | 312 s |
+| characterisation time, 3 cells, 2 workers | 336 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
 | worst direct-run error of C_ramp at the unseen points | 1.1 percent |
 | worst direct-run error of C_total, C_held and the Miller part | 0.05 percent, 0.06 percent, 0.04 of the bound |
