@@ -62,15 +62,17 @@ pub fn capacitance(edge: Edge, charge: f64, base: f64, window: f64, vdd: f64) ->
     Ok(value)
 }
 
+/// The capacitance from a charge record and its base record over a window.
+pub fn capacitance_of(records: &Records, charge: &str, base: &str, window: f64, edge: Edge, vdd: f64) -> Result<f64> {
+    let get = |name: &str| records.get(name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
+    capacitance(edge, get(charge)?, get(base)?, window, vdd).with_context(|| format!("record {charge}"))
+}
+
 pub fn capacitances_from(records: &Records, ramps: &[f64], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
     ramps
         .iter()
         .enumerate()
-        .map(|(index, ramp)| {
-            let charge = *records.get(&format!("charge_{index}")).ok_or_else(|| anyhow!("record charge_{index} is missing"))?;
-            let base = *records.get(&format!("base_{index}")).ok_or_else(|| anyhow!("record base_{index} is missing"))?;
-            capacitance(edge, charge, base, *ramp, vdd).with_context(|| format!("point {index}"))
-        })
+        .map(|(index, ramp)| capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, edge, vdd))
         .collect()
 }
 

@@ -6,7 +6,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use super::charge::{capacitance, table_from_csv};
+use super::charge::{capacitance_of, table_from_csv};
 use super::cv::{self, Curve, CvSample, FREQUENCY};
 use super::held::{self, Copies};
 use super::nldm::rough_transition;
@@ -249,9 +249,9 @@ pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
             }
             let window = window_end - T_START;
             Ok(DirectValues {
-                ramp: capacitance(point.edge, get("charge")?, get("base")?, ramp, corner.vdd)?,
-                total: capacitance(point.edge, get("charge_total")?, get("base_total")?, window, corner.vdd)?,
-                held: capacitance(point.edge, get("charge_held")?, get("base_held")?, window, corner.vdd)?,
+                ramp: capacitance_of(records, "charge", "base", ramp, point.edge, corner.vdd)?,
+                total: capacitance_of(records, "charge_total", "base_total", window, point.edge, corner.vdd)?,
+                held: capacitance_of(records, "charge_held", "base_held", window, point.edge, corner.vdd)?,
             })
         })
         .collect()

@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::charge::capacitance;
+use super::charge::capacitance_of;
 use super::reference::ReferencePoint;
 use super::table::Table2;
 use super::{check_steps, instance_nodes, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
@@ -152,14 +152,13 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoin
 
 /// C_total and C_held of each point from its records.
 pub fn values_from(records: &Records, windows: &[f64], edge: Edge, vdd: f64) -> Result<Vec<(f64, f64)>> {
-    let get = |name: String| records.get(&name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
     windows
         .iter()
         .enumerate()
         .map(|(index, window)| {
-            let total = capacitance(edge, get(format!("charge_free_{index}"))?, get(format!("base_free_{index}"))?, *window, vdd);
-            let held = capacitance(edge, get(format!("charge_held_{index}"))?, get(format!("base_held_{index}"))?, *window, vdd);
-            Ok((total.with_context(|| format!("C_total at point {index}"))?, held.with_context(|| format!("C_held at point {index}"))?))
+            let total = capacitance_of(records, &format!("charge_free_{index}"), &format!("base_free_{index}"), *window, edge, vdd)?;
+            let held = capacitance_of(records, &format!("charge_held_{index}"), &format!("base_held_{index}"), *window, edge, vdd)?;
+            Ok((total, held))
         })
         .collect()
 }
