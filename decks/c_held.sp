@@ -25,6 +25,7 @@ cload_held held_{{output}} 0 'load'
 *@point
 alterparam ramp = {{ramp}}
 alterparam load = {{load}}
+{{side_levels}}
 reset
 * reset drops every alter, so the clamps take the free cell's operating point again
 op

@@ -18,6 +18,7 @@ cload {{output}} 0 'load'
 *@point
 alterparam ramp = {{ramp}}
 alterparam load = {{load}}
+{{side_levels}}
 reset
 tran {{step}} {{stop}} 0 {{step}}
 meas tran base_{{index}} find i(vin) at={{t_base}}

@@ -17,6 +17,7 @@ cload {{output}} 0 'load'
 *@point
 alterparam ramp = {{ramp}}
 alterparam load = {{load}}
+{{side_levels}}
 reset
 tran {{step}} {{stop}} 0 {{step}}
 meas tran delay_{{index}} trig v({{pin}}) val={{v_input}} {{input_edge}}=1 targ v({{output}}) val={{v_output}} {{output_edge}}=1

@@ -225,6 +225,21 @@ S1).
 
 C_total and C_held are tables over slew and load rather than one value a pin, edge and state
 (cases R1 and R4).
+Side-state grouping changed where the capacitance tables are made. The plan gave each group of
+states whose C_ramp lies within half the bound a table of its own. At the reference point C_ramp
+spreads over 27 percent across the 32 side states of sg13g2_mux4_1 A0 and over a factor of 2.3
+across those of S0, so that rule would have made about 90 C_ramp tables for that cell. A pin with
+at most four side states keeps tables of C_ramp, C_total and C_held and C-V curves in every
+state. A pin with more (sg13g2_a22oi_1, sg13g2_mux4_1) has them for its table states only, the
+states whose delay tables are written (22 for sg13g2_mux4_1). Every side state of every pin is
+run at the reference point, the written capacitance is the mean over all of them, and the direct
+runs check that mean and each state's value.
+
+The step of a delay table point is no finer than the expected output transition over 80. A step
+of the ramp over 20 made a 31 ps ramp into 0.3 pF on sg13g2_mux4_1 take 8,000 steps, and
+screening its 128 arcs took about 23 s of a core per deck. Single-point decks at that corner
+moved the delay by 0.05 percent and the transition by 0.002 percent.
+
 The free and clamped C-V curves of a pin and side state share one bias grid, so a midpoint is
 added where any of the three misses. The direct C-V points run in a template of their own,
 ``decks/direct_cv.sp``, beside ``decks/direct_cap.sp``, because an AC sweep and a transient do

@@ -20,16 +20,20 @@ stage         input                                       output
 kit           ``$PDK_ROOT``, corner name                  model section, cell netlists, LEF areas
 shipped       sg13g2_stdcell Liberty of the corner        header, thresholds, functions, limits
 reference     sg13g2_inv_1 driving four copies            reference slew per edge and load
-nldm          arcs, axes                                  delay and transition tables
-c_ramp        pins, edges, side states, axes              C_ramp tables and reference values
-c_held        pins, edges, side states, slew axis         C_total and C_held over slew
-cv            pins, side states                           C-V curves on refined bias grids
+nldm          arcs, every side state, axes                side-state groups, delay and transition
+                                                          tables of each group's slowest state
+states        pins, edges, every side state               C_ramp, C_total and C_held at the
+                                                          reference point
+c_ramp        pins, edges, table states, axes             C_ramp tables
+c_held        pins, edges, table states, axes             C_total and C_held tables
+cv            pins, table states                          C-V curves on refined bias grids
 write         tables, shipped header                      Liberty, CSV tables, C-V plots, report
 ============  ==========================================  ==========================================
 
 Results go under ``build/``: the library in ``build/lib/CORNER/``, the model tables in
-``build/models/CORNER/`` (``reference.csv``, ``capacitance.csv``, ``held.csv``, ``cv.csv`` and one
-SVG plot a pin and side state in ``cv/``), and the reports in ``build/reports/``.
+``build/models/CORNER/`` (``reference.csv``, ``states.csv``, ``capacitance.csv``, ``held.csv``,
+``cv.csv`` and one SVG plot a pin and table state in ``cv/``), and the reports in
+``build/reports/``. The report gives the ngspice time of each deck kind, summed over workers.
 ``build/lib/CORNER/misses.txt`` lists every table left out of the library and every C-V curve
 that still misses after refinement.
 
@@ -81,29 +85,45 @@ be run with ``ngspice -b`` beside the kit's ``.spiceinit``.
 ===================  ===========================================================================
 deck                 contents
 ===================  ===========================================================================
-``nldm.sp``          one arc and output edge, delay and transition at many slew and load points
-``c_ramp.sp``        one pin, input edge and side state, charge over the ramp at many points
+``nldm.sp``          one arc, output edge and side state, delay and transition at many slew and
+                     load points
+``c_ramp.sp``        one pin and input edge, charge over the ramp at many points, in one side
+                     state or stepping through every side state
 ``reference.sp``     sg13g2_inv_1 after two shaping stages, driving four copies of itself
-``c_held.sp``        one pin, input edge and side state, charge to the window end of a free cell
-                     and of a clamped copy, at many slews and loads
+``c_held.sp``        one pin and input edge, charge to the window end of a free cell and of a
+                     clamped copy, at many slews and loads or at every side state
 ``cv.sp``            one pin and side state, small-signal capacitance of a free cell and of two
                      clamped copies at many biases
 ``direct_cap.sp``    one point for ``pincap verify``: C_ramp with a fixed fine step, then C_total
                      and C_held with a step and window of its own
 ``direct_cv.sp``     one bias point for ``pincap verify``
+``direct_ramp.sp``   C_ramp at the reference point with a fixed fine step, every side state of a
+                     pin and edge in turn, for ``pincap verify``
 ===================  ===========================================================================
+
+A side input is driven by a source whose level is a deck parameter (``side_B``). A deck that
+steps through side states sets the parameters with ``alterparam`` and a ``reset`` before each
+point, so one deck serves every state of a pin and edge.
 
 The input is an ideal ramp whose 20 to 80 percent time equals the table slew, so the full ramp
 lasts slew / 0.6 with the shipped thresholds and ``slew_derate_from_library`` of 1. Delay is taken
 between the 50 percent crossings and transition between the 20 and 80 percent crossings, all
 read from the shipped header.
 
-The step of a table point is the smaller of the ramp and the expected output transition,
-divided by 20, and the window runs to ten expected transitions after the ramp. The expected
-transition comes from a screening run at the four corners of each table, interpolated
-bilinearly. A point whose measured transition shows the step was more than half as coarse as
-planned is run once more with the measured value, and fails if it is still too coarse. A point
-may take at most 40,000 steps.
+The step of a delay table point is the smaller of the ramp and the expected output transition,
+divided by 20, but never finer than the transition over 80, and the window runs to ten expected
+transitions after the ramp. A finer step only oversamples a slow output: on sg13g2_mux4_1 A0 at
+a 31 ps ramp into 0.3 pF (a 1.2 ns transition), a 15 ps step moved the delay by 0.05 percent and
+the transition by 0.002 percent against a 1.5 ps step, in a sixth of the time (single-point
+decks run while the rule was set). The capacitance decks keep the ramp over 20, because the
+charge over a fast ramp needs it: the same bench's charge moved 0.35 percent at 6 ps.
+
+The expected transition comes from the screening run at the four corners of each table,
+interpolated bilinearly. Before any run of an arc it is 10 ps plus 10 kOhm into the load, the
+resistance divided by the width of the narrowest transistor on the output over 0.74 um
+(sg13g2_buf_8: 1.25 kOhm). A point whose measured transition shows the step was more than twice
+as coarse as planned is run once more with the measured value, and fails if it is still too
+coarse. A point may take at most 40,000 steps.
 
 Capacitance
 -----------
@@ -113,22 +133,33 @@ current before the edge, times the window, is taken out. C_ramp is that charge o
 the charge a driver sees while it is still moving, so it differs between edges and grows toward
 the settled value as the ramp slows.
 
-C_ramp is tabulated for every pin, input edge and side state over the slew axis and the load
-axis of the cell's output, and at the reference point. The reference point is the output
-transition and load of sg13g2_inv_1 driving four copies of itself, measured in the same run:
-rising input pins take the rising transition, falling ones the falling transition, and both
-the mean load.
+Every side state of every pin and input edge is run at the reference point, in one
+``c_ramp.sp`` and one ``c_held.sp`` deck per pin and edge, and written to ``states.csv``. The
+reference point is the output transition and load of sg13g2_inv_1 driving four copies of itself,
+measured in the same run: rising input pins take the rising transition, falling ones the
+falling transition, and both the mean load.
+
+C_ramp is tabulated over the slew axis and the load axis of the cell's output for the table
+states of each pin and edge. A pin with at most four side states has every state as a table
+state, on both edges. On a pin with more, a table state is a side state whose delay tables are
+written: the slowest state of a side-state group (see NLDM tables) on an output edge, taken with
+the input edge of that arc, and the states in which the output does not follow the pin have no
+tables. The plan's rule was a table for each group of states whose C_ramp lies within half the
+bound, but C_ramp spreads over 27 percent across the 32 states of sg13g2_mux4_1 A0 and over a
+factor of 2.3 across those of S0 at the reference point, which would have made about 90 tables
+for that cell against 22.
 
 =====================  =====================================================================
 Liberty attribute      value
 =====================  =====================================================================
-``rise_capacitance``   C_ramp of the rising edge at the reference point, mean over side states
+``rise_capacitance``   C_ramp of the rising edge at the reference point, mean over every side
+                       state
 ``fall_capacitance``   the same for the falling edge
 ``capacitance``        mean of rise and fall
 =====================  =====================================================================
 
-The least and greatest C_ramp over side states and the grid are printed in the report and kept
-in ``capacitance.csv``, but not written as ``rise_capacitance_range`` and
+The least and greatest C_ramp over every state at the reference point and the table states'
+grids are printed in the report, but not written as ``rise_capacitance_range`` and
 ``fall_capacitance_range``. Where a range is present, OpenSTA 3.1.0 loads a net with the range's
 lower end in min analysis and its upper end in max analysis, for each edge, and never uses the
 reference-point values (``tests/cases/sta/probe_inv_range.lib`` against
@@ -170,15 +201,16 @@ drawing charge: C_total of sg13g2_nor3_2 C falling with A=0 and B=1 reads 3.664 
 window, 3.636 fF at 2 ns and 3.590 fF at 10 ns, as net2 creeps toward Y (single-point decks of
 the same bench, run while this rule was set).
 
-C_total and C_held are tabulated over every other point of the starting slew and load axes,
-the last point included, with the reference slew and load put in (5 by 5 points), and read
-between points by bilinear interpolation. Neither can be taken as one value a state. A net left
+For the table states, C_total and C_held are tabulated over every other point of the starting
+slew and load axes, the last point included, with the reference slew and load put in (5 by 5
+points), and read between points by bilinear interpolation. Every other state has its values at
+the reference point only, in ``states.csv``. Neither can be taken as one value a state. A net left
 floating by the edge settles where the ramp leaves it, so the Miller part of sg13g2_nor3_2 A
 rising with B=1 and C=0 goes from -0.179 fF at 18.6 ps to -0.089 fF at 2.5 ns. The window grows
 with the load, so a net fed in subthreshold draws more charge before it ends: the Miller part of
 sg13g2_nor3_2 A rising with B=C=0 is 1.48 fF at the reference load and 1.56 fF at 0.6 pF. Both
-changes exceed 0.05 fF (``held.csv`` of the run in Figures). The report and ``held.csv`` give
-the values at the reference point.
+changes exceed 0.05 fF (``held.csv`` of the run in Figures). The report gives the means over
+every state at the reference point, from ``states.csv``.
 
 The Miller part is negative where a clamp holds a net that the free cell lets follow the pin. On
 sg13g2_nor3_2 C falling with A=0 and B=1, net2 starts at 1.157 V between two off PMOS and
@@ -197,6 +229,11 @@ depends on the pin's voltage alone. At 100 MHz the leakage-held stack nodes floa
 an edge. The free curve shows the Miller peak near the switching threshold, but its mean is not
 C_total, because at 100 MHz the output follows the bias less than in a settled sweep.
 
+Curves are run for the table states of each pin. The free curve can go negative near the
+switching threshold where the pin reaches the output through a non-inverting path (sg13g2_xnor2_1
+B with A=1, the selects of sg13g2_mux4_1): there the output's gain turns the gate-drain overlap
+into a negative Miller term. Clamped values must be positive.
+
 The three curves of a pin and side state share one bias grid. It starts at 13 even points. Each
 round simulates the midpoint of every open interval, and where linear interpolation between the
 interval's ends misses any of the three curves there by more than half of 5 percent or 0.05 fF,
@@ -208,10 +245,34 @@ points are written to ``cv.csv`` and each pin and side state is drawn as an SVG 
 NLDM tables
 -----------
 
-Each arc gets ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. The arcs
-of the cells built so far each have one side state that lets the output follow the pin, so no
-``when`` is written; cells whose arcs need side-state grouping are refused with a message.
-``timing_sense`` comes from the function.
+Each arc gets ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. An arc
+runs from an input pin to the output in a side state that lets the output follow the pin, and
+its sense in that state comes from the function.
+
+Side states are screened before tables are built. Every sensitising side state of a pin is
+simulated on both output edges at the four table corners and at the reference point, one deck
+per arc, edge and state. The states of a pin are then grouped: the slowest state left, by the
+sum of its two reference-point delays, leads a group, and every state of the same sense whose
+delays and transitions at all ten points lie within half of 5 percent or 2 ps of the leader's
+joins it. For each group and output edge the state with the greatest delay at the reference
+point is the table state, and its tables are built and refined as below.
+
+==============================  ============================================================
+pin                             written ``timing`` groups
+==============================  ============================================================
+one group                       one arc without ``when``, the group's sense
+several groups                  one arc per group, ``when`` holding exactly the group's
+                                states and sense unate, and one arc without ``when`` holding on
+                                each edge the tables of the group slowest there, with the
+                                pin's sense over all its states (``non_unate`` for the
+                                sg13g2_xnor2_1 inputs and the sg13g2_mux4_1 selects)
+==============================  ============================================================
+
+A ``when`` string is a sum of products over the side pins, from a greedy cover of the prime
+implicants of the group's states, with every other side state (including those in which the
+output does not follow the pin) excluded (``A2&!B1|A2&!B2``). The sign-off takes a ``when``
+arc's delay as that of the slowest state the ``when`` allows, and the grouping keeps every state
+of a group within half the bound of its leader at the screening points.
 
 Both axes start at seven points, even in log(x + offset) with steps of two, one, two, one, two
 and one units, which is the ten-point axis with three points left out. The slew axis runs from
@@ -254,7 +315,9 @@ one point a deck. ``decks/direct_cap.sp`` takes C_ramp with a step of the ramp o
 0.25 ps), then C_total and C_held with a step of the shorter of ramp and transition over 40 (no
 more than 20,000 steps a window). Its window follows the rule of the c_held decks, but takes the
 output transition the run itself measures, so no table under test sets it, and the run fails if
-the window ends past its stop time. ``decks/direct_cv.sp`` runs one C-V bias. Both direct decks
+the window ends past its stop time. ``decks/direct_ramp.sp`` takes C_ramp alone with the same
+fine step, for every side state of a pin and edge in one deck. ``decks/direct_cv.sp`` runs one
+C-V bias. The direct decks
 take their clamped nets and clamp levels from the same rule as the table decks, so the direct
 runs check the tables and their interpolation but not the clamp rule itself.
 
@@ -263,21 +326,26 @@ check                                            bound                          
 ===============================================  ====================================  ==========
 each written ``rise_capacitance`` and            5 percent or 0.05 fF, the larger      yes
 ``fall_capacitance`` against the mean of direct
-runs over side states at the reference point
+runs over every side state at the reference
+point
+C_ramp of every side state in ``states.csv``     5 percent or 0.05 fF, the larger      yes
+against its direct run
 C_ramp at the ``[[c_ramp]]`` points of          5 percent or 0.05 fF, the larger      yes
 ``tests/cases/unseen_points.toml``
-C_total, C_held and Miller of every pin and      5 percent or 0.05 fF, the larger      yes
-edge, mean over side states, at the reference
-point
+C_total, C_held and Miller of every table       5 percent or 0.05 fF, the larger      yes
+state at the reference point
 C_total, C_held and Miller at the ``[[held]]``   5 percent or 0.05 fF, the larger      yes
 points
 each C-V curve at the ``[[cv]]`` points          5 percent or 0.05 fF, the larger      yes
 mean of each clamped C-V curve over 0 to VDD     5 percent or 0.05 fF, the larger      yes
-against C_held, every pin, edge and side state
+against C_held, every table state and edge
 median error of the written capacitances         25 percent                            yes
 against the shipped ones
 OpenSTA loads each net with the written rise     exact                                 yes
 and fall values (``tests/sta_readback.rs``)
+Yosys maps ``tests/cases/yosys/small_alu.v``     no error, every mapped cell from the  yes
+with ``abc -liberty`` on the committed library   library
+(``tests/yosys_mapping.rs``)
 ===============================================  ====================================  ==========
 
 The unseen points lie between the table's axis points, with one in the last interval of each
@@ -288,6 +356,11 @@ that refinement or its last check can reach, because a bias closer than that com
 with a simulated point.
 ``pincap verify`` refuses a point that lies on an axis, on a reachable bias or outside the
 table.
+
+C_total and C_held of the side states without tables come from the same ``c_held.sp`` deck as
+the tables, at the reference point, and no direct run checks them one by one. Neither do direct
+runs check the grouping itself. The sign-off re-simulates each ``when`` arc with the slowest
+state it allows, which is where a state grouped with the wrong leader would show.
 
 Planted faults
 --------------

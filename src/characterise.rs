@@ -6,20 +6,33 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::kit::{Corner, Kit};
+use crate::logic::{when_cover, Sense, State};
 use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
 use crate::liberty::{parse_liberty, Library};
 use crate::measure::charge::{self, PinCapacitance, RampResult};
 use crate::measure::cv::{self, Curve, CvResult};
 use crate::measure::held::{self, HeldResult};
-use crate::measure::nldm::{self, Arc, ArcTables};
+use crate::measure::nldm::{self, Arc, Characterised, Group};
+use crate::measure::sweep::{self, StateValues};
 use crate::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::table::offset_axis;
-use crate::measure::{pin_specs, state_code, CellSpec, Edge, PinSpec, Thresholds};
+use crate::measure::{pin_specs, side_states, state_code, CellSpec, Edge, PinSpec, Thresholds};
 use crate::plot;
 use crate::pool::Pool;
 
 /// Cells built at this release, in the order they are written.
-pub const CELLS: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2"];
+pub const CELLS: &[&str] = &[
+    "sg13g2_inv_1",
+    "sg13g2_nand2_1",
+    "sg13g2_nor3_2",
+    "sg13g2_a22oi_1",
+    "sg13g2_xnor2_1",
+    "sg13g2_buf_8",
+    "sg13g2_mux4_1",
+];
+/// The fixed sample CI characterises: sg13g2_mux4_1 alone takes about 30 minutes of two cores,
+/// which does not fit beside the rest in CI's hour, so it is built by the full run only.
+pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8"];
 pub const CORNER: &str = "typ_1p20V_25C";
 /// Smallest slew and load of every table: the shipped least slew and 1 fF.
 pub const LEAST_SLEW: f64 = 0.0186e-9;
@@ -133,32 +146,32 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     };
 
     // delay and transition tables
-    let mut arcs = Vec::new();
-    for index in 0..cells.len() {
-        arcs.extend(nldm::arcs_of(&cells, index)?);
-    }
-    let tables = nldm::characterise(&pool, &corner, &thresholds, &cells, &arcs, &slews, &loads_of)?;
-
-    // C_ramp
-    let mut specs = Vec::new();
-    for index in 0..cells.len() {
-        specs.extend(pin_specs(&cells, index));
-    }
+    let nldm = nldm::characterise(&pool, &corner, &thresholds, &cells, &reference, &slews, &loads_of)?;
     let output_transition = |spec: &PinSpec, slew: f64, load: f64| -> Option<f64> {
-        arcs.iter()
-            .zip(&tables)
-            .find(|(arc, _)| arc.cell == spec.cell && arc.pin == spec.pin && arc.input_edge == spec.edge && arc.state == spec.state)
-            .and_then(|(_, arc_tables)| nldm::expected_transition(arc_tables, slew, load))
+        nldm.arc_for(spec.cell, &spec.pin, spec.edge, &spec.state)
+            .and_then(|index| nldm::expected_transition(&nldm.tables[index], slew, load))
     };
+
+    // every side state at the reference point
+    let states = sweep::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition)?;
+    fs::write(models.join("states.csv"), sweep::to_csv(&states, &cells))?;
+
+    // C_ramp, C_total and C_held tables of the states whose delay tables are written
+    let specs = table_specs(&cells, &nldm.arcs);
     let ramps = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     fs::write(models.join("capacitance.csv"), charge::to_csv(&ramps, &cells))?;
-
-    // C_total and C_held
     let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     fs::write(models.join("held.csv"), held::to_csv(&held, &cells))?;
 
     // C-V curves
-    let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load())?;
+    let mut targets: Vec<(usize, String, State)> = Vec::new();
+    for spec in &specs {
+        let target = (spec.cell, spec.pin.clone(), spec.state.clone());
+        if !targets.contains(&target) {
+            targets.push(target);
+        }
+    }
+    let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load(), &targets)?;
     fs::write(models.join("cv.csv"), cv::to_csv(&curves, &cells)?)?;
     let plots = models.join("cv");
     fs::create_dir_all(&plots)?;
@@ -175,14 +188,14 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
             misses.push(format!("{}  {miss}", result.key(&cells)));
         }
     }
-    let model = library_model(&corner, &cells, &arcs, &tables, &ramps, &slews, units, &mut misses)?;
+    let model = library_model(&corner, &cells, &nldm, &states, &ramps, &slews, units, &mut misses)?;
     let text = writer::write(&model, &shipped)?;
     let library = library_path(&options.build, &corner.name);
     fs::create_dir_all(library.parent().unwrap_or(Path::new(".")))?;
     fs::write(&library, &text)?;
     fs::write(library.with_file_name("misses.txt"), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
 
-    let measured = Measured { arcs: &arcs, tables: &tables, ramps: &ramps, held: &held, curves: &curves };
+    let measured = Measured { nldm: &nldm, states: &states, ramps: &ramps, held: &held, curves: &curves };
     let report = report(&corner, &reference, &cells, &measured, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
     let reports = options.build.join("reports");
     fs::create_dir_all(&reports)?;
@@ -190,12 +203,37 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     Ok(Summary { library, report, misses })
 }
 
+/// Pins with at most this many side states get capacitance tables in every state.
+pub const EVERY_STATE_UP_TO: usize = 4;
+
+/// The pins, input edges and side states that get C_ramp, C_total and C_held tables and C-V
+/// curves: every state of a pin with few side states, else the states whose delay tables are
+/// written, each with the input edge of its arc.
+pub fn table_specs(cells: &[CellSpec], arcs: &[Arc]) -> Vec<PinSpec> {
+    let mut specs: Vec<PinSpec> = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        for pin in &cell.inputs {
+            if side_states(cell, pin).len() <= EVERY_STATE_UP_TO {
+                specs.extend(pin_specs(cells, index).into_iter().filter(|spec| spec.pin == *pin));
+                continue;
+            }
+            for arc in arcs.iter().filter(|arc| arc.cell == index && arc.pin == *pin) {
+                let spec = PinSpec { cell: index, pin: pin.clone(), edge: arc.input_edge, state: arc.state.clone() };
+                if !specs.iter().any(|known| known.cell == spec.cell && known.pin == spec.pin && known.edge == spec.edge && known.state == spec.state) {
+                    specs.push(spec);
+                }
+            }
+        }
+    }
+    specs
+}
+
 #[allow(clippy::too_many_arguments)]
 fn library_model(
     corner: &Corner,
     cells: &[CellSpec],
-    arcs: &[Arc],
-    tables: &[ArcTables],
+    nldm: &Characterised,
+    states: &[StateValues],
     ramps: &[RampResult],
     slews: &[f64],
     units: writer::Units,
@@ -210,8 +248,7 @@ fn library_model(
 
         let mut inputs = Vec::new();
         for pin in &cell.inputs {
-            let results: Vec<&RampResult> = ramps.iter().filter(|result| result.spec.cell == index && result.spec.pin == *pin).collect();
-            let capacitance: PinCapacitance = charge::pin_capacitance(&results).with_context(|| format!("{} {pin}", cell.name()))?;
+            let capacitance = pin_capacitance(index, pin, states, ramps).with_context(|| format!("{} {pin}", cell.name()))?;
             inputs.push(InputPin {
                 name: pin.clone(),
                 rise_capacitance: capacitance.rise,
@@ -222,42 +259,71 @@ fn library_model(
 
         let mut timing = Vec::new();
         for pin in &cell.inputs {
-            let mut group: Option<TimingGroup> = None;
-            for (arc, arc_tables) in arcs.iter().zip(tables) {
-                if arc.cell != index || arc.pin != *pin {
-                    continue;
-                }
-                let entry = group.get_or_insert_with(|| TimingGroup {
-                    related_pin: pin.clone(),
-                    timing_sense: arc.sense,
-                    timing_type: "combinational".to_string(),
-                    when: None,
-                    cell_rise: None,
-                    rise_transition: None,
-                    cell_fall: None,
-                    fall_transition: None,
-                });
+            let groups = nldm.groups_of(index, pin);
+            let sides: Vec<String> = cell.inputs.iter().filter(|name| *name != pin).cloned().collect();
+            let mut with_tables = |group: &mut TimingGroup, edge: Edge, arc_index: usize| -> Result<()> {
+                let (arc, arc_tables) = (&nldm.arcs[arc_index], &nldm.tables[arc_index]);
                 if let Some(miss) = &arc_tables.miss {
-                    misses.push(format!("tables:{}  {miss}", arc.label(cells)));
-                    continue;
+                    let line = format!("tables:{}  {miss}", arc.label(cells));
+                    if !misses.contains(&line) {
+                        misses.push(line);
+                    }
+                    return Ok(());
                 }
                 let (delay, transition) = arc_tables.tables()?;
-                match arc.output_edge {
+                match edge {
                     Edge::Rise => {
-                        entry.cell_rise = Some(delay);
-                        entry.rise_transition = Some(transition);
+                        group.cell_rise = Some(delay);
+                        group.rise_transition = Some(transition);
                     }
                     Edge::Fall => {
-                        entry.cell_fall = Some(delay);
-                        entry.fall_transition = Some(transition);
+                        group.cell_fall = Some(delay);
+                        group.fall_transition = Some(transition);
                     }
                 }
-            }
-            if let Some(group) = group {
-                if group.cell_rise.is_some() || group.cell_fall.is_some() {
-                    timing.push(group);
+                Ok(())
+            };
+            let empty = |sense: Sense, when: Option<String>| TimingGroup {
+                related_pin: pin.clone(),
+                timing_sense: sense,
+                timing_type: "combinational".to_string(),
+                when,
+                cell_rise: None,
+                rise_transition: None,
+                cell_fall: None,
+                fall_transition: None,
+            };
+
+            // one group per `when`, and the slowest of all without one
+            let mut written = Vec::new();
+            if groups.len() > 1 {
+                for group in &groups {
+                    let mut entry = empty(group.sense, Some(when_cover(&group.states, &sides)?));
+                    for (edge, arc_index) in &group.tables {
+                        with_tables(&mut entry, *edge, *arc_index)?;
+                    }
+                    written.push(entry);
                 }
             }
+            let Some(first) = groups.first() else { bail!("{} pin {pin} has no arc groups", cell.name()) };
+            let sense = if groups.iter().all(|group| group.sense == first.sense) { first.sense } else { Sense::NonUnate };
+            let mut default = empty(sense, None);
+            for edge in [Edge::Rise, Edge::Fall] {
+                let mut slowest: Option<&Group> = None;
+                for group in &groups {
+                    if slowest.map_or(true, |best| group.delays[&edge] > best.delays[&edge]) {
+                        slowest = Some(group);
+                    }
+                }
+                if let Some(group) = slowest {
+                    with_tables(&mut default, edge, group.tables[&edge])?;
+                }
+            }
+            if groups.len() > 1 {
+                envelope(&mut default, &groups, nldm)?;
+            }
+            written.push(default);
+            timing.extend(written.into_iter().filter(|group| group.cell_rise.is_some() || group.cell_fall.is_some()));
         }
 
         models.push(CellModel {
@@ -277,9 +343,51 @@ fn library_model(
     Ok(LibraryModel { name: library_name(&corner.name), vdd: corner.vdd, cells: models })
 }
 
+/// Raises each value of the arc without `when` to the greatest any group's tables give at that
+/// slew and load, because the slowest group at the reference point is not the slowest
+/// everywhere (sg13g2_xnor2_1 A rising at 0.98 ns and 1 fF: 184.5 ps with B=1, 240.6 ps with
+/// B=0). An edge whose tables are missing from any group is left out.
+fn envelope(default: &mut TimingGroup, groups: &[&Group], nldm: &Characterised) -> Result<()> {
+    for edge in [Edge::Rise, Edge::Fall] {
+        let (delay, transition) = match edge {
+            Edge::Rise => (&mut default.cell_rise, &mut default.rise_transition),
+            Edge::Fall => (&mut default.cell_fall, &mut default.fall_transition),
+        };
+        if delay.is_none() || transition.is_none() {
+            continue;
+        }
+        let mut others = Vec::new();
+        for group in groups {
+            let tables = &nldm.tables[group.tables[&edge]];
+            if tables.miss.is_some() {
+                *delay = None;
+                *transition = None;
+                break;
+            }
+            others.push(tables.tables()?);
+        }
+        let (Some(delay_table), Some(transition_table)) = (delay.as_mut(), transition.as_mut()) else { continue };
+        for (i, slew) in delay_table.index_1.clone().iter().enumerate() {
+            for (j, load) in delay_table.index_2.clone().iter().enumerate() {
+                for (other_delay, other_transition) in &others {
+                    delay_table.values[i][j] = delay_table.values[i][j].max(other_delay.lookup(*slew, *load));
+                    transition_table.values[i][j] = transition_table.values[i][j].max(other_transition.lookup(*slew, *load));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+fn pin_capacitance(cell: usize, pin: &str, states: &[StateValues], ramps: &[RampResult]) -> Result<PinCapacitance> {
+    let values: Vec<&StateValues> = states.iter().filter(|value| value.spec.cell == cell && value.spec.pin == pin).collect();
+    let tables: Vec<&RampResult> = ramps.iter().filter(|result| result.spec.cell == cell && result.spec.pin == pin).collect();
+    charge::pin_capacitance(&values, &tables)
+}
+
 struct Measured<'a> {
-    arcs: &'a [Arc],
-    tables: &'a [ArcTables],
+    nldm: &'a Characterised,
+    states: &'a [StateValues],
     ramps: &'a [RampResult],
     held: &'a [HeldResult],
     curves: &'a [CvResult],
@@ -309,12 +417,21 @@ fn report(
         reference.load_fall * 1e15
     )?;
     writeln!(out)?;
-    writeln!(out, "{:<34} {:>6} {:>12} {:>10} {:>10}", "arc", "size", "worst centre", "at ns", "at pF")?;
-    let Measured { arcs, tables, ramps, held, curves } = measured;
-    for (arc, arc_tables) in arcs.iter().zip(tables.iter()) {
+    let Measured { nldm, states, ramps, held, curves } = measured;
+    writeln!(out, "side-state groups (one `when` arc each where a pin has more than one)")?;
+    writeln!(out, "{:<16} {:<4} {:<15} {:>6}  {}", "cell", "pin", "sense", "states", "when")?;
+    for group in &nldm.groups {
+        let cell = &cells[group.cell];
+        let sides: Vec<String> = cell.inputs.iter().filter(|name| **name != group.pin).cloned().collect();
+        let when = if sides.is_empty() { "-".to_string() } else { when_cover(&group.states, &sides)? };
+        writeln!(out, "{:<16} {:<4} {:<15} {:>6}  {when}", cell.name(), group.pin, group.sense.liberty(), group.states.len())?;
+    }
+    writeln!(out)?;
+    writeln!(out, "{:<38} {:>6} {:>12} {:>10} {:>10}", "arc with tables", "size", "worst centre", "at ns", "at pF")?;
+    for (arc, arc_tables) in nldm.arcs.iter().zip(nldm.tables.iter()) {
         writeln!(
             out,
-            "{:<34} {:>6} {:>11.2}x {:>10.4} {:>10.4}",
+            "{:<38} {:>6} {:>11.2}x {:>10.4} {:>10.4}",
             arc.label(cells),
             format!("{}x{}", arc_tables.slews.len(), arc_tables.loads.len()),
             arc_tables.worst_centre,
@@ -327,8 +444,7 @@ fn report(
     writeln!(out, "{:<16} {:<4} {:>10} {:>10} {:>10} {:>22} {:>22}", "cell", "pin", "rise fF", "fall fF", "cap fF", "rise range fF", "fall range fF")?;
     for (index, cell) in cells.iter().enumerate() {
         for pin in &cell.inputs {
-            let results: Vec<&RampResult> = ramps.iter().filter(|result| result.spec.cell == index && result.spec.pin == *pin).collect();
-            let capacitance = charge::pin_capacitance(&results)?;
+            let capacitance = pin_capacitance(index, pin, states, ramps)?;
             writeln!(
                 out,
                 "{:<16} {:<4} {:>10.4} {:>10.4} {:>10.4} {:>10.4} .. {:<9.4} {:>10.4} .. {:<9.4}",
@@ -345,16 +461,18 @@ fn report(
         }
     }
     writeln!(out)?;
-    writeln!(out, "C_total and C_held at the reference point, mean over side states")?;
-    writeln!(out, "{:<16} {:<4} {:<5} {:>10} {:>10} {:>10}", "cell", "pin", "edge", "total fF", "held fF", "Miller fF")?;
+    writeln!(out, "C_total and C_held at the reference point, mean over every side state")?;
+    writeln!(out, "{:<16} {:<4} {:<5} {:>7} {:>10} {:>10} {:>10}", "cell", "pin", "edge", "states", "total fF", "held fF", "Miller fF")?;
     for (index, cell) in cells.iter().enumerate() {
         for pin in &cell.inputs {
             for edge in [Edge::Rise, Edge::Fall] {
-                let (total, held) = held::pin_means(held, index, pin, edge)?;
-                writeln!(out, "{:<16} {:<4} {:<5} {:>10.4} {:>10.4} {:>10.4}", cell.name(), pin, edge.name(), total * 1e15, held * 1e15, (total - held) * 1e15)?;
+                let (_, total, held) = sweep::means(states, index, pin, edge)?;
+                let count = states.iter().filter(|value| value.spec.cell == index && value.spec.pin == *pin && value.spec.edge == edge).count();
+                writeln!(out, "{:<16} {:<4} {:<5} {:>7} {:>10.4} {:>10.4} {:>10.4}", cell.name(), pin, edge.name(), count, total * 1e15, held * 1e15, (total - held) * 1e15)?;
             }
         }
     }
+    writeln!(out, "C_ramp tables: {}, C_total and C_held tables: {}", ramps.len(), held.len())?;
     writeln!(out)?;
     writeln!(out, "C-V bias grids (free and clamped curves share one grid per pin and side state)")?;
     writeln!(out, "{:<34} {:>6} {:>7} {:>12}", "pin and side state", "points", "rounds", "worst check")?;
@@ -369,6 +487,8 @@ fn report(
         "decks: {} simulated, {} from the cache, {} garbled cache entries simulated again",
         stats.simulated, stats.hits, stats.garbled
     )?;
+    let kinds: Vec<String> = pool.seconds().iter().map(|(kind, seconds)| format!("{kind} {seconds:.0} s")).collect();
+    writeln!(out, "ngspice time by deck kind, summed over workers: {}", if kinds.is_empty() { "none simulated".to_string() } else { kinds.join(", ") })?;
     writeln!(out, "cells written: {}", model.cells.len())?;
     writeln!(out, "time units of the library: {:e} s, capacitance units: {:e} F", units.time, units.capacitance)?;
     writeln!(out, "wall time: {seconds:.1} s")?;
@@ -387,20 +507,23 @@ fn report(
 mod tests {
     use super::*;
     use crate::kit::CellNetlist;
-    use crate::logic::{Expr, Sense, State};
-    use crate::measure::nldm::Sample;
+    use crate::liberty::parse_liberty;
+    use crate::logic::{states, Expr};
+    use std::collections::BTreeMap;
+
+    use crate::measure::nldm::{ArcTables, Sample};
     use crate::measure::table::Table2;
 
-    const INVERTER: &str = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n\nXP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n\n.ends\n";
-
-    fn inverter() -> CellSpec {
+    fn cell(name: &str, function: &str, inputs: &[&str], output: &str) -> CellSpec {
+        let ports: Vec<&str> = std::iter::once(output).chain(inputs.iter().copied()).collect();
+        let netlist = format!(".subckt {name} {} VDD VSS\nXN0 {output} {} VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n", ports.join(" "), inputs[0]);
         CellSpec {
-            netlist: CellNetlist::read(INVERTER, "sg13g2_inv_1").unwrap(),
-            area: 5.4432,
-            output: "Y".to_string(),
-            function: Expr::parse("!(A)").unwrap(),
-            function_text: "!(A)".to_string(),
-            inputs: vec!["A".to_string()],
+            netlist: CellNetlist::read(&netlist, name).unwrap(),
+            area: 10.0,
+            output: output.to_string(),
+            function: Expr::parse(function).unwrap(),
+            function_text: function.to_string(),
+            inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
             max_capacitance: 0.3,
         }
     }
@@ -418,28 +541,199 @@ mod tests {
         tables
     }
 
-    #[test]
-    fn a_table_that_misses_is_listed_and_not_written() {
-        let cells = vec![inverter()];
+    /// The library model of one cell whose screened delays come from `delay_of`, with every
+    /// table filled and the arcs named in `misses` left out.
+    fn model_of(cell: CellSpec, delay_of: &dyn Fn(&Arc) -> f64, missing: &[&str]) -> (LibraryModel, Characterised, Vec<String>) {
+        let cells = vec![cell];
+        let every = nldm::arcs_of(&cells, 0).unwrap();
+        let samples_of = |index: usize| -> Result<Vec<Sample>> { Ok(vec![Sample { delay: delay_of(&every[index]), transition: 40e-12 }; 5]) };
+        let (chosen, groups) = nldm::plan(&cells, &every, &samples_of).unwrap();
+        let arcs: Vec<Arc> = chosen.iter().map(|&index| every[index].clone()).collect();
+        let tables = arcs
+            .iter()
+            .map(|arc| {
+                let label = arc.label(&cells);
+                filled(missing.contains(&label.as_str()).then_some("misses"))
+            })
+            .collect();
+        let nldm = Characterised { arcs, tables, groups };
+
+        let mut values = Vec::new();
+        let mut ramps = Vec::new();
+        for pin in &cells[0].inputs {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for state in crate::measure::side_states(&cells[0], pin) {
+                    let spec = PinSpec { cell: 0, pin: pin.clone(), edge, state };
+                    values.push(StateValues { spec: spec.clone(), follows: true, ramp: 3e-15, total: 4e-15, held: 3.5e-15 });
+                    ramps.push(RampResult { spec, table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(), reference: 3e-15 });
+                }
+            }
+        }
         let corner = Corner { name: CORNER.to_string(), section: "mos_tt".to_string(), vdd: 1.2, temp: 25.0 };
-        let arc = |edge: Edge| Arc { cell: 0, pin: "A".to_string(), output_edge: edge, input_edge: edge.opposite(), state: State::new(), sense: Sense::NegativeUnate };
-        let arcs = vec![arc(Edge::Rise), arc(Edge::Fall)];
-        let tables = vec![filled(Some("sg13g2_inv_1/A/Y/rise: misses")), filled(None)];
-        let ramp = |edge: Edge| RampResult {
-            spec: PinSpec { cell: 0, pin: "A".to_string(), edge, state: State::new() },
-            table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(),
-            reference: 3e-15,
-        };
-        let ramps = vec![ramp(Edge::Rise), ramp(Edge::Fall)];
         let units = writer::Units { time: 1e-9, capacitance: 1e-12 };
         let mut misses = Vec::new();
-        let model = library_model(&corner, &cells, &arcs, &tables, &ramps, &[1e-11, 2.5e-9], units, &mut misses).unwrap();
+        let model = library_model(&corner, &cells, &nldm, &values, &ramps, &[1e-11, 2.5e-9], units, &mut misses).unwrap();
+        (model, nldm, misses)
+    }
 
+    fn level(arc: &Arc, pin: &str) -> bool {
+        arc.state.get(pin).copied().unwrap_or(false)
+    }
+
+    #[test]
+    fn a_table_that_misses_is_listed_and_not_written() {
+        let inverter = cell("sg13g2_inv_1", "!(A)", &["A"], "Y");
+        let (model, _, misses) = model_of(inverter, &|_| 30e-12, &["sg13g2_inv_1/A/Y/rise/x"]);
         assert_eq!(misses.len(), 1);
-        assert!(misses[0].starts_with("tables:sg13g2_inv_1/A/Y/rise"), "{}", misses[0]);
+        assert!(misses[0].starts_with("tables:sg13g2_inv_1/A/Y/rise/x"), "{}", misses[0]);
         let timing = &model.cells[0].output.timing;
         assert_eq!(timing.len(), 1);
+        assert!(timing[0].when.is_none());
         assert!(timing[0].cell_rise.is_none() && timing[0].rise_transition.is_none());
         assert!(timing[0].cell_fall.is_some() && timing[0].fall_transition.is_some());
+    }
+
+    #[test]
+    fn the_ci_sample_is_a_fixed_part_of_the_built_cells() {
+        assert!(CI_SAMPLE.iter().all(|cell| CELLS.contains(cell)));
+        assert!(!CI_SAMPLE.contains(&"sg13g2_mux4_1"));
+        assert_eq!(CI_SAMPLE.len() + 1, CELLS.len());
+    }
+
+    #[test]
+    fn pins_with_few_side_states_get_tables_in_every_state() {
+        let nor3 = cell("sg13g2_nor3_2", "!(A+B+C)", &["A", "B", "C"], "Y");
+        let (_, nldm, _) = model_of(nor3.clone(), &|_| 50e-12, &[]);
+        let specs = table_specs(&[nor3], &nldm.arcs);
+        assert_eq!(specs.len(), 3 * 2 * 4);
+
+        // five side states: only the states with delay tables, each with its arc's input edge
+        let a22oi = cell("sg13g2_a22oi_1", "!(A1&A2|B1&B2)", &["A1", "A2", "B1", "B2"], "Y");
+        let (_, nldm, _) = model_of(a22oi.clone(), &|arc| if level(arc, "B1") { 55e-12 } else { 50e-12 }, &[]);
+        let specs = table_specs(&[a22oi], &nldm.arcs);
+        let a1: Vec<&PinSpec> = specs.iter().filter(|spec| spec.pin == "A1").collect();
+        assert!(!a1.is_empty() && a1.len() < 2 * 8);
+        for spec in a1 {
+            assert!(nldm.arcs.iter().any(|arc| arc.pin == "A1" && arc.state == spec.state && arc.input_edge == spec.edge));
+        }
+    }
+
+    #[test]
+    fn a22oi_a1_is_negative_unate_in_one_arc() {
+        let a22oi = cell("sg13g2_a22oi_1", "!(A1&A2|B1&B2)", &["A1", "A2", "B1", "B2"], "Y");
+        let (model, nldm, _) = model_of(a22oi, &|_| 50e-12, &[]);
+        let a1: Vec<&TimingGroup> = model.cells[0].output.timing.iter().filter(|group| group.related_pin == "A1").collect();
+        assert_eq!(a1.len(), 1);
+        assert_eq!(a1[0].timing_sense, Sense::NegativeUnate);
+        assert!(a1[0].when.is_none());
+        assert_eq!(nldm.groups_of(0, "A1")[0].states.len(), 3);
+    }
+
+    #[test]
+    fn xnor2_a_is_unate_within_each_when_and_non_unate_without() {
+        let xnor = cell("sg13g2_xnor2_1", "!(A^B)", &["A", "B"], "Y");
+        // the B=1 state is 10 percent slower, so the two states do not group
+        let (model, _, _) = model_of(xnor, &|arc| if level(arc, "B") { 55e-12 } else { 50e-12 }, &[]);
+        let a: Vec<&TimingGroup> = model.cells[0].output.timing.iter().filter(|group| group.related_pin == "A").collect();
+        let senses: Vec<(Option<&str>, Sense)> = a.iter().map(|group| (group.when.as_deref(), group.timing_sense)).collect();
+        assert_eq!(senses, vec![(Some("B"), Sense::PositiveUnate), (Some("!B"), Sense::NegativeUnate), (None, Sense::NonUnate)]);
+    }
+
+    #[test]
+    fn the_arc_without_when_holds_the_slowest_group_on_each_edge() {
+        let mux = cell("sg13g2_mux4_1", "(!S0&!S1&A0)|(S0&!S1&A1)|(!S0&S1&A2)|(S0&S1&A3)", &["A0", "A1", "A2", "A3", "S0", "S1"], "X");
+        // rising outputs are slowest with S1 high, falling ones with S1 low
+        let delay = |arc: &Arc| match (arc.output_edge, level(arc, "S1")) {
+            (Edge::Rise, true) | (Edge::Fall, false) => 80e-12,
+            _ => 60e-12,
+        };
+        let (model, nldm, _) = model_of(mux, &delay, &[]);
+        let groups = nldm.groups_of(0, "S0");
+        assert!(groups.len() >= 2);
+        let default = model.cells[0].output.timing.iter().find(|group| group.related_pin == "S0" && group.when.is_none()).unwrap();
+        assert_eq!(default.timing_sense, Sense::NonUnate);
+        for edge in [Edge::Rise, Edge::Fall] {
+            let slowest = groups.iter().map(|group| group.delays[&edge]).fold(0.0, f64::max);
+            assert_eq!(slowest, 80e-12);
+            let chosen = groups.iter().find(|group| group.delays[&edge] == slowest).unwrap();
+            assert_eq!(nldm.arcs[chosen.tables[&edge]].state.get("S1"), Some(&(edge == Edge::Rise)));
+        }
+        // the data inputs keep one arc
+        assert_eq!(model.cells[0].output.timing.iter().filter(|group| group.related_pin == "A0").count(), 1);
+    }
+
+    fn crossing(delays: [[f64; 2]; 2]) -> ArcTables {
+        let (slews, loads) = (vec![1e-11, 1e-9], vec![1e-15, 1e-13]);
+        let mut tables = ArcTables::new(slews.clone(), loads.clone());
+        for (i, slew) in slews.iter().enumerate() {
+            for (j, load) in loads.iter().enumerate() {
+                tables.samples.insert((slew.to_bits(), load.to_bits()), Sample { delay: delays[i][j], transition: 0.5 * delays[i][j] });
+            }
+        }
+        tables
+    }
+
+    #[test]
+    fn the_arc_without_when_takes_the_greatest_value_of_any_group() {
+        // the first group is slower at the small slew, the second at the large one
+        let first = crossing([[50e-12, 90e-12], [200e-12, 260e-12]]);
+        let second = crossing([[40e-12, 95e-12], [230e-12, 250e-12]]);
+        for order in [[0, 1], [1, 0]] {
+            let work = [first.clone(), second.clone()];
+            let arc = |edge: Edge| Arc { cell: 0, pin: "A".to_string(), output_edge: edge, input_edge: edge, state: State::new(), sense: Sense::PositiveUnate };
+            let mut arcs = Vec::new();
+            let mut tables = Vec::new();
+            let mut groups = Vec::new();
+            for index in order {
+                let mut group_tables = BTreeMap::new();
+                for edge in [Edge::Rise, Edge::Fall] {
+                    group_tables.insert(edge, arcs.len());
+                    arcs.push(arc(edge));
+                    tables.push(work[index].clone());
+                }
+                let delays = [(Edge::Rise, 1e-10), (Edge::Fall, 1e-10)].into_iter().collect();
+                groups.push(Group { cell: 0, pin: "A".to_string(), sense: Sense::PositiveUnate, states: vec![State::new()], tables: group_tables, delays });
+            }
+            let nldm = Characterised { arcs, tables, groups };
+            let (delay, transition) = nldm.tables[0].tables().unwrap();
+            let mut default = TimingGroup {
+                related_pin: "A".to_string(),
+                timing_sense: Sense::PositiveUnate,
+                timing_type: "combinational".to_string(),
+                when: None,
+                cell_rise: Some(delay.clone()),
+                rise_transition: Some(transition.clone()),
+                cell_fall: Some(delay),
+                fall_transition: Some(transition),
+            };
+            envelope(&mut default, &nldm.groups.iter().collect::<Vec<_>>(), &nldm).unwrap();
+            let values = &default.cell_rise.as_ref().unwrap().values;
+            assert_eq!(values, &vec![vec![50e-12, 95e-12], vec![230e-12, 260e-12]], "order {order:?}");
+            assert_eq!(default.fall_transition.as_ref().unwrap().values[1][0], 115e-12);
+        }
+    }
+
+    #[test]
+    fn written_when_strings_parse_back_and_name_only_the_cells_pins() {
+        let mux = cell("sg13g2_mux4_1", "(!S0&!S1&A0)|(S0&!S1&A1)|(!S0&S1&A2)|(S0&S1&A3)", &["A0", "A1", "A2", "A3", "S0", "S1"], "X");
+        let inputs = mux.inputs.clone();
+        let delay = |arc: &Arc| 60e-12 + if level(arc, "S1") { 5e-12 } else { 0.0 } + if level(arc, "A2") { 10e-12 } else { 0.0 };
+        let (model, nldm, _) = model_of(mux, &delay, &[]);
+        let mut checked = 0;
+        for (group, timing) in nldm.groups_of(0, "S0").iter().zip(model.cells[0].output.timing.iter().filter(|timing| timing.related_pin == "S0")) {
+            let when = timing.when.as_ref().unwrap();
+            let text = format!("library (l) {{ cell (c) {{ pin (X) {{ timing () {{ when : \"{when}\" ; }} }} }} }}");
+            let library = parse_liberty(&text).unwrap();
+            let read = library.group("cell", "c").unwrap().group("pin", "X").unwrap().groups_of("timing").next().unwrap().simple("when").unwrap().as_str().to_string();
+            assert_eq!(&read, when);
+            let expr = Expr::parse(&read).unwrap();
+            assert!(expr.pins().iter().all(|pin| inputs.contains(pin) && pin != "S0"), "{read}");
+            let sides: Vec<String> = inputs.iter().filter(|pin| *pin != "S0").cloned().collect();
+            for side in states(&sides) {
+                assert_eq!(expr.eval(&side).unwrap(), group.states.contains(&side), "{read} at {side:?}");
+            }
+            checked += 1;
+        }
+        assert!(checked >= 2);
     }
 }

@@ -155,6 +155,27 @@ pub struct Transistor {
     pub source: String,
     pub bulk: String,
     pub model: String,
+    /// Drawn width in metres, where the line gives one.
+    pub width: Option<f64>,
+}
+
+/// A SPICE value such as 740.00n or 1.12u.
+pub fn spice_value(text: &str) -> Option<f64> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(lower.len());
+    let number: f64 = lower[..split].parse().ok()?;
+    let scale = match &lower[split..] {
+        "" => 1.0,
+        "meg" => 1e6,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        _ => return None,
+    };
+    Some(number * scale)
 }
 
 #[derive(Debug, Clone)]
@@ -207,6 +228,11 @@ impl CellNetlist {
                 source: words[3].to_string(),
                 bulk: words[4].to_string(),
                 model: words[5].to_string(),
+                width: words[6..]
+                    .iter()
+                    .find_map(|word| word.to_ascii_lowercase().strip_prefix("w=").map(str::to_string))
+                    .map(|value| spice_value(&value).ok_or_else(|| anyhow!("cell {cell}: cannot read the width in {line:?}")))
+                    .transpose()?,
             });
         }
         Ok(CellNetlist { name: cell.to_string(), ports, text: lines.join("\n") + "\n", transistors })

@@ -127,6 +127,80 @@ pub fn when_string(state: &State) -> String {
         .join("&")
 }
 
+/// A `when` string that holds in exactly the given side states of `sides` and in no other,
+/// as a sum of the fewest products a greedy cover of prime implicants finds ("A2&!B1|A2&!B2").
+pub fn when_cover(states: &[State], sides: &[String]) -> Result<String> {
+    if states.is_empty() {
+        bail!("a when string needs at least one side state");
+    }
+    if sides.is_empty() || sides.len() > 8 {
+        bail!("a when string over {} side pins is not built", sides.len());
+    }
+    let code = |state: &State| -> Result<usize> {
+        if state.len() != sides.len() {
+            bail!("side state {state:?} does not cover the side pins {sides:?}");
+        }
+        let mut code = 0;
+        for pin in sides {
+            let Some(level) = state.get(pin) else { bail!("side state {state:?} has no level for {pin}") };
+            code = code << 1 | usize::from(*level);
+        }
+        Ok(code)
+    };
+    let width = sides.len();
+    let mut on = vec![false; 1 << width];
+    for state in states {
+        on[code(state)?] = true;
+    }
+
+    // a cube is a mask of the pins it names and their levels
+    let minterms = |mask: usize, levels: usize| (0..1usize << width).filter(move |term| term & mask == levels);
+    let mut implicants = Vec::new();
+    for mask in 0..1usize << width {
+        for levels in 0..1usize << width {
+            if levels & !mask != 0 {
+                continue;
+            }
+            if minterms(mask, levels).all(|term| on[term]) {
+                implicants.push((mask, levels));
+            }
+        }
+    }
+    let contains = |outer: (usize, usize), inner: (usize, usize)| outer.0 & inner.0 == outer.0 && inner.1 & outer.0 == outer.1;
+    let primes: Vec<(usize, usize)> =
+        implicants.iter().copied().filter(|&cube| !implicants.iter().any(|&other| other != cube && contains(other, cube))).collect();
+
+    let mut uncovered: Vec<usize> = (0..1usize << width).filter(|&term| on[term]).collect();
+    let mut chosen = Vec::new();
+    while !uncovered.is_empty() {
+        let best = primes
+            .iter()
+            .copied()
+            .max_by_key(|&(mask, levels)| {
+                let covered = uncovered.iter().filter(|&&term| term & mask == levels).count();
+                (covered, std::cmp::Reverse(mask.count_ones()), std::cmp::Reverse((mask, levels)))
+            })
+            .ok_or_else(|| anyhow::anyhow!("no implicant covers the side states"))?;
+        uncovered.retain(|&term| term & best.0 != best.1);
+        chosen.push(best);
+    }
+    chosen.sort_by_key(|&(mask, levels)| std::cmp::Reverse((mask, levels)));
+
+    let terms: Vec<String> = chosen
+        .iter()
+        .map(|&(mask, levels)| {
+            let literals: Vec<String> = sides
+                .iter()
+                .enumerate()
+                .filter(|(bit, _)| mask >> (width - 1 - bit) & 1 == 1)
+                .map(|(bit, pin)| if levels >> (width - 1 - bit) & 1 == 1 { pin.clone() } else { format!("!{pin}") })
+                .collect();
+            if literals.is_empty() { "1".to_string() } else { literals.join("&") }
+        })
+        .collect();
+    Ok(terms.join("|"))
+}
+
 // tokens and grammar
 
 #[derive(Debug, Clone, PartialEq)]
@@ -294,6 +368,36 @@ mod tests {
         assert_eq!(sense(&xnor, &inputs, "A").unwrap(), Sense::NonUnate);
         let buffer = Expr::parse("A").unwrap();
         assert_eq!(sense(&buffer, &inputs[..1], "A").unwrap(), Sense::PositiveUnate);
+    }
+
+    fn pins(names: &[&str]) -> Vec<String> {
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn when_covers_exactly_its_states() {
+        let sides = pins(&["A2", "B1", "B2"]);
+        let group = vec![
+            state(&[("A2", true), ("B1", false), ("B2", false)]),
+            state(&[("A2", true), ("B1", false), ("B2", true)]),
+            state(&[("A2", true), ("B1", true), ("B2", false)]),
+        ];
+        let when = when_cover(&group, &sides).unwrap();
+        assert_eq!(when, "A2&!B1|A2&!B2");
+        let expr = Expr::parse(&when).unwrap();
+        for side in states(&sides) {
+            assert_eq!(expr.eval(&side).unwrap(), group.contains(&side), "{side:?}");
+        }
+        assert_eq!(when_cover(&group[..1], &sides).unwrap(), "A2&!B1&!B2");
+        assert_eq!(when_cover(&states(&sides), &sides).unwrap(), "1");
+    }
+
+    #[test]
+    fn when_refuses_empty_and_foreign_states() {
+        let sides = pins(&["A", "B"]);
+        assert!(when_cover(&[], &sides).is_err());
+        assert!(when_cover(&[state(&[("A", true)])], &sides).is_err());
+        assert!(when_cover(&[state(&[("A", true), ("C", false)])], &sides).is_err());
     }
 
     #[test]

@@ -5,7 +5,7 @@ use std::process::ExitCode;
 use anyhow::{anyhow, Context, Result};
 use clap::{Parser, Subcommand};
 
-use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, Options, CELLS, CORNER};
+use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, Options, CELLS, CI_SAMPLE, CORNER};
 use pincap::kit::Kit;
 use pincap::liberty::parse_liberty;
 use pincap::measure::direct::{self, Models, UnseenPoints};
@@ -31,8 +31,11 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
         /// Cells to characterise, comma separated (default: every built cell)
-        #[arg(long, value_delimiter = ',')]
+        #[arg(long, value_delimiter = ',', conflicts_with = "sample")]
         cells: Vec<String>,
+        /// Characterise the fixed sample that CI builds instead of every cell
+        #[arg(long)]
+        sample: bool,
     },
     /// Compare the written capacitances with direct ngspice runs and the shipped library
     Verify {
@@ -61,13 +64,13 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<bool> {
     let kit = Kit::from_env()?;
     match cli.command {
-        Command::Characterise { jobs, corner, build, cells } => {
-            let options = Options {
-                jobs,
-                build,
-                corner,
-                cells: if cells.is_empty() { CELLS.iter().map(|cell| cell.to_string()).collect() } else { cells },
+        Command::Characterise { jobs, corner, build, cells, sample } => {
+            let chosen = match (sample, cells.is_empty()) {
+                (true, _) => CI_SAMPLE.iter().map(|cell| cell.to_string()).collect(),
+                (false, true) => CELLS.iter().map(|cell| cell.to_string()).collect(),
+                (false, false) => cells,
             };
+            let options = Options { jobs, build, corner, cells: chosen };
             let summary = characterise::run(&kit, &options)?;
             print!("{}", summary.report);
             println!("wrote {}", summary.library.display());
@@ -90,6 +93,7 @@ fn run(cli: Cli) -> Result<bool> {
                 capacitance_csv: read("capacitance.csv")?,
                 held_csv: read("held.csv")?,
                 cv_csv: read("cv.csv")?,
+                states_csv: read("states.csv")?,
             };
             let unseen = UnseenPoints::read(&points)?;
             let names: Vec<String> = written.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect();

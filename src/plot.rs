@@ -25,7 +25,7 @@ pub fn curves_svg(path: &Path, title: &str, x_label: &str, x: &[f64], curves: &[
         .margin(12)
         .x_label_area_size(40)
         .y_label_area_size(56)
-        .build_cartesian_2d(x[0]..x[x.len() - 1], (least - margin).max(0.0)..greatest + margin)
+        .build_cartesian_2d(x[0]..x[x.len() - 1], least - margin..greatest + margin)
         .map_err(|error| failed(&error))?;
     chart.configure_mesh().x_desc(x_label).y_desc("C (fF)").draw().map_err(|error| failed(&error))?;
     for ((name, values), colour) in curves.iter().zip(COLOURS.iter().cycle()) {

@@ -1,10 +1,11 @@
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::thread;
+use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
@@ -42,6 +43,7 @@ pub struct Pool {
     simulated: AtomicUsize,
     hits: AtomicUsize,
     garbled: AtomicUsize,
+    seconds: Mutex<BTreeMap<String, f64>>,
     busy: Mutex<()>,
 }
 
@@ -94,6 +96,7 @@ impl Pool {
             simulated: AtomicUsize::new(0),
             hits: AtomicUsize::new(0),
             garbled: AtomicUsize::new(0),
+            seconds: Mutex::new(BTreeMap::new()),
             busy: Mutex::new(()),
         })
     }
@@ -104,6 +107,11 @@ impl Pool {
             hits: self.hits.load(Ordering::SeqCst),
             garbled: self.garbled.load(Ordering::SeqCst),
         }
+    }
+
+    /// ngspice wall seconds summed over the simulated decks of each kind.
+    pub fn seconds(&self) -> BTreeMap<String, f64> {
+        self.seconds.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone()
     }
 
     pub fn run(&self, jobs: &[Job]) -> Result<Vec<Records>> {
@@ -262,6 +270,7 @@ impl Pool {
         let log_copy = log.try_clone().context("cannot share the log file")?;
 
         self.simulated.fetch_add(1, Ordering::SeqCst);
+        let started = Instant::now();
         let status = Command::new("ngspice")
             .arg("-b")
             .arg(&deck)
@@ -274,6 +283,8 @@ impl Pool {
             .stderr(log_copy)
             .status()
             .context("cannot start ngspice")?;
+        let elapsed = started.elapsed().as_secs_f64();
+        *self.seconds.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).entry(deck_kind(&job.name)).or_default() += elapsed;
 
         let text =
             fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
@@ -301,6 +312,15 @@ impl Pool {
             reasons.push(format!("cannot keep {}: {error}", log_path.display()));
         }
         Failure { reasons }
+    }
+}
+
+/// The kind of a deck from its job name: the words before the cell name (c_held of
+/// c_held_sg13g2_nor3_2_C_rise_00), or the first word.
+pub fn deck_kind(name: &str) -> String {
+    match name.find("_sg13g2") {
+        Some(position) => name[..position].to_string(),
+        None => name.split('_').next().unwrap_or(name).to_string(),
     }
 }
 

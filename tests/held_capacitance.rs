@@ -41,7 +41,7 @@ fn clamping_the_inner_net_lowers_held_capacitance_on_nor3_a() {
     assert_eq!(inner.clamped, ["net3", "Y"]);
     let output_only = Copies::with_clamps(cell, vec!["Y".to_string()]).unwrap();
 
-    let points = [HeldPoint { slew: point.slew(Edge::Fall), load: point.load(), output_transition: Some(point.slew(Edge::Rise)) }];
+    let points = [HeldPoint { state: bench.state.clone(), slew: point.slew(Edge::Fall), load: point.load(), output_transition: Some(point.slew(Edge::Rise)) }];
     let jobs = [
         held::job("held_inner", &bench, &inner, &point, &points).unwrap(),
         held::job("held_output_only", &bench, &output_only, &point, &points).unwrap(),

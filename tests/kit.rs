@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use pincap::kit::{has_section, lef_area, CellNetlist, Corner, Kit, KIT_NAME};
+use pincap::kit::{has_section, lef_area, spice_value, CellNetlist, Corner, Kit, KIT_NAME};
 
 fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2"))
@@ -56,6 +56,10 @@ fn cells_come_from_the_kit_netlist_and_lef() {
     let xn0 = nor3.transistors.iter().find(|device| device.name == "XN0").unwrap();
     assert_eq!((xn0.drain.as_str(), xn0.gate.as_str(), xn0.source.as_str()), ("Y", "A", "VSS"));
     assert!(nor3.text.contains("XN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=130.00n"));
+    assert!((xn0.width.unwrap() - 1.48e-6).abs() < 1e-15);
+    let buffer = kit.cell("sg13g2_buf_8").unwrap();
+    let xn1 = buffer.transistors.iter().find(|device| device.name == "XN1").unwrap();
+    assert!((xn1.width.unwrap() - 5.92e-6).abs() < 1e-15);
     assert!((kit.area("sg13g2_nor3_2").unwrap() - 16.3296).abs() < 1e-9);
     assert!(kit.cell("sg13g2_nothere_1").is_err());
     assert!(kit.area("sg13g2_nothere_1").is_err());
@@ -65,6 +69,11 @@ fn cells_come_from_the_kit_netlist_and_lef() {
 fn garbled_netlist_and_lef_fail() {
     assert!(CellNetlist::read(".subckt x Y A VDD VSS\nXN0 Y A\n.ends\n", "x").is_err());
     assert!(CellNetlist::read(".subckt x Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos\n", "x").is_err());
+    assert!(CellNetlist::read(".subckt x Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=7.4q\n.ends\n", "x").is_err());
+    assert_eq!(CellNetlist::read(".subckt x Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos l=130n\n.ends\n", "x").unwrap().transistors[0].width, None);
+    assert!((spice_value("740.00n").unwrap() - 740e-9).abs() < 1e-18);
+    assert!((spice_value("2MEG").unwrap() - 2e6).abs() < 1e-6);
+    assert_eq!(spice_value("1.1x"), None);
     assert!(lef_area("MACRO x\n  SIZE 1.0 BY\nEND x\n", "x").is_err());
     assert!(lef_area("MACRO x\n  SIZE a BY 2.0 ;\nEND x\n", "x").is_err());
     assert_eq!(lef_area("MACRO y\n SIZE 1 BY 1 ;\nMACRO x\n SIZE 2 BY 3 ;\n", "x").unwrap(), 6.0);

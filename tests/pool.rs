@@ -2,7 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
-use pincap::pool::{records_from_log, Job, Pool, PoolStats, SimEnv};
+use pincap::pool::{deck_kind, records_from_log, Job, Pool, PoolStats, SimEnv};
 
 // every test calls kit() before it starts ngspice, so the caller environment is
 // changed once and before any child process exists
@@ -404,4 +404,12 @@ fn repeated_record_must_agree_within_its_printed_digits() {
             "{reasons:?}"
         );
     }
+}
+
+#[test]
+fn deck_kinds_are_the_words_before_the_cell() {
+    assert_eq!(deck_kind("c_held_sg13g2_nor3_2_C_rise_00"), "c_held");
+    assert_eq!(deck_kind("nldm_sg13g2_inv_1_A_rise_x_grid1"), "nldm");
+    assert_eq!(deck_kind("reference_chain"), "reference");
+    assert_eq!(deck_kind("rc"), "rc");
 }

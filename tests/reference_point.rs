@@ -4,7 +4,7 @@ use common::{setup, Setup, EPS_OX, TOX_NMOS, TOX_PMOS};
 use pincap::measure::charge;
 use pincap::measure::direct::bound_ratio;
 use pincap::measure::reference::REFERENCE_CELL;
-use pincap::measure::{pin_specs, CellSpec, PinSpec};
+use pincap::measure::{pin_specs, CellSpec, Edge, PinSpec};
 
 /// Four inv_1 gates as oxide capacitors, with the netlist's 0.74 um and 1.12 um by 0.13 um.
 fn four_inverter_gates() -> f64 {
@@ -40,17 +40,15 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
     let loads = |_: &CellSpec| vec![point.load() * 0.5, point.load() * 2.0];
     let expected = |spec: &PinSpec, _: f64, _: f64| Some(point.slew(spec.edge));
     let results = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads, &point, &expected).unwrap();
-    let all: Vec<&charge::RampResult> = results.iter().collect();
-    let capacitance = charge::pin_capacitance(&all).unwrap();
+    let mean = |edge: Edge| {
+        let chosen: Vec<f64> = results.iter().filter(|result| result.spec.edge == edge).map(|result| result.reference).collect();
+        chosen.iter().sum::<f64>() / chosen.len() as f64
+    };
+    let (rise, fall) = (mean(Edge::Rise), mean(Edge::Fall));
 
     // design review finding 1: the driver-facing charge differs between edges
-    assert!(
-        bound_ratio(capacitance.rise, capacitance.fall) > 1.0,
-        "rise {:.4} fF and fall {:.4} fF lie within 5 percent or 0.05 fF",
-        capacitance.rise * 1e15,
-        capacitance.fall * 1e15
-    );
-    assert!(capacitance.rise > capacitance.fall);
+    assert!(bound_ratio(rise, fall) > 1.0, "rise {:.4} fF and fall {:.4} fF lie within 5 percent or 0.05 fF", rise * 1e15, fall * 1e15);
+    assert!(rise > fall);
 }
 
 /// Whether signoff/pending lists a miss under this key.

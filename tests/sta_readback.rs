@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::process::Command;
 
+use pincap::characterise::CI_SAMPLE;
 use pincap::liberty::parse_liberty;
 
 const SAMPLE: &str = "liberty/zante_pincap_typ_1p20V_25C.lib";
@@ -44,6 +45,7 @@ fn opensta_loads_nets_with_the_written_rise_and_fall_values() {
     let text = fs::read_to_string(SAMPLE).unwrap();
     let library = parse_liberty(&text).unwrap();
     let mut pins = 0;
+    let mut cells = Vec::new();
     for cell in library.groups_of("cell") {
         let cell_name = cell.name().unwrap();
         for pin in cell.groups_of("pin") {
@@ -62,8 +64,12 @@ fn opensta_loads_nets_with_the_written_rise_and_fall_values() {
             }
             pins += 1;
         }
+        cells.push(cell_name.to_string());
     }
-    assert_eq!(pins, 6);
+    // every cell CI characterises, and each of its input pins
+    let sample: Vec<String> = CI_SAMPLE.iter().map(|cell| cell.to_string()).collect();
+    assert_eq!(cells, sample);
+    assert_eq!(pins, 13);
 }
 
 // With ranges present OpenSTA takes a range end per edge and ignores the edge values, which is

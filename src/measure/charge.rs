@@ -1,10 +1,12 @@
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::reference::ReferencePoint;
+use super::sweep::StateValues;
 use super::table::Table2;
 use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
+use crate::logic::State;
 use crate::pool::{Job, Pool, Records};
 
 #[derive(Debug, Clone)]
@@ -15,6 +17,7 @@ pub struct RampResult {
 }
 
 pub struct RampPoint {
+    pub state: State,
     pub slew: f64,
     pub load: f64,
     /// The output transition where the output follows the pin, else None.
@@ -22,7 +25,10 @@ pub struct RampPoint {
 }
 
 pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
-    let globals = bench.globals()?;
+    let mut globals = bench.globals()?;
+    if points.iter().any(|point| point.state != bench.state) {
+        globals.insert("state".to_string(), "each side state in turn".to_string());
+    }
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
@@ -39,6 +45,7 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
             ("stop", spice(stop)),
             ("t_base", spice(0.5 * T_START)),
             ("t_end", spice(t_end)),
+            ("side_levels", bench.side_levels(&point.state)?),
         ]);
         point_fields.push(fields);
         records.push(format!("base_{index}"));
@@ -77,7 +84,7 @@ pub fn capacitances_from(records: &Records, ramps: &[f64], edge: Edge, vdd: f64)
 }
 
 /// Tabulates C_ramp over the slew and load axes and at the reference point, one deck per
-/// pin, edge and side state. `output_transition` gives the expected output transition where
+/// pin, edge and side state given. `output_transition` gives the expected output transition where
 /// the state lets the output follow the pin.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(
@@ -99,11 +106,11 @@ pub fn characterise(
         let mut points = Vec::new();
         for &slew in slews {
             for &load in &loads {
-                points.push(RampPoint { slew, load, output_transition: output_transition(spec, slew, load) });
+                points.push(RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) });
             }
         }
         let (slew, load) = (reference.slew(spec.edge), reference.load());
-        points.push(RampPoint { slew, load, output_transition: output_transition(spec, slew, load) });
+        points.push(RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) });
 
         let bench = Bench {
             corner,
@@ -131,8 +138,8 @@ pub fn characterise(
     Ok(out)
 }
 
-/// Liberty pin capacitance from the C_ramp results of one pin: the mean over side states at
-/// the reference point for each edge, and the least and greatest over states and the grid.
+/// Liberty pin capacitance of one pin: the mean C_ramp over every side state at the reference
+/// point for each edge, and the least and greatest over those states and the tables.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PinCapacitance {
     pub rise: f64,
@@ -147,15 +154,19 @@ impl PinCapacitance {
     }
 }
 
-pub fn pin_capacitance(results: &[&RampResult]) -> Result<PinCapacitance> {
+pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Result<PinCapacitance> {
     let edge = |edge: Edge| -> Result<(f64, (f64, f64))> {
-        let chosen: Vec<&&RampResult> = results.iter().filter(|result| result.spec.edge == edge).collect();
+        let chosen: Vec<f64> = states.iter().filter(|value| value.spec.edge == edge).map(|value| value.ramp).collect();
         if chosen.is_empty() {
-            bail!("no C_ramp result for the {} edge", edge.name());
+            bail!("no C_ramp at the reference point for the {} edge", edge.name());
         }
-        let mean = chosen.iter().map(|result| result.reference).sum::<f64>() / chosen.len() as f64;
-        let least = chosen.iter().map(|result| result.table.least().min(result.reference)).fold(f64::INFINITY, f64::min);
-        let greatest = chosen.iter().map(|result| result.table.greatest().max(result.reference)).fold(f64::NEG_INFINITY, f64::max);
+        let mean = chosen.iter().sum::<f64>() / chosen.len() as f64;
+        let mut least = chosen.iter().copied().fold(f64::INFINITY, f64::min);
+        let mut greatest = chosen.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        for result in tables.iter().filter(|result| result.spec.edge == edge) {
+            least = least.min(result.table.least()).min(result.reference);
+            greatest = greatest.max(result.table.greatest()).max(result.reference);
+        }
         Ok((mean, (least, greatest)))
     };
     let (rise, rise_range) = edge(Edge::Rise)?;

@@ -5,7 +5,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use super::direct::{BOUND_ABSOLUTE, BOUND_RELATIVE};
 use super::held::Copies;
 use super::table::interpolate;
-use super::{side_states, state_code, state_label, Bench, CellSpec, Edge, Thresholds};
+use super::{state_code, state_label, Bench, CellSpec, Edge, Thresholds};
 use crate::deck::{spice, vars, CV};
 use crate::kit::Corner;
 use crate::logic::State;
@@ -244,27 +244,28 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, load: f64, biases: &[f64]
     Ok(Job { name: name.to_string(), deck, records })
 }
 
+/// Clamped values must be positive. A free value may be negative: where the pin reaches the
+/// output through a non-inverting path (xnor2_1 B with A high), the output's gain at mid bias
+/// turns the gate-drain overlap into a negative Miller term.
 pub fn samples_from(records: &Records, count: usize) -> Result<Vec<CvSample>> {
-    let get = |name: String| -> Result<f64> {
+    let get = |name: String, positive: bool| -> Result<f64> {
         let value = records.get(&name).copied().ok_or_else(|| anyhow!("record {name} is missing"))?;
-        if !(value > 0.0) {
-            bail!("{name} is {value:e}, not a positive capacitance");
+        if !value.is_finite() || (positive && !(value > 0.0)) {
+            bail!("{name} is {value:e}, not a {}capacitance", if positive { "positive " } else { "" });
         }
         Ok(value)
     };
-    (0..count).map(|index| Ok(CvSample { free: get(format!("free_{index}"))?, rise: get(format!("rise_{index}"))?, fall: get(format!("fall_{index}"))? })).collect()
+    (0..count)
+        .map(|index| Ok(CvSample { free: get(format!("free_{index}"), false)?, rise: get(format!("rise_{index}"), true)?, fall: get(format!("fall_{index}"), true)? }))
+        .collect()
 }
 
-/// C-V curves of every input pin and side state of the cells, at the reference load.
-pub fn characterise(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], load: f64) -> Result<Vec<CvResult>> {
-    let mut results = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        for pin in &cell.inputs {
-            for state in side_states(cell, pin) {
-                results.push(CvResult { cell: index, pin: pin.clone(), state, grid: BiasGrid::new(corner.vdd) });
-            }
-        }
-    }
+/// C-V curves of the given pins and side states, at the reference load.
+pub fn characterise(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], load: f64, targets: &[(usize, String, State)]) -> Result<Vec<CvResult>> {
+    let mut results: Vec<CvResult> = targets
+        .iter()
+        .map(|(cell, pin, state)| CvResult { cell: *cell, pin: pin.clone(), state: state.clone(), grid: BiasGrid::new(corner.vdd) })
+        .collect();
     let labels: Vec<String> = results.iter().map(|result| result.label(cells)).collect();
     let mut benches = Vec::new();
     for result in &results {
@@ -359,6 +360,29 @@ pub fn curve_from_csv(text: &str, cell: &str, pin: &str, state: &str, curve: Cur
         bail!("cv.csv lists a bias twice for {cell} {pin} {state}");
     }
     Ok((points.iter().map(|point| point.0).collect(), points.iter().map(|point| point.1).collect()))
+}
+
+/// Cell, pin and side state of each curve in cv.csv, in the order they first appear.
+pub fn curves_in_csv(text: &str) -> Result<Vec<(String, String, String)>> {
+    let mut lines = text.lines();
+    if lines.next() != Some(CSV_HEADER) {
+        bail!("cv.csv has no header line");
+    }
+    let mut curves: Vec<(String, String, String)> = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            bail!("cv.csv line {}: {} fields", number + 2, fields.len());
+        }
+        let key = (fields[0].to_string(), fields[1].to_string(), fields[2].to_string());
+        if !curves.contains(&key) {
+            curves.push(key);
+        }
+    }
+    if curves.is_empty() {
+        bail!("cv.csv holds no curve");
+    }
+    Ok(curves)
 }
 
 /// The curve's value between grid points.

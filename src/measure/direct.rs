@@ -6,13 +6,14 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use super::charge::{capacitance_of, table_from_csv};
+use super::charge::{capacitance_of, capacitances_from, table_from_csv};
 use super::cv::{self, Curve, CvSample, FREQUENCY};
 use super::held::{self, Copies};
 use super::nldm::rough_transition;
 use super::reference::ReferencePoint;
+use super::sweep;
 use super::{check_steps, side_states, state_code, state_label, Bench, CellSpec, Edge, Thresholds, T_START};
-use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV};
+use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_RAMP};
 use crate::kit::Corner;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
@@ -193,7 +194,7 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
                 format!("let window_end = {} + 10 * {} * output_transition", spice(t_end), thresholds.slew_derate),
             ];
             // a slow input slows the output too, so the bound takes the ramp as well
-            let rough = rough_transition(load);
+            let rough = rough_transition(bench.cell, load);
             (lines.join("\n"), t_end + 15.0 * (rough + ramp), rough)
         }
         None => {
@@ -257,6 +258,52 @@ pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         .collect()
 }
 
+/// C_ramp of every side state of each pin and edge at the reference point, from one direct
+/// deck per pin and edge with a fixed fine step.
+pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], reference: &ReferencePoint, pins: &[(usize, String, Edge)]) -> Result<Vec<Vec<(State, f64)>>> {
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for (cell_index, pin, edge) in pins {
+        let cell = &cells[*cell_index];
+        let states = side_states(cell, pin);
+        let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: *edge, state: states[0].clone() };
+        let (slew, load) = (reference.slew(*edge), reference.load());
+        let ramp = thresholds.ramp(slew, *edge);
+        let step = direct_step(ramp);
+        let t_end = T_START + ramp;
+        check_steps("direct_ramp", step, t_end + 0.05 * ramp)?;
+        let mut globals = bench.globals()?;
+        globals.insert("state".to_string(), "each side state in turn".to_string());
+        globals.extend(vars([
+            ("load", spice(load)),
+            ("step", spice(step)),
+            ("ramp_stop", spice(t_end + 0.05 * ramp)),
+            ("t_base", spice(0.5 * T_START)),
+            ("t_end", spice(t_end)),
+        ]));
+        let mut point_fields = Vec::new();
+        let mut records = Vec::new();
+        for (index, state) in states.iter().enumerate() {
+            point_fields.push(vars([("index", index.to_string()), ("side_levels", bench.side_levels(state)?)]));
+            records.push(format!("base_{index}"));
+            records.push(format!("charge_{index}"));
+        }
+        let name = format!("direct_ramp_{}_{pin}_{}", cell.name(), edge.name());
+        let deck = DIRECT_RAMP.render(&globals, &point_fields).with_context(|| name.clone())?;
+        jobs.push(Job { name, deck, records });
+        plans.push((states, ramp, *edge));
+    }
+    let results = pool.run(&jobs)?;
+    plans
+        .into_iter()
+        .zip(&results)
+        .map(|((states, ramp, edge), records)| {
+            let values = capacitances_from(records, &vec![ramp; states.len()], edge, corner.vdd)?;
+            Ok(states.into_iter().zip(values).collect())
+        })
+        .collect()
+}
+
 /// Runs one direct C-V deck for each bias and returns the three curves there.
 pub fn run_biases(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], load: f64, points: &[(usize, String, State, f64)]) -> Result<Vec<CvSample>> {
     let mut jobs = Vec::new();
@@ -294,6 +341,7 @@ pub struct Models {
     pub capacitance_csv: String,
     pub held_csv: String,
     pub cv_csv: String,
+    pub states_csv: String,
 }
 
 /// Compares the written library and the model tables with direct runs, the clamped C-V
@@ -314,11 +362,9 @@ pub fn verify(
     let held_rows = held::rows_from_csv(&models.held_csv)?;
     let cell_index = |name: &str| cells.iter().position(|cell| cell.name() == name).ok_or_else(|| anyhow!("cell {name} is not characterised"));
 
-    // Liberty rise and fall capacitance, and C_total and C_held, at the reference point
-    let mut points = Vec::new();
-    let mut owners = Vec::new();
+    // Liberty rise and fall capacitance against the mean over every side state
     let mut written_values = Vec::new();
-    let mut held_means = Vec::new();
+    let mut state_pins = Vec::new();
     let mut written_cells = 0;
     for cell in written.groups_of("cell") {
         written_cells += 1;
@@ -335,23 +381,30 @@ pub fn verify(
                     .and_then(|value| value.as_f64())
                     .ok_or_else(|| anyhow!("{name} {pin_name} has no {attribute}"))?;
                 written_values.push((name.to_string(), pin_name.clone(), attribute, value * units.capacitance));
-                let first = points.len();
-                let (mut total, mut held) = (0.0, 0.0);
-                let states = side_states(&cells[index], &pin_name);
-                for state in &states {
-                    let (totals, helds) = held::tables_of(&held_rows, name, &pin_name, edge, &state_label(state))?;
-                    total += totals.lookup(reference.slew(edge), reference.load());
-                    held += helds.lookup(reference.slew(edge), reference.load());
-                    points.push(DirectPoint { cell: index, pin: pin_name.clone(), edge, state: state.clone(), slew: reference.slew(edge), load: reference.load() });
-                }
-                let count = states.len() as f64;
-                held_means.push((format!("{name}/{pin_name}/{}", edge.name()), total / count, held / count));
-                owners.push((written_values.len() - 1, first..points.len()));
+                state_pins.push((index, pin_name.clone(), edge));
             }
         }
     }
     if written_cells == 0 {
         bail!("the written library holds no cells");
+    }
+    let state_rows = sweep::rows_from_csv(&models.states_csv)?;
+
+    // C_total and C_held of every state with tables, at the reference point
+    let mut points = Vec::new();
+    let mut held_items = Vec::new();
+    let mut seen = Vec::new();
+    for row in &held_rows {
+        let key = (row.cell.clone(), row.pin.clone(), row.edge, row.state.clone());
+        if seen.contains(&key) {
+            continue;
+        }
+        seen.push(key);
+        let index = cell_index(&row.cell)?;
+        let (totals, helds) = held::tables_of(&held_rows, &row.cell, &row.pin, row.edge, &row.state)?;
+        let (slew, load) = (reference.slew(row.edge), reference.load());
+        held_items.push((format!("{}/{}/{}/{}", row.cell, row.pin, row.edge.name(), row.state), totals.lookup(slew, load), helds.lookup(slew, load)));
+        points.push(DirectPoint { cell: index, pin: row.pin.clone(), edge: row.edge, state: parse_state(&row.state)?, slew, load });
     }
 
     // C_ramp tables at unseen points
@@ -402,17 +455,27 @@ pub fn verify(
 
     let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
     let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
+    let direct_states = run_states(pool, corner, thresholds, cells, reference, &state_pins)?;
 
     let mut comparisons = Vec::new();
-    for ((value_index, range), (item, total, held)) in owners.into_iter().zip(held_means) {
-        let (cell, pin, attribute, value) = &written_values[value_index];
-        let runs = &direct[range];
-        let count = runs.len() as f64;
-        let mean = |pick: fn(&DirectValues) -> f64| runs.iter().map(pick).sum::<f64>() / count;
-        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean(|run| run.ramp) });
-        comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: total, direct: mean(|run| run.total) });
-        comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: held, direct: mean(|run| run.held) });
-        comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: mean(DirectValues::miller) });
+    for ((cell, pin, attribute, value), runs) in written_values.iter().zip(&direct_states) {
+        let mean = runs.iter().map(|(_, ramp)| ramp).sum::<f64>() / runs.len() as f64;
+        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean });
+    }
+    for (((cell, pin, attribute, _), runs), (_, _, edge)) in written_values.iter().zip(&direct_states).zip(&state_pins) {
+        for (state, ramp) in runs {
+            let label = state_label(state);
+            let row = state_rows
+                .iter()
+                .find(|row| row.cell == *cell && row.pin == *pin && row.edge == *edge && row.state == label)
+                .ok_or_else(|| anyhow!("states.csv has no row for {cell} {pin} {} {label} ({attribute})", edge.name()))?;
+            comparisons.push(Comparison { quantity: "c_ramp_state".to_string(), item: format!("{cell}/{pin}/{}/{label}", edge.name()), model: row.ramp, direct: *ramp });
+        }
+    }
+    for ((item, total, held), measured) in held_items.into_iter().zip(&direct[..table_start]) {
+        comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: total, direct: measured.total });
+        comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: held, direct: measured.held });
+        comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
     }
     for ((point, value), measured) in unseen.c_ramp.iter().zip(&table_values).zip(&direct[table_start..held_start]) {
         comparisons.push(Comparison {
@@ -437,28 +500,24 @@ pub fn verify(
         });
     }
 
-    // the clamped C-V mean over the swing against C_held, every pin, edge and state
-    for cell in written.groups_of("cell") {
-        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
-        let index = cell_index(name)?;
-        for pin in &cells[index].inputs {
-            for state in side_states(&cells[index], pin) {
-                let label = state_label(&state);
-                for edge in [Edge::Rise, Edge::Fall] {
-                    let (biases, values) = cv::curve_from_csv(&models.cv_csv, name, pin, &label, Curve::clamped(edge))?;
-                    if biases[0].abs() > 1e-9 || (biases[biases.len() - 1] - corner.vdd).abs() > 1e-9 {
-                        bail!("cv.csv: the {} curve of {name} {pin} {label} does not span 0 to {} V", Curve::clamped(edge).name(), corner.vdd);
-                    }
-                    let (_, helds) = held::tables_of(&held_rows, name, pin, edge, &label)?;
-                    comparisons.push(Comparison {
-                        quantity: "cv_integral".to_string(),
-                        item: format!("{name}/{pin}/{}/{label}", edge.name()),
-                        model: cv::mean_over_swing(&biases, &values)?,
-                        direct: helds.lookup(reference.slew(edge), reference.load()),
-                    });
-                }
+    // the clamped C-V mean over the swing against C_held, every curve and edge with a held table
+    for (cell, pin, label) in cv::curves_in_csv(&models.cv_csv)? {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let Ok((_, helds)) = held::tables_of(&held_rows, &cell, &pin, edge, &label) else { continue };
+            let (biases, values) = cv::curve_from_csv(&models.cv_csv, &cell, &pin, &label, Curve::clamped(edge))?;
+            if biases[0].abs() > 1e-9 || (biases[biases.len() - 1] - corner.vdd).abs() > 1e-9 {
+                bail!("cv.csv: the {} curve of {cell} {pin} {label} does not span 0 to {} V", Curve::clamped(edge).name(), corner.vdd);
             }
+            comparisons.push(Comparison {
+                quantity: "cv_integral".to_string(),
+                item: format!("{cell}/{pin}/{}/{label}", edge.name()),
+                model: cv::mean_over_swing(&biases, &values)?,
+                direct: helds.lookup(reference.slew(edge), reference.load()),
+            });
         }
+    }
+    if !comparisons.iter().any(|comparison| comparison.quantity == "cv_integral") {
+        bail!("no C-V curve of cv.csv has a held table to compare with");
     }
 
     // written against shipped

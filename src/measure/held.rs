@@ -6,6 +6,7 @@ use super::table::Table2;
 use super::{check_steps, instance_nodes, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::deck::{spice, vars, Vars, C_HELD};
 use crate::kit::Corner;
+use crate::logic::State;
 use crate::pool::{Job, Pool, Records};
 
 /// A cell with the nets that `pin`'s drains and sources reach brought out as ports, so a deck
@@ -111,6 +112,7 @@ pub fn held_axis(axis: &[f64], reference: f64) -> Result<Vec<f64>> {
 }
 
 pub struct HeldPoint {
+    pub state: State,
     pub slew: f64,
     pub load: f64,
     /// The output transition where the output follows the pin, else None.
@@ -128,6 +130,9 @@ pub fn window(ramp: f64, output_transition: Option<f64>, reference: &ReferencePo
 pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoint, points: &[HeldPoint]) -> Result<Job> {
     let mut globals = bench.globals()?;
     globals.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
+    if points.iter().any(|point| point.state != bench.state) {
+        globals.insert("state".to_string(), "each side state in turn".to_string());
+    }
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
@@ -141,6 +146,7 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoin
             ("step", spice(step)),
             ("stop", spice(stop)),
             ("t_base", spice(0.5 * T_START)),
+            ("side_levels", bench.side_levels(&point.state)?),
         ]));
         for record in ["base_free", "charge_free", "base_held", "charge_held"] {
             records.push(format!("{record}_{index}"));
@@ -163,7 +169,7 @@ pub fn values_from(records: &Records, windows: &[f64], edge: Edge, vdd: f64) -> 
         .collect()
 }
 
-/// Runs one deck per pin, edge and side state over every other point of the starting slew and
+/// Runs one deck per pin, edge and side state given over every other point of the starting slew and
 /// load axes, with the reference slew and load put in.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(
@@ -186,7 +192,7 @@ pub fn characterise(
         let mut points = Vec::new();
         for &slew in &slew_axis {
             for &load in &load_axis {
-                points.push(HeldPoint { slew, load, output_transition: output_transition(spec, slew, load) });
+                points.push(HeldPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) });
             }
         }
         let windows: Vec<f64> = points

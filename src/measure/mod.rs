@@ -4,6 +4,7 @@ pub mod direct;
 pub mod held;
 pub mod nldm;
 pub mod reference;
+pub mod sweep;
 pub mod table;
 
 use anyhow::{anyhow, bail, Result};
@@ -234,15 +235,11 @@ impl Bench<'_> {
     pub fn globals(&self) -> Result<Vars> {
         let vdd = self.corner.vdd;
         let level = |high: bool| if high { format!("{vdd}") } else { "0".to_string() };
+        self.check_state(&self.state)?;
         let mut sides = Vec::new();
         for (pin, high) in &self.state {
-            if *pin == self.pin || !self.cell.inputs.contains(pin) {
-                bail!("side state names pin {pin}, which is not a side input of {}", self.cell.name());
-            }
-            sides.push(format!("vside_{pin} {pin} 0 {}", level(*high)));
-        }
-        if sides.len() + 1 != self.cell.inputs.len() {
-            bail!("side state {:?} does not cover every side input of {}", self.state, self.cell.name());
+            sides.push(format!(".param side_{pin}={}", level(*high)));
+            sides.push(format!("vside_{pin} {pin} 0 'side_{pin}'"));
         }
         let connections = instance_nodes(&self.cell.netlist.ports, |port| port.to_string());
         let rising = self.input_edge == Edge::Rise;
@@ -264,6 +261,34 @@ impl Bench<'_> {
             ("t_start", spice(T_START)),
         ]);
         Ok(fields)
+    }
+}
+
+impl Bench<'_> {
+    /// The same bench with another side state, for decks that step through states.
+    pub fn with_state(&self, state: &State) -> Result<Self> {
+        self.check_state(state)?;
+        Ok(Bench { state: state.clone(), ..self.clone() })
+    }
+
+    fn check_state(&self, state: &State) -> Result<()> {
+        for pin in state.keys() {
+            if *pin == self.pin || !self.cell.inputs.contains(pin) {
+                bail!("side state names pin {pin}, which is not a side input of {}", self.cell.name());
+            }
+        }
+        if state.len() + 1 != self.cell.inputs.len() {
+            bail!("side state {state:?} does not cover every side input of {}", self.cell.name());
+        }
+        Ok(())
+    }
+
+    /// Control lines that set the side inputs to a state before the next `reset`.
+    pub fn side_levels(&self, state: &State) -> Result<String> {
+        self.check_state(state)?;
+        let vdd = self.corner.vdd;
+        let lines: Vec<String> = state.iter().map(|(pin, high)| format!("alterparam side_{pin} = {}", if *high { vdd } else { 0.0 })).collect();
+        Ok(if lines.is_empty() { "* no side inputs".to_string() } else { lines.join("\n") })
     }
 }
 

@@ -3,7 +3,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::table::{miss_ratio, offset_middle, round_sig, Table2};
-use super::{check_steps, transient, Bench, Edge, CellSpec, Thresholds};
+use super::reference::ReferencePoint;
+use super::{check_steps, state_code, transient, Bench, CellSpec, Edge, Thresholds};
 use crate::deck::{spice, vars, NLDM};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
@@ -37,34 +38,184 @@ pub struct Arc {
 impl Arc {
     pub fn label(&self, cells: &[CellSpec]) -> String {
         let cell = &cells[self.cell];
-        format!("{}/{}/{}/{}", cell.name(), self.pin, cell.output, self.output_edge.name())
+        format!("{}/{}/{}/{}/{}", cell.name(), self.pin, cell.output, self.output_edge.name(), state_code(&self.state))
     }
 }
 
-/// The arcs of a cell, one per input pin and output edge. Each must have exactly one
-/// sensitising side state; cells whose arcs need side-state grouping are refused.
+/// Every arc of a cell: each input pin, output edge and sensitising side state.
 pub fn arcs_of(cells: &[CellSpec], index: usize) -> Result<Vec<Arc>> {
     let cell = &cells[index];
     let mut arcs = Vec::new();
     for pin in &cell.inputs {
         let states = sensitising_states(&cell.function, &cell.inputs, pin)?;
-        let [(state, sense)] = states.as_slice() else {
-            bail!(
-                "cell {} pin {pin} has {} sensitising side states; side-state grouping is not built",
-                cell.name(),
-                states.len()
-            );
-        };
-        for output_edge in [Edge::Rise, Edge::Fall] {
-            let input_edge = match sense {
-                Sense::PositiveUnate => output_edge,
-                Sense::NegativeUnate => output_edge.opposite(),
-                Sense::NonUnate => bail!("cell {} pin {pin}: a single state cannot be non-unate", cell.name()),
-            };
-            arcs.push(Arc { cell: index, pin: pin.clone(), output_edge, input_edge, state: state.clone(), sense: *sense });
+        if states.is_empty() {
+            bail!("cell {} pin {pin}: the output does not depend on the pin", cell.name());
+        }
+        for (state, sense) in states {
+            for output_edge in [Edge::Rise, Edge::Fall] {
+                let input_edge = match sense {
+                    Sense::PositiveUnate => output_edge,
+                    Sense::NegativeUnate => output_edge.opposite(),
+                    Sense::NonUnate => bail!("cell {} pin {pin}: a single state cannot be non-unate", cell.name()),
+                };
+                arcs.push(Arc { cell: index, pin: pin.clone(), output_edge, input_edge, state: state.clone(), sense });
+            }
         }
     }
     Ok(arcs)
+}
+
+/// The screening values of one pin and side state: delay and transition at the four table
+/// corners and at the reference point (last), for each output edge.
+#[derive(Debug, Clone)]
+pub struct Screened {
+    pub state: State,
+    pub sense: Sense,
+    pub samples: BTreeMap<Edge, Vec<Sample>>,
+}
+
+impl Screened {
+    /// Delay at the reference point.
+    pub fn reference_delay(&self, edge: Edge) -> f64 {
+        self.samples.get(&edge).and_then(|samples| samples.last()).map_or(f64::NEG_INFINITY, |sample| sample.delay)
+    }
+}
+
+/// Whether every screening value of `other` lies within half the bound of `leader`'s.
+pub fn within_half_bound(leader: &Screened, other: &Screened) -> bool {
+    let relative = BOUND_RELATIVE * REFINE_SHARE;
+    let absolute = BOUND_ABSOLUTE * REFINE_SHARE;
+    [Edge::Rise, Edge::Fall].iter().all(|edge| match (leader.samples.get(edge), other.samples.get(edge)) {
+        (Some(ours), Some(theirs)) if ours.len() == theirs.len() => ours.iter().zip(theirs).all(|(a, b)| {
+            miss_ratio(b.delay, a.delay, relative, absolute) <= 1.0 && miss_ratio(b.transition, a.transition, relative, absolute) <= 1.0
+        }),
+        _ => false,
+    })
+}
+
+/// Groups the side states of one pin. The slowest state left (by the sum of its reference
+/// delays) leads a group, and every state of the same sense within half the bound of it joins.
+pub fn group_states(screened: &[Screened]) -> Vec<Vec<usize>> {
+    let slowness = |index: usize| screened[index].reference_delay(Edge::Rise) + screened[index].reference_delay(Edge::Fall);
+    let mut order: Vec<usize> = (0..screened.len()).collect();
+    order.sort_by(|&a, &b| slowness(b).total_cmp(&slowness(a)).then(a.cmp(&b)));
+    let mut taken = vec![false; screened.len()];
+    let mut groups = Vec::new();
+    for &leader in &order {
+        if taken[leader] {
+            continue;
+        }
+        taken[leader] = true;
+        let mut members = vec![leader];
+        for &other in &order {
+            if !taken[other] && screened[other].sense == screened[leader].sense && within_half_bound(&screened[leader], &screened[other]) {
+                taken[other] = true;
+                members.push(other);
+            }
+        }
+        groups.push(members);
+    }
+    groups
+}
+
+/// The member with the greatest delay at the reference point on one output edge; the first
+/// listed wins a tie.
+pub fn slowest(screened: &[Screened], members: &[usize], edge: Edge) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for &member in members {
+        if best.map_or(true, |best| screened[member].reference_delay(edge) > screened[best].reference_delay(edge)) {
+            best = Some(member);
+        }
+    }
+    best
+}
+
+/// Groups the screened states of every pin and picks the arcs whose tables are built: for
+/// each group and output edge, the arc of its slowest state. `samples_of` gives an arc's
+/// screening samples with the reference point last. Group tables index the picked arcs.
+pub fn plan(cells: &[CellSpec], every: &[Arc], samples_of: &dyn Fn(usize) -> Result<Vec<Sample>>) -> Result<(Vec<usize>, Vec<Group>)> {
+    let mut groups = Vec::new();
+    let mut chosen: Vec<usize> = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        for pin in &cell.inputs {
+            let mut screened: Vec<Screened> = Vec::new();
+            let mut owners: Vec<BTreeMap<Edge, usize>> = Vec::new();
+            for (arc_index, arc) in every.iter().enumerate() {
+                if arc.cell != index || arc.pin != *pin {
+                    continue;
+                }
+                let samples = samples_of(arc_index)?;
+                let position = match screened.iter().position(|entry| entry.state == arc.state) {
+                    Some(position) => position,
+                    None => {
+                        screened.push(Screened { state: arc.state.clone(), sense: arc.sense, samples: BTreeMap::new() });
+                        owners.push(BTreeMap::new());
+                        screened.len() - 1
+                    }
+                };
+                screened[position].samples.insert(arc.output_edge, samples);
+                owners[position].insert(arc.output_edge, arc_index);
+            }
+            for members in group_states(&screened) {
+                let mut tables = BTreeMap::new();
+                let mut delays = BTreeMap::new();
+                for edge in [Edge::Rise, Edge::Fall] {
+                    let member = slowest(&screened, &members, edge).ok_or_else(|| anyhow!("{} {pin}: an empty group", cell.name()))?;
+                    delays.insert(edge, screened[member].reference_delay(edge));
+                    let arc_index = *owners[member].get(&edge).ok_or_else(|| anyhow!("{} {pin}: no {} arc was screened", cell.name(), edge.name()))?;
+                    let position = match chosen.iter().position(|&known| known == arc_index) {
+                        Some(position) => position,
+                        None => {
+                            chosen.push(arc_index);
+                            chosen.len() - 1
+                        }
+                    };
+                    tables.insert(edge, position);
+                }
+                let states = members.iter().map(|&member| screened[member].state.clone()).collect();
+                groups.push(Group { cell: index, pin: pin.clone(), sense: screened[members[0]].sense, states, tables, delays });
+            }
+        }
+    }
+    Ok((chosen, groups))
+}
+
+/// One `when` group of a pin: its states, their sense, and for each output edge the arc
+/// whose tables it is written with.
+#[derive(Debug, Clone)]
+pub struct Group {
+    pub cell: usize,
+    pub pin: String,
+    pub sense: Sense,
+    pub states: Vec<State>,
+    pub tables: BTreeMap<Edge, usize>,
+    /// Delay of each table's state at the reference point.
+    pub delays: BTreeMap<Edge, f64>,
+}
+
+/// The arcs with tables, their tables and the groups of every pin.
+pub struct Characterised {
+    pub arcs: Vec<Arc>,
+    pub tables: Vec<ArcTables>,
+    pub groups: Vec<Group>,
+}
+
+impl Characterised {
+    /// The arc whose tables describe a pin driven with `input_edge` in `state`, if the output
+    /// follows the pin there.
+    pub fn arc_for(&self, cell: usize, pin: &str, input_edge: Edge, state: &State) -> Option<usize> {
+        let group = self.groups.iter().find(|group| group.cell == cell && group.pin == pin && group.states.contains(state))?;
+        let output_edge = match group.sense {
+            Sense::NegativeUnate => input_edge.opposite(),
+            _ => input_edge,
+        };
+        group.tables.get(&output_edge).copied()
+    }
+
+    /// Groups of one pin, slowest first.
+    pub fn groups_of(&self, cell: usize, pin: &str) -> Vec<&Group> {
+        self.groups.iter().filter(|group| group.cell == cell && group.pin == pin).collect()
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -264,9 +415,30 @@ pub fn refine_round(tables: &mut ArcTables, failing: &[((usize, usize), f64)]) -
 // decks
 
 /// A rough output transition for the screening points, before any run of the arc: 10 ps plus
-/// 10 kOhm into the load, slow for every cell built, so the step errs small.
-pub fn rough_transition(load: f64) -> f64 {
-    10e-12 + 10e3 * load
+/// 10 kOhm into the load, scaled down by the narrowest transistor on the output against
+/// sg13g2_inv_1's 0.74 um NMOS. It errs slow, so the window is long, and a step it sets too
+/// coarse is caught and run again.
+pub fn rough_transition(cell: &CellSpec, load: f64) -> f64 {
+    let narrowest = cell
+        .netlist
+        .transistors
+        .iter()
+        .filter(|device| device.drain == cell.output || device.source == cell.output)
+        .filter_map(|device| device.width)
+        .fold(f64::INFINITY, f64::min);
+    let strength = if narrowest.is_finite() { (narrowest / 0.74e-6).max(1.0) } else { 1.0 };
+    10e-12 + 10e3 / strength * load
+}
+
+/// Step and stop time of one NLDM point. The step resolves the faster of the input ramp and
+/// the expected output transition, but is never finer than an eightieth of the transition, and
+/// the window covers ten output transitions. Where the output is slow against the ramp, a
+/// finer step only oversamples it: on sg13g2_mux4_1 A0 at a 31 ps ramp into 0.3 pF (a 1.2 ns
+/// transition), a 15 ps step moves the delay by 0.05 percent against a 1.5 ps one, in a sixth
+/// of the time.
+pub fn nldm_transient(ramp: f64, expected_transition: f64) -> (f64, f64) {
+    let (_, stop) = transient(ramp, expected_transition);
+    (ramp.min(expected_transition).max(expected_transition / 4.0) / 20.0, stop)
 }
 
 pub struct PointRequest {
@@ -283,12 +455,13 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
         bail!("{name}: the output does not follow {} in this state", bench.pin);
     };
     let (first, second) = thresholds.slew_crossings(output_edge, vdd);
+    let side_levels = bench.side_levels(&bench.state)?;
 
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let ramp = thresholds.ramp(point.slew, bench.input_edge);
-        let (step, stop) = transient(ramp, point.expected_transition);
+        let (step, stop) = nldm_transient(ramp, point.expected_transition);
         check_steps(name, step, stop)?;
         let fields = vars([
             ("index", index.to_string()),
@@ -302,6 +475,7 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
             ("output_edge", output_edge.name().to_string()),
             ("v_slew_first", format!("{first}")),
             ("v_slew_second", format!("{second}")),
+            ("side_levels", side_levels.clone()),
         ]);
         point_fields.push(fields);
         records.push(format!("delay_{index}"));
@@ -326,30 +500,51 @@ pub fn samples_from(records: &Records, count: usize, thresholds: &Thresholds) ->
         .collect()
 }
 
-/// Characterises every arc: screening at the table corners, then the grid and its cell
-/// centres, refined until every centre passes or the axes are full.
+/// Screens every side state of every arc at the four table corners and the reference point,
+/// groups the states of each pin, and builds and refines the tables of each group's slowest
+/// state until every centre passes or the axes are full.
+#[allow(clippy::too_many_arguments)]
 pub fn characterise(
     pool: &Pool,
     corner: &Corner,
     thresholds: &Thresholds,
     cells: &[CellSpec],
-    arcs: &[Arc],
+    reference: &ReferencePoint,
     slews: &[f64],
     loads_of: &dyn Fn(&CellSpec) -> Vec<f64>,
-) -> Result<Vec<ArcTables>> {
-    let mut work: Vec<ArcTables> = arcs.iter().map(|arc| ArcTables::new(slews.to_vec(), loads_of(&cells[arc.cell]))).collect();
+) -> Result<Characterised> {
+    let mut every = Vec::new();
+    for index in 0..cells.len() {
+        every.extend(arcs_of(cells, index)?);
+    }
+    let mut work: Vec<ArcTables> = every.iter().map(|arc| ArcTables::new(slews.to_vec(), loads_of(&cells[arc.cell]))).collect();
 
-    // screening at the four corners
+    // screening
     let requests: Vec<Vec<(f64, f64)>> = work
         .iter()
-        .map(|tables| {
+        .zip(&every)
+        .map(|(tables, arc)| {
             let (s0, s1) = (tables.slews[0], *tables.slews.last().unwrap());
             let (l0, l1) = (tables.loads[0], *tables.loads.last().unwrap());
-            vec![(s0, l0), (s0, l1), (s1, l0), (s1, l1)]
+            vec![(s0, l0), (s0, l1), (s1, l0), (s1, l1), (reference.slew(arc.input_edge), reference.load())]
         })
         .collect();
-    run_points(pool, corner, thresholds, cells, arcs, &mut work, &requests, "screen")?;
+    run_points(pool, corner, thresholds, cells, &every, &mut work, &requests, "screen")?;
 
+    // groups
+    let samples_of = |arc_index: usize| -> Result<Vec<Sample>> {
+        requests[arc_index]
+            .iter()
+            .map(|&(slew, load)| {
+                work[arc_index].sample(slew, load).ok_or_else(|| anyhow!("{} was not screened at {slew:e} s, {load:e} F", every[arc_index].label(cells)))
+            })
+            .collect()
+    };
+    let (chosen, groups) = plan(cells, &every, &samples_of)?;
+
+    // tables of each group's slowest states
+    let arcs: Vec<Arc> = chosen.iter().map(|&index| every[index].clone()).collect();
+    let mut work: Vec<ArcTables> = chosen.iter().map(|&index| work[index].clone()).collect();
     for tables in work.iter_mut() {
         let (s0, s1) = (tables.slews[0], *tables.slews.last().unwrap());
         let (l0, l1) = (tables.loads[0], *tables.loads.last().unwrap());
@@ -361,9 +556,9 @@ pub fn characterise(
 
     let labels: Vec<String> = arcs.iter().map(|arc| arc.label(cells)).collect();
     refine(&mut work, &labels, &mut |work, requests, stage| {
-        run_points(pool, corner, thresholds, cells, arcs, work, requests, stage)
+        run_points(pool, corner, thresholds, cells, &arcs, work, requests, stage)
     })?;
-    Ok(work)
+    Ok(Characterised { arcs, tables: work, groups })
 }
 
 /// Simulates the requested points of every arc into its samples.
@@ -451,8 +646,8 @@ fn run_points(
 ) -> Result<()> {
     let mut pending: Vec<Vec<PointRequest>> = requests
         .iter()
-        .zip(work.iter())
-        .map(|(points, tables)| {
+        .zip(work.iter().zip(arcs))
+        .map(|(points, (tables, arc))| {
             points
                 .iter()
                 .map(|&(slew, load)| PointRequest {
@@ -460,7 +655,7 @@ fn run_points(
                     load,
                     expected_transition: match &tables.expected {
                         Some(expected) => expected.lookup(slew, load).max(1e-12),
-                        None => rough_transition(load),
+                        None => rough_transition(&cells[arc.cell], load),
                     },
                 })
                 .collect()
@@ -484,10 +679,11 @@ fn run_points(
                 state: arc.state.clone(),
             };
             let name = format!(
-                "nldm_{}_{}_{}_{stage}{}",
+                "nldm_{}_{}_{}_{}_{stage}{}",
                 cells[arc.cell].name(),
                 arc.pin,
                 arc.output_edge.name(),
+                state_code(&arc.state),
                 if attempt > 0 { "_again" } else { "" }
             );
             jobs.push(job(&name, &bench, points)?);
@@ -505,9 +701,9 @@ fn run_points(
                 .with_context(|| format!("{} {stage}", arcs[*owner].label(cells)))?;
             for (point, sample) in points.iter().zip(samples) {
                 let ramp = thresholds.ramp(point.slew, arcs[*owner].input_edge);
-                let (step, _) = transient(ramp, point.expected_transition);
+                let (step, _) = nldm_transient(ramp, point.expected_transition);
                 let measured = sample.transition / thresholds.slew_derate;
-                if step > ramp.min(measured) / 10.0 {
+                if step > 2.0 * nldm_transient(ramp, measured).0 {
                     if attempt > 0 {
                         bail!(
                             "{} at {:e} s, {:e} F: the step is still too coarse for a {:e} s transition",
@@ -622,6 +818,43 @@ mod tests {
             let added = offset_middle(slews[4], slews[5], SLEW_OFFSET);
             assert!(tables.slews.contains(&added), "order {order:?}: {:?}", tables.slews);
         }
+    }
+
+    fn screened(side: bool, sense: Sense, delay: f64) -> Screened {
+        let state: State = [("B".to_string(), side)].into_iter().collect();
+        let samples = vec![Sample { delay, transition: 50e-12 }; 5];
+        Screened { state, sense, samples: [(Edge::Rise, samples.clone()), (Edge::Fall, samples)].into_iter().collect() }
+    }
+
+    #[test]
+    fn states_just_inside_half_the_bound_group_and_just_outside_do_not() {
+        // half the bound is 2.5 percent, or 1 ps for delays under 40 ps
+        for (other, together) in [(102.4e-12, true), (102.6e-12, false), (20.9e-12, true), (21.1e-12, false)] {
+            let leader = if other > 50e-12 { 100e-12 } else { 20e-12 };
+            let states = vec![screened(false, Sense::PositiveUnate, leader), screened(true, Sense::PositiveUnate, other)];
+            let groups = group_states(&states);
+            assert_eq!(groups.len() == 1, together, "{leader:e} and {other:e}: {groups:?}");
+        }
+        // one transition point just outside keeps them apart
+        let mut apart = screened(true, Sense::PositiveUnate, 100e-12);
+        apart.samples.get_mut(&Edge::Fall).unwrap()[2].transition = 51.3e-12;
+        assert_eq!(group_states(&[screened(false, Sense::PositiveUnate, 100e-12), apart]).len(), 2);
+        // states of opposite sense never share a group
+        let states = vec![screened(false, Sense::PositiveUnate, 100e-12), screened(true, Sense::NegativeUnate, 100e-12)];
+        assert_eq!(group_states(&states).len(), 2);
+    }
+
+    #[test]
+    fn the_slowest_state_leads_and_is_chosen_in_either_order() {
+        for delays in [[100e-12, 102e-12], [102e-12, 100e-12]] {
+            let states: Vec<Screened> = delays.iter().enumerate().map(|(index, delay)| screened(index == 1, Sense::NegativeUnate, *delay)).collect();
+            let slow = if delays[0] > delays[1] { 0 } else { 1 };
+            let groups = group_states(&states);
+            assert_eq!(groups, vec![vec![slow, 1 - slow]]);
+            assert_eq!(slowest(&states, &[0, 1], Edge::Rise), Some(slow));
+            assert_eq!(slowest(&states, &[1, 0], Edge::Fall), Some(slow));
+        }
+        assert_eq!(slowest(&[], &[], Edge::Rise), None);
     }
 
     #[test]

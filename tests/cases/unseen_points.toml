@@ -66,6 +66,38 @@ state = "no side inputs"
 slew_ns = 2.2
 load_pf = 0.25
 
+[[c_ramp]]
+cell = "sg13g2_a22oi_1"
+pin = "B1"
+edge = "fall"
+state = "A1=1 A2=0 B2=1"
+slew_ns = 0.25
+load_pf = 0.25
+
+[[c_ramp]]
+cell = "sg13g2_a22oi_1"
+pin = "A2"
+edge = "rise"
+state = "A1=1 B1=0 B2=0"
+slew_ns = 2.0
+load_pf = 0.02
+
+[[c_ramp]]
+cell = "sg13g2_xnor2_1"
+pin = "B"
+edge = "rise"
+state = "A=1"
+slew_ns = 0.05
+load_pf = 0.1
+
+[[c_ramp]]
+cell = "sg13g2_buf_8"
+pin = "A"
+edge = "fall"
+state = "no side inputs"
+slew_ns = 0.45
+load_pf = 1.8
+
 # C_total and C_held: slews and loads between the points of each table, both edges, one in the
 # last interval of each axis
 
@@ -149,6 +181,30 @@ state = "no side inputs"
 slew_ns = 1.9
 load_pf = 0.008
 
+[[held]]
+cell = "sg13g2_a22oi_1"
+pin = "B2"
+edge = "rise"
+state = "A1=0 A2=1 B1=1"
+slew_ns = 0.35
+load_pf = 0.2
+
+[[held]]
+cell = "sg13g2_xnor2_1"
+pin = "A"
+edge = "fall"
+state = "B=0"
+slew_ns = 2.0
+load_pf = 0.005
+
+[[held]]
+cell = "sg13g2_buf_8"
+pin = "A"
+edge = "rise"
+state = "no side inputs"
+slew_ns = 0.1
+load_pf = 1.5
+
 # C-V: biases as shares of VDD between grid points, half way between points that refinement or
 # its checks can reach (multiples of VDD / 1536), on each curve, one in the first and one in
 # the last interval
@@ -215,3 +271,24 @@ pin = "A"
 state = "no side inputs"
 curve = "clamped_fall"
 bias_share = 0.617513
+
+[[cv]]
+cell = "sg13g2_a22oi_1"
+pin = "A1"
+state = "A2=1 B1=0 B2=0"
+curve = "clamped_rise"
+bias_share = 0.260742
+
+[[cv]]
+cell = "sg13g2_xnor2_1"
+pin = "A"
+state = "B=0"
+curve = "free"
+bias_share = 0.716471
+
+[[cv]]
+cell = "sg13g2_buf_8"
+pin = "A"
+state = "no side inputs"
+curve = "clamped_fall"
+bias_share = 0.976888

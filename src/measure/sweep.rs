@@ -1,0 +1,212 @@
+use anyhow::{anyhow, bail, Context, Result};
+
+use super::charge::{self, capacitances_from, RampPoint};
+use super::held::{self, Copies, HeldPoint};
+use super::reference::ReferencePoint;
+use super::{side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use crate::kit::Corner;
+use crate::pool::Pool;
+
+/// C_ramp, C_total and C_held of one pin, edge and side state at the reference point.
+#[derive(Debug, Clone)]
+pub struct StateValues {
+    pub spec: PinSpec,
+    /// Whether the output follows the pin in this state.
+    pub follows: bool,
+    pub ramp: f64,
+    pub total: f64,
+    pub held: f64,
+}
+
+/// Runs every side state of each pin and edge at the reference slew and load, in one c_ramp
+/// and one c_held deck per pin and edge. `output_transition` sets each point's step and window
+/// as in the table decks.
+pub fn characterise(
+    pool: &Pool,
+    corner: &Corner,
+    thresholds: &Thresholds,
+    cells: &[CellSpec],
+    reference: &ReferencePoint,
+    output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
+) -> Result<Vec<StateValues>> {
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        for pin in &cell.inputs {
+            let copies = Copies::new(cell, pin)?;
+            for edge in [Edge::Rise, Edge::Fall] {
+                let specs: Vec<PinSpec> =
+                    side_states(cell, pin).into_iter().map(|state| PinSpec { cell: index, pin: pin.clone(), edge, state }).collect();
+                let (slew, load) = (reference.slew(edge), reference.load());
+                let transitions: Vec<Option<f64>> = specs.iter().map(|spec| output_transition(spec, slew, load)).collect();
+                let ramp_points: Vec<RampPoint> = specs
+                    .iter()
+                    .zip(&transitions)
+                    .map(|(spec, transition)| RampPoint { state: spec.state.clone(), slew, load, output_transition: *transition })
+                    .collect();
+                let held_points: Vec<HeldPoint> = specs
+                    .iter()
+                    .zip(&transitions)
+                    .map(|(spec, transition)| HeldPoint { state: spec.state.clone(), slew, load, output_transition: *transition })
+                    .collect();
+
+                let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: edge, state: specs[0].state.clone() };
+                let follows = specs
+                    .iter()
+                    .map(|spec| Ok(bench.with_state(&spec.state)?.output_edge()?.is_some()))
+                    .collect::<Result<Vec<bool>>>()?;
+                let name = format!("{}_{}_{}_states", cell.name(), pin, edge.name());
+                jobs.push(charge::job(&format!("c_ramp_{name}"), &bench, &ramp_points)?);
+                jobs.push(held::job(&format!("c_held_{name}"), &bench, &copies, reference, &held_points)?);
+                let ramp = thresholds.ramp(slew, edge);
+                let windows: Vec<f64> =
+                    transitions.iter().map(|transition| held::window(ramp, *transition, reference, edge).1 - T_START).collect();
+                plans.push((specs, follows, ramp, windows));
+            }
+        }
+    }
+
+    let results = pool.run(&jobs)?;
+    let mut out = Vec::new();
+    for ((specs, follows, ramp, windows), records) in plans.into_iter().zip(results.chunks(2)) {
+        let [ramp_records, held_records] = records else { bail!("a state sweep lost its records") };
+        let edge = specs[0].edge;
+        let label = || format!("{}/{}/{} every side state", cells[specs[0].cell].name(), specs[0].pin, edge.name());
+        let ramps = capacitances_from(ramp_records, &vec![ramp; specs.len()], edge, corner.vdd).with_context(label)?;
+        let helds = held::values_from(held_records, &windows, edge, corner.vdd).with_context(label)?;
+        for (((spec, follows), ramp), (total, held)) in specs.into_iter().zip(follows).zip(ramps).zip(helds) {
+            out.push(StateValues { spec, follows, ramp, total, held });
+        }
+    }
+    Ok(out)
+}
+
+/// Mean C_ramp, C_total and C_held over the side states of one pin and edge.
+pub fn means(values: &[StateValues], cell: usize, pin: &str, edge: Edge) -> Result<(f64, f64, f64)> {
+    let chosen: Vec<&StateValues> = values.iter().filter(|value| value.spec.cell == cell && value.spec.pin == pin && value.spec.edge == edge).collect();
+    if chosen.is_empty() {
+        bail!("no side state of pin {pin} was run on the {} edge", edge.name());
+    }
+    let count = chosen.len() as f64;
+    let mean = |pick: fn(&StateValues) -> f64| chosen.iter().map(|value| pick(value)).sum::<f64>() / count;
+    Ok((mean(|value| value.ramp), mean(|value| value.total), mean(|value| value.held)))
+}
+
+const CSV_HEADER: &str = "cell,pin,edge,state,follows,c_ramp_ff,c_total_ff,c_held_ff,miller_ff";
+
+/// states.csv: one row per pin, edge and side state at the reference point, in fF.
+pub fn to_csv(values: &[StateValues], cells: &[CellSpec]) -> String {
+    let mut out = format!("{CSV_HEADER}\n");
+    for value in values {
+        let spec = &value.spec;
+        out.push_str(&format!(
+            "{},{},{},{},{},{:.6},{:.6},{:.6},{:.6}\n",
+            cells[spec.cell].name(),
+            spec.pin,
+            spec.edge.name(),
+            state_label(&spec.state),
+            u8::from(value.follows),
+            value.ramp * 1e15,
+            value.total * 1e15,
+            value.held * 1e15,
+            (value.total - value.held) * 1e15
+        ));
+    }
+    out
+}
+
+/// One row of states.csv, in farads.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateRow {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: String,
+    pub follows: bool,
+    pub ramp: f64,
+    pub total: f64,
+    pub held: f64,
+}
+
+pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
+    let mut lines = text.lines();
+    if lines.next() != Some(CSV_HEADER) {
+        bail!("states.csv has no header line");
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let line_number = number + 2;
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 9 {
+            bail!("states.csv line {line_number}: {} fields", fields.len());
+        }
+        let parse = |text: &str| -> Result<f64> {
+            text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("states.csv line {line_number}: {text:?} is not a number"))
+        };
+        let follows = match fields[4] {
+            "0" => false,
+            "1" => true,
+            other => bail!("states.csv line {line_number}: follows is {other:?}, not 0 or 1"),
+        };
+        let (total, held, miller) = (parse(fields[6])?, parse(fields[7])?, parse(fields[8])?);
+        if (total - held - miller).abs() > 2e-6 {
+            bail!("states.csv line {line_number}: Miller {miller} is not C_total {total} less C_held {held}");
+        }
+        rows.push(StateRow {
+            cell: fields[0].to_string(),
+            pin: fields[1].to_string(),
+            edge: Edge::parse(fields[2]).with_context(|| format!("states.csv line {line_number}"))?,
+            state: fields[3].to_string(),
+            follows,
+            ramp: parse(fields[5])? * 1e-15,
+            total: total * 1e-15,
+            held: held * 1e-15,
+        });
+    }
+    Ok(rows)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::logic::State;
+
+    fn value(pin: &str, edge: Edge, high: bool, ramp: f64) -> StateValues {
+        let state: State = [("B".to_string(), high)].into_iter().collect();
+        StateValues { spec: PinSpec { cell: 0, pin: pin.to_string(), edge, state }, follows: high, ramp, total: ramp + 1e-15, held: ramp - 1e-15 }
+    }
+
+    #[test]
+    fn means_take_every_state_of_the_pin_and_edge_only() {
+        let values = vec![value("A", Edge::Rise, false, 2e-15), value("A", Edge::Rise, true, 4e-15), value("A", Edge::Fall, true, 9e-15), value("B", Edge::Rise, true, 7e-15)];
+        let (ramp, total, held) = means(&values, 0, "A", Edge::Rise).unwrap();
+        assert!((ramp - 3e-15).abs() < 1e-24 && (total - 4e-15).abs() < 1e-24 && (held - 2e-15).abs() < 1e-24);
+        assert!(means(&values, 0, "C", Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn rows_read_back_and_garbled_rows_fail() {
+        let netlist = ".subckt sg13g2_nand2_1 Y A B VDD VSS\nXN0 Y A net1 VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n";
+        let cells = vec![CellSpec {
+            netlist: crate::kit::CellNetlist::read(netlist, "sg13g2_nand2_1").unwrap(),
+            area: 7.2576,
+            output: "Y".to_string(),
+            function: crate::logic::Expr::parse("!(A*B)").unwrap(),
+            function_text: "!(A*B)".to_string(),
+            inputs: vec!["A".to_string(), "B".to_string()],
+            max_capacitance: 0.3,
+        }];
+        let values = vec![value("A", Edge::Rise, false, 2e-15), value("A", Edge::Fall, true, 4e-15)];
+        let text = to_csv(&values, &cells);
+        let rows = rows_from_csv(&text).unwrap();
+        assert_eq!(rows.len(), 2);
+        assert!(!rows[0].follows && rows[1].follows);
+        assert_eq!(rows[1].state, "B=1");
+        assert!((rows[1].total - 5e-15).abs() < 1e-21);
+        assert!(rows_from_csv(&text.replacen("cell,", "cel,", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen(",1,4.0", ",2,4.0", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen("5.000000", "5.1", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen("4.000000", "x", 1)).is_err());
+        assert!(rows_from_csv(&text[..text.len() - 10]).is_err());
+    }
+}

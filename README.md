@@ -10,9 +10,11 @@ transistors drain into clamped (C_held), their difference (the Miller part), and
 C-V curves against DC bias at 100 MHz. The shipped sg13g2_stdcell Liberty is read
 for its header, pin functions and limits, and for the capacitances it is compared against.
 
-The cells built at this release are sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at the
-typical corner (typ_1p20V_25C). Everything else the project is meant to build stands in
-`signoff/pending` with its reason.
+The cells built at this release are sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2,
+sg13g2_a22oi_1, sg13g2_xnor2_1, sg13g2_buf_8 and sg13g2_mux4_1 at the typical corner
+(typ_1p20V_25C). Pins whose side states time the output differently get one `when` arc per
+group of states and an arc without `when` that holds the slowest. Everything else the project
+is meant to build stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -22,7 +24,7 @@ process, whatever the caller's environment holds.
 | command | what it does |
 |---|---|
 | `cargo build --release --locked` | builds the `pincap` binary |
-| `target/release/pincap characterise` | characterises the built cells on 2 workers (`--jobs N`) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
+| `target/release/pincap characterise` | characterises the built cells on 2 workers (`--jobs N`) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
