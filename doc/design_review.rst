@@ -213,6 +213,63 @@ sections of the reference manual.
        allows fifteen times the rough transition plus the ramp.
      - ``pincap verify`` fails with the window and the stop time named
 
+Side-state grouping
+-------------------
+
+A review of the grouped design by a reviewer who had the specification, the plan, the changed
+sections of the reference manual and the code, with ngspice runs of its own and a build of the
+CI sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The arc without ``when`` of a non-unate pin held the tables of the group slowest at the
+       reference point, but the other sense is slower elsewhere: sg13g2_xnor2_1 A falling
+       output at 2.5074 ns and 62.92 fF read 636.7 ps (B=1) against 1003.8 ps (B=0), and
+       sg13g2_mux4_1 S0 rising output at 2.5074 ns and 0.3 pF 1320.3 ps against 1409.3 ps.
+     - high
+     - Each value of the arc without ``when`` is the greatest any group's tables give at that
+       slew and load, on the axes of the group slowest at the reference point.
+     - unit test in ``src/characterise.rs`` with two crossing groups in both orders; sign-off
+       arcs on the full library, every table within the bound of the slowest state its
+       ``when`` allows
+   * - G2
+     - Where two states tie on delay, their transitions can differ by 4.5 times the bound
+       (sg13g2_a22oi_1 B1 at 2.5074 ns and 1 fF: 309.5 against 252.2 ps), so the transition
+       of the arc without ``when`` depends on which state is taken.
+     - medium
+     - The envelope of G1 takes the greatest transition apart from the delay.
+     - the same unit test and sign-off run
+   * - G3
+     - ``pincap verify`` checked C_total and C_held of the table states only, 24 of the 64
+       states of sg13g2_a22oi_1; the clamped C-V check skipped a curve whose edge had no held
+       table without a word; the new cells had no unseen points.
+     - medium
+     - ``decks/direct_states.sp`` runs every side state at the reference point, and each
+       state and the mean over a pin's states are compared; the C-V check compares every
+       curve and edge with ``states.csv`` and fails on a missing row; unseen points were added
+       for every new cell, those of sg13g2_mux4_1 in a file the full run reads.
+     - ``pincap verify`` on the CI sample and on the full library
+   * - G4
+     - The screening window of ten rough transitions leaves out the cell's own delay. On
+       sg13g2_mux4_1 S0 at 18.6 ps and 1 fF it ends 231 ps after the start, and the delay is
+       186.5 ps at the typical corner but 295.4 ps at mos_ss, 1.08 V and 125 C.
+     - low
+     - Not fixed yet. It matters at the slow corner only, which is not built.
+     - the ``pincap:liberty:slow_1p08V_125C/present`` row of ``signoff/pending``
+
+The reviewer found sound the ``when`` cover (no non-sensitising state is admitted), the grouping
+inside the ``when`` arcs of sg13g2_mux4_1 S0 (worst member 0.25 of the bound over its table
+state) and sg13g2_a22oi_1 B1, and the step rule (worst delay error 0.074 percent against a
+0.05 ps step over ten cases, sg13g2_buf_8 at 2.4 pF among them). The reviewer ran no sign-off.
+
 Design changes
 --------------
 

@@ -97,8 +97,8 @@ deck                 contents
 ``direct_cap.sp``    one point for ``pincap verify``: C_ramp with a fixed fine step, then C_total
                      and C_held with a step and window of its own
 ``direct_cv.sp``     one bias point for ``pincap verify``
-``direct_ramp.sp``   C_ramp at the reference point with a fixed fine step, every side state of a
-                     pin and edge in turn, for ``pincap verify``
+``direct_states.sp`` every side state of a pin and edge in turn at the reference point, as
+                     ``direct_cap.sp`` takes one point, for ``pincap verify``
 ===================  ===========================================================================
 
 A side input is driven by a source whose level is a deck parameter (``side_B``). A deck that
@@ -262,11 +262,17 @@ pin                             written ``timing`` groups
 ==============================  ============================================================
 one group                       one arc without ``when``, the group's sense
 several groups                  one arc per group, ``when`` holding exactly the group's
-                                states and sense unate, and one arc without ``when`` holding on
-                                each edge the tables of the group slowest there, with the
+                                states and sense unate, and one arc without ``when`` with the
                                 pin's sense over all its states (``non_unate`` for the
                                 sg13g2_xnor2_1 inputs and the sg13g2_mux4_1 selects)
 ==============================  ============================================================
+
+The arc without ``when`` takes the axes of the group slowest at the reference point on each
+edge, and each of its delays and transitions is the greatest that any group's tables give at
+that slew and load. The slowest group at the reference point is not the slowest everywhere:
+sg13g2_xnor2_1 A rising at 0.98 ns and 1 fF takes 184.5 ps with B=1 and 240.6 ps with B=0
+(sign-off run of the full library before this rule). No cell centre of this envelope is
+simulated, so between its points it is checked only by the sign-off's own points.
 
 A ``when`` string is a sum of products over the side pins, from a greedy cover of the prime
 implicants of the group's states, with every other side state (including those in which the
@@ -293,6 +299,29 @@ found, used its three splits near the small end and left sg13g2_inv_1 at 1.63 ti
 bound with both axes full. Simulating a 25 by 25 grid of six arcs and replaying the refinement
 on it chose the offsets and steps above.
 
+Characterisation time and the CI sample
+---------------------------------------
+
+sg13g2_mux4_1 has 32 side states on each of its six pins, 16 of which time the output for
+each select and 8 for each data input. Its screening takes 128 arcs at five points, and its
+groups leave 22 delay tables, 22 C_ramp tables and 22 C_total and C_held tables, beside 384
+states at the reference point. Runs with an empty cache on 2 workers, each pinned to 2 cores:
+
+==========================================  =======  ==========  ===================================
+run                                         decks    wall time   ngspice time by deck kind
+==========================================  =======  ==========  ===================================
+sg13g2_mux4_1 alone                         521      1,821 s     nldm 1,803 s, c_held 1,134 s,
+                                                                 c_ramp 427 s, cv 199 s
+the whole library                           WHOLE_DECKS  WHOLE_TIME  WHOLE_KINDS
+the CI sample (``--sample``)                SAMPLE_DECKS  SAMPLE_TIME  SAMPLE_KINDS
+==========================================  =======  ==========  ===================================
+
+The whole library does not fit in CI's hour beside the tests, the direct runs and the sign-off
+with its planted faults, so CI characterises a fixed sample, every built cell but
+sg13g2_mux4_1 (``pincap characterise --sample``), and the full library is characterised with
+``pincap characterise`` before a release. The sample is a list in the code, never chosen by
+commit. sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it.
+
 Liberty writer
 --------------
 
@@ -315,8 +344,8 @@ one point a deck. ``decks/direct_cap.sp`` takes C_ramp with a step of the ramp o
 0.25 ps), then C_total and C_held with a step of the shorter of ramp and transition over 40 (no
 more than 20,000 steps a window). Its window follows the rule of the c_held decks, but takes the
 output transition the run itself measures, so no table under test sets it, and the run fails if
-the window ends past its stop time. ``decks/direct_ramp.sp`` takes C_ramp alone with the same
-fine step, for every side state of a pin and edge in one deck. ``decks/direct_cv.sp`` runs one
+the window ends past its stop time. ``decks/direct_states.sp`` does the same at the reference
+point for every side state of a pin and edge, in one deck. ``decks/direct_cv.sp`` runs one
 C-V bias. The direct decks
 take their clamped nets and clamp levels from the same rule as the table decks, so the direct
 runs check the tables and their interpolation but not the clamp rule itself.
@@ -328,17 +357,20 @@ each written ``rise_capacitance`` and            5 percent or 0.05 fF, the large
 ``fall_capacitance`` against the mean of direct
 runs over every side state at the reference
 point
-C_ramp of every side state in ``states.csv``     5 percent or 0.05 fF, the larger      yes
-against its direct run
+C_ramp, C_total, C_held and Miller of every     5 percent or 0.05 fF, the larger      yes
+side state in ``states.csv`` against its
+direct run, and their means over the states
+of each pin and edge
 C_ramp at the ``[[c_ramp]]`` points of          5 percent or 0.05 fF, the larger      yes
 ``tests/cases/unseen_points.toml``
-C_total, C_held and Miller of every table       5 percent or 0.05 fF, the larger      yes
-state at the reference point
+C_total, C_held and Miller tables of every      5 percent or 0.05 fF, the larger      yes
+table state at the reference point
 C_total, C_held and Miller at the ``[[held]]``   5 percent or 0.05 fF, the larger      yes
 points
 each C-V curve at the ``[[cv]]`` points          5 percent or 0.05 fF, the larger      yes
 mean of each clamped C-V curve over 0 to VDD     5 percent or 0.05 fF, the larger      yes
-against C_held, every table state and edge
+against C_held in ``states.csv``, every curve
+and edge
 median error of the written capacitances         25 percent                            yes
 against the shipped ones
 OpenSTA loads each net with the written rise     exact                                 yes
@@ -357,10 +389,12 @@ with a simulated point.
 ``pincap verify`` refuses a point that lies on an axis, on a reachable bias or outside the
 table.
 
-C_total and C_held of the side states without tables come from the same ``c_held.sp`` deck as
-the tables, at the reference point, and no direct run checks them one by one. Neither do direct
-runs check the grouping itself. The sign-off re-simulates each ``when`` arc with the slowest
-state it allows, which is where a state grouped with the wrong leader would show.
+No direct run checks the grouping itself. The sign-off re-simulates each ``when`` arc with the
+slowest state it allows, which is where a state grouped with the wrong leader would show.
+
+sg13g2_mux4_1 is outside the CI sample, so its unseen points are in a file of their own that
+the full run reads as well (``pincap verify --points tests/cases/unseen_points.toml --points
+tests/cases/unseen_points_mux4.toml``).
 
 Planted faults
 --------------

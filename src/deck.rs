@@ -11,7 +11,7 @@ pub const DIRECT_CAP: Template = Template { name: "direct_cap.sp", text: include
 pub const C_HELD: Template = Template { name: "c_held.sp", text: include_str!("../decks/c_held.sp") };
 pub const CV: Template = Template { name: "cv.sp", text: include_str!("../decks/cv.sp") };
 pub const DIRECT_CV: Template = Template { name: "direct_cv.sp", text: include_str!("../decks/direct_cv.sp") };
-pub const DIRECT_RAMP: Template = Template { name: "direct_ramp.sp", text: include_str!("../decks/direct_ramp.sp") };
+pub const DIRECT_STATES: Template = Template { name: "direct_states.sp", text: include_str!("../decks/direct_states.sp") };
 
 const POINT_BEGIN: &str = "*@point";
 const POINT_END: &str = "*@end";
@@ -117,7 +117,7 @@ mod tests {
 
     #[test]
     fn shipped_templates_have_title_lines() {
-        for template in [NLDM, C_RAMP, REFERENCE, DIRECT_CAP, C_HELD, CV, DIRECT_CV, DIRECT_RAMP] {
+        for template in [NLDM, C_RAMP, REFERENCE, DIRECT_CAP, C_HELD, CV, DIRECT_CV, DIRECT_STATES] {
             let first = template.text.lines().next().unwrap_or("");
             assert!(!first.trim().is_empty() && !first.starts_with('.'), "{} has no title line", template.name);
             // ngspice starts two model threads unless told otherwise

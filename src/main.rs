@@ -45,8 +45,9 @@ enum Command {
         corner: String,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        #[arg(long, default_value = "tests/cases/unseen_points.toml")]
-        points: PathBuf,
+        /// Files of unseen points; give --points again for more than one
+        #[arg(long, default_values = ["tests/cases/unseen_points.toml"])]
+        points: Vec<PathBuf>,
     },
 }
 
@@ -95,7 +96,10 @@ fn run(cli: Cli) -> Result<bool> {
                 cv_csv: read("cv.csv")?,
                 states_csv: read("states.csv")?,
             };
-            let unseen = UnseenPoints::read(&points)?;
+            let mut unseen = UnseenPoints::read(&points[0])?;
+            for path in &points[1..] {
+                unseen.extend(UnseenPoints::read(path)?);
+            }
             let names: Vec<String> = written.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect();
             let cells = cell_specs(&kit, &shipped, &names)?;
             let pool = Pool::new(jobs, &build, kit.sim_env())?;

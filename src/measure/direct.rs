@@ -6,14 +6,14 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use super::charge::{capacitance_of, capacitances_from, table_from_csv};
+use super::charge::{capacitance_of, table_from_csv};
 use super::cv::{self, Curve, CvSample, FREQUENCY};
 use super::held::{self, Copies};
 use super::nldm::rough_transition;
 use super::reference::ReferencePoint;
 use super::sweep;
 use super::{check_steps, side_states, state_code, state_label, Bench, CellSpec, Edge, Thresholds, T_START};
-use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_RAMP};
+use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES};
 use crate::kit::Corner;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
@@ -68,6 +68,12 @@ pub struct UnseenBias {
 }
 
 impl UnseenPoints {
+    pub fn extend(&mut self, other: UnseenPoints) {
+        self.c_ramp.extend(other.c_ramp);
+        self.held.extend(other.held);
+        self.cv.extend(other.cv);
+    }
+
     pub fn read(path: &Path) -> Result<UnseenPoints> {
         let text = fs::read_to_string(path).with_context(|| format!("cannot read the unseen points {}", path.display()))?;
         let points: UnseenPoints = toml::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
@@ -177,21 +183,32 @@ impl DirectValues {
 /// Most steps of a direct run's window; past that the step grows with the window.
 pub const WINDOW_STEPS: f64 = 20_000.0;
 
-fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint) -> Result<(Job, f64)> {
+/// The window of one direct point: control lines that measure the output transition and set
+/// `window_end{suffix}`, the stop time and the window's step.
+struct Window {
+    lines: String,
+    stop: f64,
+    step: f64,
+}
+
+fn window(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint, suffix: &str) -> Result<Window> {
     let thresholds = bench.thresholds;
     let vdd = bench.corner.vdd;
     let ramp = thresholds.ramp(slew, bench.input_edge);
-    let step = direct_step(ramp);
     let t_end = T_START + ramp;
 
     // the window runs ten output transitions past the ramp, as in the c_held decks, but the
     // transition is the one this run measures; a rough one only bounds the run
-    let (window, stop, transition) = match bench.output_edge()? {
+    let (lines, stop, transition) = match bench.output_edge()? {
         Some(output_edge) => {
             let (first, second) = thresholds.slew_crossings(output_edge, vdd);
             let lines = [
-                format!("meas tran output_transition trig v({output}) val={first} {edge}=1 targ v({output}) val={second} {edge}=1", output = bench.cell.output, edge = output_edge.name()),
-                format!("let window_end = {} + 10 * {} * output_transition", spice(t_end), thresholds.slew_derate),
+                format!(
+                    "meas tran output_transition{suffix} trig v({output}) val={first} {edge}=1 targ v({output}) val={second} {edge}=1",
+                    output = bench.cell.output,
+                    edge = output_edge.name()
+                ),
+                format!("let window_end{suffix} = {} + 10 * {} * output_transition{suffix}", spice(t_end), thresholds.slew_derate),
             ];
             // a slow input slows the output too, so the bound takes the ramp as well
             let rough = rough_transition(bench.cell, load);
@@ -199,12 +216,20 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
         }
         None => {
             let end = t_end + 10.0 * reference.slew(bench.input_edge);
-            (format!("let window_end = {}", spice(end)), end + 0.05 * ramp, reference.slew(bench.input_edge))
+            (format!("let window_end{suffix} = {}", spice(end)), end + 0.05 * ramp, reference.slew(bench.input_edge))
         }
     };
-    let window_step = (ramp.min(transition) / 40.0).max((stop - T_START) / WINDOW_STEPS);
+    let step = (ramp.min(transition) / 40.0).max((stop - T_START) / WINDOW_STEPS);
+    check_steps(name, step, stop)?;
+    Ok(Window { lines, stop, step })
+}
+
+fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint) -> Result<(Job, f64)> {
+    let ramp = bench.thresholds.ramp(slew, bench.input_edge);
+    let step = direct_step(ramp);
+    let t_end = T_START + ramp;
     check_steps(name, step, t_end + 0.05 * ramp)?;
-    check_steps(name, window_step, stop)?;
+    let window = window(name, bench, slew, load, reference, "")?;
 
     let copies = Copies::new(bench.cell, &bench.pin)?;
     let mut fields = bench.globals()?;
@@ -213,15 +238,31 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
         ("load", spice(load)),
         ("step", spice(step)),
         ("ramp_stop", spice(t_end + 0.05 * ramp)),
-        ("window_step", spice(window_step)),
-        ("stop", spice(stop)),
-        ("window", window),
+        ("window_step", spice(window.step)),
+        ("stop", spice(window.stop)),
+        ("window", window.lines),
         ("t_base", spice(0.5 * T_START)),
         ("t_end", spice(t_end)),
     ]));
     let deck = DIRECT_CAP.render(&fields, &[])?;
     let records = ["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"].iter().map(|name| name.to_string()).collect();
-    Ok((Job { name: name.to_string(), deck, records }, stop))
+    Ok((Job { name: name.to_string(), deck, records }, window.stop))
+}
+
+/// C_ramp, C_total and C_held from one direct point's records, with the window end checked
+/// against the run's span, because ngspice ends an integral at the stop time without a word.
+fn values_of(records: &crate::pool::Records, suffix: &str, ramp: f64, stop: f64, edge: Edge, vdd: f64, what: &str) -> Result<DirectValues> {
+    let name = |base: &str| format!("{base}{suffix}");
+    let window_end = records.get(&name("window_end")).copied().ok_or_else(|| anyhow!("record {} is missing", name("window_end")))?;
+    if !(window_end > T_START + ramp && window_end <= stop) {
+        bail!("{what}: the window ends at {window_end:e} s, outside the run's {:e} to {stop:e} s", T_START + ramp);
+    }
+    let window = window_end - T_START;
+    Ok(DirectValues {
+        ramp: capacitance_of(records, &name("charge"), &name("base"), ramp, edge, vdd)?,
+        total: capacitance_of(records, &name("charge_total"), &name("base_total"), window, edge, vdd)?,
+        held: capacitance_of(records, &name("charge_held"), &name("base_held"), window, edge, vdd)?,
+    })
 }
 
 /// Runs one direct deck for each point.
@@ -241,39 +282,32 @@ pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         .iter()
         .zip(points.iter().zip(&stops))
         .map(|(records, (point, stop))| {
-            let get = |name: &str| records.get(name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
             let ramp = thresholds.ramp(point.slew, point.edge);
-            // ngspice ends an integral at the stop time without a word, so a window past it fails here
-            let window_end = get("window_end")?;
-            if !(window_end > T_START + ramp && window_end <= *stop) {
-                bail!("{} {}: the window ends at {window_end:e} s, outside the run's {:e} to {stop:e} s", cells[point.cell].name(), point.pin, T_START + ramp);
-            }
-            let window = window_end - T_START;
-            Ok(DirectValues {
-                ramp: capacitance_of(records, "charge", "base", ramp, point.edge, corner.vdd)?,
-                total: capacitance_of(records, "charge_total", "base_total", window, point.edge, corner.vdd)?,
-                held: capacitance_of(records, "charge_held", "base_held", window, point.edge, corner.vdd)?,
-            })
+            values_of(records, "", ramp, *stop, point.edge, corner.vdd, &format!("{} {}", cells[point.cell].name(), point.pin))
         })
         .collect()
 }
 
-/// C_ramp of every side state of each pin and edge at the reference point, from one direct
-/// deck per pin and edge with a fixed fine step.
-pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], reference: &ReferencePoint, pins: &[(usize, String, Edge)]) -> Result<Vec<Vec<(State, f64)>>> {
+/// C_ramp, C_total and C_held of every side state of each pin and edge at the reference
+/// point, from one direct deck per pin and edge that steps through the states.
+pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], reference: &ReferencePoint, pins: &[(usize, String, Edge)]) -> Result<Vec<Vec<(State, DirectValues)>>> {
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
     for (cell_index, pin, edge) in pins {
         let cell = &cells[*cell_index];
+        let name = format!("direct_states_{}_{pin}_{}", cell.name(), edge.name());
         let states = side_states(cell, pin);
         let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: *edge, state: states[0].clone() };
         let (slew, load) = (reference.slew(*edge), reference.load());
         let ramp = thresholds.ramp(slew, *edge);
         let step = direct_step(ramp);
         let t_end = T_START + ramp;
-        check_steps("direct_ramp", step, t_end + 0.05 * ramp)?;
+        check_steps(&name, step, t_end + 0.05 * ramp)?;
+
+        let copies = Copies::new(cell, pin)?;
         let mut globals = bench.globals()?;
         globals.insert("state".to_string(), "each side state in turn".to_string());
+        globals.extend(copies.fields(cell, pin, &["held"]));
         globals.extend(vars([
             ("load", spice(load)),
             ("step", spice(step)),
@@ -283,23 +317,37 @@ pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         ]));
         let mut point_fields = Vec::new();
         let mut records = Vec::new();
+        let mut stops = Vec::new();
         for (index, state) in states.iter().enumerate() {
-            point_fields.push(vars([("index", index.to_string()), ("side_levels", bench.side_levels(state)?)]));
-            records.push(format!("base_{index}"));
-            records.push(format!("charge_{index}"));
+            let suffix = format!("_{index}");
+            let window = window(&name, &bench.with_state(state)?, slew, load, reference, &suffix)?;
+            point_fields.push(vars([
+                ("index", index.to_string()),
+                ("side_levels", bench.side_levels(state)?),
+                ("window_step", spice(window.step)),
+                ("stop", spice(window.stop)),
+                ("window", window.lines),
+            ]));
+            for record in ["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"] {
+                records.push(format!("{record}{suffix}"));
+            }
+            stops.push(window.stop);
         }
-        let name = format!("direct_ramp_{}_{pin}_{}", cell.name(), edge.name());
-        let deck = DIRECT_RAMP.render(&globals, &point_fields).with_context(|| name.clone())?;
+        let deck = DIRECT_STATES.render(&globals, &point_fields).with_context(|| name.clone())?;
         jobs.push(Job { name, deck, records });
-        plans.push((states, ramp, *edge));
+        plans.push((states, stops, ramp, *edge, format!("{} {pin}", cell.name())));
     }
     let results = pool.run(&jobs)?;
     plans
         .into_iter()
         .zip(&results)
-        .map(|((states, ramp, edge), records)| {
-            let values = capacitances_from(records, &vec![ramp; states.len()], edge, corner.vdd)?;
-            Ok(states.into_iter().zip(values).collect())
+        .map(|((states, stops, ramp, edge, what), records)| {
+            states
+                .into_iter()
+                .zip(stops)
+                .enumerate()
+                .map(|(index, (state, stop))| Ok((state, values_of(records, &format!("_{index}"), ramp, stop, edge, corner.vdd, &what)?)))
+                .collect()
         })
         .collect()
 }
@@ -391,21 +439,17 @@ pub fn verify(
     let state_rows = sweep::rows_from_csv(&models.states_csv)?;
 
     // C_total and C_held of every state with tables, at the reference point
-    let mut points = Vec::new();
     let mut held_items = Vec::new();
-    let mut seen = Vec::new();
     for row in &held_rows {
         let key = (row.cell.clone(), row.pin.clone(), row.edge, row.state.clone());
-        if seen.contains(&key) {
+        if held_items.iter().any(|(known, _, _)| *known == key) {
             continue;
         }
-        seen.push(key);
-        let index = cell_index(&row.cell)?;
         let (totals, helds) = held::tables_of(&held_rows, &row.cell, &row.pin, row.edge, &row.state)?;
         let (slew, load) = (reference.slew(row.edge), reference.load());
-        held_items.push((format!("{}/{}/{}/{}", row.cell, row.pin, row.edge.name(), row.state), totals.lookup(slew, load), helds.lookup(slew, load)));
-        points.push(DirectPoint { cell: index, pin: row.pin.clone(), edge: row.edge, state: parse_state(&row.state)?, slew, load });
+        held_items.push((key, totals.lookup(slew, load), helds.lookup(slew, load)));
     }
+    let mut points = Vec::new();
 
     // C_ramp tables at unseen points
     let table_start = points.len();
@@ -458,21 +502,40 @@ pub fn verify(
     let direct_states = run_states(pool, corner, thresholds, cells, reference, &state_pins)?;
 
     let mut comparisons = Vec::new();
-    for ((cell, pin, attribute, value), runs) in written_values.iter().zip(&direct_states) {
-        let mean = runs.iter().map(|(_, ramp)| ramp).sum::<f64>() / runs.len() as f64;
-        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean });
-    }
-    for (((cell, pin, attribute, _), runs), (_, _, edge)) in written_values.iter().zip(&direct_states).zip(&state_pins) {
-        for (state, ramp) in runs {
+    let mut direct_of = BTreeMap::new();
+    for (((cell, pin, attribute, value), runs), (_, _, edge)) in written_values.iter().zip(&direct_states).zip(&state_pins) {
+        let count = runs.len() as f64;
+        let mean = |pick: fn(&DirectValues) -> f64| runs.iter().map(|(_, values)| pick(values)).sum::<f64>() / count;
+        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean(|values| values.ramp) });
+
+        // every state against states.csv, and the means over states
+        let mut model_total = 0.0;
+        let mut model_held = 0.0;
+        for (state, values) in runs {
             let label = state_label(state);
             let row = state_rows
                 .iter()
                 .find(|row| row.cell == *cell && row.pin == *pin && row.edge == *edge && row.state == label)
                 .ok_or_else(|| anyhow!("states.csv has no row for {cell} {pin} {} {label} ({attribute})", edge.name()))?;
-            comparisons.push(Comparison { quantity: "c_ramp_state".to_string(), item: format!("{cell}/{pin}/{}/{label}", edge.name()), model: row.ramp, direct: *ramp });
+            let item = format!("{cell}/{pin}/{}/{label}", edge.name());
+            comparisons.push(Comparison { quantity: "c_ramp_state".to_string(), item: item.clone(), model: row.ramp, direct: values.ramp });
+            comparisons.push(Comparison { quantity: "c_total_state".to_string(), item: item.clone(), model: row.total, direct: values.total });
+            comparisons.push(Comparison { quantity: "c_held_state".to_string(), item: item.clone(), model: row.held, direct: values.held });
+            comparisons.push(Comparison { quantity: "miller_state".to_string(), item, model: row.total - row.held, direct: values.miller() });
+            model_total += row.total / count;
+            model_held += row.held / count;
+            direct_of.insert((cell.clone(), pin.clone(), *edge, label), *values);
         }
+        let item = format!("{cell}/{pin}/{}", edge.name());
+        comparisons.push(Comparison { quantity: "c_total_mean".to_string(), item: item.clone(), model: model_total, direct: mean(|values| values.total) });
+        comparisons.push(Comparison { quantity: "c_held_mean".to_string(), item: item.clone(), model: model_held, direct: mean(|values| values.held) });
+        comparisons.push(Comparison { quantity: "miller_mean".to_string(), item, model: model_total - model_held, direct: mean(DirectValues::miller) });
     }
-    for ((item, total, held), measured) in held_items.into_iter().zip(&direct[..table_start]) {
+    for ((cell, pin, edge, label), total, held) in held_items {
+        let measured = direct_of
+            .get(&(cell.clone(), pin.clone(), edge, label.clone()))
+            .ok_or_else(|| anyhow!("held.csv has a table for {cell} {pin} {} {label}, which no written pin has", edge.name()))?;
+        let item = format!("{cell}/{pin}/{}/{label}", edge.name());
         comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: total, direct: measured.total });
         comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: held, direct: measured.held });
         comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
@@ -500,19 +563,22 @@ pub fn verify(
         });
     }
 
-    // the clamped C-V mean over the swing against C_held, every curve and edge with a held table
+    // the clamped C-V mean over the swing against C_held, every curve and edge
     for (cell, pin, label) in cv::curves_in_csv(&models.cv_csv)? {
         for edge in [Edge::Rise, Edge::Fall] {
-            let Ok((_, helds)) = held::tables_of(&held_rows, &cell, &pin, edge, &label) else { continue };
             let (biases, values) = cv::curve_from_csv(&models.cv_csv, &cell, &pin, &label, Curve::clamped(edge))?;
             if biases[0].abs() > 1e-9 || (biases[biases.len() - 1] - corner.vdd).abs() > 1e-9 {
                 bail!("cv.csv: the {} curve of {cell} {pin} {label} does not span 0 to {} V", Curve::clamped(edge).name(), corner.vdd);
             }
+            let row = state_rows
+                .iter()
+                .find(|row| row.cell == cell && row.pin == pin && row.edge == edge && row.state == label)
+                .ok_or_else(|| anyhow!("cv.csv has a curve for {cell} {pin} {label}, but states.csv has no {} row for it", edge.name()))?;
             comparisons.push(Comparison {
                 quantity: "cv_integral".to_string(),
                 item: format!("{cell}/{pin}/{}/{label}", edge.name()),
                 model: cv::mean_over_swing(&biases, &values)?,
-                direct: helds.lookup(reference.slew(edge), reference.load()),
+                direct: row.held,
             });
         }
     }
@@ -541,7 +607,7 @@ pub fn verify(
     let mut report = String::new();
     writeln!(report, "pincap verify at {}", corner.name)?;
     writeln!(report, "bound: {:.0} percent or {:.2} fF, the larger; shipped median at most {:.0} percent", BOUND_RELATIVE * 100.0, BOUND_ABSOLUTE * 1e15, SHIPPED_MEDIAN * 100.0)?;
-    writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held, both from the models")?;
+    writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held at the reference point, both from the models")?;
     writeln!(report)?;
     writeln!(report, "{:<18} {:<64} {:>10} {:>10} {:>8} {:>6}", "quantity", "item", "model fF", "direct fF", "error %", "bound")?;
     for comparison in &comparisons {

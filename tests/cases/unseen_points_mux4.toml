@@ -1,0 +1,50 @@
+# sg13g2_mux4_1 is outside the CI sample, so its unseen points are read only by the full run:
+# pincap verify --points tests/cases/unseen_points.toml --points tests/cases/unseen_points_mux4.toml
+# Slews and loads lie between axis points, one in the last interval of each axis; biases are
+# shares of VDD half way between points that refinement or its checks can reach.
+
+[[c_ramp]]
+cell = "sg13g2_mux4_1"
+pin = "S0"
+edge = "rise"
+state = "A0=0 A1=1 A2=1 A3=0 S1=0"
+slew_ns = 0.25
+load_pf = 0.25
+
+[[c_ramp]]
+cell = "sg13g2_mux4_1"
+pin = "A2"
+edge = "fall"
+state = "A0=1 A1=0 A3=0 S0=0 S1=1"
+slew_ns = 2.0
+load_pf = 0.02
+
+[[held]]
+cell = "sg13g2_mux4_1"
+pin = "S1"
+edge = "fall"
+state = "A0=0 A1=0 A2=1 A3=0 S0=0"
+slew_ns = 0.35
+load_pf = 0.2
+
+[[held]]
+cell = "sg13g2_mux4_1"
+pin = "A0"
+edge = "rise"
+state = "A1=0 A2=1 A3=0 S0=0 S1=0"
+slew_ns = 2.0
+load_pf = 0.005
+
+[[cv]]
+cell = "sg13g2_mux4_1"
+pin = "S1"
+state = "A0=0 A1=0 A2=0 A3=1 S0=1"
+curve = "clamped_rise"
+bias_share = 0.400716
+
+[[cv]]
+cell = "sg13g2_mux4_1"
+pin = "A0"
+state = "A1=0 A2=0 A3=0 S0=0 S1=0"
+curve = "free"
+bias_share = 0.716471
