@@ -292,6 +292,13 @@ states whose delay tables are written (22 for sg13g2_mux4_1). Every side state o
 run at the reference point, the written capacitance is the mean over all of them, and the direct
 runs check that mean and each state's value.
 
+The library outgrew the CI budget with sg13g2_mux4_1, as the plan's budgets foresaw. The whole
+library takes 2,820 s of two cores and sg13g2_mux4_1 alone 1,821 s, against 25 minutes for
+characterisation in the plan. CI therefore characterises a fixed sample, every built cell but
+sg13g2_mux4_1 (1,121 s), and the full library is characterised and verified before a release.
+sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it, and its unseen points are
+in a file of their own that only the full run reads.
+
 The step of a delay table point is no finer than the expected output transition over 80. A step
 of the ramp over 20 made a 31 ps ramp into 0.3 pF on sg13g2_mux4_1 take 8,000 steps, and
 screening its 128 arcs took about 23 s of a core per deck. Single-point decks at that corner

@@ -274,6 +274,24 @@ sg13g2_xnor2_1 A rising at 0.98 ns and 1 fF takes 184.5 ps with B=1 and 240.6 ps
 (sign-off run of the full library before this rule). No cell centre of this envelope is
 simulated, so between its points it is checked only by the sign-off's own points.
 
+==================  ==========================  ==============================
+cell                ``timing`` groups written   ``timing`` groups shipped
+==================  ==========================  ==============================
+sg13g2_inv_1        1                           1
+sg13g2_nand2_1      2                           2
+sg13g2_nor3_2       3                           3
+sg13g2_a22oi_1      16 (12 with ``when``)       10
+sg13g2_xnor2_1      6 (4 with ``when``)         6
+sg13g2_buf_8        1                           1
+sg13g2_mux4_1       13 (7 with ``when``)        14
+==================  ==========================  ==============================
+
+The three sensitising states of each sg13g2_a22oi_1 input differ by more than half the bound
+(B1 with a falling output at 2.5074 ns and 1 fF: 234.6 ps delay and 309.5 ps transition with
+A1=1 and A2=0, against 235.2 and 252.2 ps with both low, in single-point runs of the grouping
+review), so each is a group of its own. The data inputs of sg13g2_mux4_1 keep
+one group of eight states, S0 has five groups and S1 two (full run of the Figures).
+
 A ``when`` string is a sum of products over the side pins, from a greedy cover of the prime
 implicants of the group's states, with every other side state (including those in which the
 output does not follow the pin) excluded (``A2&!B1|A2&!B2``). The sign-off takes a ``when``
@@ -305,15 +323,19 @@ Characterisation time and the CI sample
 sg13g2_mux4_1 has 32 side states on each of its six pins, 16 of which time the output for
 each select and 8 for each data input. Its screening takes 128 arcs at five points, and its
 groups leave 22 delay tables, 22 C_ramp tables and 22 C_total and C_held tables, beside 384
-states at the reference point. Runs with an empty cache on 2 workers, each pinned to 2 cores:
+states at the reference point. The runs below had an empty cache and 2 workers pinned to 2
+cores, with the characterisation code of commit c6fddc7. The sg13g2_mux4_1 run used an earlier
+build that writes the same decks for that cell.
 
 ==========================================  =======  ==========  ===================================
 run                                         decks    wall time   ngspice time by deck kind
 ==========================================  =======  ==========  ===================================
 sg13g2_mux4_1 alone                         521      1,821 s     nldm 1,803 s, c_held 1,134 s,
                                                                  c_ramp 427 s, cv 199 s
-the whole library                           WHOLE_DECKS  WHOLE_TIME  WHOLE_KINDS
-the CI sample (``--sample``)                SAMPLE_DECKS  SAMPLE_TIME  SAMPLE_KINDS
+the whole library                           1,045    2,820 s     nldm 2,970 s, c_held 1,837 s,
+                                                                 c_ramp 549 s, cv 189 s
+the CI sample (``--sample``, in .ci/run)    525      1,121 s     nldm 1,290 s, c_held 673 s,
+                                                                 c_ramp 194 s, cv 42 s
 ==========================================  =======  ==========  ===================================
 
 The whole library does not fit in CI's hour beside the tests, the direct runs and the sign-off
@@ -418,26 +440,54 @@ patch                            what it plants                          caught 
 Figures
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone on 2 cores (``pincap
-characterise`` and ``pincap verify`` at typ_1p20V_25C on 2 workers), run on the code of the
-commit that added them.
+The figures below come from ``bash .ci/run`` on a clean clone of commit c6fddc7 on 2 cores
+(``pincap characterise --sample`` and ``pincap verify`` at typ_1p20V_25C on 2 workers): six
+cells, every built cell but sg13g2_mux4_1.
 
 ======================================================  ============================
 figure                                                  value
 ======================================================  ============================
 reference point                                         0.0897 ns rising, 0.0758 ns
                                                         falling, 15.0 fF
-characterisation of the three cells                     336 s, 167 decks
-table sizes after refinement                            8 to 10 points an axis
-worst cell-centre miss of a written table               0.91 of half the bound
+characterisation of the sample                          1,121 s, 525 decks
+.ci/run in all                                          1,759 s (tests 93 s, verify
+                                                        95 s, sign-off 351 s)
+delay tables after refinement                           46 tables, 9 to 10 slew and
+                                                        7 to 10 load points
+worst cell-centre miss of a written table               1.00 of half the bound
+                                                        (sg13g2_xnor2_1 A, B=0)
 sg13g2_nor3_2 C rise and fall capacitance               4.430 fF and 4.102 fF
-C-V grids after refinement                              13 to 31 points, at most 4
-                                                        rounds, none listed
+C-V grids after refinement                              34 curves, 13 to 41 points,
+                                                        3 free curves listed
 worst direct-run error, written capacitance             0.20 percent
+worst direct-run error, C_ramp of a side state          0.24 percent (108 states)
+worst direct-run error, C_total and C_held of a state   0.09 and 0.15 percent
+worst direct-run error, Miller part                     0.05 of the bound
 worst direct-run error, C_ramp at unseen points         1.12 percent
-worst direct-run error, C_total and C_held              0.05 and 0.06 percent
-worst direct-run error, Miller part                     0.04 of the bound
 worst direct-run error, C-V at unseen biases            1.76 percent (free curve)
 worst clamped C-V mean against C_held                   0.19 percent
-median error against the shipped capacitances           9.8 percent
+median error against the shipped capacitances           8.7 percent (26 values)
+sign-off                                                SIGNOFF OPEN, arcs 245 of 245,
+                                                        kit median 4.18 percent,
+                                                        faults 4 of 4
+======================================================  ============================
+
+The full library was run from an empty cache on 2 workers pinned to 2 cores with the
+characterisation code of the same commit (``pincap characterise``, then ``pincap verify`` with
+both point files), and its Liberty was given to ``signoff run --only liberty,arcs,reference,logic``.
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+characterisation of the seven cells                     2,820 s, 1,045 decks
+``pincap verify`` with both point files                 PASS in 598 s
+worst direct-run error, written capacitance             0.20 percent (38 values)
+worst direct-run error, C_ramp at unseen points         2.44 percent (sg13g2_mux4_1 S0)
+median error against the shipped capacitances           7.2 percent (38 values)
+sign-off arcs                                           355 of 355, worst 0.57 of the
+                                                        bound against the slowest state
+                                                        a ``when`` allows
+kit median of delays and slews                          3.15 percent
+C-V free curves listed                                  13, 10 of them sg13g2_mux4_1
+                                                        selects
 ======================================================  ============================

@@ -222,18 +222,6 @@ pub fn characterise(
     Ok(out)
 }
 
-/// Mean C_total and C_held over side states at the reference point, for one pin and edge.
-pub fn pin_means(results: &[HeldResult], cell: usize, pin: &str, edge: Edge) -> Result<(f64, f64)> {
-    let chosen: Vec<&HeldResult> = results.iter().filter(|result| result.spec.cell == cell && result.spec.pin == pin && result.spec.edge == edge).collect();
-    if chosen.is_empty() {
-        bail!("no C_total for pin {pin} on the {} edge", edge.name());
-    }
-    let count = chosen.len() as f64;
-    let total = chosen.iter().map(|result| result.reference().0).sum::<f64>() / count;
-    let held = chosen.iter().map(|result| result.reference().1).sum::<f64>() / count;
-    Ok((total, held))
-}
-
 const CSV_HEADER: &str = "cell,pin,edge,state,slew_ns,load_pf,c_total_ff,c_held_ff,miller_ff";
 
 /// held.csv: one row per table point, in fF, ns and pF; the reference point is among them.

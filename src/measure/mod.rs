@@ -231,7 +231,7 @@ impl Bench<'_> {
         Ok((before != after).then_some(if after { Edge::Rise } else { Edge::Fall }))
     }
 
-    /// Fields shared by the nldm, c_ramp and direct_cap decks.
+    /// Fields shared by every deck of one pin and input edge.
     pub fn globals(&self) -> Result<Vars> {
         let vdd = self.corner.vdd;
         let level = |high: bool| if high { format!("{vdd}") } else { "0".to_string() };
@@ -262,9 +262,7 @@ impl Bench<'_> {
         ]);
         Ok(fields)
     }
-}
 
-impl Bench<'_> {
     /// The same bench with another side state, for decks that step through states.
     pub fn with_state(&self, state: &State) -> Result<Self> {
         self.check_state(state)?;

@@ -24,7 +24,7 @@ process, whatever the caller's environment holds.
 | command | what it does |
 |---|---|
 | `cargo build --release --locked` | builds the `pincap` binary |
-| `target/release/pincap characterise` | characterises the built cells on 2 workers (`--jobs N`) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
+| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`, about 47 minutes on 2 cores, `--sample` for the six cells CI builds) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
@@ -44,17 +44,24 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone on 2 cores at typ_1p20V_25C, run on
-the code of the commit that added them.
+The figures below come from `bash .ci/run` on a clean clone of commit c6fddc7 on 2 cores at
+typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1),
+and from the full library run on the same code.
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time, 3 cells, 2 workers | 336 s |
+| characterisation time on 2 workers | CI sample 1,121 s; sg13g2_mux4_1 alone 1,821 s; whole library 2,820 s |
+| .ci/run in all | 1,759 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
-| worst direct-run error of C_ramp at the unseen points | 1.1 percent |
-| worst direct-run error of C_total, C_held and the Miller part | 0.05 percent, 0.06 percent, 0.04 of the bound |
+| worst direct-run error of C_ramp at the unseen points | 1.1 percent (CI sample), 2.4 percent (sg13g2_mux4_1 S0) |
+| worst direct-run error of C_total, C_held and the Miller part | 0.09 percent, 0.15 percent, 0.05 of the bound |
 | worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
-| median error of the written capacitances against the shipped ones | 9.8 percent |
+| median error of the written capacitances against the shipped ones | 8.7 percent (CI sample), 7.2 percent (whole library) |
+| sign-off arcs | 245 of 245 (CI sample), 355 of 355 (whole library, run with `--only`) |
+
+`pincap characterise --sample` builds the CI sample; `pincap characterise` builds the whole
+library, whose sg13g2_mux4_1 unseen points are read with
+`pincap verify --points tests/cases/unseen_points.toml --points tests/cases/unseen_points_mux4.toml`.
 
 The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
