@@ -619,6 +619,24 @@ mod tests {
     }
 
     #[test]
+    fn each_state_finds_the_tables_of_its_group_and_output_edge() {
+        let xnor = cell("sg13g2_xnor2_1", "!(A^B)", &["A", "B"], "Y");
+        let (_, nldm, _) = model_of(xnor, &|arc| if level(arc, "B") { 55e-12 } else { 50e-12 }, &[]);
+        let high: State = [("B".to_string(), true)].into_iter().collect();
+        let low: State = [("B".to_string(), false)].into_iter().collect();
+        let rising_high = &nldm.arcs[nldm.arc_for(0, "A", Edge::Rise, &high).unwrap()];
+        assert_eq!((rising_high.output_edge, &rising_high.state), (Edge::Rise, &high));
+        let rising_low = &nldm.arcs[nldm.arc_for(0, "A", Edge::Rise, &low).unwrap()];
+        assert_eq!((rising_low.output_edge, &rising_low.state), (Edge::Fall, &low));
+
+        // a state in which the output does not follow the pin has no tables
+        let nand = cell("sg13g2_nand2_1", "!(A&B)", &["A", "B"], "Y");
+        let (_, nldm, _) = model_of(nand, &|_| 50e-12, &[]);
+        assert!(nldm.arc_for(0, "A", Edge::Rise, &low).is_none());
+        assert!(nldm.arc_for(0, "A", Edge::Fall, &high).is_some());
+    }
+
+    #[test]
     fn a22oi_a1_is_negative_unate_in_one_arc() {
         let a22oi = cell("sg13g2_a22oi_1", "!(A1&A2|B1&B2)", &["A1", "A2", "B1", "B2"], "Y");
         let (model, nldm, _) = model_of(a22oi, &|_| 50e-12, &[]);
