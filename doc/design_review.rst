@@ -90,8 +90,9 @@ First review
    * - 11
      - The extraction tech file holds nominal, high and low blocks about 9 percent apart.
      - low
-     - The reader takes the nominal block.
-     - not built yet (``zante:wire_model``)
+     - The reader takes the nominal block (``variants ()``).
+     - ``tests/wire.rs`` reads Metal2 as 18.180 aF/um^2 and 34.798 aF/um; a unit test in
+       ``src/wire.rs`` reads the nominal values beside a high block
    * - 12
      - The kit writes ``.LIB mos_tt`` in upper case, and the ngspice version was not in the
        cache key.

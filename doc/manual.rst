@@ -344,6 +344,53 @@ sg13g2_mux4_1 (``pincap characterise --sample``), and the full library is charac
 ``pincap characterise`` before a release. The sample is a list in the code, never chosen by
 commit. sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it.
 
+Wire model
+----------
+
+A metal segment of width w and length L has the plate capacitance w L c_area to the substrate
+and the fringe capacitance 2 L c_fringe along its two long edges, as in the parasitic
+capacitance notes (section "Fringe capacitance of a thin wire"). The two ends add two widths of
+fringe, under 0.05 percent of a segment a hundred widths long, and are left out as the notes
+leave them out. The resistance is the sheet resistance times L / w where the rules give one.
+
+c_area and c_fringe are the ``defaultareacap`` and ``defaultperimeter`` values of the nominal
+block (``variants ()``) of the kit's Magic extraction rules
+(``libs.tech/magic/ihp-sg13g2-extract.tech``), which also hold high and low blocks about 9
+percent apart. Sheet resistances come from the nominal ``resist`` lines, in milliohms per
+square there, and the least widths from the technology LEF. A layer missing from the rules, a
+missing file and an unparsed number stop with a message naming the layer, file and line.
+
+==========  ==============  =============  ===============  ==============
+layer       c_area aF/um^2  c_fringe aF/um sheet ohm/square least width um
+==========  ==============  =============  ===============  ==============
+Metal1      35.015          39.585         0.110            0.16
+Metal2      18.180          34.798         0.088            0.20
+Metal3      11.994          31.352         0.088            0.20
+Metal4      8.948           29.083         0.088            0.20
+Metal5      7.136           27.527         0.088            0.20
+TopMetal1   5.649           37.383         0.018            1.64
+TopMetal2   3.233           31.175         0.011            2.00
+==========  ==============  =============  ===============  ==============
+
+The table is as ``tests/wire.rs`` printed it. ``pincap wire --layer Metal2 --width 0.2 --length
+50`` prints 0.1818 fF of plate and 3.4798 fF of fringe, 3.6616 fF in all, and 22 ohm, which the
+same test checks against a hand calculation. The notes' worked example (1000 um of 0.14 um wire
+at 0.0258 fF/um^2 and 0.107 fF/um, 0.125 ohm a square) gives 3.612 fF of plate, 214.000 fF of
+fringe, 217.612 fF in all and 892.9 ohm in the same test, with the notes' numbers as its inputs.
+
+SPEF of a stage chain
+~~~~~~~~~~~~~~~~~~~~~
+
+``src/spef.rs`` writes a chain of copies of one single-input cell (instances ``x0`` on, nets
+``in``, ``n1`` on and ``out``) as structural Verilog and as an IEEE 1481 SPEF in fF and ohm, with
+the wire of each stage output as one lumped capacitor to ground. Each net also carries a zero-ohm
+resistor from the driver pin to its load. Without it OpenSTA 3.1.0 leaves the load pin out of the
+net's parasitics, reports the wire capacitance less that pin's capacitance and counts the driver
+as partly unannotated. ``tests/spef_readback.rs`` writes three sg13g2_inv_1 stages with 200 um of
+0.2 um Metal2 each (14.6464 fF from the wire model) and has OpenSTA read the committed library,
+the Verilog and the SPEF. It requires no warning, no partly unannotated driver, and
+``report_net -digits 6 n2`` to give the wire capacitance within 0.1 percent (0.014646 pF).
+
 Liberty writer
 --------------
 
@@ -435,6 +482,8 @@ patch                            what it plants                          caught 
                                  on sg13g2_nor3_2 C
 ``miller_output_held.patch``     C_total of sg13g2_nor3_2 C taken from   ``pincap verify`` (C_total
                                  the copy with Y and net2 clamped        and Miller)
+``sidewall_dropped.patch``       the wire model without its fringe term  the worked example test
+                                                                         (3.61 fF for 217.6 fF)
 ===============================  ======================================  ===========================
 
 Figures

@@ -58,6 +58,14 @@ impl Kit {
         self.dir.join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
     }
 
+    pub fn tech_lef(&self) -> PathBuf {
+        self.dir.join("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    }
+
+    pub fn extraction_rules(&self) -> PathBuf {
+        self.dir.join("libs.tech/magic/ihp-sg13g2-extract.tech")
+    }
+
     pub fn shipped_liberty(&self, corner: &str) -> PathBuf {
         self.dir
             .join("libs.ref/sg13g2_stdcell/lib")

@@ -7,3 +7,5 @@ pub mod logic;
 pub mod measure;
 pub mod plot;
 pub mod pool;
+pub mod spef;
+pub mod wire;

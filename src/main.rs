@@ -12,6 +12,7 @@ use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::reference::ReferencePoint;
 use pincap::measure::Thresholds;
 use pincap::pool::Pool;
+use pincap::wire;
 
 #[derive(Parser)]
 #[command(name = "pincap", about = "Pin capacitance and NLDM characterisation of IHP SG13G2 cells with ngspice")]
@@ -36,6 +37,18 @@ enum Command {
         /// Characterise the fixed sample that CI builds instead of every cell
         #[arg(long)]
         sample: bool,
+    },
+    /// Print the plate, fringe and total capacitance of a metal segment from the kit's extraction rules
+    Wire {
+        /// Routing metal by its LEF name (Metal1 to Metal5, TopMetal1, TopMetal2)
+        #[arg(long)]
+        layer: String,
+        /// Drawn width in um
+        #[arg(long)]
+        width: f64,
+        /// Length in um
+        #[arg(long)]
+        length: f64,
     },
     /// Compare the written capacitances with direct ngspice runs and the shipped library
     Verify {
@@ -75,6 +88,20 @@ fn run(cli: Cli) -> Result<bool> {
             let summary = characterise::run(&kit, &options)?;
             print!("{}", summary.report);
             println!("wrote {}", summary.library.display());
+            Ok(true)
+        }
+        Command::Wire { layer, width, length } => {
+            let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef())?;
+            let chosen = wire::layer(&layers, &layer)?;
+            let segment = chosen.segment(width, length)?;
+            println!("{layer}, {width} um by {length} um");
+            println!("plate  {:.4} fF ({:.3} aF/um^2)", segment.plate * 1e15, chosen.area * 1e18);
+            println!("fringe {:.4} fF (2 edges, {:.3} aF/um)", segment.fringe * 1e15, chosen.fringe * 1e18);
+            println!("total  {:.4} fF", segment.capacitance() * 1e15);
+            match (segment.resistance, chosen.sheet) {
+                (Some(resistance), Some(sheet)) => println!("resistance {resistance:.2} ohm ({:.0} squares at {sheet} ohm)", length / width),
+                _ => println!("resistance: the extraction rules give no sheet resistance for {layer}"),
+            }
             Ok(true)
         }
         Command::Verify { jobs, corner, build, points } => {
