@@ -198,6 +198,23 @@ sections of the reference manual.
      - Not built yet. Z needs a rule of its own with the driver off: no load on Z, C_held equal
        to C_total and the free C-V curve alone.
      - ``zante:three_state`` row of ``signoff/pending``
+   * - 16
+     - An unseen bias such as 0.45 V becomes a grid point after one C-V split, so the check
+       compares a point with itself; the C_ramp tables had no split rule yet must meet 5 percent
+       between points. A random draw of eight slew and load points found sg13g2_inv_1 A rising
+       at 45 ps and 1.77 fF 6.8 percent low on the unrefined 7 by 7 table, while that cell's
+       centre passed at 0.98 of half the bound.
+     - medium
+     - C_ramp tables are refined with the delay tables' split rule, checking every cell centre
+       and every mid-edge point at half of 5 percent or 0.05 fF; a table that still misses is
+       left out and listed. Unseen slews, loads and biases lie off every point refinement can
+       reach, and ``pincap verify`` refuses one that does not. Eight slews or loads of
+       ``tests/cases/unseen_points.toml`` lay within a tenth of a finest reachable interval and
+       were moved off it.
+     - unit tests in ``src/measure/grid.rs`` (a bend in the first interval of each axis, the
+       worse axis split in either order, an edge bend the centre alone misses, a table left out
+       at ten points, a point on a reachable slew or load refused); the ``[[c_ramp]]`` point of
+       ``tests/cases/unseen_points.toml`` at 45 ps and 1.77 fF in ``pincap verify``
    * - R2
      - A direct run whose window ended at ten rough transitions read C_total of nor3_2 C
        falling with A=0 and B=1 at 3.590 fF against the model's 3.664 fF, and its Miller part
@@ -299,6 +316,13 @@ characterisation in the plan. CI therefore characterises a fixed sample, every b
 sg13g2_mux4_1 (1,121 s), and the full library is characterised and verified before a release.
 sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it, and its unseen points are
 in a file of their own that only the full run reads.
+
+The C_ramp tables are refined with the delay tables' split rule, as case 16 asked, but check
+the middle of each cell edge as well as its centre. With centres alone every C_ramp table of the
+CI sample passed, and sg13g2_inv_1 A rising still read 3.283 fF at 45 ps and 1.77 fF against
+3.523 fF direct, because its first cell's centre passed at 0.98 of half the bound while C_ramp
+half way along the 1 fF edge was 9 percent above the interpolation. The delay tables keep the
+centre check alone.
 
 The step of a delay table point is no finer than the expected output transition over 80. A step
 of the ramp over 20 made a 31 ps ramp into 0.3 pF on sg13g2_mux4_1 take 8,000 steps, and

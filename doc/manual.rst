@@ -149,6 +149,24 @@ bound, but C_ramp spreads over 27 percent across the 32 states of sg13g2_mux4_1 
 factor of 2.3 across those of S0 at the reference point, which would have made about 90 tables
 for that cell against 22.
 
+Each C_ramp table starts on the delay tables' starting axes and is refined by their rule (see
+NLDM tables), with one more check. Every cell centre and every mid-edge point of the grid is
+simulated, in the table's first deck beside its grid points and the reference point. Where
+bilinear interpolation misses any of a cell's five check points by more than half of 5 percent
+or 0.05 fF, the interval of the axis whose linear interpolation misses more is split at the
+point that halves it in log(x + offset), worst cell first, until every check passes or both axes
+hold ten points. The mid-edge points are checked because C_ramp bends along an edge where the
+centre can still pass: on the unrefined 7 by 7 table of sg13g2_inv_1 A rising, the first cell's
+centre (48.2 ps, 3.68 fF) missed by 0.98 of half the bound, while C_ramp half way along the
+1 fF edge was 3.68 fF against 3.36 fF interpolated, and the point 45 ps, 1.77 fF read 3.283 fF
+against 3.523 fF direct (-6.8 percent). The output starts to switch within the ramp there, so
+C_ramp climbs from 2.99 to 3.74 fF across the first slew interval at 1 fF. Each table keeps the
+axes its refinement gives, written in ``capacitance.csv``; the report gives each table's size and
+worst check. A table that still misses is left out of ``capacitance.csv`` and of the pin's range
+in the report, listed in ``misses.txt`` as ``c_ramp:CELL/PIN/EDGE/STATE`` with its error, and
+must stand in ``signoff/pending``. The delay tables check cell centres only: the sign-off
+simulates their arcs between grid points.
+
 =====================  =====================================================================
 Liberty attribute      value
 =====================  =====================================================================
@@ -451,12 +469,16 @@ with ``abc -liberty`` on the committed library   library
 
 The unseen points lie between the table's axis points, with one in the last interval of each
 axis, for both edges. The ``[[held]]`` points lie between the slews and loads of the C_total
-tables, with one in the last interval of each axis. The ``[[cv]]`` biases are given as shares of VDD, between
+tables, with one in the last interval of each axis. Every slew and load of both kinds lies off
+each point that refinement of the starting axes can reach: the seven starting points and the
+middles in log(x + offset) of each interval, split again as deep as ten points allow (three
+levels). A value within a tenth of a finest such interval of one of those points counts as on
+it, and ``pincap verify`` refuses it with the value named. The ``[[cv]]`` biases are given as shares of VDD, between
 grid points and at least a quarter of VDD / 1536 from every multiple of it, the finest points
 that refinement or its last check can reach, because a bias closer than that compares the curve
 with a simulated point.
-``pincap verify`` refuses a point that lies on an axis, on a reachable bias or outside the
-table.
+``pincap verify`` refuses a point that lies on an axis, on a reachable slew, load or bias, or
+outside the table.
 
 No direct run checks the grouping itself. The sign-off re-simulates each ``when`` arc with the
 slowest state it allows, which is where a state grouped with the wrong leader would show.

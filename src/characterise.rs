@@ -11,6 +11,7 @@ use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin,
 use crate::liberty::{parse_liberty, Library};
 use crate::measure::charge::{self, PinCapacitance, RampResult};
 use crate::measure::cv::{self, Curve, CvResult};
+use crate::measure::grid;
 use crate::measure::held::{self, HeldResult};
 use crate::measure::nldm::{self, Arc, Characterised, Group};
 use crate::measure::sweep::{self, StateValues};
@@ -104,12 +105,21 @@ pub fn slew_axis(shipped: &Library) -> Result<Vec<f64>> {
         .and_then(|value| value.as_f64())
         .ok_or_else(|| anyhow!("the shipped header has no default_max_transition"))?;
     let units = writer::Units::from_header(shipped)?;
-    Ok(offset_axis(LEAST_SLEW, greatest * units.time, nldm::SLEW_OFFSET, &nldm::AXIS_STEPS))
+    Ok(offset_axis(LEAST_SLEW, greatest * units.time, grid::SLEW_OFFSET, &grid::AXIS_STEPS))
 }
 
 pub fn load_axis(cell: &CellSpec, shipped: &Library) -> Result<Vec<f64>> {
     let units = writer::Units::from_header(shipped)?;
-    Ok(offset_axis(LEAST_LOAD, cell.max_capacitance * units.capacitance, nldm::LOAD_OFFSET, &nldm::AXIS_STEPS))
+    Ok(offset_axis(LEAST_LOAD, cell.max_capacitance * units.capacitance, grid::LOAD_OFFSET, &grid::AXIS_STEPS))
+}
+
+/// The starting axes of every cell given, which refinement grows.
+pub fn start_axes(cells: &[CellSpec], shipped: &Library) -> Result<grid::StartAxes> {
+    let mut loads = Vec::new();
+    for cell in cells {
+        loads.push((cell.name().to_string(), load_axis(cell, shipped)?));
+    }
+    Ok(grid::StartAxes { slews: slew_axis(shipped)?, loads })
 }
 
 pub struct Summary {
@@ -136,14 +146,9 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     fs::write(models.join("reference.csv"), reference.to_csv())?;
 
     // axes
-    let slews = slew_axis(&shipped)?;
-    let mut loads = Vec::new();
-    for cell in &cells {
-        loads.push((cell.name().to_string(), load_axis(cell, &shipped)?));
-    }
-    let loads_of = |cell: &CellSpec| -> Vec<f64> {
-        loads.iter().find(|(name, _)| name == cell.name()).map(|(_, axis)| axis.clone()).unwrap_or_default()
-    };
+    let start = start_axes(&cells, &shipped)?;
+    let slews = start.slews.clone();
+    let loads_of = |cell: &CellSpec| -> Vec<f64> { start.loads(cell.name()).map(<[f64]>::to_vec).unwrap_or_default() };
 
     // delay and transition tables
     let nldm = nldm::characterise(&pool, &corner, &thresholds, &cells, &reference, &slews, &loads_of)?;
@@ -183,6 +188,12 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
 
     // library
     let mut misses = Vec::new();
+    for result in &ramps {
+        if let Some(miss) = &result.miss {
+            let spec = &result.spec;
+            misses.push(format!("c_ramp:{}/{}/{}/{}  {miss}", cells[spec.cell].name(), spec.pin, spec.edge.name(), state_code(&spec.state)));
+        }
+    }
     for result in &curves {
         if let Some(miss) = &result.grid.miss {
             misses.push(format!("{}  {miss}", result.key(&cells)));
@@ -474,6 +485,21 @@ fn report(
     }
     writeln!(out, "C_ramp tables: {}, C_total and C_held tables: {}", ramps.len(), held.len())?;
     writeln!(out)?;
+    writeln!(out, "{:<44} {:>6} {:>12} {:>10} {:>10}", "C_ramp table", "size", "worst check", "at ns", "at pF")?;
+    for result in ramps.iter() {
+        writeln!(
+            out,
+            "{:<44} {:>6} {:>11.2}x {:>10.4} {:>10.4}{}",
+            result.spec.label(cells),
+            format!("{}x{}", result.table.index_1.len(), result.table.index_2.len()),
+            result.worst_centre,
+            result.worst_at.0 * 1e9,
+            result.worst_at.1 * 1e12,
+            if result.miss.is_some() { "  left out" } else { "" }
+        )?;
+    }
+    writeln!(out, "(worst check: bilinear miss of C_ramp at a cell centre or mid-edge point as a multiple of half of 5 percent or 0.05 fF)")?;
+    writeln!(out)?;
     writeln!(out, "C-V bias grids (free and clamped curves share one grid per pin and side state)")?;
     writeln!(out, "{:<34} {:>6} {:>7} {:>12}", "pin and side state", "points", "rounds", "worst check")?;
     for result in curves.iter() {
@@ -565,7 +591,7 @@ mod tests {
                 for state in crate::measure::side_states(&cells[0], pin) {
                     let spec = PinSpec { cell: 0, pin: pin.clone(), edge, state };
                     values.push(StateValues { spec: spec.clone(), follows: true, ramp: 3e-15, total: 4e-15, held: 3.5e-15 });
-                    ramps.push(RampResult { spec, table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(), reference: 3e-15 });
+                    ramps.push(RampResult { spec, table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(), reference: 3e-15, worst_centre: 0.0, worst_at: (0.0, 0.0), miss: None });
                 }
             }
         }

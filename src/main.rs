@@ -5,7 +5,7 @@ use std::process::ExitCode;
 use anyhow::{anyhow, Context, Result};
 use clap::{Parser, Subcommand};
 
-use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, Options, CELLS, CI_SAMPLE, CORNER};
+use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, start_axes, Options, CELLS, CI_SAMPLE, CORNER};
 use pincap::kit::Kit;
 use pincap::liberty::parse_liberty;
 use pincap::measure::direct::{self, Models, UnseenPoints};
@@ -130,7 +130,8 @@ fn run(cli: Cli) -> Result<bool> {
             let names: Vec<String> = written.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect();
             let cells = cell_specs(&kit, &shipped, &names)?;
             let pool = Pool::new(jobs, &build, kit.sim_env())?;
-            let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen)?;
+            let start = start_axes(&cells, &shipped)?;
+            let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen, &start)?;
             let reports = build.join("reports");
             fs::create_dir_all(&reports)?;
             fs::write(reports.join(format!("verify_{}.txt", corner.name)), &verdict.report)?;

@@ -1,10 +1,10 @@
 mod common;
 
 use common::{setup, Setup, EPS_OX, TOX_NMOS, TOX_PMOS};
-use pincap::measure::charge;
 use pincap::measure::direct::bound_ratio;
+use pincap::measure::sweep;
 use pincap::measure::reference::REFERENCE_CELL;
-use pincap::measure::{pin_specs, CellSpec, Edge, PinSpec};
+use pincap::measure::{Edge, PinSpec};
 
 /// Four inv_1 gates as oxide capacitors, with the netlist's 0.74 um and 1.12 um by 0.13 um.
 fn four_inverter_gates() -> f64 {
@@ -34,14 +34,12 @@ fn the_reference_load_is_near_four_inverter_gates() {
 fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
     let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&["sg13g2_nor3_2"]);
 
-    let specs: Vec<PinSpec> = pin_specs(&cells, 0).into_iter().filter(|spec| spec.pin == "C").collect();
-    assert_eq!(specs.len(), 8);
-    let slews = [point.rise_transition.min(point.fall_transition), point.rise_transition.max(point.fall_transition) * 1.5];
-    let loads = |_: &CellSpec| vec![point.load() * 0.5, point.load() * 2.0];
+    // every side state of every pin at the reference point, as the written values are made
     let expected = |spec: &PinSpec, _: f64, _: f64| Some(point.slew(spec.edge));
-    let results = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads, &point, &expected).unwrap();
+    let values = sweep::characterise(&pool, &corner, &thresholds, &cells, &point, &expected).unwrap();
+    assert_eq!(values.iter().filter(|value| value.spec.pin == "C").count(), 8);
     let mean = |edge: Edge| {
-        let chosen: Vec<f64> = results.iter().filter(|result| result.spec.edge == edge).map(|result| result.reference).collect();
+        let chosen: Vec<f64> = values.iter().filter(|value| value.spec.pin == "C" && value.spec.edge == edge).map(|value| value.ramp).collect();
         chosen.iter().sum::<f64>() / chosen.len() as f64
     };
     let (rise, fall) = (mean(Edge::Rise), mean(Edge::Fall));

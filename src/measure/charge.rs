@@ -1,5 +1,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 
+use super::direct::{BOUND_ABSOLUTE, BOUND_RELATIVE};
+use super::grid::{key, refine, Checks, Grid, Sampled};
 use super::reference::ReferencePoint;
 use super::sweep::StateValues;
 use super::table::Table2;
@@ -9,11 +11,18 @@ use crate::kit::Corner;
 use crate::logic::State;
 use crate::pool::{Job, Pool, Records};
 
+/// The C_ramp table of one pin, edge and side state after refinement, and C_ramp at the
+/// reference point. A table whose centres still miss at the point limit has its reason in
+/// `miss`, and is left out of capacitance.csv and of the pin's range.
 #[derive(Debug, Clone)]
 pub struct RampResult {
     pub spec: PinSpec,
     pub table: Table2,
     pub reference: f64,
+    /// Worst centre miss as a multiple of half the bound, and the centre's slew and load.
+    pub worst_centre: f64,
+    pub worst_at: (f64, f64),
+    pub miss: Option<String>,
 }
 
 pub struct RampPoint {
@@ -83,9 +92,25 @@ pub fn capacitances_from(records: &Records, ramps: &[f64], edge: Edge, vdd: f64)
         .collect()
 }
 
-/// Tabulates C_ramp over the slew and load axes and at the reference point, one deck per
-/// pin, edge and side state given. `output_transition` gives the expected output transition where
-/// the state lets the output follow the pin.
+/// One simulated point of a C_ramp table, held to the specification's 5 percent or 0.05 fF.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RampSample {
+    pub c_ramp: f64,
+}
+
+impl Sampled for RampSample {
+    const QUANTITIES: &'static [(&'static str, f64, f64)] = &[("C_ramp", BOUND_RELATIVE, BOUND_ABSOLUTE)];
+
+    fn value(&self, _quantity: usize) -> f64 {
+        self.c_ramp
+    }
+}
+
+/// Tabulates C_ramp of each pin, edge and side state given, with the refinement of the delay
+/// tables and edge checks besides: the starting axes, the reference point, every cell centre
+/// and every mid-edge point in a first deck per table, then the failing interval of the worse
+/// axis split until every check is within half the bound or both axes hold ten points. `output_transition` gives the expected output
+/// transition where the state lets the output follow the pin.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(
     pool: &Pool,
@@ -98,44 +123,80 @@ pub fn characterise(
     reference: &ReferencePoint,
     output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
 ) -> Result<Vec<RampResult>> {
-    let mut jobs = Vec::new();
-    let mut plans: Vec<(Vec<f64>, Vec<f64>)> = Vec::new();
-    for spec in specs {
-        let cell = &cells[spec.cell];
-        let loads = loads_of(cell);
-        let mut points = Vec::new();
-        for &slew in slews {
-            for &load in &loads {
-                points.push(RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) });
-            }
-        }
-        let (slew, load) = (reference.slew(spec.edge), reference.load());
-        points.push(RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) });
+    let mut work: Vec<Grid<RampSample>> = specs.iter().map(|spec| Grid::new(slews.to_vec(), loads_of(&cells[spec.cell]))).collect();
+    let points_of = |spec: &PinSpec| (reference.slew(spec.edge), reference.load());
+    let mut simulate = |work: &mut [Grid<RampSample>], requests: &[Vec<(f64, f64)>], stage: &str| -> Result<()> {
+        run_points(pool, corner, thresholds, cells, specs, output_transition, work, requests, stage)
+    };
+    let first: Vec<Vec<(f64, f64)>> = work
+        .iter()
+        .zip(specs)
+        .map(|(grid, spec)| {
+            let checked = grid.check_points(Checks::CentresAndEdges).into_iter().map(|(_, point)| point);
+            grid.missing(std::iter::once(points_of(spec)).chain(grid.grid_points()).chain(checked))
+        })
+        .collect();
+    simulate(&mut work, &first, "grid0")?;
+    let labels: Vec<String> = specs.iter().map(|spec| format!("C_ramp {}", spec.label(cells))).collect();
+    refine(&mut work, &labels, Checks::CentresAndEdges, &mut simulate)?;
 
-        let bench = Bench {
-            corner,
-            thresholds,
-            cell,
-            pin: spec.pin.clone(),
-            input_edge: spec.edge,
-            state: spec.state.clone(),
-        };
-        let name = format!("c_ramp_{}", spec.job_name(cells));
-        jobs.push(job(&name, &bench, &points)?);
-        let ramps: Vec<f64> = points.iter().map(|point| thresholds.ramp(point.slew, spec.edge)).collect();
-        plans.push((loads, ramps));
-    }
-
-    let results = pool.run(&jobs)?;
     let mut out = Vec::new();
-    for ((spec, (loads, ramps)), records) in specs.iter().zip(plans).zip(&results) {
-        let values = capacitances_from(records, &ramps, spec.edge, corner.vdd).with_context(|| spec.label(cells))?;
-        let (grid, reference_value) = values.split_at(values.len() - 1);
-        let rows: Vec<Vec<f64>> = grid.chunks(loads.len()).map(|row| row.to_vec()).collect();
-        let table = Table2::new(slews.to_vec(), loads.clone(), rows)?;
-        out.push(RampResult { spec: spec.clone(), table, reference: reference_value[0] });
+    for (spec, grid) in specs.iter().zip(work) {
+        let (slew, load) = points_of(spec);
+        let reference_value = grid.sample(slew, load).ok_or_else(|| anyhow!("{}: the reference point was not simulated", spec.label(cells)))?;
+        out.push(RampResult {
+            spec: spec.clone(),
+            table: grid.table(0)?,
+            reference: reference_value.c_ramp,
+            worst_centre: grid.worst_centre,
+            worst_at: grid.worst_at,
+            miss: grid.miss,
+        });
     }
     Ok(out)
+}
+
+/// Runs the requested points of every table as one c_ramp deck per table.
+#[allow(clippy::too_many_arguments)]
+fn run_points(
+    pool: &Pool,
+    corner: &Corner,
+    thresholds: &Thresholds,
+    cells: &[CellSpec],
+    specs: &[PinSpec],
+    output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
+    work: &mut [Grid<RampSample>],
+    requests: &[Vec<(f64, f64)>],
+    stage: &str,
+) -> Result<()> {
+    let mut jobs = Vec::new();
+    let mut owners = Vec::new();
+    for (index, (spec, points)) in specs.iter().zip(requests).enumerate() {
+        if points.is_empty() {
+            continue;
+        }
+        let bench = Bench { corner, thresholds, cell: &cells[spec.cell], pin: spec.pin.clone(), input_edge: spec.edge, state: spec.state.clone() };
+        let ramp_points: Vec<RampPoint> = points
+            .iter()
+            .map(|&(slew, load)| RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) })
+            .collect();
+        jobs.push(job(&format!("c_ramp_{}_{stage}", spec.job_name(cells)), &bench, &ramp_points)?);
+        owners.push(index);
+    }
+    if jobs.is_empty() {
+        return Ok(());
+    }
+    let results = pool.run(&jobs)?;
+    for (owner, records) in owners.into_iter().zip(&results) {
+        let spec = &specs[owner];
+        let points = &requests[owner];
+        let ramps: Vec<f64> = points.iter().map(|(slew, _)| thresholds.ramp(*slew, spec.edge)).collect();
+        let values = capacitances_from(records, &ramps, spec.edge, corner.vdd).with_context(|| format!("{} {stage}", spec.label(cells)))?;
+        for (&(slew, load), value) in points.iter().zip(values) {
+            work[owner].samples.insert(key(slew, load), RampSample { c_ramp: value });
+        }
+    }
+    Ok(())
 }
 
 /// Liberty pin capacitance of one pin: the mean C_ramp over every side state at the reference
@@ -163,7 +224,7 @@ pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Resul
         let mean = chosen.iter().sum::<f64>() / chosen.len() as f64;
         let mut least = chosen.iter().copied().fold(f64::INFINITY, f64::min);
         let mut greatest = chosen.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-        for result in tables.iter().filter(|result| result.spec.edge == edge) {
+        for result in tables.iter().filter(|result| result.spec.edge == edge && result.miss.is_none()) {
             least = least.min(result.table.least()).min(result.reference);
             greatest = greatest.max(result.table.greatest()).max(result.reference);
         }
@@ -177,7 +238,7 @@ pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Resul
 /// capacitance.csv: one row per table point, in fF, ns and pF.
 pub fn to_csv(results: &[RampResult], cells: &[CellSpec]) -> String {
     let mut out = String::from("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff\n");
-    for result in results {
+    for result in results.iter().filter(|result| result.miss.is_none()) {
         let spec = &result.spec;
         let state = state_label(&spec.state);
         for (i, slew) in result.table.index_1.iter().enumerate() {

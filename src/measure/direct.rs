@@ -8,6 +8,7 @@ use serde::Deserialize;
 
 use super::charge::{capacitance_of, table_from_csv};
 use super::cv::{self, Curve, CvSample, FREQUENCY};
+use super::grid::StartAxes;
 use super::held::{self, Copies};
 use super::nldm::rough_transition;
 use super::reference::ReferencePoint;
@@ -404,6 +405,7 @@ pub fn verify(
     shipped: &Group,
     models: &Models,
     unseen: &UnseenPoints,
+    start: &StartAxes,
 ) -> Result<Verdict> {
     let reference = &models.reference;
     let units = Units::from_header(written)?;
@@ -463,6 +465,7 @@ pub fn verify(
         for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
             off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
         }
+        start.check_unseen(&point.cell, slew, load).with_context(|| format!("unseen point {point:?}"))?;
         table_values.push(table.lookup(slew, load));
         points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }
@@ -479,6 +482,7 @@ pub fn verify(
         for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
             off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
         }
+        start.check_unseen(&point.cell, slew, load).with_context(|| format!("unseen point {point:?}"))?;
         held_values.push((totals.lookup(slew, load), helds.lookup(slew, load)));
         points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }

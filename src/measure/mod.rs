@@ -1,6 +1,7 @@
 pub mod charge;
 pub mod cv;
 pub mod direct;
+pub mod grid;
 pub mod held;
 pub mod nldm;
 pub mod reference;

@@ -1,8 +1,9 @@
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::table::{miss_ratio, offset_middle, round_sig, Table2};
+use super::grid::{key, refine, Checks, Grid, Sampled, REFINE_SHARE};
+use super::table::{miss_ratio, Table2};
 use super::reference::ReferencePoint;
 use super::{check_steps, state_code, transient, Bench, CellSpec, Edge, Thresholds};
 use crate::deck::{spice, vars, NLDM};
@@ -10,20 +11,10 @@ use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
 use crate::pool::{Job, Pool, Records};
 
-/// Refinement splits an interval where bilinear interpolation at a cell centre misses a
-/// direct run by more than this share of the specification's bound (5 percent or 2 ps).
+/// The specification's bound between a delay or transition table and a direct run: 5 percent
+/// or 2 ps, the larger.
 pub const BOUND_RELATIVE: f64 = 0.05;
 pub const BOUND_ABSOLUTE: f64 = 2e-12;
-pub const REFINE_SHARE: f64 = 0.5;
-pub const MAX_AXIS_POINTS: usize = 10;
-
-/// The starting axes: seven points even in log(x + offset) with alternating double and single
-/// steps. Delay bends where the output transition is near the input slew, and the offsets (about
-/// the fastest output transition and a cell's own output capacitance) keep points from
-/// crowding at the small end where tables are nearly flat.
-pub const AXIS_STEPS: [u32; 6] = [2, 1, 2, 1, 2, 1];
-pub const SLEW_OFFSET: f64 = 20e-12;
-pub const LOAD_OFFSET: f64 = 2e-15;
 
 #[derive(Debug, Clone)]
 pub struct Arc {
@@ -224,192 +215,27 @@ pub struct Sample {
     pub transition: f64,
 }
 
-type Key = (u64, u64);
+impl Sampled for Sample {
+    const QUANTITIES: &'static [(&'static str, f64, f64)] =
+        &[("delay", BOUND_RELATIVE, BOUND_ABSOLUTE), ("transition", BOUND_RELATIVE, BOUND_ABSOLUTE)];
 
-fn key(slew: f64, load: f64) -> Key {
-    (slew.to_bits(), load.to_bits())
-}
-
-fn middle(low: f64, high: f64) -> f64 {
-    round_sig(0.5 * (low + high), 5)
+    fn value(&self, quantity: usize) -> f64 {
+        if quantity == 0 {
+            self.delay
+        } else {
+            self.transition
+        }
+    }
 }
 
 /// Work on one arc: its axes and every point simulated so far.
-#[derive(Debug, Clone)]
-pub struct ArcTables {
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-    pub samples: BTreeMap<Key, Sample>,
-    pub expected: Option<Table2>,
-    /// Worst centre miss of the finished tables, as a multiple of the refinement bound, and
-    /// the centre's slew and load.
-    pub worst_centre: f64,
-    pub worst_at: (f64, f64),
-    pub miss: Option<String>,
-}
+pub type ArcTables = Grid<Sample>;
 
-impl ArcTables {
-    pub fn new(slews: Vec<f64>, loads: Vec<f64>) -> ArcTables {
-        ArcTables { slews, loads, samples: BTreeMap::new(), expected: None, worst_centre: 0.0, worst_at: (0.0, 0.0), miss: None }
-    }
-
-    pub fn sample(&self, slew: f64, load: f64) -> Option<Sample> {
-        self.samples.get(&key(slew, load)).copied()
-    }
-
-    fn grid_points(&self) -> Vec<(f64, f64)> {
-        let mut points = Vec::new();
-        for &slew in &self.slews {
-            for &load in &self.loads {
-                points.push((slew, load));
-            }
-        }
-        points
-    }
-
-    fn centres(&self) -> Vec<((usize, usize), (f64, f64))> {
-        let mut centres = Vec::new();
-        for i in 0..self.slews.len() - 1 {
-            for j in 0..self.loads.len() - 1 {
-                centres.push(((i, j), (middle(self.slews[i], self.slews[i + 1]), middle(self.loads[j], self.loads[j + 1]))));
-            }
-        }
-        centres
-    }
-
-    fn missing(&self, points: impl IntoIterator<Item = (f64, f64)>) -> Vec<(f64, f64)> {
-        let mut seen = BTreeSet::new();
-        points
-            .into_iter()
-            .filter(|&(slew, load)| !self.samples.contains_key(&key(slew, load)) && seen.insert(key(slew, load)))
-            .collect()
-    }
-
+impl Grid<Sample> {
     /// Delay and transition tables on the current axes; every grid point must be sampled.
     pub fn tables(&self) -> Result<(Table2, Table2)> {
-        let mut delay = Vec::new();
-        let mut transition = Vec::new();
-        for &slew in &self.slews {
-            let mut delay_row = Vec::new();
-            let mut transition_row = Vec::new();
-            for &load in &self.loads {
-                let sample = self.sample(slew, load).ok_or_else(|| anyhow!("grid point {slew:e} s, {load:e} F was not simulated"))?;
-                delay_row.push(sample.delay);
-                transition_row.push(sample.transition);
-            }
-            delay.push(delay_row);
-            transition.push(transition_row);
-        }
-        Ok((
-            Table2::new(self.slews.clone(), self.loads.clone(), delay)?,
-            Table2::new(self.slews.clone(), self.loads.clone(), transition)?,
-        ))
+        Ok((self.table(0)?, self.table(1)?))
     }
-
-    /// Centre misses of the cells, as multiples of the refinement bound, for cells whose
-    /// centre has been simulated.
-    pub fn centre_misses(&self) -> Result<Vec<((usize, usize), f64)>> {
-        let (delay, transition) = self.tables()?;
-        let mut misses = Vec::new();
-        for (cell, (slew, load)) in self.centres() {
-            let Some(direct) = self.sample(slew, load) else { continue };
-            let ratio = centre_ratio(&delay, &transition, slew, load, direct);
-            misses.push((cell, ratio));
-        }
-        Ok(misses)
-    }
-}
-
-pub fn centre_ratio(delay: &Table2, transition: &Table2, slew: f64, load: f64, direct: Sample) -> f64 {
-    let relative = BOUND_RELATIVE * REFINE_SHARE;
-    let absolute = BOUND_ABSOLUTE * REFINE_SHARE;
-    miss_ratio(delay.lookup(slew, load), direct.delay, relative, absolute)
-        .max(miss_ratio(transition.lookup(slew, load), direct.transition, relative, absolute))
-}
-
-/// Which axis of a failing cell to split, from its mid-edge points: the one whose linear
-/// interpolation misses more. Returns None where the cell's mid-edge points are missing.
-pub fn split_axis(tables: &ArcTables, cell: (usize, usize)) -> Option<Axis> {
-    let (i, j) = cell;
-    let (s0, s1) = (tables.slews[i], tables.slews[i + 1]);
-    let (l0, l1) = (tables.loads[j], tables.loads[j + 1]);
-    let relative = BOUND_RELATIVE * REFINE_SHARE;
-    let absolute = BOUND_ABSOLUTE * REFINE_SHARE;
-    let along = |a: Sample, b: Sample, m: Sample| -> f64 {
-        let delay = miss_ratio(0.5 * (a.delay + b.delay), m.delay, relative, absolute);
-        let transition = miss_ratio(0.5 * (a.transition + b.transition), m.transition, relative, absolute);
-        delay.max(transition)
-    };
-    let slew_mid = middle(s0, s1);
-    let load_mid = middle(l0, l1);
-    let mut slew_miss = 0.0f64;
-    for load in [l0, l1] {
-        let (a, b, m) = (tables.sample(s0, load)?, tables.sample(s1, load)?, tables.sample(slew_mid, load)?);
-        slew_miss = slew_miss.max(along(a, b, m));
-    }
-    let mut load_miss = 0.0f64;
-    for slew in [s0, s1] {
-        let (a, b, m) = (tables.sample(slew, l0)?, tables.sample(slew, l1)?, tables.sample(slew, load_mid)?);
-        load_miss = load_miss.max(along(a, b, m));
-    }
-    Some(if slew_miss >= load_miss { Axis::Slew } else { Axis::Load })
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Axis {
-    Slew,
-    Load,
-}
-
-/// Mid-edge points of a cell, simulated to decide which axis to split.
-fn mid_edges(tables: &ArcTables, (i, j): (usize, usize)) -> Vec<(f64, f64)> {
-    let slew_mid = middle(tables.slews[i], tables.slews[i + 1]);
-    let load_mid = middle(tables.loads[j], tables.loads[j + 1]);
-    vec![
-        (slew_mid, tables.loads[j]),
-        (slew_mid, tables.loads[j + 1]),
-        (tables.slews[i], load_mid),
-        (tables.slews[i + 1], load_mid),
-    ]
-}
-
-/// Splits the failing intervals of one round. A cell whose axes are both full is a miss.
-/// Returns whether any axis changed.
-pub fn refine_round(tables: &mut ArcTables, failing: &[((usize, usize), f64)]) -> Result<bool> {
-    // worst cells first, so the last free points of an axis go where the miss is greatest
-    let mut ordered = failing.to_vec();
-    ordered.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
-    let mut slew_splits = BTreeSet::new();
-    let mut load_splits = BTreeSet::new();
-    for (cell, _) in ordered {
-        let axis = split_axis(tables, cell).ok_or_else(|| anyhow!("mid-edge points of cell {cell:?} were not simulated"))?;
-        let slew_room = tables.slews.len() + slew_splits.len() < MAX_AXIS_POINTS || slew_splits.contains(&cell.0);
-        let load_room = tables.loads.len() + load_splits.len() < MAX_AXIS_POINTS || load_splits.contains(&cell.1);
-        let chosen = match axis {
-            Axis::Slew if slew_room => Some(Axis::Slew),
-            Axis::Load if load_room => Some(Axis::Load),
-            _ if slew_room => Some(Axis::Slew),
-            _ if load_room => Some(Axis::Load),
-            _ => None,
-        };
-        match chosen {
-            Some(Axis::Slew) => {
-                slew_splits.insert(cell.0);
-            }
-            Some(Axis::Load) => {
-                load_splits.insert(cell.1);
-            }
-            None => {}
-        }
-    }
-    let changed = !slew_splits.is_empty() || !load_splits.is_empty();
-    let new_slews: Vec<f64> = slew_splits.iter().map(|&i| offset_middle(tables.slews[i], tables.slews[i + 1], SLEW_OFFSET)).collect();
-    let new_loads: Vec<f64> = load_splits.iter().map(|&j| offset_middle(tables.loads[j], tables.loads[j + 1], LOAD_OFFSET)).collect();
-    tables.slews.extend(new_slews);
-    tables.slews.sort_by(f64::total_cmp);
-    tables.loads.extend(new_loads);
-    tables.loads.sort_by(f64::total_cmp);
-    Ok(changed)
 }
 
 // decks
@@ -529,7 +355,8 @@ pub fn characterise(
             vec![(s0, l0), (s0, l1), (s1, l0), (s1, l1), (reference.slew(arc.input_edge), reference.load())]
         })
         .collect();
-    run_points(pool, corner, thresholds, cells, &every, &mut work, &requests, "screen")?;
+    let rough = vec![None; every.len()];
+    run_points(pool, corner, thresholds, cells, &every, &rough, &mut work, &requests, "screen")?;
 
     // groups
     let samples_of = |arc_index: usize| -> Result<Vec<Sample>> {
@@ -545,94 +372,27 @@ pub fn characterise(
     // tables of each group's slowest states
     let arcs: Vec<Arc> = chosen.iter().map(|&index| every[index].clone()).collect();
     let mut work: Vec<ArcTables> = chosen.iter().map(|&index| work[index].clone()).collect();
-    for tables in work.iter_mut() {
+    let mut expected = Vec::new();
+    for tables in &work {
         let (s0, s1) = (tables.slews[0], *tables.slews.last().unwrap());
         let (l0, l1) = (tables.loads[0], *tables.loads.last().unwrap());
         let value = |slew, load| tables.sample(slew, load).map(|sample| sample.transition);
         let (a, b, c, d) = (value(s0, l0), value(s0, l1), value(s1, l0), value(s1, l1));
         let (Some(a), Some(b), Some(c), Some(d)) = (a, b, c, d) else { bail!("screening left a corner empty") };
-        tables.expected = Some(Table2::new(vec![s0, s1], vec![l0, l1], vec![vec![a, b], vec![c, d]])?);
+        expected.push(Some(Table2::new(vec![s0, s1], vec![l0, l1], vec![vec![a, b], vec![c, d]])?));
     }
 
     let labels: Vec<String> = arcs.iter().map(|arc| arc.label(cells)).collect();
-    refine(&mut work, &labels, &mut |work, requests, stage| {
-        run_points(pool, corner, thresholds, cells, &arcs, work, requests, stage)
+    refine(&mut work, &labels, Checks::Centres, &mut |work, requests, stage| {
+        run_points(pool, corner, thresholds, cells, &arcs, &expected, work, requests, stage)
     })?;
     Ok(Characterised { arcs, tables: work, groups })
 }
 
-/// Simulates the requested points of every arc into its samples.
-pub type Simulate<'a> = dyn FnMut(&mut [ArcTables], &[Vec<(f64, f64)>], &str) -> Result<()> + 'a;
-
-/// The grid, its cell centres and refinement rounds, until every centre passes or no failing
-/// interval can be split. A table that still misses gets its reason in `miss`.
-pub fn refine(work: &mut [ArcTables], labels: &[String], simulate: &mut Simulate) -> Result<()> {
-    let mut round = 0;
-    loop {
-        round += 1;
-        let requests: Vec<Vec<(f64, f64)>> = work
-            .iter()
-            .map(|tables| {
-                if tables.miss.is_some() {
-                    return Vec::new();
-                }
-                let centres = tables.centres().into_iter().map(|(_, point)| point);
-                tables.missing(tables.grid_points().into_iter().chain(centres))
-            })
-            .collect();
-        simulate(work, &requests, &format!("grid{round}"))?;
-
-        let mut failing: Vec<Vec<((usize, usize), f64)>> = Vec::new();
-        for tables in work.iter() {
-            if tables.miss.is_some() {
-                failing.push(Vec::new());
-                continue;
-            }
-            failing.push(tables.centre_misses()?.into_iter().filter(|(_, ratio)| *ratio > 1.0).collect());
-        }
-        if failing.iter().all(Vec::is_empty) {
-            break;
-        }
-
-        let requests: Vec<Vec<(f64, f64)>> = work
-            .iter()
-            .zip(&failing)
-            .map(|(tables, cells)| tables.missing(cells.iter().flat_map(|&(cell, _)| mid_edges(tables, cell))))
-            .collect();
-        simulate(work, &requests, &format!("edges{round}"))?;
-
-        for ((tables, cells_failing), label) in work.iter_mut().zip(&failing).zip(labels) {
-            if cells_failing.is_empty() {
-                continue;
-            }
-            if !refine_round(tables, cells_failing)? {
-                let ((i, j), worst) = tables
-                    .centre_misses()?
-                    .into_iter()
-                    .fold(((0, 0), 0.0), |best, next| if next.1 > best.1 { next } else { best });
-                tables.miss = Some(format!(
-                    "{label}: the cell centre at {:.4} ns, {:.4} pF misses bilinear interpolation by {:.2} times half the bound with both axes at {MAX_AXIS_POINTS} points",
-                    middle(tables.slews[i], tables.slews[i + 1]) * 1e9,
-                    middle(tables.loads[j], tables.loads[j + 1]) * 1e12,
-                    worst
-                ));
-            }
-        }
-    }
-
-    for tables in work.iter_mut() {
-        for ((i, j), ratio) in tables.centre_misses()? {
-            if ratio > tables.worst_centre {
-                tables.worst_centre = ratio;
-                tables.worst_at = (middle(tables.slews[i], tables.slews[i + 1]), middle(tables.loads[j], tables.loads[j + 1]));
-            }
-        }
-    }
-    Ok(())
-}
-
 /// Runs the requested points of every arc as one deck per arc, checks each point's step
 /// against its measured transition and runs a point again once where the expectation was off.
+/// `expected` holds each arc's expected transition over the table, from its screening corners,
+/// or None where a rough guess from the load must do.
 #[allow(clippy::too_many_arguments)]
 fn run_points(
     pool: &Pool,
@@ -640,20 +400,21 @@ fn run_points(
     thresholds: &Thresholds,
     cells: &[CellSpec],
     arcs: &[Arc],
+    expected: &[Option<Table2>],
     work: &mut [ArcTables],
     requests: &[Vec<(f64, f64)>],
     stage: &str,
 ) -> Result<()> {
     let mut pending: Vec<Vec<PointRequest>> = requests
         .iter()
-        .zip(work.iter().zip(arcs))
-        .map(|(points, (tables, arc))| {
+        .zip(expected.iter().zip(arcs))
+        .map(|(points, (expected, arc))| {
             points
                 .iter()
                 .map(|&(slew, load)| PointRequest {
                     slew,
                     load,
-                    expected_transition: match &tables.expected {
+                    expected_transition: match expected {
                         Some(expected) => expected.lookup(slew, load).max(1e-12),
                         None => rough_transition(&cells[arc.cell], load),
                     },
@@ -733,6 +494,8 @@ pub fn expected_transition(tables: &ArcTables, slew: f64, load: f64) -> Option<f
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::measure::grid::{mid_edges, refine_round, split_axis, Axis, CellMiss, AXIS_STEPS, LOAD_OFFSET, MAX_AXIS_POINTS, SLEW_OFFSET};
+    use crate::measure::table::offset_middle;
 
     fn axes() -> (Vec<f64>, Vec<f64>) {
         let slews = super::super::table::offset_axis(0.0186e-9, 2.5074e-9, SLEW_OFFSET, &AXIS_STEPS);
@@ -754,7 +517,7 @@ mod tests {
     fn run(function: impl Fn(f64, f64) -> Sample) -> ArcTables {
         let (slews, loads) = axes();
         let mut work = vec![ArcTables::new(slews, loads)];
-        refine(&mut work, &["test".to_string()], &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], Checks::Centres, &mut simulator(function)).unwrap();
         work.remove(0)
     }
 
@@ -811,8 +574,10 @@ mod tests {
             let weak = split_axis(&tables, (1, 0)).unwrap();
             let strong = split_axis(&tables, (4, 0)).unwrap();
             assert_eq!((weak, strong), (Axis::Slew, Axis::Slew));
-            let failing: Vec<((usize, usize), f64)> =
-                order.iter().map(|&cell| (cell, if cell.0 == 4 { 3.0 } else { 1.5 })).collect();
+            let failing: Vec<CellMiss> = order
+                .iter()
+                .map(|&cell| CellMiss { cell, at: (0.0, 0.0), ratio: if cell.0 == 4 { 3.0 } else { 1.5 }, quantity: 0, percent: 0.0 })
+                .collect();
             assert!(refine_round(&mut tables, &failing).unwrap());
             assert_eq!(tables.slews.len(), MAX_AXIS_POINTS);
             let added = offset_middle(slews[4], slews[5], SLEW_OFFSET);

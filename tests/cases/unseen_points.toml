@@ -1,6 +1,8 @@
 # C_ramp points that lie between the table's axis points, with one in the last interval of
 # each axis; no table deck simulates them, and pincap verify compares the model there with
-# a direct run
+# a direct run. Every slew and load of this file lies off each point that refinement of the
+# starting axes can reach (nearer than a tenth of a finest interval counts as on it), and
+# pincap verify refuses one that does not.
 
 [[c_ramp]]
 cell = "sg13g2_nor3_2"
@@ -48,7 +50,7 @@ pin = "B"
 edge = "fall"
 state = "A=1"
 slew_ns = 2.0
-load_pf = 0.003
+load_pf = 0.0033
 
 [[c_ramp]]
 cell = "sg13g2_inv_1"
@@ -65,6 +67,16 @@ edge = "fall"
 state = "no side inputs"
 slew_ns = 2.2
 load_pf = 0.25
+
+# the first interval of both axes, where C_ramp climbs as the output starts to switch within
+# the ramp; a random draw of eight points found the unrefined 7 by 7 table 6.8 percent low here
+[[c_ramp]]
+cell = "sg13g2_inv_1"
+pin = "A"
+edge = "rise"
+state = "no side inputs"
+slew_ns = 0.045
+load_pf = 0.00177
 
 [[c_ramp]]
 cell = "sg13g2_a22oi_1"
@@ -95,8 +107,8 @@ cell = "sg13g2_buf_8"
 pin = "A"
 edge = "fall"
 state = "no side inputs"
-slew_ns = 0.45
-load_pf = 1.8
+slew_ns = 0.46
+load_pf = 1.9
 
 # C_total and C_held: slews and loads between the points of each table, both edges, one in the
 # last interval of each axis
@@ -106,7 +118,7 @@ cell = "sg13g2_nor3_2"
 pin = "C"
 edge = "rise"
 state = "A=0 B=0"
-slew_ns = 0.2
+slew_ns = 0.21
 load_pf = 0.05
 
 [[held]]
@@ -123,7 +135,7 @@ pin = "A"
 edge = "rise"
 state = "B=1 C=0"
 slew_ns = 2.2
-load_pf = 0.04
+load_pf = 0.038
 
 [[held]]
 cell = "sg13g2_nor3_2"
@@ -139,7 +151,7 @@ pin = "A"
 edge = "fall"
 state = "B=0 C=0"
 slew_ns = 0.03
-load_pf = 0.25
+load_pf = 0.26
 
 [[held]]
 cell = "sg13g2_nor3_2"
@@ -155,7 +167,7 @@ pin = "B"
 edge = "fall"
 state = "A=1"
 slew_ns = 0.9
-load_pf = 0.003
+load_pf = 0.0033
 
 [[held]]
 cell = "sg13g2_nand2_1"
@@ -170,7 +182,7 @@ cell = "sg13g2_inv_1"
 pin = "A"
 edge = "rise"
 state = "no side inputs"
-slew_ns = 0.11
+slew_ns = 0.115
 load_pf = 0.2
 
 [[held]]
@@ -203,7 +215,7 @@ pin = "A"
 edge = "rise"
 state = "no side inputs"
 slew_ns = 0.1
-load_pf = 1.5
+load_pf = 1.45
 
 # C-V: biases as shares of VDD between grid points, half way between points that refinement or
 # its checks can reach (multiples of VDD / 1536), on each curve, one in the first and one in
