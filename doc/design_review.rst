@@ -313,7 +313,9 @@ runs check that mean and each state's value.
 The library outgrew the CI budget with sg13g2_mux4_1, as the plan's budgets foresaw. The whole
 library takes 2,820 s of two cores and sg13g2_mux4_1 alone 1,821 s, against 25 minutes for
 characterisation in the plan. CI therefore characterises a fixed sample, every built cell but
-sg13g2_mux4_1 (1,121 s), and the full library is characterised and verified before a release.
+sg13g2_mux4_1 (1,121 s at c6fddc7, 1,617 s at 8fce678 with the C_ramp checks), and before a
+release the full library is characterised with ``pincap characterise`` and checked with
+``pincap verify`` and both point files.
 sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it, and its unseen points are
 in a file of their own that only the full run reads.
 

@@ -354,7 +354,13 @@ the whole library                           1,045    2,820 s     nldm 2,970 s, c
                                                                  c_ramp 549 s, cv 189 s
 the CI sample (``--sample``, in .ci/run)    525      1,121 s     nldm 1,290 s, c_held 673 s,
                                                                  c_ramp 194 s, cv 42 s
+the CI sample at commit 8fce678             566      1,617 s     nldm 1,486 s, c_held 727 s,
+                                                                 c_ramp 902 s, cv 60 s
 ==========================================  =======  ==========  ===================================
+
+The last row is the characterise stage of ``bash .ci/run`` on a clean clone of commit 8fce678,
+after the C_ramp tables gained refinement with mid-edge checks (see Capacitance); the other rows
+are from before that change.
 
 The whole library does not fit in CI's hour beside the tests, the direct runs and the sign-off
 with its planted faults, so CI characterises a fixed sample, every built cell but
@@ -511,7 +517,7 @@ patch                            what it plants                          caught 
 Figures
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit c6fddc7 on 2 cores
+The figures below come from ``bash .ci/run`` on a clean clone of commit 8fce678 on 2 cores
 (``pincap characterise --sample`` and ``pincap verify`` at typ_1p20V_25C on 2 workers): six
 cells, every built cell but sg13g2_mux4_1.
 
@@ -520,13 +526,20 @@ figure                                                  value
 ======================================================  ============================
 reference point                                         0.0897 ns rising, 0.0758 ns
                                                         falling, 15.0 fF
-characterisation of the sample                          1,121 s, 525 decks
-.ci/run in all                                          1,759 s (tests 93 s, verify
-                                                        95 s, sign-off 351 s)
+characterisation of the sample                          1,617 s, 566 decks (1,121 s
+                                                        and 525 decks at c6fddc7,
+                                                        before the C_ramp checks)
+.ci/run in all                                          2,455 s (build 141 s, tests
+                                                        154 s, verify 112 s,
+                                                        sign-off 431 s)
 delay tables after refinement                           46 tables, 9 to 10 slew and
                                                         7 to 10 load points
 worst cell-centre miss of a written table               1.00 of half the bound
                                                         (sg13g2_xnor2_1 A, B=0)
+C_ramp tables after refinement                          68 tables, 7 to 10 points on
+                                                        each axis, 33 of them refined
+worst check of a C_ramp table                           0.99 of half the bound
+                                                        (sg13g2_a22oi_1 B2 falling)
 sg13g2_nor3_2 C rise and fall capacitance               4.430 fF and 4.102 fF
 C-V grids after refinement                              34 curves, 13 to 41 points,
                                                         3 free curves listed
@@ -534,13 +547,16 @@ worst direct-run error, written capacitance             0.20 percent
 worst direct-run error, C_ramp of a side state          0.24 percent (108 states)
 worst direct-run error, C_total and C_held of a state   0.09 and 0.15 percent
 worst direct-run error, Miller part                     0.05 of the bound
-worst direct-run error, C_ramp at unseen points         1.12 percent
+worst direct-run error, C_ramp at unseen points         0.86 percent (13 points;
+                                                        sg13g2_inv_1 A rising at
+                                                        45 ps and 1.77 fF -0.58
+                                                        percent, -6.80 before)
 worst direct-run error, C-V at unseen biases            1.76 percent (free curve)
 worst clamped C-V mean against C_held                   0.19 percent
 median error against the shipped capacitances           8.7 percent (26 values)
 sign-off                                                SIGNOFF OPEN, arcs 245 of 245,
                                                         kit median 4.18 percent,
-                                                        faults 4 of 4
+                                                        faults 5 of 5
 ======================================================  ============================
 
 The full library was run from an empty cache on 2 workers pinned to 2 cores with the
@@ -562,3 +578,11 @@ kit median of delays and slews                          3.15 percent
 C-V free curves listed                                  13, 10 of them sg13g2_mux4_1
                                                         selects
 ======================================================  ============================
+
+A full run of commit 8fce678 (4 workers pinned to 4 cores, every deck but the new C_ramp ones
+served from the cache of earlier runs) took 539 s with 1,905 s of ngspice time in C_ramp decks,
+most of them sg13g2_mux4_1's, against 427 s for that cell's C_ramp decks at c6fddc7. One table
+was left out, sg13g2_mux4_1 S0 falling with A0=1 A1=0 A2=1 A3=0 S1=0, whose mid-edge point at
+0.1816 ns and 0.0629 pF missed by 1.11 times half the bound (+2.78 percent) with both axes at
+ten points; it stands in ``signoff/pending``. ``pincap verify`` with both point files passed, the
+worst C_ramp at an unseen point at 0.86 percent over 15 points.

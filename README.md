@@ -45,21 +45,21 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone of commit c6fddc7 on 2 cores at
+The figures below come from `bash .ci/run` on a clean clone of commit 8fce678 on 2 cores at
 typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1),
-and from the full library run on the same code.
+and from full library runs of commits c6fddc7 and 8fce678 where a row says so.
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample 1,121 s; sg13g2_mux4_1 alone 1,821 s; whole library 2,820 s |
-| .ci/run in all | 1,759 s |
+| characterisation time on 2 workers | CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined |
+| .ci/run in all | 2,455 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
-| worst direct-run error of C_ramp at the unseen points | 1.1 percent (CI sample), 2.4 percent (sg13g2_mux4_1 S0) |
+| worst direct-run error of C_ramp at the unseen points | 0.86 percent (CI sample, and whole library at 8fce678) |
 | worst direct-run error of C_total, C_held and the Miller part | 0.09 percent, 0.15 percent, 0.05 of the bound |
 | worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
 | median error of the written capacitances against the shipped ones | 8.7 percent (CI sample), 7.2 percent (whole library) |
-| sign-off arcs | 245 of 245 (CI sample), 355 of 355 (whole library, run with `--only`) |
+| sign-off arcs | 245 of 245 (CI sample), 355 of 355 (whole library at c6fddc7, run with `--only`) |
 
 `pincap characterise --sample` builds the CI sample; `pincap characterise` builds the whole
 library, whose sg13g2_mux4_1 unseen points are read with
