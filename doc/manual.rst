@@ -37,6 +37,17 @@ Results go under ``build/``: the library in ``build/lib/CORNER/``, the model tab
 ``build/lib/CORNER/misses.txt`` lists every table left out of the library and every C-V curve
 that still misses after refinement.
 
+The whole library and the CI sample (``--sample``) are written there, because the sign-off reads
+the library from ``build/lib/CORNER/``, and the first lines of the report name the cells a run
+holds. A run of chosen cells (``--cells sg13g2_inv_1,sg13g2_nand2_1``) writes its library,
+models and reports under ``build/cells/sg13g2_inv_1+sg13g2_nand2_1/`` instead, so that it never
+replaces the whole library, and shares the build folder's cache. ``pincap verify --build
+build/cells/NAMES`` checks such a run.
+
+Every file pincap writes (library, CSV tables, plots, reports, ``misses.txt``) goes to a
+temporary file in the same folder, is synced and is renamed over the old one, so a full disk or
+an interrupted run leaves the previous file whole, and the error names the file.
+
 Kit and corners
 ---------------
 
@@ -69,11 +80,37 @@ A job fails when ngspice exits non-zero, prints an error, or leaves a planned re
 ``failed``. No point is given a default. A failed job keeps its deck and log in ``build/failed/``
 and fails the run.
 
-The cache key is the BLAKE3 hash of the deck, the ``.spiceinit``, the ngspice version line and
-every model file in the deck's closure (``.lib``, ``.include`` and ``osdi`` lines, matched without
-regard to case, resolved through the kit's ``sourcepath``). A file that cannot be found is an
-error. Entries are written to a temporary file and renamed. An entry that does not parse is
-reported and simulated again.
+One run uses a build folder at a time. ``pincap characterise`` and ``pincap verify`` take the
+lock ``BUILD/pincap.lock``, which holds their process id, and a second run on the folder stops
+at once with the folder and that id. A lock whose process no longer runs is taken over with a
+note. ``--jobs`` may not exceed the cores the process may use (``taskset`` counts), because each
+worker runs one single-threaded ngspice, and 0 is refused.
+
+Each ngspice run starts in a process group of its own. On SIGINT or SIGTERM the pool kills the
+group of every running deck, writes nothing of those decks to the cache, and pincap exits with
+a non-zero status. A second run resumes from the decks cached before the stop.
+
+The cache key is the BLAKE3 hash of the deck, the ``.spiceinit``, the ngspice version line, the
+bytes of the ngspice executable that the pool runs (found once on ``PATH``, symbolic links
+resolved, and run by that path) and every model file in the deck's closure (``.lib``,
+``.include`` and ``osdi`` lines, matched without regard to case, resolved through the kit's
+``sourcepath``). A model file is hashed again when its size or modification time changes. A
+file that cannot be found is an error. Entries are written to a temporary file and renamed.
+
+An entry (``build/cache/KEY.rec``) holds a format line, the key of the job that made it, one
+``name = value`` line a record, and a BLAKE3 checksum of everything above it:
+
+.. code-block:: text
+
+   pincap-records 2
+   key 3f9c...e1
+   delay_0 = 4.1823e-11
+   transition_0 = 6.0214e-11
+   checksum 8a21...07
+
+A value must read back exactly as it was written (Rust ``{:e}``). An entry cut anywhere, with a
+wrong checksum, made for another key or holding any other number is reported as garbled and
+simulated again.
 
 Decks
 -----
@@ -426,8 +463,9 @@ groups from the netlist's supply ports, ``related_power_pin`` and ``related_grou
 pin, and one ``lu_table_template`` for each pair of axes. Values are converted to the shipped
 units. No table is copied.
 
-A small sample of the written library is committed as
-``liberty/zante_pincap_typ_1p20V_25C.lib`` and the sign-off compares it with the one just built.
+The library that CI builds, of the six cells of the CI sample, is committed as
+``liberty/zante_pincap_typ_1p20V_25C.lib``, and the sign-off compares it with the one just built.
+The whole library, with sg13g2_mux4_1, is not committed.
 
 Own checks
 ----------

@@ -3,13 +3,15 @@ use std::fs;
 use std::io::{ErrorKind, Write};
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, Ordering};
+use std::sync::{Arc, Mutex};
+use std::time::SystemTime;
 
 use anyhow::{bail, Context, Result};
 
 pub type Records = BTreeMap<String, f64>;
 
-const ENTRY_FORMAT: &str = "pincap-records 1";
-const KEY_FORMAT: &str = "pincap-cache-key 1";
+const ENTRY_FORMAT: &str = "pincap-records 2";
+const KEY_FORMAT: &str = "pincap-cache-key 2";
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Lookup {
@@ -22,16 +24,21 @@ pub enum Lookup {
 pub struct Cache {
     dir: PathBuf,
     ngspice_version: String,
+    ngspice_digest: String,
     spiceinit: Vec<u8>,
     sourcepath: Vec<PathBuf>,
     pdk_root: PathBuf,
     pdk: String,
+    digests: Arc<Mutex<BTreeMap<PathBuf, (FileStamp, [u8; 32])>>>,
 }
+
+type FileStamp = (u64, Option<SystemTime>);
 
 impl Cache {
     pub fn new(
         dir: PathBuf,
         ngspice_version: String,
+        ngspice_digest: String,
         spiceinit: Vec<u8>,
         sourcepath: Vec<PathBuf>,
         pdk_root: PathBuf,
@@ -40,10 +47,12 @@ impl Cache {
         Cache {
             dir,
             ngspice_version,
+            ngspice_digest,
             spiceinit,
             sourcepath,
             pdk_root,
             pdk,
+            digests: Arc::new(Mutex::new(BTreeMap::new())),
         }
     }
 
@@ -70,13 +79,30 @@ impl Cache {
         part(deck.as_bytes());
         part(&self.spiceinit);
         part(self.ngspice_version.as_bytes());
+        part(self.ngspice_digest.as_bytes());
         for path in &closure {
-            let bytes = fs::read(path)
-                .with_context(|| format!("cannot read model file {}", path.display()))?;
             part(path.as_os_str().as_encoded_bytes());
-            part(&bytes);
+            part(&self.file_digest(path)?);
         }
         Ok(hasher.finalize().to_hex().to_string())
+    }
+
+    /// The BLAKE3 digest of a model file, hashed again only when its size or modification time
+    /// has changed since the last key, because hashing the kit's models for every deck took
+    /// most of a warm run.
+    fn file_digest(&self, path: &Path) -> Result<[u8; 32]> {
+        let metadata = fs::metadata(path).with_context(|| format!("cannot read model file {}", path.display()))?;
+        let stamp = (metadata.len(), metadata.modified().ok());
+        let mut digests = self.digests.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        if let Some((known, digest)) = digests.get(path) {
+            if *known == stamp && stamp.1.is_some() {
+                return Ok(*digest);
+            }
+        }
+        let bytes = fs::read(path).with_context(|| format!("cannot read model file {}", path.display()))?;
+        let digest = *blake3::hash(&bytes).as_bytes();
+        digests.insert(path.to_path_buf(), (stamp, digest));
+        Ok(digest)
     }
 
     pub fn get(&self, key: &str) -> Lookup {
@@ -94,7 +120,7 @@ impl Cache {
         let Ok(text) = String::from_utf8(bytes) else {
             return Lookup::Garbled("not UTF-8 text".to_string());
         };
-        match parse_entry(&text) {
+        match parse_entry(&text, key) {
             Ok(records) => Lookup::Hit(records),
             Err(why) => Lookup::Garbled(why),
         }
@@ -105,8 +131,7 @@ impl Cache {
             bail!("malformed cache key {key:?}");
         }
 
-        let mut text = String::from(ENTRY_FORMAT);
-        text.push('\n');
+        let mut text = format!("{ENTRY_FORMAT}\nkey {key}\n");
         for (name, value) in records {
             if name.is_empty() || name.contains('=') || name.chars().any(char::is_whitespace) {
                 bail!("record name {name:?} cannot be stored");
@@ -116,6 +141,8 @@ impl Cache {
             }
             text.push_str(&format!("{name} = {value:e}\n"));
         }
+        let checksum = blake3::hash(text.as_bytes()).to_hex();
+        text.push_str(&format!("checksum {checksum}\n"));
 
         fs::create_dir_all(&self.dir)
             .with_context(|| format!("cannot create {}", self.dir.display()))?;
@@ -153,36 +180,60 @@ fn valid_key(key: &str) -> bool {
     !key.is_empty() && key.bytes().all(|byte| byte.is_ascii_hexdigit())
 }
 
-fn parse_entry(text: &str) -> std::result::Result<Records, String> {
+fn parse_entry(text: &str, key: &str) -> std::result::Result<Records, String> {
     if text.is_empty() {
         return Err("empty file".to_string());
     }
-    let mut lines = text.lines();
-    let first = lines.next().unwrap_or_default();
+    let first = text.lines().next().unwrap_or_default();
     if first != ENTRY_FORMAT {
         return Err(format!("first line {first:?} is not {ENTRY_FORMAT:?}"));
     }
 
+    // checksum line
+    let Some(sealed) = text.strip_suffix('\n') else {
+        return Err("the last line is cut".to_string());
+    };
+    let (body, last) = match sealed.rfind('\n') {
+        Some(position) => sealed.split_at(position + 1),
+        None => ("", sealed),
+    };
+    let Some(checksum) = last.strip_prefix("checksum ") else {
+        return Err("no checksum line".to_string());
+    };
+    if checksum != blake3::hash(body.as_bytes()).to_hex().as_str() {
+        return Err("checksum does not match".to_string());
+    }
+
+    let mut lines = body.lines().skip(1);
+    match lines.next().and_then(|line| line.strip_prefix("key ")) {
+        Some(stored) if stored == key => {}
+        Some(stored) => return Err(format!("made for key {stored}")),
+        None => return Err("no key line".to_string()),
+    }
+
     let mut records = Records::new();
     for (index, line) in lines.enumerate() {
-        let number = index + 2;
+        let number = index + 3;
         let Some((name, value)) = line.split_once(" = ") else {
             return Err(format!("line {number} is not `name = value`: {line:?}"));
         };
         if name.is_empty() || name.contains('=') || name.chars().any(char::is_whitespace) {
             return Err(format!("line {number} has a bad name {name:?}"));
         }
-        let value: f64 = value
-            .parse()
-            .map_err(|_| format!("line {number} has a bad number {value:?}"))?;
-        if !value.is_finite() {
-            return Err(format!("line {number} holds a non-finite value"));
-        }
+        let Some(value) = parse_value(value) else {
+            return Err(format!("line {number} has a bad number {value:?}"));
+        };
         if records.insert(name.to_string(), value).is_some() {
             return Err(format!("line {number} repeats {name}"));
         }
     }
     Ok(records)
+}
+
+/// A finite number exactly as `put` writes it (`{:e}`, as in -2.354e-15 or 3e0), or None.
+pub fn parse_value(text: &str) -> Option<f64> {
+    let value: f64 = text.parse().ok()?;
+    (value.is_finite() && format!("{value:e}") == text).then_some(value)
 }
 
 pub fn sourcepath_from_spiceinit(text: &str, pdk_root: &Path, pdk: &str) -> Vec<PathBuf> {
@@ -268,8 +319,13 @@ struct Reference {
 fn references(text: &str) -> Vec<Reference> {
     let mut list = Vec::new();
     for line in text.lines() {
+        // every directive below starts with one of these, and skipping the rest early keeps
+        // the key of a cached deck cheap
+        if !line.trim_start().starts_with(['.', 'o', 'O', 'p', 'P']) {
+            continue;
+        }
         let line = strip_inline_comment(line).trim();
-        if line.is_empty() || line.starts_with('*') {
+        if line.is_empty() {
             continue;
         }
         let tokens = tokenize(line);

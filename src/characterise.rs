@@ -18,6 +18,7 @@ use crate::measure::sweep::{self, StateValues};
 use crate::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::table::offset_axis;
 use crate::measure::{pin_specs, side_states, state_code, CellSpec, Edge, PinSpec, Thresholds};
+use crate::output::{output_folder, write_file};
 use crate::plot;
 use crate::pool::Pool;
 
@@ -41,7 +42,10 @@ pub const LEAST_LOAD: f64 = 1e-15;
 
 pub struct Options {
     pub jobs: usize,
+    /// Worker folders and the cache.
     pub build: PathBuf,
+    /// Library, models and reports: the build folder, or a folder of its own for chosen cells.
+    pub output: PathBuf,
     pub corner: String,
     pub cells: Vec<String>,
 }
@@ -51,9 +55,37 @@ impl Default for Options {
         Options {
             jobs: 2,
             build: PathBuf::from("build"),
+            output: PathBuf::from("build"),
             corner: CORNER.to_string(),
             cells: CELLS.iter().map(|cell| cell.to_string()).collect(),
         }
+    }
+}
+
+impl Options {
+    /// The cells of a run and where its outputs go: the whole library and the CI sample into the
+    /// build folder, where the sign-off reads the library, and chosen cells into a folder of their
+    /// own under it. Chosen cells must be named once each and none empty.
+    pub fn for_run(jobs: usize, build: PathBuf, corner: String, cells: &[String], sample: bool) -> Result<Options> {
+        let (cells, output) = match (sample, cells.is_empty()) {
+            (true, _) => (CI_SAMPLE.iter().map(|cell| cell.to_string()).collect(), build.clone()),
+            (false, true) => (CELLS.iter().map(|cell| cell.to_string()).collect(), build.clone()),
+            (false, false) => {
+                let mut chosen: Vec<String> = Vec::new();
+                for name in cells.iter().map(|name| name.trim()) {
+                    if name.is_empty() {
+                        bail!("--cells {:?} holds an empty entry", cells.join(","));
+                    }
+                    if chosen.iter().any(|known| known == name) {
+                        bail!("--cells names {name:?} twice");
+                    }
+                    chosen.push(name.to_string());
+                }
+                let output = output_folder(&build, Some(&chosen));
+                (chosen, output)
+            }
+        };
+        Ok(Options { jobs, build, output, corner, cells })
     }
 }
 
@@ -136,14 +168,13 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let units = writer::Units::from_header(&shipped)?;
     let cells = cell_specs(kit, &shipped, &options.cells)?;
     let pool = Pool::new(options.jobs, &options.build, kit.sim_env())?;
-    let models = models_dir(&options.build, &corner.name);
-    fs::create_dir_all(&models)?;
+    let models = models_dir(&options.output, &corner.name);
 
     // reference point
     let inverter = kit.cell(REFERENCE_CELL)?;
     let results = pool.run(&[reference::job(&corner, &thresholds, &inverter)?])?;
     let reference = reference::from_records(&results[0], &thresholds, corner.vdd)?;
-    fs::write(models.join("reference.csv"), reference.to_csv())?;
+    write_file(&models.join("reference.csv"), reference.to_csv())?;
 
     // axes
     let start = start_axes(&cells, &shipped)?;
@@ -159,14 +190,14 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
 
     // every side state at the reference point
     let states = sweep::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition)?;
-    fs::write(models.join("states.csv"), sweep::to_csv(&states, &cells))?;
+    write_file(&models.join("states.csv"), sweep::to_csv(&states, &cells))?;
 
     // C_ramp, C_total and C_held tables of the states whose delay tables are written
     let specs = table_specs(&cells, &nldm.arcs);
     let ramps = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
-    fs::write(models.join("capacitance.csv"), charge::to_csv(&ramps, &cells))?;
+    write_file(&models.join("capacitance.csv"), charge::to_csv(&ramps, &cells))?;
     let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
-    fs::write(models.join("held.csv"), held::to_csv(&held, &cells))?;
+    write_file(&models.join("held.csv"), held::to_csv(&held, &cells))?;
 
     // C-V curves
     let mut targets: Vec<(usize, String, State)> = Vec::new();
@@ -177,9 +208,8 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
         }
     }
     let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load(), &targets)?;
-    fs::write(models.join("cv.csv"), cv::to_csv(&curves, &cells)?)?;
+    write_file(&models.join("cv.csv"), cv::to_csv(&curves, &cells)?)?;
     let plots = models.join("cv");
-    fs::create_dir_all(&plots)?;
     for result in &curves {
         let name = format!("{}_{}_{}.svg", cells[result.cell].name(), result.pin, state_code(&result.state));
         let series: Vec<(&str, Vec<f64>)> = Curve::ALL.iter().map(|curve| Ok((curve.name(), result.grid.curve(*curve)?))).collect::<Result<_>>()?;
@@ -201,16 +231,14 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     }
     let model = library_model(&corner, &cells, &nldm, &states, &ramps, &slews, units, &mut misses)?;
     let text = writer::write(&model, &shipped)?;
-    let library = library_path(&options.build, &corner.name);
-    fs::create_dir_all(library.parent().unwrap_or(Path::new(".")))?;
-    fs::write(&library, &text)?;
-    fs::write(library.with_file_name("misses.txt"), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
+    let library = library_path(&options.output, &corner.name);
+    write_file(&library, &text)?;
+    write_file(&library.with_file_name("misses.txt"), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
 
     let measured = Measured { nldm: &nldm, states: &states, ramps: &ramps, held: &held, curves: &curves };
     let report = report(&corner, &reference, &cells, &measured, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
-    let reports = options.build.join("reports");
-    fs::create_dir_all(&reports)?;
-    fs::write(reports.join(format!("characterise_{}.txt", corner.name)), &report)?;
+    let reports = options.output.join("reports");
+    write_file(&reports.join(format!("characterise_{}.txt", corner.name)), &report)?;
     Ok(Summary { library, report, misses })
 }
 
@@ -418,6 +446,7 @@ fn report(
 ) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "pincap characterise at {}", corner.name)?;
+    writeln!(out, "cells: {}", cells.iter().map(|cell| cell.name()).collect::<Vec<_>>().join(", "))?;
     writeln!(
         out,
         "reference point ({REFERENCE_CELL} driving four copies): rise transition {:.4} ns, fall transition {:.4} ns, load {:.3} fF (rise {:.3}, fall {:.3})",
@@ -539,6 +568,26 @@ mod tests {
 
     use crate::measure::nldm::{ArcTables, Sample};
     use crate::measure::table::Table2;
+
+    #[test]
+    fn a_run_of_chosen_cells_never_writes_over_the_whole_library() {
+        let build = PathBuf::from("build");
+        let whole = Options::for_run(2, build.clone(), CORNER.to_string(), &[], false).unwrap();
+        let sample = Options::for_run(2, build.clone(), CORNER.to_string(), &[], true).unwrap();
+        let chosen = Options::for_run(2, build.clone(), CORNER.to_string(), &["sg13g2_inv_1".to_string()], false).unwrap();
+        assert_eq!(whole.cells.len(), CELLS.len());
+        assert_eq!(sample.cells.len(), CI_SAMPLE.len());
+        assert_eq!(library_path(&whole.output, CORNER), PathBuf::from("build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib"));
+        assert_eq!(library_path(&sample.output, CORNER), library_path(&whole.output, CORNER));
+        assert_eq!(library_path(&chosen.output, CORNER), PathBuf::from("build/cells/sg13g2_inv_1/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib"));
+        assert_eq!(chosen.build, build);
+
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        let message = Options::for_run(2, build.clone(), CORNER.to_string(), &names(&["sg13g2_inv_1", " "]), false).err().unwrap().to_string();
+        assert!(message.contains("empty entry"), "{message}");
+        let message = Options::for_run(2, build, CORNER.to_string(), &names(&["sg13g2_inv_1", "sg13g2_inv_1"]), false).err().unwrap().to_string();
+        assert!(message.contains("\"sg13g2_inv_1\" twice"), "{message}");
+    }
 
     fn cell(name: &str, function: &str, inputs: &[&str], output: &str) -> CellSpec {
         let ports: Vec<&str> = std::iter::once(output).chain(inputs.iter().copied()).collect();

@@ -26,6 +26,9 @@ impl Kit {
         if name != KIT_NAME {
             bail!("kit {name:?} is not supported; pincap characterises {KIT_NAME} only");
         }
+        if !pdk_root.is_absolute() {
+            bail!("PDK_ROOT {} is not an absolute path; give the absolute path of the folder that holds {KIT_NAME}", pdk_root.display());
+        }
         if !pdk_root.is_dir() {
             bail!("PDK_ROOT {} is not a folder", pdk_root.display());
         }
@@ -212,10 +215,10 @@ impl CellNetlist {
             }
         }
         if lines.is_empty() {
-            bail!("cell {cell} is not in the kit's SPICE netlist");
+            bail!("cell {cell:?} is not in the kit's SPICE netlist");
         }
         if !lines.last().is_some_and(|line| line.to_ascii_lowercase().starts_with(".ends")) {
-            bail!("cell {cell} has no .ends in the kit's SPICE netlist");
+            bail!("cell {cell:?} has no .ends in the kit's SPICE netlist");
         }
 
         let ports: Vec<String> = lines[0].split_whitespace().skip(2).map(str::to_string).collect();
@@ -335,5 +338,5 @@ pub fn lef_area(lef: &str, cell: &str) -> Result<f64> {
             _ => {}
         }
     }
-    bail!("cell {cell} has no SIZE in the kit's LEF")
+    bail!("cell {cell:?} has no SIZE in the kit's LEF")
 }

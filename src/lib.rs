@@ -4,6 +4,7 @@ pub mod deck;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod output;
 pub mod measure;
 pub mod plot;
 pub mod pool;

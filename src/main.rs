@@ -1,17 +1,19 @@
 use std::fs;
+use std::io::Write;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 use anyhow::{anyhow, Context, Result};
 use clap::{Parser, Subcommand};
 
-use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, start_axes, Options, CELLS, CI_SAMPLE, CORNER};
+use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, start_axes, Options, CORNER};
 use pincap::kit::Kit;
 use pincap::liberty::parse_liberty;
 use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::reference::ReferencePoint;
 use pincap::measure::Thresholds;
-use pincap::pool::Pool;
+use pincap::output::{check_workers, cores, write_file, BuildLock};
+use pincap::pool::{self, Pool};
 use pincap::wire;
 
 #[derive(Parser)]
@@ -31,7 +33,8 @@ enum Command {
         corner: String,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        /// Cells to characterise, comma separated (default: every built cell)
+        /// Cells to characterise, comma separated; their library, models and reports go to
+        /// BUILD/cells/NAMES/ so that they never replace the whole library (default: every built cell)
         #[arg(long, value_delimiter = ',', conflicts_with = "sample")]
         cells: Vec<String>,
         /// Characterise the fixed sample that CI builds instead of every cell
@@ -75,36 +78,51 @@ fn main() -> ExitCode {
     }
 }
 
+/// Prints to standard output; a closed or full output is an error rather than a panic.
+fn say(text: &str) -> Result<()> {
+    let mut stdout = std::io::stdout().lock();
+    stdout.write_all(text.as_bytes()).and_then(|()| stdout.flush()).context("cannot write to standard output")
+}
+
+/// One run per build folder, with workers no more than cores.
+fn start(jobs: usize, build: &std::path::Path) -> Result<BuildLock> {
+    check_workers(jobs, cores())?;
+    let (lock, note) = BuildLock::acquire(build)?;
+    if let Some(note) = note {
+        eprintln!("pincap: {note}");
+    }
+    Ok(lock)
+}
+
 fn run(cli: Cli) -> Result<bool> {
+    pool::install_stop_handlers()?;
     let kit = Kit::from_env()?;
     match cli.command {
         Command::Characterise { jobs, corner, build, cells, sample } => {
-            let chosen = match (sample, cells.is_empty()) {
-                (true, _) => CI_SAMPLE.iter().map(|cell| cell.to_string()).collect(),
-                (false, true) => CELLS.iter().map(|cell| cell.to_string()).collect(),
-                (false, false) => cells,
-            };
-            let options = Options { jobs, build, corner, cells: chosen };
+            let options = Options::for_run(jobs, build, corner, &cells, sample)?;
+            let _lock = start(jobs, &options.build)?;
             let summary = characterise::run(&kit, &options)?;
-            print!("{}", summary.report);
-            println!("wrote {}", summary.library.display());
+            say(&summary.report)?;
+            say(&format!("wrote {}\n", summary.library.display()))?;
             Ok(true)
         }
         Command::Wire { layer, width, length } => {
             let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef())?;
             let chosen = wire::layer(&layers, &layer)?;
             let segment = chosen.segment(width, length)?;
-            println!("{layer}, {width} um by {length} um");
-            println!("plate  {:.4} fF ({:.3} aF/um^2)", segment.plate * 1e15, chosen.area * 1e18);
-            println!("fringe {:.4} fF (2 edges, {:.3} aF/um)", segment.fringe * 1e15, chosen.fringe * 1e18);
-            println!("total  {:.4} fF", segment.capacitance() * 1e15);
+            let mut text = format!("{layer}, {width} um by {length} um\n");
+            text.push_str(&format!("plate  {:.4} fF ({:.3} aF/um^2)\n", segment.plate * 1e15, chosen.area * 1e18));
+            text.push_str(&format!("fringe {:.4} fF (2 edges, {:.3} aF/um)\n", segment.fringe * 1e15, chosen.fringe * 1e18));
+            text.push_str(&format!("total  {:.4} fF\n", segment.capacitance() * 1e15));
             match (segment.resistance, chosen.sheet) {
-                (Some(resistance), Some(sheet)) => println!("resistance {resistance:.2} ohm ({:.0} squares at {sheet} ohm)", length / width),
-                _ => println!("resistance: the extraction rules give no sheet resistance for {layer}"),
+                (Some(resistance), Some(sheet)) => text.push_str(&format!("resistance {resistance:.2} ohm ({:.0} squares at {sheet} ohm)\n", length / width)),
+                _ => text.push_str(&format!("resistance: the extraction rules give no sheet resistance for {layer}\n")),
             }
+            say(&text)?;
             Ok(true)
         }
         Command::Verify { jobs, corner, build, points } => {
+            let _lock = start(jobs, &build)?;
             let corner = kit.corner(&corner)?;
             let shipped = shipped_library(&kit, &corner)?;
             let thresholds = Thresholds::from_header(&shipped)?;
@@ -132,10 +150,8 @@ fn run(cli: Cli) -> Result<bool> {
             let pool = Pool::new(jobs, &build, kit.sim_env())?;
             let start = start_axes(&cells, &shipped)?;
             let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen, &start)?;
-            let reports = build.join("reports");
-            fs::create_dir_all(&reports)?;
-            fs::write(reports.join(format!("verify_{}.txt", corner.name)), &verdict.report)?;
-            print!("{}", verdict.report);
+            write_file(&build.join("reports").join(format!("verify_{}.txt", corner.name)), &verdict.report)?;
+            say(&verdict.report)?;
             Ok(verdict.passed)
         }
     }

@@ -3,6 +3,8 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Result};
 use plotters::prelude::*;
 
+use crate::output::write_file;
+
 const COLOURS: [RGBColor; 3] = [RGBColor(0, 90, 170), RGBColor(200, 60, 30), RGBColor(40, 140, 60)];
 
 /// Draws curves against one x axis as an SVG file: x in the given unit, y in fF.
@@ -18,27 +20,30 @@ pub fn curves_svg(path: &Path, title: &str, x_label: &str, x: &[f64], curves: &[
     let margin = 0.05 * (greatest - least).max(0.1);
     let failed = |error: &dyn std::fmt::Display| anyhow!("cannot draw {}: {error}", path.display());
 
-    let root = SVGBackend::new(path, (720, 440)).into_drawing_area();
-    root.fill(&WHITE).map_err(|error| failed(&error))?;
-    let mut chart = ChartBuilder::on(&root)
-        .caption(title, ("sans-serif", 16))
-        .margin(12)
-        .x_label_area_size(40)
-        .y_label_area_size(56)
-        .build_cartesian_2d(x[0]..x[x.len() - 1], least - margin..greatest + margin)
-        .map_err(|error| failed(&error))?;
-    chart.configure_mesh().x_desc(x_label).y_desc("C (fF)").draw().map_err(|error| failed(&error))?;
-    for ((name, values), colour) in curves.iter().zip(COLOURS.iter().cycle()) {
-        let points: Vec<(f64, f64)> = x.iter().zip(values).map(|(x, y)| (*x, y * 1e15)).collect();
-        chart
-            .draw_series(LineSeries::new(points, colour.stroke_width(2)))
-            .map_err(|error| failed(&error))?
-            .label(*name)
-            .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], colour.stroke_width(2)));
+    let mut svg = String::new();
+    {
+    let root = SVGBackend::with_string(&mut svg, (720, 440)).into_drawing_area();
+        root.fill(&WHITE).map_err(|error| failed(&error))?;
+        let mut chart = ChartBuilder::on(&root)
+            .caption(title, ("sans-serif", 16))
+            .margin(12)
+            .x_label_area_size(40)
+            .y_label_area_size(56)
+            .build_cartesian_2d(x[0]..x[x.len() - 1], least - margin..greatest + margin)
+            .map_err(|error| failed(&error))?;
+        chart.configure_mesh().x_desc(x_label).y_desc("C (fF)").draw().map_err(|error| failed(&error))?;
+        for ((name, values), colour) in curves.iter().zip(COLOURS.iter().cycle()) {
+            let points: Vec<(f64, f64)> = x.iter().zip(values).map(|(x, y)| (*x, y * 1e15)).collect();
+            chart
+                .draw_series(LineSeries::new(points, colour.stroke_width(2)))
+                .map_err(|error| failed(&error))?
+                .label(*name)
+                .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], colour.stroke_width(2)));
+        }
+        chart.configure_series_labels().background_style(WHITE.mix(0.8)).border_style(BLACK).draw().map_err(|error| failed(&error))?;
+        root.present().map_err(|error| failed(&error))?;
     }
-    chart.configure_series_labels().background_style(WHITE.mix(0.8)).border_style(BLACK).draw().map_err(|error| failed(&error))?;
-    root.present().map_err(|error| failed(&error))?;
-    Ok(())
+    write_file(path, svg)
 }
 
 #[cfg(test)]

@@ -1,16 +1,23 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
+use std::os::unix::fs::PermissionsExt;
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
-use std::process::{Command, ExitStatus, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::process::{Child, Command, ExitStatus, Stdio};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::{Mutex, MutexGuard};
 use std::thread;
-use std::time::Instant;
+use std::time::{Duration, Instant};
 
 use anyhow::{anyhow, bail, Context, Result};
 
 pub use crate::cache::Records;
 use crate::cache::{sourcepath_from_spiceinit, Cache, Lookup};
+
+const INTERRUPTED: &str = "interrupted, the running ngspice decks were killed";
+const POLL: Duration = Duration::from_millis(5);
+
+static STOP: AtomicBool = AtomicBool::new(false);
 
 #[derive(Debug, Clone)]
 pub struct SimEnv {
@@ -38,12 +45,14 @@ pub struct Pool {
     runs: PathBuf,
     failed: PathBuf,
     env: SimEnv,
+    ngspice: PathBuf,
     spiceinit: Vec<u8>,
     cache: Cache,
     simulated: AtomicUsize,
     hits: AtomicUsize,
     garbled: AtomicUsize,
     seconds: Mutex<BTreeMap<String, f64>>,
+    running: Mutex<BTreeSet<u32>>,
     busy: Mutex<()>,
 }
 
@@ -76,10 +85,16 @@ impl Pool {
         fs::create_dir_all(&failed)
             .with_context(|| format!("cannot create {}", failed.display()))?;
 
-        let version = ngspice_version(&env, build)?;
+        // the resolved binary is hashed into every key and is the one every deck runs on
+        let ngspice = find_ngspice()?;
+        let digest = fs::read(&ngspice)
+            .map(|bytes| blake3::hash(&bytes).to_hex().to_string())
+            .with_context(|| format!("cannot read {}", ngspice.display()))?;
+        let version = ngspice_version(&ngspice, &env, build)?;
         let cache = Cache::new(
             build.join("cache"),
             version,
+            digest,
             spiceinit.clone(),
             sourcepath,
             env.pdk_root.clone(),
@@ -91,12 +106,14 @@ impl Pool {
             runs,
             failed,
             env,
+            ngspice,
             spiceinit,
             cache,
             simulated: AtomicUsize::new(0),
             hits: AtomicUsize::new(0),
             garbled: AtomicUsize::new(0),
             seconds: Mutex::new(BTreeMap::new()),
+            running: Mutex::new(BTreeSet::new()),
             busy: Mutex::new(()),
         })
     }
@@ -107,6 +124,16 @@ impl Pool {
             hits: self.hits.load(Ordering::SeqCst),
             garbled: self.garbled.load(Ordering::SeqCst),
         }
+    }
+
+    /// The ngspice executable that every deck runs on, with symbolic links resolved.
+    pub fn ngspice(&self) -> &Path {
+        &self.ngspice
+    }
+
+    /// Process groups of the ngspice runs in progress, each led by its ngspice.
+    pub fn running_groups(&self) -> Vec<u32> {
+        self.running().iter().copied().collect()
     }
 
     /// ngspice wall seconds summed over the simulated decks of each kind.
@@ -122,6 +149,9 @@ impl Pool {
             .busy
             .lock()
             .unwrap_or_else(|poisoned| poisoned.into_inner());
+        if stop_requested() {
+            bail!(INTERRUPTED);
+        }
 
         let next = AtomicUsize::new(0);
         let mut outcomes: Vec<Option<std::result::Result<Records, Failure>>> =
@@ -135,7 +165,7 @@ impl Pool {
                         scope.spawn(move || {
                             let folder = self.runs.join(format!("w{worker}"));
                             let mut done = Vec::new();
-                            loop {
+                            while !stop_requested() {
                                 let index = next.fetch_add(1, Ordering::SeqCst);
                                 let Some(job) = jobs.get(index) else {
                                     break;
@@ -155,6 +185,9 @@ impl Pool {
                     })
                     .collect()
             });
+        if stop_requested() {
+            bail!(INTERRUPTED);
+        }
         for (index, outcome) in finished.into_iter().flatten() {
             outcomes[index] = Some(outcome);
         }
@@ -223,6 +256,13 @@ impl Pool {
             Err(error) => {
                 let _ = clear_folder(folder);
                 let reason = format!("{error:#}");
+
+                // a killed run says nothing about its deck, so nothing is kept in failed/
+                if stop_requested() {
+                    return Err(Failure {
+                        reasons: vec![reason],
+                    });
+                }
                 return Err(self.keep_failure(job, format!("{reason}\n").as_bytes(), vec![reason]));
             }
         };
@@ -271,7 +311,7 @@ impl Pool {
 
         self.simulated.fetch_add(1, Ordering::SeqCst);
         let started = Instant::now();
-        let status = Command::new("ngspice")
+        let mut child = Command::new(&self.ngspice)
             .arg("-b")
             .arg(&deck)
             .current_dir(folder)
@@ -281,14 +321,47 @@ impl Pool {
             .stdin(Stdio::null())
             .stdout(log)
             .stderr(log_copy)
-            .status()
-            .context("cannot start ngspice")?;
+            .process_group(0)
+            .spawn()
+            .with_context(|| format!("cannot start {}", self.ngspice.display()))?;
+        let status = self.wait(&mut child)?;
         let elapsed = started.elapsed().as_secs_f64();
         *self.seconds.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).entry(deck_kind(&job.name)).or_default() += elapsed;
 
         let text =
             fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
         Ok((status, text))
+    }
+
+    fn wait(&self, child: &mut Child) -> Result<ExitStatus> {
+        let group = child.id();
+        self.running().insert(group);
+        let outcome = loop {
+            if stop_requested() {
+                break Err(anyhow!(INTERRUPTED));
+            }
+            match child.try_wait() {
+                Ok(Some(status)) => break Ok(status),
+                Ok(None) => thread::sleep(POLL),
+                Err(error) => break Err(anyhow!(error).context("cannot wait for ngspice")),
+            }
+        };
+
+        // kill the group while its leader is unreaped, since a reaped leader's id can be reused
+        if outcome.is_err() {
+            unsafe {
+                libc::kill(-(group as libc::pid_t), libc::SIGKILL);
+            }
+            let _ = child.wait();
+        }
+        self.running().remove(&group);
+        outcome
+    }
+
+    fn running(&self) -> MutexGuard<'_, BTreeSet<u32>> {
+        self.running
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner())
     }
 
     fn report_garbled(&self, job: &Job, key: &str, why: &str) {
@@ -324,8 +397,61 @@ pub fn deck_kind(name: &str) -> String {
     }
 }
 
-fn ngspice_version(env: &SimEnv, folder: &Path) -> Result<String> {
-    let output = Command::new("ngspice")
+/// SIGINT and SIGTERM set the stop flag, on which every pool kills its ngspice runs and fails.
+pub fn install_stop_handlers() -> Result<()> {
+    for signal in [libc::SIGINT, libc::SIGTERM] {
+        let handler: extern "C" fn(libc::c_int) = on_stop_signal;
+        let installed = unsafe {
+            let mut action: libc::sigaction = std::mem::zeroed();
+            action.sa_sigaction = handler as libc::sighandler_t;
+            action.sa_flags = libc::SA_RESTART;
+            libc::sigemptyset(&mut action.sa_mask);
+            libc::sigaction(signal, &action, std::ptr::null_mut())
+        };
+        if installed != 0 {
+            return Err(std::io::Error::last_os_error())
+                .with_context(|| format!("cannot install the handler of signal {signal}"));
+        }
+    }
+    Ok(())
+}
+
+// the handler only stores to an atomic, because it must stay async-signal-safe
+extern "C" fn on_stop_signal(_signal: libc::c_int) {
+    STOP.store(true, Ordering::SeqCst);
+}
+
+pub fn request_stop() {
+    STOP.store(true, Ordering::SeqCst);
+}
+
+pub fn clear_stop() {
+    STOP.store(false, Ordering::SeqCst);
+}
+
+pub fn stop_requested() -> bool {
+    STOP.load(Ordering::SeqCst)
+}
+
+fn find_ngspice() -> Result<PathBuf> {
+    let path = std::env::var_os("PATH").unwrap_or_default();
+    for folder in std::env::split_paths(&path) {
+        let candidate = folder.join("ngspice");
+        let executable = fs::metadata(&candidate)
+            .is_ok_and(|metadata| metadata.is_file() && metadata.permissions().mode() & 0o111 != 0);
+        if executable {
+            return fs::canonicalize(&candidate)
+                .with_context(|| format!("cannot resolve {}", candidate.display()));
+        }
+    }
+    bail!(
+        "cannot find an executable ngspice in PATH ({})",
+        path.to_string_lossy()
+    )
+}
+
+fn ngspice_version(ngspice: &Path, env: &SimEnv, folder: &Path) -> Result<String> {
+    let output = Command::new(ngspice)
         .arg("-v")
         .current_dir(folder)
         .env("PDK", &env.pdk)
@@ -333,7 +459,7 @@ fn ngspice_version(env: &SimEnv, folder: &Path) -> Result<String> {
         .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .output()
-        .context("cannot run `ngspice -v`")?;
+        .with_context(|| format!("cannot run `{} -v`", ngspice.display()))?;
     if !output.status.success() {
         bail!("`ngspice -v` failed ({})", output.status);
     }

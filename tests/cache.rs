@@ -1,7 +1,11 @@
 use std::fs;
+use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
+use std::sync::{Mutex, MutexGuard};
 
-use pincap::cache::{model_closure, sourcepath_from_spiceinit, Cache, Lookup, Records};
+use pincap::cache::{
+    model_closure, parse_value, sourcepath_from_spiceinit, Cache, Lookup, Records,
+};
 use pincap::pool::{Job, Pool, PoolStats, SimEnv};
 
 fn cases() -> PathBuf {
@@ -12,6 +16,51 @@ fn kit_root() -> PathBuf {
     std::env::var_os("PDK_ROOT")
         .map(PathBuf::from)
         .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
+}
+
+fn sg13g2() -> SimEnv {
+    let root = kit_root();
+    SimEnv {
+        pdk_root: root.clone(),
+        pdk: "ihp-sg13g2".to_string(),
+        spiceinit: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+    }
+}
+
+fn rc_job(name: &str, deck: &str) -> Job {
+    Job {
+        name: name.to_string(),
+        deck: fs::read_to_string(cases().join("pool").join(deck)).unwrap(),
+        records: vec!["t_half".to_string(), "v_late".to_string()],
+    }
+}
+
+// one test points PATH at another ngspice, so every test that starts ngspice holds this
+fn ngspice_lock() -> MutexGuard<'static, ()> {
+    static LOCK: Mutex<()> = Mutex::new(());
+    LOCK.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+// entry lines with a checksum line that matches them
+fn sealed(body: &str) -> String {
+    format!(
+        "{body}checksum {}\n",
+        blake3::hash(body.as_bytes()).to_hex()
+    )
+}
+
+fn unsealed(entry: &str) -> String {
+    let end = entry.trim_end_matches('\n').rfind('\n').unwrap();
+    entry[..end + 1].to_string()
+}
+
+fn entries(build: &Path) -> Vec<PathBuf> {
+    let mut paths: Vec<PathBuf> = fs::read_dir(build.join("cache"))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .collect();
+    paths.sort();
+    paths
 }
 
 fn copy_tree(from: &Path, to: &Path) {
@@ -58,6 +107,7 @@ impl TestKit {
         Cache::new(
             dir,
             version.to_string(),
+            "0".repeat(64),
             self.spiceinit.clone().into_bytes(),
             self.sourcepath.clone(),
             self.pdk_root.clone(),
@@ -172,6 +222,28 @@ fn closure_follows_every_section_and_level() {
 }
 
 #[test]
+fn closure_reads_indented_directives_in_any_case() {
+    let kit = TestKit::new();
+    let deck = "indented directives\n\t.Include 'sub/leaf.mod'\n  Pre_Osdi sub/ss.mod\n\
+                x.include gone.lib\n+ .include gone.lib\n.end\n";
+    let closure = model_closure(
+        deck,
+        &kit.spiceinit,
+        &kit.sourcepath,
+        &kit.pdk_root,
+        "nokit",
+    )
+    .unwrap();
+    let mut expected = vec![
+        kit.file("models/sub/leaf.mod"),
+        kit.file("models/sub/ss.mod"),
+        kit.file("osdi/dev.osdi"),
+    ];
+    expected.sort();
+    assert_eq!(closure, expected);
+}
+
+#[test]
 fn one_byte_in_the_innermost_file_changes_the_key() {
     let kit = TestKit::new();
     let store = tempfile::tempdir().unwrap();
@@ -196,7 +268,7 @@ fn one_byte_in_the_innermost_file_changes_the_key() {
 }
 
 #[test]
-fn key_covers_deck_spiceinit_and_version() {
+fn key_covers_deck_spiceinit_version_and_binary() {
     let kit = TestKit::new();
     let store = tempfile::tempdir().unwrap();
     let cache = kit.cache(
@@ -210,6 +282,16 @@ fn key_covers_deck_spiceinit_and_version() {
         "** ngspice-44 : Circuit level simulation program",
     );
     assert_ne!(other_version.key(TT_DECK).unwrap(), original);
+    let other_binary = Cache::new(
+        store.path().to_path_buf(),
+        "** ngspice-45 : Circuit level simulation program".to_string(),
+        "1".repeat(64),
+        kit.spiceinit.clone().into_bytes(),
+        kit.sourcepath.clone(),
+        kit.pdk_root.clone(),
+        "nokit".to_string(),
+    );
+    assert_ne!(other_binary.key(TT_DECK).unwrap(), original);
     assert_ne!(
         cache.key(&TT_DECK.replace("d1 a 0", "d1 b 0")).unwrap(),
         original
@@ -219,6 +301,7 @@ fn key_covers_deck_spiceinit_and_version() {
     let moved = Cache::new(
         store.path().to_path_buf(),
         "** ngspice-45 : Circuit level simulation program".to_string(),
+        "0".repeat(64),
         format!("\n{}", kit.spiceinit).into_bytes(),
         kit.sourcepath.clone(),
         kit.pdk_root.clone(),
@@ -295,6 +378,7 @@ fn put_refuses_what_it_cannot_store() {
     let cache = Cache::new(
         store.path().to_path_buf(),
         String::new(),
+        String::new(),
         Vec::new(),
         Vec::new(),
         PathBuf::new(),
@@ -316,10 +400,47 @@ fn put_refuses_what_it_cannot_store() {
 }
 
 #[test]
+fn strict_numbers() {
+    for text in [
+        "-2.354e-15",
+        "2.354e-1",
+        "3e0",
+        "-0e0",
+        "5e-324",
+        "1.7976931348623157e308",
+    ] {
+        let value = parse_value(text).unwrap_or_else(|| panic!("{text} refused"));
+        assert_eq!(format!("{value:e}"), text);
+    }
+    for text in [
+        "",
+        "-2.354e",
+        "-2.354e-",
+        "-2.354e-15x",
+        "-2.354e-15 ",
+        " 3e0",
+        "+3e0",
+        "3E0",
+        "3.0e0",
+        "3",
+        "30e-1",
+        "0.3",
+        "-2.3540e-15",
+        "2e-015",
+        "1e309",
+        "NaN",
+        "inf",
+    ] {
+        assert_eq!(parse_value(text), None, "{text:?}");
+    }
+}
+
+#[test]
 fn garbled_entries_read_as_garbled() {
     let store = tempfile::tempdir().unwrap();
     let cache = Cache::new(
         store.path().to_path_buf(),
+        String::new(),
         String::new(),
         Vec::new(),
         Vec::new(),
@@ -327,25 +448,40 @@ fn garbled_entries_read_as_garbled() {
         String::new(),
     );
     let key = "cd".repeat(32);
+    let path = store.path().join(format!("{key}.rec"));
     cache
         .put(&key, &Records::from([("d_0".to_string(), 1.5e-11)]))
         .unwrap();
-    let header = fs::read_to_string(store.path().join(format!("{key}.rec"))).unwrap();
-    let header = header.lines().next().unwrap().to_string();
+    let entry = fs::read_to_string(&path).unwrap();
+    let header = entry.lines().next().unwrap().to_string();
+    assert_eq!(
+        entry,
+        sealed(&format!("{header}\nkey {key}\nd_0 = 1.5e-11\n"))
+    );
 
     let garbled = [
         String::new(),
-        "d_0 = 1.5e-11\n".to_string(),
-        format!("{header}x\nd_0 = 1.5e-11\n"),
-        format!("{header}\nd_0 = 1.5e-1x\n"),
-        format!("{header}\nd_0 1.5e-11\n"),
-        format!("{header}\nd_0 = NaN\n"),
-        format!("{header}\nd_0 = inf\n"),
-        format!("{header}\n\nd_0 = 1.5e-11\n"),
-        format!("{header}\nd_0 = 1.5e-11\nd_0 = 1.5e-11\n"),
+        sealed("d_0 = 1.5e-11\n"),
+        sealed("pincap-records 1\nd_0 = 1.5e-11\n"),
+        sealed(&format!("{header}x\nkey {key}\nd_0 = 1.5e-11\n")),
+        sealed(&format!("{header}\nd_0 = 1.5e-11\n")),
+        sealed(&format!("{header}\nkey {key}x\nd_0 = 1.5e-11\n")),
+        sealed(&format!("{header}\nkey {key}\nd_0 = 1.5e-1x\n")),
+        sealed(&format!("{header}\nkey {key}\nd_0 = 1.5e\n")),
+        sealed(&format!("{header}\nkey {key}\nd_0 = 1.50e-11\n")),
+        sealed(&format!("{header}\nkey {key}\nd_0 1.5e-11\n")),
+        sealed(&format!("{header}\nkey {key}\nd_0 = NaN\n")),
+        sealed(&format!("{header}\nkey {key}\nd_0 = inf\n")),
+        sealed(&format!("{header}\nkey {key}\n\nd_0 = 1.5e-11\n")),
+        sealed(&format!(
+            "{header}\nkey {key}\nd_0 = 1.5e-11\nd_0 = 1.5e-11\n"
+        )),
+        format!("{header}\nkey {key}\nd_0 = 1.5e-11\nchecksum \n"),
+        entry.replace("checksum ", "checksum  "),
+        format!("{entry}\n"),
     ];
     for text in &garbled {
-        fs::write(store.path().join(format!("{key}.rec")), text).unwrap();
+        fs::write(&path, text).unwrap();
         assert!(
             matches!(cache.get(&key), Lookup::Garbled(_)),
             "{text:?} read as {:?}",
@@ -353,43 +489,91 @@ fn garbled_entries_read_as_garbled() {
         );
     }
 
-    fs::write(
-        store.path().join(format!("{key}.rec")),
-        format!("{header}\n"),
-    )
-    .unwrap();
+    fs::write(&path, sealed(&format!("{header}\nkey {key}\n"))).unwrap();
     assert_eq!(cache.get(&key), Lookup::Hit(Records::new()));
 
-    fs::write(store.path().join(format!("{key}.rec")), [0xff, 0xfe, 0x00]).unwrap();
+    fs::write(&path, [0xff, 0xfe, 0x00]).unwrap();
     assert!(matches!(cache.get(&key), Lookup::Garbled(_)));
     assert!(matches!(cache.get("not-a-key"), Lookup::Garbled(_)));
 }
 
 #[test]
+fn cut_edited_and_copied_entries_read_as_garbled() {
+    let store = tempfile::tempdir().unwrap();
+    let cache = Cache::new(
+        store.path().to_path_buf(),
+        String::new(),
+        String::new(),
+        Vec::new(),
+        Vec::new(),
+        PathBuf::new(),
+        String::new(),
+    );
+    let key = "ef".repeat(32);
+    let path = store.path().join(format!("{key}.rec"));
+    let records = Records::from([
+        ("c_ramp_0".to_string(), 2.354e-15),
+        ("delay_0".to_string(), 9.356972e-10),
+    ]);
+    cache.put(&key, &records).unwrap();
+    let entry = fs::read_to_string(&path).unwrap();
+    assert_eq!(cache.get(&key), Lookup::Hit(records.clone()));
+
+    // every cut, down to the empty file
+    for length in 0..entry.len() {
+        fs::write(&path, &entry[..length]).unwrap();
+        assert!(
+            matches!(cache.get(&key), Lookup::Garbled(_)),
+            "cut to {length} bytes read as {:?}",
+            cache.get(&key)
+        );
+    }
+
+    // checksum line
+    fs::write(&path, unsealed(&entry)).unwrap();
+    assert_eq!(
+        cache.get(&key),
+        Lookup::Garbled("no checksum line".to_string())
+    );
+
+    // a well-formed value with one digit changed
+    let edited = entry.replace("2.354e-15", "2.364e-15");
+    assert_ne!(edited, entry);
+    fs::write(&path, &edited).unwrap();
+    assert_eq!(
+        cache.get(&key),
+        Lookup::Garbled("checksum does not match".to_string())
+    );
+
+    // entry of another job
+    let other = "01".repeat(32);
+    fs::write(&path, &entry).unwrap();
+    fs::copy(&path, store.path().join(format!("{other}.rec"))).unwrap();
+    assert_eq!(
+        cache.get(&other),
+        Lookup::Garbled(format!("made for key {key}"))
+    );
+    assert_eq!(cache.get(&key), Lookup::Hit(records));
+}
+
+#[test]
 fn pool_simulates_a_garbled_entry_again() {
+    let _lock = ngspice_lock();
     let build = tempfile::tempdir().unwrap();
-    let root = kit_root();
-    let env = SimEnv {
-        pdk_root: root.clone(),
-        pdk: "ihp-sg13g2".to_string(),
-        spiceinit: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
-    };
-    let pool = Pool::new(1, build.path(), env).unwrap();
-    let job = Job {
-        name: "rc_fast".to_string(),
-        deck: fs::read_to_string(cases().join("pool/rc_fast.sp")).unwrap(),
-        records: vec!["t_half".to_string(), "v_late".to_string()],
-    };
+    let pool = Pool::new(1, build.path(), sg13g2()).unwrap();
+    let job = rc_job("rc_fast", "rc_fast.sp");
 
     let first = pool.run(std::slice::from_ref(&job)).unwrap();
-    let entries: Vec<PathBuf> = fs::read_dir(build.path().join("cache"))
-        .unwrap()
-        .map(|entry| entry.unwrap().path())
-        .collect();
-    assert_eq!(entries.len(), 1);
+    let paths = entries(build.path());
+    assert_eq!(paths.len(), 1);
+    let entry = fs::read_to_string(&paths[0]).unwrap();
+    let key = paths[0].file_stem().unwrap().to_string_lossy().into_owned();
+    let header = entry.lines().next().unwrap().to_string();
     fs::write(
-        &entries[0],
-        "pincap-records 1\nt_half = 6.9e-12\nv_late = garbage\n",
+        &paths[0],
+        sealed(&format!(
+            "{header}\nkey {key}\nt_half = 6.9e-12\nv_late = garbage\n"
+        )),
     )
     .unwrap();
 
@@ -406,8 +590,11 @@ fn pool_simulates_a_garbled_entry_again() {
 
     // an entry that lacks a planned record is simulated again as well
     fs::write(
-        &entries[0],
-        format!("pincap-records 1\nt_half = {:e}\n", first[0]["t_half"]),
+        &paths[0],
+        sealed(&format!(
+            "{header}\nkey {key}\nt_half = {:e}\n",
+            first[0]["t_half"]
+        )),
     )
     .unwrap();
     pool.run(std::slice::from_ref(&job)).unwrap();
@@ -430,4 +617,176 @@ fn pool_simulates_a_garbled_entry_again() {
         }
     );
     assert_eq!(third, first);
+}
+
+#[test]
+fn pool_simulates_cut_edited_and_copied_entries_again() {
+    let _lock = ngspice_lock();
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(1, build.path(), sg13g2()).unwrap();
+    let fast = rc_job("rc_fast", "rc_fast.sp");
+    let slow = rc_job("rc_slow", "rc_slow.sp");
+    let clean = pool.run(&[fast.clone(), slow.clone()]).unwrap();
+    let paths = entries(build.path());
+    assert_eq!(paths.len(), 2);
+    let fast_path = paths
+        .iter()
+        .find(|path| {
+            fs::read_to_string(path)
+                .unwrap()
+                .contains(&format!("t_half = {:e}", clean[0]["t_half"]))
+        })
+        .unwrap()
+        .clone();
+    let slow_path = paths
+        .iter()
+        .find(|path| **path != fast_path)
+        .unwrap()
+        .clone();
+    let entry = fs::read_to_string(&fast_path).unwrap();
+
+    // cut inside the number of a record
+    let value = format!("v_late = {:e}", clean[0]["v_late"]);
+    let position = entry.find(&value).unwrap() + value.len() - 2;
+    fs::write(&fast_path, &entry[..position]).unwrap();
+    assert_eq!(pool.run(std::slice::from_ref(&fast)).unwrap()[0], clean[0]);
+    assert_eq!(
+        pool.stats(),
+        PoolStats {
+            simulated: 3,
+            hits: 0,
+            garbled: 1
+        }
+    );
+
+    // the leading digit of a record changed, still in the writer's format
+    let entry = fs::read_to_string(&fast_path).unwrap();
+    let start = entry.find(&value).unwrap() + "v_late = ".len();
+    let digit = entry.as_bytes()[start];
+    let changed = if digit == b'9' { b'1' } else { digit + 1 };
+    let mut edited = entry.clone().into_bytes();
+    edited[start] = changed;
+    let edited = String::from_utf8(edited).unwrap();
+    let edited_value = edited[start..].split('\n').next().unwrap();
+    assert!(parse_value(edited_value).is_some(), "{edited_value}");
+    fs::write(&fast_path, &edited).unwrap();
+    assert_eq!(pool.run(std::slice::from_ref(&fast)).unwrap()[0], clean[0]);
+    assert_eq!(
+        pool.stats(),
+        PoolStats {
+            simulated: 4,
+            hits: 0,
+            garbled: 2
+        }
+    );
+
+    // the entry of one job copied under the key of the other
+    fs::copy(&fast_path, &slow_path).unwrap();
+    assert_eq!(pool.run(std::slice::from_ref(&slow)).unwrap()[0], clean[1]);
+    assert_eq!(
+        pool.stats(),
+        PoolStats {
+            simulated: 5,
+            hits: 0,
+            garbled: 3
+        }
+    );
+
+    assert_eq!(pool.run(&[fast, slow]).unwrap(), clean);
+    assert_eq!(
+        pool.stats(),
+        PoolStats {
+            simulated: 5,
+            hits: 2,
+            garbled: 3
+        }
+    );
+}
+
+#[test]
+fn another_ngspice_binary_is_simulated_again() {
+    let _lock = ngspice_lock();
+    let build = tempfile::tempdir().unwrap();
+    let job = rc_job("rc_fast", "rc_fast.sp");
+    let pool = Pool::new(1, build.path(), sg13g2()).unwrap();
+    let clean = pool.run(std::slice::from_ref(&job)).unwrap();
+    let real = pool.ngspice().to_path_buf();
+
+    // a wrapper that logs its calls and prints the version line of the real binary
+    let folder = tempfile::tempdir().unwrap();
+    let folder_path = fs::canonicalize(folder.path()).unwrap();
+    let wrapper = folder_path.join("ngspice");
+    let calls = folder_path.join("calls");
+    fs::write(
+        &wrapper,
+        format!(
+            "#!/bin/sh\nprintf '%s\\n' \"$*\" >> '{}'\nexec '{}' \"$@\"\n",
+            calls.display(),
+            real.display()
+        ),
+    )
+    .unwrap();
+    fs::set_permissions(&wrapper, fs::Permissions::from_mode(0o755)).unwrap();
+    let link = folder_path.join("link");
+    fs::create_dir(&link).unwrap();
+    std::os::unix::fs::symlink(&wrapper, link.join("ngspice")).unwrap();
+
+    // PATH is put back before the run, which must still use the wrapper
+    let path = std::env::var_os("PATH").unwrap();
+    let mut folders = vec![link.clone()];
+    folders.extend(std::env::split_paths(&path));
+    std::env::set_var("PATH", std::env::join_paths(folders).unwrap());
+    let wrapped = Pool::new(1, build.path(), sg13g2());
+    std::env::set_var("PATH", &path);
+    let wrapped = wrapped.unwrap();
+    assert_eq!(wrapped.ngspice(), wrapper);
+
+    assert_eq!(wrapped.run(std::slice::from_ref(&job)).unwrap(), clean);
+    assert_eq!(
+        wrapped.stats(),
+        PoolStats {
+            simulated: 1,
+            hits: 0,
+            garbled: 0
+        }
+    );
+    assert_eq!(fs::read_to_string(&calls).unwrap(), "-v\n-b rc_fast.sp\n");
+    assert_eq!(entries(build.path()).len(), 2);
+
+    // the real binary still finds its own entry
+    let again = Pool::new(1, build.path(), sg13g2()).unwrap();
+    assert_eq!(again.ngspice(), real);
+    assert_eq!(again.run(std::slice::from_ref(&job)).unwrap(), clean);
+    assert_eq!(
+        again.stats(),
+        PoolStats {
+            simulated: 0,
+            hits: 1,
+            garbled: 0
+        }
+    );
+}
+
+#[test]
+fn missing_ngspice_is_an_error_that_names_it() {
+    let _lock = ngspice_lock();
+    let build = tempfile::tempdir().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+
+    // a file without the executable bit is passed over
+    let plain = folder.path().join("ngspice");
+    fs::write(&plain, "#!/bin/sh\n").unwrap();
+    fs::set_permissions(&plain, fs::Permissions::from_mode(0o644)).unwrap();
+
+    let path = std::env::var_os("PATH").unwrap();
+    std::env::set_var("PATH", folder.path());
+    let outcome = Pool::new(1, build.path(), sg13g2());
+    std::env::set_var("PATH", &path);
+
+    let error = format!("{:#}", outcome.err().expect("a pool without ngspice"));
+    assert!(error.contains("ngspice"), "{error}");
+    assert!(
+        error.contains(&folder.path().display().to_string()),
+        "{error}"
+    );
 }

@@ -23,6 +23,12 @@ fn a_missing_pdk_root_folder_fails() {
 }
 
 #[test]
+fn a_relative_pdk_root_fails_at_once() {
+    let error = Kit::open(Path::new("opt/pdk"), KIT_NAME).unwrap_err().to_string();
+    assert!(error.contains("opt/pdk") && error.contains("absolute"), "{error}");
+}
+
+#[test]
 fn the_corner_section_is_found_without_regard_to_case() {
     let text = std::fs::read_to_string("tests/cases/kit/corner_upper.lib").unwrap();
     assert!(has_section(&text, "mos_tt"));
@@ -61,8 +67,9 @@ fn cells_come_from_the_kit_netlist_and_lef() {
     let xn1 = buffer.transistors.iter().find(|device| device.name == "XN1").unwrap();
     assert!((xn1.width.unwrap() - 5.92e-6).abs() < 1e-15);
     assert!((kit.area("sg13g2_nor3_2").unwrap() - 16.3296).abs() < 1e-9);
-    assert!(kit.cell("sg13g2_nothere_1").is_err());
-    assert!(kit.area("sg13g2_nothere_1").is_err());
+    for error in [kit.cell("sg13g2_nothere_1").unwrap_err(), kit.area("sg13g2_nothere_1").unwrap_err()] {
+        assert!(error.to_string().contains("\"sg13g2_nothere_1\""), "{error}");
+    }
 }
 
 #[test]

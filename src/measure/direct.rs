@@ -413,30 +413,11 @@ pub fn verify(
     let cell_index = |name: &str| cells.iter().position(|cell| cell.name() == name).ok_or_else(|| anyhow!("cell {name} is not characterised"));
 
     // Liberty rise and fall capacitance against the mean over every side state
-    let mut written_values = Vec::new();
+    let (written_values, attribute_misses) = written_capacitances(written, &units)?;
     let mut state_pins = Vec::new();
-    let mut written_cells = 0;
-    for cell in written.groups_of("cell") {
-        written_cells += 1;
-        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
-        let index = cell_index(name)?;
-        for pin in cell.groups_of("pin") {
-            if pin.simple("direction").map(|value| value.as_str()) != Some("input") {
-                continue;
-            }
-            let pin_name = pin.name().ok_or_else(|| anyhow!("{name}: a pin has no name"))?.to_string();
-            for (attribute, edge) in [("rise_capacitance", Edge::Rise), ("fall_capacitance", Edge::Fall)] {
-                let value = pin
-                    .simple(attribute)
-                    .and_then(|value| value.as_f64())
-                    .ok_or_else(|| anyhow!("{name} {pin_name} has no {attribute}"))?;
-                written_values.push((name.to_string(), pin_name.clone(), attribute, value * units.capacitance));
-                state_pins.push((index, pin_name.clone(), edge));
-            }
-        }
-    }
-    if written_cells == 0 {
-        bail!("the written library holds no cells");
+    for (cell, pin, attribute, _) in &written_values {
+        let edge = if *attribute == "rise_capacitance" { Edge::Rise } else { Edge::Fall };
+        state_pins.push((cell_index(cell)?, pin.clone(), edge));
     }
     let state_rows = sweep::rows_from_csv(&models.states_csv)?;
 
@@ -645,8 +626,12 @@ pub fn verify(
 
     let misses: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.ratio() > 1.0).collect();
     let median_passes = shipped_median <= SHIPPED_MEDIAN;
-    let passed = misses.is_empty() && median_passes;
+    let passed = misses.is_empty() && median_passes && attribute_misses.is_empty();
     writeln!(report)?;
+    writeln!(report, "capacitance against the mean of rise_capacitance and fall_capacitance: {} pins, {} off", written_values.len() / 2, attribute_misses.len())?;
+    for miss in &attribute_misses {
+        writeln!(report, "MISS {miss}")?;
+    }
     for miss in &misses {
         writeln!(report, "MISS {} {}: model {:.4} fF, direct {:.4} fF ({:+.2} %)", miss.quantity, miss.item, miss.model * 1e15, miss.direct * 1e15, miss.error_percent())?;
     }
@@ -655,6 +640,51 @@ pub fn verify(
     }
     writeln!(report, "{}", if passed { "verify PASS" } else { "verify FAIL" })?;
     Ok(Verdict { comparisons, shipped_median, report, passed })
+}
+
+/// The written rise and fall capacitance of every input pin (cell, pin, attribute, farads), and
+/// the pins whose `capacitance` is not the mean of the two.
+pub fn written_capacitances(written: &Group, units: &Units) -> Result<(Vec<(String, String, &'static str, f64)>, Vec<String>)> {
+    let mut values = Vec::new();
+    let mut misses = Vec::new();
+    let mut cells = 0;
+    for cell in written.groups_of("cell") {
+        cells += 1;
+        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
+        for pin in cell.groups_of("pin") {
+            if pin.simple("direction").map(|value| value.as_str()) != Some("input") {
+                continue;
+            }
+            let pin_name = pin.name().ok_or_else(|| anyhow!("cell {name:?}: a pin has no name"))?.to_string();
+            let attribute = |attribute: &str| -> Result<f64> {
+                pin.simple(attribute).and_then(|value| value.as_f64()).ok_or_else(|| anyhow!("cell {name:?} pin {pin_name} has no {attribute}"))
+            };
+            let (rise, fall, capacitance) = (attribute("rise_capacitance")?, attribute("fall_capacitance")?, attribute("capacitance")?);
+            values.push((name.to_string(), pin_name.clone(), "rise_capacitance", rise * units.capacitance));
+            values.push((name.to_string(), pin_name.clone(), "fall_capacitance", fall * units.capacitance));
+            if let Err(why) = capacitance_matches(rise, fall, capacitance) {
+                misses.push(format!("{name}/{pin_name} capacitance: {why}"));
+            }
+        }
+    }
+    if cells == 0 {
+        bail!("the written library holds no cells");
+    }
+    Ok((values, misses))
+}
+
+/// A pin's written `capacitance` must be the mean of its written rise and fall values, to one
+/// unit in the sixth significant figure, the last one the writer keeps.
+pub fn capacitance_matches(rise: f64, fall: f64, capacitance: f64) -> std::result::Result<(), String> {
+    let mean = 0.5 * (rise + fall);
+    if !(mean > 0.0) {
+        return Err(format!("rise {rise} and fall {fall} have no positive mean"));
+    }
+    let unit = 10f64.powi(mean.log10().floor() as i32 - 5);
+    if (capacitance - mean).abs() > unit * (1.0 + 1e-9) {
+        return Err(format!("{capacitance} is not the mean {mean} of rise {rise} and fall {fall}"));
+    }
+    Ok(())
 }
 
 /// An unseen bias must lie inside the curve, on none of its points and on no point that
@@ -683,6 +713,40 @@ mod tests {
 
     fn comparison(item: &str, model: f64, direct: f64) -> Comparison {
         Comparison { quantity: "c_ramp".to_string(), item: item.to_string(), model, direct }
+    }
+
+    #[test]
+    fn the_capacitance_attribute_is_the_mean_to_the_written_digits() {
+        // as written for sg13g2_inv_1 A, whose mean is 0.003030905 pF
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.00303091).is_ok());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.0030309).is_ok());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.00303092).is_err());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.0030308).is_err());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.0303091).is_err());
+        assert!(capacitance_matches(0.0, 0.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_capacitance_ten_times_the_mean_is_a_miss_and_a_missing_one_fails() {
+        let text = include_str!("../../liberty/zante_pincap_typ_1p20V_25C.lib");
+        let read = |text: &str| {
+            let library = crate::liberty::parse_liberty(text).unwrap();
+            let units = Units::from_header(&library).unwrap();
+            written_capacitances(&library, &units)
+        };
+        let (values, misses) = read(text).unwrap();
+        assert!(values.len() >= 2 && misses.is_empty(), "{misses:?}");
+
+        let tenfold = text.replacen("capacitance : 0.00303091 ;", "capacitance : 0.0303091 ;", 1);
+        assert_ne!(tenfold, text);
+        let (_, misses) = read(&tenfold).unwrap();
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].starts_with("sg13g2_inv_1/A capacitance"), "{misses:?}");
+
+        let missing = text.replacen("      capacitance : 0.00303091 ;\n", "", 1);
+        assert_ne!(missing, text);
+        let message = read(&missing).unwrap_err().to_string();
+        assert!(message.contains("\"sg13g2_inv_1\" pin A has no capacitance"), "{message}");
     }
 
     #[test]

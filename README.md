@@ -18,20 +18,32 @@ is meant to build stands in `signoff/pending` with its reason.
 
 ## Commands
 
+On a fresh machine with Rust, ngspice, OpenSTA (`sta`), Yosys and `signoff` installed, and
+`PDK_ROOT` set to the absolute path of the folder that holds `ihp-sg13g2` (`/opt/pdk` here), two
+commands do everything:
+
+| command | what it does |
+|---|---|
+| `cargo run --release --locked -- characterise` | the main job: builds `pincap` and characterises the whole library |
+| `cargo test --release --locked` | the tests |
+
+A relative `PDK_ROOT` is refused at start, because ngspice runs in worker folders of its own.
 The kit is taken from `$PDK_ROOT/ihp-sg13g2`. The tool sets `PDK=ihp-sg13g2` for every ngspice
 process, whatever the caller's environment holds.
 
 | command | what it does |
 |---|---|
-| `cargo build --release --locked` | builds the `pincap` binary |
-| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`, about 47 minutes on 2 cores, `--sample` for the six cells CI builds) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
+| `cargo build --release --locked` | builds the `pincap` binary alone |
+| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`, 47 minutes on 2 cores at c6fddc7 and longer since the C_ramp tables are refined, `--sample` for the six cells CI builds) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
 
 Simulation results are cached in `build/cache`, so a second `characterise` with unchanged decks
-and models takes seconds.
+and models takes seconds. `--cells A,B` characterises chosen cells into `build/cells/A+B/`,
+never over the whole library. One run may use a build folder at a time, `--jobs` may not exceed
+the cores, and Ctrl-C ends the ngspice runs before pincap exits.
 
 ## Sign-off
 
