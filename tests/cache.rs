@@ -116,6 +116,11 @@ impl TestKit {
     }
 }
 
+// a cache with no kit, for entry tests that compute no key
+fn bare_cache(dir: &Path) -> Cache {
+    Cache::new(dir.to_path_buf(), String::new(), String::new(), Vec::new(), Vec::new(), PathBuf::new(), String::new())
+}
+
 const TT_DECK: &str = "diode corner test\n.lib corner.lib tt\nd1 a 0 dleaf\n.end\n";
 
 #[test]
@@ -375,15 +380,7 @@ fn put_then_get_round_trips_exactly() {
 #[test]
 fn put_refuses_what_it_cannot_store() {
     let store = tempfile::tempdir().unwrap();
-    let cache = Cache::new(
-        store.path().to_path_buf(),
-        String::new(),
-        String::new(),
-        Vec::new(),
-        Vec::new(),
-        PathBuf::new(),
-        String::new(),
-    );
+    let cache = bare_cache(store.path());
     let key = "ab".repeat(32);
     for (name, value) in [
         ("d_0", f64::NAN),
@@ -438,15 +435,7 @@ fn strict_numbers() {
 #[test]
 fn garbled_entries_read_as_garbled() {
     let store = tempfile::tempdir().unwrap();
-    let cache = Cache::new(
-        store.path().to_path_buf(),
-        String::new(),
-        String::new(),
-        Vec::new(),
-        Vec::new(),
-        PathBuf::new(),
-        String::new(),
-    );
+    let cache = bare_cache(store.path());
     let key = "cd".repeat(32);
     let path = store.path().join(format!("{key}.rec"));
     cache
@@ -500,15 +489,7 @@ fn garbled_entries_read_as_garbled() {
 #[test]
 fn cut_edited_and_copied_entries_read_as_garbled() {
     let store = tempfile::tempdir().unwrap();
-    let cache = Cache::new(
-        store.path().to_path_buf(),
-        String::new(),
-        String::new(),
-        Vec::new(),
-        Vec::new(),
-        PathBuf::new(),
-        String::new(),
-    );
+    let cache = bare_cache(store.path());
     let key = "ef".repeat(32);
     let path = store.path().join(format!("{key}.rec"));
     let records = Records::from([
