@@ -54,7 +54,8 @@ First review
      - The bias-dependence rule fired on every single-state pin.
      - medium
      - Rule on the clamped C-V span and the shipped value's place in it.
-     - not built yet (``zante:findings``)
+     - ``bias_dependence_on_both_sides_of_its_thresholds`` in ``src/findings.rs``; no pin of
+       the CI sample fires it (``reports/findings.txt``)
    * - 6
      - ebufn_2 TE_B is not in the function "A", so its sense cannot come from the function.
      - low
@@ -149,7 +150,8 @@ Second review
      - Name Miller only where the shipped value matches C_held or C_total within the bound and
        the measured value does not match that same one; a grossly wrong shipped value gives
        none known.
-     - not built yet (``zante:findings``)
+     - ``miller_where_shipped_matches_a_settled_value_on_both_sides_of_the_bound`` and
+       ``a_grossly_wrong_shipped_value_gives_none_known`` in ``src/findings.rs``
 
 Found in runs
 -------------

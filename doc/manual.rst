@@ -531,6 +531,69 @@ sg13g2_mux4_1 is outside the CI sample, so its unseen points are in a file of th
 the full run reads as well (``pincap verify --points tests/cases/unseen_points.toml --points
 tests/cases/unseen_points_mux4.toml``).
 
+Findings report
+---------------
+
+``pincap findings`` reads a build that ``pincap verify`` has checked and prints one line per input
+pin of every written cell, and writes it to ``build/reports/findings_CORNER.txt`` with two SVG
+histograms beside it. ``pincap characterise`` writes the same report at its end, before any
+direct run, and says so in it. ``pincap findings`` fails where the verify comparisons
+(``build/reports/verify_CORNER.csv``) are missing or older than the library. The first line
+names the command and the commit that made the report. ``reports/findings.txt`` is the report
+of the CI sample, committed with the run named in its first line.
+
+=============  ==================================================================================
+column         contents
+=============  ==================================================================================
+shipped        ``rise_capacitance`` and ``fall_capacitance`` of the shipped Liberty
+measured       mean C_ramp at the reference point over every side state, rise and fall, and
+               C_held, C_total and the Miller part, each the mean over every state and edge
+sta            the load OpenSTA puts on a net for a rising and a falling edge, in min and max
+               analysis, from ``sta/pin_load.tcl`` on a one-gate probe design, with the shipped
+               library and with the written one
+error          (shipped - measured) / measured, rise and fall
+cause          the causes below that apply, in the order Miller part, rise/fall asymmetry,
+               bias dependence, or none known
+action         the first cause's action, or with none known: keep the shipped value within the
+               bound on both edges, prefer the measured value within 25 percent, and replace
+               it beyond
+C-V plot       the plot of the pin's first table state in ``build/models/CORNER/cv/``
+=============  ==================================================================================
+
+The bound is 5 percent or 0.05 fF, the larger.
+
+=====================  ========================================================================
+cause                  rule
+=====================  ========================================================================
+Miller part            C_total - C_held exceeds the bound of C_total and 10 percent of C_held,
+                       and the mean of the shipped rise and fall lies within the bound of C_held
+                       or of C_total while the measured mean does not lie within the bound of
+                       that same one; a shipped value far from both (a third of C_held, three
+                       times C_total) gives none known
+rise/fall asymmetry    measured rise and fall differ by more than the bound of their mean, and
+                       the shipped pair differs by less than half as much or the other way
+bias dependence        on either edge the clamped C-V curves of the pin's table states span
+                       more than 20 percent of their mean over the swing, and the shipped value
+                       lies inside that span but outside the measured C_ramp range (states and
+                       tables) widened by the bound
+=====================  ========================================================================
+
+A pin whose shipped error exceeds 25 percent on either edge, and a pin whose C-V plot is missing,
+ends the report in a list of misses. A pin whose own model missed any direct run of
+``pincap verify`` is left out of the findings, written to ``build/reports/findings_left_out.txt``
+with its worst comparison, and must stand in ``signoff/pending``; CI checks that it does.
+
+The histograms count the shipped error of each pin and edge, with bin edges at -100, -50, -25,
+-10, -5, 0, 5, 10, 25, 50 and 100 percent, and the error of every comparison of
+``pincap verify`` except the Miller parts (differences near zero), with bin edges at -5, -2, -1,
+-0.5, 0, 0.5, 1, 2 and 5 percent. A bin holds values from its lower edge up to its upper one; a
+value on an edge counts in the bin above it, and values below the first edge and from the last
+edge up have bins of their own. The report prints both as text.
+
+The shipped library carries ``rise_capacitance_range`` and ``fall_capacitance_range`` on every
+pin, so OpenSTA loads its nets with the range ends (see Capacitance), and the report names each
+pin where the loads differ from the shipped rise and fall values.
+
 Planted faults
 --------------
 

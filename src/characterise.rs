@@ -5,6 +5,7 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::findings;
 use crate::kit::{Corner, Kit};
 use crate::logic::{when_cover, Sense, State};
 use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
@@ -239,6 +240,9 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let report = report(&corner, &reference, &cells, &measured, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
     let reports = options.output.join("reports");
     write_file(&reports.join(format!("characterise_{}.txt", corner.name)), &report)?;
+
+    // findings before any direct run
+    findings::run(&options.output, &corner.name, &kit.shipped_liberty(&corner.name), None, &findings::made_by("pincap characterise"))?;
     Ok(Summary { library, report, misses })
 }
 

@@ -1,6 +1,7 @@
 pub mod cache;
 pub mod characterise;
 pub mod deck;
+pub mod findings;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

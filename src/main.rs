@@ -7,6 +7,7 @@ use anyhow::{anyhow, Context, Result};
 use clap::{Parser, Subcommand};
 
 use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, start_axes, Options, CORNER};
+use pincap::findings;
 use pincap::kit::Kit;
 use pincap::liberty::parse_liberty;
 use pincap::measure::direct::{self, Models, UnseenPoints};
@@ -52,6 +53,13 @@ enum Command {
         /// Length in um
         #[arg(long)]
         length: f64,
+    },
+    /// Report, pin by pin, how the shipped capacitances compare with the measured ones, after pincap verify
+    Findings {
+        #[arg(long, default_value = CORNER)]
+        corner: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
     },
     /// Compare the written capacitances with direct ngspice runs and the shipped library
     Verify {
@@ -121,6 +129,24 @@ fn run(cli: Cli) -> Result<bool> {
             say(&text)?;
             Ok(true)
         }
+        Command::Findings { corner, build } => {
+            let _lock = start(1, &build)?;
+            let corner = kit.corner(&corner)?;
+            let library = library_path(&build, &corner.name);
+            let comparisons_path = build.join("reports").join(format!("verify_{}.csv", corner.name));
+            let modified = |path: &std::path::Path| fs::metadata(path).and_then(|metadata| metadata.modified()).with_context(|| format!("cannot read {}", path.display()));
+            if !comparisons_path.is_file() {
+                return Err(anyhow!("{} is missing: run pincap verify on this build first", comparisons_path.display()));
+            }
+            if modified(&comparisons_path)? < modified(&library)? {
+                return Err(anyhow!("{} is older than {}: run pincap verify on this build first", comparisons_path.display(), library.display()));
+            }
+            let text = fs::read_to_string(&comparisons_path).with_context(|| format!("cannot read {}", comparisons_path.display()))?;
+            let comparisons = direct::comparisons_from_csv(&text).with_context(|| format!("{}", comparisons_path.display()))?;
+            let found = findings::run(&build, &corner.name, &kit.shipped_liberty(&corner.name), Some(&comparisons), &findings::made_by("pincap findings"))?;
+            say(&found.report)?;
+            Ok(true)
+        }
         Command::Verify { jobs, corner, build, points } => {
             let _lock = start(jobs, &build)?;
             let corner = kit.corner(&corner)?;
@@ -151,6 +177,7 @@ fn run(cli: Cli) -> Result<bool> {
             let start = start_axes(&cells, &shipped)?;
             let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen, &start)?;
             write_file(&build.join("reports").join(format!("verify_{}.txt", corner.name)), &verdict.report)?;
+            write_file(&build.join("reports").join(format!("verify_{}.csv", corner.name)), direct::comparisons_csv(&verdict.comparisons))?;
             say(&verdict.report)?;
             Ok(verdict.passed)
         }

@@ -46,9 +46,58 @@ pub fn curves_svg(path: &Path, title: &str, x_label: &str, x: &[f64], curves: &[
     write_file(path, svg)
 }
 
+/// Draws counts per labelled bin as a bar chart in an SVG file.
+pub fn histogram_svg(path: &Path, title: &str, x_label: &str, labels: &[String], counts: &[usize]) -> Result<()> {
+    if labels.is_empty() || labels.len() != counts.len() {
+        bail!("{}: a histogram needs one count a bin", path.display());
+    }
+    let failed = |error: &dyn std::fmt::Display| anyhow!("cannot draw {}: {error}", path.display());
+    let greatest = counts.iter().copied().max().unwrap_or(0).max(1) as u32;
+    let mut svg = String::new();
+    {
+        let root = SVGBackend::with_string(&mut svg, (720, 440)).into_drawing_area();
+        root.fill(&WHITE).map_err(|error| failed(&error))?;
+        let mut chart = ChartBuilder::on(&root)
+            .caption(title, ("sans-serif", 16))
+            .margin(12)
+            .x_label_area_size(60)
+            .y_label_area_size(48)
+            .build_cartesian_2d((0..labels.len()).into_segmented(), 0u32..greatest + 1)
+            .map_err(|error| failed(&error))?;
+        chart
+            .configure_mesh()
+            .disable_x_mesh()
+            .x_labels(labels.len())
+            .x_label_formatter(&|value| match value {
+                SegmentValue::CenterOf(index) => labels.get(*index).cloned().unwrap_or_default(),
+                _ => String::new(),
+            })
+            .x_desc(x_label)
+            .y_desc("count")
+            .draw()
+            .map_err(|error| failed(&error))?;
+        chart
+            .draw_series(Histogram::vertical(&chart).style(COLOURS[0].filled()).margin(4).data(counts.iter().enumerate().map(|(index, count)| (index, *count as u32))))
+            .map_err(|error| failed(&error))?;
+        root.present().map_err(|error| failed(&error))?;
+    }
+    write_file(path, svg)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_histogram_is_written_and_a_count_short_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("error.svg");
+        let labels = vec!["< -5".to_string(), "[-5, 0)".to_string(), ">= 0".to_string()];
+        histogram_svg(&path, "shipped error", "percent", &labels, &[1, 4, 2]).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("<svg") && text.contains("shipped error") && text.contains("[-5, 0)"));
+        assert!(histogram_svg(&path, "t", "x", &labels, &[1, 2]).is_err());
+    }
 
     #[test]
     fn a_plot_is_written_with_its_legend() {

@@ -1,0 +1,686 @@
+use std::collections::BTreeSet;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::liberty::writer::Units;
+use crate::liberty::Group;
+use crate::measure::cv::{self, Curve};
+use crate::measure::direct::{parse_state, Comparison};
+use crate::measure::sweep::StateRow;
+use crate::measure::{state_code, Edge};
+
+/// The specification's bound on capacitance: 5 percent or 0.05 fF, the larger.
+pub fn bound(value: f64) -> f64 {
+    (0.05 * value.abs()).max(0.05e-15)
+}
+
+/// A shipped value further than this from the measured one is listed at the end of the report.
+pub const SHIPPED_LIMIT: f64 = 0.25;
+/// The Miller part must also exceed this share of C_held to be a cause.
+pub const MILLER_SHARE: f64 = 0.10;
+/// A clamped C-V curve whose span exceeds this share of its mean is bias dependent.
+pub const BIAS_SPAN: f64 = 0.20;
+
+/// Fixed bin edges of the two histograms, in percent. A value on an edge counts in the bin
+/// that starts there; values below the first edge and from the last edge up have bins of their
+/// own.
+pub const SHIPPED_EDGES: [f64; 11] = [-100.0, -50.0, -25.0, -10.0, -5.0, 0.0, 5.0, 10.0, 25.0, 50.0, 100.0];
+pub const MODEL_EDGES: [f64; 9] = [-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0];
+
+/// What is known of one pin, in farads; index 0 is the rising edge, 1 the falling one.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinValues {
+    pub shipped: [f64; 2],
+    pub measured: [f64; 2],
+    pub held: f64,
+    pub total: f64,
+    /// Least and greatest C_ramp over the side states and the tables, per edge.
+    pub ramp_range: [(f64, f64); 2],
+    /// Least, greatest and mean over the swing of the clamped C-V curves, per edge.
+    pub cv: [(f64, f64, f64); 2],
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Cause {
+    Miller,
+    Asymmetry,
+    Bias,
+}
+
+impl Cause {
+    pub fn name(self) -> &'static str {
+        match self {
+            Cause::Miller => "Miller part",
+            Cause::Asymmetry => "rise/fall asymmetry",
+            Cause::Bias => "bias dependence",
+        }
+    }
+
+    pub fn action(self) -> &'static str {
+        match self {
+            Cause::Miller => "use the measured rise and fall; the shipped value is a settled charge",
+            Cause::Asymmetry => "use the measured rise and fall, one value per edge",
+            Cause::Bias => "use the measured value; the shipped one fits one bias, not an edge",
+        }
+    }
+}
+
+fn mean(pair: [f64; 2]) -> f64 {
+    0.5 * (pair[0] + pair[1])
+}
+
+fn within(value: f64, reference: f64) -> bool {
+    (value - reference).abs() <= bound(reference)
+}
+
+/// The Miller part is a cause where it is larger than the bound of C_total and a tenth of
+/// C_held, and the shipped mean matches C_held or C_total while the measured mean does not
+/// match that same one.
+pub fn miller(values: &PinValues) -> bool {
+    let part = values.total - values.held;
+    if !(part > bound(values.total) && part > MILLER_SHARE * values.held) {
+        return false;
+    }
+    let (shipped, measured) = (mean(values.shipped), mean(values.measured));
+    [values.held, values.total].iter().any(|settled| within(shipped, *settled) && !within(measured, *settled))
+}
+
+/// Rise and fall differ beyond the bound, and the shipped pair differs by less than half as
+/// much or the other way round.
+pub fn asymmetry(values: &PinValues) -> bool {
+    let measured = values.measured[0] - values.measured[1];
+    let shipped = values.shipped[0] - values.shipped[1];
+    if measured.abs() <= bound(mean(values.measured)) {
+        return false;
+    }
+    shipped.abs() < 0.5 * measured.abs() || shipped * measured < 0.0
+}
+
+/// On either edge the clamped C-V curve spans more than a fifth of its mean, and the shipped
+/// value lies inside that span but outside the measured C_ramp range widened by the bound.
+pub fn bias(values: &PinValues) -> bool {
+    (0..2).any(|edge| {
+        let (least, greatest, curve_mean) = values.cv[edge];
+        let (low, high) = values.ramp_range[edge];
+        let shipped = values.shipped[edge];
+        greatest - least > BIAS_SPAN * curve_mean
+            && shipped >= least
+            && shipped <= greatest
+            && (shipped < low - bound(low) || shipped > high + bound(high))
+    })
+}
+
+/// Every cause that applies, in the fixed order Miller part, asymmetry, bias dependence.
+pub fn causes(values: &PinValues) -> Vec<Cause> {
+    let mut found = Vec::new();
+    for (cause, applies) in [(Cause::Miller, miller(values)), (Cause::Asymmetry, asymmetry(values)), (Cause::Bias, bias(values))] {
+        if applies {
+            found.push(cause);
+        }
+    }
+    found
+}
+
+/// (shipped - measured) / measured of each edge.
+pub fn errors(values: &PinValues) -> [f64; 2] {
+    [0, 1].map(|edge| (values.shipped[edge] - values.measured[edge]) / values.measured[edge])
+}
+
+/// The first cause's action, or with none known an action by the larger error: within the
+/// bound, within the limit of the median, or beyond it.
+pub fn action(values: &PinValues, found: &[Cause]) -> &'static str {
+    let within = |limit: &dyn Fn(usize) -> f64| (0..2).all(|edge| (values.shipped[edge] - values.measured[edge]).abs() <= limit(edge));
+    match found.first() {
+        Some(cause) => cause.action(),
+        None if within(&|edge| bound(values.measured[edge])) => "keep the shipped value",
+        None if within(&|edge| SHIPPED_LIMIT * values.measured[edge]) => "prefer the measured value",
+        None => "replace with the measured value",
+    }
+}
+
+/// Counts per bin: below the first edge, each interval [edge, next), and from the last edge up.
+pub fn histogram(edges: &[f64], values: &[f64]) -> Vec<usize> {
+    let mut counts = vec![0; edges.len() + 1];
+    for value in values {
+        let bin = edges.iter().take_while(|edge| *value >= **edge).count();
+        counts[bin] += 1;
+    }
+    counts
+}
+
+pub fn bin_labels(edges: &[f64]) -> Vec<String> {
+    let mut labels = vec![format!("< {}", edges[0])];
+    for pair in edges.windows(2) {
+        labels.push(format!("[{}, {})", pair[0], pair[1]));
+    }
+    labels.push(format!(">= {}", edges[edges.len() - 1]));
+    labels
+}
+
+fn histogram_text(out: &mut String, title: &str, edges: &[f64], values: &[f64]) -> Result<()> {
+    let counts = histogram(edges, values);
+    let scale = counts.iter().copied().max().unwrap_or(0).div_ceil(60).max(1);
+    writeln!(out, "{title} ({} values, # = {scale})", values.len())?;
+    for (label, count) in bin_labels(edges).iter().zip(counts) {
+        writeln!(out, "  {label:>16} {count:>4} {}", "#".repeat(count.div_ceil(scale)))?;
+    }
+    Ok(())
+}
+
+/// The loads OpenSTA puts on a net driving one pin: rise min, rise max, fall min, fall max, in
+/// the library's capacitance unit.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct StaLoads(pub [f64; 4]);
+
+/// Runs sta/pin_load.tcl on one pin of a library.
+pub fn sta_loads(script: &Path, library: &Path, cell: &str, pin: &str, work: &Path) -> Result<StaLoads> {
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(script)
+        .env("LIB", library)
+        .env("CELL", cell)
+        .env("PIN", pin)
+        .env("WORK_DIR", work)
+        .output()
+        .context("cannot run sta (OpenSTA)")?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    if !output.status.success() {
+        bail!("{} failed on {cell:?} {pin} of {}: {}", script.display(), library.display(), text.trim());
+    }
+    parse_loads(&text).with_context(|| format!("{} on {cell:?} {pin} of {}", script.display(), library.display()))
+}
+
+pub fn parse_loads(text: &str) -> Result<StaLoads> {
+    let mut loads = [f64::NAN; 4];
+    for (index, key) in ["load rise min", "load rise max", "load fall min", "load fall max"].iter().enumerate() {
+        let line = text
+            .lines()
+            .find_map(|line| line.strip_prefix(key).and_then(|rest| rest.strip_prefix(" = ")))
+            .ok_or_else(|| anyhow!("no line {key:?}"))?;
+        loads[index] = line.trim().parse().map_err(|_| anyhow!("{key}: {line:?} is not a number"))?;
+    }
+    Ok(StaLoads(loads))
+}
+
+/// What `pincap findings` reads.
+pub struct Inputs<'a> {
+    pub corner: &'a str,
+    pub written: &'a Group,
+    pub written_path: &'a Path,
+    pub shipped: &'a Group,
+    pub shipped_path: &'a Path,
+    pub states: &'a [StateRow],
+    pub capacitance_csv: &'a str,
+    pub cv_csv: &'a str,
+    pub plots: &'a Path,
+    /// Comparisons of `pincap verify`, or None before it has run.
+    pub verify: Option<&'a [Comparison]>,
+    pub script: &'a Path,
+    pub work: &'a Path,
+    pub made_by: &'a str,
+}
+
+pub struct Findings {
+    pub report: String,
+    /// Keys and reasons of pins left out because their own model failed its direct runs.
+    pub left_out: Vec<String>,
+    pub shipped_errors: Vec<f64>,
+    pub model_errors: Vec<f64>,
+}
+
+/// Measured values of one pin from states.csv, capacitance.csv and cv.csv.
+fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) -> Result<(PinValues, Vec<String>)> {
+    let rows: Vec<&StateRow> = inputs.states.iter().filter(|row| row.cell == cell && row.pin == pin).collect();
+    let mut measured = [0.0; 2];
+    let mut ramp_range = [(f64::INFINITY, f64::NEG_INFINITY); 2];
+    for (index, edge) in [Edge::Rise, Edge::Fall].iter().enumerate() {
+        let edge_rows: Vec<&&StateRow> = rows.iter().filter(|row| row.edge == *edge).collect();
+        if edge_rows.is_empty() {
+            bail!("states.csv has no {} row for {cell:?} {pin}", edge.name());
+        }
+        measured[index] = edge_rows.iter().map(|row| row.ramp).sum::<f64>() / edge_rows.len() as f64;
+        for row in &edge_rows {
+            ramp_range[index] = (ramp_range[index].0.min(row.ramp), ramp_range[index].1.max(row.ramp));
+        }
+    }
+    let count = rows.len() as f64;
+    let held = rows.iter().map(|row| row.held).sum::<f64>() / count;
+    let total = rows.iter().map(|row| row.total).sum::<f64>() / count;
+
+    // C_ramp tables widen the range
+    for (line_number, line) in inputs.capacitance_csv.lines().enumerate().skip(1) {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            bail!("capacitance.csv line {}: {} fields", line_number + 1, fields.len());
+        }
+        if fields[0] != cell || fields[1] != pin {
+            continue;
+        }
+        let index = match Edge::parse(fields[2])? {
+            Edge::Rise => 0,
+            Edge::Fall => 1,
+        };
+        let value: f64 = fields[6].parse().map_err(|_| anyhow!("capacitance.csv line {}: {:?} is not a number", line_number + 1, fields[6]))?;
+        let value = value * 1e-15;
+        ramp_range[index] = (ramp_range[index].0.min(value), ramp_range[index].1.max(value));
+    }
+
+    // clamped C-V curves of every table state of the pin
+    let mut cv = [(f64::INFINITY, f64::NEG_INFINITY, 0.0); 2];
+    let mut plots = Vec::new();
+    let curves: Vec<(String, String, String)> = cv::curves_in_csv(inputs.cv_csv)?.into_iter().filter(|(c, p, _)| c == cell && p == pin).collect();
+    if curves.is_empty() {
+        bail!("cv.csv has no curve for {cell:?} {pin}");
+    }
+    for (index, edge) in [Edge::Rise, Edge::Fall].iter().enumerate() {
+        let mut means = Vec::new();
+        for (_, _, state) in &curves {
+            let (biases, values) = cv::curve_from_csv(inputs.cv_csv, cell, pin, state, Curve::clamped(*edge))?;
+            for value in &values {
+                cv[index].0 = cv[index].0.min(*value);
+                cv[index].1 = cv[index].1.max(*value);
+            }
+            means.push(cv::mean_over_swing(&biases, &values)?);
+        }
+        cv[index].2 = means.iter().sum::<f64>() / means.len() as f64;
+    }
+    for (_, _, state) in &curves {
+        plots.push(format!("{cell}_{pin}_{}.svg", state_code(&parse_state(state)?)));
+    }
+    Ok((PinValues { shipped, measured, held, total, ramp_range, cv }, plots))
+}
+
+pub fn findings(inputs: &Inputs) -> Result<Findings> {
+    let written_units = Units::from_header(inputs.written)?;
+    let shipped_units = Units::from_header(inputs.shipped)?;
+
+    // pins whose own model missed a direct run
+    let mut failed: BTreeSet<String> = BTreeSet::new();
+    let mut model_errors = Vec::new();
+    if let Some(comparisons) = inputs.verify {
+        for comparison in comparisons {
+            let pin = comparison.item.split('/').take(2).collect::<Vec<_>>().join("/");
+            if comparison.ratio() > 1.0 {
+                failed.insert(pin);
+            }
+            if !comparison.quantity.starts_with("miller") {
+                model_errors.push(comparison.error_percent());
+            }
+        }
+    }
+
+    let mut out = String::new();
+    writeln!(out, "{}", inputs.made_by)?;
+    writeln!(out, "pincap findings at {}: the shipped sg13g2_stdcell input capacitances against this project's measurements", inputs.corner)?;
+    writeln!(out, "error is (shipped - measured) / measured; bound 5 percent or 0.05 fF; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis")?;
+    if inputs.verify.is_none() {
+        writeln!(out, "direct runs: none read, because pincap verify has not run on this build; no pin is left out for its direct runs and the model histogram is empty")?;
+    }
+    writeln!(out)?;
+    writeln!(
+        out,
+        "{:<16} {:<3} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15}  {:<40} {:<56} C-V plot",
+        "cell", "pin", "shipped r/f", "measured r/f", "C_held", "C_total", "Miller", "sta shipped r/f min/max", "sta ours r/f", "error % r/f", "cause", "action"
+    )?;
+
+    let mut left_out = Vec::new();
+    let mut shipped_errors = Vec::new();
+    let mut misses = Vec::new();
+    let mut range_notes = Vec::new();
+    let mut fired: Vec<(Cause, String)> = Vec::new();
+    let mut three_state = 0;
+    for cell in inputs.written.groups_of("cell") {
+        let cell_name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
+        for pin in cell.groups_of("pin") {
+            let direction = pin.simple("direction").map(|value| value.as_str().to_string());
+            if pin.simple("three_state").is_some() {
+                three_state += 1;
+            }
+            if direction.as_deref() != Some("input") {
+                continue;
+            }
+            let pin_name = pin.name().ok_or_else(|| anyhow!("cell {cell_name:?}: a pin has no name"))?;
+            let key = format!("{cell_name}/{pin_name}");
+            if failed.contains(&key) {
+                let worst = inputs
+                    .verify
+                    .into_iter()
+                    .flatten()
+                    .filter(|comparison| comparison.item.starts_with(&format!("{key}/")) || comparison.item == key)
+                    .fold(None::<&Comparison>, |best, next| if best.map_or(true, |best| next.ratio() > best.ratio()) { Some(next) } else { best });
+                let why = worst.map_or(String::new(), |worst| format!("{} {} {:+.2} percent", worst.quantity, worst.item, worst.error_percent()));
+                left_out.push(format!("findings:{key}  left out of the findings: its own model missed a direct run ({why})"));
+                continue;
+            }
+
+            let shipped_pin = inputs
+                .shipped
+                .group("cell", cell_name)
+                .and_then(|group| group.group("pin", pin_name))
+                .ok_or_else(|| anyhow!("the shipped Liberty has no pin {pin_name} on cell {cell_name:?}"))?;
+            let shipped_value = |attribute: &str| -> Result<f64> {
+                shipped_pin
+                    .simple(attribute)
+                    .and_then(|value| value.as_f64())
+                    .map(|value| value * shipped_units.capacitance)
+                    .ok_or_else(|| anyhow!("the shipped Liberty has no {attribute} on {cell_name:?} {pin_name}"))
+            };
+            let shipped = [shipped_value("rise_capacitance")?, shipped_value("fall_capacitance")?];
+            let (values, plots) = measured_values(inputs, cell_name, pin_name, shipped)?;
+
+            let shipped_sta = sta_loads(inputs.script, inputs.shipped_path, cell_name, pin_name, inputs.work)?;
+            let ours_sta = sta_loads(inputs.script, inputs.written_path, cell_name, pin_name, inputs.work)?;
+            let to_ff = |loads: StaLoads, units: &Units| loads.0.map(|load| load * units.capacitance * 1e15);
+            let shipped_loads = to_ff(shipped_sta, &shipped_units);
+            let ours_loads = to_ff(ours_sta, &written_units);
+            if (0..4).any(|index| (shipped_loads[index] - shipped[index / 2] * 1e15).abs() > 1e-3) {
+                range_notes.push(format!(
+                    "{key}: OpenSTA loads rise {:.3}/{:.3} and fall {:.3}/{:.3} fF (min/max) from the shipped library, not its rise_capacitance {:.3} and fall_capacitance {:.3} fF",
+                    shipped_loads[0],
+                    shipped_loads[1],
+                    shipped_loads[2],
+                    shipped_loads[3],
+                    shipped[0] * 1e15,
+                    shipped[1] * 1e15
+                ));
+            }
+
+            let error = errors(&values);
+            shipped_errors.extend(error.iter().map(|error| 100.0 * error));
+            let found = causes(&values);
+            for cause in &found {
+                fired.push((*cause, key.clone()));
+            }
+            let missing: Vec<&String> = plots.iter().filter(|plot| !inputs.plots.join(plot).is_file()).collect();
+            if !missing.is_empty() {
+                misses.push(format!("{key}: C-V plot {} is missing", missing.iter().map(|plot| plot.as_str()).collect::<Vec<_>>().join(", ")));
+            }
+            if error.iter().any(|error| error.abs() > SHIPPED_LIMIT) {
+                misses.push(format!(
+                    "{key}: shipped rise {:.4} fF, fall {:.4} fF against measured {:.4} and {:.4} fF, error {:+.1} and {:+.1} percent",
+                    shipped[0] * 1e15,
+                    shipped[1] * 1e15,
+                    values.measured[0] * 1e15,
+                    values.measured[1] * 1e15,
+                    100.0 * error[0],
+                    100.0 * error[1]
+                ));
+            }
+            let cause_text = if found.is_empty() { "none known".to_string() } else { found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ") };
+            let plot_text = match plots.len() {
+                1 => format!("cv/{}", plots[0]),
+                count => format!("cv/{} (+{} states)", plots[0], count - 1),
+            };
+            writeln!(
+                out,
+                "{:<16} {:<3} {:>15} {:>15} {:>7.3} {:>7.3} {:>7.3} {:>23} {:>15} {:>15}  {:<40} {:<56} {}",
+                cell_name,
+                pin_name,
+                format!("{:.3}/{:.3}", shipped[0] * 1e15, shipped[1] * 1e15),
+                format!("{:.3}/{:.3}", values.measured[0] * 1e15, values.measured[1] * 1e15),
+                values.held * 1e15,
+                values.total * 1e15,
+                (values.total - values.held) * 1e15,
+                format!("{:.3}/{:.3} {:.3}/{:.3}", shipped_loads[0], shipped_loads[1], shipped_loads[2], shipped_loads[3]),
+                format!("{:.3}/{:.3}", ours_loads[0], ours_loads[2]),
+                format!("{:+.1}/{:+.1}", 100.0 * error[0], 100.0 * error[1]),
+                cause_text,
+                action(&values, &found),
+                plot_text
+            )?;
+        }
+    }
+    if shipped_errors.is_empty() && left_out.is_empty() {
+        bail!("the written library has no input pin to report");
+    }
+
+    writeln!(out)?;
+    if three_state == 0 {
+        writeln!(out, "three-state pins: none in the written library (sg13g2_ebufn_2 is not built yet)")?;
+    }
+    let magnitudes: Vec<f64> = shipped_errors.iter().map(|error| error.abs()).collect();
+    match crate::measure::direct::median(&magnitudes) {
+        Some(median) => writeln!(out, "median shipped error: {median:.1} percent over {} pin edges", magnitudes.len())?,
+        None => writeln!(out, "median shipped error: no pin left to compare")?,
+    }
+    for cause in [Cause::Miller, Cause::Asymmetry, Cause::Bias] {
+        let pins: Vec<&str> = fired.iter().filter(|(fired, _)| *fired == cause).map(|(_, pin)| pin.as_str()).collect();
+        writeln!(out, "{}: {}", cause.name(), if pins.is_empty() { "no pin".to_string() } else { pins.join(", ") })?;
+    }
+    writeln!(out)?;
+    if range_notes.is_empty() {
+        writeln!(out, "OpenSTA loads every net with the shipped rise_capacitance and fall_capacitance")?;
+    }
+    for note in &range_notes {
+        writeln!(out, "{note}")?;
+    }
+    writeln!(out)?;
+    histogram_text(&mut out, "shipped against measured, percent, one count a pin and edge", &SHIPPED_EDGES, &shipped_errors)?;
+    histogram_text(&mut out, "model against direct runs, percent, every comparison of pincap verify but the Miller parts", &MODEL_EDGES, &model_errors)?;
+    writeln!(out)?;
+    for line in &left_out {
+        writeln!(out, "LEFT OUT {line}")?;
+    }
+    if misses.is_empty() {
+        writeln!(out, "misses: none")?;
+    } else {
+        writeln!(out, "misses (shipped error beyond {:.0} percent, or a missing C-V plot):", 100.0 * SHIPPED_LIMIT)?;
+        for miss in &misses {
+            writeln!(out, "MISS {miss}")?;
+        }
+    }
+    Ok(Findings { report: out, left_out, shipped_errors, model_errors })
+}
+
+/// The SVG histograms of a run, under the reports folder.
+pub fn histogram_paths(reports: &Path, corner: &str) -> (PathBuf, PathBuf) {
+    (reports.join(format!("shipped_error_{corner}.svg")), reports.join(format!("model_error_{corner}.svg")))
+}
+
+/// Reads a characterised build folder, writes the findings report, its histograms and the list
+/// of pins left out under OUTPUT/reports/, and returns them. `verify` holds the comparisons of
+/// `pincap verify` where it has run on this build.
+pub fn run(output: &Path, corner: &str, shipped_path: &Path, verify: Option<&[Comparison]>, made_by: &str) -> Result<Findings> {
+    let read = |path: PathBuf| -> Result<String> { std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display())) };
+    let written_path = crate::characterise::library_path(output, corner);
+    let written_text = read(written_path.clone())?;
+    let written = crate::liberty::parse_liberty(&written_text).map_err(|error| anyhow!("{}: {error}", written_path.display()))?;
+    let shipped_text = read(shipped_path.to_path_buf())?;
+    let shipped = crate::liberty::parse_liberty(&shipped_text).map_err(|error| anyhow!("{}: {error}", shipped_path.display()))?;
+    let models = crate::characterise::models_dir(output, corner);
+    let states_path = models.join("states.csv");
+    let states = crate::measure::sweep::rows_from_csv(&read(states_path.clone())?).with_context(|| format!("{}", states_path.display()))?;
+    let capacitance_csv = read(models.join("capacitance.csv"))?;
+    let cv_csv = read(models.join("cv.csv"))?;
+    let reports = output.join("reports");
+    std::fs::create_dir_all(&reports).with_context(|| format!("cannot create {}", reports.display()))?;
+    let work = tempfile_folder(&reports)?;
+
+    let inputs = Inputs {
+        corner,
+        written: &written,
+        written_path: &written_path,
+        shipped: &shipped,
+        shipped_path,
+        states: &states,
+        capacitance_csv: &capacitance_csv,
+        cv_csv: &cv_csv,
+        plots: &models.join("cv"),
+        verify,
+        script: Path::new("sta/pin_load.tcl"),
+        work: &work,
+        made_by,
+    };
+    let result = findings(&inputs);
+    let _ = std::fs::remove_dir_all(&work);
+    let found = result?;
+
+    let (shipped_svg, model_svg) = histogram_paths(&reports, corner);
+    crate::plot::histogram_svg(&shipped_svg, &format!("shipped against measured capacitance at {corner}"), "error (percent)", &bin_labels(&SHIPPED_EDGES), &histogram(&SHIPPED_EDGES, &found.shipped_errors))?;
+    crate::plot::histogram_svg(&model_svg, &format!("model against direct runs at {corner}"), "error (percent)", &bin_labels(&MODEL_EDGES), &histogram(&MODEL_EDGES, &found.model_errors))?;
+    crate::output::write_file(&reports.join(format!("findings_{corner}.txt")), &found.report)?;
+    crate::output::write_file(&reports.join("findings_left_out.txt"), found.left_out.iter().map(|line| format!("{line}\n")).collect::<String>())?;
+    Ok(found)
+}
+
+/// The command and commit that made a report, for its first line.
+pub fn made_by(command: &str) -> String {
+    let git = |arguments: &[&str]| {
+        Command::new("git").args(arguments).output().ok().filter(|output| output.status.success()).map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+    };
+    match git(&["rev-parse", "--short", "HEAD"]) {
+        Some(commit) => {
+            let changed = git(&["status", "--porcelain", "--untracked-files=no"]).is_some_and(|status| !status.is_empty());
+            format!("made by `{command}` at commit {commit}{}", if changed { " with local changes" } else { "" })
+        }
+        None => format!("made by `{command}` outside a git work tree, so no commit is known"),
+    }
+}
+
+/// A folder of its own for the probe designs of one run.
+fn tempfile_folder(reports: &Path) -> Result<PathBuf> {
+    let folder = reports.join(format!(".sta.{}", std::process::id()));
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    Ok(folder)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const F: f64 = 1e-15;
+
+    // a pin with little Miller part, equal edges and a flat curve, where no cause applies
+    fn plain() -> PinValues {
+        PinValues {
+            shipped: [3.0 * F, 3.0 * F],
+            measured: [3.0 * F, 3.0 * F],
+            held: 2.9 * F,
+            total: 3.0 * F,
+            ramp_range: [(2.9 * F, 3.1 * F), (2.9 * F, 3.1 * F)],
+            cv: [(2.9 * F, 3.1 * F, 3.0 * F), (2.9 * F, 3.1 * F, 3.0 * F)],
+        }
+    }
+
+    // measured 4 fF from a 3 fF held part and a 1.5 fF Miller part, shipped at C_held
+    fn miller_pin(shipped: f64) -> PinValues {
+        PinValues { shipped: [shipped, shipped], measured: [4.0 * F, 4.0 * F], held: 3.0 * F, total: 4.5 * F, ..plain() }
+    }
+
+    #[test]
+    fn no_cause_and_the_action_follows_the_error() {
+        assert!(causes(&plain()).is_empty());
+        assert_eq!(action(&plain(), &[]), "keep the shipped value");
+        // 5 percent of 3 fF is 0.15 fF, 25 percent 0.75 fF
+        let near = PinValues { shipped: [3.14 * F, 2.86 * F], ..plain() };
+        assert_eq!(action(&near, &causes(&near)), "keep the shipped value");
+        let off = PinValues { shipped: [3.16 * F, 3.0 * F], ..plain() };
+        assert_eq!(action(&off, &causes(&off)), "prefer the measured value");
+        let edge = PinValues { shipped: [3.74 * F, 2.26 * F], ..plain() };
+        assert_eq!(action(&edge, &causes(&edge)), "prefer the measured value");
+        let far = PinValues { shipped: [3.0 * F, 3.76 * F], ..plain() };
+        assert_eq!(action(&far, &causes(&far)), "replace with the measured value");
+    }
+
+    #[test]
+    fn miller_where_shipped_matches_a_settled_value_on_both_sides_of_the_bound() {
+        // 5 percent of C_held is 0.15 fF
+        assert!(miller(&miller_pin(3.14 * F)));
+        assert!(!miller(&miller_pin(3.16 * F)));
+        // the shipped value at C_total, 0.225 fF being its bound
+        assert!(miller(&miller_pin(4.7 * F)));
+        assert!(!miller(&miller_pin(4.75 * F)));
+    }
+
+    #[test]
+    fn a_grossly_wrong_shipped_value_gives_none_known() {
+        for shipped in [1.0 * F, 13.5 * F] {
+            let values = miller_pin(shipped);
+            assert!(causes(&values).is_empty(), "{shipped:e}");
+            assert_eq!(action(&values, &[]), "replace with the measured value");
+        }
+    }
+
+    #[test]
+    fn miller_needs_a_part_above_the_bound_and_a_tenth_of_c_held() {
+        // 0.28 fF is a tenth of 2.8 fF less a little, and above the bound of 3.08 fF (0.154)
+        let small = PinValues { shipped: [2.8 * F; 2], measured: [3.3 * F; 2], held: 2.8 * F, total: 3.079 * F, ..plain() };
+        assert!(!miller(&small));
+        let enough = PinValues { total: 3.081 * F, ..small.clone() };
+        assert!(miller(&enough));
+        // the measured value matching the same settled value is no finding
+        let matched = PinValues { measured: [2.85 * F; 2], ..enough };
+        assert!(!miller(&matched));
+    }
+
+    #[test]
+    fn asymmetry_on_both_sides_and_in_both_orders() {
+        // measured rise 4.4 and fall 4.1 fF differ by 0.3, the bound of 4.25 fF being 0.2125
+        for (rise, fall) in [(4.4, 4.1), (4.1, 4.4)] {
+            let base = PinValues { measured: [rise * F, fall * F], ..plain() };
+            let same = PinValues { shipped: [4.2 * F, 4.2 * F], ..base.clone() };
+            assert!(asymmetry(&same), "{rise} {fall}");
+            // the shipped pair differing by just under and just over half as much
+            let sign = if rise > fall { 1.0 } else { -1.0 };
+            let under = PinValues { shipped: [(4.2 + sign * 0.0745) * F, (4.2 - sign * 0.0745) * F], ..base.clone() };
+            let over = PinValues { shipped: [(4.2 + sign * 0.0755) * F, (4.2 - sign * 0.0755) * F], ..base.clone() };
+            assert!(asymmetry(&under) && !asymmetry(&over), "{rise} {fall}");
+            // the shipped pair the other way round
+            let reversed = PinValues { shipped: [(4.2 - sign * 0.2) * F, (4.2 + sign * 0.2) * F], ..base };
+            assert!(asymmetry(&reversed));
+        }
+        // measured edges within the bound
+        let close = PinValues { measured: [4.3 * F, 4.1 * F], ..plain() };
+        assert!(!asymmetry(&close));
+    }
+
+    #[test]
+    fn bias_dependence_on_both_sides_of_its_thresholds() {
+        // curve 2.4 to 3.1 fF around 2.5: a span of 28 percent
+        let base = PinValues { cv: [(2.4 * F, 3.1 * F, 2.5 * F), (2.9 * F, 3.0 * F, 3.0 * F)], ramp_range: [(2.9 * F, 3.0 * F), (2.9 * F, 3.0 * F)], ..plain() };
+        // the widened range starts at 2.9 - 0.145 = 2.755 fF
+        let inside_span = PinValues { shipped: [2.74 * F, 3.0 * F], ..base.clone() };
+        assert!(bias(&inside_span));
+        let in_range = PinValues { shipped: [2.77 * F, 3.0 * F], ..base.clone() };
+        assert!(!bias(&in_range));
+        let below_span = PinValues { shipped: [2.39 * F, 3.0 * F], ..base.clone() };
+        assert!(!bias(&below_span));
+        // a span of 19.6 percent of the mean is not enough
+        let flat = PinValues { cv: [(2.4 * F, 2.89 * F, 2.5 * F), (2.9 * F, 3.0 * F, 3.0 * F)], ..inside_span };
+        assert!(!bias(&flat));
+    }
+
+    #[test]
+    fn causes_come_in_their_fixed_order() {
+        let values = PinValues {
+            shipped: [3.0 * F, 3.0 * F],
+            measured: [4.4 * F, 4.0 * F],
+            held: 3.0 * F,
+            total: 4.5 * F,
+            ramp_range: [(4.0 * F, 4.6 * F), (3.8 * F, 4.2 * F)],
+            cv: [(2.5 * F, 4.0 * F, 3.2 * F), (2.5 * F, 4.0 * F, 3.2 * F)],
+        };
+        assert_eq!(causes(&values), vec![Cause::Miller, Cause::Asymmetry, Cause::Bias]);
+        assert_eq!(action(&values, &causes(&values)), Cause::Miller.action());
+    }
+
+    #[test]
+    fn histogram_counts_with_a_value_on_an_edge_and_one_past_the_last() {
+        let edges = [-5.0, 0.0, 5.0];
+        let counts = histogram(&edges, &[-7.0, -5.0, -0.1, 0.0, 4.9, 5.0, 12.0]);
+        assert_eq!(counts, vec![1, 2, 2, 2]);
+        assert_eq!(bin_labels(&edges), vec!["< -5", "[-5, 0)", "[0, 5)", ">= 5"]);
+        assert_eq!(histogram(&SHIPPED_EDGES, &[100.0, -100.0, 25.0]).iter().sum::<usize>(), 3);
+    }
+
+    #[test]
+    fn sta_lines_parse_and_a_missing_or_garbled_one_fails() {
+        let text = "load rise min = 0.003119\nload rise max = 0.003119\nload fall min = 0.002943\nload fall max = 0.002943\n";
+        assert_eq!(parse_loads(text).unwrap(), StaLoads([0.003119, 0.003119, 0.002943, 0.002943]));
+        assert!(parse_loads(&text.replace("load fall max = 0.002943\n", "")).is_err());
+        assert!(parse_loads(&text.replace("0.002943\n", "x\n")).is_err());
+    }
+}

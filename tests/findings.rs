@@ -1,0 +1,127 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use pincap::findings::{findings, sta_loads, Findings, Inputs};
+use pincap::liberty::{parse_liberty, Library};
+use pincap::measure::direct::Comparison;
+use pincap::measure::sweep::rows_from_csv;
+
+const CASES: &str = "tests/cases/findings";
+
+fn shipped_path() -> PathBuf {
+    let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2"));
+    root.join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+}
+
+fn read(name: &str) -> String {
+    fs::read_to_string(Path::new(CASES).join(name)).unwrap()
+}
+
+fn library(text: &str) -> Library {
+    parse_liberty(text).unwrap()
+}
+
+/// Findings of the sg13g2_inv_1 case with any input replaced.
+fn run(states: &str, capacitance: &str, shipped: Option<&str>, verify: Option<&[Comparison]>) -> anyhow::Result<Findings> {
+    let written_path = Path::new(CASES).join("one_inv.lib");
+    let written = library(&read("one_inv.lib"));
+    let shipped_text = match shipped {
+        Some(text) => text.to_string(),
+        None => fs::read_to_string(shipped_path()).unwrap(),
+    };
+    let shipped = library(&shipped_text);
+    let rows = rows_from_csv(states)?;
+    let work = tempfile::tempdir().unwrap();
+    let inputs = Inputs {
+        corner: "typ_1p20V_25C",
+        written: &written,
+        written_path: &written_path,
+        shipped: &shipped,
+        shipped_path: &shipped_path(),
+        states: &rows,
+        capacitance_csv: capacitance,
+        cv_csv: &read("cv.csv"),
+        plots: &Path::new(CASES).join("cv"),
+        verify,
+        script: Path::new("sta/pin_load.tcl"),
+        work: work.path(),
+        made_by: "made by tests/findings.rs",
+    };
+    findings(&inputs)
+}
+
+#[test]
+fn the_inverter_finding_from_its_measurements() {
+    let found = run(&read("states.csv"), &read("capacitance.csv"), None, None).unwrap();
+    let line = found.report.lines().find(|line| line.starts_with("sg13g2_inv_1")).unwrap();
+    // shipped 2.919 and 2.816 fF against the mean C_ramp of 3.119 and 2.943 fF
+    assert!(line.contains("2.919/2.816") && line.contains("3.119/2.943") && line.contains("-6.4/-4.3"), "{line}");
+    assert!(line.contains("none known") && line.contains("prefer the measured value"), "{line}");
+    assert!(found.report.contains("direct runs: none read"));
+    assert!(found.report.contains("MISS sg13g2_inv_1/A: C-V plot sg13g2_inv_1_A_x.svg is missing"), "{}", found.report);
+    assert_eq!(found.shipped_errors.len(), 2);
+    assert!(found.left_out.is_empty() && found.model_errors.is_empty());
+}
+
+#[test]
+fn a_pin_that_missed_its_direct_runs_is_left_out_by_name() {
+    let missed = [Comparison { quantity: "c_ramp_state".to_string(), item: "sg13g2_inv_1/A/rise/no side inputs".to_string(), model: 3.3e-15, direct: 3.1e-15 }];
+    let found = run(&read("states.csv"), &read("capacitance.csv"), None, Some(&missed)).unwrap();
+    assert_eq!(found.left_out.len(), 1);
+    assert!(found.left_out[0].starts_with("findings:sg13g2_inv_1/A ") && found.left_out[0].contains("+6.45 percent"), "{:?}", found.left_out);
+    assert!(!found.report.lines().any(|line| line.starts_with("sg13g2_inv_1")));
+    assert_eq!(found.model_errors.len(), 1);
+}
+
+#[test]
+fn a_missing_measurement_fails() {
+    let states: String = read("states.csv").lines().filter(|line| !line.contains(",rise,")).map(|line| format!("{line}\n")).collect();
+    let message = format!("{:#}", run(&states, &read("capacitance.csv"), None, None).err().unwrap());
+    assert!(message.contains("states.csv has no rise row for \"sg13g2_inv_1\" A"), "{message}");
+}
+
+#[test]
+fn a_pin_absent_from_the_shipped_liberty_fails() {
+    let shipped = read("one_inv.lib").replace("pin (A)", "pin (B)");
+    assert_ne!(shipped, read("one_inv.lib"));
+    let message = format!("{:#}", run(&read("states.csv"), &read("capacitance.csv"), Some(&shipped), None).err().unwrap());
+    assert!(message.contains("the shipped Liberty has no pin A on cell \"sg13g2_inv_1\""), "{message}");
+}
+
+#[test]
+fn a_garbled_csv_row_fails() {
+    let text = read("capacitance.csv");
+    let last = text.lines().last().unwrap().to_string();
+    let garbled = text.replace(&last, &last.replace(',', ";"));
+    let message = format!("{:#}", run(&read("states.csv"), &garbled, None, None).err().unwrap());
+    assert!(message.contains("capacitance.csv line"), "{message}");
+    let number = text.replace(&last, &format!("{}x", &last[..last.len() - 1]));
+    let message = format!("{:#}", run(&read("states.csv"), &number, None, None).err().unwrap());
+    assert!(message.contains("is not a number"), "{message}");
+}
+
+// the values OpenSTA must report, read from the Liberty by hand: the written library's rise and
+// fall values (4.4304 and 4.1019 fF on sg13g2_nor3_2 C), and the shipped inverter's range ends;
+// OpenSTA prints six decimals of a pF, so 1e-6 pF is its rounding
+#[test]
+fn the_sta_column_against_the_liberty_values() {
+    let work = tempfile::tempdir().unwrap();
+    let script = Path::new("sta/pin_load.tcl");
+    let written = sta_loads(script, Path::new("liberty/zante_pincap_typ_1p20V_25C.lib"), "sg13g2_nor3_2", "C", work.path()).unwrap();
+    for (load, expected) in written.0.iter().zip([0.00443042, 0.00443042, 0.00410189, 0.00410189]) {
+        assert!((load - expected).abs() < 1e-6, "{:?}", written.0);
+    }
+
+    let shipped_text = fs::read_to_string(shipped_path()).unwrap();
+    let shipped = library(&shipped_text);
+    let pin = shipped.group("cell", "sg13g2_inv_1").and_then(|cell| cell.group("pin", "A")).unwrap();
+    let range = |name: &str| -> (f64, f64) {
+        let values = pin.complex(name).unwrap();
+        (values[0].as_f64().unwrap(), values[1].as_f64().unwrap())
+    };
+    let (rise, fall) = (range("rise_capacitance_range"), range("fall_capacitance_range"));
+    let loads = sta_loads(script, &shipped_path(), "sg13g2_inv_1", "A", work.path()).unwrap();
+    for (load, expected) in loads.0.iter().zip([rise.0, rise.1, fall.0, fall.1]) {
+        assert!((load - expected).abs() < 1e-6, "{:?} against {rise:?} and {fall:?}", loads.0);
+    }
+}

@@ -36,6 +36,7 @@ process, whatever the caller's environment holds.
 | `cargo build --release --locked` | builds the `pincap` binary alone |
 | `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`, 47 minutes on 2 cores at c6fddc7 and longer since the C_ramp tables are refined, `--sample` for the six cells CI builds) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss |
+| `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
