@@ -100,9 +100,9 @@ fn a_garbled_csv_row_fails() {
     assert!(message.contains("is not a number"), "{message}");
 }
 
-// the values OpenSTA must report, read from the Liberty by hand: the written library's rise and
-// fall values (4.4304 and 4.1019 fF on sg13g2_nor3_2 C), and the shipped inverter's range ends;
-// OpenSTA prints six decimals of a pF, so 1e-6 pF is its rounding
+// the values OpenSTA must report from the Liberty attributes alone: the written library's rise
+// and fall values (4.4304 and 4.1019 fF on sg13g2_nor3_2 C, copied from the committed file), and
+// the shipped inverter's range ends, read by the test; OpenSTA prints six decimals of a pF
 #[test]
 fn the_sta_column_against_the_liberty_values() {
     let work = tempfile::tempdir().unwrap();
