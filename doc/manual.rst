@@ -590,6 +590,10 @@ The histograms count the shipped error of each pin and edge, with bin edges at -
 value on an edge counts in the bin above it, and values below the first edge and from the last
 edge up have bins of their own. The report prints both as text.
 
+OpenSTA reports a net's load only on a timed path, so a pin whose delay tables of either edge
+were left out of the written library gets "no arc" in the sta column for the written library,
+and the report names it.
+
 The shipped library carries ``rise_capacitance_range`` and ``fall_capacitance_range`` on every
 pin, so OpenSTA loads its nets with the range ends (see Capacitance), and the report names each
 pin where the loads differ from the shipped rise and fall values.

@@ -205,6 +205,16 @@ pub fn parse_loads(text: &str) -> Result<StaLoads> {
     Ok(StaLoads(loads))
 }
 
+/// Whether a written cell has delay tables of both output edges from a pin.
+pub fn times_both_edges(cell: &Group, pin: &str) -> bool {
+    let timings: Vec<&Group> = cell
+        .groups_of("pin")
+        .flat_map(|output| output.groups_of("timing"))
+        .filter(|timing| timing.simple("related_pin").map(|value| value.as_str()) == Some(pin))
+        .collect();
+    ["cell_rise", "cell_fall"].iter().all(|table| timings.iter().any(|timing| timing.groups_of(table).next().is_some()))
+}
+
 /// What `pincap findings` reads.
 pub struct Inputs<'a> {
     pub corner: &'a str,
@@ -332,6 +342,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     let mut range_notes = Vec::new();
     let mut fired: Vec<(Cause, String)> = Vec::new();
     let mut three_state = 0;
+    let mut untimed = Vec::new();
     for cell in inputs.written.groups_of("cell") {
         let cell_name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
         for pin in cell.groups_of("pin") {
@@ -372,10 +383,17 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             let (values, plots) = measured_values(inputs, cell_name, pin_name, shipped)?;
 
             let shipped_sta = sta_loads(inputs.script, inputs.shipped_path, cell_name, pin_name, inputs.work)?;
-            let ours_sta = sta_loads(inputs.script, inputs.written_path, cell_name, pin_name, inputs.work)?;
             let to_ff = |loads: StaLoads, units: &Units| loads.0.map(|load| load * units.capacitance * 1e15);
             let shipped_loads = to_ff(shipped_sta, &shipped_units);
-            let ours_loads = to_ff(ours_sta, &written_units);
+
+            // OpenSTA reports a net's load only on a timed path, so a pin whose tables were left
+            // out of the written library has no load to read there
+            let ours_loads = if times_both_edges(cell, pin_name) {
+                Some(to_ff(sta_loads(inputs.script, inputs.written_path, cell_name, pin_name, inputs.work)?, &written_units))
+            } else {
+                untimed.push(key.clone());
+                None
+            };
             if (0..4).any(|index| (shipped_loads[index] - shipped[index / 2] * 1e15).abs() > 1e-3) {
                 range_notes.push(format!(
                     "{key}: OpenSTA loads rise {:.3}/{:.3} and fall {:.3}/{:.3} fF (min/max) from the shipped library, not its rise_capacitance {:.3} and fall_capacitance {:.3} fF",
@@ -425,7 +443,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
                 values.total * 1e15,
                 (values.total - values.held) * 1e15,
                 format!("{:.3}/{:.3} {:.3}/{:.3}", shipped_loads[0], shipped_loads[1], shipped_loads[2], shipped_loads[3]),
-                format!("{:.3}/{:.3}", ours_loads[0], ours_loads[2]),
+                ours_loads.map_or("no arc".to_string(), |loads| format!("{:.3}/{:.3}", loads[0], loads[2])),
                 format!("{:+.1}/{:+.1}", 100.0 * error[0], 100.0 * error[1]),
                 cause_text,
                 action(&values, &found),
@@ -449,6 +467,9 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     for cause in [Cause::Miller, Cause::Asymmetry, Cause::Bias] {
         let pins: Vec<&str> = fired.iter().filter(|(fired, _)| *fired == cause).map(|(_, pin)| pin.as_str()).collect();
         writeln!(out, "{}: {}", cause.name(), if pins.is_empty() { "no pin".to_string() } else { pins.join(", ") })?;
+    }
+    for pin in &untimed {
+        writeln!(out, "{pin}: no OpenSTA load with the written library, which holds no delay tables of both edges from the pin (left out, see misses.txt)")?;
     }
     writeln!(out)?;
     if range_notes.is_empty() {

@@ -21,10 +21,19 @@ fn library(text: &str) -> Library {
     parse_liberty(text).unwrap()
 }
 
+/// Findings of the sg13g2_inv_1 case with another written library.
+fn run_with(written_path: &Path, states: &str, capacitance: &str) -> anyhow::Result<Findings> {
+    run_on(written_path, states, capacitance, None, None)
+}
+
 /// Findings of the sg13g2_inv_1 case with any input replaced.
 fn run(states: &str, capacitance: &str, shipped: Option<&str>, verify: Option<&[Comparison]>) -> anyhow::Result<Findings> {
-    let written_path = Path::new(CASES).join("one_inv.lib");
-    let written = library(&read("one_inv.lib"));
+    run_on(&Path::new(CASES).join("one_inv.lib"), states, capacitance, shipped, verify)
+}
+
+fn run_on(written_path: &Path, states: &str, capacitance: &str, shipped: Option<&str>, verify: Option<&[Comparison]>) -> anyhow::Result<Findings> {
+    let written_path = written_path.to_path_buf();
+    let written = library(&fs::read_to_string(&written_path).unwrap());
     let shipped_text = match shipped {
         Some(text) => text.to_string(),
         None => fs::read_to_string(shipped_path()).unwrap(),
@@ -61,6 +70,21 @@ fn the_inverter_finding_from_its_measurements() {
     assert!(found.report.contains("MISS sg13g2_inv_1/A: C-V plot sg13g2_inv_1_A_x.svg is missing"), "{}", found.report);
     assert_eq!(found.shipped_errors.len(), 2);
     assert!(found.left_out.is_empty() && found.model_errors.is_empty());
+}
+
+#[test]
+fn a_pin_whose_tables_were_left_out_has_no_opensta_load_of_ours() {
+    let text = read("one_inv.lib");
+    let start = text.find("        cell_rise (").unwrap();
+    let end = start + text[start..].find("        rise_transition (").unwrap();
+    let untimed = format!("{}{}", &text[..start], &text[end..]);
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("one_inv.lib");
+    fs::write(&path, &untimed).unwrap();
+    let found = run_with(&path, &read("states.csv"), &read("capacitance.csv")).unwrap();
+    let line = found.report.lines().find(|line| line.starts_with("sg13g2_inv_1")).unwrap();
+    assert!(line.contains("no arc"), "{line}");
+    assert!(found.report.contains("sg13g2_inv_1/A: no OpenSTA load with the written library"), "{}", found.report);
 }
 
 #[test]
