@@ -72,7 +72,7 @@ First review
      - high
      - Split only the failing interval of the missing axis, at most 10 points an axis; a table
        that still misses is left out and listed.
-     - unit tests in ``src/measure/nldm.rs`` (an axis stops at 10, a kinked table is listed, the
+     - unit tests in ``src/measure/timing/nldm.rs`` (an axis stops at 10, a kinked table is listed, the
        worst cell gets the last point in either order); ``src/characterise.rs`` (a missed table
        is not written)
    * - 9
@@ -191,7 +191,7 @@ sections of the reference manual.
      - low
      - Unseen biases are shares of VDD and lie at least a quarter of VDD / 1536 from every
        reachable point.
-     - unit tests in ``src/measure/cv.rs`` and ``src/measure/direct.rs``
+     - unit tests in ``src/measure/capacitance/cv.rs`` and ``src/measure/direct/unseen.rs``
    * - R6
      - The clamp rule finds no net for a three-state output (sg13g2_ebufn_2 Z is gated by no
        transistor), so C_total, C_held and the C-V curves of Z cannot be run as built, and the

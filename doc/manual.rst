@@ -48,6 +48,41 @@ Every file pincap writes (library, CSV tables, plots, reports, ``misses.txt``) g
 temporary file in the same folder, is synced and is renamed over the old one, so a full disk or
 an interrupted run leaves the previous file whole, and the error names the file.
 
+The source follows the stages. The measurements are split into a capacitance folder and a
+timing folder, and each CSV file is written and read by the module of the quantity it holds.
+Imports run one way: the benches, tables and bounds are used by the timing and capacitance
+modules, those are used by the direct runs, and nothing in the library uses the direct runs,
+which ``pincap verify`` calls from ``src/main.rs``.
+
+=================================  ===============================================================
+path                               contents
+=================================  ===============================================================
+``src/bounds.rs``                  the specification's bounds: 5 percent or 0.05 fF on
+                                   capacitance, 5 percent or 2 ps on delay and transition, half of
+                                   either for refinement, 25 percent on the median against the
+                                   shipped library
+``src/layout.rs``                  the build folder: library, model tables, reports, chosen-cell
+                                   folders, cache, worker folders and lock
+``src/measure/mod.rs``             benches, edges, thresholds and side states
+``src/measure/table.rs``           lookup tables, axes and interpolation
+``src/measure/grid.rs``            table refinement and the points it can reach
+``src/measure/timing/``            the reference point (``reference.rs``) and the NLDM tables with
+                                   side-state screening and grouping (``nldm.rs``)
+``src/measure/capacitance/``       charge to capacitance (``mod.rs``), the clamped copies
+                                   (``copies.rs``), C_ramp and ``capacitance.csv`` (``ramp.rs``),
+                                   C_total, C_held and ``held.csv`` (``held.rs``), every side state
+                                   at the reference point, ``states.csv`` and the Liberty pin
+                                   capacitance (``states.rs``), C-V curves and ``cv.csv``
+                                   (``cv.rs``)
+``src/measure/direct/``            the direct decks (``runs.rs``), the unseen points
+                                   (``unseen.rs``) and the comparisons of ``pincap verify``
+                                   (``mod.rs``)
+``src/comparison.rs``              one figure against its direct run, and the verify file that
+                                   ``pincap findings`` reads
+``src/characterise.rs``            ``pincap characterise``
+``src/findings.rs``                ``pincap findings``
+=================================  ===============================================================
+
 Kit and corners
 ---------------
 

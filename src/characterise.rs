@@ -1,25 +1,27 @@
 use std::fmt::Write as _;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::bounds::{capacitance_bound, timing_bound};
 use crate::findings;
 use crate::kit::{Corner, Kit};
-use crate::logic::{when_cover, Sense, State};
+use crate::layout::{library_name, output_folder, Outputs};
 use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
 use crate::liberty::{parse_liberty, Library};
-use crate::measure::charge::{self, PinCapacitance, RampResult};
-use crate::measure::cv::{self, Curve, CvResult};
+use crate::logic::{when_cover, Sense, State};
+use crate::measure::capacitance::cv::{self, Curve, CvResult};
+use crate::measure::capacitance::held::{self, HeldResult};
+use crate::measure::capacitance::ramp::{self, RampResult};
+use crate::measure::capacitance::states::{self, PinCapacitance, StateValues};
 use crate::measure::grid;
-use crate::measure::held::{self, HeldResult};
-use crate::measure::nldm::{self, Arc, Characterised, Group};
-use crate::measure::sweep::{self, StateValues};
-use crate::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::table::offset_axis;
+use crate::measure::timing::nldm::{self, Arc, Characterised, Group};
+use crate::measure::timing::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::{pin_specs, side_states, state_code, CellSpec, Edge, PinSpec, Thresholds};
-use crate::output::{output_folder, write_file};
+use crate::output::write_file;
 use crate::plot;
 use crate::pool::Pool;
 
@@ -90,18 +92,6 @@ impl Options {
     }
 }
 
-pub fn library_name(corner: &str) -> String {
-    format!("zante_pincap_{corner}")
-}
-
-pub fn library_path(build: &Path, corner: &str) -> PathBuf {
-    build.join("lib").join(corner).join(format!("{}.lib", library_name(corner)))
-}
-
-pub fn models_dir(build: &Path, corner: &str) -> PathBuf {
-    build.join("models").join(corner)
-}
-
 /// The shipped Liberty of a corner, parsed, with its header checked against the corner.
 pub fn shipped_library(kit: &Kit, corner: &Corner) -> Result<Library> {
     let path = kit.shipped_liberty(&corner.name);
@@ -169,13 +159,13 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let units = writer::Units::from_header(&shipped)?;
     let cells = cell_specs(kit, &shipped, &options.cells)?;
     let pool = Pool::new(options.jobs, &options.build, kit.sim_env())?;
-    let models = models_dir(&options.output, &corner.name);
+    let outputs = Outputs::new(&options.output, &corner.name);
 
     // reference point
     let inverter = kit.cell(REFERENCE_CELL)?;
     let results = pool.run(&[reference::job(&corner, &thresholds, &inverter)?])?;
     let reference = reference::from_records(&results[0], &thresholds, corner.vdd)?;
-    write_file(&models.join("reference.csv"), reference.to_csv())?;
+    write_file(&outputs.reference_csv(), reference.to_csv())?;
 
     // axes
     let start = start_axes(&cells, &shipped)?;
@@ -190,15 +180,15 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     };
 
     // every side state at the reference point
-    let states = sweep::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition)?;
-    write_file(&models.join("states.csv"), sweep::to_csv(&states, &cells))?;
+    let states = states::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition)?;
+    write_file(&outputs.states_csv(), states::to_csv(&states, &cells))?;
 
     // C_ramp, C_total and C_held tables of the states whose delay tables are written
     let specs = table_specs(&cells, &nldm.arcs);
-    let ramps = charge::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
-    write_file(&models.join("capacitance.csv"), charge::to_csv(&ramps, &cells))?;
+    let ramps = ramp::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
+    write_file(&outputs.capacitance_csv(), ramp::to_csv(&ramps, &cells))?;
     let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
-    write_file(&models.join("held.csv"), held::to_csv(&held, &cells))?;
+    write_file(&outputs.held_csv(), held::to_csv(&held, &cells))?;
 
     // C-V curves
     let mut targets: Vec<(usize, String, State)> = Vec::new();
@@ -209,8 +199,8 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
         }
     }
     let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load(), &targets)?;
-    write_file(&models.join("cv.csv"), cv::to_csv(&curves, &cells)?)?;
-    let plots = models.join("cv");
+    write_file(&outputs.cv_csv(), cv::to_csv(&curves, &cells)?)?;
+    let plots = outputs.cv_plots();
     for result in &curves {
         let name = format!("{}_{}_{}.svg", cells[result.cell].name(), result.pin, state_code(&result.state));
         let series: Vec<(&str, Vec<f64>)> = Curve::ALL.iter().map(|curve| Ok((curve.name(), result.grid.curve(*curve)?))).collect::<Result<_>>()?;
@@ -232,17 +222,16 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     }
     let model = library_model(&corner, &cells, &nldm, &states, &ramps, &slews, units, &mut misses)?;
     let text = writer::write(&model, &shipped)?;
-    let library = library_path(&options.output, &corner.name);
+    let library = outputs.library();
     write_file(&library, &text)?;
-    write_file(&library.with_file_name("misses.txt"), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
+    write_file(&outputs.misses(), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
 
     let measured = Measured { nldm: &nldm, states: &states, ramps: &ramps, held: &held, curves: &curves };
     let report = report(&corner, &reference, &cells, &measured, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
-    let reports = options.output.join("reports");
-    write_file(&reports.join(format!("characterise_{}.txt", corner.name)), &report)?;
+    write_file(&outputs.characterise_report(), &report)?;
 
     // findings before any direct run
-    findings::run(&options.output, &corner.name, &kit.shipped_liberty(&corner.name), None, &findings::made_by("pincap characterise"))?;
+    findings::run(&outputs, &kit.shipped_liberty(&corner.name), None, &findings::made_by("pincap characterise"))?;
     Ok(Summary { library, report, misses })
 }
 
@@ -425,7 +414,7 @@ fn envelope(default: &mut TimingGroup, groups: &[&Group], nldm: &Characterised) 
 fn pin_capacitance(cell: usize, pin: &str, states: &[StateValues], ramps: &[RampResult]) -> Result<PinCapacitance> {
     let values: Vec<&StateValues> = states.iter().filter(|value| value.spec.cell == cell && value.spec.pin == pin).collect();
     let tables: Vec<&RampResult> = ramps.iter().filter(|result| result.spec.cell == cell && result.spec.pin == pin).collect();
-    charge::pin_capacitance(&values, &tables)
+    states::pin_capacitance(&values, &tables)
 }
 
 struct Measured<'a> {
@@ -483,7 +472,7 @@ fn report(
             arc_tables.worst_at.1 * 1e12
         )?;
     }
-    writeln!(out, "(worst centre: bilinear miss at a cell centre as a multiple of half of 5 percent or 2 ps)")?;
+    writeln!(out, "(worst centre: bilinear miss at a cell centre as a multiple of half of {})", timing_bound())?;
     writeln!(out)?;
     writeln!(out, "{:<16} {:<4} {:>10} {:>10} {:>10} {:>22} {:>22}", "cell", "pin", "rise fF", "fall fF", "cap fF", "rise range fF", "fall range fF")?;
     for (index, cell) in cells.iter().enumerate() {
@@ -510,7 +499,7 @@ fn report(
     for (index, cell) in cells.iter().enumerate() {
         for pin in &cell.inputs {
             for edge in [Edge::Rise, Edge::Fall] {
-                let (_, total, held) = sweep::means(states, index, pin, edge)?;
+                let (_, total, held) = states::means(states, index, pin, edge)?;
                 let count = states.iter().filter(|value| value.spec.cell == index && value.spec.pin == *pin && value.spec.edge == edge).count();
                 writeln!(out, "{:<16} {:<4} {:<5} {:>7} {:>10.4} {:>10.4} {:>10.4}", cell.name(), pin, edge.name(), count, total * 1e15, held * 1e15, (total - held) * 1e15)?;
             }
@@ -531,14 +520,14 @@ fn report(
             if result.miss.is_some() { "  left out" } else { "" }
         )?;
     }
-    writeln!(out, "(worst check: bilinear miss of C_ramp at a cell centre or mid-edge point as a multiple of half of 5 percent or 0.05 fF)")?;
+    writeln!(out, "(worst check: bilinear miss of C_ramp at a cell centre or mid-edge point as a multiple of half of {})", capacitance_bound())?;
     writeln!(out)?;
     writeln!(out, "C-V bias grids (free and clamped curves share one grid per pin and side state)")?;
     writeln!(out, "{:<34} {:>6} {:>7} {:>12}", "pin and side state", "points", "rounds", "worst check")?;
     for result in curves.iter() {
         writeln!(out, "{:<34} {:>6} {:>7} {:>11.2}x", result.label(cells), result.grid.grid.len(), result.grid.rounds, result.grid.worst)?;
     }
-    writeln!(out, "(worst check: linear interpolation at an accepted midpoint as a multiple of half of 5 percent or 0.05 fF)")?;
+    writeln!(out, "(worst check: linear interpolation at an accepted midpoint as a multiple of half of {})", capacitance_bound())?;
     writeln!(out)?;
     let stats = pool.stats();
     writeln!(
@@ -565,16 +554,18 @@ fn report(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::Path;
     use crate::kit::CellNetlist;
     use crate::liberty::parse_liberty;
     use crate::logic::{states, Expr};
     use std::collections::BTreeMap;
 
-    use crate::measure::nldm::{ArcTables, Sample};
     use crate::measure::table::Table2;
+    use crate::measure::timing::nldm::{ArcTables, Sample};
 
     #[test]
     fn a_run_of_chosen_cells_never_writes_over_the_whole_library() {
+        let library_path = |output: &Path, corner: &str| Outputs::new(output, corner).library();
         let build = PathBuf::from("build");
         let whole = Options::for_run(2, build.clone(), CORNER.to_string(), &[], false).unwrap();
         let sample = Options::for_run(2, build.clone(), CORNER.to_string(), &[], true).unwrap();

@@ -5,20 +5,14 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::bounds::{capacitance_bound, CAPACITANCE, SHIPPED_MEDIAN};
+use crate::comparison::{median, Comparison};
+use crate::layout::Outputs;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
-use crate::measure::cv::{self, Curve};
-use crate::measure::direct::{parse_state, Comparison};
-use crate::measure::sweep::StateRow;
-use crate::measure::{state_code, Edge};
-
-/// The specification's bound on capacitance: 5 percent or 0.05 fF, the larger.
-pub fn bound(value: f64) -> f64 {
-    (0.05 * value.abs()).max(0.05e-15)
-}
-
-/// A shipped value further than this from the measured one is listed at the end of the report.
-pub const SHIPPED_LIMIT: f64 = 0.25;
+use crate::measure::capacitance::cv::{self, Curve};
+use crate::measure::capacitance::states::{self, StateRow};
+use crate::measure::{parse_state, state_code, Edge};
 /// The Miller part must also exceed this share of C_held to be a cause.
 pub const MILLER_SHARE: f64 = 0.10;
 /// A clamped C-V curve whose span exceeds this share of its mean is bias dependent.
@@ -73,7 +67,7 @@ fn mean(pair: [f64; 2]) -> f64 {
 }
 
 fn within(value: f64, reference: f64) -> bool {
-    (value - reference).abs() <= bound(reference)
+    (value - reference).abs() <= CAPACITANCE.of(reference)
 }
 
 /// The Miller part is a cause where it is larger than the bound of C_total and a tenth of
@@ -81,7 +75,7 @@ fn within(value: f64, reference: f64) -> bool {
 /// match that same one.
 pub fn miller(values: &PinValues) -> bool {
     let part = values.total - values.held;
-    if !(part > bound(values.total) && part > MILLER_SHARE * values.held) {
+    if !(part > CAPACITANCE.of(values.total) && part > MILLER_SHARE * values.held) {
         return false;
     }
     let (shipped, measured) = (mean(values.shipped), mean(values.measured));
@@ -93,7 +87,7 @@ pub fn miller(values: &PinValues) -> bool {
 pub fn asymmetry(values: &PinValues) -> bool {
     let measured = values.measured[0] - values.measured[1];
     let shipped = values.shipped[0] - values.shipped[1];
-    if measured.abs() <= bound(mean(values.measured)) {
+    if measured.abs() <= CAPACITANCE.of(mean(values.measured)) {
         return false;
     }
     shipped.abs() < 0.5 * measured.abs() || shipped * measured < 0.0
@@ -109,7 +103,7 @@ pub fn bias(values: &PinValues) -> bool {
         greatest - least > BIAS_SPAN * curve_mean
             && shipped >= least
             && shipped <= greatest
-            && (shipped < low - bound(low) || shipped > high + bound(high))
+            && (shipped < low - CAPACITANCE.of(low) || shipped > high + CAPACITANCE.of(high))
     })
 }
 
@@ -135,8 +129,8 @@ pub fn action(values: &PinValues, found: &[Cause]) -> &'static str {
     let within = |limit: &dyn Fn(usize) -> f64| (0..2).all(|edge| (values.shipped[edge] - values.measured[edge]).abs() <= limit(edge));
     match found.first() {
         Some(cause) => cause.action(),
-        None if within(&|edge| bound(values.measured[edge])) => "keep the shipped value",
-        None if within(&|edge| SHIPPED_LIMIT * values.measured[edge]) => "prefer the measured value",
+        None if within(&|edge| CAPACITANCE.of(values.measured[edge])) => "keep the shipped value",
+        None if within(&|edge| SHIPPED_MEDIAN * values.measured[edge]) => "prefer the measured value",
         None => "replace with the measured value",
     }
 }
@@ -325,7 +319,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     let mut out = String::new();
     writeln!(out, "{}", inputs.made_by)?;
     writeln!(out, "pincap findings at {}: the shipped sg13g2_stdcell input capacitances against this project's measurements", inputs.corner)?;
-    writeln!(out, "error is (shipped - measured) / measured; bound 5 percent or 0.05 fF; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis")?;
+    writeln!(out, "error is (shipped - measured) / measured; bound {}; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis", capacitance_bound())?;
     if inputs.verify.is_none() {
         writeln!(out, "direct runs: none read, because pincap verify has not run on this build; no pin is left out for its direct runs and the model histogram is empty")?;
     }
@@ -416,7 +410,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             if !missing.is_empty() {
                 misses.push(format!("{key}: C-V plot {} is missing", missing.iter().map(|plot| plot.as_str()).collect::<Vec<_>>().join(", ")));
             }
-            if error.iter().any(|error| error.abs() > SHIPPED_LIMIT) {
+            if error.iter().any(|error| error.abs() > SHIPPED_MEDIAN) {
                 misses.push(format!(
                     "{key}: shipped rise {:.4} fF, fall {:.4} fF against measured {:.4} and {:.4} fF, error {:+.1} and {:+.1} percent",
                     shipped[0] * 1e15,
@@ -460,7 +454,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
         writeln!(out, "three-state pins: none in the written library (sg13g2_ebufn_2 is not built yet)")?;
     }
     let magnitudes: Vec<f64> = shipped_errors.iter().map(|error| error.abs()).collect();
-    match crate::measure::direct::median(&magnitudes) {
+    match median(&magnitudes) {
         Some(median) => writeln!(out, "median shipped error: {median:.1} percent over {} pin edges", magnitudes.len())?,
         None => writeln!(out, "median shipped error: no pin left to compare")?,
     }
@@ -488,7 +482,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     if misses.is_empty() {
         writeln!(out, "misses: none")?;
     } else {
-        writeln!(out, "misses (shipped error beyond {:.0} percent, or a missing C-V plot):", 100.0 * SHIPPED_LIMIT)?;
+        writeln!(out, "misses (shipped error beyond {:.0} percent, or a missing C-V plot):", 100.0 * SHIPPED_MEDIAN)?;
         for miss in &misses {
             writeln!(out, "MISS {miss}")?;
         }
@@ -496,27 +490,22 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     Ok(Findings { report: out, left_out, shipped_errors, model_errors })
 }
 
-/// The SVG histograms of a run, under the reports folder.
-pub fn histogram_paths(reports: &Path, corner: &str) -> (PathBuf, PathBuf) {
-    (reports.join(format!("shipped_error_{corner}.svg")), reports.join(format!("model_error_{corner}.svg")))
-}
-
 /// Reads a characterised build folder, writes the findings report, its histograms and the list
-/// of pins left out under OUTPUT/reports/, and returns them. `verify` holds the comparisons of
-/// `pincap verify` where it has run on this build.
-pub fn run(output: &Path, corner: &str, shipped_path: &Path, verify: Option<&[Comparison]>, made_by: &str) -> Result<Findings> {
+/// of pins left out under its reports folder, and returns them. `verify` holds the comparisons
+/// of `pincap verify` where it has run on this build.
+pub fn run(outputs: &Outputs, shipped_path: &Path, verify: Option<&[Comparison]>, made_by: &str) -> Result<Findings> {
     let read = |path: PathBuf| -> Result<String> { std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display())) };
-    let written_path = crate::characterise::library_path(output, corner);
+    let corner = outputs.corner();
+    let written_path = outputs.library();
     let written_text = read(written_path.clone())?;
     let written = crate::liberty::parse_liberty(&written_text).map_err(|error| anyhow!("{}: {error}", written_path.display()))?;
     let shipped_text = read(shipped_path.to_path_buf())?;
     let shipped = crate::liberty::parse_liberty(&shipped_text).map_err(|error| anyhow!("{}: {error}", shipped_path.display()))?;
-    let models = crate::characterise::models_dir(output, corner);
-    let states_path = models.join("states.csv");
-    let states = crate::measure::sweep::rows_from_csv(&read(states_path.clone())?).with_context(|| format!("{}", states_path.display()))?;
-    let capacitance_csv = read(models.join("capacitance.csv"))?;
-    let cv_csv = read(models.join("cv.csv"))?;
-    let reports = output.join("reports");
+    let states_path = outputs.states_csv();
+    let states = states::rows_from_csv(&read(states_path.clone())?).with_context(|| format!("{}", states_path.display()))?;
+    let capacitance_csv = read(outputs.capacitance_csv())?;
+    let cv_csv = read(outputs.cv_csv())?;
+    let reports = outputs.reports();
     std::fs::create_dir_all(&reports).with_context(|| format!("cannot create {}", reports.display()))?;
     let work = tempfile_folder(&reports)?;
 
@@ -529,7 +518,7 @@ pub fn run(output: &Path, corner: &str, shipped_path: &Path, verify: Option<&[Co
         states: &states,
         capacitance_csv: &capacitance_csv,
         cv_csv: &cv_csv,
-        plots: &models.join("cv"),
+        plots: &outputs.cv_plots(),
         verify,
         script: Path::new("sta/pin_load.tcl"),
         work: &work,
@@ -539,11 +528,10 @@ pub fn run(output: &Path, corner: &str, shipped_path: &Path, verify: Option<&[Co
     let _ = std::fs::remove_dir_all(&work);
     let found = result?;
 
-    let (shipped_svg, model_svg) = histogram_paths(&reports, corner);
-    crate::plot::histogram_svg(&shipped_svg, &format!("shipped against measured capacitance at {corner}"), "error (percent)", &bin_labels(&SHIPPED_EDGES), &histogram(&SHIPPED_EDGES, &found.shipped_errors))?;
-    crate::plot::histogram_svg(&model_svg, &format!("model against direct runs at {corner}"), "error (percent)", &bin_labels(&MODEL_EDGES), &histogram(&MODEL_EDGES, &found.model_errors))?;
-    crate::output::write_file(&reports.join(format!("findings_{corner}.txt")), &found.report)?;
-    crate::output::write_file(&reports.join("findings_left_out.txt"), found.left_out.iter().map(|line| format!("{line}\n")).collect::<String>())?;
+    crate::plot::histogram_svg(&outputs.shipped_histogram(), &format!("shipped against measured capacitance at {corner}"), "error (percent)", &bin_labels(&SHIPPED_EDGES), &histogram(&SHIPPED_EDGES, &found.shipped_errors))?;
+    crate::plot::histogram_svg(&outputs.model_histogram(), &format!("model against direct runs at {corner}"), "error (percent)", &bin_labels(&MODEL_EDGES), &histogram(&MODEL_EDGES, &found.model_errors))?;
+    crate::output::write_file(&outputs.findings_report(), &found.report)?;
+    crate::output::write_file(&outputs.findings_left_out(), found.left_out.iter().map(|line| format!("{line}\n")).collect::<String>())?;
     Ok(found)
 }
 

@@ -1,8 +1,11 @@
+pub mod bounds;
 pub mod cache;
 pub mod characterise;
+pub mod comparison;
 pub mod deck;
 pub mod findings;
 pub mod kit;
+pub mod layout;
 pub mod liberty;
 pub mod logic;
 pub mod output;

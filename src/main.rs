@@ -6,12 +6,14 @@ use std::process::ExitCode;
 use anyhow::{anyhow, Context, Result};
 use clap::{Parser, Subcommand};
 
-use pincap::characterise::{self, cell_specs, library_path, models_dir, shipped_library, start_axes, Options, CORNER};
+use pincap::characterise::{self, cell_specs, shipped_library, start_axes, Options, CORNER};
+use pincap::comparison;
 use pincap::findings;
 use pincap::kit::Kit;
+use pincap::layout::Outputs;
 use pincap::liberty::parse_liberty;
 use pincap::measure::direct::{self, Models, UnseenPoints};
-use pincap::measure::reference::ReferencePoint;
+use pincap::measure::timing::reference::ReferencePoint;
 use pincap::measure::Thresholds;
 use pincap::output::{check_workers, cores, write_file, BuildLock};
 use pincap::pool::{self, Pool};
@@ -132,8 +134,9 @@ fn run(cli: Cli) -> Result<bool> {
         Command::Findings { corner, build } => {
             let _lock = start(1, &build)?;
             let corner = kit.corner(&corner)?;
-            let library = library_path(&build, &corner.name);
-            let comparisons_path = build.join("reports").join(format!("verify_{}.csv", corner.name));
+            let outputs = Outputs::new(&build, &corner.name);
+            let library = outputs.library();
+            let comparisons_path = outputs.verify_comparisons();
             let modified = |path: &std::path::Path| fs::metadata(path).and_then(|metadata| metadata.modified()).with_context(|| format!("cannot read {}", path.display()));
             if !comparisons_path.is_file() {
                 return Err(anyhow!("{} is missing: run pincap verify on this build first", comparisons_path.display()));
@@ -142,8 +145,8 @@ fn run(cli: Cli) -> Result<bool> {
                 return Err(anyhow!("{} is older than {}: run pincap verify on this build first", comparisons_path.display(), library.display()));
             }
             let text = fs::read_to_string(&comparisons_path).with_context(|| format!("cannot read {}", comparisons_path.display()))?;
-            let comparisons = direct::comparisons_from_csv(&text).with_context(|| format!("{}", comparisons_path.display()))?;
-            let found = findings::run(&build, &corner.name, &kit.shipped_liberty(&corner.name), Some(&comparisons), &findings::made_by("pincap findings"))?;
+            let comparisons = comparison::comparisons_from_csv(&text).with_context(|| format!("{}", comparisons_path.display()))?;
+            let found = findings::run(&outputs, &kit.shipped_liberty(&corner.name), Some(&comparisons), &findings::made_by("pincap findings"))?;
             say(&found.report)?;
             Ok(true)
         }
@@ -152,20 +155,17 @@ fn run(cli: Cli) -> Result<bool> {
             let corner = kit.corner(&corner)?;
             let shipped = shipped_library(&kit, &corner)?;
             let thresholds = Thresholds::from_header(&shipped)?;
-            let path = library_path(&build, &corner.name);
+            let outputs = Outputs::new(&build, &corner.name);
+            let path = outputs.library();
             let text = fs::read_to_string(&path).with_context(|| format!("cannot read the written library {}", path.display()))?;
             let written = parse_liberty(&text).map_err(|error| anyhow!("{}: {error}", path.display()))?;
-            let models = models_dir(&build, &corner.name);
-            let read = |name: &str| -> Result<String> {
-                let path = models.join(name);
-                fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
-            };
+            let read = |path: PathBuf| -> Result<String> { fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display())) };
             let models = Models {
-                reference: ReferencePoint::from_csv(&read("reference.csv")?)?,
-                capacitance_csv: read("capacitance.csv")?,
-                held_csv: read("held.csv")?,
-                cv_csv: read("cv.csv")?,
-                states_csv: read("states.csv")?,
+                reference: ReferencePoint::from_csv(&read(outputs.reference_csv())?)?,
+                capacitance_csv: read(outputs.capacitance_csv())?,
+                held_csv: read(outputs.held_csv())?,
+                cv_csv: read(outputs.cv_csv())?,
+                states_csv: read(outputs.states_csv())?,
             };
             let mut unseen = UnseenPoints::read(&points[0])?;
             for path in &points[1..] {
@@ -176,8 +176,8 @@ fn run(cli: Cli) -> Result<bool> {
             let pool = Pool::new(jobs, &build, kit.sim_env())?;
             let start = start_axes(&cells, &shipped)?;
             let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen, &start)?;
-            write_file(&build.join("reports").join(format!("verify_{}.txt", corner.name)), &verdict.report)?;
-            write_file(&build.join("reports").join(format!("verify_{}.csv", corner.name)), direct::comparisons_csv(&verdict.comparisons))?;
+            write_file(&outputs.verify_report(), &verdict.report)?;
+            write_file(&outputs.verify_comparisons(), comparison::comparisons_csv(&verdict.comparisons))?;
             say(&verdict.report)?;
             Ok(verdict.passed)
         }

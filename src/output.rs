@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::layout;
+
 /// Writes a whole file or nothing: the text goes to a temporary file in the same folder, which
 /// is synced and renamed over the target, so a full disk or an interrupted run leaves the old
 /// file as it was.
@@ -42,14 +44,12 @@ pub struct BuildLock {
     path: PathBuf,
 }
 
-pub const LOCK_FILE: &str = "pincap.lock";
-
 impl BuildLock {
     /// Takes the lock of a build folder. A lock left by a process that no longer runs is taken
     /// over, and the returned note says so.
     pub fn acquire(build: &Path) -> Result<(BuildLock, Option<String>)> {
         fs::create_dir_all(build).with_context(|| format!("cannot create the build folder {}", build.display()))?;
-        let path = build.join(LOCK_FILE);
+        let path = layout::lock(build);
         let mut note = None;
         for _ in 0..2 {
             match fs::OpenOptions::new().write(true).create_new(true).open(&path) {
@@ -104,19 +104,10 @@ pub fn cores() -> usize {
     std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
 }
 
-/// Folder of the outputs of a run: the build folder itself for the whole library and the CI
-/// sample, whose library the sign-off reads, and a folder of its own under cells/ for a run of
-/// chosen cells, so that it never replaces the whole library.
-pub fn output_folder(build: &Path, cells: Option<&[String]>) -> PathBuf {
-    match cells {
-        None => build.to_path_buf(),
-        Some(names) => build.join("cells").join(names.join("+")),
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::layout::LOCK_FILE;
 
     #[test]
     fn a_written_file_replaces_the_old_one_whole() {
@@ -204,13 +195,5 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         fs::write(folder.path().join(LOCK_FILE), "pincap\n").unwrap();
         assert!(BuildLock::acquire(folder.path()).is_err());
-    }
-
-    #[test]
-    fn chosen_cells_get_a_folder_of_their_own() {
-        let build = Path::new("build");
-        assert_eq!(output_folder(build, None), PathBuf::from("build"));
-        let names = vec!["sg13g2_inv_1".to_string(), "sg13g2_nand2_1".to_string()];
-        assert_eq!(output_folder(build, Some(&names)), PathBuf::from("build/cells/sg13g2_inv_1+sg13g2_nand2_1"));
     }
 }

@@ -13,6 +13,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 pub use crate::cache::Records;
 use crate::cache::{sourcepath_from_spiceinit, Cache, Lookup};
+use crate::layout;
 
 const INTERRUPTED: &str = "interrupted, the running ngspice decks were killed";
 const POLL: Duration = Duration::from_millis(5);
@@ -42,7 +43,7 @@ pub struct PoolStats {
 
 pub struct Pool {
     workers: usize,
-    runs: PathBuf,
+    build: PathBuf,
     failed: PathBuf,
     env: SimEnv,
     ngspice: PathBuf,
@@ -75,10 +76,9 @@ impl Pool {
         );
 
         // folders
-        let runs = build.join("runs");
-        let failed = build.join("failed");
+        let failed = layout::failed(build);
         for worker in 0..workers {
-            let folder = runs.join(format!("w{worker}"));
+            let folder = layout::worker(build, worker);
             fs::create_dir_all(&folder)
                 .with_context(|| format!("cannot create {}", folder.display()))?;
         }
@@ -92,7 +92,7 @@ impl Pool {
             .with_context(|| format!("cannot read {}", ngspice.display()))?;
         let version = ngspice_version(&ngspice, &env, build)?;
         let cache = Cache::new(
-            build.join("cache"),
+            layout::cache(build),
             version,
             digest,
             spiceinit.clone(),
@@ -103,7 +103,7 @@ impl Pool {
 
         Ok(Pool {
             workers,
-            runs,
+            build: build.to_path_buf(),
             failed,
             env,
             ngspice,
@@ -163,7 +163,7 @@ impl Pool {
                     .map(|worker| {
                         let next = &next;
                         scope.spawn(move || {
-                            let folder = self.runs.join(format!("w{worker}"));
+                            let folder = layout::worker(&self.build, worker);
                             let mut done = Vec::new();
                             while !stop_requested() {
                                 let index = next.fetch_add(1, Ordering::SeqCst);

@@ -1,39 +1,16 @@
+mod common;
+
 use std::fs;
 use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 
+use common::{cases, kit_root, rc_job, sg13g2};
 use pincap::cache::{
     model_closure, parse_value, sourcepath_from_spiceinit, Cache, Lookup, Records,
 };
-use pincap::pool::{Job, Pool, PoolStats, SimEnv};
-
-fn cases() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
-}
-
-fn kit_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT")
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
-}
-
-fn sg13g2() -> SimEnv {
-    let root = kit_root();
-    SimEnv {
-        pdk_root: root.clone(),
-        pdk: "ihp-sg13g2".to_string(),
-        spiceinit: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
-    }
-}
-
-fn rc_job(name: &str, deck: &str) -> Job {
-    Job {
-        name: name.to_string(),
-        deck: fs::read_to_string(cases().join("pool").join(deck)).unwrap(),
-        records: vec!["t_half".to_string(), "v_late".to_string()],
-    }
-}
+use pincap::layout;
+use pincap::pool::{Pool, PoolStats};
 
 // one test points PATH at another ngspice, so every test that starts ngspice holds this
 fn ngspice_lock() -> MutexGuard<'static, ()> {
@@ -55,7 +32,7 @@ fn unsealed(entry: &str) -> String {
 }
 
 fn entries(build: &Path) -> Vec<PathBuf> {
-    let mut paths: Vec<PathBuf> = fs::read_dir(build.join("cache"))
+    let mut paths: Vec<PathBuf> = fs::read_dir(layout::cache(build))
         .unwrap()
         .map(|entry| entry.unwrap().path())
         .collect();

@@ -1,6 +1,8 @@
 use std::fs;
 use std::process::{Command, Output, Stdio};
 
+use pincap::layout;
+
 fn pincap(arguments: &[&str], build: &std::path::Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_pincap"))
         .args(arguments)
@@ -49,7 +51,7 @@ fn more_workers_than_cores_or_none_are_refused() {
 #[test]
 fn a_build_folder_in_use_is_refused_and_a_stale_lock_taken_over() {
     let build = tempfile::tempdir().unwrap();
-    let lock = build.path().join("pincap.lock");
+    let lock = layout::lock(build.path());
 
     // this test process is alive, so its id holds the folder
     fs::write(&lock, format!("{}\n", std::process::id())).unwrap();

@@ -3,8 +3,8 @@ use std::path::{Path, PathBuf};
 
 use pincap::findings::{findings, sta_loads, Findings, Inputs};
 use pincap::liberty::{parse_liberty, Library};
-use pincap::measure::direct::Comparison;
-use pincap::measure::sweep::rows_from_csv;
+use pincap::comparison::Comparison;
+use pincap::measure::capacitance::states::rows_from_csv;
 
 const CASES: &str = "tests/cases/findings";
 

@@ -1,10 +1,12 @@
 mod common;
 
 use common::{setup, Setup, EPS_OX, TOX_PMOS};
+use pincap::bounds::bound_ratio;
 use pincap::logic::State;
-use pincap::measure::cv::{self, mean_over_swing, Curve};
-use pincap::measure::direct::{self, bound_ratio, DirectPoint};
-use pincap::measure::held::{self, Copies, HeldPoint};
+use pincap::measure::capacitance::copies::Copies;
+use pincap::measure::capacitance::cv::{self, mean_over_swing, Curve};
+use pincap::measure::capacitance::held::{self, HeldPoint};
+use pincap::measure::direct::{self, DirectPoint};
 use pincap::measure::{Bench, CellSpec, Edge, PinSpec};
 
 fn state(pairs: &[(&str, bool)]) -> State {

@@ -1,35 +1,16 @@
+mod common;
+
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 use std::thread;
 use std::time::{Duration, Instant};
 
+use common::{job, sg13g2};
+use pincap::layout;
 use pincap::pool::{
-    clear_stop, install_stop_handlers, request_stop, stop_requested, Job, Pool, PoolStats, SimEnv,
+    clear_stop, install_stop_handlers, request_stop, stop_requested, Job, Pool, PoolStats,
 };
-
-fn sg13g2() -> SimEnv {
-    let root = std::env::var_os("PDK_ROOT")
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"));
-    SimEnv {
-        pdk_root: root.clone(),
-        pdk: "ihp-sg13g2".to_string(),
-        spiceinit: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
-    }
-}
-
-fn job(name: &str, deck: &str, records: &[&str]) -> Job {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases/pool")
-        .join(deck);
-    Job {
-        name: name.to_string(),
-        deck: fs::read_to_string(&path)
-            .unwrap_or_else(|error| panic!("{}: {error}", path.display())),
-        records: records.iter().map(|record| record.to_string()).collect(),
-    }
-}
 
 fn sleeper() -> Job {
     job("sleeper", "sleep.sp", &["v_done"])
@@ -93,7 +74,7 @@ fn group_ends_within(group: u32, limit: Duration) -> bool {
 }
 
 fn cache_entries(build: &Path) -> Vec<PathBuf> {
-    match fs::read_dir(build.join("cache")) {
+    match fs::read_dir(layout::cache(build)) {
         Ok(entries) => entries
             .map(|entry| entry.unwrap().path())
             .filter(|path| path.extension().is_some_and(|extension| extension == "rec"))
@@ -147,8 +128,8 @@ fn stop_kills_the_whole_group() {
         commands_of_group(groups[0])
     );
     assert!(cache_entries(build.path()).is_empty());
-    assert!(is_empty(&build.path().join("failed")));
-    assert!(is_empty(&build.path().join("runs/w0")));
+    assert!(is_empty(&layout::failed(build.path())));
+    assert!(is_empty(&layout::worker(build.path(), 0)));
 }
 
 #[test]

@@ -1,7 +1,11 @@
+mod common;
+
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
+use common::{job, kit_root, rc_job as rc, sim_env};
+use pincap::layout;
 use pincap::pool::{deck_kind, records_from_log, Job, Pool, PoolStats, SimEnv};
 
 // every test calls kit() before it starts ngspice, so the caller environment is
@@ -9,34 +13,12 @@ use pincap::pool::{deck_kind, records_from_log, Job, Pool, PoolStats, SimEnv};
 fn kit() -> SimEnv {
     static ROOT: OnceLock<PathBuf> = OnceLock::new();
     let root = ROOT.get_or_init(|| {
-        let root = std::env::var_os("PDK_ROOT")
-            .map(PathBuf::from)
-            .unwrap_or_else(|| PathBuf::from("/opt/pdk"));
+        let root = kit_root();
         std::env::set_var("PDK", "sky130A");
         std::env::set_var("PDK_ROOT", std::env::temp_dir().join("nokit"));
         root
     });
-    SimEnv {
-        pdk_root: root.clone(),
-        pdk: "ihp-sg13g2".to_string(),
-        spiceinit: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
-    }
-}
-
-fn job(name: &str, deck: &str, records: &[&str]) -> Job {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases/pool")
-        .join(deck);
-    Job {
-        name: name.to_string(),
-        deck: fs::read_to_string(&path)
-            .unwrap_or_else(|error| panic!("{}: {error}", path.display())),
-        records: records.iter().map(|record| record.to_string()).collect(),
-    }
-}
-
-fn rc(name: &str, deck: &str) -> Job {
-    job(name, deck, &["t_half", "v_late"])
+    sim_env(root)
 }
 
 // step response of the test decks, with the input crossing half swing at 10.0005 ps
@@ -55,7 +37,7 @@ fn assert_close(actual: f64, expected: f64, what: &str) {
 }
 
 fn run_folders_empty(build: &Path) -> bool {
-    fs::read_dir(build.join("runs")).unwrap().all(|worker| {
+    fs::read_dir(layout::runs(build)).unwrap().all(|worker| {
         fs::read_dir(worker.unwrap().path())
             .unwrap()
             .next()
@@ -157,12 +139,12 @@ fn failed_measurement_fails_the_job_and_keeps_its_log() {
         "{message}"
     );
     assert!(
-        message.contains(&build.path().join("failed").display().to_string()),
+        message.contains(&layout::failed(build.path()).display().to_string()),
         "{message}"
     );
     assert_eq!(pool.stats().simulated, 3);
 
-    let failed = build.path().join("failed");
+    let failed = layout::failed(build.path());
     let log = fs::read_to_string(failed.join("second_edge.log")).unwrap();
     assert!(log.contains("t_second") && log.contains("failed!"), "{log}");
     assert_eq!(
@@ -196,11 +178,11 @@ fn fewer_records_than_planned_fails() {
         format!("{error:#}").contains("fast: t_full is missing"),
         "{error:#}"
     );
-    assert!(build.path().join("failed/fast.log").is_file());
+    assert!(layout::failed(build.path()).join("fast.log").is_file());
 
     // once the plan matches the deck the failed files go away
     pool.run(&[rc("fast", "rc_fast.sp")]).unwrap();
-    assert!(!build.path().join("failed/fast.log").exists());
+    assert!(!layout::failed(build.path()).join("fast.log").exists());
 }
 
 #[test]
@@ -239,7 +221,7 @@ fn missing_model_file_fails_before_simulation() {
         "{error:#}"
     );
     assert_eq!(pool.stats().simulated, 0);
-    assert!(build.path().join("failed/no_load.sp").is_file());
+    assert!(layout::failed(build.path()).join("no_load.sp").is_file());
 }
 
 #[test]

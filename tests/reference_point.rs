@@ -1,9 +1,9 @@
 mod common;
 
 use common::{setup, Setup, EPS_OX, TOX_NMOS, TOX_PMOS};
-use pincap::measure::direct::bound_ratio;
-use pincap::measure::sweep;
-use pincap::measure::reference::REFERENCE_CELL;
+use pincap::bounds::bound_ratio;
+use pincap::measure::capacitance::states;
+use pincap::measure::timing::reference::REFERENCE_CELL;
 use pincap::measure::{Edge, PinSpec};
 
 /// Four inv_1 gates as oxide capacitors, with the netlist's 0.74 um and 1.12 um by 0.13 um.
@@ -36,7 +36,7 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
 
     // every side state of every pin at the reference point, as the written values are made
     let expected = |spec: &PinSpec, _: f64, _: f64| Some(point.slew(spec.edge));
-    let values = sweep::characterise(&pool, &corner, &thresholds, &cells, &point, &expected).unwrap();
+    let values = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected).unwrap();
     assert_eq!(values.iter().filter(|value| value.spec.pin == "C").count(), 8);
     let mean = |edge: Edge| {
         let chosen: Vec<f64> = values.iter().filter(|value| value.spec.pin == "C" && value.spec.edge == edge).map(|value| value.ramp).collect();
@@ -77,7 +77,7 @@ fn the_reference_transitions_agree_with_a_second_chain() {
 // The miss is listed in signoff/pending and does not fail CI; once it passes, the row must go.
 #[test]
 fn the_reference_transitions_against_a_ramp_into_a_capacitor() {
-    use pincap::measure::nldm::{self, PointRequest};
+    use pincap::measure::timing::nldm::{self, PointRequest};
     use pincap::measure::{Bench, Edge};
 
     let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&[REFERENCE_CELL]);

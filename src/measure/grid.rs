@@ -1,17 +1,10 @@
-//! Table refinement shared by the delay and transition tables and the C_ramp tables: a grid of
-//! slews and loads, check points inside every cell simulated (the centre, and for C_ramp the
-//! middle of each edge too), and the failing interval of the worse axis split until every
-//! check passes or the axes are full.
-
 use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{anyhow, Result};
 
-use super::table::{miss_ratio, offset_middle, round_sig, Table2};
+use super::table::{offset_middle, round_sig, Table2};
+use crate::bounds::{miss_ratio, REFINE_SHARE};
 
-/// Refinement splits an interval where bilinear interpolation at a check point misses a
-/// direct run by more than this share of the specification's bound.
-pub const REFINE_SHARE: f64 = 0.5;
 /// Most points either axis of a refined table may hold.
 pub const MAX_AXIS_POINTS: usize = 10;
 

@@ -1,12 +1,8 @@
-pub mod charge;
-pub mod cv;
+pub mod capacitance;
 pub mod direct;
 pub mod grid;
-pub mod held;
-pub mod nldm;
-pub mod reference;
-pub mod sweep;
 pub mod table;
+pub mod timing;
 
 use anyhow::{anyhow, bail, Result};
 
@@ -362,6 +358,23 @@ pub fn state_label(state: &State) -> String {
         .join(" ")
 }
 
+/// Parses a side state written as in capacitance.csv ("A=0 B=1").
+pub fn parse_state(text: &str) -> Result<State> {
+    if text == "no side inputs" {
+        return Ok(State::new());
+    }
+    text.split_whitespace()
+        .map(|pair| {
+            let (pin, level) = pair.split_once('=').ok_or_else(|| anyhow!("state {text:?}: {pair:?} is not PIN=LEVEL"))?;
+            match level {
+                "0" => Ok((pin.to_string(), false)),
+                "1" => Ok((pin.to_string(), true)),
+                other => bail!("state {text:?}: level {other:?} is neither 0 nor 1"),
+            }
+        })
+        .collect()
+}
+
 /// Step and stop time of one transient point. The step resolves the faster of the input
 /// ramp and the expected output transition, and the window covers ten output transitions.
 pub fn transient(ramp: f64, expected_transition: f64) -> (f64, f64) {
@@ -378,4 +391,19 @@ pub fn check_steps(name: &str, step: f64, stop: f64) -> Result<()> {
         bail!("{name}: {:.0} steps exceed the limit of {MAX_STEPS}", stop / step);
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn states_read_back() {
+        let state = parse_state("A=0 B=1").unwrap();
+        assert_eq!(state.get("A"), Some(&false));
+        assert_eq!(state.get("B"), Some(&true));
+        assert!(parse_state("A=2").is_err());
+        assert!(parse_state("A").is_err());
+        assert!(parse_state("no side inputs").unwrap().is_empty());
+    }
 }

@@ -83,13 +83,6 @@ pub fn locate(axis: &[f64], value: f64) -> (usize, f64) {
     (index, fraction)
 }
 
-/// The bound of the specification between a model and a direct run: a relative part or an
-/// absolute floor, the larger. Returns the miss as a multiple of the bound.
-pub fn miss_ratio(model: f64, direct: f64, relative: f64, absolute: f64) -> f64 {
-    let bound = (relative * direct.abs()).max(absolute);
-    (model - direct).abs() / bound
-}
-
 /// An axis from `first` to `last` whose points are even in log(x + offset). `steps` gives
 /// each interval in units of that spacing, so [2, 1, 2, 1, 2, 1] is the ten-point axis with
 /// three points left out for refinement to put back where the table needs them.
@@ -194,16 +187,6 @@ mod tests {
         assert!(Table2::new(vec![1.0, 1.0], vec![1.0, 2.0], vec![vec![0.0; 2]; 2]).is_err());
         assert!(Table2::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![0.0; 2]]).is_err());
         assert!(Table2::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![0.0, f64::NAN]; 2]).is_err());
-    }
-
-    #[test]
-    fn miss_ratio_on_both_terms_of_the_bound() {
-        // 5 percent of 100 ps is 5 ps
-        assert!(miss_ratio(105.1e-12, 100e-12, 0.05, 2e-12) > 1.0);
-        assert!(miss_ratio(104.9e-12, 100e-12, 0.05, 2e-12) < 1.0);
-        // 2 ps floor on a 10 ps delay
-        assert!(miss_ratio(12.1e-12, 10e-12, 0.05, 2e-12) > 1.0);
-        assert!(miss_ratio(11.9e-12, 10e-12, 0.05, 2e-12) < 1.0);
     }
 
     #[test]

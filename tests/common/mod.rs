@@ -1,13 +1,14 @@
 // each test file compiles this module on its own and uses part of it
 #![allow(dead_code)]
 
-use std::path::PathBuf;
+use std::fs;
+use std::path::{Path, PathBuf};
 
 use pincap::characterise::{cell_specs, shipped_library};
 use pincap::kit::{Corner, Kit, KIT_NAME};
-use pincap::measure::reference::{self, ReferencePoint, REFERENCE_CELL};
+use pincap::measure::timing::reference::{self, ReferencePoint, REFERENCE_CELL};
 use pincap::measure::{CellSpec, Thresholds};
-use pincap::pool::Pool;
+use pincap::pool::{Job, Pool, SimEnv};
 
 /// Oxide permittivity and toxo of the kit's PSP parameters, for oxide capacitance eps_ox W L / tox.
 pub const EPS_OX: f64 = 3.9 * 8.854e-12;
@@ -38,4 +39,41 @@ pub fn setup(cells: &[&str]) -> Setup {
     let names: Vec<String> = cells.iter().map(|cell| cell.to_string()).collect();
     let cells = cell_specs(&kit, &shipped, &names).unwrap();
     Setup { _build: build, pool, corner, thresholds, point, cells }
+}
+
+pub fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+}
+
+/// The folder that holds ihp-sg13g2: PDK_ROOT, or /opt/pdk where it is unset.
+pub fn kit_root() -> PathBuf {
+    std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"))
+}
+
+/// ngspice set-up of the real kit under a kit folder.
+pub fn sim_env(root: &Path) -> SimEnv {
+    SimEnv {
+        pdk_root: root.to_path_buf(),
+        pdk: "ihp-sg13g2".to_string(),
+        spiceinit: root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+    }
+}
+
+pub fn sg13g2() -> SimEnv {
+    sim_env(&kit_root())
+}
+
+/// A job of one deck of tests/cases/pool.
+pub fn job(name: &str, deck: &str, records: &[&str]) -> Job {
+    let path = cases().join("pool").join(deck);
+    Job {
+        name: name.to_string(),
+        deck: fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display())),
+        records: records.iter().map(|record| record.to_string()).collect(),
+    }
+}
+
+/// A job of one of the RC step decks, which print t_half and v_late.
+pub fn rc_job(name: &str, deck: &str) -> Job {
+    job(name, deck, &["t_half", "v_late"])
 }

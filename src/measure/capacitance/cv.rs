@@ -2,13 +2,13 @@ use std::collections::BTreeMap;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::direct::{BOUND_ABSOLUTE, BOUND_RELATIVE};
-use super::held::Copies;
-use super::table::interpolate;
-use super::{state_code, state_label, Bench, CellSpec, Edge, Thresholds};
+use super::copies::Copies;
+use crate::bounds::CAPACITANCE;
 use crate::deck::{spice, vars, CV};
 use crate::kit::Corner;
 use crate::logic::State;
+use crate::measure::table::interpolate;
+use crate::measure::{state_code, state_label, Bench, CellSpec, Edge, Thresholds};
 use crate::pool::{Job, Pool, Records};
 
 /// Small-signal frequency: fast enough that leakage-held stack nodes float, as in an edge.
@@ -16,7 +16,6 @@ pub const FREQUENCY: f64 = 100e6;
 pub const START_INTERVALS: usize = 12;
 /// Splitting rounds; one more round only checks, so a curve that still misses is known.
 pub const MAX_ROUNDS: usize = 6;
-pub const REFINE_SHARE: f64 = 0.5;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Curve {
@@ -70,8 +69,7 @@ impl CvSample {
 /// The miss of a linear interpolation against a simulated value, as a multiple of half the
 /// bound (5 percent or 0.05 fF, the larger).
 pub fn check_ratio(interpolated: f64, simulated: f64) -> f64 {
-    let half = REFINE_SHARE * (BOUND_RELATIVE * simulated.abs()).max(BOUND_ABSOLUTE);
-    (interpolated - simulated).abs() / half
+    CAPACITANCE.refinement().ratio(interpolated, simulated)
 }
 
 type Key = u64;

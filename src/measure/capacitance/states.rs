@@ -1,10 +1,12 @@
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::charge::{self, capacitances_from, RampPoint};
-use super::held::{self, Copies, HeldPoint};
-use super::reference::ReferencePoint;
-use super::{side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use super::capacitances_from;
+use super::copies::Copies;
+use super::held::{self, HeldPoint};
+use super::ramp::{self, RampPoint, RampResult};
 use crate::kit::Corner;
+use crate::measure::timing::reference::ReferencePoint;
+use crate::measure::{side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::pool::Pool;
 
 /// C_ramp, C_total and C_held of one pin, edge and side state at the reference point.
@@ -56,7 +58,7 @@ pub fn characterise(
                     .map(|spec| Ok(bench.with_state(&spec.state)?.output_edge()?.is_some()))
                     .collect::<Result<Vec<bool>>>()?;
                 let name = format!("{}_{}_{}_states", cell.name(), pin, edge.name());
-                jobs.push(charge::job(&format!("c_ramp_{name}"), &bench, &ramp_points)?);
+                jobs.push(ramp::job(&format!("c_ramp_{name}"), &bench, &ramp_points)?);
                 jobs.push(held::job(&format!("c_held_{name}"), &bench, &copies, reference, &held_points)?);
                 let ramp = thresholds.ramp(slew, edge);
                 let windows: Vec<f64> =
@@ -90,6 +92,42 @@ pub fn means(values: &[StateValues], cell: usize, pin: &str, edge: Edge) -> Resu
     let count = chosen.len() as f64;
     let mean = |pick: fn(&StateValues) -> f64| chosen.iter().map(|value| pick(value)).sum::<f64>() / count;
     Ok((mean(|value| value.ramp), mean(|value| value.total), mean(|value| value.held)))
+}
+
+/// Liberty pin capacitance of one pin: the mean C_ramp over every side state at the reference
+/// point for each edge, and the least and greatest over those states and the tables.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PinCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+    pub rise_range: (f64, f64),
+    pub fall_range: (f64, f64),
+}
+
+impl PinCapacitance {
+    pub fn capacitance(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
+    }
+}
+
+pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Result<PinCapacitance> {
+    let edge = |edge: Edge| -> Result<(f64, (f64, f64))> {
+        let chosen: Vec<f64> = states.iter().filter(|value| value.spec.edge == edge).map(|value| value.ramp).collect();
+        if chosen.is_empty() {
+            bail!("no C_ramp at the reference point for the {} edge", edge.name());
+        }
+        let mean = chosen.iter().sum::<f64>() / chosen.len() as f64;
+        let mut least = chosen.iter().copied().fold(f64::INFINITY, f64::min);
+        let mut greatest = chosen.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        for result in tables.iter().filter(|result| result.spec.edge == edge && result.miss.is_none()) {
+            least = least.min(result.table.least()).min(result.reference);
+            greatest = greatest.max(result.table.greatest()).max(result.reference);
+        }
+        Ok((mean, (least, greatest)))
+    };
+    let (rise, rise_range) = edge(Edge::Rise)?;
+    let (fall, fall_range) = edge(Edge::Fall)?;
+    Ok(PinCapacitance { rise, fall, rise_range, fall_range })
 }
 
 const CSV_HEADER: &str = "cell,pin,edge,state,follows,c_ramp_ff,c_total_ff,c_held_ff,miller_ff";

@@ -2,19 +2,15 @@ use std::collections::BTreeMap;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::grid::{key, refine, Checks, Grid, Sampled, REFINE_SHARE};
-use super::table::{miss_ratio, Table2};
 use super::reference::ReferencePoint;
-use super::{check_steps, state_code, transient, Bench, CellSpec, Edge, Thresholds};
+use crate::bounds::TIMING;
 use crate::deck::{spice, vars, NLDM};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
+use crate::measure::grid::{key, refine, Checks, Grid, Sampled};
+use crate::measure::table::Table2;
+use crate::measure::{check_steps, state_code, transient, Bench, CellSpec, Edge, Thresholds};
 use crate::pool::{Job, Pool, Records};
-
-/// The specification's bound between a delay or transition table and a direct run: 5 percent
-/// or 2 ps, the larger.
-pub const BOUND_RELATIVE: f64 = 0.05;
-pub const BOUND_ABSOLUTE: f64 = 2e-12;
 
 #[derive(Debug, Clone)]
 pub struct Arc {
@@ -74,12 +70,11 @@ impl Screened {
 
 /// Whether every screening value of `other` lies within half the bound of `leader`'s.
 pub fn within_half_bound(leader: &Screened, other: &Screened) -> bool {
-    let relative = BOUND_RELATIVE * REFINE_SHARE;
-    let absolute = BOUND_ABSOLUTE * REFINE_SHARE;
+    let half = TIMING.refinement();
     [Edge::Rise, Edge::Fall].iter().all(|edge| match (leader.samples.get(edge), other.samples.get(edge)) {
-        (Some(ours), Some(theirs)) if ours.len() == theirs.len() => ours.iter().zip(theirs).all(|(a, b)| {
-            miss_ratio(b.delay, a.delay, relative, absolute) <= 1.0 && miss_ratio(b.transition, a.transition, relative, absolute) <= 1.0
-        }),
+        (Some(ours), Some(theirs)) if ours.len() == theirs.len() => {
+            ours.iter().zip(theirs).all(|(a, b)| half.ratio(b.delay, a.delay) <= 1.0 && half.ratio(b.transition, a.transition) <= 1.0)
+        }
         _ => false,
     })
 }
@@ -217,7 +212,7 @@ pub struct Sample {
 
 impl Sampled for Sample {
     const QUANTITIES: &'static [(&'static str, f64, f64)] =
-        &[("delay", BOUND_RELATIVE, BOUND_ABSOLUTE), ("transition", BOUND_RELATIVE, BOUND_ABSOLUTE)];
+        &[("delay", TIMING.relative, TIMING.absolute), ("transition", TIMING.relative, TIMING.absolute)];
 
     fn value(&self, quantity: usize) -> f64 {
         if quantity == 0 {
@@ -498,8 +493,8 @@ mod tests {
     use crate::measure::table::offset_middle;
 
     fn axes() -> (Vec<f64>, Vec<f64>) {
-        let slews = super::super::table::offset_axis(0.0186e-9, 2.5074e-9, SLEW_OFFSET, &AXIS_STEPS);
-        let loads = super::super::table::offset_axis(1e-15, 0.3e-12, LOAD_OFFSET, &AXIS_STEPS);
+        let slews = crate::measure::table::offset_axis(0.0186e-9, 2.5074e-9, SLEW_OFFSET, &AXIS_STEPS);
+        let loads = crate::measure::table::offset_axis(1e-15, 0.3e-12, LOAD_OFFSET, &AXIS_STEPS);
         (slews, loads)
     }
 

@@ -1,15 +1,15 @@
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::direct::{BOUND_ABSOLUTE, BOUND_RELATIVE};
-use super::grid::{key, refine, Checks, Grid, Sampled};
-use super::reference::ReferencePoint;
-use super::sweep::StateValues;
-use super::table::Table2;
-use super::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use super::capacitances_from;
+use crate::bounds::CAPACITANCE;
 use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
 use crate::logic::State;
-use crate::pool::{Job, Pool, Records};
+use crate::measure::grid::{key, refine, Checks, Grid, Sampled};
+use crate::measure::table::Table2;
+use crate::measure::timing::reference::ReferencePoint;
+use crate::measure::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use crate::pool::{Job, Pool};
 
 /// The C_ramp table of one pin, edge and side state after refinement, and C_ramp at the
 /// reference point. A table whose centres still miss at the point limit has its reason in
@@ -64,34 +64,6 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
     Ok(Job { name: name.to_string(), deck, records })
 }
 
-/// The capacitance from the charge drawn over a window of `window` seconds, with the gate's
-/// DC current before the edge taken out. A rising input draws current out of the source.
-pub fn capacitance(edge: Edge, charge: f64, base: f64, window: f64, vdd: f64) -> Result<f64> {
-    let sign = match edge {
-        Edge::Rise => -1.0,
-        Edge::Fall => 1.0,
-    };
-    let value = sign * (charge - base * window) / vdd;
-    if !(value > 0.0) {
-        bail!("the charge {charge:e} C with base {base:e} A gives {value:e} F, not a positive capacitance");
-    }
-    Ok(value)
-}
-
-/// The capacitance from a charge record and its base record over a window.
-pub fn capacitance_of(records: &Records, charge: &str, base: &str, window: f64, edge: Edge, vdd: f64) -> Result<f64> {
-    let get = |name: &str| records.get(name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
-    capacitance(edge, get(charge)?, get(base)?, window, vdd).with_context(|| format!("record {charge}"))
-}
-
-pub fn capacitances_from(records: &Records, ramps: &[f64], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
-    ramps
-        .iter()
-        .enumerate()
-        .map(|(index, ramp)| capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, edge, vdd))
-        .collect()
-}
-
 /// One simulated point of a C_ramp table, held to the specification's 5 percent or 0.05 fF.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct RampSample {
@@ -99,7 +71,7 @@ pub struct RampSample {
 }
 
 impl Sampled for RampSample {
-    const QUANTITIES: &'static [(&'static str, f64, f64)] = &[("C_ramp", BOUND_RELATIVE, BOUND_ABSOLUTE)];
+    const QUANTITIES: &'static [(&'static str, f64, f64)] = &[("C_ramp", CAPACITANCE.relative, CAPACITANCE.absolute)];
 
     fn value(&self, _quantity: usize) -> f64 {
         self.c_ramp
@@ -197,42 +169,6 @@ fn run_points(
         }
     }
     Ok(())
-}
-
-/// Liberty pin capacitance of one pin: the mean C_ramp over every side state at the reference
-/// point for each edge, and the least and greatest over those states and the tables.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct PinCapacitance {
-    pub rise: f64,
-    pub fall: f64,
-    pub rise_range: (f64, f64),
-    pub fall_range: (f64, f64),
-}
-
-impl PinCapacitance {
-    pub fn capacitance(&self) -> f64 {
-        0.5 * (self.rise + self.fall)
-    }
-}
-
-pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Result<PinCapacitance> {
-    let edge = |edge: Edge| -> Result<(f64, (f64, f64))> {
-        let chosen: Vec<f64> = states.iter().filter(|value| value.spec.edge == edge).map(|value| value.ramp).collect();
-        if chosen.is_empty() {
-            bail!("no C_ramp at the reference point for the {} edge", edge.name());
-        }
-        let mean = chosen.iter().sum::<f64>() / chosen.len() as f64;
-        let mut least = chosen.iter().copied().fold(f64::INFINITY, f64::min);
-        let mut greatest = chosen.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-        for result in tables.iter().filter(|result| result.spec.edge == edge && result.miss.is_none()) {
-            least = least.min(result.table.least()).min(result.reference);
-            greatest = greatest.max(result.table.greatest()).max(result.reference);
-        }
-        Ok((mean, (least, greatest)))
-    };
-    let (rise, rise_range) = edge(Edge::Rise)?;
-    let (fall, fall_range) = edge(Edge::Fall)?;
-    Ok(PinCapacitance { rise, fall, rise_range, fall_range })
 }
 
 /// capacitance.csv: one row per table point, in fF, ns and pF.

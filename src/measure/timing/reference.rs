@@ -1,8 +1,8 @@
 use anyhow::{anyhow, bail, Result};
 
-use super::{Edge, Thresholds};
 use crate::deck::{spice, vars, REFERENCE};
 use crate::kit::{CellNetlist, Corner};
+use crate::measure::{Edge, Thresholds};
 use crate::pool::{Job, Records};
 
 pub const REFERENCE_CELL: &str = "sg13g2_inv_1";

@@ -1,0 +1,157 @@
+use std::path::{Path, PathBuf};
+
+/// The lock file that keeps a second run off a build folder.
+pub const LOCK_FILE: &str = "pincap.lock";
+
+/// Worker folders, one per worker, where each deck is written and run.
+pub fn runs(build: &Path) -> PathBuf {
+    build.join("runs")
+}
+
+pub fn worker(build: &Path, index: usize) -> PathBuf {
+    runs(build).join(format!("w{index}"))
+}
+
+/// Decks and logs of failed jobs.
+pub fn failed(build: &Path) -> PathBuf {
+    build.join("failed")
+}
+
+pub fn cache(build: &Path) -> PathBuf {
+    build.join("cache")
+}
+
+pub fn lock(build: &Path) -> PathBuf {
+    build.join(LOCK_FILE)
+}
+
+/// Folder of the outputs of a run: the build folder itself for the whole library and the CI
+/// sample, whose library the sign-off reads, and a folder of its own under cells/ for a run of
+/// chosen cells, so that it never replaces the whole library.
+pub fn output_folder(build: &Path, cells: Option<&[String]>) -> PathBuf {
+    match cells {
+        None => build.to_path_buf(),
+        Some(names) => build.join("cells").join(names.join("+")),
+    }
+}
+
+pub fn library_name(corner: &str) -> String {
+    format!("zante_pincap_{corner}")
+}
+
+/// The files of one corner under the output folder of a run.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Outputs {
+    folder: PathBuf,
+    corner: String,
+}
+
+impl Outputs {
+    pub fn new(folder: &Path, corner: &str) -> Outputs {
+        Outputs { folder: folder.to_path_buf(), corner: corner.to_string() }
+    }
+
+    pub fn folder(&self) -> &Path {
+        &self.folder
+    }
+
+    pub fn corner(&self) -> &str {
+        &self.corner
+    }
+
+    pub fn library(&self) -> PathBuf {
+        self.folder.join("lib").join(&self.corner).join(format!("{}.lib", library_name(&self.corner)))
+    }
+
+    /// Tables left out of the library and curves that still miss.
+    pub fn misses(&self) -> PathBuf {
+        self.folder.join("lib").join(&self.corner).join("misses.txt")
+    }
+
+    pub fn models(&self) -> PathBuf {
+        self.folder.join("models").join(&self.corner)
+    }
+
+    pub fn reference_csv(&self) -> PathBuf {
+        self.models().join("reference.csv")
+    }
+
+    pub fn states_csv(&self) -> PathBuf {
+        self.models().join("states.csv")
+    }
+
+    pub fn capacitance_csv(&self) -> PathBuf {
+        self.models().join("capacitance.csv")
+    }
+
+    pub fn held_csv(&self) -> PathBuf {
+        self.models().join("held.csv")
+    }
+
+    pub fn cv_csv(&self) -> PathBuf {
+        self.models().join("cv.csv")
+    }
+
+    /// C-V plots, one per pin and table state.
+    pub fn cv_plots(&self) -> PathBuf {
+        self.models().join("cv")
+    }
+
+    pub fn reports(&self) -> PathBuf {
+        self.folder.join("reports")
+    }
+
+    pub fn characterise_report(&self) -> PathBuf {
+        self.reports().join(format!("characterise_{}.txt", self.corner))
+    }
+
+    pub fn verify_report(&self) -> PathBuf {
+        self.reports().join(format!("verify_{}.txt", self.corner))
+    }
+
+    /// Every comparison of the last verify run, which findings reads.
+    pub fn verify_comparisons(&self) -> PathBuf {
+        self.reports().join(format!("verify_{}.csv", self.corner))
+    }
+
+    pub fn findings_report(&self) -> PathBuf {
+        self.reports().join(format!("findings_{}.txt", self.corner))
+    }
+
+    /// Pins left out of the findings because their own model missed a direct run.
+    pub fn findings_left_out(&self) -> PathBuf {
+        self.reports().join("findings_left_out.txt")
+    }
+
+    pub fn shipped_histogram(&self) -> PathBuf {
+        self.reports().join(format!("shipped_error_{}.svg", self.corner))
+    }
+
+    pub fn model_histogram(&self) -> PathBuf {
+        self.reports().join(format!("model_error_{}.svg", self.corner))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn chosen_cells_get_a_folder_of_their_own() {
+        let build = Path::new("build");
+        assert_eq!(output_folder(build, None), PathBuf::from("build"));
+        let names = vec!["sg13g2_inv_1".to_string(), "sg13g2_nand2_1".to_string()];
+        assert_eq!(output_folder(build, Some(&names)), PathBuf::from("build/cells/sg13g2_inv_1+sg13g2_nand2_1"));
+    }
+
+    #[test]
+    fn the_library_and_the_sign_off_paths_agree() {
+        // signoff/pincap.toml and .ci/run name these paths
+        let outputs = Outputs::new(Path::new("build"), "typ_1p20V_25C");
+        assert_eq!(outputs.library(), PathBuf::from("build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib"));
+        assert_eq!(outputs.misses(), PathBuf::from("build/lib/typ_1p20V_25C/misses.txt"));
+        assert_eq!(outputs.findings_left_out(), PathBuf::from("build/reports/findings_left_out.txt"));
+        assert_eq!(outputs.capacitance_csv(), PathBuf::from("build/models/typ_1p20V_25C/capacitance.csv"));
+        assert_eq!(worker(Path::new("build"), 1), PathBuf::from("build/runs/w1"));
+    }
+}

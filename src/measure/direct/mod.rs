@@ -1,0 +1,374 @@
+pub mod runs;
+pub mod unseen;
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::bounds::{capacitance_bound, SHIPPED_MEDIAN};
+use crate::comparison::{median, worst, Comparison};
+use crate::kit::Corner;
+use crate::liberty::writer::Units;
+use crate::liberty::Group;
+use crate::measure::capacitance::cv::{self, Curve};
+use crate::measure::capacitance::held;
+use crate::measure::capacitance::ramp::table_from_csv;
+use crate::measure::capacitance::states;
+use crate::measure::grid::StartAxes;
+use crate::measure::timing::reference::ReferencePoint;
+use crate::measure::{parse_state, state_label, CellSpec, Edge, Thresholds};
+use crate::pool::Pool;
+use unseen::{off_axis, unseen_bias};
+
+pub use runs::{run_biases, run_points, run_states, DirectPoint, DirectValues};
+pub use unseen::UnseenPoints;
+
+pub struct Verdict {
+    pub comparisons: Vec<Comparison>,
+    pub shipped_median: f64,
+    pub report: String,
+    pub passed: bool,
+}
+
+/// The tables pincap characterise wrote for a corner, as text.
+pub struct Models {
+    pub reference: ReferencePoint,
+    pub capacitance_csv: String,
+    pub held_csv: String,
+    pub cv_csv: String,
+    pub states_csv: String,
+}
+
+/// Compares the written library and the model tables with direct runs, the clamped C-V
+/// integrals with C_held, and the written capacitances with the shipped ones.
+#[allow(clippy::too_many_arguments)]
+pub fn verify(
+    pool: &Pool,
+    corner: &Corner,
+    thresholds: &Thresholds,
+    cells: &[CellSpec],
+    written: &Group,
+    shipped: &Group,
+    models: &Models,
+    unseen: &UnseenPoints,
+    start: &StartAxes,
+) -> Result<Verdict> {
+    let reference = &models.reference;
+    let units = Units::from_header(written)?;
+    let held_rows = held::rows_from_csv(&models.held_csv)?;
+    let cell_index = |name: &str| cells.iter().position(|cell| cell.name() == name).ok_or_else(|| anyhow!("cell {name} is not characterised"));
+
+    // Liberty rise and fall capacitance against the mean over every side state
+    let (written_values, attribute_misses) = written_capacitances(written, &units)?;
+    let mut state_pins = Vec::new();
+    for (cell, pin, attribute, _) in &written_values {
+        let edge = if *attribute == "rise_capacitance" { Edge::Rise } else { Edge::Fall };
+        state_pins.push((cell_index(cell)?, pin.clone(), edge));
+    }
+    let state_rows = states::rows_from_csv(&models.states_csv)?;
+
+    // C_total and C_held of every state with tables, at the reference point
+    let mut held_items = Vec::new();
+    for row in &held_rows {
+        let key = (row.cell.clone(), row.pin.clone(), row.edge, row.state.clone());
+        if held_items.iter().any(|(known, _, _)| *known == key) {
+            continue;
+        }
+        let (totals, helds) = held::tables_of(&held_rows, &row.cell, &row.pin, row.edge, &row.state)?;
+        let (slew, load) = (reference.slew(row.edge), reference.load());
+        held_items.push((key, totals.lookup(slew, load), helds.lookup(slew, load)));
+    }
+    let mut points = Vec::new();
+
+    // C_ramp tables at unseen points
+    let table_start = points.len();
+    let mut table_values = Vec::new();
+    for point in &unseen.c_ramp {
+        let index = cell_index(&point.cell)?;
+        let edge = Edge::parse(&point.edge)?;
+        let state = parse_state(&point.state)?;
+        let table = table_from_csv(&models.capacitance_csv, &point.cell, &point.pin, edge, &state_label(&state))?;
+        let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
+        for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
+            off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
+        }
+        start.check_unseen(&point.cell, slew, load).with_context(|| format!("unseen point {point:?}"))?;
+        table_values.push(table.lookup(slew, load));
+        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
+    }
+
+    // C_total and C_held tables at unseen points
+    let held_start = points.len();
+    let mut held_values = Vec::new();
+    for point in &unseen.held {
+        let index = cell_index(&point.cell)?;
+        let edge = Edge::parse(&point.edge)?;
+        let state = parse_state(&point.state)?;
+        let (totals, helds) = held::tables_of(&held_rows, &point.cell, &point.pin, edge, &state_label(&state))?;
+        let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
+        for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
+            off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
+        }
+        start.check_unseen(&point.cell, slew, load).with_context(|| format!("unseen point {point:?}"))?;
+        held_values.push((totals.lookup(slew, load), helds.lookup(slew, load)));
+        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
+    }
+
+    // C-V curves at unseen biases
+    let mut bias_points = Vec::new();
+    let mut bias_values = Vec::new();
+    for point in &unseen.cv {
+        let index = cell_index(&point.cell)?;
+        let state = parse_state(&point.state)?;
+        let curve = Curve::parse(&point.curve)?;
+        let (biases, values) = cv::curve_from_csv(&models.cv_csv, &point.cell, &point.pin, &state_label(&state), curve)?;
+        let bias = point.bias_share * corner.vdd;
+        unseen_bias(bias, corner.vdd, &biases).map_err(|why| anyhow!("unseen point {point:?}: the bias {why}"))?;
+        bias_values.push(cv::value_at(&biases, &values, bias));
+        bias_points.push((index, point.pin.clone(), state, bias));
+    }
+
+    let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
+    let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
+    let direct_states = run_states(pool, corner, thresholds, cells, reference, &state_pins)?;
+
+    let mut comparisons = Vec::new();
+    let mut direct_of = BTreeMap::new();
+    for (((cell, pin, attribute, value), runs), (_, _, edge)) in written_values.iter().zip(&direct_states).zip(&state_pins) {
+        let count = runs.len() as f64;
+        let mean = |pick: fn(&DirectValues) -> f64| runs.iter().map(|(_, values)| pick(values)).sum::<f64>() / count;
+        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{cell}/{pin}"), model: *value, direct: mean(|values| values.ramp) });
+
+        // every state against states.csv, and the means over states
+        let mut model_total = 0.0;
+        let mut model_held = 0.0;
+        for (state, values) in runs {
+            let label = state_label(state);
+            let row = state_rows
+                .iter()
+                .find(|row| row.cell == *cell && row.pin == *pin && row.edge == *edge && row.state == label)
+                .ok_or_else(|| anyhow!("states.csv has no row for {cell} {pin} {} {label} ({attribute})", edge.name()))?;
+            let item = format!("{cell}/{pin}/{}/{label}", edge.name());
+            comparisons.push(Comparison { quantity: "c_ramp_state".to_string(), item: item.clone(), model: row.ramp, direct: values.ramp });
+            comparisons.push(Comparison { quantity: "c_total_state".to_string(), item: item.clone(), model: row.total, direct: values.total });
+            comparisons.push(Comparison { quantity: "c_held_state".to_string(), item: item.clone(), model: row.held, direct: values.held });
+            comparisons.push(Comparison { quantity: "miller_state".to_string(), item, model: row.total - row.held, direct: values.miller() });
+            model_total += row.total / count;
+            model_held += row.held / count;
+            direct_of.insert((cell.clone(), pin.clone(), *edge, label), *values);
+        }
+        let item = format!("{cell}/{pin}/{}", edge.name());
+        comparisons.push(Comparison { quantity: "c_total_mean".to_string(), item: item.clone(), model: model_total, direct: mean(|values| values.total) });
+        comparisons.push(Comparison { quantity: "c_held_mean".to_string(), item: item.clone(), model: model_held, direct: mean(|values| values.held) });
+        comparisons.push(Comparison { quantity: "miller_mean".to_string(), item, model: model_total - model_held, direct: mean(DirectValues::miller) });
+    }
+    for ((cell, pin, edge, label), total, held) in held_items {
+        let measured = direct_of
+            .get(&(cell.clone(), pin.clone(), edge, label.clone()))
+            .ok_or_else(|| anyhow!("held.csv has a table for {cell} {pin} {} {label}, which no written pin has", edge.name()))?;
+        let item = format!("{cell}/{pin}/{}/{label}", edge.name());
+        comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: total, direct: measured.total });
+        comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: held, direct: measured.held });
+        comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
+    }
+    for ((point, value), measured) in unseen.c_ramp.iter().zip(&table_values).zip(&direct[table_start..held_start]) {
+        comparisons.push(Comparison {
+            quantity: "c_ramp".to_string(),
+            item: format!("{}/{}/{}/{} at {} ns, {} pF", point.cell, point.pin, point.edge, point.state, point.slew_ns, point.load_pf),
+            model: *value,
+            direct: measured.ramp,
+        });
+    }
+    for ((point, (total, held)), measured) in unseen.held.iter().zip(&held_values).zip(&direct[held_start..]) {
+        let item = format!("{}/{}/{}/{} at {} ns, {} pF", point.cell, point.pin, point.edge, point.state, point.slew_ns, point.load_pf);
+        comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: *total, direct: measured.total });
+        comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: *held, direct: measured.held });
+        comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
+    }
+    for ((point, value), measured) in unseen.cv.iter().zip(&bias_values).zip(&direct_biases) {
+        comparisons.push(Comparison {
+            quantity: format!("cv_{}", point.curve),
+            item: format!("{}/{}/{} at {:.4} V", point.cell, point.pin, point.state, point.bias_share * corner.vdd),
+            model: *value,
+            direct: measured.get(Curve::parse(&point.curve)?),
+        });
+    }
+
+    // the clamped C-V mean over the swing against C_held, every curve and edge
+    for (cell, pin, label) in cv::curves_in_csv(&models.cv_csv)? {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let (biases, values) = cv::curve_from_csv(&models.cv_csv, &cell, &pin, &label, Curve::clamped(edge))?;
+            if biases[0].abs() > 1e-9 || (biases[biases.len() - 1] - corner.vdd).abs() > 1e-9 {
+                bail!("cv.csv: the {} curve of {cell} {pin} {label} does not span 0 to {} V", Curve::clamped(edge).name(), corner.vdd);
+            }
+            let row = state_rows
+                .iter()
+                .find(|row| row.cell == cell && row.pin == pin && row.edge == edge && row.state == label)
+                .ok_or_else(|| anyhow!("cv.csv has a curve for {cell} {pin} {label}, but states.csv has no {} row for it", edge.name()))?;
+            comparisons.push(Comparison {
+                quantity: "cv_integral".to_string(),
+                item: format!("{cell}/{pin}/{}/{label}", edge.name()),
+                model: cv::mean_over_swing(&biases, &values)?,
+                direct: row.held,
+            });
+        }
+    }
+    if !comparisons.iter().any(|comparison| comparison.quantity == "cv_integral") {
+        bail!("no C-V curve of cv.csv has a held table to compare with");
+    }
+
+    // written against shipped
+    let shipped_units = Units::from_header(shipped)?;
+    let mut shipped_errors = Vec::new();
+    let mut shipped_lines = Vec::new();
+    for (cell, pin, attribute, value) in &written_values {
+        let shipped_value = shipped
+            .group("cell", cell)
+            .and_then(|group| group.group("pin", pin))
+            .and_then(|group| group.simple(attribute))
+            .and_then(|value| value.as_f64())
+            .ok_or_else(|| anyhow!("the shipped Liberty has no {attribute} on {cell} {pin}"))?
+            * shipped_units.capacitance;
+        let error = (shipped_value - value) / value;
+        shipped_errors.push(error.abs());
+        shipped_lines.push(format!("{cell}/{pin} {attribute}: shipped {:.4} fF, written {:.4} fF, {:+.1} %", shipped_value * 1e15, value * 1e15, 100.0 * error));
+    }
+    let shipped_median = median(&shipped_errors).ok_or_else(|| anyhow!("no capacitance to compare with the shipped library"))?;
+
+    let mut report = String::new();
+    writeln!(report, "pincap verify at {}", corner.name)?;
+    writeln!(report, "bound: {}, the larger; shipped median at most {:.0} percent", capacitance_bound(), SHIPPED_MEDIAN * 100.0)?;
+    writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held at the reference point, both from the models")?;
+    writeln!(report)?;
+    writeln!(report, "{:<18} {:<64} {:>10} {:>10} {:>8} {:>6}", "quantity", "item", "model fF", "direct fF", "error %", "bound")?;
+    for comparison in &comparisons {
+        writeln!(
+            report,
+            "{:<18} {:<64} {:>10.4} {:>10.4} {:>8.2} {:>5.2}x{}",
+            comparison.quantity,
+            comparison.item,
+            comparison.model * 1e15,
+            comparison.direct * 1e15,
+            comparison.error_percent(),
+            comparison.ratio(),
+            if comparison.ratio() > 1.0 { "  MISS" } else { "" }
+        )?;
+    }
+    writeln!(report)?;
+    let mut by_quantity: BTreeMap<&str, Vec<Comparison>> = BTreeMap::new();
+    for comparison in &comparisons {
+        by_quantity.entry(comparison.quantity.as_str()).or_default().push(comparison.clone());
+    }
+    for (quantity, list) in &by_quantity {
+        if let Some(worst) = worst(list) {
+            writeln!(report, "worst {quantity}: {} at {:+.2} % ({:.2} of the bound) over {} values", worst.item, worst.error_percent(), worst.ratio(), list.len())?;
+        }
+    }
+    writeln!(report)?;
+    for line in &shipped_lines {
+        writeln!(report, "{line}")?;
+    }
+    writeln!(report, "median error against the shipped capacitances: {:.1} % over {} values", 100.0 * shipped_median, shipped_errors.len())?;
+
+    let misses: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.ratio() > 1.0).collect();
+    let median_passes = shipped_median <= SHIPPED_MEDIAN;
+    let passed = misses.is_empty() && median_passes && attribute_misses.is_empty();
+    writeln!(report)?;
+    writeln!(report, "capacitance against the mean of rise_capacitance and fall_capacitance: {} pins, {} off", written_values.len() / 2, attribute_misses.len())?;
+    for miss in &attribute_misses {
+        writeln!(report, "MISS {miss}")?;
+    }
+    for miss in &misses {
+        writeln!(report, "MISS {} {}: model {:.4} fF, direct {:.4} fF ({:+.2} %)", miss.quantity, miss.item, miss.model * 1e15, miss.direct * 1e15, miss.error_percent())?;
+    }
+    if !median_passes {
+        writeln!(report, "MISS shipped median {:.1} % exceeds {} %", 100.0 * shipped_median, SHIPPED_MEDIAN * 100.0)?;
+    }
+    writeln!(report, "{}", if passed { "verify PASS" } else { "verify FAIL" })?;
+    Ok(Verdict { comparisons, shipped_median, report, passed })
+}
+
+/// The written rise and fall capacitance of every input pin (cell, pin, attribute, farads), and
+/// the pins whose `capacitance` is not the mean of the two.
+pub fn written_capacitances(written: &Group, units: &Units) -> Result<(Vec<(String, String, &'static str, f64)>, Vec<String>)> {
+    let mut values = Vec::new();
+    let mut misses = Vec::new();
+    let mut cells = 0;
+    for cell in written.groups_of("cell") {
+        cells += 1;
+        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
+        for pin in cell.groups_of("pin") {
+            if pin.simple("direction").map(|value| value.as_str()) != Some("input") {
+                continue;
+            }
+            let pin_name = pin.name().ok_or_else(|| anyhow!("cell {name:?}: a pin has no name"))?.to_string();
+            let attribute = |attribute: &str| -> Result<f64> {
+                pin.simple(attribute).and_then(|value| value.as_f64()).ok_or_else(|| anyhow!("cell {name:?} pin {pin_name} has no {attribute}"))
+            };
+            let (rise, fall, capacitance) = (attribute("rise_capacitance")?, attribute("fall_capacitance")?, attribute("capacitance")?);
+            values.push((name.to_string(), pin_name.clone(), "rise_capacitance", rise * units.capacitance));
+            values.push((name.to_string(), pin_name.clone(), "fall_capacitance", fall * units.capacitance));
+            if let Err(why) = capacitance_matches(rise, fall, capacitance) {
+                misses.push(format!("{name}/{pin_name} capacitance: {why}"));
+            }
+        }
+    }
+    if cells == 0 {
+        bail!("the written library holds no cells");
+    }
+    Ok((values, misses))
+}
+
+/// A pin's written `capacitance` must be the mean of its written rise and fall values, to one
+/// unit in the sixth significant figure, the last one the writer keeps.
+pub fn capacitance_matches(rise: f64, fall: f64, capacitance: f64) -> std::result::Result<(), String> {
+    let mean = 0.5 * (rise + fall);
+    if !(mean > 0.0) {
+        return Err(format!("rise {rise} and fall {fall} have no positive mean"));
+    }
+    let unit = 10f64.powi(mean.log10().floor() as i32 - 5);
+    if (capacitance - mean).abs() > unit * (1.0 + 1e-9) {
+        return Err(format!("{capacitance} is not the mean {mean} of rise {rise} and fall {fall}"));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_capacitance_attribute_is_the_mean_to_the_written_digits() {
+        // as written for sg13g2_inv_1 A, whose mean is 0.003030905 pF
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.00303091).is_ok());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.0030309).is_ok());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.00303092).is_err());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.0030308).is_err());
+        assert!(capacitance_matches(0.00311865, 0.00294316, 0.0303091).is_err());
+        assert!(capacitance_matches(0.0, 0.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_capacitance_ten_times_the_mean_is_a_miss_and_a_missing_one_fails() {
+        let text = include_str!("../../../liberty/zante_pincap_typ_1p20V_25C.lib");
+        let read = |text: &str| {
+            let library = crate::liberty::parse_liberty(text).unwrap();
+            let units = Units::from_header(&library).unwrap();
+            written_capacitances(&library, &units)
+        };
+        let (values, misses) = read(text).unwrap();
+        assert!(values.len() >= 2 && misses.is_empty(), "{misses:?}");
+
+        let tenfold = text.replacen("capacitance : 0.00303091 ;", "capacitance : 0.0303091 ;", 1);
+        assert_ne!(tenfold, text);
+        let (_, misses) = read(&tenfold).unwrap();
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].starts_with("sg13g2_inv_1/A capacitance"), "{misses:?}");
+
+        let missing = text.replacen("      capacitance : 0.00303091 ;\n", "", 1);
+        assert_ne!(missing, text);
+        let message = read(&missing).unwrap_err().to_string();
+        assert!(message.contains("\"sg13g2_inv_1\" pin A has no capacitance"), "{message}");
+    }
+}

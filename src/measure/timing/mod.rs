@@ -1,0 +1,2 @@
+pub mod nldm;
+pub mod reference;
