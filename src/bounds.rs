@@ -24,20 +24,13 @@ impl Bound {
 
     /// The miss of a model against its reference as a multiple of the bound.
     pub fn ratio(self, model: f64, reference: f64) -> f64 {
-        miss_ratio(model, reference, self.relative, self.absolute)
+        (model - reference).abs() / self.of(reference)
     }
 
     /// The share of the bound that refinement holds a table to.
     pub fn refinement(self) -> Bound {
         Bound { relative: self.relative * REFINE_SHARE, absolute: self.absolute * REFINE_SHARE }
     }
-}
-
-/// The miss of a model against a reference as a multiple of a relative part or an absolute
-/// floor, the larger.
-pub fn miss_ratio(model: f64, reference: f64, relative: f64, absolute: f64) -> f64 {
-    let bound = (relative * reference.abs()).max(absolute);
-    (model - reference).abs() / bound
 }
 
 /// The capacitance bound in words, for reports.
@@ -50,38 +43,33 @@ pub fn timing_bound() -> String {
     format!("{:.0} percent or {:.0} ps", TIMING.relative * 100.0, TIMING.absolute * 1e12)
 }
 
-/// The miss of a capacitance against its direct run as a multiple of the bound.
-pub fn bound_ratio(model: f64, direct: f64) -> f64 {
-    CAPACITANCE.ratio(model, direct)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
 
     #[test]
-    fn miss_ratio_on_both_terms_of_the_bound() {
+    fn timing_bound_on_both_terms() {
         // 5 percent of 100 ps is 5 ps
-        assert!(miss_ratio(105.1e-12, 100e-12, 0.05, 2e-12) > 1.0);
-        assert!(miss_ratio(104.9e-12, 100e-12, 0.05, 2e-12) < 1.0);
+        assert!(TIMING.ratio(105.1e-12, 100e-12) > 1.0);
+        assert!(TIMING.ratio(104.9e-12, 100e-12) < 1.0);
         // 2 ps floor on a 10 ps delay
-        assert!(miss_ratio(12.1e-12, 10e-12, 0.05, 2e-12) > 1.0);
-        assert!(miss_ratio(11.9e-12, 10e-12, 0.05, 2e-12) < 1.0);
+        assert!(TIMING.ratio(12.1e-12, 10e-12) > 1.0);
+        assert!(TIMING.ratio(11.9e-12, 10e-12) < 1.0);
     }
 
     #[test]
     fn bound_on_the_percentage_term() {
         // 5 percent of 4 fF is 0.2 fF
-        assert!(bound_ratio(4.21e-15, 4.0e-15) > 1.0);
-        assert!(bound_ratio(4.19e-15, 4.0e-15) < 1.0);
-        assert!(bound_ratio(3.79e-15, 4.0e-15) > 1.0);
+        assert!(CAPACITANCE.ratio(4.21e-15, 4.0e-15) > 1.0);
+        assert!(CAPACITANCE.ratio(4.19e-15, 4.0e-15) < 1.0);
+        assert!(CAPACITANCE.ratio(3.79e-15, 4.0e-15) > 1.0);
     }
 
     #[test]
     fn bound_on_the_absolute_term() {
         // 5 percent of 0.5 fF is 0.025 fF, so the 0.05 fF floor applies
-        assert!(bound_ratio(0.551e-15, 0.5e-15) > 1.0);
-        assert!(bound_ratio(0.549e-15, 0.5e-15) < 1.0);
+        assert!(CAPACITANCE.ratio(0.551e-15, 0.5e-15) > 1.0);
+        assert!(CAPACITANCE.ratio(0.549e-15, 0.5e-15) < 1.0);
     }
 
     #[test]

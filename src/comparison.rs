@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Result};
 
-use crate::bounds::bound_ratio;
+use crate::bounds::CAPACITANCE;
 
 /// One comparison of a model figure with its direct run.
 #[derive(Debug, Clone, PartialEq)]
@@ -13,7 +13,7 @@ pub struct Comparison {
 
 impl Comparison {
     pub fn ratio(&self) -> f64 {
-        bound_ratio(self.model, self.direct)
+        CAPACITANCE.ratio(self.model, self.direct)
     }
 
     pub fn error_percent(&self) -> f64 {

@@ -51,10 +51,6 @@ impl Outputs {
         Outputs { folder: folder.to_path_buf(), corner: corner.to_string() }
     }
 
-    pub fn folder(&self) -> &Path {
-        &self.folder
-    }
-
     pub fn corner(&self) -> &str {
         &self.corner
     }

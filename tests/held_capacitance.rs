@@ -1,7 +1,7 @@
 mod common;
 
 use common::{setup, Setup, EPS_OX, TOX_PMOS};
-use pincap::bounds::bound_ratio;
+use pincap::bounds::CAPACITANCE;
 use pincap::logic::State;
 use pincap::measure::capacitance::copies::Copies;
 use pincap::measure::capacitance::cv::{self, mean_over_swing, Curve};
@@ -28,7 +28,7 @@ fn nor3_a_rising_with_b_high_completes_and_matches_its_direct_run() {
     let direct = direct::run_points(&pool, &corner, &thresholds, &cells, &point, &[direct_point]).unwrap()[0];
     for (name, model, measured) in [("C_total", total, direct.total), ("C_held", held, direct.held), ("Miller", total - held, direct.miller())] {
         println!("{name}: table deck {:.4} fF, direct run {:.4} fF", model * 1e15, measured * 1e15);
-        assert!(bound_ratio(model, measured) <= 1.0, "{name}: table deck {:.4} fF, direct run {:.4} fF", model * 1e15, measured * 1e15);
+        assert!(CAPACITANCE.ratio(model, measured) <= 1.0, "{name}: table deck {:.4} fF, direct run {:.4} fF", model * 1e15, measured * 1e15);
     }
 }
 
@@ -55,7 +55,7 @@ fn clamping_the_inner_net_lowers_held_capacitance_on_nor3_a() {
     let output_clamped = held::values_from(&records[1], &[window], Edge::Fall, corner.vdd).unwrap()[0].1;
     println!("C_held with net3 and Y clamped {:.4} fF, with Y alone {:.4} fF", with_inner * 1e15, output_clamped * 1e15);
     assert!(
-        output_clamped > with_inner && bound_ratio(with_inner, output_clamped) > 1.0,
+        output_clamped > with_inner && CAPACITANCE.ratio(with_inner, output_clamped) > 1.0,
         "C_held with net3 and Y clamped {:.4} fF, with Y alone {:.4} fF",
         with_inner * 1e15,
         output_clamped * 1e15
@@ -109,5 +109,5 @@ fn miller_on_nor3_c_agrees_with_the_cv_integrals() {
     println!("Miller {:.4} fF from the transient, {:.4} fF from the C-V curves; C_held {:.4} fF, clamped mean {:.4} fF", miller * 1e15, from_curves * 1e15, held * 1e15, clamped * 1e15);
     assert!(error.abs() < 0.25, "Miller {:.4} fF from the transient, {:.4} fF from the C-V curves", miller * 1e15, from_curves * 1e15);
     // the clamped integral is C_held itself, within the bound
-    assert!(bound_ratio(clamped, held) <= 1.0, "clamped mean {:.4} fF, C_held {:.4} fF", clamped * 1e15, held * 1e15);
+    assert!(CAPACITANCE.ratio(clamped, held) <= 1.0, "clamped mean {:.4} fF, C_held {:.4} fF", clamped * 1e15, held * 1e15);
 }

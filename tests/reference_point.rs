@@ -1,7 +1,7 @@
 mod common;
 
 use common::{setup, Setup, EPS_OX, TOX_NMOS, TOX_PMOS};
-use pincap::bounds::bound_ratio;
+use pincap::bounds::CAPACITANCE;
 use pincap::measure::capacitance::states;
 use pincap::measure::timing::reference::REFERENCE_CELL;
 use pincap::measure::{Edge, PinSpec};
@@ -45,7 +45,7 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
     let (rise, fall) = (mean(Edge::Rise), mean(Edge::Fall));
 
     // design review finding 1: the driver-facing charge differs between edges
-    assert!(bound_ratio(rise, fall) > 1.0, "rise {:.4} fF and fall {:.4} fF lie within 5 percent or 0.05 fF", rise * 1e15, fall * 1e15);
+    assert!(CAPACITANCE.ratio(rise, fall) > 1.0, "rise {:.4} fF and fall {:.4} fF lie within 5 percent or 0.05 fF", rise * 1e15, fall * 1e15);
     assert!(rise > fall);
 }
 

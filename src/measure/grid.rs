@@ -3,7 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{anyhow, Result};
 
 use super::table::{offset_middle, round_sig, Table2};
-use crate::bounds::{miss_ratio, REFINE_SHARE};
+use crate::bounds::Bound;
 
 /// Most points either axis of a refined table may hold.
 pub const MAX_AXIS_POINTS: usize = 10;
@@ -17,10 +17,10 @@ pub const SLEW_OFFSET: f64 = 20e-12;
 pub const LOAD_OFFSET: f64 = 2e-15;
 
 /// What one simulated point of a table holds: one or more quantities, each with the bound of
-/// the specification it is held to (a relative part or an absolute floor, the larger).
+/// the specification it is held to.
 pub trait Sampled: Copy + std::fmt::Debug {
-    /// Name, relative part and absolute floor of each quantity, in the order `value` takes.
-    const QUANTITIES: &'static [(&'static str, f64, f64)];
+    /// Name and bound of each quantity, in the order `value` takes.
+    const QUANTITIES: &'static [(&'static str, Bound)];
     fn value(&self, quantity: usize) -> f64;
 }
 
@@ -155,9 +155,9 @@ pub struct CellMiss {
 /// The worse quantity at one check point; the first listed wins a tie.
 pub fn check_miss<S: Sampled>(cell: (usize, usize), at: (f64, f64), modelled: &[f64], direct: S) -> CellMiss {
     let mut worst = CellMiss { cell, at, ratio: f64::NEG_INFINITY, quantity: 0, percent: 0.0 };
-    for (quantity, (_, relative, absolute)) in S::QUANTITIES.iter().enumerate() {
+    for (quantity, (_, bound)) in S::QUANTITIES.iter().enumerate() {
         let (model, measured) = (modelled[quantity], direct.value(quantity));
-        let ratio = miss_ratio(model, measured, relative * REFINE_SHARE, absolute * REFINE_SHARE);
+        let ratio = bound.refinement().ratio(model, measured);
         if ratio > worst.ratio {
             worst = CellMiss { cell, at, ratio, quantity, percent: 100.0 * (model - measured) / measured };
         }
@@ -181,9 +181,7 @@ pub fn split_axis<S: Sampled>(grid: &Grid<S>, cell: (usize, usize)) -> Option<Ax
         S::QUANTITIES
             .iter()
             .enumerate()
-            .map(|(quantity, (_, relative, absolute))| {
-                miss_ratio(0.5 * (a.value(quantity) + b.value(quantity)), m.value(quantity), relative * REFINE_SHARE, absolute * REFINE_SHARE)
-            })
+            .map(|(quantity, (_, bound))| bound.refinement().ratio(0.5 * (a.value(quantity) + b.value(quantity)), m.value(quantity)))
             .fold(0.0, f64::max)
     };
     let slew_mid = middle(s0, s1);
@@ -408,18 +406,18 @@ mod tests {
     struct One(f64);
 
     impl Sampled for One {
-        const QUANTITIES: &'static [(&'static str, f64, f64)] = &[("value", 0.05, 0.05)];
+        const QUANTITIES: &'static [(&'static str, Bound)] = &[("value", Bound { relative: 0.05, absolute: 0.05 })];
         fn value(&self, _quantity: usize) -> f64 {
             self.0
         }
     }
 
-    /// Two quantities, the second with a wider floor, to check the worse one decides.
+    /// Two quantities under one bound, to check that the worse one decides.
     #[derive(Debug, Clone, Copy, PartialEq)]
     struct Two(f64, f64);
 
     impl Sampled for Two {
-        const QUANTITIES: &'static [(&'static str, f64, f64)] = &[("first", 0.05, 0.0), ("second", 0.05, 0.0)];
+        const QUANTITIES: &'static [(&'static str, Bound)] = &[("first", Bound { relative: 0.05, absolute: 0.0 }), ("second", Bound { relative: 0.05, absolute: 0.0 })];
         fn value(&self, quantity: usize) -> f64 {
             if quantity == 0 {
                 self.0

@@ -1,7 +1,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::capacitances_from;
-use crate::bounds::CAPACITANCE;
+use crate::bounds::{Bound, CAPACITANCE};
 use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
 use crate::logic::State;
@@ -71,7 +71,7 @@ pub struct RampSample {
 }
 
 impl Sampled for RampSample {
-    const QUANTITIES: &'static [(&'static str, f64, f64)] = &[("C_ramp", CAPACITANCE.relative, CAPACITANCE.absolute)];
+    const QUANTITIES: &'static [(&'static str, Bound)] = &[("C_ramp", CAPACITANCE)];
 
     fn value(&self, _quantity: usize) -> f64 {
         self.c_ramp

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::reference::ReferencePoint;
-use crate::bounds::TIMING;
+use crate::bounds::{Bound, TIMING};
 use crate::deck::{spice, vars, NLDM};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
@@ -211,8 +211,7 @@ pub struct Sample {
 }
 
 impl Sampled for Sample {
-    const QUANTITIES: &'static [(&'static str, f64, f64)] =
-        &[("delay", TIMING.relative, TIMING.absolute), ("transition", TIMING.relative, TIMING.absolute)];
+    const QUANTITIES: &'static [(&'static str, Bound)] = &[("delay", TIMING), ("transition", TIMING)];
 
     fn value(&self, quantity: usize) -> f64 {
         if quantity == 0 {
