@@ -41,8 +41,10 @@ The whole library and the CI sample (``--sample``) are written there, because th
 the library from ``build/lib/CORNER/``, and the first lines of the report name the cells a run
 holds. A run of chosen cells (``--cells sg13g2_inv_1,sg13g2_nand2_1``) writes its library,
 models and reports under ``build/cells/sg13g2_inv_1+sg13g2_nand2_1/`` instead, so that it never
-replaces the whole library, and shares the build folder's cache. ``pincap verify --build
-build/cells/NAMES`` checks such a run.
+replaces the whole library, and shares the build folder's cache. ``pincap verify --cells
+sg13g2_inv_1,sg13g2_nand2_1`` and ``pincap findings`` with the same option check such a run, and
+``--build build/cells/NAMES`` names the same folder. Every run ends with the list of files it
+wrote.
 
 Every file pincap writes (library, CSV tables, plots, reports, ``misses.txt``) goes to a
 temporary file in the same folder, is synced and is renamed over the old one, so a full disk or
@@ -115,15 +117,24 @@ A job fails when ngspice exits non-zero, prints an error, or leaves a planned re
 ``failed``. No point is given a default. A failed job keeps its deck and log in ``build/failed/``
 and fails the run.
 
-One run uses a build folder at a time. ``pincap characterise`` and ``pincap verify`` take the
-lock ``BUILD/pincap.lock``, which holds their process id, and a second run on the folder stops
-at once with the folder and that id. A lock whose process no longer runs is taken over with a
+One run uses a build folder at a time. ``pincap characterise``, ``pincap verify`` and ``pincap
+findings`` take the lock ``BUILD/pincap.lock``, which holds their process id, and a second run on
+the folder stops at once with the folder and that id. A chosen-cell folder
+``BUILD/cells/NAMES`` is held by the lock of ``BUILD`` and uses its cache and worker folders, so
+that ``characterise --cells`` cannot rewrite a library under a running ``verify``. A lock whose process no longer runs is taken over with a
 note. ``--jobs`` may not exceed the cores the process may use (``taskset`` counts), because each
 worker runs one single-threaded ngspice, and 0 is refused.
 
 Each ngspice run starts in a process group of its own. On SIGINT or SIGTERM the pool kills the
 group of every running deck, writes nothing of those decks to the cache, and pincap exits with
-a non-zero status. A second run resumes from the decks cached before the stop.
+a non-zero status. A second run resumes from the decks cached before the stop. OpenSTA runs of
+the findings report start in a group of their own too, so a terminal's Ctrl-C reaches pincap
+alone, which ends the running ``sta``, says that the run was interrupted and exits with status
+1. No report, table or library is written after the signal, and files written before it stay
+whole.
+
+``pincap characterise`` runs ``sta -version`` and ``ngspice -v`` before anything else, because
+the run ends with the findings report, and stops with the missing tool named.
 
 The cache key is the BLAKE3 hash of the deck, the ``.spiceinit``, the ngspice version line, the
 bytes of the ngspice executable that the pool runs (found once on ``PATH``, symbolic links
@@ -468,6 +479,10 @@ TopMetal1   5.649           37.383         0.018            1.64
 TopMetal2   3.233           31.175         0.011            2.00
 ==========  ==============  =============  ===============  ==============
 
+A width or length that is not finite, and a segment whose capacitance or resistance overflows,
+is refused with the value named. Values of 10^6 and above, or below 10^-3, print in
+engineering notation (exponents in steps of three).
+
 The table is as ``tests/wire.rs`` printed it. ``pincap wire --layer Metal2 --width 0.2 --length
 50`` prints 0.1818 fF of plate and 3.4798 fF of fringe, 3.6616 fF in all, and 22 ohm, which the
 same test checks against a hand calculation. The notes' worked example (1000 um of 0.14 um wire
@@ -546,6 +561,12 @@ with ``abc -liberty`` on the committed library   library
 (``tests/yosys_mapping.rs``)
 ===============================================  ====================================  ==========
 
+``pincap verify`` runs the unseen points of the cells that the written library holds, from every
+points file given (by default ``tests/cases/unseen_points.toml`` and
+``tests/cases/unseen_points_mux4.toml``). The report counts the points that name other cells,
+which are not run, and a cell of the library with no point in any file fails the run before any
+direct deck, since its tables would otherwise go unchecked between their points.
+
 The unseen points lie between the table's axis points, with one in the last interval of each
 axis, for both edges. The ``[[held]]`` points lie between the slews and loads of the C_total
 tables, with one in the last interval of each axis. Every slew and load of both kinds lies off
@@ -562,9 +583,24 @@ outside the table.
 No direct run checks the grouping itself. The sign-off re-simulates each ``when`` arc with the
 slowest state it allows, which is where a state grouped with the wrong leader would show.
 
-sg13g2_mux4_1 is outside the CI sample, so its unseen points are in a file of their own that
-the full run reads as well (``pincap verify --points tests/cases/unseen_points.toml --points
-tests/cases/unseen_points_mux4.toml``).
+sg13g2_mux4_1 is outside the CI sample, so its unseen points are in a file of their own.
+
+A cell whose model misses its direct runs fails ``pincap verify``, and every miss is printed
+with the cell, pin, model and direct values. With ``--leave-out`` the run instead rewrites the
+library without each such cell, adds the row ``pincap:liberty:CELL/CORNER/present`` with the
+number of misses and the worst comparison to ``misses.txt``, and judges the cells that are left.
+The other cells' text is kept line for line. The row must then stand in ``signoff/pending``,
+which CI checks, and it stays there until a new ``pincap characterise`` writes the cell again
+and ``pincap verify`` passes it. The shipped median is a gate of the whole library and is never
+met by leaving a cell out. CI runs ``pincap verify --leave-out``. ``tests/chosen_cells.rs``
+characterises sg13g2_inv_1 and sg13g2_nand2_1 as chosen cells, verifies them, and then scales
+one charge record of a sg13g2_nand2_1 direct deck in a copy of the build's cache by 1.3: the
+plain run fails with the miss named, and ``--leave-out`` writes the library without
+sg13g2_nand2_1, lists its row and keeps sg13g2_inv_1's text unchanged.
+
+``build/reports/verify_CORNER.csv`` holds every comparison and ends with the line ``# rows N``.
+``pincap findings`` refuses the file, naming it, where that line is missing or gives another
+count, because a file cut short would drop comparisons from the findings and the histograms.
 
 Findings report
 ---------------

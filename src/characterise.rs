@@ -8,7 +8,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::bounds::{capacitance_bound, timing_bound};
 use crate::findings;
 use crate::kit::{Corner, Kit};
-use crate::layout::{library_name, output_folder, Outputs};
+use crate::layout::{library_name, output_folder, root, Outputs};
 use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
 use crate::liberty::{parse_liberty, Library};
 use crate::logic::{when_cover, Sense, State};
@@ -88,6 +88,8 @@ impl Options {
                 (chosen, output)
             }
         };
+        // a folder under BUILD/cells/ shares the lock, cache and workers of BUILD
+        let build = root(&output);
         Ok(Options { jobs, build, output, corner, cells })
     }
 }
@@ -149,23 +151,32 @@ pub struct Summary {
     pub library: PathBuf,
     pub report: String,
     pub misses: Vec<String>,
+    /// Every file the run wrote, in the order written.
+    pub files: Vec<PathBuf>,
 }
 
 pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let started = Instant::now();
+
+    // every tool the run calls, before anything is simulated
+    fs::create_dir_all(&options.build).with_context(|| format!("cannot create the build folder {}", options.build.display()))?;
+    findings::check_sta(&options.build).context("pincap characterise ends with the findings report")?;
+    let pool = Pool::new(options.jobs, &options.build, kit.sim_env())?;
+
     let corner = kit.corner(&options.corner)?;
     let shipped = shipped_library(kit, &corner)?;
     let thresholds = Thresholds::from_header(&shipped)?;
     let units = writer::Units::from_header(&shipped)?;
     let cells = cell_specs(kit, &shipped, &options.cells)?;
-    let pool = Pool::new(options.jobs, &options.build, kit.sim_env())?;
     let outputs = Outputs::new(&options.output, &corner.name);
+    let mut files = Vec::new();
 
     // reference point
     let inverter = kit.cell(REFERENCE_CELL)?;
     let results = pool.run(&[reference::job(&corner, &thresholds, &inverter)?])?;
     let reference = reference::from_records(&results[0], &thresholds, corner.vdd)?;
     write_file(&outputs.reference_csv(), reference.to_csv())?;
+    files.push(outputs.reference_csv());
 
     // axes
     let start = start_axes(&cells, &shipped)?;
@@ -182,13 +193,16 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     // every side state at the reference point
     let states = states::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition)?;
     write_file(&outputs.states_csv(), states::to_csv(&states, &cells))?;
+    files.push(outputs.states_csv());
 
     // C_ramp, C_total and C_held tables of the states whose delay tables are written
     let specs = table_specs(&cells, &nldm.arcs);
     let ramps = ramp::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     write_file(&outputs.capacitance_csv(), ramp::to_csv(&ramps, &cells))?;
+    files.push(outputs.capacitance_csv());
     let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     write_file(&outputs.held_csv(), held::to_csv(&held, &cells))?;
+    files.push(outputs.held_csv());
 
     // C-V curves
     let mut targets: Vec<(usize, String, State)> = Vec::new();
@@ -200,11 +214,13 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     }
     let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load(), &targets)?;
     write_file(&outputs.cv_csv(), cv::to_csv(&curves, &cells)?)?;
+    files.push(outputs.cv_csv());
     let plots = outputs.cv_plots();
     for result in &curves {
         let name = format!("{}_{}_{}.svg", cells[result.cell].name(), result.pin, state_code(&result.state));
         let series: Vec<(&str, Vec<f64>)> = Curve::ALL.iter().map(|curve| Ok((curve.name(), result.grid.curve(*curve)?))).collect::<Result<_>>()?;
-        plot::curves_svg(&plots.join(name), &format!("{} at {}", result.label(&cells), corner.name), "bias (V)", &result.grid.grid, &series)?;
+        plot::curves_svg(&plots.join(&name), &format!("{} at {}", result.label(&cells), corner.name), "bias (V)", &result.grid.grid, &series)?;
+        files.push(plots.join(name));
     }
 
     // library
@@ -225,14 +241,17 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let library = outputs.library();
     write_file(&library, &text)?;
     write_file(&outputs.misses(), misses.iter().map(|miss| format!("{miss}\n")).collect::<String>())?;
+    files.extend([library.clone(), outputs.misses()]);
 
     let measured = Measured { nldm: &nldm, states: &states, ramps: &ramps, held: &held, curves: &curves };
     let report = report(&corner, &reference, &cells, &measured, &model, units, &pool, started.elapsed().as_secs_f64(), &misses)?;
     write_file(&outputs.characterise_report(), &report)?;
+    files.push(outputs.characterise_report());
 
     // findings before any direct run
-    findings::run(&outputs, &kit.shipped_liberty(&corner.name), None, &findings::made_by("pincap characterise"))?;
-    Ok(Summary { library, report, misses })
+    let found = findings::run(&outputs, &kit.shipped_liberty(&corner.name), None, &findings::made_by("pincap characterise"))?;
+    files.extend(found.files);
+    Ok(Summary { library, report, misses, files })
 }
 
 /// Pins with at most this many side states get capacitance tables in every state.

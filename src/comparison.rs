@@ -23,12 +23,18 @@ impl Comparison {
 
 const COMPARISONS_HEADER: &str = "quantity,model_ff,direct_ff,item";
 
-/// Every comparison of a verify run, one a line, the item last because it may hold commas.
+/// The last line of the verify file, which gives its row count so that a file cut short is
+/// refused.
+const COUNT_PREFIX: &str = "# rows ";
+
+/// Every comparison of a verify run, one a line, the item last because it may hold commas, and
+/// a closing line with the row count.
 pub fn comparisons_csv(comparisons: &[Comparison]) -> String {
     let mut out = format!("{COMPARISONS_HEADER}\n");
     for comparison in comparisons {
         out.push_str(&format!("{},{:e},{:e},{}\n", comparison.quantity, comparison.model * 1e15, comparison.direct * 1e15, comparison.item));
     }
+    out.push_str(&format!("{COUNT_PREFIX}{}\n", comparisons.len()));
     out
 }
 
@@ -37,8 +43,17 @@ pub fn comparisons_from_csv(text: &str) -> Result<Vec<Comparison>> {
     if lines.next() != Some(COMPARISONS_HEADER) {
         bail!("the verify comparisons have no header line");
     }
+    let Some(rows) = text.strip_suffix('\n').and_then(|body| body.lines().last()).and_then(|last| last.strip_prefix(COUNT_PREFIX)) else {
+        bail!("the verify comparisons end without their row count line ({COUNT_PREFIX}N), so the file was cut short: run pincap verify again");
+    };
+    let count: usize = rows.parse().map_err(|_| anyhow!("the verify comparisons' count line {:?} holds no count", format!("{COUNT_PREFIX}{rows}")))?;
+    let lines: Vec<&str> = lines.collect();
+    let lines = &lines[..lines.len() - 1];
+    if lines.len() != count {
+        bail!("the verify comparisons hold {} rows, but their count line says {count}: run pincap verify again", lines.len());
+    }
     let mut comparisons = Vec::new();
-    for (index, line) in lines.enumerate() {
+    for (index, line) in lines.iter().enumerate() {
         let fields: Vec<&str> = line.splitn(4, ',').collect();
         let number = |text: &str| -> Result<f64> {
             text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("verify comparisons line {}: {text:?} is not a number", index + 2))
@@ -96,8 +111,31 @@ mod tests {
         assert!((back[0].model - 6.5441e-15).abs() < 1e-24 && (back[1].direct - 3.2e-15).abs() < 1e-24);
         assert!(comparisons_from_csv(&text.replacen("quantity", "kind", 1)).is_err());
         assert!(comparisons_from_csv(&text.replacen("6.5441e0", "x", 1)).is_err());
-        assert!(comparisons_from_csv(&format!("{}bad\n", text)).is_err());
-        assert!(comparisons_from_csv("quantity,model_ff,direct_ff,item\n").is_err());
+        assert!(comparisons_from_csv(&text.replacen("sg13g2_inv_1/A\n", "sg13g2_inv_1/A\nbad\n", 1)).is_err());
+        assert!(comparisons_from_csv("quantity,model_ff,direct_ff,item\n# rows 0\n").is_err());
+    }
+
+    #[test]
+    fn a_file_cut_short_or_with_another_count_is_refused_and_a_whole_one_read() {
+        let comparisons = vec![comparison("sg13g2_nor3_2/C", 6.5e-15, 6.6e-15), comparison("sg13g2_inv_1/A", 3.1e-15, 3.2e-15)];
+        let text = comparisons_csv(&comparisons);
+        assert!(text.ends_with("\n# rows 2\n"), "{text}");
+        assert_eq!(comparisons_from_csv(&text).unwrap().len(), 2);
+
+        // cut in the middle of the second row, and after it
+        let cut = &text[..text.find("sg13g2_inv_1").unwrap() - 10];
+        let message = comparisons_from_csv(cut).unwrap_err().to_string();
+        assert!(message.contains("without their row count line"), "{message}");
+        let cut = &text[..text.find("# rows").unwrap()];
+        assert!(comparisons_from_csv(cut).unwrap_err().to_string().contains("without their row count line"));
+        // the count line cut, or one row fewer than it says
+        assert!(comparisons_from_csv(&text[..text.len() - 1]).is_err());
+        let short = text.replacen(&text.lines().nth(1).unwrap().to_string(), "", 1).replacen("\n\n", "\n", 1);
+        let message = comparisons_from_csv(&short).unwrap_err().to_string();
+        assert!(message.contains("hold 1 rows, but their count line says 2"), "{message}");
+        let message = comparisons_from_csv(&text.replace("# rows 2", "# rows 3")).unwrap_err().to_string();
+        assert!(message.contains("says 3"), "{message}");
+        assert!(comparisons_from_csv(&text.replace("# rows 2", "# rows two")).is_err());
     }
 
     #[test]

@@ -13,6 +13,7 @@ use crate::liberty::Group;
 use crate::measure::capacitance::cv::{self, Curve};
 use crate::measure::capacitance::states::{self, StateRow};
 use crate::measure::{parse_state, state_code, Edge};
+use crate::pool::{check_stop, run_tool};
 /// The Miller part must also exceed this share of C_held to be a cause.
 pub const MILLER_SHARE: f64 = 0.10;
 /// A clamped C-V curve whose span exceeds this share of its mean is bias dependent.
@@ -171,20 +172,25 @@ pub struct StaLoads(pub [f64; 4]);
 
 /// Runs sta/pin_load.tcl on one pin of a library.
 pub fn sta_loads(script: &Path, library: &Path, cell: &str, pin: &str, work: &Path) -> Result<StaLoads> {
-    let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(script)
-        .env("LIB", library)
-        .env("CELL", cell)
-        .env("PIN", pin)
-        .env("WORK_DIR", work)
-        .output()
-        .context("cannot run sta (OpenSTA)")?;
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    if !output.status.success() {
-        bail!("{} failed on {cell:?} {pin} of {}: {}", script.display(), library.display(), text.trim());
+    let mut command = Command::new("sta");
+    command.args(["-no_init", "-no_splash", "-exit"]).arg(script).env("LIB", library).env("CELL", cell).env("PIN", pin).env("WORK_DIR", work);
+    let (status, text) = run_tool(&mut command, "sta (OpenSTA)", &work.join("sta.log"))?;
+    if !status.success() {
+        bail!("{} failed on {cell:?} {pin} of {} ({status}): {}", script.display(), library.display(), text.trim());
     }
     parse_loads(&text).with_context(|| format!("{} on {cell:?} {pin} of {}", script.display(), library.display()))
+}
+
+/// Fails unless `sta -version` runs, so that a run which ends with a findings report stops
+/// before it simulates anything.
+pub fn check_sta(work: &Path) -> Result<()> {
+    let (status, text) = run_tool(Command::new("sta").arg("-version"), "sta (OpenSTA)", &work.join(".sta_version.log"))
+        .context("sta (OpenSTA) does not run, and the findings report needs it")?;
+    let _ = std::fs::remove_file(work.join(".sta_version.log"));
+    if !status.success() {
+        bail!("`sta -version` failed ({status}): {}; the findings report needs OpenSTA", text.trim());
+    }
+    Ok(())
 }
 
 pub fn parse_loads(text: &str) -> Result<StaLoads> {
@@ -233,6 +239,8 @@ pub struct Findings {
     pub left_out: Vec<String>,
     pub shipped_errors: Vec<f64>,
     pub model_errors: Vec<f64>,
+    /// Files written by `run`, none by `findings`.
+    pub files: Vec<PathBuf>,
 }
 
 /// Measured values of one pin from states.csv, capacitance.csv and cv.csv.
@@ -487,7 +495,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             writeln!(out, "MISS {miss}")?;
         }
     }
-    Ok(Findings { report: out, left_out, shipped_errors, model_errors })
+    Ok(Findings { report: out, left_out, shipped_errors, model_errors, files: Vec::new() })
 }
 
 /// Reads a characterised build folder, writes the findings report, its histograms and the list
@@ -526,12 +534,14 @@ pub fn run(outputs: &Outputs, shipped_path: &Path, verify: Option<&[Comparison]>
     };
     let result = findings(&inputs);
     let _ = std::fs::remove_dir_all(&work);
-    let found = result?;
+    let mut found = result?;
 
+    check_stop()?;
     crate::plot::histogram_svg(&outputs.shipped_histogram(), &format!("shipped against measured capacitance at {corner}"), "error (percent)", &bin_labels(&SHIPPED_EDGES), &histogram(&SHIPPED_EDGES, &found.shipped_errors))?;
     crate::plot::histogram_svg(&outputs.model_histogram(), &format!("model against direct runs at {corner}"), "error (percent)", &bin_labels(&MODEL_EDGES), &histogram(&MODEL_EDGES, &found.model_errors))?;
     crate::output::write_file(&outputs.findings_report(), &found.report)?;
     crate::output::write_file(&outputs.findings_left_out(), found.left_out.iter().map(|line| format!("{line}\n")).collect::<String>())?;
+    found.files = vec![outputs.findings_report(), outputs.findings_left_out(), outputs.shipped_histogram(), outputs.model_histogram()];
     Ok(found)
 }
 

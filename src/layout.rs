@@ -25,6 +25,18 @@ pub fn lock(build: &Path) -> PathBuf {
     build.join(LOCK_FILE)
 }
 
+/// The build folder that holds a run's outputs: BUILD for BUILD/cells/NAMES, else the folder
+/// itself. Its lock, cache and worker folders serve every chosen-cell run under it.
+pub fn root(folder: &Path) -> PathBuf {
+    match (folder.parent(), folder.file_name()) {
+        (Some(parent), Some(_)) if parent.file_name().is_some_and(|name| name == "cells") => match parent.parent() {
+            Some(build) if !build.as_os_str().is_empty() => build.to_path_buf(),
+            _ => PathBuf::from("."),
+        },
+        _ => folder.to_path_buf(),
+    }
+}
+
 /// Folder of the outputs of a run: the build folder itself for the whole library and the CI
 /// sample, whose library the sign-off reads, and a folder of its own under cells/ for a run of
 /// chosen cells, so that it never replaces the whole library.
@@ -138,6 +150,17 @@ mod tests {
         assert_eq!(output_folder(build, None), PathBuf::from("build"));
         let names = vec!["sg13g2_inv_1".to_string(), "sg13g2_nand2_1".to_string()];
         assert_eq!(output_folder(build, Some(&names)), PathBuf::from("build/cells/sg13g2_inv_1+sg13g2_nand2_1"));
+    }
+
+    #[test]
+    fn a_chosen_cell_folder_belongs_to_its_build_folder() {
+        let names = vec!["sg13g2_inv_1".to_string(), "sg13g2_nand2_1".to_string()];
+        assert_eq!(root(&output_folder(Path::new("build"), Some(&names))), PathBuf::from("build"));
+        assert_eq!(root(Path::new("/tmp/b/cells/sg13g2_inv_1")), PathBuf::from("/tmp/b"));
+        assert_eq!(root(Path::new("cells/sg13g2_inv_1")), PathBuf::from("."));
+        assert_eq!(root(Path::new("build")), PathBuf::from("build"));
+        assert_eq!(root(Path::new("build/cells")), PathBuf::from("build/cells"));
+        assert_eq!(root(Path::new("build/other/sg13g2_inv_1")), PathBuf::from("build/other/sg13g2_inv_1"));
     }
 
     #[test]

@@ -1,22 +1,23 @@
 use std::fs;
 use std::io::Write;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use clap::{Parser, Subcommand};
 
 use pincap::characterise::{self, cell_specs, shipped_library, start_axes, Options, CORNER};
 use pincap::comparison;
 use pincap::findings;
 use pincap::kit::Kit;
-use pincap::layout::Outputs;
+use pincap::layout::{self, Outputs};
 use pincap::liberty::parse_liberty;
+use pincap::liberty::writer::without_cells;
 use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::timing::reference::ReferencePoint;
 use pincap::measure::Thresholds;
 use pincap::output::{check_workers, cores, write_file, BuildLock};
-use pincap::pool::{self, Pool};
+use pincap::pool::{self, check_stop, Pool};
 use pincap::wire;
 
 #[derive(Parser)]
@@ -30,10 +31,13 @@ struct Cli {
 enum Command {
     /// Characterise the built cells and write their Liberty under build/lib/CORNER/
     Characterise {
+        /// Workers, each running one single-threaded ngspice; at most the cores this process may use
         #[arg(long, default_value_t = 2)]
         jobs: usize,
+        /// Corner, named as the shipped Liberty file is
         #[arg(long, default_value = CORNER)]
         corner: String,
+        /// Build folder: worker folders, the simulation cache, the lock and the outputs
         #[arg(long, default_value = "build")]
         build: PathBuf,
         /// Cells to characterise, comma separated; their library, models and reports go to
@@ -58,22 +62,38 @@ enum Command {
     },
     /// Report, pin by pin, how the shipped capacitances compare with the measured ones, after pincap verify
     Findings {
+        /// Corner, named as the shipped Liberty file is
         #[arg(long, default_value = CORNER)]
         corner: String,
+        /// Build folder that pincap characterise and pincap verify wrote
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// The run of these chosen cells, comma separated, under BUILD/cells/NAMES/ (default: the whole library)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
     },
     /// Compare the written capacitances with direct ngspice runs and the shipped library
     Verify {
+        /// Workers, each running one single-threaded ngspice; at most the cores this process may use
         #[arg(long, default_value_t = 2)]
         jobs: usize,
+        /// Corner, named as the shipped Liberty file is
         #[arg(long, default_value = CORNER)]
         corner: String,
+        /// Build folder that pincap characterise wrote
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        /// Files of unseen points; give --points again for more than one
-        #[arg(long, default_values = ["tests/cases/unseen_points.toml"])]
+        /// The run of these chosen cells, comma separated, under BUILD/cells/NAMES/ (default: the whole library)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// Files of unseen points; give --points again for more than one. Only the points of the
+        /// run's own cells are simulated, and every cell must have one
+        #[arg(long, default_values = ["tests/cases/unseen_points.toml", "tests/cases/unseen_points_mux4.toml"])]
         points: Vec<PathBuf>,
+        /// Rewrite the library without each cell whose model misses a direct run, and list the
+        /// cell with its error in misses.txt
+        #[arg(long)]
+        leave_out: bool,
     },
 }
 
@@ -94,14 +114,35 @@ fn say(text: &str) -> Result<()> {
     stdout.write_all(text.as_bytes()).and_then(|()| stdout.flush()).context("cannot write to standard output")
 }
 
-/// One run per build folder, with workers no more than cores.
-fn start(jobs: usize, build: &std::path::Path) -> Result<BuildLock> {
+/// One run per build folder, with workers no more than cores. A chosen-cell folder
+/// BUILD/cells/NAMES is held by the lock of BUILD.
+fn start(jobs: usize, folder: &Path) -> Result<BuildLock> {
     check_workers(jobs, cores())?;
-    let (lock, note) = BuildLock::acquire(build)?;
+    let (lock, note) = BuildLock::acquire(&layout::root(folder))?;
     if let Some(note) = note {
         eprintln!("pincap: {note}");
     }
     Ok(lock)
+}
+
+/// The outputs folder of a run: BUILD, or BUILD/cells/NAMES for chosen cells.
+fn run_folder(build: &Path, cells: &[String]) -> Result<PathBuf> {
+    if cells.is_empty() {
+        return Ok(build.to_path_buf());
+    }
+    if cells.iter().any(|name| name.trim().is_empty()) {
+        bail!("--cells {:?} holds an empty entry", cells.join(","));
+    }
+    let names: Vec<String> = cells.iter().map(|name| name.trim().to_string()).collect();
+    Ok(layout::output_folder(build, Some(&names)))
+}
+
+fn files_written(files: &[PathBuf]) -> String {
+    let mut text = format!("wrote {} files:\n", files.len());
+    for file in files {
+        text.push_str(&format!("  {}\n", file.display()));
+    }
+    text
 }
 
 fn run(cli: Cli) -> Result<bool> {
@@ -110,34 +151,26 @@ fn run(cli: Cli) -> Result<bool> {
     match cli.command {
         Command::Characterise { jobs, corner, build, cells, sample } => {
             let options = Options::for_run(jobs, build, corner, &cells, sample)?;
-            let _lock = start(jobs, &options.build)?;
+            let _lock = start(jobs, &options.output)?;
             let summary = characterise::run(&kit, &options)?;
             say(&summary.report)?;
-            say(&format!("wrote {}\n", summary.library.display()))?;
+            say(&files_written(&summary.files))?;
             Ok(true)
         }
         Command::Wire { layer, width, length } => {
             let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef())?;
             let chosen = wire::layer(&layers, &layer)?;
-            let segment = chosen.segment(width, length)?;
-            let mut text = format!("{layer}, {width} um by {length} um\n");
-            text.push_str(&format!("plate  {:.4} fF ({:.3} aF/um^2)\n", segment.plate * 1e15, chosen.area * 1e18));
-            text.push_str(&format!("fringe {:.4} fF (2 edges, {:.3} aF/um)\n", segment.fringe * 1e15, chosen.fringe * 1e18));
-            text.push_str(&format!("total  {:.4} fF\n", segment.capacitance() * 1e15));
-            match (segment.resistance, chosen.sheet) {
-                (Some(resistance), Some(sheet)) => text.push_str(&format!("resistance {resistance:.2} ohm ({:.0} squares at {sheet} ohm)\n", length / width)),
-                _ => text.push_str(&format!("resistance: the extraction rules give no sheet resistance for {layer}\n")),
-            }
-            say(&text)?;
+            say(&wire::report(chosen, width, length)?)?;
             Ok(true)
         }
-        Command::Findings { corner, build } => {
-            let _lock = start(1, &build)?;
+        Command::Findings { corner, build, cells } => {
+            let folder = run_folder(&build, &cells)?;
+            let _lock = start(1, &folder)?;
             let corner = kit.corner(&corner)?;
-            let outputs = Outputs::new(&build, &corner.name);
+            let outputs = Outputs::new(&folder, &corner.name);
             let library = outputs.library();
             let comparisons_path = outputs.verify_comparisons();
-            let modified = |path: &std::path::Path| fs::metadata(path).and_then(|metadata| metadata.modified()).with_context(|| format!("cannot read {}", path.display()));
+            let modified = |path: &Path| fs::metadata(path).and_then(|metadata| metadata.modified()).with_context(|| format!("cannot read {}", path.display()));
             if !comparisons_path.is_file() {
                 return Err(anyhow!("{} is missing: run pincap verify on this build first", comparisons_path.display()));
             }
@@ -148,14 +181,16 @@ fn run(cli: Cli) -> Result<bool> {
             let comparisons = comparison::comparisons_from_csv(&text).with_context(|| format!("{}", comparisons_path.display()))?;
             let found = findings::run(&outputs, &kit.shipped_liberty(&corner.name), Some(&comparisons), &findings::made_by("pincap findings"))?;
             say(&found.report)?;
+            say(&files_written(&found.files))?;
             Ok(true)
         }
-        Command::Verify { jobs, corner, build, points } => {
-            let _lock = start(jobs, &build)?;
+        Command::Verify { jobs, corner, build, cells, points, leave_out } => {
+            let folder = run_folder(&build, &cells)?;
+            let _lock = start(jobs, &folder)?;
             let corner = kit.corner(&corner)?;
             let shipped = shipped_library(&kit, &corner)?;
             let thresholds = Thresholds::from_header(&shipped)?;
-            let outputs = Outputs::new(&build, &corner.name);
+            let outputs = Outputs::new(&folder, &corner.name);
             let path = outputs.library();
             let text = fs::read_to_string(&path).with_context(|| format!("cannot read the written library {}", path.display()))?;
             let written = parse_liberty(&text).map_err(|error| anyhow!("{}: {error}", path.display()))?;
@@ -172,14 +207,87 @@ fn run(cli: Cli) -> Result<bool> {
                 unseen.extend(UnseenPoints::read(path)?);
             }
             let names: Vec<String> = written.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect();
-            let cells = cell_specs(&kit, &shipped, &names)?;
-            let pool = Pool::new(jobs, &build, kit.sim_env())?;
-            let start = start_axes(&cells, &shipped)?;
-            let verdict = direct::verify(&pool, &corner, &thresholds, &cells, &written, &shipped, &models, &unseen, &start)?;
+            if !cells.is_empty() {
+                let asked: Vec<&str> = cells.iter().map(|name| name.trim()).collect();
+                if names.iter().any(|name| !asked.contains(&name.as_str())) || asked.iter().any(|name| !names.iter().any(|known| known == name)) {
+                    bail!("{} holds the cells {}, not the {} that --cells names", path.display(), names.join(", "), asked.join(", "));
+                }
+            }
+            let cell_specs = cell_specs(&kit, &shipped, &names)?;
+            let pool = Pool::new(jobs, &layout::root(&folder), kit.sim_env())?;
+            let start = start_axes(&cell_specs, &shipped)?;
+            let verdict = direct::verify(&pool, &corner, &thresholds, &cell_specs, &written, &shipped, &models, &unseen, &start, leave_out)?;
+
+            // cells left out go before the report, so that the comparisons stay newer than the library
+            check_stop()?;
+            let mut files = Vec::new();
+            if !verdict.left_out.is_empty() && verdict.passed {
+                let gone: Vec<&str> = verdict.left_out.iter().map(|cell| cell.cell.as_str()).collect();
+                write_file(&path, without_cells(&text, &gone)?)?;
+                let rows: Vec<String> = verdict.left_out.iter().map(|cell| cell.row(&corner.name)).collect();
+                let earlier = match fs::read_to_string(outputs.misses()) {
+                    Ok(text) => text,
+                    Err(error) if error.kind() == std::io::ErrorKind::NotFound => String::new(),
+                    Err(error) => return Err(error).with_context(|| format!("cannot read {}", outputs.misses().display())),
+                };
+                write_file(&outputs.misses(), with_rows(&earlier, &rows))?;
+                files.extend([path.clone(), outputs.misses()]);
+            }
             write_file(&outputs.verify_report(), &verdict.report)?;
             write_file(&outputs.verify_comparisons(), comparison::comparisons_csv(&verdict.comparisons))?;
+            files.extend([outputs.verify_report(), outputs.verify_comparisons()]);
             say(&verdict.report)?;
+            say(&files_written(&files))?;
             Ok(verdict.passed)
         }
+    }
+}
+
+/// A misses list with rows added, each replacing an earlier row of the same key.
+fn with_rows(earlier: &str, rows: &[String]) -> String {
+    let key = |line: &str| line.split_whitespace().next().unwrap_or_default().to_string();
+    let added: Vec<String> = rows.iter().map(|row| key(row)).collect();
+    let mut text: String = earlier.lines().filter(|line| !added.contains(&key(line))).map(|line| format!("{line}\n")).collect();
+    for row in rows {
+        text.push_str(&format!("{row}\n"));
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+
+    #[test]
+    fn every_option_of_every_command_has_help() {
+        let command = Cli::command();
+        let mut options = 0;
+        for subcommand in command.get_subcommands() {
+            assert!(subcommand.get_about().is_some(), "{}", subcommand.get_name());
+            for argument in subcommand.get_arguments().filter(|argument| argument.get_id() != "help") {
+                options += 1;
+                assert!(argument.get_help().is_some_and(|help| !help.to_string().is_empty()), "pincap {} --{} has no help", subcommand.get_name(), argument.get_id());
+            }
+        }
+        assert_eq!(options, 17);
+    }
+
+    #[test]
+    fn a_chosen_cell_run_folder_and_its_lock_belong_to_the_build_folder() {
+        let cells = vec!["sg13g2_inv_1".to_string(), "sg13g2_nand2_1".to_string()];
+        let folder = run_folder(Path::new("build"), &cells).unwrap();
+        assert_eq!(folder, PathBuf::from("build/cells/sg13g2_inv_1+sg13g2_nand2_1"));
+        assert_eq!(layout::root(&folder), PathBuf::from("build"));
+        assert_eq!(run_folder(Path::new("build"), &[]).unwrap(), PathBuf::from("build"));
+        assert!(run_folder(Path::new("build"), &["sg13g2_inv_1".to_string(), " ".to_string()]).is_err());
+    }
+
+    #[test]
+    fn a_row_added_twice_stands_once_and_others_stay() {
+        let earlier = "tables:sg13g2_nor3_2/A  missed\npincap:liberty:sg13g2_nand2_1/typ/present  left out, first run\n";
+        let text = with_rows(earlier, &["pincap:liberty:sg13g2_nand2_1/typ/present  left out, second run".to_string()]);
+        assert_eq!(text, "tables:sg13g2_nor3_2/A  missed\npincap:liberty:sg13g2_nand2_1/typ/present  left out, second run\n");
+        assert_eq!(with_rows("", &["a  b".to_string()]), "a  b\n");
     }
 }

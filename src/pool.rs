@@ -336,24 +336,7 @@ impl Pool {
     fn wait(&self, child: &mut Child) -> Result<ExitStatus> {
         let group = child.id();
         self.running().insert(group);
-        let outcome = loop {
-            if stop_requested() {
-                break Err(anyhow!(INTERRUPTED));
-            }
-            match child.try_wait() {
-                Ok(Some(status)) => break Ok(status),
-                Ok(None) => thread::sleep(POLL),
-                Err(error) => break Err(anyhow!(error).context("cannot wait for ngspice")),
-            }
-        };
-
-        // kill the group while its leader is unreaped, since a reaped leader's id can be reused
-        if outcome.is_err() {
-            unsafe {
-                libc::kill(-(group as libc::pid_t), libc::SIGKILL);
-            }
-            let _ = child.wait();
-        }
+        let outcome = wait_or_kill(child, "ngspice").map_err(|error| if stop_requested() { anyhow!(INTERRUPTED) } else { error });
         self.running().remove(&group);
         outcome
     }
@@ -419,6 +402,57 @@ pub fn install_stop_handlers() -> Result<()> {
 // the handler only stores to an atomic, because it must stay async-signal-safe
 extern "C" fn on_stop_signal(_signal: libc::c_int) {
     STOP.store(true, Ordering::SeqCst);
+}
+
+/// Waits for a child that leads a process group of its own, and kills the whole group when a
+/// stop is requested or the wait fails.
+pub fn wait_or_kill(child: &mut Child, what: &str) -> Result<ExitStatus> {
+    let group = child.id();
+    let outcome = loop {
+        if stop_requested() {
+            break Err(anyhow!("interrupted, the running {what} was ended"));
+        }
+        match child.try_wait() {
+            Ok(Some(status)) => break Ok(status),
+            Ok(None) => thread::sleep(POLL),
+            Err(error) => break Err(anyhow!(error).context(format!("cannot wait for {what}"))),
+        }
+    };
+
+    // kill the group while its leader is unreaped, since a reaped leader's id can be reused
+    if outcome.is_err() {
+        unsafe {
+            libc::kill(-(group as libc::pid_t), libc::SIGKILL);
+        }
+        let _ = child.wait();
+    }
+    outcome
+}
+
+/// Runs a tool in a process group of its own with its standard output and error in one log
+/// file, so that a terminal's Ctrl-C reaches pincap alone and pincap ends the tool itself.
+pub fn run_tool(command: &mut Command, what: &str, log: &Path) -> Result<(ExitStatus, String)> {
+    check_stop()?;
+    let file = fs::File::create(log).with_context(|| format!("cannot create {}", log.display()))?;
+    let copy = file.try_clone().context("cannot share the log file")?;
+    let mut child = command
+        .stdin(Stdio::null())
+        .stdout(file)
+        .stderr(copy)
+        .process_group(0)
+        .spawn()
+        .with_context(|| format!("cannot run {what}"))?;
+    let status = wait_or_kill(&mut child, what)?;
+    let text = fs::read(log).with_context(|| format!("cannot read {}", log.display()))?;
+    Ok((status, String::from_utf8_lossy(&text).to_string()))
+}
+
+/// Fails once SIGINT or SIGTERM has come, so that nothing is written after it.
+pub fn check_stop() -> Result<()> {
+    if stop_requested() {
+        bail!("interrupted by a signal, so nothing more was written");
+    }
+    Ok(())
 }
 
 pub fn request_stop() {

@@ -42,21 +42,99 @@ impl Segment {
 
 /// Plate capacitance over the drawn area and fringe along both long edges. The ends add two
 /// widths of fringe, under 0.05 percent of a segment a hundred widths long, and are left out as
-/// the wire notes leave them out.
+/// the wire notes leave them out. A size that is not a finite positive number, and a segment
+/// whose capacitance, resistance or count of squares overflows, are refused.
 pub fn segment(area: f64, fringe: f64, sheet: Option<f64>, width: f64, length: f64) -> Result<Segment> {
-    if !(width > 0.0 && length > 0.0) {
-        bail!("a segment needs a positive width and length, not {width} um by {length} um");
+    let size = format!("{} um by {} um", echo(width), echo(length));
+    if !(width.is_finite() && length.is_finite()) {
+        bail!("a segment needs a finite width and length, not {size}");
     }
-    Ok(Segment { plate: width * length * area, fringe: 2.0 * length * fringe, resistance: sheet.map(|sheet| sheet * length / width) })
+    if !(width > 0.0 && length > 0.0) {
+        bail!("a segment needs a positive width and length, not {size}");
+    }
+    let segment = Segment { plate: width * length * area, fringe: 2.0 * length * fringe, resistance: sheet.map(|sheet| sheet * length / width) };
+
+    let mut values = vec![segment.plate, segment.fringe, segment.capacitance()];
+    if let Some(resistance) = segment.resistance {
+        values.extend([resistance, length / width]);
+    }
+    if values.iter().any(|value| !value.is_finite()) {
+        bail!("the capacitance or resistance of a segment of {size} overflows or is not a number");
+    }
+    Ok(segment)
 }
 
 impl Layer {
     pub fn segment(&self, width: f64, length: f64) -> Result<Segment> {
         if width < self.min_width {
-            bail!("{} is at least {} um wide, not {width} um", self.name, self.min_width);
+            bail!("{} is at least {} um wide, not {} um", self.name, self.min_width, echo(width));
         }
         segment(self.area, self.fringe, self.sheet, width, length)
     }
+}
+
+fn fixed(magnitude: f64) -> bool {
+    magnitude == 0.0 || (1e-3..1e6).contains(&magnitude)
+}
+
+/// Fixed notation with `decimals` places for zero and for magnitudes from 1e-3 up to 1e6, and
+/// otherwise a mantissa with three decimals and an exponent that is a multiple of three
+/// (3.636e9, 1.000e300, 2.500e-6). A value that rounds up to 1e6 in fixed notation is written
+/// as 1.000e6. Infinities and NaN are written as Rust writes them (inf, -inf, NaN).
+pub fn engineering(value: f64, decimals: usize) -> String {
+    if !value.is_finite() {
+        return value.to_string();
+    }
+    if fixed(value.abs()) {
+        let text = format!("{value:.decimals$}");
+        if text.parse::<f64>().is_ok_and(|rounded| rounded.abs() < 1e6) {
+            return text;
+        }
+    }
+
+    let sign = if value < 0.0 { "-" } else { "" };
+    let split = |text: &str| -> (String, i32) {
+        let (digits, exponent) = text.split_once('e').expect("Rust writes an exponent");
+        (digits.replace('.', ""), exponent.parse().expect("Rust writes a whole exponent"))
+    };
+    let (_, exponent) = split(&format!("{:e}", value.abs()));
+    let group = exponent.div_euclid(3) * 3;
+    let whole = (exponent - group) as usize + 1;
+    let (digits, rounded) = split(&format!("{:.*e}", whole + 2, value.abs()));
+
+    // rounding can carry into the next power of ten (999.9996e3 becomes 1.000e6)
+    if rounded > exponent {
+        let group = rounded.div_euclid(3) * 3;
+        return format!("{sign}1{}.000e{group}", "0".repeat((rounded - group) as usize));
+    }
+    format!("{sign}{}.{}e{group}", &digits[..whole], &digits[whole..])
+}
+
+/// Widths, lengths and sheet resistances as Rust writes them, in engineering notation outside
+/// the fixed range.
+fn echo(value: f64) -> String {
+    if value.is_finite() && fixed(value.abs()) {
+        value.to_string()
+    } else {
+        engineering(value, 3)
+    }
+}
+
+/// The text of `pincap wire`, with capacitance in fF and resistance in ohm.
+pub fn report(layer: &Layer, width: f64, length: f64) -> Result<String> {
+    let segment = layer.segment(width, length)?;
+    let name = &layer.name;
+    let mut text = format!("{name}, {} um by {} um\n", echo(width), echo(length));
+    text += &format!("plate  {} fF ({} aF/um^2)\n", engineering(segment.plate * 1e15, 4), engineering(layer.area * 1e18, 3));
+    text += &format!("fringe {} fF (2 edges, {} aF/um)\n", engineering(segment.fringe * 1e15, 4), engineering(layer.fringe * 1e18, 3));
+    text += &format!("total  {} fF\n", engineering(segment.capacitance() * 1e15, 4));
+    match (segment.resistance, layer.sheet) {
+        (Some(resistance), Some(sheet)) => {
+            text += &format!("resistance {} ohm ({} squares at {} ohm)\n", engineering(resistance, 2), engineering(length / width, 0), echo(sheet));
+        }
+        _ => text += &format!("resistance: the extraction rules give no sheet resistance for {name}\n"),
+    }
+    Ok(text)
 }
 
 /// Reads every routing metal from the kit's Magic extraction rules and the least widths from
@@ -80,7 +158,8 @@ pub fn read_layers(extract: &Path, lef: &Path) -> Result<Vec<Layer>> {
                 name: name.to_string(),
                 area: find("defaultareacap", &type_plane)? * 1e-18,
                 fringe: find("defaultperimeter", &type_plane)? * 1e-18,
-                sheet: find("resist", &format!("({kind})/{plane}")).ok().map(|milliohms| milliohms * 1e-3),
+                // divide, because 18 * 1e-3 is 0.018000000000000002 and the wire report echoes the sheet
+                sheet: find("resist", &format!("({kind})/{plane}")).ok().map(|milliohms| milliohms / 1000.0),
                 min_width: lef_width(&lef_text, name).with_context(|| lef.display().to_string())?,
             })
         })
@@ -195,5 +274,65 @@ mod tests {
         assert!(layer.segment(0.19, 10.0).is_err());
         assert!(layer.segment(0.2, 0.0).is_err());
         assert!(layer.segment(0.2, 10.0).is_ok());
+    }
+
+    #[test]
+    fn segments_refuse_sizes_and_values_that_are_not_finite() {
+        let metal2 = |width: f64, length: f64| segment(18.180e-18, 34.798e-18, Some(0.088), width, length);
+        for (width, length, named) in [(0.2, f64::INFINITY, "inf"), (0.2, f64::NEG_INFINITY, "-inf"), (f64::NAN, 10.0, "NaN")] {
+            let error = metal2(width, length).unwrap_err().to_string();
+            assert!(error.contains("finite") && error.contains(named), "{error}");
+        }
+
+        // the count of squares alone overflows past a length of 1.8e298 um at 1e-10 um wide
+        let error = metal2(1e-10, 1e299).unwrap_err().to_string();
+        assert!(error.contains("overflows") && error.contains("100.000e297 um"), "{error}");
+        assert!(metal2(1e-10, 1e298).is_ok());
+        assert!(segment(18.180e-18, 34.798e-18, None, 1e-10, 1e299).is_ok());
+    }
+
+    #[test]
+    fn reports_without_a_sheet_or_with_a_garbled_layer() {
+        let layer = Layer { name: "Metal2".to_string(), area: 18.180e-18, fringe: 34.798e-18, sheet: None, min_width: 0.2 };
+        let text = report(&layer, 0.2, 50.0).unwrap();
+        assert!(text.ends_with("total  3.6616 fF\nresistance: the extraction rules give no sheet resistance for Metal2\n"), "{text}");
+
+        let garbled = Layer { area: f64::NAN, ..layer };
+        let error = report(&garbled, 0.2, 50.0).unwrap_err().to_string();
+        assert!(error.contains("not a number"), "{error}");
+    }
+
+    #[test]
+    fn engineering_notation_outside_the_fixed_range() {
+        let cases = [
+            (999999.9, 4, "999999.9000"),
+            (999999.4, 0, "999999"),
+            (999999.5, 0, "1.000e6"),
+            (1e6, 4, "1.000e6"),
+            (1e6, 0, "1.000e6"),
+            (12345678.0, 4, "12.346e6"),
+            (3.636e9, 4, "3.636e9"),
+            (1e300, 3, "1.000e300"),
+            (f64::MAX, 4, "179.769e306"),
+            (1e-3, 4, "0.0010"),
+            (1e-3, 3, "0.001"),
+            (0.000999, 4, "999.000e-6"),
+            (0.0009999996, 4, "1.000e-3"),
+            (0.0005, 4, "500.000e-6"),
+            (2.5e-6, 2, "2.500e-6"),
+            (99.99996e6, 4, "100.000e6"),
+            (5e-324, 4, "4.941e-324"),
+            (-2.5e-6, 4, "-2.500e-6"),
+            (-42.0, 4, "-42.0000"),
+            (-1e300, 4, "-1.000e300"),
+            (0.0, 4, "0.0000"),
+            (0.0, 0, "0"),
+            (f64::INFINITY, 4, "inf"),
+            (f64::NEG_INFINITY, 4, "-inf"),
+            (f64::NAN, 4, "NaN"),
+        ];
+        for (value, decimals, expected) in cases {
+            assert_eq!(engineering(value, decimals), expected, "{value:e} to {decimals} decimals");
+        }
     }
 }

@@ -2,7 +2,7 @@ use std::fs;
 use std::path::PathBuf;
 
 use pincap::kit::{Kit, KIT_NAME};
-use pincap::wire::{self, read_layers, segment, Layer};
+use pincap::wire::{self, read_layers, report, segment, Layer};
 
 fn kit() -> Kit {
     let root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2"));
@@ -75,4 +75,68 @@ fn unknown_layers_narrow_wires_and_missing_files_fail() {
     fs::write(&short, cut).unwrap();
     let error = format!("{:#}", read_layers(&short, &kit.tech_lef()).unwrap_err());
     assert!(error.contains("TopMetal2") && error.contains("short.tech"), "{error}");
+}
+
+// the lines of the hand calculation above, as pincap wire printed them before the report moved
+#[test]
+fn the_report_of_one_metal2_segment() {
+    let layers = layers();
+    let text = report(wire::layer(&layers, "Metal2").unwrap(), 0.2, 50.0).unwrap();
+    let expected = "Metal2, 0.2 um by 50 um\n\
+        plate  0.1818 fF (18.180 aF/um^2)\n\
+        fringe 3.4798 fF (2 edges, 34.798 aF/um)\n\
+        total  3.6616 fF\n\
+        resistance 22.00 ohm (250 squares at 0.088 ohm)\n";
+    assert_eq!(text, expected);
+}
+
+#[test]
+fn sizes_that_are_not_finite_are_refused_by_name() {
+    let layers = layers();
+    let metal2 = wire::layer(&layers, "Metal2").unwrap();
+    for (width, length, named) in [(0.2, f64::INFINITY, "by inf um"), (0.2, f64::NEG_INFINITY, "by -inf um"), (0.2, f64::NAN, "by NaN um"), (f64::INFINITY, 50.0, "inf um by 50 um")] {
+        let error = report(metal2, width, length).unwrap_err().to_string();
+        assert!(error.contains("finite") && error.contains(named), "{error}");
+    }
+}
+
+fn longest_digit_run(text: &str) -> usize {
+    text.split(|character: char| !character.is_ascii_digit()).map(str::len).max().unwrap_or(0)
+}
+
+#[test]
+fn long_wires_print_short_numbers_on_every_layer() {
+    let layers = layers();
+    for layer in &layers {
+        for length in [50.0, 1e300] {
+            let text = report(layer, 2.0, length).unwrap();
+            println!("{text}");
+            assert!(longest_digit_run(&text) <= 12, "{text}");
+        }
+    }
+    let text = report(wire::layer(&layers, "TopMetal1").unwrap(), 2.0, 50.0).unwrap();
+    assert!(text.contains("(25 squares at 0.018 ohm)"), "{text}");
+    let text = report(wire::layer(&layers, "Metal2").unwrap(), 0.2, 1e300).unwrap();
+    assert!(text.starts_with("Metal2, 0.2 um by 1.000e300 um\n") && text.contains("total  73.232e297 fF\n"), "{text}");
+}
+
+// 1e6 um of 0.2 um Metal2: 0.2e6 um^2 at 18.180 aF/um^2 is 3636 fF, 2e6 um of edge at
+// 34.798 aF/um is 69596 fF, and 5e6 squares at 0.088 ohm is 440000 ohm
+#[test]
+fn a_metal2_wire_a_metre_long_against_its_hand_calculation() {
+    let layers = layers();
+    let text = report(wire::layer(&layers, "Metal2").unwrap(), 0.2, 1e6).unwrap();
+    let expected = "Metal2, 0.2 um by 1.000e6 um\n\
+        plate  3636.0000 fF (18.180 aF/um^2)\n\
+        fringe 69596.0000 fF (2 edges, 34.798 aF/um)\n\
+        total  73232.0000 fF\n\
+        resistance 440000.00 ohm (5.000e6 squares at 0.088 ohm)\n";
+    assert_eq!(text, expected);
+}
+
+#[test]
+fn a_wire_too_long_for_a_double_is_refused_as_an_overflow() {
+    let layers = layers();
+    let error = report(wire::layer(&layers, "Metal2").unwrap(), 0.2, 1e308).unwrap_err().to_string();
+    assert!(error.contains("overflows") && error.contains("0.2 um by 100.000e306 um"), "{error}");
 }

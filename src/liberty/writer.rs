@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use super::ast::{AttrValue, Group};
 use crate::logic::Sense;
@@ -254,6 +254,37 @@ fn write_cell(out: &mut String, cell: &CellModel, units: Units, template_of: &mu
     Ok(())
 }
 
+/// A written library with some of its cells taken out and every other line kept as it was.
+/// Only the layout this writer produces is read: a cell opens with `  cell (NAME) {` and closes
+/// with the next line that is `  }`.
+pub fn without_cells(text: &str, cells: &[&str]) -> Result<String> {
+    let lines: Vec<&str> = text.split_inclusive('\n').collect();
+    let mut drop = vec![false; lines.len()];
+    for cell in cells {
+        let opening = format!("  cell ({cell}) {{");
+        let starts: Vec<usize> = (0..lines.len()).filter(|index| lines[*index].trim_end_matches('\n') == opening).collect();
+        let [start] = starts.as_slice() else {
+            bail!("the written library holds {} groups cell ({cell}), not one", starts.len());
+        };
+        let end = (*start..lines.len()).find(|index| lines[*index].trim_end_matches('\n') == "  }").ok_or_else(|| anyhow!("cell ({cell}) of the written library is not closed"))?;
+        drop[*start..=end].iter_mut().for_each(|line| *line = true);
+    }
+    let kept: String = lines.iter().zip(&drop).filter(|(_, dropped)| !**dropped).map(|(line, _)| *line).collect();
+
+    // the rest must still parse and hold every other cell
+    let names = |text: &str| -> Result<Vec<String>> {
+        let library = crate::liberty::parse_liberty(text).map_err(|error| anyhow!("{error}"))?;
+        Ok(library.groups_of("cell").filter_map(|cell| cell.name().map(str::to_string)).collect())
+    };
+    let before = names(text).context("the written library does not parse")?;
+    let after = names(&kept).context("the written library does not parse once cells are taken out")?;
+    let expected: Vec<String> = before.into_iter().filter(|name| !cells.contains(&name.as_str())).collect();
+    if after != expected {
+        bail!("taking out {} left the cells {after:?}, not {expected:?}", cells.join(", "));
+    }
+    Ok(kept)
+}
+
 fn list(values: &[f64], unit: f64) -> String {
     values.iter().map(|value| number(value / unit)).collect::<Vec<_>>().join(", ")
 }
@@ -284,6 +315,35 @@ mod tests {
         assert_eq!(number(16.329600000000003), "16.3296");
         assert_eq!(number(-0.0123456789), "-0.0123457");
         assert_eq!(number(1.0), "1");
+    }
+
+    #[test]
+    fn a_cell_taken_out_leaves_every_other_line_as_it_was() {
+        let text = include_str!("../../liberty/zante_pincap_typ_1p20V_25C.lib");
+        let kept = without_cells(text, &["sg13g2_nand2_1"]).unwrap();
+        assert!(!kept.contains("cell (sg13g2_nand2_1)") && kept.contains("cell (sg13g2_inv_1)") && kept.contains("cell (sg13g2_buf_8)"));
+        let start = text.find("  cell (sg13g2_nand2_1) {").unwrap();
+        let end = text.find("  cell (sg13g2_nor3_2) {").unwrap();
+        assert_eq!(kept, format!("{}{}", &text[..start], &text[end..]));
+
+        // the last cell, and two at once
+        let last = without_cells(text, &["sg13g2_buf_8"]).unwrap();
+        assert!(last.ends_with("    }\n  }\n}\n") && !last.contains("sg13g2_buf_8"));
+        let two = without_cells(text, &["sg13g2_buf_8", "sg13g2_inv_1"]).unwrap();
+        assert_eq!(crate::liberty::parse_liberty(&two).unwrap().groups_of("cell").count(), 4);
+    }
+
+    #[test]
+    fn an_absent_twice_written_or_unclosed_cell_fails() {
+        let text = include_str!("../../liberty/zante_pincap_typ_1p20V_25C.lib");
+        let message = without_cells(text, &["sg13g2_nothere_1"]).unwrap_err().to_string();
+        assert!(message.contains("0 groups cell (sg13g2_nothere_1)"), "{message}");
+        let start = text.find("  cell (sg13g2_inv_1) {").unwrap();
+        let end = text.find("  cell (sg13g2_nand2_1) {").unwrap();
+        let twice = format!("{}{}", &text[..end], &text[start..]);
+        assert!(without_cells(&twice, &["sg13g2_inv_1"]).is_err());
+        let unclosed = text.replace("  }\n}\n", "");
+        assert!(without_cells(&unclosed, &["sg13g2_buf_8"]).is_err());
     }
 
     #[test]

@@ -29,6 +29,45 @@ pub struct Verdict {
     pub shipped_median: f64,
     pub report: String,
     pub passed: bool,
+    /// Cells whose model missed, when they are to be left out of the library.
+    pub left_out: Vec<LeftOut>,
+}
+
+/// A cell left out of the written library because its model missed its direct runs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeftOut {
+    pub cell: String,
+    /// Comparisons of the cell beyond the bound, and capacitance attributes that are not the
+    /// mean of their edges.
+    pub misses: usize,
+    /// The comparison furthest past the bound, where one is.
+    pub worst: Option<Comparison>,
+    pub attribute: Option<String>,
+}
+
+impl LeftOut {
+    /// The pending row that names the cell, with its measured error.
+    pub fn row(&self, corner: &str) -> String {
+        let why = match (&self.worst, &self.attribute) {
+            (Some(worst), _) => format!(
+                "the worst {} {}: model {:.4} fF, direct {:.4} fF ({:+.2} percent, {:.2} times the bound)",
+                worst.quantity,
+                worst.item,
+                worst.model * 1e15,
+                worst.direct * 1e15,
+                worst.error_percent(),
+                worst.ratio()
+            ),
+            (None, Some(attribute)) => attribute.clone(),
+            (None, None) => "no miss recorded".to_string(),
+        };
+        format!("pincap:liberty:{}/{corner}/present  left out by pincap verify --leave-out: {} of its comparisons miss their direct runs, {why}", self.cell, self.misses)
+    }
+}
+
+/// The cell an item names: the text before its first slash.
+pub fn cell_of(item: &str) -> &str {
+    item.split('/').next().unwrap_or(item)
 }
 
 /// The tables pincap characterise wrote for a corner, as text.
@@ -53,7 +92,11 @@ pub fn verify(
     models: &Models,
     unseen: &UnseenPoints,
     start: &StartAxes,
+    leave_out: bool,
 ) -> Result<Verdict> {
+    let names: Vec<&str> = cells.iter().map(CellSpec::name).collect();
+    let (unseen, outside) = unseen.of_cells(&names)?;
+    let unseen = &unseen;
     let reference = &models.reference;
     let units = Units::from_header(written)?;
     let held_rows = held::rows_from_csv(&models.held_csv)?;
@@ -220,7 +263,7 @@ pub fn verify(
 
     // written against shipped
     let shipped_units = Units::from_header(shipped)?;
-    let mut shipped_errors = Vec::new();
+    let mut shipped_errors: Vec<(&str, f64)> = Vec::new();
     let mut shipped_lines = Vec::new();
     for (cell, pin, attribute, value) in &written_values {
         let shipped_value = shipped
@@ -231,13 +274,33 @@ pub fn verify(
             .ok_or_else(|| anyhow!("the shipped Liberty has no {attribute} on {cell} {pin}"))?
             * shipped_units.capacitance;
         let error = (shipped_value - value) / value;
-        shipped_errors.push(error.abs());
+        shipped_errors.push((cell.as_str(), error.abs()));
         shipped_lines.push(format!("{cell}/{pin} {attribute}: shipped {:.4} fF, written {:.4} fF, {:+.1} %", shipped_value * 1e15, value * 1e15, 100.0 * error));
     }
-    let shipped_median = median(&shipped_errors).ok_or_else(|| anyhow!("no capacitance to compare with the shipped library"))?;
+
+    // cells whose model misses, left out where asked
+    let attribute_cell = |line: &String| cell_of(line).to_string();
+    let mut left_out: Vec<LeftOut> = Vec::new();
+    for name in &names {
+        let missed: Vec<&Comparison> = comparisons.iter().filter(|comparison| cell_of(&comparison.item) == *name && comparison.ratio() > 1.0).collect();
+        let attributes: Vec<&String> = attribute_misses.iter().filter(|line| attribute_cell(line) == *name).collect();
+        if missed.is_empty() && attributes.is_empty() {
+            continue;
+        }
+        let owned: Vec<Comparison> = missed.iter().map(|comparison| (*comparison).clone()).collect();
+        left_out.push(LeftOut { cell: name.to_string(), misses: missed.len() + attributes.len(), worst: worst(&owned).cloned(), attribute: attributes.first().map(|line| line.to_string()) });
+    }
+    if !leave_out {
+        left_out.clear();
+    }
+    let kept = |cell: &str| !left_out.iter().any(|gone| gone.cell == cell);
+    let kept_errors: Vec<f64> = shipped_errors.iter().filter(|(cell, _)| kept(cell)).map(|(_, error)| *error).collect();
+    let shipped_median = if kept_errors.is_empty() { f64::NAN } else { median(&kept_errors).ok_or_else(|| anyhow!("no capacitance to compare with the shipped library"))? };
 
     let mut report = String::new();
     writeln!(report, "pincap verify at {}", corner.name)?;
+    writeln!(report, "cells: {}", names.join(", "))?;
+    writeln!(report, "unseen points: {} of these cells; {outside} points of the points files name other cells and were not run", unseen.len())?;
     writeln!(report, "bound: {}, the larger; shipped median at most {:.0} percent", capacitance_bound(), SHIPPED_MEDIAN * 100.0)?;
     writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held at the reference point, both from the models")?;
     writeln!(report)?;
@@ -269,11 +332,12 @@ pub fn verify(
     for line in &shipped_lines {
         writeln!(report, "{line}")?;
     }
-    writeln!(report, "median error against the shipped capacitances: {:.1} % over {} values", 100.0 * shipped_median, shipped_errors.len())?;
+    writeln!(report, "median error against the shipped capacitances: {:.1} % over {} values{}", 100.0 * shipped_median, kept_errors.len(), if left_out.is_empty() { "" } else { " of the cells kept" })?;
 
     let misses: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.ratio() > 1.0).collect();
     let median_passes = shipped_median <= SHIPPED_MEDIAN;
-    let passed = misses.is_empty() && median_passes && attribute_misses.is_empty();
+    let kept_misses = misses.iter().filter(|miss| kept(cell_of(&miss.item))).count() + attribute_misses.iter().filter(|line| kept(cell_of(line))).count();
+    let passed = kept_misses == 0 && median_passes && left_out.len() < names.len();
     writeln!(report)?;
     writeln!(report, "capacitance against the mean of rise_capacitance and fall_capacitance: {} pins, {} off", written_values.len() / 2, attribute_misses.len())?;
     for miss in &attribute_misses {
@@ -282,11 +346,22 @@ pub fn verify(
     for miss in &misses {
         writeln!(report, "MISS {} {}: model {:.4} fF, direct {:.4} fF ({:+.2} %)", miss.quantity, miss.item, miss.model * 1e15, miss.direct * 1e15, miss.error_percent())?;
     }
-    if !median_passes {
+    if !median_passes && !kept_errors.is_empty() {
         writeln!(report, "MISS shipped median {:.1} % exceeds {} %", 100.0 * shipped_median, SHIPPED_MEDIAN * 100.0)?;
     }
-    writeln!(report, "{}", if passed { "verify PASS" } else { "verify FAIL" })?;
-    Ok(Verdict { comparisons, shipped_median, report, passed })
+    for gone in &left_out {
+        writeln!(report, "LEFT OUT {}", gone.row(&corner.name))?;
+    }
+    if left_out.len() == names.len() {
+        writeln!(report, "every cell missed, so no library is left to write")?;
+    }
+    let verdict = match (passed, left_out.is_empty()) {
+        (true, true) => "verify PASS".to_string(),
+        (true, false) => format!("verify PASS for the cells kept, with {} left out of the library", left_out.iter().map(|gone| gone.cell.as_str()).collect::<Vec<_>>().join(", ")),
+        (false, _) => "verify FAIL".to_string(),
+    };
+    writeln!(report, "{verdict}")?;
+    Ok(Verdict { comparisons, shipped_median, report, passed, left_out })
 }
 
 /// The written rise and fall capacitance of every input pin (cell, pin, attribute, farads), and

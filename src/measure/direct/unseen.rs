@@ -71,6 +71,40 @@ impl UnseenPoints {
     }
 }
 
+impl UnseenPoints {
+    /// The points of the given cells, and the count of points that name other cells. Every
+    /// cell must have at least one point, because a cell with none would pass unchecked.
+    pub fn of_cells(&self, cells: &[&str]) -> Result<(UnseenPoints, usize)> {
+        let ours = |cell: &String| cells.contains(&cell.as_str());
+        let kept = UnseenPoints {
+            c_ramp: self.c_ramp.iter().filter(|point| ours(&point.cell)).cloned().collect(),
+            held: self.held.iter().filter(|point| ours(&point.cell)).cloned().collect(),
+            cv: self.cv.iter().filter(|point| ours(&point.cell)).cloned().collect(),
+        };
+        let without: Vec<&str> = cells
+            .iter()
+            .copied()
+            .filter(|cell| {
+                let named = |name: &String| name == cell;
+                !(kept.c_ramp.iter().any(|point| named(&point.cell)) || kept.held.iter().any(|point| named(&point.cell)) || kept.cv.iter().any(|point| named(&point.cell)))
+            })
+            .collect();
+        if !without.is_empty() {
+            bail!("{} {} no unseen point in the points files, so {} model would go unchecked between its table points; add [[c_ramp]], [[held]] and [[cv]] points for it", without.join(", "), if without.len() == 1 { "has" } else { "have" }, if without.len() == 1 { "its" } else { "their" });
+        }
+        let outside = self.len() - kept.len();
+        Ok((kept, outside))
+    }
+
+    pub fn len(&self) -> usize {
+        self.c_ramp.len() + self.held.len() + self.cv.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.len() == 0
+    }
+}
+
 /// An unseen bias must lie inside the curve, on none of its points and on no point that
 /// refinement or its checks could add.
 pub fn unseen_bias(bias: f64, vdd: f64, biases: &[f64]) -> std::result::Result<(), String> {
@@ -145,6 +179,37 @@ mod tests {
             fs::write(&path, &broken).unwrap();
             assert!(UnseenPoints::read(&path).is_err(), "{broken}");
         }
+    }
+
+    fn two_cells() -> UnseenPoints {
+        let mut points: UnseenPoints = toml::from_str(POINTS).unwrap();
+        let other: UnseenPoints = toml::from_str(&POINTS.replace("cell = \"c\"", "cell = \"d\"")).unwrap();
+        points.extend(other);
+        points.cv[1].cell = "e".to_string();
+        points
+    }
+
+    #[test]
+    fn a_run_keeps_the_points_of_its_own_cells_and_counts_the_rest() {
+        let points = two_cells();
+        let (kept, outside) = points.of_cells(&["c"]).unwrap();
+        assert_eq!((kept.c_ramp.len(), kept.held.len(), kept.cv.len(), outside), (1, 1, 1, 3));
+        assert!(kept.c_ramp.iter().chain(&kept.held).all(|point| point.cell == "c"));
+
+        // d has points of two kinds only, and e one C-V point, which is enough
+        let (kept, outside) = points.of_cells(&["e", "d"]).unwrap();
+        assert_eq!((kept.len(), outside), (3, 3));
+        let (_, outside) = points.of_cells(&["c", "d", "e"]).unwrap();
+        assert_eq!(outside, 0);
+    }
+
+    #[test]
+    fn a_cell_with_no_unseen_point_fails_by_name() {
+        let points = two_cells();
+        let message = points.of_cells(&["c", "f"]).unwrap_err().to_string();
+        assert!(message.starts_with("f has no unseen point"), "{message}");
+        let message = points.of_cells(&["g", "c", "f"]).unwrap_err().to_string();
+        assert!(message.starts_with("g, f have no unseen point"), "{message}");
     }
 
     #[test]

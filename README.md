@@ -27,7 +27,8 @@ commands do everything:
 | `cargo run --release --locked -- characterise` | the main job: builds `pincap` and characterises the whole library |
 | `cargo test --release --locked` | the tests |
 
-A relative `PDK_ROOT` is refused at start, because ngspice runs in worker folders of its own.
+The first build fetches the crates named in `Cargo.lock` from the crates.io registry, so it needs
+the network once. A relative `PDK_ROOT` is refused at start, because ngspice runs in worker folders of its own.
 The kit is taken from `$PDK_ROOT/ihp-sg13g2`. The tool sets `PDK=ihp-sg13g2` for every ngspice
 process, whatever the caller's environment holds.
 
@@ -35,7 +36,7 @@ process, whatever the caller's environment holds.
 |---|---|
 | `cargo build --release --locked` | builds the `pincap` binary alone |
 | `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`, 47 minutes on 2 cores at c6fddc7 and longer since the C_ramp tables are refined, `--sample` for the six cells CI builds) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
-| `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss |
+| `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
 | `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
@@ -43,8 +44,11 @@ process, whatever the caller's environment holds.
 
 Simulation results are cached in `build/cache`, so a second `characterise` with unchanged decks
 and models takes seconds. `--cells A,B` characterises chosen cells into `build/cells/A+B/`,
-never over the whole library. One run may use a build folder at a time, `--jobs` may not exceed
-the cores, and Ctrl-C ends the ngspice runs before pincap exits.
+never over the whole library, and `verify --cells A,B` and `findings --cells A,B` check that run.
+One run may use a build folder and the chosen-cell folders under it at a time, `--jobs` may not
+exceed the cores, and Ctrl-C or SIGTERM ends the running ngspice or OpenSTA before pincap exits
+with status 1. `characterise` first checks that ngspice and `sta` run. Every run ends with the
+list of files it wrote, and `pincap help COMMAND` describes each option.
 
 ## Sign-off
 
@@ -74,8 +78,8 @@ and from full library runs of commits c6fddc7 and 8fce678 where a row says so.
 | median error of the written capacitances against the shipped ones | 8.7 percent (CI sample), 7.2 percent (whole library) |
 | sign-off arcs | 245 of 245 (CI sample), 355 of 355 (whole library at c6fddc7, run with `--only`) |
 
-`pincap characterise --sample` builds the CI sample; `pincap characterise` builds the whole
-library, whose sg13g2_mux4_1 unseen points are read with
-`pincap verify --points tests/cases/unseen_points.toml --points tests/cases/unseen_points_mux4.toml`.
+`pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
+`pincap verify` reads both point files, `tests/cases/unseen_points.toml` and
+`tests/cases/unseen_points_mux4.toml`, and runs the points of the cells the library holds.
 
 The reference manual is `doc/manual.rst`, and the design review table is `doc/design_review.rst`.
