@@ -160,7 +160,7 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
 
     // every tool the run calls, before anything is simulated
     fs::create_dir_all(&options.build).with_context(|| format!("cannot create the build folder {}", options.build.display()))?;
-    findings::check_sta(&options.build).context("pincap characterise ends with the findings report")?;
+    findings::check_sta(&options.build).context("pincap characterise ends with the findings report, which needs OpenSTA, so nothing was simulated")?;
     let pool = Pool::new(options.jobs, &options.build, kit.sim_env())?;
 
     let corner = kit.corner(&options.corner)?;

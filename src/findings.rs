@@ -184,11 +184,10 @@ pub fn sta_loads(script: &Path, library: &Path, cell: &str, pin: &str, work: &Pa
 /// Fails unless `sta -version` runs, so that a run which ends with a findings report stops
 /// before it simulates anything.
 pub fn check_sta(work: &Path) -> Result<()> {
-    let (status, text) = run_tool(Command::new("sta").arg("-version"), "sta (OpenSTA)", &work.join(".sta_version.log"))
-        .context("sta (OpenSTA) does not run, and the findings report needs it")?;
+    let (status, text) = run_tool(Command::new("sta").arg("-version"), "sta (OpenSTA)", &work.join(".sta_version.log"))?;
     let _ = std::fs::remove_file(work.join(".sta_version.log"));
     if !status.success() {
-        bail!("`sta -version` failed ({status}): {}; the findings report needs OpenSTA", text.trim());
+        bail!("`sta -version` failed ({status}): {}", text.trim());
     }
     Ok(())
 }

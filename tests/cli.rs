@@ -102,7 +102,7 @@ fn characterise_with_tools(cell: &str, build: &std::path::Path, tools: &[&str]) 
 fn characterise_without_sta_stops_before_it_simulates() {
     let build = tempfile::tempdir().unwrap();
     let message = refused(&characterise_with_tools("sg13g2_inv_1", build.path(), &["ngspice"]));
-    assert!(message.contains("sta (OpenSTA) does not run"), "{message}");
+    assert!(message.contains("needs OpenSTA, so nothing was simulated: cannot run sta (OpenSTA)"), "{message}");
     assert!(!layout::cache(build.path()).exists() && !layout::runs(build.path()).exists(), "something was simulated");
 
     // with sta on PATH the run gets past the check, to the unknown cell
