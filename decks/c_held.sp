@@ -6,28 +6,29 @@ c_held {{cell}} {{pin}} {{edge}} with {{state}}
 .option reltol=1e-4 num_threads=1
 
 {{subckt}}
-.param ramp=100p load=1f
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sides}}
 
-vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} '{{t_start}}+ramp' {{v_end}})
+vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}})
 xfree {{free_ports}}
-cload {{output}} 0 'load'
+cload {{output}} 0 {{load}}
 
-vin_held held_{{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} '{{t_start}}+ramp' {{v_end}})
+vin_held held_{{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}})
 xheld {{held_ports}}
-cload_held held_{{output}} 0 'load'
+cload_held held_{{output}} 0 {{load}}
 {{held_clamps}}
 
 .control
+* each point alters both ramps, both loads and the side levels and runs without reset; the
+* clamps take the free copy's operating point of the point, which no clamp reaches
 *@point
-alterparam ramp = {{ramp}}
-alterparam load = {{load}}
+alter @vin[pwl] = [ 0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}} ]
+alter @vin_held[pwl] = [ 0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}} ]
+alter cload = {{load}}
+alter cload_held = {{load}}
 {{side_levels}}
-reset
-* reset drops every alter, so the clamps take the free cell's operating point again
 op
 {{held_levels}}
 tran {{step}} {{stop}} 0 {{step}}

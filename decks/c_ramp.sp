@@ -5,21 +5,21 @@ c_ramp {{cell}} {{pin}} {{edge}} with {{state}}
 .option reltol=1e-4 num_threads=1
 
 {{subckt}}
-.param ramp=100p load=1f
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sides}}
-vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} '{{t_start}}+ramp' {{v_end}})
+vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}})
 xdut {{connections}} {{cell}}
-cload {{output}} 0 'load'
+cload {{output}} 0 {{load}}
 
 .control
+* each point alters the ramp, load and side levels and runs without reset, which would parse
+* the netlist again and undo an alter of the pwl vector
 *@point
-alterparam ramp = {{ramp}}
-alterparam load = {{load}}
+alter @vin[pwl] = [ 0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}} ]
+alter cload = {{load}}
 {{side_levels}}
-reset
 tran {{step}} {{stop}} 0 {{step}}
 meas tran base_{{index}} find i(vin) at={{t_base}}
 meas tran charge_{{index}} integ i(vin) from={{t_start}} to={{t_end}}

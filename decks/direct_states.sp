@@ -22,10 +22,10 @@ cload_held held_{{output}} 0 {{load}}
 {{held_clamps}}
 
 .control
+* each state alters the side levels and runs without reset; the clamps take the free copy's
+* operating point of the state, which no clamp reaches
 *@point
 {{side_levels}}
-reset
-* reset drops every alter, so the clamps take the free cell's operating point again
 op
 {{held_levels}}
 tran {{step}} {{ramp_stop}} 0 {{step}}

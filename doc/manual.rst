@@ -22,10 +22,10 @@ shipped       sg13g2_stdcell Liberty of the corner        header, thresholds, fu
 reference     sg13g2_inv_1 driving four copies            reference slew per edge and load
 nldm          arcs, every side state, axes                side-state groups, delay and transition
                                                           tables of each group's slowest state
-states        pins, edges, every side state               C_ramp, C_total and C_held at the
-                                                          reference point
 c_ramp        pins, edges, table states, axes             C_ramp tables
 c_held        pins, edges, table states, axes             C_total and C_held tables
+states        pins, edges, every side state, the tables   C_ramp, C_total and C_held at the
+                                                          reference point
 cv            pins, table states                          C-V curves on refined bias grids
 write         tables, shipped header                      Liberty, CSV tables, C-V plots, report
 ============  ==========================================  ==========================================
@@ -111,7 +111,26 @@ The pool runs ``ngspice -b`` in a fixed number of workers (2 by default, ``--job
 its own folder ``build/runs/wN`` with a copy of the kit's ``.spiceinit``. Every deck sets
 ``num_threads=1``, because ngspice otherwise starts a second model thread that takes a core of
 its own (seen here: 10 s of CPU for a 5.3 s run). Each deck loads the models once and measures
-many points in its ``.control`` block.
+many points in its ``.control`` block. Each point sets the input ramp with ``alter
+@vin[pwl]``, the load capacitor with ``alter cload`` and the side inputs with ``alter vside_PIN
+dc`` and runs its analysis with no ``reset``. A ``reset`` parses the netlist again, which cost 13
+to 39 ms a point and 22 to 48 percent of a deck on sg13g2_nor3_2, and it silently undoes an
+``alter`` of a PWL vector. The netlist holds the first point's ramp and load, and every point
+sets its own again. ``tests/alter_points.rs`` runs one deck of each kind (delay, C_ramp, C_total
+and C_held, and the direct runs through side states) on three points that differ in slew, load
+and side state, and each point again in a fresh deck of its own. Delay, transition and charge
+records are equal, C_total and C_held agree within 1e-4 relative, and the direct C_ramp, which
+subtracts the DC gate current found at an operating point that starts from the previous state,
+within 1e-9.
+
+While it runs, ``pincap characterise`` and ``pincap verify`` print the stage, the decks done and
+planned so far, the points simulated and the ngspice time on standard error. On a terminal this
+is one line that is rewritten, and otherwise a line at the end of each stage and at most one a
+minute in between, written by the pool itself with no extra crate. The characterise report ends
+with a cost table: for each deck kind the decks simulated and taken from the cache, the points
+simulated and the points written (grid points of the written delay, C_ramp and held tables, the
+states run outside any table, and the C-V grid points), then the wall time, the ngspice time
+summed over workers and its share of the wall time on each worker.
 
 A job fails when ngspice exits non-zero, prints an error, or leaves a planned record missing or
 ``failed``. No point is given a default. A failed job keeps its deck and log in ``build/failed/``
@@ -216,9 +235,12 @@ current before the edge, times the window, is taken out. C_ramp is that charge o
 the charge a driver sees while it is still moving, so it differs between edges and grows toward
 the settled value as the ramp slows.
 
-Every side state of every pin and input edge is run at the reference point, in one
-``c_ramp.sp`` and one ``c_held.sp`` deck per pin and edge, and written to ``states.csv``. The
-reference point is the output transition and load of sg13g2_inv_1 driving four copies of itself,
+Every side state of every pin and input edge has C_ramp, C_total and C_held at the reference
+point in ``states.csv``. A state with tables takes them from its own table decks, which run the
+reference point among their points. The other states run in one ``c_ramp.sp`` and one
+``c_held.sp`` deck per pin and edge (deck kinds ``c_ramp_states`` and ``c_held_states`` in the
+report). ``tests/reference_point.rs`` checks that a state's values from its table decks agree
+with the same state run in a state deck. The reference point is the output transition and load of sg13g2_inv_1 driving four copies of itself,
 measured in the same run: rising input pins take the rising transition, falling ones the
 falling transition, and both the mean load.
 
@@ -233,7 +255,11 @@ factor of 2.3 across those of S0 at the reference point, which would have made a
 for that cell against 22.
 
 Each C_ramp table starts on the delay tables' starting axes and is refined by their rule (see
-NLDM tables), with one more check. Every cell centre and every mid-edge point of the grid is
+NLDM tables), with one more check. A side state in which the output does not follow the pin
+starts on the whole slew axis and the two ends of the load axis only, because its charge barely
+depends on the load (18 of the 24 table states of sg13g2_nor3_2, whose checks read 0.02 to 0.35
+of the bound on the whole axes), and the same checks split the load axis where load does
+matter. Every cell centre and every mid-edge point of the grid is
 simulated, in the table's first deck beside its grid points and the reference point. Where
 bilinear interpolation misses any of a cell's five check points by more than half of 5 percent
 or 0.05 fF, the interval of the axis whose linear interpolation misses more is split at the
@@ -304,7 +330,8 @@ the same bench, run while this rule was set).
 
 For the table states, C_total and C_held are tabulated over every other point of the starting
 slew and load axes, the last point included, with the reference slew and load put in (5 by 5
-points), and read between points by bilinear interpolation. Every other state has its values at
+points), and read between points by bilinear interpolation. A state that leaves the output still
+takes the two ends of the load axis and the reference load (5 by 3 points). Every other state has its values at
 the reference point only, in ``states.csv``. Neither can be taken as one value a state. A net left
 floating by the edge settles where the ramp leaves it, so the Miller part of sg13g2_nor3_2 A
 rising with B=1 and C=0 goes from -0.179 fF at 18.6 ps to -0.089 fF at 2.5 ns. The window grows
@@ -573,7 +600,13 @@ tables, with one in the last interval of each axis. Every slew and load of both 
 each point that refinement of the starting axes can reach: the seven starting points and the
 middles in log(x + offset) of each interval, split again as deep as ten points allow (three
 levels). A value within a tenth of a finest such interval of one of those points counts as on
-it, and ``pincap verify`` refuses it with the value named. The ``[[cv]]`` biases are given as shares of VDD, between
+it, and ``pincap verify`` refuses it with the value named. For a pin with a side state that
+leaves the output still, the loads must also lie off every point that refinement can reach from
+the two ends of the load axis, where such a state's tables start (eight levels of middles).
+``tests/unseen_points.rs`` checks the committed files against both rules before any direct run.
+The rule moved five points: sg13g2_nor3_2 A rising with B=1 and C=0 from 5.0 to 5.1 fF (0.0125 fF
+from the reachable 5.0125 fF) and from 38 to 36.1 fF, sg13g2_a22oi_1 B1 and sg13g2_mux4_1 S0
+from 0.25 to 0.245 pF, and sg13g2_mux4_1 A0 from 5.0 to 5.1 fF. The ``[[cv]]`` biases are given as shares of VDD, between
 grid points and at least a quarter of VDD / 1536 from every multiple of it, the finest points
 that refinement or its last check can reach, because a bias closer than that compares the curve
 with a simulated point.

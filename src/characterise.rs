@@ -1,3 +1,4 @@
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::fs;
 use std::path::PathBuf;
@@ -23,7 +24,7 @@ use crate::measure::timing::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::{pin_specs, side_states, state_code, CellSpec, Edge, PinSpec, Thresholds};
 use crate::output::write_file;
 use crate::plot;
-use crate::pool::Pool;
+use crate::pool::{KindCost, Pool};
 
 /// Cells built at this release, in the order they are written.
 pub const CELLS: &[&str] = &[
@@ -172,6 +173,7 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let mut files = Vec::new();
 
     // reference point
+    pool.stage("reference point");
     let inverter = kit.cell(REFERENCE_CELL)?;
     let results = pool.run(&[reference::job(&corner, &thresholds, &inverter)?])?;
     let reference = reference::from_records(&results[0], &thresholds, corner.vdd)?;
@@ -184,25 +186,29 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let loads_of = |cell: &CellSpec| -> Vec<f64> { start.loads(cell.name()).map(<[f64]>::to_vec).unwrap_or_default() };
 
     // delay and transition tables
+    pool.stage("delay screening and tables");
     let nldm = nldm::characterise(&pool, &corner, &thresholds, &cells, &reference, &slews, &loads_of)?;
     let output_transition = |spec: &PinSpec, slew: f64, load: f64| -> Option<f64> {
         nldm.arc_for(spec.cell, &spec.pin, spec.edge, &spec.state)
             .and_then(|index| nldm::expected_transition(&nldm.tables[index], slew, load))
     };
 
-    // every side state at the reference point
-    let states = states::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition)?;
-    write_file(&outputs.states_csv(), states::to_csv(&states, &cells))?;
-    files.push(outputs.states_csv());
-
     // C_ramp, C_total and C_held tables of the states whose delay tables are written
     let specs = table_specs(&cells, &nldm.arcs);
+    pool.stage("C_ramp tables");
     let ramps = ramp::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     write_file(&outputs.capacitance_csv(), ramp::to_csv(&ramps, &cells))?;
     files.push(outputs.capacitance_csv());
+    pool.stage("C_total and C_held tables");
     let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     write_file(&outputs.held_csv(), held::to_csv(&held, &cells))?;
     files.push(outputs.held_csv());
+
+    // every side state at the reference point, from the table decks where a state has tables
+    pool.stage("side states without tables");
+    let states = states::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition, &ramps, &held)?;
+    write_file(&outputs.states_csv(), states::to_csv(&states, &cells))?;
+    files.push(outputs.states_csv());
 
     // C-V curves
     let mut targets: Vec<(usize, String, State)> = Vec::new();
@@ -212,6 +218,7 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
             targets.push(target);
         }
     }
+    pool.stage("C-V curves");
     let curves = cv::characterise(&pool, &corner, &thresholds, &cells, reference.load(), &targets)?;
     write_file(&outputs.cv_csv(), cv::to_csv(&curves, &cells)?)?;
     files.push(outputs.cv_csv());
@@ -222,6 +229,8 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
         plot::curves_svg(&plots.join(&name), &format!("{} at {}", result.label(&cells), corner.name), "bias (V)", &result.grid.grid, &series)?;
         files.push(plots.join(name));
     }
+
+    pool.end_stage();
 
     // library
     let mut misses = Vec::new();
@@ -548,17 +557,8 @@ fn report(
     }
     writeln!(out, "(worst check: linear interpolation at an accepted midpoint as a multiple of half of {})", capacitance_bound())?;
     writeln!(out)?;
-    let stats = pool.stats();
-    writeln!(
-        out,
-        "decks: {} simulated, {} from the cache, {} garbled cache entries simulated again",
-        stats.simulated, stats.hits, stats.garbled
-    )?;
-    let kinds: Vec<String> = pool.seconds().iter().map(|(kind, seconds)| format!("{kind} {seconds:.0} s")).collect();
-    writeln!(out, "ngspice time by deck kind, summed over workers: {}", if kinds.is_empty() { "none simulated".to_string() } else { kinds.join(", ") })?;
     writeln!(out, "cells written: {}", model.cells.len())?;
     writeln!(out, "time units of the library: {:e} s, capacitance units: {:e} F", units.time, units.capacitance)?;
-    writeln!(out, "wall time: {seconds:.1} s")?;
     if misses.is_empty() {
         writeln!(out, "tables left out and curves listed: none")?;
     } else {
@@ -567,7 +567,64 @@ fn report(
             writeln!(out, "  {miss}")?;
         }
     }
+    writeln!(out)?;
+    let stats = pool.stats();
+    writeln!(out, "decks: {} simulated, {} from the cache, {} garbled cache entries simulated again", stats.simulated, stats.hits, stats.garbled)?;
+    cost_lines(&mut out, &pool.costs(), &points_written(measured)?, seconds, pool.workers())?;
     Ok(out)
+}
+
+/// Points each deck kind put into a written table, CSV row or curve: the grid points of the
+/// written delay, C_ramp and held tables, the states run outside any table, and the C-V grids.
+fn points_written(measured: &Measured) -> Result<BTreeMap<String, usize>> {
+    let size = |table: &crate::measure::table::Table2| table.index_1.len() * table.index_2.len();
+    let mut written = BTreeMap::new();
+    written.insert("reference".to_string(), 1);
+    let mut delay = 0;
+    for tables in measured.nldm.tables.iter().filter(|tables| tables.miss.is_none()) {
+        delay += size(&tables.tables()?.0);
+    }
+    written.insert("nldm".to_string(), delay);
+    written.insert("c_ramp".to_string(), measured.ramps.iter().filter(|result| result.miss.is_none()).map(|result| size(&result.table)).sum());
+    written.insert("c_held".to_string(), measured.held.iter().map(|result| size(&result.total)).sum());
+    let from_tables = |value: &&StateValues| measured.ramps.iter().any(|result| result.spec.cell == value.spec.cell && result.spec.pin == value.spec.pin && result.spec.edge == value.spec.edge && result.spec.state == value.spec.state);
+    let alone = measured.states.iter().filter(|value| !from_tables(value)).count();
+    written.insert("c_ramp_states".to_string(), alone);
+    written.insert("c_held_states".to_string(), alone);
+    written.insert("cv".to_string(), measured.curves.iter().map(|result| result.grid.grid.len()).sum());
+    Ok(written)
+}
+
+/// The cost table of a run, ending with the wall time, the summed ngspice time and their ratio
+/// on each worker.
+pub fn cost_lines(out: &mut String, costs: &BTreeMap<String, KindCost>, written: &BTreeMap<String, usize>, wall: f64, workers: usize) -> Result<()> {
+    writeln!(out, "{:<16} {:>7} {:>7} {:>17} {:>15} {:>10}", "deck kind", "decks", "cached", "points simulated", "points written", "ngspice s")?;
+    let mut total = KindCost::default();
+    let mut total_written = 0;
+    let kinds: BTreeSet<&String> = costs.keys().chain(written.keys()).collect();
+    for kind in kinds {
+        let cost = costs.get(kind).copied().unwrap_or_default();
+        let points = written.get(kind).copied();
+        writeln!(
+            out,
+            "{:<16} {:>7} {:>7} {:>17} {:>15} {:>10.1}",
+            kind,
+            cost.simulated,
+            cost.cached,
+            cost.points_simulated,
+            points.map_or("-".to_string(), |points| points.to_string()),
+            cost.seconds
+        )?;
+        total.simulated += cost.simulated;
+        total.cached += cost.cached;
+        total.points_simulated += cost.points_simulated;
+        total.seconds += cost.seconds;
+        total_written += points.unwrap_or(0);
+    }
+    writeln!(out, "{:<16} {:>7} {:>7} {:>17} {:>15} {:>10.1}", "all", total.simulated, total.cached, total.points_simulated, total_written, total.seconds)?;
+    let share = if wall > 0.0 { total.seconds / (wall * workers as f64) } else { 0.0 };
+    writeln!(out, "wall time {wall:.1} s; ngspice time {:.1} s summed over {workers} workers, {share:.2} of the wall time on each", total.seconds)?;
+    Ok(())
 }
 
 #[cfg(test)]

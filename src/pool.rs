@@ -1,5 +1,6 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
+use std::io::IsTerminal;
 use std::os::unix::fs::PermissionsExt;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
@@ -32,6 +33,77 @@ pub struct Job {
     pub name: String,
     pub deck: String,
     pub records: Vec<String>,
+    /// Points the deck measures, for the cost lines.
+    pub points: usize,
+}
+
+/// What the decks of one kind cost in a run.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct KindCost {
+    pub simulated: usize,
+    pub cached: usize,
+    pub points_simulated: usize,
+    pub points_cached: usize,
+    /// ngspice wall seconds summed over the simulated decks.
+    pub seconds: f64,
+}
+
+/// Progress of the current stage, printed on standard error: one updating line on a terminal,
+/// otherwise a line when the stage ends and at most one a minute while it runs.
+struct Progress {
+    stage: Option<String>,
+    terminal: bool,
+    planned: usize,
+    done: usize,
+    cached: usize,
+    points: usize,
+    seconds: f64,
+    started: Instant,
+    printed: Instant,
+}
+
+const TERMINAL_EVERY: Duration = Duration::from_millis(250);
+const LOG_EVERY: Duration = Duration::from_secs(60);
+
+impl Progress {
+    fn line(&self) -> String {
+        let stage = self.stage.as_deref().unwrap_or("simulation");
+        format!(
+            "{stage}: {} of {} decks ({} from the cache), {} points simulated, ngspice {:.0} s, {:.0} s so far",
+            self.done,
+            self.planned,
+            self.cached,
+            self.points,
+            self.seconds,
+            self.started.elapsed().as_secs_f64()
+        )
+    }
+
+    fn show(&mut self, force: bool) {
+        let every = if self.terminal { TERMINAL_EVERY } else { LOG_EVERY };
+        if !force && self.printed.elapsed() < every {
+            return;
+        }
+        self.printed = Instant::now();
+        if self.terminal {
+            eprint!("\r\x1b[2Kpincap: {}", self.line());
+        } else if !force {
+            eprintln!("pincap: {}", self.line());
+        }
+    }
+
+    fn end(&mut self) {
+        if self.stage.is_none() && self.planned == 0 {
+            return;
+        }
+        if self.terminal {
+            eprintln!("\r\x1b[2Kpincap: {}", self.line());
+        } else {
+            eprintln!("pincap: {}", self.line());
+        }
+        self.stage = None;
+        self.planned = 0;
+    }
 }
 
 #[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
@@ -52,7 +124,8 @@ pub struct Pool {
     simulated: AtomicUsize,
     hits: AtomicUsize,
     garbled: AtomicUsize,
-    seconds: Mutex<BTreeMap<String, f64>>,
+    costs: Mutex<BTreeMap<String, KindCost>>,
+    progress: Mutex<Progress>,
     running: Mutex<BTreeSet<u32>>,
     busy: Mutex<()>,
 }
@@ -112,7 +185,18 @@ impl Pool {
             simulated: AtomicUsize::new(0),
             hits: AtomicUsize::new(0),
             garbled: AtomicUsize::new(0),
-            seconds: Mutex::new(BTreeMap::new()),
+            costs: Mutex::new(BTreeMap::new()),
+            progress: Mutex::new(Progress {
+                stage: None,
+                terminal: std::io::stderr().is_terminal(),
+                planned: 0,
+                done: 0,
+                cached: 0,
+                points: 0,
+                seconds: 0.0,
+                started: Instant::now(),
+                printed: Instant::now(),
+            }),
             running: Mutex::new(BTreeSet::new()),
             busy: Mutex::new(()),
         })
@@ -138,7 +222,60 @@ impl Pool {
 
     /// ngspice wall seconds summed over the simulated decks of each kind.
     pub fn seconds(&self) -> BTreeMap<String, f64> {
-        self.seconds.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone()
+        self.costs().into_iter().filter(|(_, cost)| cost.simulated > 0).map(|(kind, cost)| (kind, cost.seconds)).collect()
+    }
+
+    /// Decks, points and ngspice time of each deck kind so far.
+    pub fn costs(&self) -> BTreeMap<String, KindCost> {
+        self.costs.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone()
+    }
+
+    pub fn workers(&self) -> usize {
+        self.workers
+    }
+
+    /// Starts a stage of the progress lines, and ends the one before.
+    pub fn stage(&self, name: &str) {
+        let mut progress = self.progress();
+        progress.end();
+        *progress = Progress { stage: Some(name.to_string()), planned: 0, done: 0, cached: 0, points: 0, seconds: 0.0, started: Instant::now(), printed: Instant::now(), ..*progress };
+    }
+
+    /// Ends the last stage of the progress lines.
+    pub fn end_stage(&self) {
+        self.progress().end();
+    }
+
+    fn progress(&self) -> MutexGuard<'_, Progress> {
+        self.progress.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+
+    fn count(&self, job: &Job, seconds: Option<f64>) {
+        {
+            let mut costs = self.costs.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+            let cost = costs.entry(deck_kind(&job.name)).or_default();
+            match seconds {
+                Some(seconds) => {
+                    cost.simulated += 1;
+                    cost.points_simulated += job.points;
+                    cost.seconds += seconds;
+                }
+                None => {
+                    cost.cached += 1;
+                    cost.points_cached += job.points;
+                }
+            }
+        }
+        let mut progress = self.progress();
+        progress.done += 1;
+        match seconds {
+            Some(seconds) => {
+                progress.points += job.points;
+                progress.seconds += seconds;
+            }
+            None => progress.cached += 1,
+        }
+        progress.show(false);
     }
 
     pub fn run(&self, jobs: &[Job]) -> Result<Vec<Records>> {
@@ -153,6 +290,7 @@ impl Pool {
             bail!(INTERRUPTED);
         }
 
+        self.progress().planned += jobs.len();
         let next = AtomicUsize::new(0);
         let mut outcomes: Vec<Option<std::result::Result<Records, Failure>>> =
             (0..jobs.len()).map(|_| None).collect();
@@ -243,6 +381,7 @@ impl Pool {
             Lookup::Hit(stored) => match planned_subset(&stored, &job.records) {
                 Ok(records) => {
                     self.hits.fetch_add(1, Ordering::SeqCst);
+                    self.count(job, None);
                     return Ok(records);
                 }
                 Err(why) => self.report_garbled(job, &key, &why),
@@ -325,8 +464,7 @@ impl Pool {
             .spawn()
             .with_context(|| format!("cannot start {}", self.ngspice.display()))?;
         let status = self.wait(&mut child)?;
-        let elapsed = started.elapsed().as_secs_f64();
-        *self.seconds.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).entry(deck_kind(&job.name)).or_default() += elapsed;
+        self.count(job, Some(started.elapsed().as_secs_f64()));
 
         let text =
             fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;

@@ -1,10 +1,10 @@
 mod common;
 
 use common::{setup, Setup, EPS_OX, TOX_NMOS, TOX_PMOS};
-use pincap::bounds::CAPACITANCE;
-use pincap::measure::capacitance::states;
+use pincap::bounds::{Bound, CAPACITANCE};
+use pincap::measure::capacitance::{held, ramp, states};
 use pincap::measure::timing::reference::REFERENCE_CELL;
-use pincap::measure::{Edge, PinSpec};
+use pincap::measure::{CellSpec, Edge, PinSpec};
 
 /// Four inv_1 gates as oxide capacitors, with the netlist's 0.74 um and 1.12 um by 0.13 um.
 fn four_inverter_gates() -> f64 {
@@ -36,7 +36,7 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
 
     // every side state of every pin at the reference point, as the written values are made
     let expected = |spec: &PinSpec, _: f64, _: f64| Some(point.slew(spec.edge));
-    let values = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected).unwrap();
+    let values = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected, &[], &[]).unwrap();
     assert_eq!(values.iter().filter(|value| value.spec.pin == "C").count(), 8);
     let mean = |edge: Edge| {
         let chosen: Vec<f64> = values.iter().filter(|value| value.spec.pin == "C" && value.spec.edge == edge).map(|value| value.ramp).collect();
@@ -47,6 +47,36 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
     // design review finding 1: the driver-facing charge differs between edges
     assert!(CAPACITANCE.ratio(rise, fall) > 1.0, "rise {:.4} fF and fall {:.4} fF lie within 5 percent or 0.05 fF", rise * 1e15, fall * 1e15);
     assert!(rise > fall);
+}
+
+// a state with tables takes its reference point from its own table decks, and the other states
+// are simulated as before; both ways agree on the state with tables
+#[test]
+fn a_state_with_tables_takes_its_reference_point_from_them() {
+    let Setup { _build, pool, corner, thresholds, point, cells, .. } = setup(&["sg13g2_nand2_1"]);
+    let expected = |spec: &PinSpec, _: f64, _: f64| Some(point.slew(spec.edge));
+    let spec = PinSpec { cell: 0, pin: "A".to_string(), edge: Edge::Fall, state: [("B".to_string(), true)].into_iter().collect() };
+    let (slews, loads) = ([0.0186e-9, 2.5074e-9], |_: &CellSpec| vec![1e-15, 0.3e-12]);
+    let specs = std::slice::from_ref(&spec);
+    let ramps = ramp::characterise(&pool, &corner, &thresholds, &cells, specs, &slews, &loads, &point, &expected).unwrap();
+    let helds = held::characterise(&pool, &corner, &thresholds, &cells, specs, &slews, &loads, &point, &expected).unwrap();
+
+    let simulated = pool.stats().simulated;
+    let from_tables = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected, &ramps, &helds).unwrap();
+    // a C_ramp and a C_held deck for each pin and edge, A falling with B=0 alone
+    assert_eq!(pool.stats().simulated - simulated, 8);
+    let alone = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected, &[], &[]).unwrap();
+    assert_eq!(from_tables.len(), 8);
+    let same = |value: &&states::StateValues| value.spec.pin == "A" && value.spec.edge == Edge::Fall && value.spec.state == spec.state;
+    let (table, state) = (from_tables.iter().find(same).unwrap(), alone.iter().find(same).unwrap());
+    println!("C_ramp {:e} and {:e}, C_total {:e} and {:e}, C_held {:e} and {:e}", table.ramp, state.ramp, table.total, state.total, table.held, state.held);
+    assert_eq!(table.ramp, ramps[0].reference);
+    assert!(Bound { relative: 1e-9, absolute: 0.0 }.ratio(table.ramp, state.ramp) <= 1.0);
+    for (model, direct) in [(table.total, state.total), (table.held, state.held)] {
+        assert!(Bound { relative: 1e-4, absolute: 0.0 }.ratio(model, direct) <= 1.0);
+    }
+    let order: Vec<(String, Edge)> = from_tables.iter().map(|value| (value.spec.pin.clone(), value.spec.edge)).collect();
+    assert_eq!(order, alone.iter().map(|value| (value.spec.pin.clone(), value.spec.edge)).collect::<Vec<_>>());
 }
 
 /// Whether signoff/pending lists a miss under this key.
@@ -62,7 +92,7 @@ fn listed_miss(key: &str) -> bool {
 fn the_reference_transitions_agree_with_a_second_chain() {
     let Setup { _build, pool, point, .. } = setup(&[]);
     let deck = std::fs::read_to_string("tests/cases/reference/fo4_chain.sp").unwrap();
-    let job = pincap::pool::Job { name: "fo4_chain".to_string(), deck, records: vec!["out_rise".to_string(), "out_fall".to_string()] };
+    let job = pincap::pool::Job { name: "fo4_chain".to_string(), deck, records: vec!["out_rise".to_string(), "out_fall".to_string()], points: 1 };
     let records = &pool.run(&[job]).unwrap()[0];
     for (name, reference) in [("out_rise", point.rise_transition), ("out_fall", point.fall_transition)] {
         let second = records[name];

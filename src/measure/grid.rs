@@ -371,6 +371,17 @@ pub fn on_reachable_grid(start: &[f64], offset: f64, value: f64) -> bool {
     })
 }
 
+/// The load axis a table starts on: the cell's whole starting axis where the output follows the
+/// pin, and its two ends where it does not, because the charge then barely depends on load
+/// (sg13g2_nor3_2: checks at 0.02 to 0.35 of the bound on full axes). The checks of the table
+/// split the axis where load does matter.
+pub fn starting_loads(full: &[f64], follows: bool) -> Vec<f64> {
+    match (follows, full.first(), full.last()) {
+        (false, Some(first), Some(last)) if full.len() > 2 => vec![*first, *last],
+        _ => full.to_vec(),
+    }
+}
+
 /// The starting slew axis and each cell's starting load axis, which refinement grows into the
 /// axes of the delay, transition and C_ramp tables.
 #[derive(Debug, Clone)]
@@ -384,13 +395,19 @@ impl StartAxes {
         self.loads.iter().find(|(name, _)| name == cell).map(|(_, axis)| axis.as_slice()).ok_or_else(|| anyhow!("no load axis for cell {cell}"))
     }
 
-    /// An unseen slew and load must each lie off every point refinement can reach.
-    pub fn check_unseen(&self, cell: &str, slew: f64, load: f64) -> Result<()> {
+    /// An unseen slew and load must each lie off every point refinement can reach, from the
+    /// cell's whole load axis and, where a table of the pin may start on them, from its two
+    /// ends.
+    pub fn check_unseen(&self, cell: &str, slew: f64, load: f64, two_ends: bool) -> Result<()> {
         if on_reachable_grid(&self.slews, SLEW_OFFSET, slew) {
             return Err(anyhow!("the slew {:.5} ns lies within a tenth of a finest interval of a slew that refinement can reach", slew * 1e9));
         }
-        if on_reachable_grid(self.loads(cell)?, LOAD_OFFSET, load) {
+        let full = self.loads(cell)?;
+        if on_reachable_grid(full, LOAD_OFFSET, load) {
             return Err(anyhow!("the load {:.5} pF lies within a tenth of a finest interval of a load that refinement of {cell} can reach", load * 1e12));
+        }
+        if two_ends && on_reachable_grid(&starting_loads(full, false), LOAD_OFFSET, load) {
+            return Err(anyhow!("the load {:.5} pF lies within a tenth of a finest interval of a load that refinement of {cell} can reach from the two ends of its load axis", load * 1e12));
         }
         Ok(())
     }
@@ -583,16 +600,73 @@ mod tests {
         let (slews, loads) = axes();
         let start = StartAxes { slews: slews.clone(), loads: vec![("sg13g2_inv_1".to_string(), loads.clone())] };
         // the point the random draw found, off every reachable grid
-        start.check_unseen("sg13g2_inv_1", 45e-12, 1.77e-15).unwrap();
+        start.check_unseen("sg13g2_inv_1", 45e-12, 1.77e-15, false).unwrap();
         // its slew moved onto the first split of the slew axis, or its load onto a second split
         let slew = offset_middle(slews[0], slews[1], SLEW_OFFSET);
-        let message = start.check_unseen("sg13g2_inv_1", slew, 1.77e-15).unwrap_err().to_string();
+        let message = start.check_unseen("sg13g2_inv_1", slew, 1.77e-15, false).unwrap_err().to_string();
         assert!(message.contains("the slew"), "{message}");
         let load = offset_middle(loads[0], offset_middle(loads[0], loads[1], LOAD_OFFSET), LOAD_OFFSET);
-        let message = start.check_unseen("sg13g2_inv_1", 45e-12, load).unwrap_err().to_string();
+        let message = start.check_unseen("sg13g2_inv_1", 45e-12, load, false).unwrap_err().to_string();
         assert!(message.contains("the load"), "{message}");
         // a cell with no load axis fails
-        assert!(start.check_unseen("nokit_cell", 45e-12, 1.77e-15).is_err());
+        assert!(start.check_unseen("nokit_cell", 45e-12, 1.77e-15, false).is_err());
+    }
+
+    #[test]
+    fn a_still_output_starts_on_the_two_ends_of_the_load_axis() {
+        let (_, loads) = axes();
+        assert_eq!(starting_loads(&loads, true), loads);
+        assert_eq!(starting_loads(&loads, false), vec![loads[0], loads[6]]);
+        assert_eq!(starting_loads(&loads[..2], false), loads[..2].to_vec());
+    }
+
+    fn run_on_two_loads<S: Sampled>(function: impl Fn(f64, f64) -> S) -> Grid<S> {
+        let (slews, loads) = axes();
+        let mut work = vec![Grid::new(slews, starting_loads(&loads, false))];
+        refine(&mut work, &["test".to_string()], Checks::CentresAndEdges, &mut simulator(function)).unwrap();
+        work.remove(0)
+    }
+
+    #[test]
+    fn a_surface_flat_in_load_keeps_two_load_points_and_one_that_bends_gains_points() {
+        // C_ramp of a still output: 5.6 fF falling by 0.1 fF over the slew axis, and 0.01 fF
+        // over the whole load axis
+        let flat = run_on_two_loads(|slew, load| One(5.6 - 0.1 * (slew / 2.5e-9) + 0.01 * (load / 0.3e-12)));
+        assert_eq!(flat.loads.len(), 2, "{:?}", flat.loads);
+        assert!(flat.miss.is_none());
+
+        // a charge that rises by 2 fF over the first 20 fF of load and then stays
+        let bent = run_on_two_loads(|_, load| One(5.0 + 2.0 * (load / 20e-15).min(1.0)));
+        assert!(bent.loads.len() > 2 && bent.miss.is_none(), "{:?}", bent.loads);
+        let table = bent.table(0).unwrap();
+        for load in [3e-15, 12e-15, 40e-15, 150e-15] {
+            let expected = 5.0 + 2.0 * (load / 20e-15f64).min(1.0);
+            assert!(Bound { relative: 0.05, absolute: 0.05 }.ratio(table.lookup(0.1e-9, load), expected) <= 1.0, "{load:e}");
+        }
+    }
+
+    #[test]
+    fn an_unseen_load_near_a_load_the_two_end_start_reaches_is_refused() {
+        let (slews, loads) = axes();
+        let start = StartAxes { slews, loads: vec![("sg13g2_nor3_2".to_string(), loads.clone())] };
+        let two = starting_loads(&loads, false);
+        let points = reachable(&two, LOAD_OFFSET);
+        assert_eq!(points.len(), 257);
+
+        // a tenth of the finest interval from a point that only the two-end start reaches
+        let scale = |x: f64| (x + LOAD_OFFSET).ln();
+        let unscale = |y: f64| y.exp() - LOAD_OFFSET;
+        let index = points.iter().position(|point| *point > 5e-15).unwrap();
+        let (point, next) = (points[index], points[index + 1]);
+        let step = scale(next) - scale(point);
+        let inside = unscale(scale(point) + 0.09 * step);
+        let outside = unscale(scale(point) + 0.11 * step);
+        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, inside) && !on_reachable_grid(&loads, LOAD_OFFSET, outside));
+        let message = start.check_unseen("sg13g2_nor3_2", 45e-12, inside, true).unwrap_err().to_string();
+        assert!(message.contains("two ends"), "{message}");
+        start.check_unseen("sg13g2_nor3_2", 45e-12, outside, true).unwrap();
+        // a pin whose tables all start on the whole axis is not held to the two-end start
+        start.check_unseen("sg13g2_nor3_2", 45e-12, inside, false).unwrap();
     }
 
     #[test]

@@ -235,8 +235,7 @@ impl Bench<'_> {
         self.check_state(&self.state)?;
         let mut sides = Vec::new();
         for (pin, high) in &self.state {
-            sides.push(format!(".param side_{pin}={}", level(*high)));
-            sides.push(format!("vside_{pin} {pin} 0 'side_{pin}'"));
+            sides.push(format!("vside_{pin} {pin} 0 dc {}", level(*high)));
         }
         let connections = instance_nodes(&self.cell.netlist.ports, |port| port.to_string());
         let rising = self.input_edge == Edge::Rise;
@@ -278,12 +277,24 @@ impl Bench<'_> {
         Ok(())
     }
 
-    /// Control lines that set the side inputs to a state before the next `reset`.
+    /// Control lines that set the side inputs to a state for the next analysis.
     pub fn side_levels(&self, state: &State) -> Result<String> {
         self.check_state(state)?;
         let vdd = self.corner.vdd;
-        let lines: Vec<String> = state.iter().map(|(pin, high)| format!("alterparam side_{pin} = {}", if *high { vdd } else { 0.0 })).collect();
+        let lines: Vec<String> = state.iter().map(|(pin, high)| format!("alter vside_{pin} dc = {}", if *high { vdd } else { 0.0 })).collect();
         Ok(if lines.is_empty() { "* no side inputs".to_string() } else { lines.join("\n") })
+    }
+}
+
+/// The netlist of a multi-point deck holds the first point's ramp end and load, which every
+/// point then sets again with `alter`.
+pub fn first_point(globals: &mut Vars, points: &[Vars]) {
+    if let Some(first) = points.first() {
+        for field in ["ramp_end", "load"] {
+            if let Some(value) = first.get(field) {
+                globals.insert(field.to_string(), value.clone());
+            }
+        }
     }
 }
 
@@ -325,6 +336,28 @@ pub fn pin_specs(cells: &[CellSpec], index: usize) -> Vec<PinSpec> {
 pub fn side_states(cell: &CellSpec, pin: &str) -> Vec<State> {
     let sides: Vec<String> = cell.inputs.iter().filter(|name| *name != pin).cloned().collect();
     states(&sides)
+}
+
+/// Whether the output follows the pin in a side state; where it does not, the pin's charge
+/// barely depends on the load.
+pub fn output_follows(cell: &CellSpec, pin: &str, state: &State) -> Result<bool> {
+    let level = |high: bool| {
+        let mut levels = state.clone();
+        levels.insert(pin.to_string(), high);
+        cell.function.eval(&levels)
+    };
+    Ok(level(false)? != level(true)?)
+}
+
+/// Whether some side state of a pin leaves the output still, so that a table of the pin may
+/// start on the two ends of the load axis.
+pub fn has_still_state(cell: &CellSpec, pin: &str) -> Result<bool> {
+    for state in side_states(cell, pin) {
+        if !output_follows(cell, pin, &state)? {
+            return Ok(true);
+        }
+    }
+    Ok(false)
 }
 
 /// Side levels as bits in pin order, or x for a cell with one input.

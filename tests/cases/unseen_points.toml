@@ -1,8 +1,9 @@
 # C_ramp points that lie between the table's axis points, with one in the last interval of
 # each axis; no table deck simulates them, and pincap verify compares the model there with
 # a direct run. Every slew and load of this file lies off each point that refinement of the
-# starting axes can reach (nearer than a tenth of a finest interval counts as on it), and
-# pincap verify refuses one that does not.
+# starting axes can reach (nearer than a tenth of a finest interval counts as on it), from the
+# whole load axis and, for a pin with a side state that leaves the output still, from the two
+# ends of it. pincap verify and tests/unseen_points.rs refuse one that does not.
 
 [[c_ramp]]
 cell = "sg13g2_nor3_2"
@@ -26,7 +27,7 @@ pin = "A"
 edge = "rise"
 state = "B=1 C=0"
 slew_ns = 1.8
-load_pf = 0.005
+load_pf = 0.0051
 
 [[c_ramp]]
 cell = "sg13g2_nor3_2"
@@ -84,7 +85,7 @@ pin = "B1"
 edge = "fall"
 state = "A1=1 A2=0 B2=1"
 slew_ns = 0.25
-load_pf = 0.25
+load_pf = 0.245
 
 [[c_ramp]]
 cell = "sg13g2_a22oi_1"
@@ -135,7 +136,7 @@ pin = "A"
 edge = "rise"
 state = "B=1 C=0"
 slew_ns = 2.2
-load_pf = 0.038
+load_pf = 0.0361
 
 [[held]]
 cell = "sg13g2_nor3_2"

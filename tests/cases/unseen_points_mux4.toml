@@ -1,5 +1,5 @@
-# sg13g2_mux4_1 is outside the CI sample, so its unseen points are read only by the full run:
-# pincap verify --points tests/cases/unseen_points.toml --points tests/cases/unseen_points_mux4.toml
+# The unseen points of sg13g2_mux4_1, in a file of their own because the cell is built by the
+# full run only; pincap verify reads this file by default and runs the points of built cells.
 # Slews and loads lie between axis points, one in the last interval of each axis; biases are
 # shares of VDD half way between points that refinement or its checks can reach.
 
@@ -9,7 +9,7 @@ pin = "S0"
 edge = "rise"
 state = "A0=0 A1=1 A2=1 A3=0 S1=0"
 slew_ns = 0.25
-load_pf = 0.25
+load_pf = 0.245
 
 [[c_ramp]]
 cell = "sg13g2_mux4_1"
@@ -33,7 +33,7 @@ pin = "A0"
 edge = "rise"
 state = "A1=0 A2=1 A3=0 S0=0 S1=0"
 slew_ns = 2.0
-load_pf = 0.005
+load_pf = 0.0051
 
 [[cv]]
 cell = "sg13g2_mux4_1"

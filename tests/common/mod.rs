@@ -70,6 +70,7 @@ pub fn job(name: &str, deck: &str, records: &[&str]) -> Job {
         name: name.to_string(),
         deck: fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display())),
         records: records.iter().map(|record| record.to_string()).collect(),
+        points: 1,
     }
 }
 

@@ -7,7 +7,8 @@ use crate::kit::Corner;
 use crate::logic::State;
 use crate::measure::table::Table2;
 use crate::measure::timing::reference::ReferencePoint;
-use crate::measure::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use crate::measure::grid::starting_loads;
+use crate::measure::{check_steps, first_point, output_follows, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::pool::{Job, Pool, Records};
 
 /// C_total and C_held of one pin, edge and side state over input slew and load, with the
@@ -77,7 +78,7 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoin
         check_steps(name, step, stop)?;
         point_fields.push(vars([
             ("index", index.to_string()),
-            ("ramp", spice(ramp)),
+            ("ramp_end", spice(T_START + ramp)),
             ("load", spice(point.load)),
             ("step", spice(step)),
             ("stop", spice(stop)),
@@ -88,8 +89,9 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoin
             records.push(format!("{record}_{index}"));
         }
     }
+    first_point(&mut globals, &point_fields);
     let deck = C_HELD.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records })
+    Ok(Job { name: name.to_string(), deck, records, points: points.len() })
 }
 
 /// C_total and C_held of each point from its records.
@@ -106,7 +108,8 @@ pub fn values_from(records: &Records, windows: &[f64], edge: Edge, vdd: f64) -> 
 }
 
 /// Runs one deck per pin, edge and side state given over every other point of the starting slew and
-/// load axes, with the reference slew and load put in.
+/// load axes, with the reference slew and load put in. A state that leaves the output still
+/// starts on the two ends of the load axis.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(
     pool: &Pool,
@@ -124,7 +127,8 @@ pub fn characterise(
     for spec in specs {
         let cell = &cells[spec.cell];
         let slew_axis = held_axis(slews, reference.slew(spec.edge)).with_context(|| format!("{} slew axis", spec.label(cells)))?;
-        let load_axis = held_axis(&loads_of(cell), reference.load()).with_context(|| format!("{} load axis", spec.label(cells)))?;
+        let loads = starting_loads(&loads_of(cell), output_follows(cell, &spec.pin, &spec.state)?);
+        let load_axis = held_axis(&loads, reference.load()).with_context(|| format!("{} load axis", spec.label(cells)))?;
         let mut points = Vec::new();
         for &slew in &slew_axis {
             for &load in &load_axis {

@@ -5,10 +5,10 @@ use crate::bounds::{Bound, CAPACITANCE};
 use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
 use crate::logic::State;
-use crate::measure::grid::{key, refine, Checks, Grid, Sampled};
+use crate::measure::grid::{key, refine, starting_loads, Checks, Grid, Sampled};
 use crate::measure::table::Table2;
 use crate::measure::timing::reference::ReferencePoint;
-use crate::measure::{check_steps, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use crate::measure::{check_steps, first_point, output_follows, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::pool::{Job, Pool};
 
 /// The C_ramp table of one pin, edge and side state after refinement, and C_ramp at the
@@ -48,7 +48,7 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
         check_steps(name, step, stop)?;
         let fields = vars([
             ("index", index.to_string()),
-            ("ramp", spice(ramp)),
+            ("ramp_end", spice(t_end)),
             ("load", spice(point.load)),
             ("step", spice(step)),
             ("stop", spice(stop)),
@@ -60,8 +60,9 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
         records.push(format!("base_{index}"));
         records.push(format!("charge_{index}"));
     }
+    first_point(&mut globals, &point_fields);
     let deck = C_RAMP.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records })
+    Ok(Job { name: name.to_string(), deck, records, points: points.len() })
 }
 
 /// One simulated point of a C_ramp table, held to the specification's 5 percent or 0.05 fF.
@@ -95,7 +96,11 @@ pub fn characterise(
     reference: &ReferencePoint,
     output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
 ) -> Result<Vec<RampResult>> {
-    let mut work: Vec<Grid<RampSample>> = specs.iter().map(|spec| Grid::new(slews.to_vec(), loads_of(&cells[spec.cell]))).collect();
+    let mut work: Vec<Grid<RampSample>> = Vec::new();
+    for spec in specs {
+        let cell = &cells[spec.cell];
+        work.push(Grid::new(slews.to_vec(), starting_loads(&loads_of(cell), output_follows(cell, &spec.pin, &spec.state)?)));
+    }
     let points_of = |spec: &PinSpec| (reference.slew(spec.edge), reference.load());
     let mut simulate = |work: &mut [Grid<RampSample>], requests: &[Vec<(f64, f64)>], stage: &str| -> Result<()> {
         run_points(pool, corner, thresholds, cells, specs, output_transition, work, requests, stage)

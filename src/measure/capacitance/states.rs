@@ -2,11 +2,11 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::capacitances_from;
 use super::copies::Copies;
-use super::held::{self, HeldPoint};
+use super::held::{self, HeldPoint, HeldResult};
 use super::ramp::{self, RampPoint, RampResult};
 use crate::kit::Corner;
 use crate::measure::timing::reference::ReferencePoint;
-use crate::measure::{side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
+use crate::measure::{output_follows, side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::pool::Pool;
 
 /// C_ramp, C_total and C_held of one pin, edge and side state at the reference point.
@@ -20,9 +20,12 @@ pub struct StateValues {
     pub held: f64,
 }
 
-/// Runs every side state of each pin and edge at the reference slew and load, in one c_ramp
-/// and one c_held deck per pin and edge. `output_transition` sets each point's step and window
-/// as in the table decks.
+/// C_ramp, C_total and C_held of every side state of each pin and edge at the reference slew
+/// and load. A state with tables takes them from its own table decks, which simulate the
+/// reference point among their points; the other states run in one c_ramp and one c_held deck
+/// per pin and edge. `output_transition` sets each point's step and window as in the table
+/// decks.
+#[allow(clippy::too_many_arguments)]
 pub fn characterise(
     pool: &Pool,
     corner: &Corner,
@@ -30,15 +33,33 @@ pub fn characterise(
     cells: &[CellSpec],
     reference: &ReferencePoint,
     output_transition: &dyn Fn(&PinSpec, f64, f64) -> Option<f64>,
+    ramps: &[RampResult],
+    helds: &[HeldResult],
 ) -> Result<Vec<StateValues>> {
+    let same = |one: &PinSpec, other: &PinSpec| one.cell == other.cell && one.pin == other.pin && one.edge == other.edge && one.state == other.state;
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
+    let mut out = Vec::new();
     for (index, cell) in cells.iter().enumerate() {
         for pin in &cell.inputs {
             let copies = Copies::new(cell, pin)?;
             for edge in [Edge::Rise, Edge::Fall] {
-                let specs: Vec<PinSpec> =
-                    side_states(cell, pin).into_iter().map(|state| PinSpec { cell: index, pin: pin.clone(), edge, state }).collect();
+                let mut specs = Vec::new();
+                for state in side_states(cell, pin) {
+                    let spec = PinSpec { cell: index, pin: pin.clone(), edge, state };
+                    let follows = output_follows(cell, pin, &spec.state)?;
+                    match (ramps.iter().find(|result| same(&result.spec, &spec)), helds.iter().find(|result| same(&result.spec, &spec))) {
+                        (Some(ramp), Some(held)) => {
+                            let (total, held) = held.reference();
+                            out.push(StateValues { spec, follows, ramp: ramp.reference, total, held });
+                        }
+                        (None, None) => specs.push(spec),
+                        _ => bail!("{}: a C_ramp table without C_total and C_held tables, or the other way round", spec.label(cells)),
+                    }
+                }
+                if specs.is_empty() {
+                    continue;
+                }
                 let (slew, load) = (reference.slew(edge), reference.load());
                 let transitions: Vec<Option<f64>> = specs.iter().map(|spec| output_transition(spec, slew, load)).collect();
                 let ramp_points: Vec<RampPoint> = specs
@@ -57,9 +78,9 @@ pub fn characterise(
                     .iter()
                     .map(|spec| Ok(bench.with_state(&spec.state)?.output_edge()?.is_some()))
                     .collect::<Result<Vec<bool>>>()?;
-                let name = format!("{}_{}_{}_states", cell.name(), pin, edge.name());
-                jobs.push(ramp::job(&format!("c_ramp_{name}"), &bench, &ramp_points)?);
-                jobs.push(held::job(&format!("c_held_{name}"), &bench, &copies, reference, &held_points)?);
+                let name = format!("{}_{}_{}", cell.name(), pin, edge.name());
+                jobs.push(ramp::job(&format!("c_ramp_states_{name}"), &bench, &ramp_points)?);
+                jobs.push(held::job(&format!("c_held_states_{name}"), &bench, &copies, reference, &held_points)?);
                 let ramp = thresholds.ramp(slew, edge);
                 let windows: Vec<f64> =
                     transitions.iter().map(|transition| held::window(ramp, *transition, reference, edge).1 - T_START).collect();
@@ -68,8 +89,7 @@ pub fn characterise(
         }
     }
 
-    let results = pool.run(&jobs)?;
-    let mut out = Vec::new();
+    let results = if jobs.is_empty() { Vec::new() } else { pool.run(&jobs)? };
     for ((specs, follows, ramp, windows), records) in plans.into_iter().zip(results.chunks(2)) {
         let [ramp_records, held_records] = records else { bail!("a state sweep lost its records") };
         let edge = specs[0].edge;
@@ -80,6 +100,15 @@ pub fn characterise(
             out.push(StateValues { spec, follows, ramp, total, held });
         }
     }
+
+    // every pin and edge in side-state order, as states.csv lists them
+    let order = |value: &StateValues| {
+        let cell = &cells[value.spec.cell];
+        let pin = cell.inputs.iter().position(|pin| *pin == value.spec.pin).unwrap_or(usize::MAX);
+        let state = side_states(cell, &value.spec.pin).iter().position(|state| *state == value.spec.state).unwrap_or(usize::MAX);
+        (value.spec.cell, pin, value.spec.edge != Edge::Rise, state)
+    };
+    out.sort_by_key(order);
     Ok(out)
 }
 

@@ -17,7 +17,7 @@ use crate::measure::capacitance::ramp::table_from_csv;
 use crate::measure::capacitance::states;
 use crate::measure::grid::StartAxes;
 use crate::measure::timing::reference::ReferencePoint;
-use crate::measure::{parse_state, state_label, CellSpec, Edge, Thresholds};
+use crate::measure::{has_still_state, parse_state, state_label, CellSpec, Edge, Thresholds};
 use crate::pool::Pool;
 use unseen::{off_axis, unseen_bias};
 
@@ -136,7 +136,7 @@ pub fn verify(
         for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
             off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
         }
-        start.check_unseen(&point.cell, slew, load).with_context(|| format!("unseen point {point:?}"))?;
+        start.check_unseen(&point.cell, slew, load, has_still_state(&cells[index], &point.pin)?).with_context(|| format!("unseen point {point:?}"))?;
         table_values.push(table.lookup(slew, load));
         points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }
@@ -153,7 +153,7 @@ pub fn verify(
         for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
             off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
         }
-        start.check_unseen(&point.cell, slew, load).with_context(|| format!("unseen point {point:?}"))?;
+        start.check_unseen(&point.cell, slew, load, has_still_state(&cells[index], &point.pin)?).with_context(|| format!("unseen point {point:?}"))?;
         held_values.push((totals.lookup(slew, load), helds.lookup(slew, load)));
         points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
     }
@@ -172,9 +172,13 @@ pub fn verify(
         bias_points.push((index, point.pin.clone(), state, bias));
     }
 
+    pool.stage("direct runs at unseen points");
     let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
+    pool.stage("direct runs at unseen biases");
     let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
+    pool.stage("direct runs of every side state");
     let direct_states = run_states(pool, corner, thresholds, cells, reference, &state_pins)?;
+    pool.end_stage();
 
     let mut comparisons = Vec::new();
     let mut direct_of = BTreeMap::new();

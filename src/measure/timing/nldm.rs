@@ -9,7 +9,7 @@ use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
 use crate::measure::grid::{key, refine, Checks, Grid, Sampled};
 use crate::measure::table::Table2;
-use crate::measure::{check_steps, state_code, transient, Bench, CellSpec, Edge, Thresholds};
+use crate::measure::{check_steps, first_point, state_code, transient, Bench, CellSpec, Edge, Thresholds, T_START};
 use crate::pool::{Job, Pool, Records};
 
 #[derive(Debug, Clone)]
@@ -268,7 +268,7 @@ pub struct PointRequest {
 }
 
 pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
-    let globals = bench.globals()?;
+    let mut globals = bench.globals()?;
     let thresholds = bench.thresholds;
     let vdd = bench.corner.vdd;
     let Some(output_edge) = bench.output_edge()? else {
@@ -285,7 +285,7 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
         check_steps(name, step, stop)?;
         let fields = vars([
             ("index", index.to_string()),
-            ("ramp", spice(ramp)),
+            ("ramp_end", spice(T_START + ramp)),
             ("load", spice(point.load)),
             ("step", spice(step)),
             ("stop", spice(stop)),
@@ -301,8 +301,9 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
         records.push(format!("delay_{index}"));
         records.push(format!("transition_{index}"));
     }
+    first_point(&mut globals, &point_fields);
     let deck = NLDM.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records })
+    Ok(Job { name: name.to_string(), deck, records, points: points.len() })
 }
 
 pub fn samples_from(records: &Records, count: usize, thresholds: &Thresholds) -> Result<Vec<Sample>> {

@@ -102,7 +102,7 @@ pub fn job(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist) -> 
         .iter()
         .map(|name| name.to_string())
         .collect();
-    Ok(Job { name: format!("reference_{}", corner.name), deck, records })
+    Ok(Job { name: format!("reference_{}", corner.name), deck, records, points: 1 })
 }
 
 pub fn from_records(records: &Records, thresholds: &Thresholds, vdd: f64) -> Result<ReferencePoint> {
