@@ -4,7 +4,8 @@ Design review
 Each row gives a case that fails the plan as first written, its severity, the fix or the reason
 for none, and the test or run that covers it. The first set came from the design review held
 before design work, the second from cases found later by reading the plan and the
-specification, and the third from runs of the held capacitance. "Not built yet" marks a part that a later release builds; its rule is
+specification, the third from runs of the held capacitance, and the later ones from the reviews
+of side-state grouping and of the cost of a point. "Not built yet" marks a part that a later release builds; its rule is
 carried in its row of ``signoff/pending``.
 
 First review
@@ -290,6 +291,44 @@ inside the ``when`` arcs of sg13g2_mux4_1 S0 (worst member 0.25 of the bound ove
 state) and sg13g2_a22oi_1 B1, and the step rule (worst delay error 0.074 percent against a
 0.05 ps step over ten cases, sg13g2_buf_8 at 2.4 pF among them). The reviewer ran no sign-off.
 
+Cost of a point
+---------------
+
+A review of the plan's cost section by a reviewer who had the specification, the changed plan
+and a profile of sg13g2_nor3_2, and who ran paired ngspice decks with and without ``reset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - An 800 s budget for the CI sample fails on its own basis (1,617 s times 0.68 for
+       ``alter`` times 0.75 for the load-end start is 825 s), and sg13g2_mux4_1, 3,450 s on two
+       workers in the full runs, is not reached by the load-end start, because its pins have
+       tables only for states in which the output switches.
+     - high
+     - The budget is 850 s for the six-cell sample and is then measured. sg13g2_mux4_1 stays
+       outside the sample until a measured run fits CI.
+     - the before and after runs of sg13g2_nor3_2, the CI sample and sg13g2_mux4_1 in the
+       reference manual (Characterisation time); CI time on 2 cores
+   * - 20
+     - The two-point load start of a state that leaves the output still makes new loads
+       reachable: sg13g2_nor3_2 A rising with B=1 and C=0 had unseen points at 5.0 fF, 0.0125 fF
+       from the reachable 5.0125 fF, and at 38 fF, 0.063 fF from 37.937 fF.
+     - medium
+     - The unseen-point rule checks each point against every starting axis a table of its pin
+       may use, the two ends of the load axis among them. The two points moved, and three more
+       that the rule found (sg13g2_a22oi_1 B1 and sg13g2_mux4_1 S0 at 0.25 pF, sg13g2_mux4_1 A0
+       at 5.0 fF).
+     - ``an_unseen_load_near_a_load_the_two_end_start_reaches_is_refused`` in
+       ``src/measure/grid.rs`` (a tenth of the finest interval less and more 0.01 of it);
+       ``tests/unseen_points.rs`` on both committed point files
+
 Design changes
 --------------
 
@@ -319,7 +358,8 @@ sg13g2_mux4_1 (1,121 s at c6fddc7, 1,617 s at 8fce678 with the C_ramp checks), a
 release the full library is characterised with ``pincap characterise`` and checked with
 ``pincap verify`` and both point files.
 sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it, and its unseen points are
-in a file of their own that only the full run reads.
+in a file of their own, which ``pincap verify`` reads by default and runs only where the cell is
+built.
 
 The C_ramp tables are refined with the delay tables' split rule, as case 16 asked, but check
 the middle of each cell edge as well as its centre. With centres alone every C_ramp table of the
