@@ -472,6 +472,46 @@ The last row is the characterise stage of ``bash .ci/run`` on a clean clone of c
 after the C_ramp tables gained refinement with mid-edge checks (see Capacitance); the other rows
 are from before that change.
 
+The points set by ``alter`` without ``reset``, the load-end start of states that leave the output
+still and the reference point read from the table decks were measured before and after, each
+run from an empty cache on 2 workers pinned to 2 cores. Before is the code of commit 5e1dc99 and
+after that of commit 08bccda, which writes the same decks as the commit that made this manual.
+The sg13g2_nor3_2 pair ran at the same time on cores of their own, beside the sg13g2_mux4_1 run
+on two more, and the CI sample before is the characterise stage of ``bash .ci/run`` on a clean
+clone of 5e1dc99, with the after run beside two other 2-core runs. The points of the before runs
+are counted from their cache entries, where the decks of the states without tables count with
+the table decks of their kind.
+
+==============================  ========  ========  ==================  ================  =====================
+run and deck kind               decks     decks     points simulated    points written    ngspice s
+                                before    after     before / after      after             before / after
+==============================  ========  ========  ==================  ================  =====================
+sg13g2_nor3_2, delay            29        29        1,342 / 1,342       524               150 / 121
+sg13g2_nor3_2, C_ramp           35        29        4,749 / 2,385       667               199 / 58
+sg13g2_nor3_2, C_total, C_held  30        24        624 / 420           420               206 / 124
+sg13g2_nor3_2, C-V              24        24        392 / 392           202               11 / 10
+sg13g2_nor3_2, all              119       107       7,108 / 4,540       1,814             573 / 318
+CI sample, delay                201       201       9,797 / 9,797       3,949             1,164 / 1,020
+CI sample, C_ramp               135       117       16,072 / 13,144     3,426             857 / 400
+CI sample, C_total, C_held      94        76        1,808 / 1,520       1,520             766 / 537
+CI sample, C-V                  135       135       1,574 / 1,574       804               61 / 43
+CI sample, all                  566       530       29,252 / 26,036     9,700             2,854 / 2,005
+==============================  ========  ========  ==================  ================  =====================
+
+sg13g2_nor3_2 took 313.6 s before and 174.7 s after, and the CI sample 1,449 s before and
+1,022 s after. The after rows hold the states without tables (``c_ramp_states`` and
+``c_held_states``, 8 decks and 40 points each in the CI sample) with the tables of their kind.
+Every state of sg13g2_nor3_2 has tables, so its state decks are gone. The load-end start does
+not reach the delay tables, and ``alter`` gained less there than in the paired decks of the
+review, partly because the runs shared the machine.
+
+sg13g2_mux4_1 alone took 2,033 s after the change (539 decks, 10,978 points simulated, 4,463
+written), beside the other runs above. Of its 3,959 s of ngspice time, delay screening and tables
+take 1,837 s, C_ramp tables 979 s, C_total and C_held tables 764 s, the 362 states without tables
+184 s and C-V curves 188 s. Its pins have tables only for states in which the output switches, so
+the load-end start does not reach it. With it, CI on 2 cores would take about 4,000 s, well past
+45 minutes, so it stays outside the sample.
+
 The whole library does not fit in CI's hour beside the tests, the direct runs and the sign-off
 with its planted faults, so CI characterises a fixed sample, every built cell but
 sg13g2_mux4_1 (``pincap characterise --sample``), and the full library is characterised with

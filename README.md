@@ -35,7 +35,7 @@ process, whatever the caller's environment holds.
 | command | what it does |
 |---|---|
 | `cargo build --release --locked` | builds the `pincap` binary alone |
-| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`, 47 minutes on 2 cores at c6fddc7 and longer since the C_ramp tables are refined, `--sample` for the six cells CI builds) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
+| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`; at 08bccda the six cells CI builds with `--sample` took 1,022 s on 2 cores and sg13g2_mux4_1 alone 2,033 s) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
 | `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
@@ -69,7 +69,7 @@ and from full library runs of commits c6fddc7 and 8fce678 where a row says so.
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined |
+| characterisation time on 2 workers | CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined; at 08bccda, with points set by `alter`, CI sample 1,022 s and sg13g2_mux4_1 2,033 s beside other runs (doc/manual.rst, Characterisation time) |
 | .ci/run in all | 2,455 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
 | worst direct-run error of C_ramp at the unseen points | 0.86 percent (CI sample, and whole library at 8fce678) |
