@@ -640,6 +640,33 @@ mod tests {
     use crate::measure::timing::nldm::{ArcTables, Sample};
 
     #[test]
+    fn the_cost_table_sums_every_kind_and_gives_the_share_of_each_worker() {
+        let costs: BTreeMap<String, KindCost> = [
+            ("nldm".to_string(), KindCost { simulated: 3, cached: 1, points_simulated: 120, points_cached: 40, seconds: 30.0 }),
+            ("c_ramp".to_string(), KindCost { simulated: 2, cached: 0, points_simulated: 300, points_cached: 0, seconds: 10.0 }),
+        ]
+        .into_iter()
+        .collect();
+        let written: BTreeMap<String, usize> = [("nldm".to_string(), 49), ("c_ramp".to_string(), 98), ("cv".to_string(), 0)].into_iter().collect();
+        let mut out = String::new();
+        cost_lines(&mut out, &costs, &written, 25.0, 2).unwrap();
+        let row = |kind: &str| out.lines().find(|line| line.split_whitespace().next() == Some(kind)).unwrap().split_whitespace().skip(1).collect::<Vec<_>>().join(" ");
+        assert_eq!(row("nldm"), "3 1 120 49 30.0");
+        assert_eq!(row("c_ramp"), "2 0 300 98 10.0");
+        // a kind that wrote points but ran no deck, and the sums
+        assert_eq!(row("cv"), "0 0 0 0 0.0");
+        assert_eq!(row("all"), "5 1 420 147 40.0");
+        // 40 s of ngspice over 25 s on each of 2 workers
+        assert!(out.ends_with("wall time 25.0 s; ngspice time 40.0 s summed over 2 workers, 0.80 of the wall time on each\n"), "{out}");
+
+        // a kind with no written count shows none
+        let mut out = String::new();
+        cost_lines(&mut out, &costs, &BTreeMap::new(), 25.0, 1).unwrap();
+        assert!(out.lines().any(|line| line.starts_with("nldm") && line.contains(" - ")), "{out}");
+        assert!(out.contains("1.60 of the wall time"), "{out}");
+    }
+
+    #[test]
     fn a_run_of_chosen_cells_never_writes_over_the_whole_library() {
         let library_path = |output: &Path, corner: &str| Outputs::new(output, corner).library();
         let build = PathBuf::from("build");
