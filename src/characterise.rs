@@ -9,7 +9,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::bounds::{capacitance_bound, timing_bound};
 use crate::findings;
 use crate::kit::{Corner, Kit};
-use crate::layout::{library_name, output_folder, root, Outputs};
+use crate::layout::{chosen_cells, library_name, output_folder, root, Outputs};
 use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
 use crate::liberty::{parse_liberty, Library};
 use crate::logic::{when_cover, Sense, State};
@@ -75,16 +75,7 @@ impl Options {
             (true, _) => (CI_SAMPLE.iter().map(|cell| cell.to_string()).collect(), build.clone()),
             (false, true) => (CELLS.iter().map(|cell| cell.to_string()).collect(), build.clone()),
             (false, false) => {
-                let mut chosen: Vec<String> = Vec::new();
-                for name in cells.iter().map(|name| name.trim()) {
-                    if name.is_empty() {
-                        bail!("--cells {:?} holds an empty entry", cells.join(","));
-                    }
-                    if chosen.iter().any(|known| known == name) {
-                        bail!("--cells names {name:?} twice");
-                    }
-                    chosen.push(name.to_string());
-                }
+                let chosen = chosen_cells(cells)?;
                 let output = output_folder(&build, Some(&chosen));
                 (chosen, output)
             }
@@ -279,7 +270,7 @@ pub fn table_specs(cells: &[CellSpec], arcs: &[Arc]) -> Vec<PinSpec> {
             }
             for arc in arcs.iter().filter(|arc| arc.cell == index && arc.pin == *pin) {
                 let spec = PinSpec { cell: index, pin: pin.clone(), edge: arc.input_edge, state: arc.state.clone() };
-                if !specs.iter().any(|known| known.cell == spec.cell && known.pin == spec.pin && known.edge == spec.edge && known.state == spec.state) {
+                if !specs.contains(&spec) {
                     specs.push(spec);
                 }
             }
@@ -587,7 +578,7 @@ fn points_written(measured: &Measured) -> Result<BTreeMap<String, usize>> {
     written.insert("nldm".to_string(), delay);
     written.insert("c_ramp".to_string(), measured.ramps.iter().filter(|result| result.miss.is_none()).map(|result| size(&result.table)).sum());
     written.insert("c_held".to_string(), measured.held.iter().map(|result| size(&result.total)).sum());
-    let from_tables = |value: &&StateValues| measured.ramps.iter().any(|result| result.spec.cell == value.spec.cell && result.spec.pin == value.spec.pin && result.spec.edge == value.spec.edge && result.spec.state == value.spec.state);
+    let from_tables = |value: &&StateValues| measured.ramps.iter().any(|result| result.spec == value.spec);
     let alone = measured.states.iter().filter(|value| !from_tables(value)).count();
     written.insert("c_ramp_states".to_string(), alone);
     written.insert("c_held_states".to_string(), alone);

@@ -1,5 +1,7 @@
 use std::path::{Path, PathBuf};
 
+use anyhow::{bail, Result};
+
 /// The lock file that keeps a second run off a build folder.
 pub const LOCK_FILE: &str = "pincap.lock";
 
@@ -45,6 +47,21 @@ pub fn output_folder(build: &Path, cells: Option<&[String]>) -> PathBuf {
         None => build.to_path_buf(),
         Some(names) => build.join("cells").join(names.join("+")),
     }
+}
+
+/// The names of `--cells`, trimmed, each given once and none empty.
+pub fn chosen_cells(cells: &[String]) -> Result<Vec<String>> {
+    let mut chosen: Vec<String> = Vec::new();
+    for name in cells.iter().map(|name| name.trim()) {
+        if name.is_empty() {
+            bail!("--cells {:?} holds an empty entry", cells.join(","));
+        }
+        if chosen.iter().any(|known| known == name) {
+            bail!("--cells names {name:?} twice");
+        }
+        chosen.push(name.to_string());
+    }
+    Ok(chosen)
 }
 
 pub fn library_name(corner: &str) -> String {

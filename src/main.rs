@@ -130,11 +130,7 @@ fn run_folder(build: &Path, cells: &[String]) -> Result<PathBuf> {
     if cells.is_empty() {
         return Ok(build.to_path_buf());
     }
-    if cells.iter().any(|name| name.trim().is_empty()) {
-        bail!("--cells {:?} holds an empty entry", cells.join(","));
-    }
-    let names: Vec<String> = cells.iter().map(|name| name.trim().to_string()).collect();
-    Ok(layout::output_folder(build, Some(&names)))
+    Ok(layout::output_folder(build, Some(&layout::chosen_cells(cells)?)))
 }
 
 fn files_written(files: &[PathBuf]) -> String {

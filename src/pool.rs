@@ -79,15 +79,15 @@ impl Progress {
         )
     }
 
-    fn show(&mut self, force: bool) {
+    fn show(&mut self) {
         let every = if self.terminal { TERMINAL_EVERY } else { LOG_EVERY };
-        if !force && self.printed.elapsed() < every {
+        if self.printed.elapsed() < every {
             return;
         }
         self.printed = Instant::now();
         if self.terminal {
             eprint!("\r\x1b[2Kpincap: {}", self.line());
-        } else if !force {
+        } else {
             eprintln!("pincap: {}", self.line());
         }
     }
@@ -220,11 +220,6 @@ impl Pool {
         self.running().iter().copied().collect()
     }
 
-    /// ngspice wall seconds summed over the simulated decks of each kind.
-    pub fn seconds(&self) -> BTreeMap<String, f64> {
-        self.costs().into_iter().filter(|(_, cost)| cost.simulated > 0).map(|(kind, cost)| (kind, cost.seconds)).collect()
-    }
-
     /// Decks, points and ngspice time of each deck kind so far.
     pub fn costs(&self) -> BTreeMap<String, KindCost> {
         self.costs.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone()
@@ -275,7 +270,7 @@ impl Pool {
             }
             None => progress.cached += 1,
         }
-        progress.show(false);
+        progress.show();
     }
 
     pub fn run(&self, jobs: &[Job]) -> Result<Vec<Records>> {

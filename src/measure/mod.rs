@@ -299,7 +299,7 @@ pub fn first_point(globals: &mut Vars, points: &[Vars]) {
 }
 
 /// One pin of a cell, one input edge and one side state.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct PinSpec {
     pub cell: usize,
     pub pin: String,

@@ -36,7 +36,6 @@ pub fn characterise(
     ramps: &[RampResult],
     helds: &[HeldResult],
 ) -> Result<Vec<StateValues>> {
-    let same = |one: &PinSpec, other: &PinSpec| one.cell == other.cell && one.pin == other.pin && one.edge == other.edge && one.state == other.state;
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
     let mut out = Vec::new();
@@ -48,7 +47,7 @@ pub fn characterise(
                 for state in side_states(cell, pin) {
                     let spec = PinSpec { cell: index, pin: pin.clone(), edge, state };
                     let follows = output_follows(cell, pin, &spec.state)?;
-                    match (ramps.iter().find(|result| same(&result.spec, &spec)), helds.iter().find(|result| same(&result.spec, &spec))) {
+                    match (ramps.iter().find(|result| result.spec == spec), helds.iter().find(|result| result.spec == spec)) {
                         (Some(ramp), Some(held)) => {
                             let (total, held) = held.reference();
                             out.push(StateValues { spec, follows, ramp: ramp.reference, total, held });

@@ -283,19 +283,15 @@ pub fn verify(
     }
 
     // cells whose model misses, left out where asked
-    let attribute_cell = |line: &String| cell_of(line).to_string();
     let mut left_out: Vec<LeftOut> = Vec::new();
-    for name in &names {
-        let missed: Vec<&Comparison> = comparisons.iter().filter(|comparison| cell_of(&comparison.item) == *name && comparison.ratio() > 1.0).collect();
-        let attributes: Vec<&String> = attribute_misses.iter().filter(|line| attribute_cell(line) == *name).collect();
-        if missed.is_empty() && attributes.is_empty() {
-            continue;
+    if leave_out {
+        for name in &names {
+            let missed: Vec<Comparison> = comparisons.iter().filter(|comparison| cell_of(&comparison.item) == *name && comparison.ratio() > 1.0).cloned().collect();
+            let attributes: Vec<&String> = attribute_misses.iter().filter(|line| cell_of(line) == *name).collect();
+            if !missed.is_empty() || !attributes.is_empty() {
+                left_out.push(LeftOut { cell: name.to_string(), misses: missed.len() + attributes.len(), worst: worst(&missed).cloned(), attribute: attributes.first().map(|line| line.to_string()) });
+            }
         }
-        let owned: Vec<Comparison> = missed.iter().map(|comparison| (*comparison).clone()).collect();
-        left_out.push(LeftOut { cell: name.to_string(), misses: missed.len() + attributes.len(), worst: worst(&owned).cloned(), attribute: attributes.first().map(|line| line.to_string()) });
-    }
-    if !leave_out {
-        left_out.clear();
     }
     let kept = |cell: &str| !left_out.iter().any(|gone| gone.cell == cell);
     let kept_errors: Vec<f64> = shipped_errors.iter().filter(|(cell, _)| kept(cell)).map(|(_, error)| *error).collect();
