@@ -1,4 +1,8 @@
 nldm {{cell}} {{pin}} to {{output}} {{edge}} with {{state}}
+* the input is the input edge of decks/input_edge.toml, read over scaled time by a behavioural
+* source: its argument is the time since {{t_start_ns}} ns in units of the scale, which vscale sets
+* in ns for each point and which no operating point may take to zero; the edge holds its first
+* and last share outside its points, and a falling input mirrors it
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
 .option reltol=1e-4 num_threads=1
@@ -8,15 +12,17 @@ nldm {{cell}} {{pin}} to {{output}} {{edge}} with {{state}}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sides}}
-vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}})
+vscale edge_scale 0 dc {{scale}}
+bin {{pin}} 0 v = {{v_start}} + ({{v_end}} - {{v_start}}) * pwl(min(max((time * 1e9 - {{t_start_ns}}) / max(v(edge_scale), 1e-6), 0), {{edge_end}}),
++ {{edge_points}})
 xdut {{connections}} {{cell}}
 cload {{output}} 0 {{load}}
 
 .control
-* each point alters the ramp, load and side levels and runs without reset, which would parse
-* the netlist again and undo an alter of the pwl vector
+* each point alters the scale, load and side levels and runs without reset, which would parse
+* the netlist again and undo every alter
 *@point
-alter @vin[pwl] = [ 0 {{v_start}} {{t_start}} {{v_start}} {{ramp_end}} {{v_end}} ]
+alter vscale dc = {{scale}}
 alter cload = {{load}}
 {{side_levels}}
 tran {{step}} {{stop}} 0 {{step}}

@@ -34,5 +34,6 @@ meas tran base_fall find i(vsense) at={{t_rise}}
 meas tran charge_fall integ i(vsense) from={{t_rise}} to={{t_fall}}
 meas tran base_rise find i(vsense) at={{t_fall}}
 meas tran charge_rise integ i(vsense) from={{t_fall}} to={{stop}}
+{{waveform}}
 .endc
 .end

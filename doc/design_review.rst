@@ -5,7 +5,7 @@ Each row gives a case that fails the plan as first written, its severity, the fi
 for none, and the test or run that covers it. The first set came from the design review held
 before design work, the second from cases found later by reading the plan and the
 specification, the third from runs of the held capacitance, and the later ones from the reviews
-of side-state grouping and of the cost of a point. "Not built yet" marks a part that a later release builds; its rule is
+of side-state grouping, of the cost of a point and of the input edge. "Not built yet" marks a part that a later release builds; its rule is
 carried in its row of ``signoff/pending``.
 
 First review
@@ -329,8 +329,67 @@ and a profile of sg13g2_nor3_2, and who ran paired ngspice decks with and withou
        ``src/measure/grid.rs`` (a tenth of the finest interval less and more 0.01 of it);
        ``tests/unseen_points.rs`` on both committed point files
 
+Input edge
+----------
+
+Rows of the review of the shaped input edge, run at review on real ngspice points with a shape
+built from the reference chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - A 300-point PWL source makes every corner a breakpoint: 4.1 times the ramp's transient
+       iterations on the 7 by 7 grid of sg13g2_nor3_2 A.
+     - high
+     - A behavioural source reads the shape over scaled time, the scale set by a DC source that
+       each point alters, the argument clamped to the shape's ends; the shape has the fewest
+       points within 0.0004 of the rising part of the chain's mean edge (43), and the step
+       resolves the edge's 20 to 80 percent time. The cost of a delay point is measured against
+       a ramp point and held within 1.5 times.
+     - ``a_delay_point_costs_at_most_one_and_a_half_ramp_points`` in ``tests/input_edge.rs``:
+       1.129 times with the screening guess and 1.086 times with the expected values of a first
+       run (141,202 against 125,025 and 118,653 against 109,208 transient iterations, both
+       edges); ``each_point_of_a_delay_deck_runs_with_its_own_edge`` (crossings within 0.028
+       percent of the slew); ``a_delay_point_matches_a_deck_written_for_it_alone`` (0.0002 and
+       0.04 percent against a PWL voltage source)
+   * - 19
+     - The stop rule (end of the edge plus ten transitions) has no term for the cell's own
+       delay: sg13g2_mux4_1 S0 at mos_ss, 18.6 ps and 1 fF, has its 80 percent crossing at 406
+       to 413 ps against a stop of 343 to 393 ps, so the transition ``meas`` fails.
+     - medium
+     - The transient stops at the input's delay threshold plus the expected delay plus ten
+       expected transitions, never before the edge ends. A delay or transition ``meas`` that
+       fails is left out of the records (``Job::may_fail``) and its point runs again with the
+       part after the threshold four times longer, and fails on a second miss.
+     - ``a_point_stops_after_its_delay_and_ten_transitions_and_never_before_the_edge_ends`` and
+       ``a_short_point_runs_again_with_a_longer_window_and_fails_on_its_second_run`` in
+       ``src/measure/timing/nldm.rs``; ``a_measurement_allowed_to_fail_is_left_out_and_cached_so``
+       in ``tests/pool.rs``. The slow-corner case itself is not run: that corner is not built,
+       and its test comes with it (row ``pincap:liberty:slow_1p08V_125C/present`` of
+       ``signoff/pending``)
+
 Design changes
 --------------
+
+The input edge of the delay decks is the rising part of the reference chain's mean edge, not the
+mean itself. The mean dips 0.019 of swing below the start rail before it rises, and the sign-off
+refused the first shape, which kept the dip (``models.waveform is a list of rising [time, share
+of the swing] points, from share 0 to share 1``), so it could not simulate any arc. The tables
+must be made with the edge the sign-off drives, so the shape leaves the dip on the rail and lies
+within 0.0005 of the mean everywhere else. The dip moves the input by 23 mV before the edge.
+
+The chain's edge has a shoulder near 0.65 to 0.7 of swing while its load gates switch, and with it
+34 of the 46 transition tables of the CI sample miss the cell-centre check at ten points per axis,
+where the review expected every table to pass. The tables that miss are left out and listed, as
+the plan's rule says, and the choice of edge is left to the ring study (reference manual, Input
+edge).
 
 Two changes to the plan came from runs and are in the reference manual. The starting axes are
 seven points even in log(x + offset) with alternating double and single steps, and refinement

@@ -14,6 +14,7 @@ use pincap::layout::{self, Outputs};
 use pincap::liberty::parse_liberty;
 use pincap::liberty::writer::without_cells;
 use pincap::measure::direct::{self, Models, UnseenPoints};
+use pincap::measure::timing::edge;
 use pincap::measure::timing::reference::ReferencePoint;
 use pincap::measure::Thresholds;
 use pincap::output::{check_workers, cores, write_file, BuildLock};
@@ -47,6 +48,15 @@ enum Command {
         /// Characterise the fixed sample that CI builds instead of every cell
         #[arg(long)]
         sample: bool,
+    },
+    /// Simulate the reference chain and write the input edge of the delay decks, decks/input_edge.toml
+    Edge {
+        /// Build folder: the chain runs in BUILD/edge
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// The shape file to write; the delay decks are built with decks/input_edge.toml
+        #[arg(long, default_value = edge::INPUT_EDGE_PATH)]
+        out: PathBuf,
     },
     /// Print the plate, fringe and total capacitance of a metal segment from the kit's extraction rules
     Wire {
@@ -134,7 +144,7 @@ fn run_folder(build: &Path, cells: &[String]) -> Result<PathBuf> {
 }
 
 fn files_written(files: &[PathBuf]) -> String {
-    let mut text = format!("wrote {} files:\n", files.len());
+    let mut text = format!("wrote {} file{}:\n", files.len(), if files.len() == 1 { "" } else { "s" });
     for file in files {
         text.push_str(&format!("  {}\n", file.display()));
     }
@@ -151,6 +161,18 @@ fn run(cli: Cli) -> Result<bool> {
             let summary = characterise::run(&kit, &options)?;
             say(&summary.report)?;
             say(&files_written(&summary.files))?;
+            Ok(true)
+        }
+        Command::Edge { build, out } => {
+            let _lock = start(1, &build)?;
+            let (corner, inverter) = edge::chain_inputs(&kit)?;
+            let thresholds = Thresholds::from_header(&shipped_library(&kit, &corner)?)?;
+            let pool = Pool::new(1, &build, kit.sim_env())?;
+            let derived = edge::run(&pool, &corner, &thresholds, &inverter, &edge::run_folder(&build))?;
+            check_stop()?;
+            write_file(&out, derived.to_toml())?;
+            say(&edge::report(&derived))?;
+            say(&files_written(&[out]))?;
             Ok(true)
         }
         Command::Wire { layer, width, length } => {
@@ -266,7 +288,7 @@ mod tests {
                 assert!(argument.get_help().is_some_and(|help| !help.to_string().is_empty()), "pincap {} --{} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 17);
+        assert_eq!(options, 19);
     }
 
     #[test]

@@ -35,6 +35,9 @@ pub struct Job {
     pub records: Vec<String>,
     /// Points the deck measures, for the cost lines.
     pub points: usize,
+    /// Records whose `meas` may fail, where the caller runs the point again with a longer
+    /// window; their failure is an outcome, not an error, and they are left out of the records.
+    pub may_fail: Vec<String>,
 }
 
 /// What the decks of one kind cost in a run.
@@ -363,6 +366,36 @@ impl Pool {
         Err(anyhow!(message))
     }
 
+    /// Runs one deck in a folder of its own and leaves what it writes there, for a deck whose
+    /// output is a file (`wrdata`) that a worker folder would lose. Nothing is cached, and a run
+    /// that fails, prints an error or ends abnormally is an error.
+    pub fn run_in(&self, name: &str, deck: &str, folder: &Path) -> Result<String> {
+        check_stop()?;
+        fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let deck_file = format!("{name}.sp");
+        fs::write(folder.join(&deck_file), deck).with_context(|| format!("cannot write {deck_file} in {}", folder.display()))?;
+        fs::write(folder.join(".spiceinit"), &self.spiceinit)
+            .with_context(|| format!("cannot write .spiceinit in {}", folder.display()))?;
+        let log_path = folder.join(format!("{name}.log"));
+        let mut command = Command::new(&self.ngspice);
+        command
+            .arg("-b")
+            .arg(&deck_file)
+            .current_dir(folder)
+            .env("PDK", &self.env.pdk)
+            .env("PDK_ROOT", &self.env.pdk_root)
+            .env("OMP_NUM_THREADS", "1");
+        let (status, log) = run_tool(&mut command, "ngspice", &log_path)?;
+        let mut reasons = records_from_log(&log, &[]).err().unwrap_or_default();
+        if !status.success() {
+            reasons.push(format!("ngspice ended with {status}"));
+        }
+        if !reasons.is_empty() {
+            bail!("{name} failed, log in {}: {}", log_path.display(), reasons.join("; "));
+        }
+        Ok(log)
+    }
+
     fn process(&self, job: &Job, folder: &Path) -> std::result::Result<Records, Failure> {
         let key = match self.cache.key(&job.deck) {
             Ok(key) => key,
@@ -373,7 +406,7 @@ impl Pool {
         };
 
         match self.cache.get(&key) {
-            Lookup::Hit(stored) => match planned_subset(&stored, &job.records) {
+            Lookup::Hit(stored) => match planned_subset(&stored, &job.records, &job.may_fail) {
                 Ok(records) => {
                     self.hits.fetch_add(1, Ordering::SeqCst);
                     self.count(job, None);
@@ -403,7 +436,7 @@ impl Pool {
         let cleared = clear_folder(folder);
 
         let text = String::from_utf8_lossy(&log);
-        let mut reasons = match records_from_log(&text, &job.records) {
+        let mut reasons = match records_from_log_allowing(&text, &job.records, &job.may_fail) {
             Ok(records) if status.success() && cleared.is_ok() => {
                 return match self.cache.put(&key, &records) {
                     Ok(()) => {
@@ -667,17 +700,23 @@ fn check_jobs(jobs: &[Job]) -> Result<()> {
                 bail!("job {name} plans {record} twice");
             }
         }
+        if let Some(record) = job.may_fail.iter().find(|record| !job.records.contains(record)) {
+            bail!("job {name} lets {record} fail, which it does not plan");
+        }
     }
     Ok(())
 }
 
-fn planned_subset(stored: &Records, planned: &[String]) -> std::result::Result<Records, String> {
+fn planned_subset(stored: &Records, planned: &[String], may_fail: &[String]) -> std::result::Result<Records, String> {
     let mut records = Records::new();
     for name in planned {
-        let value = stored
-            .get(name)
-            .ok_or_else(|| format!("entry lacks {name}"))?;
-        records.insert(name.clone(), *value);
+        match stored.get(name) {
+            Some(value) => {
+                records.insert(name.clone(), *value);
+            }
+            None if may_fail.contains(name) => {}
+            None => return Err(format!("entry lacks {name}")),
+        }
     }
     Ok(records)
 }
@@ -685,6 +724,16 @@ fn planned_subset(stored: &Records, planned: &[String]) -> std::result::Result<R
 pub fn records_from_log(
     log: &str,
     planned: &[String],
+) -> std::result::Result<Records, Vec<String>> {
+    records_from_log_allowing(log, planned, &[])
+}
+
+/// As `records_from_log`, but a failed `meas` of a record in `may_fail` only leaves that
+/// record out.
+pub fn records_from_log_allowing(
+    log: &str,
+    planned: &[String],
+    may_fail: &[String],
 ) -> std::result::Result<Records, Vec<String>> {
     let lookup = |token: &str| planned.iter().find(|name| name.eq_ignore_ascii_case(token));
     let mut reasons = Vec::new();
@@ -714,7 +763,7 @@ pub fn records_from_log(
                 tokens.iter().filter_map(|token| lookup(token)).collect()
             };
             for name in named {
-                if failed.insert(name.as_str()) {
+                if failed.insert(name.as_str()) && !may_fail.contains(name) {
                     reasons.push(format!("{name} failed: {line}"));
                 }
             }
@@ -723,7 +772,7 @@ pub fn records_from_log(
 
         if let Some(rest) = strip_prefix_ignore_case(line, "error: measure") {
             if let Some(name) = rest.split_whitespace().next().and_then(lookup) {
-                if failed.insert(name.as_str()) {
+                if failed.insert(name.as_str()) && !may_fail.contains(name) {
                     reasons.push(format!("{name} failed: {line}"));
                 }
             }

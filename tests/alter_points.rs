@@ -57,7 +57,7 @@ fn points_set_by_alter_match_fresh_decks() {
     let places = [(0.05e-9, 5e-15, Some(60e-12)), (0.4e-9, 40e-15, None), (0.12e-9, 1e-15, None)];
 
     // delay and transition
-    let requests: Vec<PointRequest> = places.iter().map(|&(slew, load, _)| PointRequest { slew, load, expected_transition: 80e-12 + load * 2e3 }).collect();
+    let requests: Vec<PointRequest> = places.iter().map(|&(slew, load, _)| PointRequest::new(slew, load, 40e-12 + load * 1e3, 80e-12 + load * 2e3)).collect();
     let multi = nldm::job("nldm_multi", &bench, &requests).unwrap();
     let single = requests.iter().enumerate().map(|(index, request)| nldm::job(&format!("nldm_single_{index}"), &bench, std::slice::from_ref(request)).unwrap()).collect();
     let (multi, fresh) = both_ways(&setup, multi, single);

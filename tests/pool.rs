@@ -119,6 +119,29 @@ fn kit_models_load_whatever_the_caller_pdk() {
     assert!(current > 1e-4 && current < 1e-3, "i_on = {current:e}");
 }
 
+// a record the caller may run again is left out when its meas fails, and only then: another
+// failed meas, an unplanned may-fail record or a syntax error still fail the job
+#[test]
+fn a_measurement_allowed_to_fail_is_left_out_and_cached_so() {
+    let build = tempfile::tempdir().unwrap();
+    let pool = Pool::new(1, build.path(), kit()).unwrap();
+    let allowed = Job { may_fail: vec!["t_second".to_string()], ..job("second_edge", "meas_fails.sp", &["t_half", "t_second"]) };
+    let records = pool.run(std::slice::from_ref(&allowed)).unwrap();
+    assert!(records[0].contains_key("t_half") && !records[0].contains_key("t_second"), "{:?}", records[0]);
+    // the entry is read back from the cache without the failed record
+    let again = pool.run(std::slice::from_ref(&allowed)).unwrap();
+    assert_eq!(again, records);
+    assert_eq!(pool.stats().simulated, 1);
+
+    let other = Job { may_fail: vec!["t_half".to_string()], ..job("second_edge_other", "meas_fails.sp", &["t_half", "t_second"]) };
+    let message = format!("{:#}", pool.run(&[other]).unwrap_err());
+    assert!(message.contains("t_second failed"), "{message}");
+    let unplanned = Job { may_fail: vec!["t_third".to_string()], ..job("second_edge_unplanned", "meas_fails.sp", &["t_half", "t_second"]) };
+    assert!(format!("{:#}", pool.run(&[unplanned]).unwrap_err()).contains("does not plan"));
+    let broken = Job { may_fail: vec!["t_half".to_string(), "v_late".to_string()], ..rc("bad_resistor", "syntax_error.sp") };
+    assert!(pool.run(&[broken]).is_err());
+}
+
 #[test]
 fn failed_measurement_fails_the_job_and_keeps_its_log() {
     let build = tempfile::tempdir().unwrap();

@@ -92,7 +92,7 @@ fn listed_miss(key: &str) -> bool {
 fn the_reference_transitions_agree_with_a_second_chain() {
     let Setup { _build, pool, point, .. } = setup(&[]);
     let deck = std::fs::read_to_string("tests/cases/reference/fo4_chain.sp").unwrap();
-    let job = pincap::pool::Job { name: "fo4_chain".to_string(), deck, records: vec!["out_rise".to_string(), "out_fall".to_string()], points: 1 };
+    let job = pincap::pool::Job { name: "fo4_chain".to_string(), deck, records: vec!["out_rise".to_string(), "out_fall".to_string()], points: 1, may_fail: Vec::new() };
     let records = &pool.run(&[job]).unwrap()[0];
     for (name, reference) in [("out_rise", point.rise_transition), ("out_fall", point.fall_transition)] {
         let second = records[name];
@@ -101,12 +101,13 @@ fn the_reference_transitions_agree_with_a_second_chain() {
     }
 }
 
-// The reference transitions against sg13g2_inv_1 driven by an ideal ramp at the reference slew
-// into a plain capacitor of the reference load. This misses by about 24 percent: the reference
-// deck's input is gate-driven and its loads switch, which a ramp into a capacitor does not show.
-// The miss is listed in signoff/pending and does not fail CI; once it passes, the row must go.
+// The reference transitions against sg13g2_inv_1 driven by the delay decks' input edge at the
+// reference slew into a plain capacitor of the reference load. With an ideal ramp this missed by
+// 24 and 30 percent; the input edge is now the chain's own shape, but the chain's loads still
+// switch, which a capacitor does not show. A miss is listed in signoff/pending and does not fail
+// CI; once it passes, the row must go.
 #[test]
-fn the_reference_transitions_against_a_ramp_into_a_capacitor() {
+fn the_reference_transitions_against_the_input_edge_into_a_capacitor() {
     use pincap::measure::timing::nldm::{self, PointRequest};
     use pincap::measure::{Bench, Edge};
 
@@ -116,8 +117,8 @@ fn the_reference_transitions_against_a_ramp_into_a_capacitor() {
     for output_edge in [Edge::Rise, Edge::Fall] {
         let input_edge = output_edge.opposite();
         let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "A".to_string(), input_edge, state: Default::default() };
-        let request = PointRequest { slew: point.slew(input_edge), load: point.load(), expected_transition: point.slew(output_edge) };
-        jobs.push(nldm::job(&format!("ramp_{}", output_edge.name()), &bench, &[request]).unwrap());
+        let request = PointRequest::new(point.slew(input_edge), point.load(), point.slew(output_edge), point.slew(output_edge));
+        jobs.push(nldm::job(&format!("capacitor_{}", output_edge.name()), &bench, &[request]).unwrap());
     }
     let results = pool.run(&jobs).unwrap();
     let mut misses = Vec::new();
@@ -126,12 +127,12 @@ fn the_reference_transitions_against_a_ramp_into_a_capacitor() {
         let reference = point.slew(output_edge);
         let error = (sample.transition - reference).abs() / reference;
         if error >= 0.05 {
-            misses.push(format!("{}: ramp {:.2} ps, reference {:.2} ps", output_edge.name(), sample.transition * 1e12, reference * 1e12));
+            misses.push(format!("{}: input edge into a capacitor {:.2} ps, reference {:.2} ps", output_edge.name(), sample.transition * 1e12, reference * 1e12));
         }
     }
     let listed = listed_miss("zante:ramp_reference");
     if misses.is_empty() {
-        assert!(!listed, "the ramp-driven case passes, so its row in signoff/pending must go");
+        assert!(!listed, "the case passes, so its row in signoff/pending must go");
     } else {
         assert!(listed, "unlisted miss: {misses:?}");
         println!("listed miss zante:ramp_reference: {misses:?}");

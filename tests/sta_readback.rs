@@ -3,6 +3,7 @@ use std::fs;
 use std::process::Command;
 
 use pincap::characterise::CI_SAMPLE;
+use pincap::findings::times_both_edges;
 use pincap::liberty::parse_liberty;
 
 const SAMPLE: &str = "liberty/zante_pincap_typ_1p20V_25C.lib";
@@ -39,12 +40,16 @@ fn the_probe_script_passes_its_own_cases() {
 }
 
 // The written library carries no capacitance ranges, so OpenSTA must load each net with the
-// written rise_capacitance and fall_capacitance in both min and max analysis.
+// written rise_capacitance and fall_capacitance in both min and max analysis. The probe times a
+// path through the pin, so a pin whose arcs of either output edge are left out of the library
+// gives no load; its arcs must then stand in signoff/pending, and it is listed as a miss.
 #[test]
 fn opensta_loads_nets_with_the_written_rise_and_fall_values() {
     let text = fs::read_to_string(SAMPLE).unwrap();
     let library = parse_liberty(&text).unwrap();
+    let pending = fs::read_to_string("signoff/pending").unwrap();
     let mut pins = 0;
+    let mut untimed = Vec::new();
     let mut cells = Vec::new();
     for cell in library.groups_of("cell") {
         let cell_name = cell.name().unwrap();
@@ -54,6 +59,13 @@ fn opensta_loads_nets_with_the_written_rise_and_fall_values() {
             }
             assert!(pin.complex("rise_capacitance_range").is_none() && pin.complex("fall_capacitance_range").is_none());
             let pin_name = pin.name().unwrap();
+            if !times_both_edges(cell, pin_name) {
+                let rows = format!("tables:{cell_name}/{pin_name}/");
+                assert!(pending.lines().any(|line| line.starts_with(&rows)), "{cell_name} {pin_name} has no arc of one edge, and no row {rows}... stands in signoff/pending");
+                untimed.push(format!("{cell_name}/{pin_name}"));
+                pins += 1;
+                continue;
+            }
             let rise = pin.simple("rise_capacitance").and_then(|value| value.as_f64()).unwrap();
             let fall = pin.simple("fall_capacitance").and_then(|value| value.as_f64()).unwrap();
             let read = loads(SAMPLE, cell_name, pin_name);
@@ -70,6 +82,9 @@ fn opensta_loads_nets_with_the_written_rise_and_fall_values() {
     let sample: Vec<String> = CI_SAMPLE.iter().map(|cell| cell.to_string()).collect();
     assert_eq!(cells, sample);
     assert_eq!(pins, 13);
+    if !untimed.is_empty() {
+        println!("listed miss: no OpenSTA load for {} of 13 pins, whose arcs are left out: {}", untimed.len(), untimed.join(", "));
+    }
 }
 
 // With ranges present OpenSTA takes a range end per edge and ignores the edge values, which is

@@ -132,6 +132,12 @@ pub fn write(model: &LibraryModel, shipped: &Group) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "library ({}) {{", model.name)?;
     writeln!(out, "  comment : \"characterised by zante-pincap with ngspice from the kit's transistor netlists\";")?;
+    let edge = crate::measure::timing::edge::input_edge()?;
+    writeln!(out, "  /* The delay and transition tables were made with the input edge of decks/input_edge.toml:")?;
+    writeln!(out, "     the rising part of the output edge of sg13g2_inv_1 driving four copies of itself at")?;
+    writeln!(out, "     typ_1p20V_25C, {} points, scaled so that the time between the slew thresholds is the", edge.points.len())?;
+    writeln!(out, "     table slew and mirrored for a falling input. The capacitances were taken with an ideal")?;
+    writeln!(out, "     ramp over the ramp's own time. */")?;
 
     // header from the shipped library
     for name in HEADER_SIMPLE {

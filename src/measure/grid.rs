@@ -26,7 +26,7 @@ pub trait Sampled: Copy + std::fmt::Debug {
 
 type Key = (u64, u64);
 
-pub(crate) fn key(slew: f64, load: f64) -> Key {
+pub fn key(slew: f64, load: f64) -> Key {
     (slew.to_bits(), load.to_bits())
 }
 

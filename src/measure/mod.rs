@@ -128,6 +128,23 @@ impl Thresholds {
     }
 }
 
+/// Delay thresholds at 50 percent, slew thresholds at 20 and 80 percent and no derate, as the
+/// kit's header gives them, for unit tests.
+#[cfg(test)]
+pub(crate) fn test_thresholds() -> Thresholds {
+    Thresholds {
+        input_rise: 50.0,
+        input_fall: 50.0,
+        output_rise: 50.0,
+        output_fall: 50.0,
+        slew_lower_rise: 20.0,
+        slew_upper_rise: 80.0,
+        slew_lower_fall: 20.0,
+        slew_upper_fall: 80.0,
+        slew_derate: 1.0,
+    }
+}
+
 /// A combinational cell as the characteriser sees it.
 #[derive(Debug, Clone)]
 pub struct CellSpec {
@@ -204,7 +221,8 @@ impl CellSpec {
     }
 }
 
-/// One pin of a cell driven by a ramp, with the other inputs held at a side state.
+/// One pin of a cell driven by an input edge (the shaped edge in a delay deck, a ramp in a
+/// capacitance deck), with the other inputs held at a side state.
 #[derive(Debug, Clone)]
 pub struct Bench<'a> {
     pub corner: &'a Corner,
@@ -290,7 +308,7 @@ impl Bench<'_> {
 /// point then sets again with `alter`.
 pub fn first_point(globals: &mut Vars, points: &[Vars]) {
     if let Some(first) = points.first() {
-        for field in ["ramp_end", "load"] {
+        for field in ["ramp_end", "load", "scale"] {
             if let Some(value) = first.get(field) {
                 globals.insert(field.to_string(), value.clone());
             }

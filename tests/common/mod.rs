@@ -71,6 +71,7 @@ pub fn job(name: &str, deck: &str, records: &[&str]) -> Job {
         deck: fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display())),
         records: records.iter().map(|record| record.to_string()).collect(),
         points: 1,
+        may_fail: Vec::new(),
     }
 }
 

@@ -239,7 +239,7 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, load: f64, biases: &[f64]
         }
     }
     let deck = CV.render(&globals, &points).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records, points: biases.len() })
+    Ok(Job { name: name.to_string(), deck, records, points: biases.len(), may_fail: Vec::new() })
 }
 
 /// Clamped values must be positive. A free value may be negative: where the pin reaches the

@@ -91,7 +91,7 @@ pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoin
     }
     first_point(&mut globals, &point_fields);
     let deck = C_HELD.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records, points: points.len() })
+    Ok(Job { name: name.to_string(), deck, records, points: points.len(), may_fail: Vec::new() })
 }
 
 /// C_total and C_held of each point from its records.

@@ -62,7 +62,7 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
     }
     first_point(&mut globals, &point_fields);
     let deck = C_RAMP.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records, points: points.len() })
+    Ok(Job { name: name.to_string(), deck, records, points: points.len(), may_fail: Vec::new() })
 }
 
 /// One simulated point of a C_ramp table, held to the specification's 5 percent or 0.05 fF.

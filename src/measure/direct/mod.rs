@@ -435,13 +435,16 @@ mod tests {
         let (values, misses) = read(text).unwrap();
         assert!(values.len() >= 2 && misses.is_empty(), "{misses:?}");
 
-        let tenfold = text.replacen("capacitance : 0.00303091 ;", "capacitance : 0.0303091 ;", 1);
+        // the first capacitance line of the library is that of sg13g2_inv_1 A
+        let line = text.lines().find(|line| line.trim_start().starts_with("capacitance : ")).unwrap();
+        let value: f64 = line.trim().trim_start_matches("capacitance : ").trim_end_matches(" ;").parse().unwrap();
+        let tenfold = text.replacen(line, &format!("      capacitance : {} ;", value * 10.0), 1);
         assert_ne!(tenfold, text);
         let (_, misses) = read(&tenfold).unwrap();
         assert_eq!(misses.len(), 1);
         assert!(misses[0].starts_with("sg13g2_inv_1/A capacitance"), "{misses:?}");
 
-        let missing = text.replacen("      capacitance : 0.00303091 ;\n", "", 1);
+        let missing = text.replacen(&format!("{line}\n"), "", 1);
         assert_ne!(missing, text);
         let message = read(&missing).unwrap_err().to_string();
         assert!(message.contains("\"sg13g2_inv_1\" pin A has no capacitance"), "{message}");

@@ -105,7 +105,7 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
     ]));
     let deck = DIRECT_CAP.render(&fields, &[])?;
     let records = ["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"].iter().map(|name| name.to_string()).collect();
-    Ok((Job { name: name.to_string(), deck, records, points: 1 }, window.stop))
+    Ok((Job { name: name.to_string(), deck, records, points: 1, may_fail: Vec::new() }, window.stop))
 }
 
 /// C_ramp, C_total and C_held from one direct point's records, with the window end checked
@@ -193,7 +193,7 @@ pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
             stops.push(window.stop);
         }
         let deck = DIRECT_STATES.render(&globals, &point_fields).with_context(|| name.clone())?;
-        jobs.push(Job { name, deck, records, points: states.len() });
+        jobs.push(Job { name, deck, records, points: states.len(), may_fail: Vec::new() });
         plans.push((states, stops, ramp, *edge, format!("{} {pin}", cell.name())));
     }
     let results = pool.run(&jobs)?;
@@ -223,7 +223,7 @@ pub fn run_biases(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         fields.extend(vars([("load", spice(load)), ("frequency", spice(FREQUENCY)), ("bias", format!("{bias:.9}"))]));
         let name = format!("direct_cv_{}_{pin}_{}_{index}", cell.name(), state_code(state));
         let deck = DIRECT_CV.render(&fields, &[])?;
-        jobs.push(Job { name, deck, records: vec!["free".to_string(), "rise".to_string(), "fall".to_string()], points: 1 });
+        jobs.push(Job { name, deck, records: vec!["free".to_string(), "rise".to_string(), "fall".to_string()], points: 1, may_fail: Vec::new() });
     }
     let results = pool.run(&jobs)?;
     results

@@ -9,7 +9,8 @@ use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
 use crate::measure::grid::{key, refine, Checks, Grid, Sampled};
 use crate::measure::table::Table2;
-use crate::measure::{check_steps, first_point, state_code, transient, Bench, CellSpec, Edge, Thresholds, T_START};
+use super::edge::{input_edge, Shape};
+use crate::measure::{check_steps, first_point, state_code, Bench, CellSpec, Edge, Thresholds, T_START};
 use crate::pool::{Job, Pool, Records};
 
 #[derive(Debug, Clone)]
@@ -250,24 +251,79 @@ pub fn rough_transition(cell: &CellSpec, load: f64) -> f64 {
     10e-12 + 10e3 / strength * load
 }
 
-/// Step and stop time of one NLDM point. The step resolves the faster of the input ramp and
-/// the expected output transition, but is never finer than an eightieth of the transition, and
-/// the window covers ten output transitions. Where the output is slow against the ramp, a
-/// finer step only oversamples it: on sg13g2_mux4_1 A0 at a 31 ps ramp into 0.3 pF (a 1.2 ns
-/// transition), a 15 ps step moves the delay by 0.05 percent against a 1.5 ps one, in a sixth
-/// of the time.
-pub fn nldm_transient(ramp: f64, expected_transition: f64) -> (f64, f64) {
-    let (_, stop) = transient(ramp, expected_transition);
-    (ramp.min(expected_transition).max(expected_transition / 4.0) / 20.0, stop)
+/// The expected transition, and delay, of a point before any run of its arc: the rough
+/// transition into the load plus a twentieth of the slew, because a slow input slows the
+/// output too (sg13g2_nor3_2 A: about a twelfth of the slew at 1 fF). Without the slew term a
+/// slow input's whole edge ran at a step set for a 15 ps output. It errs slow in the window and
+/// mostly fast in the step, and a step it sets too coarse is caught and run again.
+pub fn screening_guess(cell: &CellSpec, slew: f64, load: f64) -> f64 {
+    rough_transition(cell, load) + slew / 20.0
 }
 
+/// The time step of one NLDM point. The step resolves the faster of the input edge (by the
+/// time between its slew thresholds) and the expected output transition, but is never finer
+/// than an eightieth of the transition. Where the output is slow against the input, a finer
+/// step only oversamples it: on sg13g2_mux4_1 A0 at a 31 ps ramp into 0.3 pF (a 1.2 ns
+/// transition), a 15 ps step moves the delay by 0.05 percent against a 1.5 ps one, in a sixth
+/// of the time.
+pub fn nldm_step(edge: f64, expected_transition: f64) -> f64 {
+    edge.min(expected_transition).max(expected_transition / 4.0) / 20.0
+}
+
+/// Times of one NLDM point driven by the input edge at a table slew.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PointTimes {
+    /// Seconds per time unit of the shape, so that its slew thresholds lie a slew apart.
+    pub scale: f64,
+    /// When the input crosses its delay threshold.
+    pub threshold: f64,
+    /// When the input reaches its final rail.
+    pub edge_end: f64,
+    pub step: f64,
+    pub stop: f64,
+}
+
+/// The transient of one point: it stops at the input's delay threshold plus the expected
+/// delay plus ten expected output transitions, the part after the threshold stretched by
+/// `window`, and never before the input edge ends.
+pub fn point_times(shape: &Shape, thresholds: &Thresholds, input_edge: Edge, request: &PointRequest) -> Result<PointTimes> {
+    let scale = shape.scale(request.slew, thresholds, input_edge)?;
+    let threshold = T_START + shape.threshold_time(thresholds, input_edge)? * scale;
+    let edge_end = T_START + shape.end() * scale;
+    let step = nldm_step(request.slew / thresholds.slew_derate, request.expected_transition);
+    let wait = request.expected_delay.max(0.0) + 10.0 * request.expected_transition;
+    let stop = (threshold + request.window * wait).max(edge_end);
+    Ok(PointTimes { scale, threshold, edge_end, step, stop })
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PointRequest {
     pub slew: f64,
     pub load: f64,
     pub expected_transition: f64,
+    pub expected_delay: f64,
+    /// 1 for the first run of a point; a point whose output had not finished by the stop runs
+    /// again with a longer window.
+    pub window: f64,
 }
 
+impl PointRequest {
+    /// A first run of a point.
+    pub fn new(slew: f64, load: f64, expected_delay: f64, expected_transition: f64) -> PointRequest {
+        PointRequest { slew, load, expected_transition, expected_delay, window: 1.0 }
+    }
+}
+
+/// A window this many times longer after the threshold is what a point whose output had not
+/// finished gets on its second run.
+pub const LONGER_WINDOW: f64 = 4.0;
+
 pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
+    job_with(name, bench, points, input_edge()?)
+}
+
+/// A delay deck driven by another input edge than the declared one.
+pub fn job_with(name: &str, bench: &Bench, points: &[PointRequest], shape: &Shape) -> Result<Job> {
     let mut globals = bench.globals()?;
     let thresholds = bench.thresholds;
     let vdd = bench.corner.vdd;
@@ -276,19 +332,22 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
     };
     let (first, second) = thresholds.slew_crossings(output_edge, vdd);
     let side_levels = bench.side_levels(&bench.state)?;
+    globals.insert("t_start_ns".to_string(), format!("{}", T_START * 1e9));
+    globals.insert("edge_end".to_string(), format!("{}", shape.end()));
+    globals.insert("edge_points".to_string(), shape.pwl_arguments());
 
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let ramp = thresholds.ramp(point.slew, bench.input_edge);
-        let (step, stop) = nldm_transient(ramp, point.expected_transition);
-        check_steps(name, step, stop)?;
+        let times = point_times(shape, thresholds, bench.input_edge, point)?;
+        check_steps(name, times.step, times.stop)?;
         let fields = vars([
             ("index", index.to_string()),
-            ("ramp_end", spice(T_START + ramp)),
+            // the scale in ns keeps the source's derivatives moderate
+            ("scale", spice(times.scale * 1e9)),
             ("load", spice(point.load)),
-            ("step", spice(step)),
-            ("stop", spice(stop)),
+            ("step", spice(times.step)),
+            ("stop", spice(times.stop)),
             ("v_input", format!("{}", thresholds.input(bench.input_edge) / 100.0 * vdd)),
             ("v_output", format!("{}", thresholds.output(output_edge) / 100.0 * vdd)),
             ("input_edge", bench.input_edge.name().to_string()),
@@ -303,21 +362,31 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
     }
     first_point(&mut globals, &point_fields);
     let deck = NLDM.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, records, points: points.len() })
+    Ok(Job { name: name.to_string(), deck, may_fail: records.clone(), records, points: points.len() })
 }
 
-pub fn samples_from(records: &Records, count: usize, thresholds: &Thresholds) -> Result<Vec<Sample>> {
+/// Samples of the points of one delay deck; None for a point whose output had not crossed
+/// its thresholds by the stop, so that its `meas` failed.
+pub fn samples_or_short(records: &Records, count: usize, thresholds: &Thresholds) -> Result<Vec<Option<Sample>>> {
     (0..count)
         .map(|index| {
-            let delay = *records.get(&format!("delay_{index}")).ok_or_else(|| anyhow!("record delay_{index} is missing"))?;
-            let measured = *records
-                .get(&format!("transition_{index}"))
-                .ok_or_else(|| anyhow!("record transition_{index} is missing"))?;
+            let (Some(&delay), Some(&measured)) = (records.get(&format!("delay_{index}")), records.get(&format!("transition_{index}"))) else {
+                return Ok(None);
+            };
             if !(measured > 0.0) {
                 bail!("transition_{index} is {measured:e}, not a positive time");
             }
-            Ok(Sample { delay, transition: thresholds.table_slew(measured) })
+            Ok(Some(Sample { delay, transition: thresholds.table_slew(measured) }))
         })
+        .collect()
+}
+
+/// Samples of the points of one delay deck, every point finished.
+pub fn samples_from(records: &Records, count: usize, thresholds: &Thresholds) -> Result<Vec<Sample>> {
+    samples_or_short(records, count, thresholds)?
+        .into_iter()
+        .enumerate()
+        .map(|(index, sample)| sample.ok_or_else(|| anyhow!("point {index}: the output had not crossed its thresholds by the stop")))
         .collect()
 }
 
@@ -350,8 +419,8 @@ pub fn characterise(
             vec![(s0, l0), (s0, l1), (s1, l0), (s1, l1), (reference.slew(arc.input_edge), reference.load())]
         })
         .collect();
-    let rough = vec![None; every.len()];
-    run_points(pool, corner, thresholds, cells, &every, &rough, &mut work, &requests, "screen")?;
+    let rough: Vec<Option<Expected>> = every.iter().map(|_| None).collect();
+    run_points(pool, thresholds, corner, cells, &every, &rough, &mut work, &requests, "screen")?;
 
     // groups
     let samples_of = |arc_index: usize| -> Result<Vec<Sample>> {
@@ -371,31 +440,41 @@ pub fn characterise(
     for tables in &work {
         let (s0, s1) = (tables.slews[0], *tables.slews.last().unwrap());
         let (l0, l1) = (tables.loads[0], *tables.loads.last().unwrap());
-        let value = |slew, load| tables.sample(slew, load).map(|sample| sample.transition);
-        let (a, b, c, d) = (value(s0, l0), value(s0, l1), value(s1, l0), value(s1, l1));
-        let (Some(a), Some(b), Some(c), Some(d)) = (a, b, c, d) else { bail!("screening left a corner empty") };
-        expected.push(Some(Table2::new(vec![s0, s1], vec![l0, l1], vec![vec![a, b], vec![c, d]])?));
+        let corners = |quantity: fn(&Sample) -> f64| -> Result<Table2> {
+            let value = |slew, load| tables.sample(slew, load).map(|sample| quantity(&sample));
+            let (a, b, c, d) = (value(s0, l0), value(s0, l1), value(s1, l0), value(s1, l1));
+            let (Some(a), Some(b), Some(c), Some(d)) = (a, b, c, d) else { bail!("screening left a corner empty") };
+            Table2::new(vec![s0, s1], vec![l0, l1], vec![vec![a, b], vec![c, d]])
+        };
+        expected.push(Some(Expected { delay: corners(|sample| sample.delay)?, transition: corners(|sample| sample.transition)? }));
     }
 
     let labels: Vec<String> = arcs.iter().map(|arc| arc.label(cells)).collect();
     refine(&mut work, &labels, Checks::Centres, &mut |work, requests, stage| {
-        run_points(pool, corner, thresholds, cells, &arcs, &expected, work, requests, stage)
+        run_points(pool, thresholds, corner, cells, &arcs, &expected, work, requests, stage)
     })?;
     Ok(Characterised { arcs, tables: work, groups })
 }
 
-/// Runs the requested points of every arc as one deck per arc, checks each point's step
-/// against its measured transition and runs a point again once where the expectation was off.
-/// `expected` holds each arc's expected transition over the table, from its screening corners,
-/// or None where a rough guess from the load must do.
+/// An arc's expected delay and transition over the table, from its screening corners.
+pub struct Expected {
+    pub delay: Table2,
+    pub transition: Table2,
+}
+
+/// Runs the requested points of every arc as one deck per arc. A point whose step was too
+/// coarse for its measured transition runs again with that transition, and a point whose output
+/// had not finished by the stop runs again with a window `LONGER_WINDOW` times longer; a point
+/// that needs both, or still misses on its second run, fails. `expected` holds each arc's
+/// expected delay and transition, or None where a rough guess from the load must do.
 #[allow(clippy::too_many_arguments)]
 fn run_points(
     pool: &Pool,
-    corner: &Corner,
     thresholds: &Thresholds,
+    corner: &Corner,
     cells: &[CellSpec],
     arcs: &[Arc],
-    expected: &[Option<Table2>],
+    expected: &[Option<Expected>],
     work: &mut [ArcTables],
     requests: &[Vec<(f64, f64)>],
     stage: &str,
@@ -406,13 +485,12 @@ fn run_points(
         .map(|(points, (expected, arc))| {
             points
                 .iter()
-                .map(|&(slew, load)| PointRequest {
-                    slew,
-                    load,
-                    expected_transition: match expected {
-                        Some(expected) => expected.lookup(slew, load).max(1e-12),
-                        None => rough_transition(&cells[arc.cell], load),
-                    },
+                .map(|&(slew, load)| match expected {
+                    Some(expected) => PointRequest::new(slew, load, expected.delay.lookup(slew, load).max(0.0), expected.transition.lookup(slew, load).max(1e-12)),
+                    None => {
+                        let guess = screening_guess(&cells[arc.cell], slew, load);
+                        PointRequest::new(slew, load, guess, guess)
+                    }
                 })
                 .collect()
         })
@@ -453,31 +531,57 @@ fn run_points(
         let mut again: Vec<Vec<PointRequest>> = (0..pending.len()).map(|_| Vec::new()).collect();
         for (owner, records) in owners.iter().zip(&results) {
             let points = &pending[*owner];
-            let samples = samples_from(records, points.len(), thresholds)
-                .with_context(|| format!("{} {stage}", arcs[*owner].label(cells)))?;
+            let label = arcs[*owner].label(cells);
+            let samples = samples_or_short(records, points.len(), thresholds).with_context(|| format!("{label} {stage}"))?;
             for (point, sample) in points.iter().zip(samples) {
-                let ramp = thresholds.ramp(point.slew, arcs[*owner].input_edge);
-                let (step, _) = nldm_transient(ramp, point.expected_transition);
-                let measured = sample.transition / thresholds.slew_derate;
-                if step > 2.0 * nldm_transient(ramp, measured).0 {
-                    if attempt > 0 {
-                        bail!(
-                            "{} at {:e} s, {:e} F: the step is still too coarse for a {:e} s transition",
-                            arcs[*owner].label(cells),
-                            point.slew,
-                            point.load,
-                            measured
-                        );
+                match judge_point(point, sample, thresholds, attempt > 0).with_context(|| label.clone())? {
+                    Judged::Kept(sample) => {
+                        work[*owner].samples.insert(key(point.slew, point.load), sample);
                     }
-                    again[*owner].push(PointRequest { slew: point.slew, load: point.load, expected_transition: measured });
-                    continue;
+                    Judged::Again(request) => again[*owner].push(request),
                 }
-                work[*owner].samples.insert(key(point.slew, point.load), sample);
             }
         }
         pending = again;
     }
+    if pending.iter().any(|points| !points.is_empty()) {
+        bail!("a delay point was left without a sample after its second run");
+    }
     Ok(())
+}
+
+/// What becomes of one simulated delay point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Judged {
+    Kept(Sample),
+    Again(PointRequest),
+}
+
+/// Keeps a point, or asks for it again: with a window `LONGER_WINDOW` times longer where its
+/// output had not crossed its thresholds by the stop (`sample` is None), and with the measured
+/// transition and delay where its step was more than twice as coarse as that transition asks.
+/// On a second run (`again`) either is an error.
+pub fn judge_point(point: &PointRequest, sample: Option<Sample>, thresholds: &Thresholds, again: bool) -> Result<Judged> {
+    let Some(sample) = sample else {
+        if again {
+            bail!(
+                "at {:e} s, {:e} F the output had not crossed its thresholds by the stop, even with a window {} times longer",
+                point.slew,
+                point.load,
+                point.window
+            );
+        }
+        return Ok(Judged::Again(PointRequest { window: point.window * LONGER_WINDOW, ..*point }));
+    };
+    let edge = point.slew / thresholds.slew_derate;
+    let measured = sample.transition / thresholds.slew_derate;
+    if nldm_step(edge, point.expected_transition) > 2.0 * nldm_step(edge, measured) {
+        if again {
+            bail!("at {:e} s, {:e} F the step is still too coarse for a {:e} s transition", point.slew, point.load, measured);
+        }
+        return Ok(Judged::Again(PointRequest { expected_transition: measured, expected_delay: sample.delay, ..*point }));
+    }
+    Ok(Judged::Kept(sample))
 }
 
 /// The expected transition of an arc at a point, from its finished tables.
@@ -578,6 +682,64 @@ mod tests {
             let added = offset_middle(slews[4], slews[5], SLEW_OFFSET);
             assert!(tables.slews.contains(&added), "order {order:?}: {:?}", tables.slews);
         }
+    }
+
+    use crate::measure::test_thresholds as thresholds;
+
+    fn shape() -> Shape {
+        // 20 percent at 1, 50 at 1.5, 80 at 2, the final rail at 4
+        Shape::new(vec![(0.0, 0.0), (1.0, 0.2), (2.0, 0.8), (4.0, 1.0)]).unwrap()
+    }
+
+    #[test]
+    fn a_point_stops_after_its_delay_and_ten_transitions_and_never_before_the_edge_ends() {
+        let (shape, thresholds) = (shape(), thresholds());
+        // 100 ps slew: the shape's unit is 100 ps, the threshold at 150 ps, the edge ends at 400 ps
+        let request = PointRequest::new(100e-12, 1e-15, 80e-12, 20e-12);
+        let times = point_times(&shape, &thresholds, Edge::Rise, &request).unwrap();
+        assert!((times.scale - 100e-12).abs() < 1e-20);
+        assert!((times.threshold - (T_START + 150e-12)).abs() < 1e-18);
+        assert!((times.edge_end - (T_START + 400e-12)).abs() < 1e-18);
+        assert!((times.stop - (T_START + 150e-12 + 280e-12)).abs() < 1e-18, "{:e}", times.stop);
+        // a faster output waits for the edge's end
+        let quick = point_times(&shape, &thresholds, Edge::Rise, &PointRequest::new(100e-12, 1e-15, 10e-12, 10e-12)).unwrap();
+        assert_eq!(quick.stop, quick.edge_end);
+        // a longer window stretches the part after the threshold
+        let longer = point_times(&shape, &thresholds, Edge::Rise, &PointRequest { window: 4.0, ..request }).unwrap();
+        assert!((longer.stop - (T_START + 150e-12 + 1120e-12)).abs() < 1e-18);
+        // a falling input crosses its thresholds at the same shares of the mirrored edge
+        let fall = point_times(&shape, &thresholds, Edge::Fall, &request).unwrap();
+        assert!((fall.scale - times.scale).abs() < 1e-20 && (fall.threshold - times.threshold).abs() < 1e-20, "{fall:?}");
+    }
+
+    #[test]
+    fn a_short_point_runs_again_with_a_longer_window_and_fails_on_its_second_run() {
+        let thresholds = thresholds();
+        let point = PointRequest::new(100e-12, 1e-15, 30e-12, 20e-12);
+        assert_eq!(
+            judge_point(&point, None, &thresholds, false).unwrap(),
+            Judged::Again(PointRequest { window: LONGER_WINDOW, ..point })
+        );
+        let error = judge_point(&point, None, &thresholds, true).unwrap_err();
+        assert!(error.to_string().contains("had not crossed"), "{error}");
+        let kept = Sample { delay: 31e-12, transition: 21e-12 };
+        assert_eq!(judge_point(&point, Some(kept), &thresholds, false).unwrap(), Judged::Kept(kept));
+        assert_eq!(judge_point(&point, Some(kept), &thresholds, true).unwrap(), Judged::Kept(kept));
+    }
+
+    #[test]
+    fn a_step_just_past_twice_too_coarse_runs_again_and_one_just_inside_is_kept() {
+        let thresholds = thresholds();
+        // a 1 ns slew: the step is the expected transition over 20 where that is the faster
+        let point = PointRequest::new(1e-9, 1e-15, 30e-12, 100e-12);
+        let inside = Sample { delay: 40e-12, transition: 50.5e-12 };
+        let past = Sample { delay: 40e-12, transition: 49.5e-12 };
+        assert_eq!(judge_point(&point, Some(inside), &thresholds, false).unwrap(), Judged::Kept(inside));
+        assert_eq!(
+            judge_point(&point, Some(past), &thresholds, false).unwrap(),
+            Judged::Again(PointRequest { expected_transition: 49.5e-12, expected_delay: 40e-12, ..point })
+        );
+        assert!(judge_point(&point, Some(past), &thresholds, true).is_err());
     }
 
     fn screened(side: bool, sense: Sense, delay: f64) -> Screened {

@@ -75,6 +75,27 @@ impl ReferencePoint {
 }
 
 pub fn job(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist) -> Result<Job> {
+    let deck = deck(corner, thresholds, inverter, STEP, "* the waveform is not written")?;
+    let records = ["rise_transition", "fall_transition", "base_rise", "charge_rise", "base_fall", "charge_fall"]
+        .iter()
+        .map(|name| name.to_string())
+        .collect();
+    Ok(Job { name: format!("reference_{}", corner.name), deck, records, points: 1, may_fail: Vec::new() })
+}
+
+/// The chain's deck with the output of the measured inverter written to `file` (time, volts)
+/// at a fixed step, for the input edge.
+pub fn waveform_deck(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist, step: f64, file: &str) -> Result<String> {
+    deck(corner, thresholds, inverter, step, &format!("wrdata {file} v(y)"))
+}
+
+/// The falling output edge of the chain runs from its start to the falling input, and the
+/// rising one from there to the end of the run.
+pub fn edge_windows() -> [(Edge, f64, f64); 2] {
+    [(Edge::Fall, 0.0, T_FALL), (Edge::Rise, T_FALL, STOP)]
+}
+
+fn deck(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist, step: f64, waveform: &str) -> Result<String> {
     if inverter.name != REFERENCE_CELL {
         bail!("the reference point is taken on {REFERENCE_CELL}, not {}", inverter.name);
     }
@@ -90,19 +111,15 @@ pub fn job(corner: &Corner, thresholds: &Thresholds, inverter: &CellNetlist) -> 
         ("t_rise_end", spice(T_RISE + RAMP)),
         ("t_fall", spice(T_FALL)),
         ("t_fall_end", spice(T_FALL + RAMP)),
-        ("step", spice(STEP)),
+        ("step", spice(step)),
         ("stop", spice(STOP)),
         ("rise_first", format!("{rise_first}")),
         ("rise_second", format!("{rise_second}")),
         ("fall_first", format!("{fall_first}")),
         ("fall_second", format!("{fall_second}")),
+        ("waveform", waveform.to_string()),
     ]);
-    let deck = REFERENCE.render(&fields, &[])?;
-    let records = ["rise_transition", "fall_transition", "base_rise", "charge_rise", "base_fall", "charge_fall"]
-        .iter()
-        .map(|name| name.to_string())
-        .collect();
-    Ok(Job { name: format!("reference_{}", corner.name), deck, records, points: 1 })
+    REFERENCE.render(&fields, &[])
 }
 
 pub fn from_records(records: &Records, thresholds: &Thresholds, vdd: f64) -> Result<ReferencePoint> {

@@ -3,7 +3,10 @@
 zante-pincap characterises IHP SG13G2 standard cells with ngspice and writes its own Liberty
 for them. For each input pin it measures the capacitance a driver sees, by integrating the
 charge drawn over the input ramp for rising and falling edges, and it builds NLDM delay and
-transition tables for every arc. Every number in the written library comes from the project's
+transition tables for every arc, driving the input with a gate-shaped edge taken from the
+reference chain (`decks/input_edge.toml`). With that edge most transition tables miss the
+cell-centre check at ten points per axis, and their arcs are left out of the written library
+and listed in `signoff/pending` with their error (doc/manual.rst, Input edge). Every number in the written library comes from the project's
 own ngspice runs on the kit's transistor netlists. Beside the driver-facing C_ramp, each pin
 gets its settled capacitance with the output switching (C_total) and with every net its
 transistors drain into clamped (C_held), their difference (the Miller part), and small-signal
@@ -38,6 +41,7 @@ process, whatever the caller's environment holds.
 | `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`; at 08bccda the six cells CI builds with `--sample` took 1,022 s on 2 cores and sg13g2_mux4_1 alone 2,033 s) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
 | `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
+| `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself) and writes the input edge of the delay decks, `decks/input_edge.toml`, which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them) |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
@@ -69,14 +73,14 @@ and from full library runs of commits c6fddc7 and 8fce678 where a row says so.
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined; at 08bccda, with points set by `alter`, CI sample 1,022 s and sg13g2_mux4_1 2,033 s beside other runs (doc/manual.rst, Characterisation time) |
+| characterisation time on 2 workers | CI sample with the chain's input edge 1,292.5 s against 1,217.5 s with the ramp at d037560; earlier, CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined; at 08bccda, with points set by `alter`, CI sample 1,022 s and sg13g2_mux4_1 2,033 s beside other runs (doc/manual.rst, Characterisation time) |
 | .ci/run in all | 2,455 s |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
 | worst direct-run error of C_ramp at the unseen points | 0.86 percent (CI sample, and whole library at 8fce678) |
 | worst direct-run error of C_total, C_held and the Miller part | 0.09 percent, 0.15 percent, 0.05 of the bound |
 | worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
 | median error of the written capacitances against the shipped ones | 8.7 percent (CI sample), 7.2 percent (whole library) |
-| sign-off arcs | 245 of 245 (CI sample), 355 of 355 (whole library at c6fddc7, run with `--only`) |
+| sign-off arcs | with the chain's input edge (this release, CI sample): 65 of 65, the arcs of 34 of the 46 tables being left out, and a kit median of 3.06 percent; with the ramp, 245 of 245 (CI sample at d037560, kit median 4.18 percent) and 355 of 355 (whole library at c6fddc7, run with `--only`) |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
 `pincap verify` reads both point files, `tests/cases/unseen_points.toml` and
