@@ -662,9 +662,9 @@ take 1,837 s, C_ramp tables 979 s, C_total and C_held tables 764 s, the 362 stat
 the load-end start does not reach it. With it, CI on 2 cores would take about 4,000 s, well past
 45 minutes, so it stays outside the sample.
 
-The input edge of the delay decks was measured the same way. Before is the characterise stage
-of ``bash .ci/run`` on a clean clone of commit d037560 (the ramp), after a run of this release's
-code on 2 workers pinned to 2 cores while other runs used four more.
+The input edge of the delay decks was measured on the characterise stage of ``bash .ci/run`` on
+clean clones pinned to 2 cores: before is commit d037560 (the ramp), after commit ef0e815 (the
+input edge). A run of the same code beside other runs on the machine took 1,292.5 s.
 
 ==============================  ===========================  ===========================
 CI sample                       before (ramp)                after (input edge)
@@ -672,13 +672,25 @@ CI sample                       before (ramp)                after (input edge)
 delay decks                     201                          247
 delay points simulated          9,797                        11,514
 delay points written            3,949                        931 (34 of 46 tables left out)
-delay ngspice time              1,126.5 s                    1,312.2 s
-all ngspice time                2,401.7 s                    2,549.4 s
-wall time                       1,217.5 s                    1,292.5 s
+delay ngspice time              1,126.5 s                    1,145.9 s
+all ngspice time                2,401.7 s                    2,193.9 s
+wall time                       1,217.5 s                    1,117.5 s
 ==============================  ===========================  ===========================
 
 The delay tables take more points because most of them refine to ten points on both axes, and a
-delay point costs about as much as a ramp point here (0.114 s against 0.115 s of ngspice time).
+delay point costs less than a ramp point here (0.100 s against 0.115 s of ngspice time), because
+the shaped edge is shorter than the ramp's window at slow slews once the screening guess knows
+the slew. The other deck kinds ran faster in the after run as well, so the machine's load
+differed between the two runs.
+
+sg13g2_mux4_1 alone with the input edge (this release's code, 2 workers pinned to 2 cores beside
+other runs) took 1,920 s, 545 decks and 3,752 s of ngspice time (delay 1,813 s, C_ramp tables
+947 s, C_total and C_held tables 677 s). Every one of its 22 delay tables passed the cell-centre
+check with the chain's edge (worst 0.99 of half the bound): its output stage is driven by inner
+stages, which do not pass the input's shoulder on. Its table states for the A0 rising tables and
+the S1 C-V curves changed with the new screening values, so two points of
+``tests/cases/unseen_points_mux4.toml`` moved to the new table states, and ``pincap verify`` of
+that run passed (worst C_ramp -0.27 percent).
 
 The whole library does not fit in CI's hour beside the tests, the direct runs and the sign-off
 with its planted faults, so CI characterises a fixed sample, every built cell but
@@ -982,6 +994,26 @@ median error against the shipped capacitances           8.7 percent (26 values)
 sign-off                                                SIGNOFF OPEN, arcs 245 of 245,
                                                         kit median 4.18 percent,
                                                         faults 5 of 5
+======================================================  ============================
+
+With the chain's input edge (``bash .ci/run`` on a clean clone of commit ef0e815, 2 cores, 2,093 s
+in all: tests 359 s, characterise 1,122 s, verify 98 s, sign-off 400 s) the delay tables changed
+and the capacitances did not move beyond their last digits:
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+delay tables after refinement                           46 tables, 34 of them left out
+                                                        (transition past half the
+                                                        bound at 10 points per axis)
+worst cell-centre miss of a written table               0.99 of half the bound
+                                                        (sg13g2_xnor2_1 A, B=0 rising)
+worst direct-run error, C_ramp at unseen points         0.86 percent
+median error against the shipped capacitances           8.7 percent (26 values)
+sign-off                                                SIGNOFF OPEN, arcs 65 of 65,
+                                                        kit median 3.06 percent,
+                                                        faults 4 of 5
+                                                        (long_input_transistor listed)
 ======================================================  ============================
 
 The full library was run from an empty cache on 2 workers pinned to 2 cores with the

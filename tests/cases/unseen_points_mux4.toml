@@ -31,14 +31,14 @@ load_pf = 0.2
 cell = "sg13g2_mux4_1"
 pin = "A0"
 edge = "rise"
-state = "A1=0 A2=1 A3=0 S0=0 S1=0"
+state = "A1=1 A2=1 A3=1 S0=0 S1=0"
 slew_ns = 2.0
 load_pf = 0.0051
 
 [[cv]]
 cell = "sg13g2_mux4_1"
 pin = "S1"
-state = "A0=0 A1=0 A2=0 A3=1 S0=1"
+state = "A0=1 A1=0 A2=0 A3=0 S0=0"
 curve = "clamped_rise"
 bias_share = 0.400716
 

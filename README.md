@@ -73,8 +73,8 @@ and from full library runs of commits c6fddc7 and 8fce678 where a row says so.
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample with the chain's input edge 1,292.5 s against 1,217.5 s with the ramp at d037560; earlier, CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined; at 08bccda, with points set by `alter`, CI sample 1,022 s and sg13g2_mux4_1 2,033 s beside other runs (doc/manual.rst, Characterisation time) |
-| .ci/run in all | 2,455 s |
+| characterisation time on 2 workers | CI sample with the chain's input edge 1,117.5 s at ef0e815 against 1,217.5 s with the ramp at d037560 (characterise stage of `.ci/run` on clean clones); earlier, CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined; at 08bccda, with points set by `alter`, CI sample 1,022 s and sg13g2_mux4_1 2,033 s beside other runs (doc/manual.rst, Characterisation time) |
+| .ci/run in all | 2,093 s at ef0e815 (2,455 s at 8fce678) |
 | worst direct-run error of a written rise or fall capacitance | 0.20 percent |
 | worst direct-run error of C_ramp at the unseen points | 0.86 percent (CI sample, and whole library at 8fce678) |
 | worst direct-run error of C_total, C_held and the Miller part | 0.09 percent, 0.15 percent, 0.05 of the bound |
