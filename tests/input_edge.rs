@@ -16,7 +16,7 @@ use pincap::pool::Job;
 /// The input's crossings must lie within this share of the point's slew of the shape's.
 const CROSSING_AGREEMENT: f64 = 1e-3;
 /// Delay and transition of the template's deck against a deck written for the point alone.
-const HAND_AGREEMENT: f64 = 1e-3;
+const PLAIN_AGREEMENT: f64 = 1e-3;
 /// What the dip left out of the input edge may move a delay or transition by: a fifth of the
 /// bound of 5 percent.
 const DIP_LIMIT: f64 = 0.01;
@@ -149,14 +149,14 @@ fn each_point_of_a_delay_deck_runs_with_its_own_edge() {
 /// here for that point alone: an ordinary PWL voltage source through `points` (time in units of
 /// the shape's 20 to 80 percent time after the edge's start at 0.2 ns, share of swing) and a
 /// fixed 0.05 ps step.
-fn hand_deck(setup: &Setup, shape: &Shape, points: &[(f64, f64)]) -> (String, Vec<String>) {
+fn plain_deck(setup: &Setup, shape: &Shape, points: &[(f64, f64)]) -> (String, Vec<String>) {
     let (slew, load, vdd, start) = (0.1067e-9, 2e-15, setup.corner.vdd, 0.2e-9);
     // the shape's 20 to 80 percent time in its own units, so that the input's is the slew
     let span = shape.crossing(0.8).unwrap() - shape.crossing(0.2).unwrap();
     let points: Vec<String> = points.iter().map(|(time, share)| format!("{:e} {}", start + time * slew / span, share * vdd)).collect();
     let subckt = setup.cells[0].netlist.text.trim_end();
     let deck = format!(
-        "hand deck: sg13g2_inv_1 A rising at 0.1067 ns into 2 fF\n\
+        "plain deck: sg13g2_inv_1 A rising at 0.1067 ns into 2 fF\n\
          .lib cornerMOSlv.lib {section}\n.temp {temp}\n.option reltol=1e-4 num_threads=1\n{subckt}\n\
          vdd vdd 0 {vdd}\nvss vss 0 0\nvin A 0 pwl(0 0 {points})\n\
          xdut Y A vdd vss sg13g2_inv_1\ncload Y 0 {load}\n\
@@ -182,18 +182,18 @@ fn a_delay_point_matches_a_deck_written_for_it_alone() {
     let bench = Bench { corner: &setup.corner, thresholds: &setup.thresholds, cell: &setup.cells[0], pin: "A".to_string(), input_edge: Edge::Rise, state: State::new() };
     let request = PointRequest::new(0.1067e-9, 2e-15, rough_transition(&setup.cells[0], 2e-15), rough_transition(&setup.cells[0], 2e-15));
     let template = nldm::job("nldm_inv_1_point", &bench, &[request]).unwrap();
-    let (deck, records) = hand_deck(&setup, shape, &shape.points);
-    let hand = Job { name: "hand_inv_1_point".to_string(), deck, records, points: 1, may_fail: Vec::new() };
-    let results = setup.pool.run(&[template, hand]).unwrap();
+    let (deck, records) = plain_deck(&setup, shape, &shape.points);
+    let plain = Job { name: "plain_inv_1_point".to_string(), deck, records, points: 1, may_fail: Vec::new() };
+    let results = setup.pool.run(&[template, plain]).unwrap();
     let ours = nldm::samples_from(&results[0], 1, &setup.thresholds).unwrap()[0];
     let (delay, transition) = (results[1]["delay"], results[1]["transition"]);
     println!("delay {:.4} ps against {:.4} ps, transition {:.4} ps against {:.4} ps", ours.delay * 1e12, delay * 1e12, ours.transition * 1e12, transition * 1e12);
-    assert!((ours.delay - delay).abs() <= HAND_AGREEMENT * delay, "delay {:e} s against the hand deck's {delay:e} s", ours.delay);
-    assert!((ours.transition - transition).abs() <= HAND_AGREEMENT * transition, "transition {:e} s against the hand deck's {transition:e} s", ours.transition);
+    assert!((ours.delay - delay).abs() <= PLAIN_AGREEMENT * delay, "delay {:e} s against the plain deck's {delay:e} s", ours.delay);
+    assert!((ours.transition - transition).abs() <= PLAIN_AGREEMENT * transition, "transition {:e} s against the plain deck's {transition:e} s", ours.transition);
 }
 
 // The sign-off takes only a rising edge, so the declared edge leaves the chain's dip on the
-// start rail. This stands in for the sign-off on that point: the same hand deck with a dip of the
+// start rail. This stands in for the sign-off on that point: the same plain deck with a dip of the
 // file's depth before the edge, shaped as the first shape of this release held it (down from
 // 1.2 units before the rise to its depth 0.2 units before it), against the edge without it.
 #[test]
@@ -205,8 +205,8 @@ fn the_dip_left_out_of_the_input_edge_moves_a_delay_point_little() {
     let mut dipped = vec![(-1.2, 0.0), (-0.6, -0.5 * dip), (-0.2, -dip)];
     dipped.extend(shape.points.iter().copied());
     let mut jobs = Vec::new();
-    for (name, points) in [("hand_edge", shape.points.clone()), ("hand_dip", dipped)] {
-        let (deck, records) = hand_deck(&setup, shape, &points);
+    for (name, points) in [("plain_edge", shape.points.clone()), ("plain_dip", dipped)] {
+        let (deck, records) = plain_deck(&setup, shape, &points);
         jobs.push(Job { name: name.to_string(), deck, records, points: 1, may_fail: Vec::new() });
     }
     let results = setup.pool.run(&jobs).unwrap();
