@@ -14,6 +14,11 @@ pub fn worker(build: &Path, index: usize) -> PathBuf {
     runs(build).join(format!("w{index}"))
 }
 
+/// Where `pincap edge` runs the reference chain and keeps its waveform.
+pub fn edge(build: &Path) -> PathBuf {
+    build.join("edge")
+}
+
 /// Decks and logs of failed jobs.
 pub fn failed(build: &Path) -> PathBuf {
     build.join("failed")

@@ -15,7 +15,7 @@ use pincap::liberty::parse_liberty;
 use pincap::liberty::writer::without_cells;
 use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::timing::edge;
-use pincap::measure::timing::reference::ReferencePoint;
+use pincap::measure::timing::reference::{ReferencePoint, REFERENCE_CELL};
 use pincap::measure::Thresholds;
 use pincap::output::{check_workers, cores, write_file, BuildLock};
 use pincap::pool::{self, check_stop, Pool};
@@ -165,10 +165,11 @@ fn run(cli: Cli) -> Result<bool> {
         }
         Command::Edge { build, out } => {
             let _lock = start(1, &build)?;
-            let (corner, inverter) = edge::chain_inputs(&kit)?;
+            let corner = kit.corner(edge::EDGE_CORNER)?;
+            let inverter = kit.cell(REFERENCE_CELL)?;
             let thresholds = Thresholds::from_header(&shipped_library(&kit, &corner)?)?;
             let pool = Pool::new(1, &build, kit.sim_env())?;
-            let derived = edge::run(&pool, &corner, &thresholds, &inverter, &edge::run_folder(&build))?;
+            let derived = edge::run(&pool, &corner, &thresholds, &inverter, &layout::edge(&build))?;
             check_stop()?;
             write_file(&out, derived.to_toml())?;
             say(&edge::report(&derived))?;

@@ -372,19 +372,7 @@ impl Pool {
     pub fn run_in(&self, name: &str, deck: &str, folder: &Path) -> Result<String> {
         check_stop()?;
         fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let deck_file = format!("{name}.sp");
-        fs::write(folder.join(&deck_file), deck).with_context(|| format!("cannot write {deck_file} in {}", folder.display()))?;
-        fs::write(folder.join(".spiceinit"), &self.spiceinit)
-            .with_context(|| format!("cannot write .spiceinit in {}", folder.display()))?;
-        let log_path = folder.join(format!("{name}.log"));
-        let mut command = Command::new(&self.ngspice);
-        command
-            .arg("-b")
-            .arg(&deck_file)
-            .current_dir(folder)
-            .env("PDK", &self.env.pdk)
-            .env("PDK_ROOT", &self.env.pdk_root)
-            .env("OMP_NUM_THREADS", "1");
+        let (mut command, log_path) = self.ngspice_command(name, deck, folder)?;
         let (status, log) = run_tool(&mut command, "ngspice", &log_path)?;
         let mut reasons = records_from_log(&log, &[]).err().unwrap_or_default();
         if !status.success() {
@@ -394,6 +382,24 @@ impl Pool {
             bail!("{name} failed, log in {}: {}", log_path.display(), reasons.join("; "));
         }
         Ok(log)
+    }
+
+    /// Writes a deck and the kit's .spiceinit into `folder` and gives the ngspice command that
+    /// runs it there, with the log file it should write.
+    fn ngspice_command(&self, name: &str, deck: &str, folder: &Path) -> Result<(Command, PathBuf)> {
+        let deck_file = format!("{name}.sp");
+        fs::write(folder.join(&deck_file), deck).with_context(|| format!("cannot write {deck_file} in {}", folder.display()))?;
+        fs::write(folder.join(".spiceinit"), &self.spiceinit)
+            .with_context(|| format!("cannot write .spiceinit in {}", folder.display()))?;
+        let mut command = Command::new(&self.ngspice);
+        command
+            .arg("-b")
+            .arg(&deck_file)
+            .current_dir(folder)
+            .env("PDK", &self.env.pdk)
+            .env("PDK_ROOT", &self.env.pdk_root)
+            .env("OMP_NUM_THREADS", "1");
+        Ok((command, folder.join(format!("{name}.log"))))
     }
 
     fn process(&self, job: &Job, folder: &Path) -> std::result::Result<Records, Failure> {
@@ -464,12 +470,7 @@ impl Pool {
 
     fn simulate(&self, job: &Job, folder: &Path) -> Result<(ExitStatus, Vec<u8>)> {
         clear_folder(folder)?;
-        let deck = format!("{}.sp", job.name);
-        let log_path = folder.join(format!("{}.log", job.name));
-        fs::write(folder.join(&deck), &job.deck)
-            .with_context(|| format!("cannot write {deck} in {}", folder.display()))?;
-        fs::write(folder.join(".spiceinit"), &self.spiceinit)
-            .with_context(|| format!("cannot write .spiceinit in {}", folder.display()))?;
+        let (mut command, log_path) = self.ngspice_command(&job.name, &job.deck, folder)?;
 
         // stdout and stderr share one file so the log keeps ngspice's own order
         let log = fs::File::create(&log_path)
@@ -478,13 +479,7 @@ impl Pool {
 
         self.simulated.fetch_add(1, Ordering::SeqCst);
         let started = Instant::now();
-        let mut child = Command::new(&self.ngspice)
-            .arg("-b")
-            .arg(&deck)
-            .current_dir(folder)
-            .env("PDK", &self.env.pdk)
-            .env("PDK_ROOT", &self.env.pdk_root)
-            .env("OMP_NUM_THREADS", "1")
+        let mut child = command
             .stdin(Stdio::null())
             .stdout(log)
             .stderr(log_copy)

@@ -219,22 +219,10 @@ fn the_dip_left_out_of_the_input_edge_moves_a_delay_point_little() {
 }
 
 /// Transient iterations that ngspice reports for a deck.
-fn iterations(deck: &str, folder: &Path, name: &str) -> f64 {
+fn iterations(setup: &Setup, deck: &str, folder: &Path, name: &str) -> f64 {
     let deck = deck.replace("\n.endc\n", "\nrusage traniter\n.endc\n");
-    fs::write(folder.join(format!("{name}.sp")), deck).unwrap();
-    fs::copy(kit_root().join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(format!("{name}.sp"))
-        .current_dir(folder)
-        .env("PDK_ROOT", kit_root())
-        .env("PDK", "ihp-sg13g2")
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .output()
-        .unwrap();
-    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success() && !log.contains("failed"), "{name}: {log}");
+    let log = setup.pool.run_in(name, &deck, folder).unwrap();
+    assert!(!log.contains("failed"), "{name}: {log}");
     let line = log.lines().filter(|line| line.trim_start().starts_with("Transient iterations =")).last().unwrap_or_else(|| panic!("{name}: no iteration count"));
     line.split('=').nth(1).unwrap().trim().parse().unwrap()
 }
@@ -313,8 +301,8 @@ fn a_delay_point_costs_at_most_one_and_a_half_ramp_points() {
                 requests = requests.iter().zip(&samples).map(|(request, sample)| PointRequest::new(request.slew, request.load, sample.delay, sample.transition)).collect();
             }
             let job = nldm::job("cost", &bench, &requests).unwrap();
-            shaped += iterations(&job.deck, folder.path(), &format!("shaped_{}", input_edge.name()));
-            ramped += iterations(&ramp_deck(&job.deck, &bench, &requests), folder.path(), &format!("ramp_{}", input_edge.name()));
+            shaped += iterations(&setup, &job.deck, folder.path(), &format!("shaped_{}", input_edge.name()));
+            ramped += iterations(&setup, &ramp_deck(&job.deck, &bench, &requests), folder.path(), &format!("ramp_{}", input_edge.name()));
         }
         println!("transient iterations on the 7 by 7 grid of sg13g2_nor3_2 A, both edges, expecting the {expectation}: input edge {shaped}, ramp {ramped}, {:.3} times", shaped / ramped);
         ratios.push((expectation, shaped / ramped));

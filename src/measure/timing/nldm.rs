@@ -420,7 +420,7 @@ pub fn characterise(
         })
         .collect();
     let rough: Vec<Option<Expected>> = every.iter().map(|_| None).collect();
-    run_points(pool, thresholds, corner, cells, &every, &rough, &mut work, &requests, "screen")?;
+    run_points(pool, corner, thresholds, cells, &every, &rough, &mut work, &requests, "screen")?;
 
     // groups
     let samples_of = |arc_index: usize| -> Result<Vec<Sample>> {
@@ -451,7 +451,7 @@ pub fn characterise(
 
     let labels: Vec<String> = arcs.iter().map(|arc| arc.label(cells)).collect();
     refine(&mut work, &labels, Checks::Centres, &mut |work, requests, stage| {
-        run_points(pool, thresholds, corner, cells, &arcs, &expected, work, requests, stage)
+        run_points(pool, corner, thresholds, cells, &arcs, &expected, work, requests, stage)
     })?;
     Ok(Characterised { arcs, tables: work, groups })
 }
@@ -470,8 +470,8 @@ pub struct Expected {
 #[allow(clippy::too_many_arguments)]
 fn run_points(
     pool: &Pool,
-    thresholds: &Thresholds,
     corner: &Corner,
+    thresholds: &Thresholds,
     cells: &[CellSpec],
     arcs: &[Arc],
     expected: &[Option<Expected>],
