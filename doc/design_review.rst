@@ -5,7 +5,8 @@ Each row gives a case that fails the plan as first written, its severity, the fi
 for none, and the test or run that covers it. The first set came from the design review held
 before design work, the second from cases found later by reading the plan and the
 specification, the third from runs of the held capacitance, and the later ones from the reviews
-of side-state grouping, of the cost of a point and of the input edge. "Not built yet" marks a part that a later release builds; its rule is
+of side-state grouping, of the cost of a point, of the input edge and of the loaded reference
+chain. "Not built yet" marks a part that a later release builds; its rule is
 carried in its row of ``signoff/pending``.
 
 First review
@@ -374,6 +375,62 @@ built from the reference chain.
        in ``tests/pool.rs``. The slow-corner case itself is not run: that corner is not built,
        and its test comes with it (row ``pincap:liberty:slow_1p08V_125C/present`` of
        ``signoff/pending``)
+
+Reference chain with loaded receivers
+-------------------------------------
+
+Rows of the review of the loaded reference chain, in which each receiver of the chain drives four
+copies of sg13g2_inv_1. The reviewer regenerated the shape and ran the refinement at three
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - The second chain of the tests (``tests/cases/reference/fo4_chain.sp``) keeps unloaded
+       receivers: 89.70 and 75.88 ps against the new 66.38 and 56.73 ps, 35 and 34 percent past
+       its 5 percent assertion.
+     - high
+     - Its 13 receivers drive four sg13g2_inv_1 each, with its own three shaping stages and
+       0.2 ps step. The rows ``zante:ramp_reference`` and ``zante:input_edge_dip`` take the
+       new figures.
+     - ``the_reference_transitions_agree_with_a_second_chain`` in ``tests/reference_point.rs``
+       (66.47 and 56.86 ps against 66.38 and 56.73 ps); ``the_reference_transitions_against_the_input_edge_into_a_capacitor``
+       (77.79 and 63.24 ps into a capacitor, a listed miss)
+   * - 28
+     - At fast_1p32V_m40C sg13g2_nor3_2 C rising and sg13g2_nand2_1 A falling miss the
+       cell-centre check at 10 by 10 (1.14 and 1.13 of half the bound at 2.04 ns and 2 fF).
+     - high
+     - The slew axis of a delay table may take 12 points and its load axis 10; the C_ramp
+       tables keep 10 by 10, and the unseen points are held off the grids those reach.
+     - ``a_delay_table_takes_a_twelfth_slew_point_and_stops_its_load_axis_at_ten`` in
+       ``src/measure/grid.rs`` (a kink in slew at 1.63 of half the bound with 10 slew points,
+       0.28 with 12) and the kinked-table tests in ``src/measure/timing/nldm.rs``. The corner
+       itself is not built; its refinement runs with the corners issue.
+   * - 29
+     - The swapped rise/fall fault on sg13g2_nor3_2 C: its written rise and fall differ by 6.0
+       percent at the new reference point (4.345 and 4.096 fF), so the direct runs would catch
+       the swap at about 1.1 of the bound.
+     - medium
+     - The swap is planted on sg13g2_a22oi_1 B1, the CI pin whose written rise and fall differ
+       most (2.804 and 2.541 fF, 10.3 percent), and the fault table gives the margin.
+     - the sign-off's fault run; the swap's margin in the reference manual (Planted faults)
+   * - 30
+     - The unseen points of sg13g2_mux4_1 name table states that screening picks, and an edge
+       or reference change moves them (two of six moved at 7ea1a76).
+     - medium
+     - A point gives cell, pin, edge, slew and load, and may name a state. A point without one
+       is checked on every table state of its pin and edge, and a C-V point on every curve of
+       its pin. No committed point names a state.
+     - ``pincap verify`` of the CI sample (38 points on 100 tables and curves) and of the full
+       run; ``the_table_states_of_a_pin_and_edge_are_listed_once_in_their_order`` in
+       ``src/measure/capacitance/ramp.rs``; ``tests/unseen_points.rs``
 
 Design changes
 --------------

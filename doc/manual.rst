@@ -215,6 +215,12 @@ Input edge
 
 The delay and transition tables are made with one input edge, the output edge of sg13g2_inv_1
 driving four copies of itself in the reference chain at typ_1p20V_25C (``decks/reference.sp``).
+Every receiver of that chain drives four copies of sg13g2_inv_1 of its own: the four loads on the
+measured output and the three side loads of each of the two shaping stages. A receiver that
+drives nothing switches within a few picoseconds once its input passes about 0.65 of swing and
+returns its Miller charge to the driving net at that moment, which puts a shoulder in the edge
+(see Shoulder below).
+
 ``pincap edge`` runs that chain at a fixed 0.1 ps step and writes the output with ``wrdata``. It
 turns each output edge into share of swing against time in units of its own 20 to 80 percent
 time, with its 50 percent crossing at zero, averages the two on a grid of 0.001 of that time and
@@ -230,31 +236,58 @@ after it last stands that far from the final rail, on exactly 1. Points are kept
 forward, each as far as a straight segment stays within 0.0004 of the rising part, and the file
 holds six decimals. ``pincap edge`` refuses a shape that lies more than 0.0005 of swing from the
 rising part anywhere, before, on or after the edge, and ``pincap`` refuses one that falls
-anywhere. The result, ``decks/input_edge.toml``, is generated and committed, says so in its first
-line, and is built into ``pincap``. ``tests/input_edge.rs`` runs ``pincap edge`` again and
-compares the text byte for byte. ``signoff/pincap.toml`` declares the same points as ``[models]
-waveform``, and the same test checks that they are equal.
+anywhere or has a shoulder. The result, ``decks/input_edge.toml``, is generated and committed,
+says so in its first line, and is built into ``pincap``. ``tests/input_edge.rs`` runs ``pincap
+edge`` again and compares the text byte for byte. ``signoff/pincap.toml`` declares the same
+points as ``[models] waveform``, and the same test checks that they are equal.
 
-The run of ``pincap edge`` on this machine (2026-12-21, the binary of this release):
+The run of ``pincap edge`` on this machine (2026-12-22, the binary of this release), beside the
+unloaded chain of commit 920dbe0:
 
-==========================================  ===========================================
-quantity                                    value
-==========================================  ===========================================
-chain output 20 to 80 percent time          89.68 ps rising, 75.83 ps falling
-points of the shape                         43
-end of the shape                            2.916 of its 20 to 80 percent time after
-                                            its start; 50 percent at 0.801
-largest distance from the rising part       0.000400 of swing
-dip of the mean below the start rail        0.018931 of swing, left on the rail
-largest distance from the rising edge       0.024723 of swing
-largest distance from the falling edge      0.026164 of swing
-==========================================  ===========================================
+==========================================  ======================  ======================
+quantity                                    loaded receivers        unloaded (920dbe0)
+==========================================  ======================  ======================
+chain output 20 to 80 percent time          66.38 ps rising,        89.68 ps rising,
+                                            56.73 ps falling        75.83 ps falling
+points of the shape                         38                      43
+end of the shape, in its 20 to 80 time      5.361                   2.916
+50 percent crossing, in its 20 to 80 time   0.921                   0.801
+largest distance from the rising part       0.000400 of swing       0.000400 of swing
+dip of the mean below the start rail        0.022184 of swing       0.018931 of swing
+largest distance from the rising edge       0.021734 of swing       0.024723 of swing
+largest distance from the falling edge      0.027449 of swing       0.026164 of swing
+==========================================  ======================  ======================
 
-The two edges differ by up to about 0.05 of swing, so no shape lies within the tolerance of
-both, and each is about 0.025 from the shape. This chain's edges settle faster than the review's
-figures for its chain (10 to 90 percent time 1.37 and 1.35 of the 20 to 80 time here, 98 percent
-1.11 and 1.29 of it after the 50 percent crossing), so the shape ends 2.9 of its unit after its
-start and not 7.7.
+The rising and falling edges of the chain differ, so no shape lies within the tolerance of both,
+and each lies about 0.02 to 0.03 of swing from the shape, most of it the dip before the edge.
+The loaded chain's edges have a long tail: the shape ends 5.4 of its unit after its start.
+
+Shoulder
+~~~~~~~~
+
+An edge has a shoulder where its slope, after its peak, rises again before the edge is near its
+final rail. ``pincap edge`` and the reading of ``decks/input_edge.toml`` refuse an edge in which
+a segment that starts below 0.95 of swing is steeper than the least slope after the peak by more
+than 0.05 of the peak slope, and name the share where it rises. The tail above 0.95 of swing is
+left out, because there the segments are short and a slope change of a few percent of the peak
+is within the six decimals of the file.
+
+The unloaded chain of commit 920dbe0 had one: its slope fell to 0.23 of its peak at 0.67 of swing
+and rose to 0.71 of the peak by 0.76, while the chain's unloaded gates switched. Its shape is kept
+in ``tests/cases/reference/input_edge_unloaded_chain.toml`` and the check refuses it at 0.702 of
+swing. The loaded chain's slope falls from its peak at 0.26 of swing to 0.14 of the peak at 0.91,
+and rises again by no more than 0.0004 of the peak below 0.95 of swing. An output that follows the
+input closely shows a shoulder in its own 20 to 80 percent time, so the transition tables bend
+where the output's thresholds pass it. With the unloaded chain's edge 34 of the 46 tables of the CI
+sample missed the cell-centre check on transition at 10 points per axis (worst 2.20 of half the
+bound, sg13g2_a22oi_1 B2 rising at 0.30 ns and 3.7 fF), and were left out. With the loaded chain's
+edge every one of the 46 passes (the table under NLDM tables). A half hyperbolic tangent of the
+same 20 to 80 percent time, which has no shoulder, refines sg13g2_inv_1 within half the bound as
+well (``a_smooth_edge_refines_within_half_the_bound_where_the_chain_edge_may_not`` in
+``tests/input_edge.rs``).
+
+Delay decks
+~~~~~~~~~~~
 
 ``decks/nldm.sp`` drives the input with a behavioural source that reads the shape over scaled
 time, ``pwl(min(max((time - t0) / scale, 0), end), ...)`` in ns, with the scale held by a DC
@@ -273,83 +306,31 @@ output transitions, and never before the input's last point. A point whose delay
 the threshold four times longer, and fails if it is still short; the pool leaves such a record
 out instead of failing the deck (``Job::may_fail``), so the other points of the deck are kept.
 
-Checks of the deck, each run by ``cargo test`` (``tests/input_edge.rs``):
+Checks of the deck, each run by ``cargo test`` (``tests/input_edge.rs``; figures from the run of
+2026-12-22 on this release's code):
 
 - Three points of one deck with slews of 0.3, 0.03 and 1.2 ns, both input edges of sg13g2_nor3_2
   A: the input's 20, 50 and 80 percent crossings, measured in the same run, lie within 0.1
-  percent of the point's own slew of the shape's (worst 0.028 percent, the 20 percent crossing at
-  0.03 ns). A point that ran with another point's scale would be off by its ratio of slews. With
-  the step set from the ramp of the same slew (slew / 0.6) the 0.03 ns point's 50 percent
-  crossing was 0.17 percent late, because the source is evaluated only at time points and a
-  2.5 ps step passes over the shape's points; the step now resolves the edge's 20 to 80 percent
-  time.
+  percent of the point's own slew of the shape's (worst 0.074 percent, the 20 percent crossing at
+  0.03 ns). A point that ran with
+  another point's scale would be off by its ratio of slews. With the step set from the ramp of
+  the same slew (slew / 0.6) the 0.03 ns point's 50 percent crossing was 0.17 percent late,
+  because the source is evaluated only at time points; the step resolves the edge's 20 to 80
+  percent time.
 - sg13g2_inv_1 A rising at 0.1067 ns and 2 fF against a deck written in the test for that point
-  alone, with a PWL voltage source through the scaled points and a fixed 0.05 ps step: delay
-  49.1405 against 49.1406 ps, transition 36.9674 against 36.9514 ps (bound 0.1 percent).
+  alone, with a PWL voltage source through the scaled points and a fixed 0.05 ps step (bound
+  0.1 percent): delay 46.4590 against 46.4644 ps, transition 29.6554 against 29.6250 ps
+  (+0.102 percent). The transition misses the bound and stands in ``signoff/pending`` as
+  ``zante:plain_deck_agreement``. The deck's step there is the expected transition over 20,
+  1.5 ps, and with a step four times finer the same deck gives 29.6263 ps (+0.004 percent).
+  With the unloaded chain's edge of commit 920dbe0 the two decks agreed within 0.043 percent.
 - Cost: on the starting 7 by 7 grid of sg13g2_nor3_2 A, both edges, each deck against the first
   release's ramp deck with the same expected delays and transitions, in ngspice's transient
-  iterations (bound 1.5 times): 141,202 against 125,025 (1.129 times) with the screening guess,
-  and 118,653 against 109,208 (1.086 times) with the values a first run measures, which stand
-  for the tables' expectations from their screened corners. With the first shape of this release
-  (51 points, the dip kept, 4.4 units long) and a screening guess without its slew term it was
-  302,935 against 198,403 (1.527 times): the guess ignored the slew, and the window then waited
-  for the end of a slow edge with a step set for a fast output.
-
-The chain's edge has a shoulder: between about 0.63 and 0.70 of swing its slope falls to about
-a fifth of its peak for 0.3 of its 20 to 80 percent time, while the four load gates of the chain
-switch and their gate-drain charge flows back, and then it rises again. Both of the chain's edges
-have it (slope 0.19 and 0.28 of swing per unit at share 0.67 and 0.70). An output that follows the
-input closely (light loads, and slow inputs at moderate loads) shows it in its own 20 to 80
-percent time, so the transition tables bend where the output's thresholds pass the shoulder,
-and with ten points per axis 34 of the 46 tables of the CI sample miss the cell-centre check on
-transition (every delay table passes). Those arcs are left out of the written library and stand
-in ``signoff/pending`` by name with their error. The delay decks are not the cause: the same
-refinement of sg13g2_inv_1 with a smooth edge of the same 20 to 80 percent time (half a
-hyperbolic tangent, 121 points) passes at 0.73 and 0.83 of half the bound, and the chain's edge
-misses at 1.91 and 1.97 (``a_smooth_edge_refines_within_half_the_bound_where_the_chain_edge_may_not``
-in ``tests/input_edge.rs``). With the first shape of this release (the dip kept), moving the
-axes' offsets (slew 10 or 20 ps, load 0.5 or 1 fF) left sg13g2_inv_1 at 1.58 to 1.74, and 13 and
-16 points per axis left it at 1.41 to 1.49 and 1.19 to 1.26 (runs of the same refinement while
-this release was made). The ring study is to compare a
-shape from a chain whose stages each drive one gate and a wire, which has no switching loads.
-
-Refinement of the CI sample with the chain's edge (``pincap characterise --sample``, 2 workers,
-this release's code; worst centre as a multiple of half of 5 percent or 2 ps, on transition
-wherever it passes 1):
-
-==================================  =======  ======  ==================================  =======  ======
-arc                                 size     worst   arc                                 size     worst
-==================================  =======  ======  ==================================  =======  ======
-sg13g2_inv_1/A/Y/rise/x             10x10    1.97    sg13g2_a22oi_1/A2/Y/fall/100        10x10    1.13
-sg13g2_inv_1/A/Y/fall/x             10x10    1.92    sg13g2_a22oi_1/B1/Y/rise/101        10x10    1.04
-sg13g2_nand2_1/A/Y/rise/1           10x10    1.52    sg13g2_a22oi_1/B1/Y/fall/101        10x10    1.49
-sg13g2_nand2_1/A/Y/fall/1           10x10    1.47    sg13g2_a22oi_1/B1/Y/rise/011        10x10    1.42
-sg13g2_nand2_1/B/Y/rise/1           10x10    1.36    sg13g2_a22oi_1/B1/Y/fall/011        10x10    2.01
-sg13g2_nand2_1/B/Y/fall/1           10x10    1.36    sg13g2_a22oi_1/B1/Y/rise/001        10x10    2.01
-sg13g2_nor3_2/A/Y/rise/00           9x10     0.75    sg13g2_a22oi_1/B1/Y/fall/001        10x10    2.00
-sg13g2_nor3_2/A/Y/fall/00           10x10    1.62    sg13g2_a22oi_1/B2/Y/rise/101        10x10    1.36
-sg13g2_nor3_2/B/Y/rise/00           10x10    1.12    sg13g2_a22oi_1/B2/Y/fall/101        10x10    1.28
-sg13g2_nor3_2/B/Y/fall/00           10x10    1.64    sg13g2_a22oi_1/B2/Y/rise/011        10x10    2.20
-sg13g2_nor3_2/C/Y/rise/00           10x10    1.23    sg13g2_a22oi_1/B2/Y/fall/011        10x10    1.34
-sg13g2_nor3_2/C/Y/fall/00           10x10    1.65    sg13g2_a22oi_1/B2/Y/rise/001        10x10    1.30
-sg13g2_a22oi_1/A1/Y/rise/101        9x10     0.98    sg13g2_a22oi_1/B2/Y/fall/001        10x10    1.34
-sg13g2_a22oi_1/A1/Y/fall/101        10x10    1.19    sg13g2_xnor2_1/A/Y/rise/1           8x7      0.95
-sg13g2_a22oi_1/A1/Y/rise/110        10x10    0.99    sg13g2_xnor2_1/A/Y/fall/1           8x7      0.98
-sg13g2_a22oi_1/A1/Y/fall/110        10x10    1.48    sg13g2_xnor2_1/A/Y/rise/0           9x10     0.99
-sg13g2_a22oi_1/A1/Y/rise/100        10x10    1.64    sg13g2_xnor2_1/A/Y/fall/0           10x10    1.85
-sg13g2_a22oi_1/A1/Y/fall/100        10x10    1.26    sg13g2_xnor2_1/B/Y/rise/1           9x7      0.89
-sg13g2_a22oi_1/A2/Y/rise/101        10x9     0.95    sg13g2_xnor2_1/B/Y/fall/1           8x7      0.98
-sg13g2_a22oi_1/A2/Y/fall/101        10x10    1.09    sg13g2_xnor2_1/B/Y/rise/0           10x10    1.14
-sg13g2_a22oi_1/A2/Y/rise/110        9x10     0.97    sg13g2_xnor2_1/B/Y/fall/0           10x10    1.31
-sg13g2_a22oi_1/A2/Y/fall/110        10x10    1.14    sg13g2_buf_8/A/X/rise/x             10x8     0.79
-sg13g2_a22oi_1/A2/Y/rise/100        10x10    1.15    sg13g2_buf_8/A/X/fall/x             10x7     0.97
-==================================  =======  ======  ==================================  =======  ======
-
-With the ramp (the CI run of commit d037560) every table passed, the worst at 1.00 (sg13g2_xnor2_1
-A rising with B low), most at 9 or 10 points per axis. The worst misses lie at light loads
-(0.002 to 0.005 pF) for slews of 0.05 to 0.3 ns and at 0.03 to 0.14 pF for slews of 1.3 to 2 ns,
-and reach 5.5 percent (sg13g2_a22oi_1 B2 rising with A1 low, A2 and B1 high, 2.20 times at
-0.30 ns and 3.7 fF).
+  iterations (bound 1.5 times): 172,546 against 125,025 (1.380 times) with the screening
+  guess, and 135,752 against 108,903 (1.247 times) with the values a first run measures, which
+  stand for the tables' expectations from their screened corners. With the unloaded chain's
+  shorter edge (2.9 units against 5.4) it was 1.129 and 1.086 times, because the transient runs
+  at least to the edge's end.
 
 The capacitance decks (``c_ramp.sp``, ``c_held.sp``, ``direct_cap.sp`` and ``direct_states.sp``)
 keep the ideal ramp of the first release, whose 20 to 80 percent time equals the table slew, so
@@ -390,9 +371,18 @@ point in ``states.csv``. A state with tables takes them from its own table decks
 reference point among their points. The other states run in one ``c_ramp.sp`` and one
 ``c_held.sp`` deck per pin and edge (deck kinds ``c_ramp_states`` and ``c_held_states`` in the
 report). ``tests/reference_point.rs`` checks that a state's values from its table decks agree
-with the same state run in a state deck. The reference point is the output transition and load of sg13g2_inv_1 driving four copies of itself,
-measured in the same run: rising input pins take the rising transition, falling ones the
-falling transition, and both the mean load.
+with the same state run in a state deck.
+
+The reference point is the output transition and load of sg13g2_inv_1 driving four copies of
+itself in the reference chain, whose receivers are loaded as a stage of a real chain (see Input
+edge), measured in the same run: rising input pins take the rising transition, falling ones the
+falling transition, and both the mean load. At typ_1p20V_25C it is 66.4 ps rising, 56.7 ps
+falling and 14.996 fF (``pincap characterise --sample``, 2026-12-22). With the unloaded
+receivers of commit 920dbe0 it was 89.7 and 75.8 ps and the same load, because the charge
+between settled states does not depend on how the receivers are loaded. Every written
+capacitance of the CI sample fell with the faster reference slews, by 0.15 to 4.42 percent, most
+on sg13g2_buf_8 A (9.116 to 8.727 fF rising, 8.509 to 8.133 fF falling) and sg13g2_inv_1 A
+(3.119 to 2.998 fF rising).
 
 C_ramp is tabulated over the slew axis and the load axis of the cell's output for the table
 states of each pin and edge. A pin with at most four side states has every state as a table
@@ -587,8 +577,46 @@ Every cell centre of a table is simulated. Where bilinear interpolation misses i
 half of 5 percent or 2 ps (delay or transition), the cell's four mid-edge points are simulated,
 and the axis whose linear interpolation misses more is split in that interval, at the point that
 halves the interval in log(x + offset). Cells are taken worst first, so the last free points of
-an axis go where the miss is greatest. An axis stops at ten points. A table that still misses is
-left out of the library and listed in ``misses.txt``, and must stand in ``signoff/pending``.
+an axis go where the miss is greatest. The slew axis stops at twelve points and the load axis at
+ten, because at slow slews and light loads a cell's delay can fall with slew and bend the last
+slew interval, which needs a split after ten slew points are spent (at fast_1p32V_m40C the
+review found sg13g2_nor3_2 C rising and sg13g2_nand2_1 A falling at 1.14 and 1.13 of half the
+bound with 10 by 10, and passing with an eleventh slew point). The C_ramp tables stop at ten
+points on both axes. A table that still misses is left out of the library and listed in
+``misses.txt``, and must stand in ``signoff/pending``.
+
+Refinement of the CI sample with the loaded chain's edge (``pincap characterise --sample`` on 6
+workers, 2026-12-22, this release's code; worst centre as a multiple of half of 5 percent or
+2 ps). Every table passes, none needed an eleventh slew point, and the worst is 1.00
+(sg13g2_a22oi_1 A1 to Y falling, A2 high and both B inputs low):
+
+==================================  =====  =====  ==================================  =====  =====
+arc                                 size   worst  arc                                 size   worst
+==================================  =====  =====  ==================================  =====  =====
+sg13g2_inv_1/A/Y/rise/x             10x10  0.82   sg13g2_a22oi_1/A2/Y/fall/100        9x8    0.89
+sg13g2_inv_1/A/Y/fall/x             10x10  0.74   sg13g2_a22oi_1/B1/Y/rise/101        9x8    0.88
+sg13g2_nand2_1/A/Y/rise/1           10x10  0.75   sg13g2_a22oi_1/B1/Y/fall/101        9x9    0.98
+sg13g2_nand2_1/A/Y/fall/1           10x10  0.57   sg13g2_a22oi_1/B1/Y/rise/011        9x9    0.80
+sg13g2_nand2_1/B/Y/rise/1           10x10  0.64   sg13g2_a22oi_1/B1/Y/fall/011        9x9    0.98
+sg13g2_nand2_1/B/Y/fall/1           9x9    0.98   sg13g2_a22oi_1/B1/Y/rise/001        10x9   0.89
+sg13g2_nor3_2/A/Y/rise/00           9x8    0.74   sg13g2_a22oi_1/B1/Y/fall/001        9x9    0.98
+sg13g2_nor3_2/A/Y/fall/00           10x9   0.70   sg13g2_a22oi_1/B2/Y/rise/101        9x9    0.81
+sg13g2_nor3_2/B/Y/rise/00           9x8    0.84   sg13g2_a22oi_1/B2/Y/fall/101        10x10  0.58
+sg13g2_nor3_2/B/Y/fall/00           10x9   0.87   sg13g2_a22oi_1/B2/Y/rise/011        10x10  0.57
+sg13g2_nor3_2/C/Y/rise/00           9x8    0.93   sg13g2_a22oi_1/B2/Y/fall/011        10x10  0.59
+sg13g2_nor3_2/C/Y/fall/00           10x10  0.81   sg13g2_a22oi_1/B2/Y/rise/001        10x10  0.61
+sg13g2_a22oi_1/A1/Y/rise/101        9x8    0.76   sg13g2_a22oi_1/B2/Y/fall/001        10x10  0.58
+sg13g2_a22oi_1/A1/Y/fall/101        9x9    0.96   sg13g2_xnor2_1/A/Y/rise/1           9x7    0.75
+sg13g2_a22oi_1/A1/Y/rise/110        9x9    0.79   sg13g2_xnor2_1/A/Y/fall/1           8x7    0.99
+sg13g2_a22oi_1/A1/Y/fall/110        9x9    0.98   sg13g2_xnor2_1/A/Y/rise/0           9x8    0.82
+sg13g2_a22oi_1/A1/Y/rise/100        9x9    0.99   sg13g2_xnor2_1/A/Y/fall/0           9x8    0.94
+sg13g2_a22oi_1/A1/Y/fall/100        9x8    1.00   sg13g2_xnor2_1/B/Y/rise/1           9x8    0.79
+sg13g2_a22oi_1/A2/Y/rise/101        8x8    0.91   sg13g2_xnor2_1/B/Y/fall/1           8x7    0.95
+sg13g2_a22oi_1/A2/Y/fall/101        9x8    0.90   sg13g2_xnor2_1/B/Y/rise/0           9x9    0.87
+sg13g2_a22oi_1/A2/Y/rise/110        9x8    0.76   sg13g2_xnor2_1/B/Y/fall/0           10x9   0.99
+sg13g2_a22oi_1/A2/Y/fall/110        9x8    0.91   sg13g2_buf_8/A/X/rise/x             10x8   0.82
+sg13g2_a22oi_1/A2/Y/rise/100        9x8    0.97   sg13g2_buf_8/A/X/fall/x             10x8   0.84
+==================================  =====  =====  ==================================  =====  =====
 
 A geometric seven-point axis from the smallest value, split at arithmetic midpoints in the order
 found, used its three splits near the small end and left sg13g2_inv_1 at 1.63 times half the
@@ -938,18 +966,26 @@ patch                            what it plants                          caught 
 ===============================  ======================================  ===========================
 ``pf_as_ff.patch``               capacitance written in fF under a pF    sign-off pin capacitance
                                  unit
-``long_input_transistor.patch``  XN0 of sg13g2_nor3_2 twice as long in   sign-off delays and slews;
-                                 the netlist the characteriser reads     not caught while the arc
-                                                                         it moves (A rising to Y
-                                                                         falling) is left out, a
-                                                                         listed miss
-``swap_rise_fall.patch``         rise and fall capacitance exchanged     ``pincap verify``
-                                 on sg13g2_nor3_2 C
+``long_input_transistor.patch``  XN0 of sg13g2_nor3_2 twice as long in   sign-off delays and slews
+                                 the netlist the characteriser reads     (A rising to Y falling,
+                                                                         -10.9 percent at 0.607 ns
+                                                                         and 55 fF)
+``swap_rise_fall.patch``         rise and fall capacitance exchanged     ``pincap verify``, at 1.91
+                                 on sg13g2_a22oi_1 B1                    and 2.02 times the bound
 ``miller_output_held.patch``     C_total of sg13g2_nor3_2 C taken from   ``pincap verify`` (C_total
                                  the copy with Y and net2 clamped        and Miller)
 ``sidewall_dropped.patch``       the wire model without its fringe term  the worked example test
                                                                          (3.61 fF for 217.6 fF)
 ===============================  ======================================  ===========================
+
+The swap is planted on the pin of the CI sample whose written rise and fall differ most at the
+reference point, sg13g2_a22oi_1 B1 (2.804 and 2.541 fF, 10.3 percent). Swapped, its rise reads
+2.541 fF against 2.809 fF direct (-9.53 percent) and its fall 2.804 fF against 2.546 fF
+(+10.12 percent), in the sign-off's fault run of 2026-12-22. On sg13g2_nor3_2 C, where it stood
+before, rise and fall differ by 6 percent at the loaded chain's reference point, which the
+direct runs would catch at about 1.1 times the bound. The long transistor's arc was left out of
+the library while the unloaded chain's edge bent its transition table, and the fault went
+uncaught; with the loaded chain's edge the arc is written and the sign-off catches it.
 
 Figures
 -------

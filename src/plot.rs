@@ -76,9 +76,14 @@ pub fn histogram_svg(path: &Path, title: &str, x_label: &str, labels: &[String],
             .y_desc("count")
             .draw()
             .map_err(|error| failed(&error))?;
-        chart
-            .draw_series(Histogram::vertical(&chart).style(COLOURS[0].filled()).margin(4).data(counts.iter().enumerate().map(|(index, count)| (index, *count as u32))))
-            .map_err(|error| failed(&error))?;
+        // one bar a bin, in bin order: plotters' Histogram sums its data in a hash map and
+        // writes the bars in a different order on each run
+        let bars = counts.iter().enumerate().map(|(index, count)| {
+            let mut bar = Rectangle::new([(SegmentValue::Exact(index), 0), (SegmentValue::Exact(index + 1), *count as u32)], COLOURS[0].filled());
+            bar.set_margin(0, 0, 4, 4);
+            bar
+        });
+        chart.draw_series(bars).map_err(|error| failed(&error))?;
         root.present().map_err(|error| failed(&error))?;
     }
     write_file(path, svg)
@@ -94,7 +99,18 @@ mod tests {
         let path = folder.path().join("error.svg");
         let labels = vec!["< -5".to_string(), "[-5, 0)".to_string(), ">= 0".to_string()];
         histogram_svg(&path, "shipped error", "percent", &labels, &[1, 4, 2]).unwrap();
+        // drawn twice, the same bytes, with the bars in bin order
+        let first = std::fs::read(&path).unwrap();
+        histogram_svg(&path, "shipped error", "percent", &labels, &[1, 4, 2]).unwrap();
+        assert_eq!(std::fs::read(&path).unwrap(), first);
         let text = std::fs::read_to_string(&path).unwrap();
+        let heights: Vec<u32> = text
+            .lines()
+            .filter(|line| line.starts_with("<rect") && line.contains("fill=\"#005AAA\""))
+            .map(|line| line.split("height=\"").nth(1).and_then(|rest| rest.split('"').next()).unwrap().parse().unwrap())
+            .collect();
+        assert_eq!(heights.len(), 3);
+        assert!(heights[1] > heights[2] && heights[2] > heights[0], "{heights:?}");
         assert!(text.starts_with("<svg") && text.contains("shipped error") && text.contains("[-5, 0)"));
         assert!(histogram_svg(&path, "t", "x", &labels, &[1, 2]).is_err());
     }

@@ -159,13 +159,21 @@ fn a_chosen_cell_run_verifies_leaves_out_a_missing_cell_and_stops_on_a_signal() 
     let (own, outside) = all.of_cells(&["sg13g2_inv_1", "sg13g2_nand2_1"]).unwrap();
     assert!(outside > 0 && !own.is_empty());
     assert!(stdout.contains(&format!("unseen points: {} of these cells; {outside} points of the points files name other cells", own.len())), "{stdout}");
+    // the points name no state, so each is checked on every table state of its pin
+    let checked: usize = stdout.lines().find_map(|line| line.strip_prefix("checked on ")).and_then(|rest| rest.split_whitespace().next()).and_then(|count| count.parse().ok()).expect("no count of checked tables");
+    assert!(checked >= own.len(), "{stdout}");
     assert!(stdout.contains("\nverify PASS\n"), "{stdout}");
     assert_eq!(written(&stdout), vec![ours.verify_report(), ours.verify_comparisons()]);
 
-    // findings of the chosen cells
+    // findings of the chosen cells, and the same bytes from a second run on the same build
     let stdout = passed(&pincap(&["findings", "--cells", CELLS], &build));
     assert!(stdout.lines().any(|line| line.starts_with("sg13g2_nand2_1")) && stdout.lines().any(|line| line.starts_with("sg13g2_inv_1")), "{stdout}");
     assert_eq!(written(&stdout).len(), 4);
+    let first: Vec<Vec<u8>> = written(&stdout).iter().map(|file| fs::read(file).unwrap()).collect();
+    let again = passed(&pincap(&["findings", "--cells", CELLS], &build));
+    for (file, bytes) in written(&again).iter().zip(&first) {
+        assert!(fs::read(file).unwrap() == *bytes, "a second findings run wrote {} differently", file.display());
+    }
 
     // findings refuse comparisons cut short, naming the file, and read them whole
     let comparisons = fs::read_to_string(ours.verify_comparisons()).unwrap();

@@ -86,7 +86,7 @@ fn listed_miss(key: &str) -> bool {
 }
 
 // A second simulation of the reference transitions, in a deck of its own: an FO4 chain with
-// three shaping stages and a finer step. The rising and falling transitions differ by about
+// three shaping stages, every receiver loaded as in the reference deck, and a finer step. The rising and falling transitions differ by about
 // 17 percent, so an exchanged edge falls outside the 5 percent bound.
 #[test]
 fn the_reference_transitions_agree_with_a_second_chain() {
@@ -96,15 +96,16 @@ fn the_reference_transitions_agree_with_a_second_chain() {
     let records = &pool.run(&[job]).unwrap()[0];
     for (name, reference) in [("out_rise", point.rise_transition), ("out_fall", point.fall_transition)] {
         let second = records[name];
+        println!("{name}: second chain {:.2} ps, reference {:.2} ps", second * 1e12, reference * 1e12);
         let error = (second - reference).abs() / reference;
         assert!(error < 0.05, "{name}: second chain {:.2} ps, reference {:.2} ps", second * 1e12, reference * 1e12);
     }
 }
 
 // The reference transitions against sg13g2_inv_1 driven by the delay decks' input edge at the
-// reference slew into a plain capacitor of the reference load. With an ideal ramp this missed by
-// 24 and 30 percent; the input edge is now the chain's own shape, but the chain's loads still
-// switch, which a capacitor does not show. A miss is listed in signoff/pending and does not fail
+// reference slew into a plain capacitor of the reference load. The input edge is the chain's own
+// shape, but the chain's loads are gates that switch, which a capacitor of the same charge does
+// not show. A miss is listed in signoff/pending and does not fail
 // CI; once it passes, the row must go.
 #[test]
 fn the_reference_transitions_against_the_input_edge_into_a_capacitor() {

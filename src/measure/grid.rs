@@ -5,8 +5,32 @@ use anyhow::{anyhow, Result};
 use super::table::{offset_middle, round_sig, Table2};
 use crate::bounds::Bound;
 
-/// Most points either axis of a refined table may hold.
-pub const MAX_AXIS_POINTS: usize = 10;
+/// Most points each axis of a refined table may hold.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct AxisLimits {
+    pub slews: usize,
+    pub loads: usize,
+}
+
+/// Delay and transition tables: at slow slews and light loads a cell's delay can fall with slew
+/// and bend the last slew interval, which needs a split after the first ten slew points are
+/// spent (sg13g2_nor3_2 C rising and sg13g2_nand2_1 A falling at fast_1p32V_m40C pass at 11
+/// slew points and miss at 10 by 10).
+pub const DELAY_LIMITS: AxisLimits = AxisLimits { slews: 12, loads: 10 };
+
+/// C_ramp, C_total and C_held tables, which the unseen points test.
+pub const CAPACITANCE_LIMITS: AxisLimits = AxisLimits { slews: 10, loads: 10 };
+
+impl AxisLimits {
+    /// The limits as the miss reasons give them.
+    pub fn describe(&self) -> String {
+        if self.slews == self.loads {
+            format!("both axes at {} points", self.slews)
+        } else {
+            format!("the slew axis at {} and the load axis at {} points", self.slews, self.loads)
+        }
+    }
+}
 
 /// The starting axes: seven points even in log(x + offset) with alternating double and single
 /// steps. Delay bends where the output transition is near the input slew, and the offsets (about
@@ -208,7 +232,7 @@ pub fn mid_edges<S: Sampled>(grid: &Grid<S>, (i, j): (usize, usize)) -> Vec<(f64
 
 /// Splits the failing intervals of one round, each at its middle in log(x + offset). A cell
 /// whose axes are both full is a miss. Returns whether any axis changed.
-pub fn refine_round<S: Sampled>(grid: &mut Grid<S>, failing: &[CellMiss]) -> Result<bool> {
+pub fn refine_round<S: Sampled>(grid: &mut Grid<S>, failing: &[CellMiss], limits: AxisLimits) -> Result<bool> {
     // worst cells first, so the last free points of an axis go where the miss is greatest
     let mut ordered = failing.to_vec();
     ordered.sort_by(|a, b| b.ratio.total_cmp(&a.ratio).then(a.cell.cmp(&b.cell)));
@@ -217,8 +241,8 @@ pub fn refine_round<S: Sampled>(grid: &mut Grid<S>, failing: &[CellMiss]) -> Res
     for miss in ordered {
         let cell = miss.cell;
         let axis = split_axis(grid, cell).ok_or_else(|| anyhow!("mid-edge points of cell {cell:?} were not simulated"))?;
-        let slew_room = grid.slews.len() + slew_splits.len() < MAX_AXIS_POINTS || slew_splits.contains(&cell.0);
-        let load_room = grid.loads.len() + load_splits.len() < MAX_AXIS_POINTS || load_splits.contains(&cell.1);
+        let slew_room = grid.slews.len() + slew_splits.len() < limits.slews || slew_splits.contains(&cell.0);
+        let load_room = grid.loads.len() + load_splits.len() < limits.loads || load_splits.contains(&cell.1);
         let chosen = match axis {
             Axis::Slew if slew_room => Some(Axis::Slew),
             Axis::Load if load_room => Some(Axis::Load),
@@ -251,7 +275,7 @@ pub type Simulate<'a, S> = dyn FnMut(&mut [Grid<S>], &[Vec<(f64, f64)>], &str) -
 
 /// The grid, its check points and refinement rounds, until every check passes or no failing
 /// interval can be split. A table that still misses gets its reason, with its error, in `miss`.
-pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Checks, simulate: &mut Simulate<S>) -> Result<()> {
+pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Checks, limits: AxisLimits, simulate: &mut Simulate<S>) -> Result<()> {
     let mut round = 0;
     loop {
         round += 1;
@@ -294,17 +318,18 @@ pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Check
             if cells_failing.is_empty() {
                 continue;
             }
-            if !refine_round(grid, cells_failing)? {
+            if !refine_round(grid, cells_failing, limits)? {
                 let worst = worst_miss(&grid.cell_misses(checks)?).ok_or_else(|| anyhow!("{label}: a failing table has no check point"))?;
                 let (i, j) = worst.cell;
                 let kind = if worst.at == (middle(grid.slews[i], grid.slews[i + 1]), middle(grid.loads[j], grid.loads[j + 1])) { "cell centre" } else { "mid-edge point" };
                 grid.miss = Some(format!(
-                    "{label}: the {kind} at {:.4} ns, {:.4} pF misses bilinear interpolation of {} by {:.2} times half the bound ({:+.2} percent) with both axes at {MAX_AXIS_POINTS} points",
+                    "{label}: the {kind} at {:.4} ns, {:.4} pF misses bilinear interpolation of {} by {:.2} times half the bound ({:+.2} percent) with {}",
                     worst.at.0 * 1e9,
                     worst.at.1 * 1e12,
                     S::QUANTITIES[worst.quantity].0,
                     worst.ratio,
-                    worst.percent
+                    worst.percent,
+                    limits.describe()
                 ));
             }
         }
@@ -332,7 +357,7 @@ pub fn worst_miss(misses: &[CellMiss]) -> Option<CellMiss> {
 
 /// Every value refinement can put on an axis that starts as `start`: its points, and the
 /// middles in log(x + offset) of each interval split again as deep as the point limit allows.
-pub fn reachable(start: &[f64], offset: f64) -> Vec<f64> {
+pub fn reachable(start: &[f64], offset: f64, limit: usize) -> Vec<f64> {
     fn split(low: f64, high: f64, offset: f64, depth: usize, out: &mut Vec<f64>) {
         if depth == 0 {
             return;
@@ -342,7 +367,7 @@ pub fn reachable(start: &[f64], offset: f64) -> Vec<f64> {
         split(low, middle, offset, depth - 1, out);
         split(middle, high, offset, depth - 1, out);
     }
-    let depth = MAX_AXIS_POINTS.saturating_sub(start.len());
+    let depth = limit.saturating_sub(start.len());
     let mut out = start.to_vec();
     for pair in start.windows(2) {
         split(pair[0], pair[1], offset, depth, &mut out);
@@ -359,8 +384,8 @@ pub const ON_GRID_SHARE: f64 = 0.1;
 /// True where `value` lies within a tenth of the finest reachable interval (in log(x + offset))
 /// of a point that refinement of an axis starting as `start` can reach. Values outside the
 /// axis are not on it.
-pub fn on_reachable_grid(start: &[f64], offset: f64, value: f64) -> bool {
-    let points = reachable(start, offset);
+pub fn on_reachable_grid(start: &[f64], offset: f64, limit: usize, value: f64) -> bool {
+    let points = reachable(start, offset, limit);
     let scale = |x: f64| (x + offset).ln();
     points.windows(2).any(|pair| {
         if !(value >= pair[0] && value <= pair[1]) {
@@ -395,18 +420,18 @@ impl StartAxes {
         self.loads.iter().find(|(name, _)| name == cell).map(|(_, axis)| axis.as_slice()).ok_or_else(|| anyhow!("no load axis for cell {cell}"))
     }
 
-    /// An unseen slew and load must each lie off every point refinement can reach, from the
-    /// cell's whole load axis and, where a table of the pin may start on them, from its two
-    /// ends.
+    /// An unseen slew and load must each lie off every point refinement of a capacitance table
+    /// can reach, from the cell's whole load axis and, where a table of the pin may start on
+    /// them, from its two ends.
     pub fn check_unseen(&self, cell: &str, slew: f64, load: f64, two_ends: bool) -> Result<()> {
-        if on_reachable_grid(&self.slews, SLEW_OFFSET, slew) {
+        if on_reachable_grid(&self.slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, slew) {
             return Err(anyhow!("the slew {:.5} ns lies within a tenth of a finest interval of a slew that refinement can reach", slew * 1e9));
         }
         let full = self.loads(cell)?;
-        if on_reachable_grid(full, LOAD_OFFSET, load) {
+        if on_reachable_grid(full, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, load) {
             return Err(anyhow!("the load {:.5} pF lies within a tenth of a finest interval of a load that refinement of {cell} can reach", load * 1e12));
         }
-        if two_ends && on_reachable_grid(&starting_loads(full, false), LOAD_OFFSET, load) {
+        if two_ends && on_reachable_grid(&starting_loads(full, false), LOAD_OFFSET, CAPACITANCE_LIMITS.loads, load) {
             return Err(anyhow!("the load {:.5} pF lies within a tenth of a finest interval of a load that refinement of {cell} can reach from the two ends of its load axis", load * 1e12));
         }
         Ok(())
@@ -466,7 +491,7 @@ mod tests {
     fn run_checking<S: Sampled>(checks: Checks, function: impl Fn(f64, f64) -> S) -> Grid<S> {
         let (slews, loads) = axes();
         let mut work = vec![Grid::new(slews, loads)];
-        refine(&mut work, &["test".to_string()], checks, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], checks, CAPACITANCE_LIMITS, &mut simulator(function)).unwrap();
         work.remove(0)
     }
 
@@ -544,7 +569,7 @@ mod tests {
             let failing: Vec<CellMiss> =
                 grid.cell_misses(Checks::CentresAndEdges).unwrap().into_iter().filter(|miss| miss.cell == (0, 0)).collect();
             assert!(failing[0].ratio > 1.0);
-            assert!(refine_round(&mut grid, &failing).unwrap());
+            assert!(refine_round(&mut grid, &failing, CAPACITANCE_LIMITS).unwrap());
             let (slews, loads) = axes();
             match expected {
                 Axis::Slew => assert_eq!((grid.slews.len(), grid.loads.len()), (8, 7)),
@@ -559,9 +584,39 @@ mod tests {
     fn a_table_that_still_misses_at_the_point_limit_is_listed_with_its_error() {
         // a corner between grid points that no bilinear patch follows
         let grid = run(|slew, load| One(3.0 + (slew - 0.3333e-9).abs() * 40e9 + (load - 0.04444e-12).abs() * 8e14));
-        assert_eq!((grid.slews.len(), grid.loads.len()), (MAX_AXIS_POINTS, MAX_AXIS_POINTS));
+        assert_eq!((grid.slews.len(), grid.loads.len()), (CAPACITANCE_LIMITS.slews, CAPACITANCE_LIMITS.loads));
         let miss = grid.miss.expect("the kinked table must be listed as a miss");
         assert!(miss.starts_with("test: the cell centre at") && miss.contains("of value by") && miss.contains("percent)"), "{miss}");
+        assert!(miss.ends_with("with both axes at 10 points"), "{miss}");
+    }
+
+    #[test]
+    fn a_delay_table_takes_a_twelfth_slew_point_and_stops_its_load_axis_at_ten() {
+        // the same kinked surface under the delay tables' limits
+        let (slews, loads) = axes();
+        let mut work = vec![Grid::new(slews, loads)];
+        let function = |slew: f64, load: f64| One(3.0 + (slew - 0.3333e-9).abs() * 40e9 + (load - 0.04444e-12).abs() * 8e14);
+        refine(&mut work, &["test".to_string()], Checks::Centres, DELAY_LIMITS, &mut simulator(function)).unwrap();
+        let grid = work.remove(0);
+        assert_eq!((grid.slews.len(), grid.loads.len()), (12, 10));
+        let miss = grid.miss.expect("the kinked table must be listed as a miss");
+        assert!(miss.ends_with("with the slew axis at 12 and the load axis at 10 points"), "{miss}");
+
+        // a kink in slew alone, which ten slew points leave past half the bound (1.63 times),
+        // passes with the eleventh and twelfth (0.28)
+        let kink = |slew: f64, _load: f64| One(3.0 + (slew - 0.9e-9).abs() * 4e9);
+        let mut narrow = vec![Grid::new(axes().0, axes().1)];
+        refine(&mut narrow, &["test".to_string()], Checks::Centres, CAPACITANCE_LIMITS, &mut simulator(kink)).unwrap();
+        let mut wide = vec![Grid::new(axes().0, axes().1)];
+        refine(&mut wide, &["test".to_string()], Checks::Centres, DELAY_LIMITS, &mut simulator(kink)).unwrap();
+        assert!(narrow[0].miss.is_some() && narrow[0].slews.len() == 10, "{:?}", narrow[0].miss);
+        assert!(wide[0].miss.is_none() && wide[0].slews.len() == 12 && wide[0].loads.len() == 7, "{:?}", wide[0].slews);
+    }
+
+    #[test]
+    fn axis_limits_describe_themselves() {
+        assert_eq!(CAPACITANCE_LIMITS.describe(), "both axes at 10 points");
+        assert_eq!(DELAY_LIMITS.describe(), "the slew axis at 12 and the load axis at 10 points");
     }
 
     #[test]
@@ -623,7 +678,7 @@ mod tests {
     fn run_on_two_loads<S: Sampled>(function: impl Fn(f64, f64) -> S) -> Grid<S> {
         let (slews, loads) = axes();
         let mut work = vec![Grid::new(slews, starting_loads(&loads, false))];
-        refine(&mut work, &["test".to_string()], Checks::CentresAndEdges, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], Checks::CentresAndEdges, CAPACITANCE_LIMITS, &mut simulator(function)).unwrap();
         work.remove(0)
     }
 
@@ -650,7 +705,7 @@ mod tests {
         let (slews, loads) = axes();
         let start = StartAxes { slews, loads: vec![("sg13g2_nor3_2".to_string(), loads.clone())] };
         let two = starting_loads(&loads, false);
-        let points = reachable(&two, LOAD_OFFSET);
+        let points = reachable(&two, LOAD_OFFSET, CAPACITANCE_LIMITS.loads);
         assert_eq!(points.len(), 257);
 
         // a tenth of the finest interval from a point that only the two-end start reaches
@@ -661,7 +716,7 @@ mod tests {
         let step = scale(next) - scale(point);
         let inside = unscale(scale(point) + 0.09 * step);
         let outside = unscale(scale(point) + 0.11 * step);
-        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, inside) && !on_reachable_grid(&loads, LOAD_OFFSET, outside));
+        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, inside) && !on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, outside));
         let message = start.check_unseen("sg13g2_nor3_2", 45e-12, inside, true).unwrap_err().to_string();
         assert!(message.contains("two ends"), "{message}");
         start.check_unseen("sg13g2_nor3_2", 45e-12, outside, true).unwrap();
@@ -670,38 +725,42 @@ mod tests {
     }
 
     #[test]
-    fn reachable_points_are_the_start_and_three_levels_of_middles() {
+    fn reachable_points_are_the_start_and_as_many_levels_of_middles_as_the_limit_leaves() {
         let (slews, _) = axes();
-        let points = reachable(&slews, SLEW_OFFSET);
+        let points = reachable(&slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews);
         // six intervals, each split into eight
         assert_eq!(points.len(), 6 * 8 + 1);
+        // twelve points leave five levels: each interval split into 32
+        assert_eq!(reachable(&slews, SLEW_OFFSET, DELAY_LIMITS.slews).len(), 6 * 32 + 1);
         let first = offset_middle(slews[0], slews[1], SLEW_OFFSET);
         let deepest = offset_middle(slews[0], offset_middle(slews[0], first, SLEW_OFFSET), SLEW_OFFSET);
         assert!(points.contains(&first) && points.contains(&deepest));
         // a full axis reaches nothing new
-        let full: Vec<f64> = (1..=MAX_AXIS_POINTS).map(|index| index as f64).collect();
-        assert_eq!(reachable(&full, 0.0), full);
+        let full: Vec<f64> = (1..=CAPACITANCE_LIMITS.loads).map(|index| index as f64).collect();
+        assert_eq!(reachable(&full, 0.0, CAPACITANCE_LIMITS.loads), full);
     }
 
     #[test]
     fn a_value_on_a_reachable_point_is_on_the_grid_and_one_between_is_not() {
         let (slews, loads) = axes();
         let first = offset_middle(slews[0], slews[1], SLEW_OFFSET);
-        assert!(on_reachable_grid(&slews, SLEW_OFFSET, first));
-        assert!(on_reachable_grid(&slews, SLEW_OFFSET, slews[3]));
-        assert!(on_reachable_grid(&slews, SLEW_OFFSET, first * 1.001));
-        // 45 ps lies near the middle of a finest interval of the first slew interval
-        assert!(!on_reachable_grid(&slews, SLEW_OFFSET, 45e-12));
+        assert!(on_reachable_grid(&slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, first));
+        assert!(on_reachable_grid(&slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, slews[3]));
+        assert!(on_reachable_grid(&slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, first * 1.001));
+        // 45 ps lies near the middle of a finest interval of the first slew interval, and within
+        // a tenth of a point that twelve slew points would reach
+        assert!(!on_reachable_grid(&slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, 45e-12));
+        assert!(on_reachable_grid(&slews, SLEW_OFFSET, DELAY_LIMITS.slews, 45e-12));
         // 3 fF lies within a tenth of a reachable load and 3.3 fF does not (loads up to 0.3 pF)
-        assert!(on_reachable_grid(&loads, LOAD_OFFSET, 3e-15));
-        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, 3.3e-15));
+        assert!(on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, 3e-15));
+        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, 3.3e-15));
         // just inside and just outside a tenth of the finest interval, on each side
-        let points = reachable(&loads, LOAD_OFFSET);
+        let points = reachable(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads);
         let (low, high) = (points[5], points[6]);
         let at = |share: f64| ((low + LOAD_OFFSET).ln() * (1.0 - share) + (high + LOAD_OFFSET).ln() * share).exp() - LOAD_OFFSET;
-        assert!(on_reachable_grid(&loads, LOAD_OFFSET, at(0.099)));
-        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, at(0.101)));
-        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, at(0.899)));
-        assert!(on_reachable_grid(&loads, LOAD_OFFSET, at(0.901)));
+        assert!(on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, at(0.099)));
+        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, at(0.101)));
+        assert!(!on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, at(0.899)));
+        assert!(on_reachable_grid(&loads, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, at(0.901)));
     }
 }

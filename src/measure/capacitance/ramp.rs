@@ -5,7 +5,7 @@ use crate::bounds::{Bound, CAPACITANCE};
 use crate::deck::{spice, vars, C_RAMP};
 use crate::kit::Corner;
 use crate::logic::State;
-use crate::measure::grid::{key, refine, starting_loads, Checks, Grid, Sampled};
+use crate::measure::grid::{key, refine, starting_loads, Checks, Grid, Sampled, CAPACITANCE_LIMITS};
 use crate::measure::table::Table2;
 use crate::measure::timing::reference::ReferencePoint;
 use crate::measure::{check_steps, first_point, output_follows, state_label, transient, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
@@ -115,7 +115,7 @@ pub fn characterise(
         .collect();
     simulate(&mut work, &first, "grid0")?;
     let labels: Vec<String> = specs.iter().map(|spec| format!("C_ramp {}", spec.label(cells))).collect();
-    refine(&mut work, &labels, Checks::CentresAndEdges, &mut simulate)?;
+    refine(&mut work, &labels, Checks::CentresAndEdges, CAPACITANCE_LIMITS, &mut simulate)?;
 
     let mut out = Vec::new();
     for (spec, grid) in specs.iter().zip(work) {
@@ -200,6 +200,29 @@ pub fn to_csv(results: &[RampResult], cells: &[CellSpec]) -> String {
     out
 }
 
+/// The side states whose C_ramp tables capacitance.csv holds for one pin and edge, in the
+/// order they first appear.
+pub fn states_in_csv(text: &str, cell: &str, pin: &str, edge: Edge) -> Result<Vec<String>> {
+    let mut lines = text.lines();
+    if lines.next() != Some("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff") {
+        bail!("capacitance.csv has no header line");
+    }
+    let mut states: Vec<String> = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            bail!("capacitance.csv line {}: {} fields", number + 2, fields.len());
+        }
+        if fields[0] == cell && fields[1] == pin && fields[2] == edge.name() && !states.iter().any(|state| state == fields[3]) {
+            states.push(fields[3].to_string());
+        }
+    }
+    if states.is_empty() {
+        bail!("capacitance.csv has no table for {cell} {pin} {}", edge.name());
+    }
+    Ok(states)
+}
+
 /// Reads the C_ramp table of one pin, edge and state back from capacitance.csv.
 pub fn table_from_csv(text: &str, cell: &str, pin: &str, edge: Edge, state: &str) -> Result<Table2> {
     let mut lines = text.lines();
@@ -224,4 +247,25 @@ pub fn table_from_csv(text: &str, cell: &str, pin: &str, edge: Edge, state: &str
         bail!("capacitance.csv has no table for {cell} {pin} {} {state}", edge.name());
     }
     Table2::from_points(&points).with_context(|| format!("capacitance.csv table {cell} {pin} {} {state}", edge.name()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CSV: &str = "cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff\n\
+        c,A,rise,B=1,0.1,0.001,3.0\n\
+        c,A,rise,B=1,0.2,0.001,3.1\n\
+        c,A,fall,B=0,0.1,0.001,2.0\n\
+        c,A,rise,B=0,0.1,0.001,3.3\n\
+        c,B,rise,A=1,0.1,0.001,4.0\n";
+
+    #[test]
+    fn the_table_states_of_a_pin_and_edge_are_listed_once_in_their_order() {
+        assert_eq!(states_in_csv(CSV, "c", "A", Edge::Rise).unwrap(), vec!["B=1", "B=0"]);
+        assert_eq!(states_in_csv(CSV, "c", "A", Edge::Fall).unwrap(), vec!["B=0"]);
+        assert!(states_in_csv(CSV, "c", "C", Edge::Rise).unwrap_err().to_string().contains("no table"));
+        assert!(states_in_csv(&CSV.replace("c,B,rise,A=1,0.1,", "c,B,rise,0.1,"), "c", "A", Edge::Rise).is_err());
+        assert!(states_in_csv(&CSV[CSV.find('\n').unwrap() + 1..], "c", "A", Edge::Rise).is_err());
+    }
 }

@@ -13,7 +13,7 @@ use crate::liberty::writer::Units;
 use crate::liberty::Group;
 use crate::measure::capacitance::cv::{self, Curve};
 use crate::measure::capacitance::held;
-use crate::measure::capacitance::ramp::table_from_csv;
+use crate::measure::capacitance::ramp::{states_in_csv, table_from_csv};
 use crate::measure::capacitance::states;
 use crate::measure::grid::StartAxes;
 use crate::measure::timing::reference::ReferencePoint;
@@ -124,52 +124,92 @@ pub fn verify(
     }
     let mut points = Vec::new();
 
+    // a point's own state, or every state with a table of the pin
+    let labels_of = |named: &Option<String>, found: &dyn Fn() -> Result<Vec<String>>| -> Result<Vec<String>> {
+        match named {
+            Some(state) => Ok(vec![state_label(&parse_state(state)?)]),
+            None => found(),
+        }
+    };
+
     // C_ramp tables at unseen points
     let table_start = points.len();
     let mut table_values = Vec::new();
+    let mut ramp_items = Vec::new();
     for point in &unseen.c_ramp {
         let index = cell_index(&point.cell)?;
         let edge = Edge::parse(&point.edge)?;
-        let state = parse_state(&point.state)?;
-        let table = table_from_csv(&models.capacitance_csv, &point.cell, &point.pin, edge, &state_label(&state))?;
         let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
-        for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
-            off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
-        }
         start.check_unseen(&point.cell, slew, load, has_still_state(&cells[index], &point.pin)?).with_context(|| format!("unseen point {point:?}"))?;
-        table_values.push(table.lookup(slew, load));
-        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
+        let labels = labels_of(&point.state, &|| states_in_csv(&models.capacitance_csv, &point.cell, &point.pin, edge)).with_context(|| format!("unseen point {point:?}"))?;
+        for label in labels {
+            let table = table_from_csv(&models.capacitance_csv, &point.cell, &point.pin, edge, &label)?;
+            for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
+                off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?} on {label}: the {what} {why}"))?;
+            }
+            table_values.push(table.lookup(slew, load));
+            points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state: parse_state(&label)?, slew, load });
+            ramp_items.push((point, label));
+        }
     }
 
     // C_total and C_held tables at unseen points
     let held_start = points.len();
     let mut held_values = Vec::new();
+    let mut held_point_items = Vec::new();
     for point in &unseen.held {
         let index = cell_index(&point.cell)?;
         let edge = Edge::parse(&point.edge)?;
-        let state = parse_state(&point.state)?;
-        let (totals, helds) = held::tables_of(&held_rows, &point.cell, &point.pin, edge, &state_label(&state))?;
         let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
-        for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
-            off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?}: the {what} {why}"))?;
-        }
         start.check_unseen(&point.cell, slew, load, has_still_state(&cells[index], &point.pin)?).with_context(|| format!("unseen point {point:?}"))?;
-        held_values.push((totals.lookup(slew, load), helds.lookup(slew, load)));
-        points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state, slew, load });
+        let found = || -> Result<Vec<String>> {
+            let mut labels: Vec<String> = Vec::new();
+            for row in held_rows.iter().filter(|row| row.cell == point.cell && row.pin == point.pin && row.edge == edge) {
+                if !labels.contains(&row.state) {
+                    labels.push(row.state.clone());
+                }
+            }
+            if labels.is_empty() {
+                bail!("held.csv has no table for {} {} {}", point.cell, point.pin, edge.name());
+            }
+            Ok(labels)
+        };
+        let labels = labels_of(&point.state, &found).with_context(|| format!("unseen point {point:?}"))?;
+        for label in labels {
+            let (totals, helds) = held::tables_of(&held_rows, &point.cell, &point.pin, edge, &label)?;
+            for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
+                off_axis(axis, value).map_err(|why| anyhow!("unseen point {point:?} on {label}: the {what} {why}"))?;
+            }
+            held_values.push((totals.lookup(slew, load), helds.lookup(slew, load)));
+            points.push(DirectPoint { cell: index, pin: point.pin.clone(), edge, state: parse_state(&label)?, slew, load });
+            held_point_items.push((point, label));
+        }
     }
 
     // C-V curves at unseen biases
     let mut bias_points = Vec::new();
     let mut bias_values = Vec::new();
+    let mut bias_items = Vec::new();
+    let curves = cv::curves_in_csv(&models.cv_csv)?;
     for point in &unseen.cv {
         let index = cell_index(&point.cell)?;
-        let state = parse_state(&point.state)?;
         let curve = Curve::parse(&point.curve)?;
-        let (biases, values) = cv::curve_from_csv(&models.cv_csv, &point.cell, &point.pin, &state_label(&state), curve)?;
+        let found = || -> Result<Vec<String>> {
+            let labels: Vec<String> = curves.iter().filter(|(cell, pin, _)| *cell == point.cell && *pin == point.pin).map(|(_, _, label)| label.clone()).collect();
+            if labels.is_empty() {
+                bail!("cv.csv has no curve for {} {}", point.cell, point.pin);
+            }
+            Ok(labels)
+        };
+        let labels = labels_of(&point.state, &found).with_context(|| format!("unseen point {point:?}"))?;
         let bias = point.bias_share * corner.vdd;
-        unseen_bias(bias, corner.vdd, &biases).map_err(|why| anyhow!("unseen point {point:?}: the bias {why}"))?;
-        bias_values.push(cv::value_at(&biases, &values, bias));
-        bias_points.push((index, point.pin.clone(), state, bias));
+        for label in labels {
+            let (biases, values) = cv::curve_from_csv(&models.cv_csv, &point.cell, &point.pin, &label, curve)?;
+            unseen_bias(bias, corner.vdd, &biases).map_err(|why| anyhow!("unseen point {point:?} on {label}: the bias {why}"))?;
+            bias_values.push(cv::value_at(&biases, &values, bias));
+            bias_points.push((index, point.pin.clone(), parse_state(&label)?, bias));
+            bias_items.push((point, label));
+        }
     }
 
     pool.stage("direct runs at unseen points");
@@ -219,24 +259,24 @@ pub fn verify(
         comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: held, direct: measured.held });
         comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
     }
-    for ((point, value), measured) in unseen.c_ramp.iter().zip(&table_values).zip(&direct[table_start..held_start]) {
+    for (((point, label), value), measured) in ramp_items.iter().zip(&table_values).zip(&direct[table_start..held_start]) {
         comparisons.push(Comparison {
             quantity: "c_ramp".to_string(),
-            item: format!("{}/{}/{}/{} at {} ns, {} pF", point.cell, point.pin, point.edge, point.state, point.slew_ns, point.load_pf),
+            item: format!("{}/{}/{}/{label} at {} ns, {} pF", point.cell, point.pin, point.edge, point.slew_ns, point.load_pf),
             model: *value,
             direct: measured.ramp,
         });
     }
-    for ((point, (total, held)), measured) in unseen.held.iter().zip(&held_values).zip(&direct[held_start..]) {
-        let item = format!("{}/{}/{}/{} at {} ns, {} pF", point.cell, point.pin, point.edge, point.state, point.slew_ns, point.load_pf);
+    for (((point, label), (total, held)), measured) in held_point_items.iter().zip(&held_values).zip(&direct[held_start..]) {
+        let item = format!("{}/{}/{}/{label} at {} ns, {} pF", point.cell, point.pin, point.edge, point.slew_ns, point.load_pf);
         comparisons.push(Comparison { quantity: "c_total".to_string(), item: item.clone(), model: *total, direct: measured.total });
         comparisons.push(Comparison { quantity: "c_held".to_string(), item: item.clone(), model: *held, direct: measured.held });
         comparisons.push(Comparison { quantity: "miller".to_string(), item, model: total - held, direct: measured.miller() });
     }
-    for ((point, value), measured) in unseen.cv.iter().zip(&bias_values).zip(&direct_biases) {
+    for (((point, label), value), measured) in bias_items.iter().zip(&bias_values).zip(&direct_biases) {
         comparisons.push(Comparison {
             quantity: format!("cv_{}", point.curve),
-            item: format!("{}/{}/{} at {:.4} V", point.cell, point.pin, point.state, point.bias_share * corner.vdd),
+            item: format!("{}/{}/{label} at {:.4} V", point.cell, point.pin, point.bias_share * corner.vdd),
             model: *value,
             direct: measured.get(Curve::parse(&point.curve)?),
         });
@@ -301,6 +341,7 @@ pub fn verify(
     writeln!(report, "pincap verify at {}", corner.name)?;
     writeln!(report, "cells: {}", names.join(", "))?;
     writeln!(report, "unseen points: {} of these cells; {outside} points of the points files name other cells and were not run", unseen.len())?;
+    writeln!(report, "checked on {} tables and curves: a point without a side state is checked on every table state of its pin", ramp_items.len() + held_point_items.len() + bias_items.len())?;
     writeln!(report, "bound: {}, the larger; shipped median at most {:.0} percent", capacitance_bound(), SHIPPED_MEDIAN * 100.0)?;
     writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held at the reference point, both from the models")?;
     writeln!(report)?;

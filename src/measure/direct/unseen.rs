@@ -15,25 +15,28 @@ pub struct UnseenPoints {
     pub cv: Vec<UnseenBias>,
 }
 
-/// A slew and load between axis points, for C_ramp or for C_total and C_held.
+/// A slew and load between axis points, for C_ramp or for C_total and C_held. A point without
+/// a side state is checked on every table state of its pin and edge, because which states
+/// get tables of their own can change with the edge or the reference point.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct UnseenRamp {
     pub cell: String,
     pub pin: String,
     pub edge: String,
-    pub state: String,
+    pub state: Option<String>,
     pub slew_ns: f64,
     pub load_pf: f64,
 }
 
-/// A bias between C-V grid points, as a share of the supply so it serves every corner.
+/// A bias between C-V grid points, as a share of the supply so it serves every corner; without
+/// a side state it is checked on every curve of its pin.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct UnseenBias {
     pub cell: String,
     pub pin: String,
-    pub state: String,
+    pub state: Option<String>,
     pub curve: String,
     pub bias_share: f64,
 }
@@ -55,14 +58,18 @@ impl UnseenPoints {
         }
         for point in points.c_ramp.iter().chain(&points.held) {
             Edge::parse(&point.edge)?;
-            parse_state(&point.state)?;
+            if let Some(state) = &point.state {
+                parse_state(state)?;
+            }
             if !(point.slew_ns > 0.0 && point.load_pf > 0.0) {
                 bail!("unseen point {point:?} needs a positive slew and load");
             }
         }
         for point in &points.cv {
             Curve::parse(&point.curve)?;
-            parse_state(&point.state)?;
+            if let Some(state) = &point.state {
+                parse_state(state)?;
+            }
             if !(point.bias_share > 0.0 && point.bias_share < 1.0) {
                 bail!("unseen point {point:?} needs a bias between 0 and 1 of the supply");
             }
@@ -161,6 +168,12 @@ mod tests {
         fs::write(&path, POINTS).unwrap();
         let points = UnseenPoints::read(&path).unwrap();
         assert_eq!((points.c_ramp.len(), points.held.len(), points.cv.len()), (1, 1, 1));
+        assert_eq!(points.c_ramp[0].state.as_deref(), Some("B=1"));
+
+        // a point without a side state is checked on every table state of its pin
+        fs::write(&path, POINTS.replace("state = \"B=1\"\n", "")).unwrap();
+        let points = UnseenPoints::read(&path).unwrap();
+        assert!(points.c_ramp[0].state.is_none() && points.held[0].state.is_none() && points.cv[0].state.is_none());
     }
 
     #[test]
@@ -173,6 +186,8 @@ mod tests {
             POINTS.replace("curve = \"free\"", "curve = \"held\""),
             POINTS.replace("edge = \"fall\"", "edge = \"down\""),
             POINTS.replace("state = \"B=1\"\ncurve", "state = \"B\"\ncurve"),
+            POINTS.replace("state = \"B=1\"\nslew_ns", "state = \"B=2\"\nslew_ns"),
+            POINTS.replace("state = \"B=1\"\nslew_ns", "state = 1\nslew_ns"),
             POINTS.replace("bias_share = 0.3613", "bias_share = \"high\""),
             POINTS.replace("bias_share = 0.3613", "bias_share = 1.3613"),
         ] {

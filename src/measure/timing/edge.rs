@@ -36,6 +36,13 @@ const GRID_STEP: f64 = 0.001;
 /// Time step of the chain run: a twentieth of a picosecond would change no written digit.
 const CHAIN_STEP: f64 = 0.1e-12;
 
+/// How far, as share of the peak slope, the slope of an edge may rise again after its peak
+/// before it has covered `SHOULDER_TOP` of the swing. An unloaded receiver that switches part
+/// way up the edge returns its Miller charge to the net and leaves a shoulder that bends the
+/// transition tables; the tail near the final rail is left out.
+pub const SHOULDER_LIMIT: f64 = 0.05;
+pub const SHOULDER_TOP: f64 = 0.95;
+
 /// One input edge: points of (time, share of swing), time in units of the edge's own 20 to 80
 /// percent time, starting at (0, 0) and ending on share 1.
 #[derive(Debug, Clone, PartialEq)]
@@ -90,7 +97,36 @@ impl Shape {
         if file.distance_from_rising_mean > file.tolerance {
             bail!("the input edge lies {} from the rising part of the chain's mean edge, past its tolerance {}", file.distance_from_rising_mean, file.tolerance);
         }
-        Shape::new(file.points.iter().map(|&[time, share]| (time, share)).collect())
+        let shape = Shape::new(file.points.iter().map(|&[time, share]| (time, share)).collect())?;
+        shape.check_shoulder()?;
+        Ok(shape)
+    }
+
+    /// Refuses an edge with a shoulder: after the steepest segment, no segment that starts
+    /// below `SHOULDER_TOP` of the swing may be steeper than the least slope before it by more
+    /// than `SHOULDER_LIMIT` of the peak.
+    pub fn check_shoulder(&self) -> Result<()> {
+        let slopes: Vec<(f64, f64)> = self.points.windows(2).map(|pair| ((pair[1].1 - pair[0].1) / (pair[1].0 - pair[0].0), pair[0].1)).collect();
+        let peak = slopes.iter().map(|(slope, _)| *slope).fold(f64::NEG_INFINITY, f64::max);
+        if !(peak > 0.0 && peak.is_finite()) {
+            bail!("the input edge has no rising segment");
+        }
+        let steepest = slopes.iter().position(|(slope, _)| *slope == peak).unwrap_or(0);
+        let mut least = peak;
+        for &(slope, share) in &slopes[steepest + 1..] {
+            if share >= SHOULDER_TOP {
+                break;
+            }
+            least = least.min(slope);
+            if slope - least > SHOULDER_LIMIT * peak {
+                bail!(
+                    "the input edge has a shoulder: after its peak its slope rises again at {share:.3} of swing, from {:.3} to {:.3} of the peak (more than {SHOULDER_LIMIT} above the least before it)",
+                    least / peak,
+                    slope / peak
+                );
+            }
+        }
+        Ok(())
     }
 
     pub fn new(points: Vec<(f64, f64)>) -> Result<Shape> {
@@ -391,6 +427,7 @@ pub fn derive(rise: &NormalisedEdge, fall: &NormalisedEdge) -> Result<Derived> {
     let rounded = |value: f64| (value * 1e6).round() / 1e6;
     let points: Vec<(f64, f64)> = kept.iter().map(|&index| (rounded(grid[index] - origin), rounded(target(index)))).collect();
     let shape = Shape::new(points)?;
+    shape.check_shoulder().context("the reference chain's edge")?;
 
     // each edge in the shape's time: the mean's 50 percent crossing and 20 to 80 time, less the origin
     let to_shape = |time: &f64| (time - middle) / span - origin;
@@ -587,6 +624,23 @@ mod tests {
             assert!(Shape::new(points.clone()).is_err(), "{points:?}");
         }
         assert!(Shape::new(vec![(0.0, 0.0), (1.0, 0.5), (2.0, 1.0)]).is_ok());
+    }
+
+    #[test]
+    fn a_slope_that_rises_again_just_past_the_limit_is_a_shoulder_and_just_inside_is_not() {
+        // the peak is 0.5 a unit, the least slope after it 0.2, and the third segment rises
+        // by 0.026 (0.052 of the peak) or 0.024 (0.048)
+        let with = |rise: f64| Shape::new(vec![(0.0, 0.0), (1.0, 0.5), (2.0, 0.7), (3.0, 0.9 + rise), (10.0, 1.0)]).unwrap();
+        let error = with(0.026).check_shoulder().unwrap_err().to_string();
+        assert!(error.contains("shoulder") && error.contains("at 0.700 of swing"), "{error}");
+        with(0.024).check_shoulder().unwrap();
+        // the same rise in the tail above 0.95 of swing is not checked
+        let tail = |from: f64| Shape::new(vec![(0.0, 0.0), (1.0, 0.5), (2.0, 0.7), (2.0 + (from - 0.7) / 0.2, from), (5.0, from + 0.01), (5.1, from + 0.03), (10.0, 1.0)]).unwrap();
+        tail(0.951).check_shoulder().unwrap();
+        assert!(tail(0.939).check_shoulder().is_err());
+        // a rise before the peak is the edge getting under way, and a ramp has no shoulder
+        Shape::new(vec![(0.0, 0.0), (1.0, 0.1), (2.0, 0.6), (4.0, 1.0)]).unwrap().check_shoulder().unwrap();
+        Shape::new(vec![(0.0, 0.0), (1.0, 0.5), (2.0, 1.0)]).unwrap().check_shoulder().unwrap();
     }
 
     #[test]

@@ -7,7 +7,7 @@ use crate::bounds::{Bound, TIMING};
 use crate::deck::{spice, vars, NLDM};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
-use crate::measure::grid::{key, refine, Checks, Grid, Sampled};
+use crate::measure::grid::{key, refine, Checks, Grid, Sampled, DELAY_LIMITS};
 use crate::measure::table::Table2;
 use super::edge::{input_edge, Shape};
 use crate::measure::{check_steps, first_point, state_code, Bench, CellSpec, Edge, Thresholds, T_START};
@@ -450,7 +450,7 @@ pub fn characterise(
     }
 
     let labels: Vec<String> = arcs.iter().map(|arc| arc.label(cells)).collect();
-    refine(&mut work, &labels, Checks::Centres, &mut |work, requests, stage| {
+    refine(&mut work, &labels, Checks::Centres, DELAY_LIMITS, &mut |work, requests, stage| {
         run_points(pool, corner, thresholds, cells, &arcs, &expected, work, requests, stage)
     })?;
     Ok(Characterised { arcs, tables: work, groups })
@@ -593,7 +593,7 @@ pub fn expected_transition(tables: &ArcTables, slew: f64, load: f64) -> Option<f
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::grid::{mid_edges, refine_round, split_axis, Axis, CellMiss, AXIS_STEPS, LOAD_OFFSET, MAX_AXIS_POINTS, SLEW_OFFSET};
+    use crate::measure::grid::{mid_edges, refine_round, split_axis, Axis, CellMiss, AXIS_STEPS, LOAD_OFFSET, SLEW_OFFSET};
     use crate::measure::table::offset_middle;
 
     fn axes() -> (Vec<f64>, Vec<f64>) {
@@ -616,7 +616,7 @@ mod tests {
     fn run(function: impl Fn(f64, f64) -> Sample) -> ArcTables {
         let (slews, loads) = axes();
         let mut work = vec![ArcTables::new(slews, loads)];
-        refine(&mut work, &["test".to_string()], Checks::Centres, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], Checks::Centres, DELAY_LIMITS, &mut simulator(function)).unwrap();
         work.remove(0)
     }
 
@@ -631,29 +631,29 @@ mod tests {
     #[test]
     fn a_bend_in_slew_is_split_on_the_slew_axis_only() {
         let tables = run(|slew, load| Sample { delay: 1e-9 * (slew * 1e9).sqrt() * 0.1 + 2e3 * load, transition: 10e-12 + 5e3 * load });
-        assert!(tables.slews.len() > 7 && tables.slews.len() <= MAX_AXIS_POINTS);
+        assert!(tables.slews.len() > 7 && tables.slews.len() <= DELAY_LIMITS.slews);
         assert_eq!(tables.loads.len(), 7);
         assert!(tables.miss.is_none(), "{:?}", tables.miss);
         assert!(tables.worst_centre <= 1.0);
     }
 
     #[test]
-    fn a_kink_stops_both_axes_at_ten_and_is_listed() {
+    fn a_kink_stops_the_slew_axis_at_twelve_and_the_load_axis_at_ten_and_is_listed() {
         // a corner between grid points that no bilinear patch follows
         let tables = run(|slew, load| {
             let kink = (slew - 0.3333e-9).abs() * 0.5 + (load - 0.04444e-12).abs() * 3e3;
             Sample { delay: 20e-12 + kink, transition: 10e-12 + kink }
         });
-        assert_eq!(tables.slews.len(), MAX_AXIS_POINTS);
-        assert_eq!(tables.loads.len(), MAX_AXIS_POINTS);
+        assert_eq!(tables.slews.len(), 12);
+        assert_eq!(tables.loads.len(), 10);
         let miss = tables.miss.expect("the kinked table must be listed as a miss");
         assert!(miss.starts_with("test: the cell centre at"), "{miss}");
     }
 
     #[test]
     fn the_worst_cell_gets_the_last_free_point_in_either_order() {
-        // nine slews leave room for one split; the cell with the larger miss must get it
-        let slews: Vec<f64> = (0..9).map(|index| 1e-10 * (index + 1) as f64).collect();
+        // eleven slews leave room for one split; the cell with the larger miss must get it
+        let slews: Vec<f64> = (0..11).map(|index| 1e-10 * (index + 1) as f64).collect();
         let loads = vec![1e-15, 2e-15, 4e-15];
         let function = |slew: f64, load: f64| -> Sample {
             // curvature in slew only, strong in the fifth interval and weaker in the second
@@ -677,8 +677,8 @@ mod tests {
                 .iter()
                 .map(|&cell| CellMiss { cell, at: (0.0, 0.0), ratio: if cell.0 == 4 { 3.0 } else { 1.5 }, quantity: 0, percent: 0.0 })
                 .collect();
-            assert!(refine_round(&mut tables, &failing).unwrap());
-            assert_eq!(tables.slews.len(), MAX_AXIS_POINTS);
+            assert!(refine_round(&mut tables, &failing, DELAY_LIMITS).unwrap());
+            assert_eq!(tables.slews.len(), DELAY_LIMITS.slews);
             let added = offset_middle(slews[4], slews[5], SLEW_OFFSET);
             assert!(tables.slews.contains(&added), "order {order:?}: {:?}", tables.slews);
         }

@@ -4,9 +4,8 @@ zante-pincap characterises IHP SG13G2 standard cells with ngspice and writes its
 for them. For each input pin it measures the capacitance a driver sees, by integrating the
 charge drawn over the input ramp for rising and falling edges, and it builds NLDM delay and
 transition tables for every arc, driving the input with a gate-shaped edge taken from the
-reference chain (`decks/input_edge.toml`). With that edge most transition tables miss the
-cell-centre check at ten points per axis, and their arcs are left out of the written library
-and listed in `signoff/pending` with their error (doc/manual.rst, Input edge). Every number in the written library comes from the project's
+reference chain (`decks/input_edge.toml`), in which every receiver drives four gates of its own
+so that the edge has no shoulder (doc/manual.rst, Input edge). Every number in the written library comes from the project's
 own ngspice runs on the kit's transistor netlists. Beside the driver-facing C_ramp, each pin
 gets its settled capacitance with the output switching (C_total) and with every net its
 transistors drain into clamped (C_held), their difference (the Miller part), and small-signal
@@ -30,7 +29,7 @@ commands do everything:
 | `cargo run --release --locked -- characterise` | the main job: builds `pincap` and characterises the whole library |
 | `cargo test --release --locked` | the tests |
 
-The first build fetches the crates named in `Cargo.lock` from the crates.io registry, so it needs
+The first build fetches the crates named in `Cargo.lock` from the Rust package registry, so it needs
 the network once. A relative `PDK_ROOT` is refused at start, because ngspice runs in worker folders of its own.
 The kit is taken from `$PDK_ROOT/ihp-sg13g2`. The tool sets `PDK=ihp-sg13g2` for every ngspice
 process, whatever the caller's environment holds.
