@@ -720,6 +720,18 @@ the S1 C-V curves changed with the new screening values, so two points of
 ``tests/cases/unseen_points_mux4.toml`` moved to the new table states, and ``pincap verify`` of
 that run passed (worst C_ramp -0.27 percent).
 
+With the loaded chain's edge the CI sample's characterise stage of ``bash .ci/run`` on a clean
+clone of commit 50f51c8, pinned to 2 cores, took 467 s (906.7 s of ngspice time, 453.5 s of it in
+delay decks), against 1,117.5 s (2,193.9 and 1,145.9 s) at ef0e815 with the unloaded chain's edge.
+The other decks, which the chain changes only at their reference point, took 453.2 s
+against 1,048.0 s, so part of the difference is the machine's load during the earlier run. The delay tables took 196 decks and 8,967 points (3,758 written, all 46
+tables), against 247 decks and 11,514 points for 12 written tables, because the tables pass
+with fewer points, most at 8 or 9 per axis, where the shoulder drove 34 of them to 10 by 10. sg13g2_mux4_1 alone took 1,021 s on 2 workers beside the CI
+sample's run on 6 (``pincap characterise --cells sg13g2_mux4_1``, 2026-12-22): 531 decks and
+1,991 s of ngspice time, of which delay screening and tables 1,101 s, C_ramp tables 414 s,
+C_total and C_held tables 310 s and C-V curves 84 s. Its 22 delay tables pass at 7x7 to 9x8
+points (worst 0.93 of half the bound).
+
 The whole library does not fit in CI's hour beside the tests, the direct runs and the sign-off
 with its planted faults, so CI characterises a fixed sample, every built cell but
 sg13g2_mux4_1 (``pincap characterise --sample``), and the full library is characterised with
@@ -831,11 +843,16 @@ median error of the written capacitances         25 percent                     
 against the shipped ones
 OpenSTA loads each net with the written rise     exact; a pin whose arcs of one edge   yes
 and fall values (``tests/sta_readback.rs``)      are left out gives no load and is a
-                                                 listed miss (10 of 13 pins of the CI
-                                                 sample with the chain's edge)
+                                                 listed miss (none in the CI sample)
 input edge of the delay decks against the        0.1 percent of the slew (crossings),  yes
-shape, a plain PWL deck and the ramp             0.1 percent (PWL deck), 1.5 times
-cost (``tests/input_edge.rs``)                   (transient iterations)
+shape and the ramp cost                          1.5 times (transient iterations)
+(``tests/input_edge.rs``)
+a delay point against a plain PWL deck           0.1 percent                           no, a
+(``tests/input_edge.rs``)                                                              listed miss
+                                                                                       (+0.102
+                                                                                       percent)
+shoulder of the input edge (``pincap edge``)     slope rises by at most 0.05 of its    yes
+                                                 peak below 0.95 of swing
 Yosys maps ``tests/cases/yosys/small_alu.v``     no error, every mapped cell from the  yes
 with ``abc -liberty`` on the committed library   library
 (``tests/yosys_mapping.rs``)
@@ -848,11 +865,16 @@ which are not run, and a cell of the library with no point in any file fails the
 direct deck, since its tables would otherwise go unchecked between their points.
 
 The unseen points lie between the table's axis points, with one in the last interval of each
-axis, for both edges. The ``[[held]]`` points lie between the slews and loads of the C_total
+axis, for both edges. A point gives cell, pin, edge, slew and load, and may name a side state. A
+point without one, as every committed point is, is checked on every table state of its pin and
+edge, and a C-V point on every curve of its pin, because screening picks the table states and a
+change of the input edge or the reference point moves them (two of six points of sg13g2_mux4_1
+named states that had moved at commit 7ea1a76). The ``[[held]]`` points lie between the slews and loads of the C_total
 tables, with one in the last interval of each axis. Every slew and load of both kinds lies off
 each point that refinement of the starting axes can reach: the seven starting points and the
-middles in log(x + offset) of each interval, split again as deep as ten points allow (three
-levels). A value within a tenth of a finest such interval of one of those points counts as on
+middles in log(x + offset) of each interval, split again as deep as the ten points of a
+capacitance table allow (three levels). The delay tables' twelve slew points reach further, but
+no unseen point is compared with a delay table. A value within a tenth of a finest such interval of one of those points counts as on
 it, and ``pincap verify`` refuses it with the value named. For a pin with a side state that
 leaves the output still, the loads must also lie off every point that refinement can reach from
 the two ends of the load axis, where such a state's tables start (eight levels of middles).
@@ -989,6 +1011,58 @@ uncaught; with the loaded chain's edge the arc is written and the sign-off catch
 
 Figures
 -------
+
+With the loaded chain's input edge, ``bash .ci/run`` on a clean clone of commit 50f51c8 on 2
+cores (``pincap characterise --sample`` and ``pincap verify`` at typ_1p20V_25C on 2 workers)
+gave the figures below. The capacitances, C-V curves and direct runs are those of the
+characterisation that made the committed Liberty sample, which writes the same numbers.
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+reference point                                         0.0664 ns rising, 0.0567 ns
+                                                        falling, 15.0 fF
+characterisation of the sample                          467 s, 525 decks
+.ci/run in all                                          1,056 s (build 49 s, tests
+                                                        295 s, verify 61 s, sign-off
+                                                        181 s)
+delay tables after refinement                           46 tables, all written, 8 to 10
+                                                        slew and 7 to 10 load points
+worst cell-centre miss of a written table               1.00 of half the bound
+                                                        (sg13g2_a22oi_1 A1 to Y falling)
+C_ramp tables after refinement                          68 tables, 7 to 10 slew and 2
+                                                        to 10 load points
+worst check of a C_ramp table                           0.99 of half the bound
+                                                        (sg13g2_a22oi_1 B2 falling)
+sg13g2_a22oi_1 B1 rise and fall capacitance             2.804 fF and 2.541 fF
+C-V grids after refinement                              34 curves, 13 to 41 points,
+                                                        3 free curves listed
+worst direct-run error, written capacitance             0.23 percent
+worst direct-run error, C_ramp of a side state          0.24 percent (108 states)
+worst direct-run error, C_total and C_held of a state   0.15 and 0.15 percent
+worst direct-run error, Miller part                     0.12 of the bound
+worst direct-run error, C_ramp at unseen points         1.61 percent (32 checks on
+                                                        every table state of 13
+                                                        points)
+worst direct-run error, C-V at unseen biases            1.76 percent (free curve)
+worst clamped C-V mean against C_held                   0.13 percent
+median error against the shipped capacitances           10.0 percent (26 values)
+sign-off                                                SIGNOFF OPEN, arcs 245 of 245
+                                                        (worst 2.0 percent), kit
+                                                        median 3.69 percent, faults
+                                                        5 of 5
+the whole library (``pincap characterise``, the CI      ``pincap verify`` PASS (44
+sample's cache and the sg13g2_mux4_1 run of             points on 115 tables and
+2026-12-22)                                             curves, worst C_ramp at an
+                                                        unseen point 1.07 percent),
+                                                        shipped median 7.6 percent,
+                                                        sign-off arcs 355 of 355, kit
+                                                        median 2.83 percent
+======================================================  ============================
+
+The median error against the shipped capacitances rose from 8.7 to 10.0 percent because every
+written capacitance fell with the faster reference slews (see Capacitance). The figures below are
+those of earlier releases.
 
 The figures below come from ``bash .ci/run`` on a clean clone of commit 8fce678 on 2 cores
 (``pincap characterise --sample`` and ``pincap verify`` at typ_1p20V_25C on 2 workers): six

@@ -40,7 +40,7 @@ process, whatever the caller's environment holds.
 | `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`; at 08bccda the six cells CI builds with `--sample` took 1,022 s on 2 cores and sg13g2_mux4_1 alone 2,033 s) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
 | `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
-| `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself) and writes the input edge of the delay decks, `decks/input_edge.toml`, which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them) |
+| `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself, every receiver loaded by four more) and writes the input edge of the delay decks, `decks/input_edge.toml` (an edge with a shoulder is refused), which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them) |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
@@ -65,21 +65,24 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone of commit 8fce678 on 2 cores at
-typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1),
-and from full library runs of commits c6fddc7 and 8fce678 where a row says so.
+The figures below come from `bash .ci/run` on a clean clone of commit 50f51c8 on 2 cores at
+typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1), and
+from a run of the whole library with the same code where a row says so. Earlier releases'
+figures are in doc/manual.rst (Figures).
 
 | figure | value |
 |---|---|
-| reference point (sg13g2_inv_1 driving four copies) | 0.0897 ns rising, 0.0758 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample with the chain's input edge 1,117.5 s at ef0e815 against 1,217.5 s with the ramp at d037560 (characterise stage of `.ci/run` on clean clones); earlier, CI sample 1,617 s; sg13g2_mux4_1 alone 1,821 s and whole library 2,820 s at c6fddc7, before the C_ramp tables were refined; at 08bccda, with points set by `alter`, CI sample 1,022 s and sg13g2_mux4_1 2,033 s beside other runs (doc/manual.rst, Characterisation time) |
-| .ci/run in all | 2,093 s at ef0e815 (2,455 s at 8fce678) |
-| worst direct-run error of a written rise or fall capacitance | 0.20 percent |
-| worst direct-run error of C_ramp at the unseen points | 0.86 percent (CI sample, and whole library at 8fce678) |
-| worst direct-run error of C_total, C_held and the Miller part | 0.09 percent, 0.15 percent, 0.05 of the bound |
+| reference point (sg13g2_inv_1 driving four copies, every receiver loaded) | 0.0664 ns rising, 0.0567 ns falling, 15.0 fF |
+| characterisation time on 2 workers | CI sample 467 s (1,117.5 s at ef0e815 with the unloaded chain's edge); sg13g2_mux4_1 alone 1,021 s beside other runs (doc/manual.rst, Characterisation time) |
+| .ci/run in all | 1,056 s (build 49 s, tests 295 s, characterise 467 s, verify 61 s, sign-off 181 s); 2,093 s at ef0e815 |
+| delay and transition tables written | 46 of 46 in the CI sample, 22 of 22 for sg13g2_mux4_1 |
+| worst direct-run error of a written rise or fall capacitance | 0.23 percent |
+| worst direct-run error of C_ramp at the unseen points | 1.61 percent (CI sample), 1.07 percent on sg13g2_mux4_1 (whole library) |
+| worst direct-run error of C_total, C_held and the Miller part | 0.15 percent, 0.15 percent, 0.12 of the bound |
 | worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
-| median error of the written capacitances against the shipped ones | 8.7 percent (CI sample), 7.2 percent (whole library) |
-| sign-off arcs | with the chain's input edge (this release, CI sample): 65 of 65, the arcs of 34 of the 46 tables being left out, and a kit median of 3.06 percent; with the ramp, 245 of 245 (CI sample at d037560, kit median 4.18 percent) and 355 of 355 (whole library at c6fddc7, run with `--only`) |
+| median error of the written capacitances against the shipped ones | 10.0 percent (CI sample), 7.6 percent (whole library) |
+| sign-off arcs | 245 of 245 (CI sample, worst 2.0 percent, kit median 3.69 percent); 355 of 355 on the whole library run with `--only` (kit median 2.83 percent) |
+| sign-off faults | 5 of 5 |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
 `pincap verify` reads both point files, `tests/cases/unseen_points.toml` and
