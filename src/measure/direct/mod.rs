@@ -79,6 +79,24 @@ pub struct Models {
     pub states_csv: String,
 }
 
+/// The side states an unseen point is checked on: its own, or each state that the models in
+/// `file` hold for its pin, once each and in their order.
+fn point_states(named: &Option<String>, found: impl IntoIterator<Item = String>, file: &str) -> Result<Vec<String>> {
+    if let Some(state) = named {
+        return Ok(vec![state_label(&parse_state(state)?)]);
+    }
+    let mut states: Vec<String> = Vec::new();
+    for state in found {
+        if !states.contains(&state) {
+            states.push(state);
+        }
+    }
+    if states.is_empty() {
+        bail!("{file} has no table or curve for the point's pin");
+    }
+    Ok(states)
+}
+
 /// Compares the written library and the model tables with direct runs, the clamped C-V
 /// integrals with C_held, and the written capacitances with the shipped ones.
 #[allow(clippy::too_many_arguments)]
@@ -124,14 +142,6 @@ pub fn verify(
     }
     let mut points = Vec::new();
 
-    // a point's own state, or every state with a table of the pin
-    let labels_of = |named: &Option<String>, found: &dyn Fn() -> Result<Vec<String>>| -> Result<Vec<String>> {
-        match named {
-            Some(state) => Ok(vec![state_label(&parse_state(state)?)]),
-            None => found(),
-        }
-    };
-
     // C_ramp tables at unseen points
     let table_start = points.len();
     let mut table_values = Vec::new();
@@ -141,7 +151,8 @@ pub fn verify(
         let edge = Edge::parse(&point.edge)?;
         let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
         start.check_unseen(&point.cell, slew, load, has_still_state(&cells[index], &point.pin)?).with_context(|| format!("unseen point {point:?}"))?;
-        let labels = labels_of(&point.state, &|| states_in_csv(&models.capacitance_csv, &point.cell, &point.pin, edge)).with_context(|| format!("unseen point {point:?}"))?;
+        let found = states_in_csv(&models.capacitance_csv, &point.cell, &point.pin, edge).with_context(|| format!("unseen point {point:?}"))?;
+        let labels = point_states(&point.state, found, "capacitance.csv").with_context(|| format!("unseen point {point:?}"))?;
         for label in labels {
             let table = table_from_csv(&models.capacitance_csv, &point.cell, &point.pin, edge, &label)?;
             for (axis, value, what) in [(&table.index_1, slew, "slew"), (&table.index_2, load, "load")] {
@@ -162,19 +173,8 @@ pub fn verify(
         let edge = Edge::parse(&point.edge)?;
         let (slew, load) = (point.slew_ns * 1e-9, point.load_pf * 1e-12);
         start.check_unseen(&point.cell, slew, load, has_still_state(&cells[index], &point.pin)?).with_context(|| format!("unseen point {point:?}"))?;
-        let found = || -> Result<Vec<String>> {
-            let mut labels: Vec<String> = Vec::new();
-            for row in held_rows.iter().filter(|row| row.cell == point.cell && row.pin == point.pin && row.edge == edge) {
-                if !labels.contains(&row.state) {
-                    labels.push(row.state.clone());
-                }
-            }
-            if labels.is_empty() {
-                bail!("held.csv has no table for {} {} {}", point.cell, point.pin, edge.name());
-            }
-            Ok(labels)
-        };
-        let labels = labels_of(&point.state, &found).with_context(|| format!("unseen point {point:?}"))?;
+        let found = held_rows.iter().filter(|row| row.cell == point.cell && row.pin == point.pin && row.edge == edge).map(|row| row.state.clone());
+        let labels = point_states(&point.state, found, "held.csv").with_context(|| format!("unseen point {point:?}"))?;
         for label in labels {
             let (totals, helds) = held::tables_of(&held_rows, &point.cell, &point.pin, edge, &label)?;
             for (axis, value, what) in [(&totals.index_1, slew, "slew"), (&totals.index_2, load, "load")] {
@@ -194,14 +194,8 @@ pub fn verify(
     for point in &unseen.cv {
         let index = cell_index(&point.cell)?;
         let curve = Curve::parse(&point.curve)?;
-        let found = || -> Result<Vec<String>> {
-            let labels: Vec<String> = curves.iter().filter(|(cell, pin, _)| *cell == point.cell && *pin == point.pin).map(|(_, _, label)| label.clone()).collect();
-            if labels.is_empty() {
-                bail!("cv.csv has no curve for {} {}", point.cell, point.pin);
-            }
-            Ok(labels)
-        };
-        let labels = labels_of(&point.state, &found).with_context(|| format!("unseen point {point:?}"))?;
+        let found = curves.iter().filter(|(cell, pin, _)| *cell == point.cell && *pin == point.pin).map(|(_, _, label)| label.clone());
+        let labels = point_states(&point.state, found, "cv.csv").with_context(|| format!("unseen point {point:?}"))?;
         let bias = point.bias_share * corner.vdd;
         for label in labels {
             let (biases, values) = cv::curve_from_csv(&models.cv_csv, &point.cell, &point.pin, &label, curve)?;
@@ -453,6 +447,15 @@ pub fn capacitance_matches(rise: f64, fall: f64, capacitance: f64) -> std::resul
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_point_takes_its_own_state_or_every_table_state_once_in_order() {
+        let found = || ["B=1", "B=0", "B=1"].map(String::from);
+        assert_eq!(point_states(&None, found(), "t").unwrap(), vec!["B=1", "B=0"]);
+        assert_eq!(point_states(&Some("B=0".to_string()), found(), "t").unwrap(), vec!["B=0"]);
+        assert!(point_states(&Some("B=2".to_string()), found(), "t").is_err());
+        assert!(point_states(&None, Vec::new(), "held.csv").unwrap_err().to_string().contains("held.csv"));
+    }
 
     #[test]
     fn the_capacitance_attribute_is_the_mean_to_the_written_digits() {
