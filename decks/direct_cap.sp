@@ -2,6 +2,11 @@ direct_cap {{cell}} {{pin}} {{edge}} with {{state}}
 * one point, no table: charge over the ramp with a fixed fine step, then charge to the window
 * end, free and clamped, with a step of its own; the window takes the output transition this
 * run measures, so no table under test sets it
+* the gate current before the edge is a mean over the last steps, because after the opposite
+* edge the trapezoidal rule leaves a current that alternates from step to step
+* in the two-edge form the input first makes the opposite edge and holds, and only the charge
+* over the ramp is read: the operating point is that of the opposite level, so
+* the clamps would hold the wrong levels, and the window analysis is not run
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
 .option reltol=1e-4 num_threads=1
@@ -12,11 +17,11 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sides}}
 
-vin {{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+vin {{pin}} 0 pwl({{history}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
 xfree {{free_ports}}
 cload {{output}} 0 {{load}}
 
-vin_held held_{{pin}} 0 pwl(0 {{v_start}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
+vin_held held_{{pin}} 0 pwl({{history}} {{t_start}} {{v_start}} {{t_end}} {{v_end}})
 xheld {{held_ports}}
 cload_held held_{{output}} 0 {{load}}
 {{held_clamps}}
@@ -25,8 +30,9 @@ cload_held held_{{output}} 0 {{load}}
 op
 {{held_levels}}
 tran {{step}} {{ramp_stop}} 0 {{step}}
-meas tran base find i(vin) at={{t_base}}
+meas tran base avg i(vin) from={{t_base}} to={{t_start}}
 meas tran charge integ i(vin) from={{t_start}} to={{t_end}}
+if {{windowed}}
 tran {{window_step}} {{stop}} 0 {{window_step}}
 {{window}}
 print window_end
@@ -34,5 +40,6 @@ meas tran base_total find i(vin) at={{t_base}}
 meas tran charge_total integ i(vin) from={{t_start}} to=$&window_end
 meas tran base_held find i(vin_held) at={{t_base}}
 meas tran charge_held integ i(vin_held) from={{t_start}} to=$&window_end
+end
 .endc
 .end

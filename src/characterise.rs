@@ -195,8 +195,9 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     write_file(&outputs.held_csv(), held::to_csv(&held, &cells))?;
     files.push(outputs.held_csv());
 
-    // every side state at the reference point, from the table decks where a state has tables
-    pool.stage("side states without tables");
+    // every side state at the reference point, from the table decks where a state has tables,
+    // and every state after the opposite edge
+    pool.stage("side states without tables, and every state after the opposite edge");
     let states = states::characterise(&pool, &corner, &thresholds, &cells, &reference, &output_transition, &ramps, &held)?;
     write_file(&outputs.states_csv(), states::to_csv(&states, &cells))?;
     files.push(outputs.states_csv());
@@ -728,7 +729,7 @@ mod tests {
             for edge in [Edge::Rise, Edge::Fall] {
                 for state in crate::measure::side_states(&cells[0], pin) {
                     let spec = PinSpec { cell: 0, pin: pin.clone(), edge, state };
-                    values.push(StateValues { spec: spec.clone(), follows: true, ramp: 3e-15, total: 4e-15, held: 3.5e-15 });
+                    values.push(StateValues { spec: spec.clone(), follows: true, ramp: 3e-15, after: 3e-15, total: 4e-15, held: 3.5e-15 });
                     ramps.push(RampResult { spec, table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(), reference: 3e-15, worst_centre: 0.0, worst_at: (0.0, 0.0), miss: None });
                 }
             }

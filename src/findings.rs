@@ -10,6 +10,7 @@ use crate::comparison::{median, Comparison};
 use crate::layout::Outputs;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
+use crate::measure::capacitance::after::HOLD;
 use crate::measure::capacitance::cv::{self, Curve};
 use crate::measure::capacitance::states::{self, StateRow};
 use crate::measure::{parse_state, state_code, Edge};
@@ -30,6 +31,8 @@ pub const MODEL_EDGES: [f64; 9] = [-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5
 pub struct PinValues {
     pub shipped: [f64; 2],
     pub measured: [f64; 2],
+    /// C_ramp at the reference point after the opposite edge, mean over the side states.
+    pub after: [f64; 2],
     pub held: f64,
     pub total: f64,
     /// Least and greatest C_ramp over the side states and the tables, per edge.
@@ -43,6 +46,7 @@ pub enum Cause {
     Miller,
     Asymmetry,
     Bias,
+    History,
 }
 
 impl Cause {
@@ -51,6 +55,7 @@ impl Cause {
             Cause::Miller => "Miller part",
             Cause::Asymmetry => "rise/fall asymmetry",
             Cause::Bias => "bias dependence",
+            Cause::History => "history",
         }
     }
 
@@ -59,6 +64,7 @@ impl Cause {
             Cause::Miller => "use the measured rise and fall; the shipped value is a settled charge",
             Cause::Asymmetry => "use the measured rise and fall, one value per edge",
             Cause::Bias => "use the measured value; the shipped one fits one bias, not an edge",
+            Cause::History => "use the after-edge value on a toggling net, the measured one on a net at rest",
         }
     }
 }
@@ -108,10 +114,20 @@ pub fn bias(values: &PinValues) -> bool {
     })
 }
 
-/// Every cause that applies, in the fixed order Miller part, asymmetry, bias dependence.
+/// On either edge C_ramp after the opposite edge differs from C_ramp from DC by more than the
+/// bound of the value from DC, and the shipped value lies nearer the after-edge value.
+pub fn history(values: &PinValues) -> bool {
+    (0..2).any(|edge| {
+        let (from_dc, after, shipped) = (values.measured[edge], values.after[edge], values.shipped[edge]);
+        (after - from_dc).abs() > CAPACITANCE.of(from_dc) && (shipped - after).abs() < (shipped - from_dc).abs()
+    })
+}
+
+/// Every cause that applies, in the fixed order Miller part, asymmetry, bias dependence,
+/// history.
 pub fn causes(values: &PinValues) -> Vec<Cause> {
     let mut found = Vec::new();
-    for (cause, applies) in [(Cause::Miller, miller(values)), (Cause::Asymmetry, asymmetry(values)), (Cause::Bias, bias(values))] {
+    for (cause, applies) in [(Cause::Miller, miller(values)), (Cause::Asymmetry, asymmetry(values)), (Cause::Bias, bias(values)), (Cause::History, history(values))] {
         if applies {
             found.push(cause);
         }
@@ -134,6 +150,16 @@ pub fn action(values: &PinValues, found: &[Cause]) -> &'static str {
         None if within(&|edge| SHIPPED_MEDIAN * values.measured[edge]) => "prefer the measured value",
         None => "replace with the measured value",
     }
+}
+
+/// The row of a cell whose C_ramp after the opposite edge differs most from C_ramp from DC,
+/// relative to the value from DC; the first of equal ones.
+pub fn largest_history<'a>(rows: &'a [StateRow], cell: &str) -> Option<&'a StateRow> {
+    let share = |row: &StateRow| ((row.after - row.ramp) / row.ramp).abs();
+    rows.iter().filter(|row| row.cell == cell).fold(None, |best: Option<&StateRow>, row| match best {
+        Some(best) if share(best) >= share(row) => Some(best),
+        _ => Some(row),
+    })
 }
 
 /// Counts per bin: below the first edge, each interval [edge, next), and from the last edge up.
@@ -246,6 +272,7 @@ pub struct Findings {
 fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) -> Result<(PinValues, Vec<String>)> {
     let rows: Vec<&StateRow> = inputs.states.iter().filter(|row| row.cell == cell && row.pin == pin).collect();
     let mut measured = [0.0; 2];
+    let mut after = [0.0; 2];
     let mut ramp_range = [(f64::INFINITY, f64::NEG_INFINITY); 2];
     for (index, edge) in [Edge::Rise, Edge::Fall].iter().enumerate() {
         let edge_rows: Vec<&&StateRow> = rows.iter().filter(|row| row.edge == *edge).collect();
@@ -253,6 +280,7 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
             bail!("states.csv has no {} row for {cell:?} {pin}", edge.name());
         }
         measured[index] = edge_rows.iter().map(|row| row.ramp).sum::<f64>() / edge_rows.len() as f64;
+        after[index] = edge_rows.iter().map(|row| row.after).sum::<f64>() / edge_rows.len() as f64;
         for row in &edge_rows {
             ramp_range[index] = (ramp_range[index].0.min(row.ramp), ramp_range[index].1.max(row.ramp));
         }
@@ -301,7 +329,7 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
     for (_, _, state) in &curves {
         plots.push(format!("{cell}_{pin}_{}.svg", state_code(&parse_state(state)?)));
     }
-    Ok((PinValues { shipped, measured, held, total, ramp_range, cv }, plots))
+    Ok((PinValues { shipped, measured, after, held, total, ramp_range, cv }, plots))
 }
 
 pub fn findings(inputs: &Inputs) -> Result<Findings> {
@@ -327,14 +355,19 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     writeln!(out, "{}", inputs.made_by)?;
     writeln!(out, "pincap findings at {}: the shipped sg13g2_stdcell input capacitances against this project's measurements", inputs.corner)?;
     writeln!(out, "error is (shipped - measured) / measured; bound {}; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis", capacitance_bound())?;
+    writeln!(
+        out,
+        "measured is C_ramp from the DC operating point, after is C_ramp of the same edge made {:.1} ns after the opposite edge, both at the reference point and mean over the side states",
+        HOLD * 1e9
+    )?;
     if inputs.verify.is_none() {
         writeln!(out, "direct runs: none read, because pincap verify has not run on this build; no pin is left out for its direct runs and the model histogram is empty")?;
     }
     writeln!(out)?;
     writeln!(
         out,
-        "{:<16} {:<3} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15}  {:<40} {:<56} C-V plot",
-        "cell", "pin", "shipped r/f", "measured r/f", "C_held", "C_total", "Miller", "sta shipped r/f min/max", "sta ours r/f", "error % r/f", "cause", "action"
+        "{:<16} {:<3} {:>15} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15}  {:<40} {:<56} C-V plot",
+        "cell", "pin", "shipped r/f", "measured r/f", "after r/f", "C_held", "C_total", "Miller", "sta shipped r/f min/max", "sta ours r/f", "error % r/f", "cause", "action"
     )?;
 
     let mut left_out = Vec::new();
@@ -435,11 +468,12 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             };
             writeln!(
                 out,
-                "{:<16} {:<3} {:>15} {:>15} {:>7.3} {:>7.3} {:>7.3} {:>23} {:>15} {:>15}  {:<40} {:<56} {}",
+                "{:<16} {:<3} {:>15} {:>15} {:>15} {:>7.3} {:>7.3} {:>7.3} {:>23} {:>15} {:>15}  {:<40} {:<56} {}",
                 cell_name,
                 pin_name,
                 format!("{:.3}/{:.3}", shipped[0] * 1e15, shipped[1] * 1e15),
                 format!("{:.3}/{:.3}", values.measured[0] * 1e15, values.measured[1] * 1e15),
+                format!("{:.3}/{:.3}", values.after[0] * 1e15, values.after[1] * 1e15),
                 values.held * 1e15,
                 values.total * 1e15,
                 (values.total - values.held) * 1e15,
@@ -465,9 +499,27 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
         Some(median) => writeln!(out, "median shipped error: {median:.1} percent over {} pin edges", magnitudes.len())?,
         None => writeln!(out, "median shipped error: no pin left to compare")?,
     }
-    for cause in [Cause::Miller, Cause::Asymmetry, Cause::Bias] {
+    for cause in [Cause::Miller, Cause::Asymmetry, Cause::Bias, Cause::History] {
         let pins: Vec<&str> = fired.iter().filter(|(fired, _)| *fired == cause).map(|(_, pin)| pin.as_str()).collect();
         writeln!(out, "{}: {}", cause.name(), if pins.is_empty() { "no pin".to_string() } else { pins.join(", ") })?;
+    }
+    writeln!(out)?;
+    writeln!(out, "largest difference after the opposite edge, per cell (after - from DC) / from DC, over every pin, edge and side state:")?;
+    for cell in inputs.written.groups_of("cell") {
+        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
+        match largest_history(inputs.states, name) {
+            Some(row) => writeln!(
+                out,
+                "  {name} {} {} {}: from DC {:.3} fF, after {:.3} fF, {:+.1} percent",
+                row.pin,
+                row.edge.name(),
+                row.state,
+                row.ramp * 1e15,
+                row.after * 1e15,
+                100.0 * (row.after - row.ramp) / row.ramp
+            )?,
+            None => bail!("states.csv has no row for {name:?}"),
+        }
     }
     for pin in &untimed {
         writeln!(out, "{pin}: no OpenSTA load with the written library, which holds no delay tables of both edges from the pin (left out, see misses.txt)")?;
@@ -576,6 +628,7 @@ mod tests {
         PinValues {
             shipped: [3.0 * F, 3.0 * F],
             measured: [3.0 * F, 3.0 * F],
+            after: [3.0 * F, 3.0 * F],
             held: 2.9 * F,
             total: 3.0 * F,
             ramp_range: [(2.9 * F, 3.1 * F), (2.9 * F, 3.1 * F)],
@@ -585,7 +638,7 @@ mod tests {
 
     // measured 4 fF from a 3 fF held part and a 1.5 fF Miller part, shipped at C_held
     fn miller_pin(shipped: f64) -> PinValues {
-        PinValues { shipped: [shipped, shipped], measured: [4.0 * F, 4.0 * F], held: 3.0 * F, total: 4.5 * F, ..plain() }
+        PinValues { shipped: [shipped, shipped], measured: [4.0 * F, 4.0 * F], after: [4.0 * F, 4.0 * F], held: 3.0 * F, total: 4.5 * F, ..plain() }
     }
 
     #[test]
@@ -676,13 +729,58 @@ mod tests {
         let values = PinValues {
             shipped: [3.0 * F, 3.0 * F],
             measured: [4.4 * F, 4.0 * F],
+            after: [4.4 * F, 3.0 * F],
             held: 3.0 * F,
             total: 4.5 * F,
             ramp_range: [(4.0 * F, 4.6 * F), (3.8 * F, 4.2 * F)],
             cv: [(2.5 * F, 4.0 * F, 3.2 * F), (2.5 * F, 4.0 * F, 3.2 * F)],
         };
-        assert_eq!(causes(&values), vec![Cause::Miller, Cause::Asymmetry, Cause::Bias]);
+        assert_eq!(causes(&values), vec![Cause::Miller, Cause::Asymmetry, Cause::Bias, Cause::History]);
         assert_eq!(action(&values, &causes(&values)), Cause::Miller.action());
+    }
+
+    // measured 4 fF from DC on one edge, whose bound is 0.2 fF; the other edge stays plain
+    fn history_pin(edge: usize, after: f64, shipped: f64) -> PinValues {
+        let mut values = PinValues { measured: [4.0 * F, 4.0 * F], after: [4.0 * F, 4.0 * F], shipped: [4.0 * F, 4.0 * F], ..plain() };
+        values.after[edge] = after * F;
+        values.shipped[edge] = shipped * F;
+        values
+    }
+
+    #[test]
+    fn history_on_both_sides_of_the_bound_with_the_shipped_value_nearer_either() {
+        for edge in [0, 1] {
+            // the after-edge value above and below the value from DC
+            for sign in [1.0, -1.0] {
+                let (over, under) = (4.0 + sign * 0.21, 4.0 + sign * 0.19);
+                // shipped beyond the after-edge value, so nearer it
+                let beyond = 4.0 + sign * 0.3;
+                assert!(history(&history_pin(edge, over, beyond)), "{edge} {sign}");
+                assert!(!history(&history_pin(edge, under, beyond)), "{edge} {sign}");
+                // shipped on the other side of the value from DC, so nearer that one
+                assert!(!history(&history_pin(edge, over, 4.0 - sign * 0.05)), "{edge} {sign}");
+                // shipped between the two: nearer the after-edge value, then nearer the value from DC
+                assert!(history(&history_pin(edge, over, 4.0 + sign * 0.11)), "{edge} {sign}");
+                assert!(!history(&history_pin(edge, over, 4.0 + sign * 0.10)), "{edge} {sign}");
+            }
+        }
+        let values = history_pin(1, 4.3, 4.3);
+        assert_eq!(causes(&values), vec![Cause::History]);
+        assert_eq!(action(&values, &causes(&values)), Cause::History.action());
+    }
+
+    fn row(pin: &str, ramp: f64, after: f64) -> StateRow {
+        StateRow { cell: "c".to_string(), pin: pin.to_string(), edge: Edge::Fall, state: "B=1".to_string(), follows: true, ramp: ramp * F, after: after * F, total: ramp * F, held: ramp * F }
+    }
+
+    #[test]
+    fn the_largest_history_is_the_greatest_share_in_either_order() {
+        // 0.3 of 5 fF is 6 percent, 0.2 of 2 fF is 10 percent: the share, not the difference, decides
+        let rows = vec![row("A", 5.0, 5.3), row("B", 2.0, 1.8)];
+        assert_eq!(largest_history(&rows, "c").unwrap().pin, "B");
+        let reversed: Vec<StateRow> = rows.iter().rev().cloned().collect();
+        assert_eq!(largest_history(&reversed, "c").unwrap().pin, "B");
+        assert!(largest_history(&rows, "other").is_none());
     }
 
     #[test]

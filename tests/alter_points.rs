@@ -3,6 +3,7 @@ mod common;
 use common::{setup, Setup};
 use pincap::bounds::Bound;
 use pincap::logic::State;
+use pincap::measure::capacitance::after;
 use pincap::measure::capacitance::copies::Copies;
 use pincap::measure::capacitance::held::{self, HeldPoint};
 use pincap::measure::capacitance::ramp::{self, RampPoint};
@@ -69,6 +70,13 @@ fn points_set_by_alter_match_fresh_decks() {
     let single = (0..3).map(|index| ramp::job(&format!("c_ramp_single_{index}"), &bench.with_state(&states[index]).unwrap(), &[points(index)]).unwrap()).collect();
     let (multi, fresh) = both_ways(&setup, multi, single);
     identical("c_ramp", &multi, &fresh);
+
+    // C_ramp after the opposite edge, whose source holds five points before and after each alter
+    let points = |index: usize| RampPoint { state: states[index].clone(), slew: places[index].0, load: places[index].1, output_transition: places[index].2 };
+    let multi = after::job("c_after_multi", &bench, reference, &(0..3).map(points).collect::<Vec<_>>(), after::HOLD).unwrap();
+    let single = (0..3).map(|index| after::job(&format!("c_after_single_{index}"), &bench.with_state(&states[index]).unwrap(), reference, &[points(index)], after::HOLD).unwrap()).collect();
+    let (multi, fresh) = both_ways(&setup, multi, single);
+    identical("c_after", &multi, &fresh);
 
     // C_total and C_held, whose clamps take each point's own operating point
     let copies = Copies::new(cell, "A").unwrap();

@@ -277,6 +277,16 @@ impl Bench<'_> {
         Ok(fields)
     }
 
+    /// Fields of a deck whose points may step through side states: the state of the title line
+    /// reads "each side state in turn" where a point's state differs from the bench's.
+    pub fn stepping_globals<'s>(&self, states: impl IntoIterator<Item = &'s State>) -> Result<Vars> {
+        let mut globals = self.globals()?;
+        if states.into_iter().any(|state| *state != self.state) {
+            globals.insert("state".to_string(), "each side state in turn".to_string());
+        }
+        Ok(globals)
+    }
+
     /// The same bench with another side state, for decks that step through states.
     pub fn with_state(&self, state: &State) -> Result<Self> {
         self.check_state(state)?;

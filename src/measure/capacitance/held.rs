@@ -65,11 +65,8 @@ pub fn window(ramp: f64, output_transition: Option<f64>, reference: &ReferencePo
 }
 
 pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoint, points: &[HeldPoint]) -> Result<Job> {
-    let mut globals = bench.globals()?;
+    let mut globals = bench.stepping_globals(points.iter().map(|point| &point.state))?;
     globals.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
-    if points.iter().any(|point| point.state != bench.state) {
-        globals.insert("state".to_string(), "each side state in turn".to_string());
-    }
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {

@@ -1,3 +1,4 @@
+pub mod after;
 pub mod copies;
 pub mod cv;
 pub mod held;

@@ -34,10 +34,7 @@ pub struct RampPoint {
 }
 
 pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
-    let mut globals = bench.globals()?;
-    if points.iter().any(|point| point.state != bench.state) {
-        globals.insert("state".to_string(), "each side state in turn".to_string());
-    }
+    let mut globals = bench.stepping_globals(points.iter().map(|point| &point.state))?;
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {

@@ -1,6 +1,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::capacitances_from;
+use super::after;
 use super::copies::Copies;
 use super::held::{self, HeldPoint, HeldResult};
 use super::ramp::{self, RampPoint, RampResult};
@@ -9,20 +10,24 @@ use crate::measure::timing::reference::ReferencePoint;
 use crate::measure::{output_follows, side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::pool::Pool;
 
-/// C_ramp, C_total and C_held of one pin, edge and side state at the reference point.
+/// C_ramp, C_total and C_held of one pin, edge and side state at the reference point, and
+/// C_ramp after the opposite edge.
 #[derive(Debug, Clone)]
 pub struct StateValues {
     pub spec: PinSpec,
     /// Whether the output follows the pin in this state.
     pub follows: bool,
     pub ramp: f64,
+    /// C_ramp of the same edge made after the opposite edge and the hold (after::HOLD).
+    pub after: f64,
     pub total: f64,
     pub held: f64,
 }
 
 /// C_ramp, C_total and C_held of every side state of each pin and edge at the reference slew
-/// and load. A state with tables takes them from its own table decks, which simulate the
-/// reference point among their points; the other states run in one c_ramp and one c_held deck
+/// and load, and C_ramp after the opposite edge. A state with tables takes the first three from
+/// its own table decks, which simulate the reference point among their points; the other states
+/// run in one c_ramp and one c_held deck per pin and edge. Every state runs in one c_after deck
 /// per pin and edge. `output_transition` sets each point's step and window as in the table
 /// decks.
 #[allow(clippy::too_many_arguments)]
@@ -36,21 +41,37 @@ pub fn characterise(
     ramps: &[RampResult],
     helds: &[HeldResult],
 ) -> Result<Vec<StateValues>> {
+    let mut after_jobs = Vec::new();
     let mut jobs = Vec::new();
+    let mut after_plans = Vec::new();
     let mut plans = Vec::new();
-    let mut out = Vec::new();
+    // C_ramp, C_total and C_held by pin, edge and state, from tables or from the state decks
+    let mut known: Vec<(PinSpec, bool, f64, f64, f64)> = Vec::new();
     for (index, cell) in cells.iter().enumerate() {
         for pin in &cell.inputs {
             let copies = Copies::new(cell, pin)?;
             for edge in [Edge::Rise, Edge::Fall] {
+                let (slew, load) = (reference.slew(edge), reference.load());
+                let states = side_states(cell, pin);
+                let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: edge, state: states[0].clone() };
+                let name = format!("{}_{}_{}", cell.name(), pin, edge.name());
+
+                // every state after the opposite edge
+                let all: Vec<PinSpec> = states.iter().map(|state| PinSpec { cell: index, pin: pin.clone(), edge, state: state.clone() }).collect();
+                let after_points: Vec<RampPoint> =
+                    all.iter().map(|spec| RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) }).collect();
+                after_jobs.push(after::job(&format!("c_after_states_{name}"), &bench, reference, &after_points, after::HOLD)?);
+                let highs = all.iter().map(|spec| after::level_before(cell, pin, edge, &spec.state)).collect::<Result<Vec<bool>>>()?;
+                after_plans.push((all, highs, thresholds.ramp(slew, edge)));
+
                 let mut specs = Vec::new();
-                for state in side_states(cell, pin) {
+                for state in states {
                     let spec = PinSpec { cell: index, pin: pin.clone(), edge, state };
                     let follows = output_follows(cell, pin, &spec.state)?;
                     match (ramps.iter().find(|result| result.spec == spec), helds.iter().find(|result| result.spec == spec)) {
                         (Some(ramp), Some(held)) => {
                             let (total, held) = held.reference();
-                            out.push(StateValues { spec, follows, ramp: ramp.reference, total, held });
+                            known.push((spec, follows, ramp.reference, total, held));
                         }
                         (None, None) => specs.push(spec),
                         _ => bail!("{}: a C_ramp table without C_total and C_held tables, or the other way round", spec.label(cells)),
@@ -59,7 +80,6 @@ pub fn characterise(
                 if specs.is_empty() {
                     continue;
                 }
-                let (slew, load) = (reference.slew(edge), reference.load());
                 let transitions: Vec<Option<f64>> = specs.iter().map(|spec| output_transition(spec, slew, load)).collect();
                 let ramp_points: Vec<RampPoint> = specs
                     .iter()
@@ -72,12 +92,11 @@ pub fn characterise(
                     .map(|(spec, transition)| HeldPoint { state: spec.state.clone(), slew, load, output_transition: *transition })
                     .collect();
 
-                let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: edge, state: specs[0].state.clone() };
+                let bench = bench.with_state(&specs[0].state)?;
                 let follows = specs
                     .iter()
                     .map(|spec| Ok(bench.with_state(&spec.state)?.output_edge()?.is_some()))
                     .collect::<Result<Vec<bool>>>()?;
-                let name = format!("{}_{}_{}", cell.name(), pin, edge.name());
                 jobs.push(ramp::job(&format!("c_ramp_states_{name}"), &bench, &ramp_points)?);
                 jobs.push(held::job(&format!("c_held_states_{name}"), &bench, &copies, reference, &held_points)?);
                 let ramp = thresholds.ramp(slew, edge);
@@ -88,16 +107,42 @@ pub fn characterise(
         }
     }
 
-    let results = if jobs.is_empty() { Vec::new() } else { pool.run(&jobs)? };
-    for ((specs, follows, ramp, windows), records) in plans.into_iter().zip(results.chunks(2)) {
+    // the after-edge decks first, then a c_ramp and a c_held deck for each pin and edge planned
+    let count = after_jobs.len();
+    after_jobs.extend(jobs);
+    let results = if after_jobs.is_empty() { Vec::new() } else { pool.run(&after_jobs)? };
+    if results.len() < count {
+        bail!("the after-edge sweep lost its records");
+    }
+    let (after_records, state_records) = results.split_at(count);
+    let mut afters: Vec<(PinSpec, f64)> = Vec::new();
+    for ((specs, highs, ramp), records) in after_plans.into_iter().zip(after_records) {
+        let label = format!("{}/{}/{} after the opposite edge, every side state", cells[specs[0].cell].name(), specs[0].pin, specs[0].edge.name());
+        let values = after::values_from(records, &vec![ramp; specs.len()], &highs, specs[0].edge, corner.vdd).with_context(|| label)?;
+        afters.extend(specs.into_iter().zip(values));
+    }
+    if state_records.len() != 2 * plans.len() {
+        bail!("a state sweep lost its records");
+    }
+    for ((specs, follows, ramp, windows), records) in plans.into_iter().zip(state_records.chunks(2)) {
         let [ramp_records, held_records] = records else { bail!("a state sweep lost its records") };
         let edge = specs[0].edge;
         let label = || format!("{}/{}/{} every side state", cells[specs[0].cell].name(), specs[0].pin, edge.name());
         let ramps = capacitances_from(ramp_records, &vec![ramp; specs.len()], edge, corner.vdd).with_context(label)?;
         let helds = held::values_from(held_records, &windows, edge, corner.vdd).with_context(label)?;
         for (((spec, follows), ramp), (total, held)) in specs.into_iter().zip(follows).zip(ramps).zip(helds) {
-            out.push(StateValues { spec, follows, ramp, total, held });
+            known.push((spec, follows, ramp, total, held));
         }
+    }
+
+    let mut out = Vec::new();
+    for (spec, follows, ramp, total, held) in known {
+        let after = afters
+            .iter()
+            .find(|(done, _)| *done == spec)
+            .map(|(_, value)| *value)
+            .ok_or_else(|| anyhow!("{}: no C_ramp after the opposite edge", spec.label(cells)))?;
+        out.push(StateValues { spec, follows, ramp, after, total, held });
     }
 
     // every pin and edge in side-state order, as states.csv lists them
@@ -158,21 +203,23 @@ pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Resul
     Ok(PinCapacitance { rise, fall, rise_range, fall_range })
 }
 
-const CSV_HEADER: &str = "cell,pin,edge,state,follows,c_ramp_ff,c_total_ff,c_held_ff,miller_ff";
+const CSV_HEADER: &str = "cell,pin,edge,state,follows,c_ramp_ff,c_ramp_after_ff,c_total_ff,c_held_ff,miller_ff";
 
-/// states.csv: one row per pin, edge and side state at the reference point, in fF.
+/// states.csv: one row per pin, edge and side state at the reference point, in fF, with C_ramp
+/// after the opposite edge beside C_ramp from DC.
 pub fn to_csv(values: &[StateValues], cells: &[CellSpec]) -> String {
     let mut out = format!("{CSV_HEADER}\n");
     for value in values {
         let spec = &value.spec;
         out.push_str(&format!(
-            "{},{},{},{},{},{:.6},{:.6},{:.6},{:.6}\n",
+            "{},{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6}\n",
             cells[spec.cell].name(),
             spec.pin,
             spec.edge.name(),
             state_label(&spec.state),
             u8::from(value.follows),
             value.ramp * 1e15,
+            value.after * 1e15,
             value.total * 1e15,
             value.held * 1e15,
             (value.total - value.held) * 1e15
@@ -190,6 +237,7 @@ pub struct StateRow {
     pub state: String,
     pub follows: bool,
     pub ramp: f64,
+    pub after: f64,
     pub total: f64,
     pub held: f64,
 }
@@ -203,7 +251,7 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
     for (number, line) in lines.enumerate() {
         let line_number = number + 2;
         let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 9 {
+        if fields.len() != 10 {
             bail!("states.csv line {line_number}: {} fields", fields.len());
         }
         let parse = |text: &str| -> Result<f64> {
@@ -214,7 +262,7 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
             "1" => true,
             other => bail!("states.csv line {line_number}: follows is {other:?}, not 0 or 1"),
         };
-        let (total, held, miller) = (parse(fields[6])?, parse(fields[7])?, parse(fields[8])?);
+        let (total, held, miller) = (parse(fields[7])?, parse(fields[8])?, parse(fields[9])?);
         if (total - held - miller).abs() > 2e-6 {
             bail!("states.csv line {line_number}: Miller {miller} is not C_total {total} less C_held {held}");
         }
@@ -225,6 +273,7 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
             state: fields[3].to_string(),
             follows,
             ramp: parse(fields[5])? * 1e-15,
+            after: parse(fields[6])? * 1e-15,
             total: total * 1e-15,
             held: held * 1e-15,
         });
@@ -239,7 +288,7 @@ mod tests {
 
     fn value(pin: &str, edge: Edge, high: bool, ramp: f64) -> StateValues {
         let state: State = [("B".to_string(), high)].into_iter().collect();
-        StateValues { spec: PinSpec { cell: 0, pin: pin.to_string(), edge, state }, follows: high, ramp, total: ramp + 1e-15, held: ramp - 1e-15 }
+        StateValues { spec: PinSpec { cell: 0, pin: pin.to_string(), edge, state }, follows: high, ramp, after: ramp + 0.5e-15, total: ramp + 1e-15, held: ramp - 1e-15 }
     }
 
     #[test]
@@ -250,10 +299,9 @@ mod tests {
         assert!(means(&values, 0, "C", Edge::Rise).is_err());
     }
 
-    #[test]
-    fn rows_read_back_and_garbled_rows_fail() {
+    fn nand2() -> Vec<CellSpec> {
         let netlist = ".subckt sg13g2_nand2_1 Y A B VDD VSS\nXN0 Y A net1 VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n";
-        let cells = vec![CellSpec {
+        vec![CellSpec {
             netlist: crate::kit::CellNetlist::read(netlist, "sg13g2_nand2_1").unwrap(),
             area: 7.2576,
             output: "Y".to_string(),
@@ -261,7 +309,12 @@ mod tests {
             function_text: "!(A*B)".to_string(),
             inputs: vec!["A".to_string(), "B".to_string()],
             max_capacitance: 0.3,
-        }];
+        }]
+    }
+
+    #[test]
+    fn rows_read_back_and_garbled_rows_fail() {
+        let cells = nand2();
         let values = vec![value("A", Edge::Rise, false, 2e-15), value("A", Edge::Fall, true, 4e-15)];
         let text = to_csv(&values, &cells);
         let rows = rows_from_csv(&text).unwrap();
@@ -269,10 +322,38 @@ mod tests {
         assert!(!rows[0].follows && rows[1].follows);
         assert_eq!(rows[1].state, "B=1");
         assert!((rows[1].total - 5e-15).abs() < 1e-21);
+        assert!((rows[1].after - 4.5e-15).abs() < 1e-21 && (rows[1].ramp - 4e-15).abs() < 1e-21);
         assert!(rows_from_csv(&text.replacen("cell,", "cel,", 1)).is_err());
         assert!(rows_from_csv(&text.replacen(",1,4.0", ",2,4.0", 1)).is_err());
         assert!(rows_from_csv(&text.replacen("5.000000", "5.1", 1)).is_err());
         assert!(rows_from_csv(&text.replacen("4.000000", "x", 1)).is_err());
         assert!(rows_from_csv(&text[..text.len() - 10]).is_err());
+    }
+
+    #[test]
+    fn a_missing_or_garbled_after_edge_column_fails() {
+        let values = vec![value("A", Edge::Rise, false, 2e-15), value("A", Edge::Fall, true, 4e-15)];
+        let text = to_csv(&values, &nand2());
+        assert!(rows_from_csv(&text).is_ok());
+        // the column dropped from the header and from every row, as states.csv was before it
+        let dropped: String = text
+            .lines()
+            .map(|line| {
+                let mut fields: Vec<&str> = line.split(',').collect();
+                fields.remove(6);
+                format!("{}\n", fields.join(","))
+            })
+            .collect();
+        assert!(dropped.starts_with("cell,pin,edge,state,follows,c_ramp_ff,c_total_ff,"));
+        assert!(rows_from_csv(&dropped).unwrap_err().to_string().contains("no header"));
+        // the header kept but the value gone from one row
+        let short = text.replacen(",2.500000,", ",", 1);
+        assert_ne!(short, text);
+        assert!(rows_from_csv(&short).unwrap_err().to_string().contains("9 fields"));
+        // a value that is not a number, and one that is not finite
+        for garbled in ["2.5x", "inf", ""] {
+            let bad = text.replacen(",2.500000,", &format!(",{garbled},"), 1);
+            assert!(rows_from_csv(&bad).unwrap_err().to_string().contains("is not a number"), "{garbled}");
+        }
     }
 }

@@ -11,17 +11,18 @@ use crate::comparison::{median, worst, Comparison};
 use crate::kit::Corner;
 use crate::liberty::writer::Units;
 use crate::liberty::Group;
+use crate::measure::capacitance::after;
 use crate::measure::capacitance::cv::{self, Curve};
 use crate::measure::capacitance::held;
 use crate::measure::capacitance::ramp::{states_in_csv, table_from_csv};
 use crate::measure::capacitance::states;
 use crate::measure::grid::StartAxes;
 use crate::measure::timing::reference::ReferencePoint;
-use crate::measure::{has_still_state, parse_state, state_label, CellSpec, Edge, Thresholds};
+use crate::measure::{has_still_state, parse_state, side_states, state_label, CellSpec, Edge, Thresholds};
 use crate::pool::Pool;
 use unseen::{off_axis, unseen_bias};
 
-pub use runs::{run_biases, run_points, run_states, DirectPoint, DirectValues};
+pub use runs::{run_after, run_biases, run_points, run_states, DirectPoint, DirectValues};
 pub use unseen::UnseenPoints;
 
 pub struct Verdict {
@@ -212,6 +213,15 @@ pub fn verify(
     let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
     pool.stage("direct runs of every side state");
     let direct_states = run_states(pool, corner, thresholds, cells, reference, &state_pins)?;
+    // every side state of every written pin and edge again, after the opposite edge
+    let mut after_points = Vec::new();
+    for (cell, pin, edge) in &state_pins {
+        for state in side_states(&cells[*cell], pin) {
+            after_points.push(DirectPoint { cell: *cell, pin: pin.clone(), edge: *edge, state, slew: reference.slew(*edge), load: reference.load() });
+        }
+    }
+    pool.stage("direct runs after the opposite edge");
+    let direct_after = run_after(pool, corner, thresholds, cells, reference, &after_points)?;
     pool.end_stage();
 
     let mut comparisons = Vec::new();
@@ -243,6 +253,14 @@ pub fn verify(
         comparisons.push(Comparison { quantity: "c_total_mean".to_string(), item: item.clone(), model: model_total, direct: mean(|values| values.total) });
         comparisons.push(Comparison { quantity: "c_held_mean".to_string(), item: item.clone(), model: model_held, direct: mean(|values| values.held) });
         comparisons.push(Comparison { quantity: "miller_mean".to_string(), item, model: model_total - model_held, direct: mean(DirectValues::miller) });
+    }
+    for (point, measured) in after_points.iter().zip(&direct_after) {
+        let (cell, label) = (cells[point.cell].name(), state_label(&point.state));
+        let row = state_rows
+            .iter()
+            .find(|row| row.cell == cell && row.pin == point.pin && row.edge == point.edge && row.state == label)
+            .ok_or_else(|| anyhow!("states.csv has no row for {cell} {} {} {label}", point.pin, point.edge.name()))?;
+        comparisons.push(Comparison { quantity: "c_ramp_after_state".to_string(), item: format!("{cell}/{}/{}/{label}", point.pin, point.edge.name()), model: row.after, direct: *measured });
     }
     for ((cell, pin, edge, label), total, held) in held_items {
         let measured = direct_of
@@ -338,6 +356,7 @@ pub fn verify(
     writeln!(report, "checked on {} tables and curves: a point without a side state is checked on every table state of its pin", ramp_items.len() + held_point_items.len() + bias_items.len())?;
     writeln!(report, "bound: {}, the larger; shipped median at most {:.0} percent", capacitance_bound(), SHIPPED_MEDIAN * 100.0)?;
     writeln!(report, "cv_integral is the clamped C-V curve's mean over 0 to VDD against C_held at the reference point, both from the models")?;
+    writeln!(report, "c_ramp_after_state is C_ramp after the opposite edge and a hold of {:.1} ns, against direct_cap.sp in its two-edge form", after::HOLD * 1e9)?;
     writeln!(report)?;
     writeln!(report, "{:<18} {:<64} {:>10} {:>10} {:>8} {:>6}", "quantity", "item", "model fF", "direct fF", "error %", "bound")?;
     for comparison in &comparisons {

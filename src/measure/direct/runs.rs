@@ -3,6 +3,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES};
 use crate::kit::Corner;
 use crate::logic::State;
+use crate::measure::capacitance::after::{self, History};
 use crate::measure::capacitance::capacitance_of;
 use crate::measure::capacitance::copies::Copies;
 use crate::measure::capacitance::cv::{CvSample, FREQUENCY};
@@ -50,11 +51,11 @@ struct Window {
     step: f64,
 }
 
-fn window(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint, suffix: &str) -> Result<Window> {
+fn window(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint, suffix: &str, t_start: f64) -> Result<Window> {
     let thresholds = bench.thresholds;
     let vdd = bench.corner.vdd;
     let ramp = thresholds.ramp(slew, bench.input_edge);
-    let t_end = T_START + ramp;
+    let t_end = t_start + ramp;
 
     // the window runs ten output transitions past the ramp, as in the c_held decks, but the
     // transition is the one this run measures; a rough one only bounds the run
@@ -78,33 +79,44 @@ fn window(name: &str, bench: &Bench, slew: f64, load: f64, reference: &Reference
             (format!("let window_end{suffix} = {}", spice(end)), end + 0.05 * ramp, reference.slew(bench.input_edge))
         }
     };
-    let step = (ramp.min(transition) / 40.0).max((stop - T_START) / WINDOW_STEPS);
+    let step = (ramp.min(transition) / 40.0).max((stop - t_start) / WINDOW_STEPS);
     check_steps(name, step, stop)?;
     Ok(Window { lines, stop, step })
 }
 
-fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint) -> Result<(Job, f64)> {
+/// One direct deck. With `history` it is the two-edge form: the input makes the opposite edge
+/// and holds before the measured edge, and only C_ramp is measured.
+fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoint, history: Option<&History>) -> Result<(Job, f64)> {
     let ramp = bench.thresholds.ramp(slew, bench.input_edge);
-    let step = direct_step(ramp);
-    let t_end = T_START + ramp;
+    let step = direct_step(history.map_or(ramp, |history| ramp.min(history.ramp)));
+    let t_start = history.map_or(T_START, |history| history.t_edge);
+    let t_end = t_start + ramp;
     check_steps(name, step, t_end + 0.05 * ramp)?;
-    let window = window(name, bench, slew, load, reference, "")?;
+    let window = window(name, bench, slew, load, reference, "", t_start)?;
 
     let copies = Copies::new(bench.cell, &bench.pin)?;
     let mut fields = bench.globals()?;
+    let before = match history {
+        Some(history) => history.points.clone(),
+        None => format!("0 {}", fields.get("v_start").ok_or_else(|| anyhow!("the bench has no v_start"))?),
+    };
     fields.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
     fields.extend(vars([
+        ("history", before),
+        ("t_start", spice(t_start)),
         ("load", spice(load)),
         ("step", spice(step)),
         ("ramp_stop", spice(t_end + 0.05 * ramp)),
+        ("windowed", if history.is_some() { "0" } else { "1" }.to_string()),
         ("window_step", spice(window.step)),
         ("stop", spice(window.stop)),
         ("window", window.lines),
-        ("t_base", spice(0.5 * T_START)),
+        ("t_base", spice(t_start - 0.5 * T_START)),
         ("t_end", spice(t_end)),
     ]));
     let deck = DIRECT_CAP.render(&fields, &[])?;
-    let records = ["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"].iter().map(|name| name.to_string()).collect();
+    let names: &[&str] = if history.is_some() { &["base", "charge"] } else { &["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"] };
+    let records = names.iter().map(|name| name.to_string()).collect();
     Ok((Job { name: name.to_string(), deck, records, points: 1, may_fail: Vec::new() }, window.stop))
 }
 
@@ -132,7 +144,7 @@ pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         let cell = &cells[point.cell];
         let bench = Bench { corner, thresholds, cell, pin: point.pin.clone(), input_edge: point.edge, state: point.state.clone() };
         let name = format!("direct_cap_{}_{}_{}_{}_{index}", cell.name(), point.pin, point.edge.name(), state_code(&point.state));
-        let (job, stop) = job(&name, &bench, point.slew, point.load, reference)?;
+        let (job, stop) = job(&name, &bench, point.slew, point.load, reference, None)?;
         jobs.push(job);
         stops.push(stop);
     }
@@ -143,6 +155,29 @@ pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         .map(|(records, (point, stop))| {
             let ramp = thresholds.ramp(point.slew, point.edge);
             values_of(records, "", ramp, *stop, point.edge, corner.vdd, &format!("{} {}", cells[point.cell].name(), point.pin))
+        })
+        .collect()
+}
+
+/// C_ramp after the opposite edge at each point, from one direct deck of each in the two-edge
+/// form, with the hold of the c_after decks.
+pub fn run_after(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], reference: &ReferencePoint, points: &[DirectPoint]) -> Result<Vec<f64>> {
+    let mut jobs = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let cell = &cells[point.cell];
+        let bench = Bench { corner, thresholds, cell, pin: point.pin.clone(), input_edge: point.edge, state: point.state.clone() };
+        let name = format!("direct_after_{}_{}_{}_{}_{index}", cell.name(), point.pin, point.edge.name(), state_code(&point.state));
+        let history = after::history(&bench, reference, after::HOLD)?;
+        jobs.push(job(&name, &bench, point.slew, point.load, reference, Some(&history))?.0);
+    }
+    let results = pool.run(&jobs)?;
+    results
+        .iter()
+        .zip(points)
+        .map(|(records, point)| {
+            let ramp = thresholds.ramp(point.slew, point.edge);
+            capacitance_of(records, "charge", "base", ramp, point.edge, corner.vdd)
+                .with_context(|| format!("{} {} {} after the opposite edge", cells[point.cell].name(), point.pin, point.edge.name()))
         })
         .collect()
 }
@@ -179,7 +214,7 @@ pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         let mut stops = Vec::new();
         for (index, state) in states.iter().enumerate() {
             let suffix = format!("_{index}");
-            let window = window(&name, &bench.with_state(state)?, slew, load, reference, &suffix)?;
+            let window = window(&name, &bench.with_state(state)?, slew, load, reference, &suffix, T_START)?;
             point_fields.push(vars([
                 ("index", index.to_string()),
                 ("side_levels", bench.side_levels(state)?),
