@@ -462,8 +462,9 @@ to settle, and short against leakage. On sg13g2_xnor2_1 B falling with A=1 at th
 point, whose net4 floats behind XP2, C_ramp after the opposite edge reads 5.5537, 5.5488,
 5.5487 and 5.5548 fF after holds of 1, 2, 5 and 20 ns, against 5.3501 fF from DC
 (``cargo test --release --test history``, 2026-12-22): the value settles by 2 ns, and 18 ns more
-move it by 0.11 percent, against the 3.7 percent that the opposite edge made. A deck run by hand
-with a 1 us hold gave 5.33 fF, back near the value from DC.
+move it by 0.11 percent, against the 3.7 percent that the opposite edge made. No hold of a
+microsecond was run: at the deck's step it would take over 200,000 steps, past the limit of
+40,000 a point.
 
 Each point reads the output just before the measured edge, and a point whose output lies more
 than 1 percent of the supply from the level the function gives fails with the level named
@@ -480,12 +481,30 @@ value.
 side state of every written pin and edge, with its own fixed fine step, and holds the after-edge
 C_ramp of ``states.csv`` to it within 5 percent or 0.05 fF. That form reads C_ramp only: its
 operating point is that of the opposite level, so its clamps would hold the wrong levels, and its
-window analysis is not run. ``tests/history.rs`` checks by hand that the two agree on
+window analysis is not run. ``tests/history.rs`` checks that the two values agree on
 sg13g2_inv_1 A, which has no floating net (2.9957 and 2.9966 fF rising, 2.8537 and 2.8537 fF
 falling), that sg13g2_xnor2_1 B falling with A=1 at 557.6 ps and 26.7 fF draws more than 4 percent
 more after the opposite edge (4.663 and 4.929 fF, +5.7 percent, as the review measured with decks
 of its own), and that the two-edge direct run and the ``c_after.sp`` deck agree while both differ
 from DC.
+
+In the CI sample (``pincap characterise --sample``, ``verify`` and ``findings`` at commit 1b3acd9)
+the largest differences after the opposite edge, relative to the value from DC, are -8.6 percent
+on sg13g2_nor3_2 B rising with A=1 and C=1 (4.276 to 3.908 fF), -3.7 percent on sg13g2_a22oi_1
+B1 rising with A1=1, A2=1 and B2=0, +3.7 percent on sg13g2_xnor2_1 B falling with A=1, -3.0
+percent on sg13g2_nand2_1 B rising with A=0, and within 0.1 percent on sg13g2_inv_1 and
+sg13g2_buf_8, which have no net behind an off transistor. The whole library (the same code with
+the cache of the sg13g2_mux4_1 run of commit 50f51c8) adds +4.6 percent on sg13g2_mux4_1 S0
+rising with A0=1, A1=0, A2=1, A3=0 and S1=0 (6.782 to 7.090 fF). Over the side states of a pin
+the differences partly cancel: the largest on a pin's mean is -2.8 percent, on sg13g2_nor3_2 A
+falling (5.285 to 5.137 fF). Every after-edge value met its direct run, the worst at -0.22
+percent of 492 in the whole library, and the history cause fired on no pin (see Findings report).
+
+The sweep costs one ``c_after.sp`` deck a pin and edge: 26 decks and 108 points in the CI sample,
+9.1 s of ngspice time, and 38 decks and 492 points, 75.4 s, in the whole library. The two-edge
+direct runs of ``pincap verify`` cost more, one deck a state at a 0.25 ps step over the hold:
+108 decks and 169 to 185 s of ngspice time in the CI sample, 492 decks and 2,183 s in the whole
+library, most of it sg13g2_mux4_1's 384 states (runs of 2026-12-22 on 6 workers).
 
 Held and switching capacitance
 ------------------------------
@@ -1073,20 +1092,24 @@ uncaught; with the loaded chain's edge the arc is written and the sign-off catch
 Figures
 -------
 
-With the loaded chain's input edge, ``bash .ci/run`` on a clean clone of commit 50f51c8 on 2
+With C_ramp after the opposite edge, ``bash .ci/run`` on a clean clone of commit 1b3acd9 on 2
 cores (``pincap characterise --sample`` and ``pincap verify`` at typ_1p20V_25C on 2 workers)
 gave the figures below. The capacitances, C-V curves and direct runs are those of the
-characterisation that made the committed Liberty sample, which writes the same numbers.
+characterisation that made the committed Liberty sample, which writes the same numbers; the
+sweep after the opposite edge changes no written value.
 
 ======================================================  ============================
 figure                                                  value
 ======================================================  ============================
 reference point                                         0.0664 ns rising, 0.0567 ns
                                                         falling, 15.0 fF
-characterisation of the sample                          467 s, 525 decks
-.ci/run in all                                          1,056 s (build 49 s, tests
-                                                        295 s, verify 61 s, sign-off
-                                                        181 s)
+characterisation of the sample                          535 s, 551 decks (467 s and
+                                                        525 decks at 50f51c8, before
+                                                        the sweep after the opposite
+                                                        edge)
+.ci/run in all                                          1,310 s (build 49 s, tests
+                                                        362 s, verify 155 s, sign-off
+                                                        203 s); 1,056 s at 50f51c8
 delay tables after refinement                           46 tables, all written, 8 to 10
                                                         slew and 7 to 10 load points
 worst cell-centre miss of a written table               1.00 of half the bound
@@ -1101,6 +1124,10 @@ C-V grids after refinement                              34 curves, 13 to 41 poin
 worst direct-run error, written capacitance             0.23 percent
 worst direct-run error, C_ramp of a side state          0.24 percent (108 states)
 worst direct-run error, C_total and C_held of a state   0.15 and 0.15 percent
+worst direct-run error, C_ramp after the opposite edge  0.22 percent (108 states)
+largest difference after the opposite edge              -8.6 percent (sg13g2_nor3_2 B
+                                                        rising, A=1 C=1); the history
+                                                        cause on no pin
 worst direct-run error, Miller part                     0.12 of the bound
 worst direct-run error, C_ramp at unseen points         1.61 percent (32 checks on
                                                         every table state of 13
