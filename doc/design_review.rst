@@ -138,13 +138,20 @@ Second review
      - medium
      - Ring Tcl sets ``sta_cond_default_arcs_enabled`` to 0, one stated set of tie levels is
        used in OpenSTA and ngspice, and an a22oi_1 ring joins the 10 percent gate.
-     - not built yet (``zante:ring``)
+     - ``sta/ring.tcl``; the a22oi_1 rings through A1, A2, B1 and B2 of
+       ``tests/cases/rings.toml`` in CI (``pincap ring``); ``the_ties_must_cover_the_side_inputs_and_make_the_cell_invert``
+       in ``src/ring.rs``. The ties are chosen where the shipped library has a ``when`` arc:
+       with the default arcs off, OpenSTA finds no path through a22oi_1 A1 with B1=0, B2=0 in
+       the shipped library, and ``pincap ring`` reports that as no period.
    * - S4
      - Opening the ring leaves the last stage with no gate load, so its delay and transition are
        short. Not simulated here.
      - medium
      - A copy of the first stage after the break is the load, and the path ends at its input.
-     - not built yet (``zante:ring``)
+     - ``tied_pins_and_the_load_copy`` in ``src/spef.rs``;
+       ``opensta_reads_the_opened_ring_with_every_stage_net_annotated`` in
+       ``tests/spef_readback.rs``; ``the_summed_stage_delay_matches_a_hand_calculation_from_the_tables``
+       in ``tests/ring.rs``, whose last stage is loaded by the next input's capacitance
    * - S5
      - The Miller cause names Miller for any shipped value but the midpoint of C_held and
        C_total.

@@ -13,6 +13,7 @@ pub const C_HELD: Template = Template { name: "c_held.sp", text: include_str!(".
 pub const CV: Template = Template { name: "cv.sp", text: include_str!("../decks/cv.sp") };
 pub const DIRECT_CV: Template = Template { name: "direct_cv.sp", text: include_str!("../decks/direct_cv.sp") };
 pub const DIRECT_STATES: Template = Template { name: "direct_states.sp", text: include_str!("../decks/direct_states.sp") };
+pub const RING: Template = Template { name: "ring.sp", text: include_str!("../decks/ring.sp") };
 
 const POINT_BEGIN: &str = "*@point";
 const POINT_END: &str = "*@end";

@@ -19,6 +19,11 @@ pub fn edge(build: &Path) -> PathBuf {
     build.join("edge")
 }
 
+/// Where `pincap ring` builds and runs each ring, a folder a ring.
+pub fn rings(build: &Path) -> PathBuf {
+    build.join("rings")
+}
+
 /// Decks and logs of failed jobs.
 pub fn failed(build: &Path) -> PathBuf {
     build.join("failed")
@@ -151,6 +156,18 @@ impl Outputs {
     /// Pins left out of the findings because their own model missed a direct run.
     pub fn findings_left_out(&self) -> PathBuf {
         self.reports().join("findings_left_out.txt")
+    }
+
+    pub fn folder(&self) -> &Path {
+        &self.folder
+    }
+
+    pub fn ring_study_report(&self) -> PathBuf {
+        self.reports().join(format!("ring_study_{}.txt", self.corner))
+    }
+
+    pub fn ring_report(&self) -> PathBuf {
+        self.reports().join(format!("ring_{}.txt", self.corner))
     }
 
     pub fn shipped_histogram(&self) -> PathBuf {

@@ -11,6 +11,7 @@ pub mod logic;
 pub mod output;
 pub mod measure;
 pub mod plot;
+pub mod ring;
 pub mod pool;
 pub mod spef;
 pub mod wire;

@@ -12,13 +12,14 @@ use pincap::findings;
 use pincap::kit::Kit;
 use pincap::layout::{self, Outputs};
 use pincap::liberty::parse_liberty;
-use pincap::liberty::writer::without_cells;
+use pincap::liberty::writer::{without_arcs, without_cells};
 use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::timing::edge;
 use pincap::measure::timing::reference::{ReferencePoint, REFERENCE_CELL};
 use pincap::measure::Thresholds;
 use pincap::output::{check_workers, cores, write_file, BuildLock};
 use pincap::pool::{self, check_stop, Pool};
+use pincap::ring::{self, Ring, Setup, Slews};
 use pincap::wire;
 
 #[derive(Parser)]
@@ -69,6 +70,56 @@ enum Command {
         /// Length in um
         #[arg(long)]
         length: f64,
+    },
+    /// Predict the period of a ring oscillator from OpenSTA with the written and the shipped
+    /// library, and hold the written library's prediction to the closed ring in ngspice
+    Ring {
+        /// Inverting cell of the ring (or give --rings)
+        #[arg(long, conflicts_with = "rings", required_unless_present = "rings")]
+        cell: Option<String>,
+        /// Input pin the ring runs through (default: the cell's only input)
+        #[arg(long, requires = "cell")]
+        pin: Option<String>,
+        /// Stages, an odd number
+        #[arg(long, default_value_t = 11)]
+        stages: usize,
+        /// Levels of the other inputs, such as B=1,C=0; OpenSTA and ngspice use the same
+        #[arg(long, value_delimiter = ',', requires = "cell")]
+        tie: Vec<String>,
+        /// Routing metal of the segment on every stage output, by its LEF name
+        #[arg(long, default_value = "Metal2")]
+        layer: String,
+        /// Drawn width of the segment in um
+        #[arg(long, default_value_t = 0.2)]
+        width: f64,
+        /// Length of the segment in um
+        #[arg(long, default_value_t = 50.0)]
+        length: f64,
+        /// A list of rings, each a [[ring]] table with cell, pin, stages, ties, layer, width and
+        /// length; give --rings again for more than one
+        #[arg(long)]
+        rings: Vec<PathBuf>,
+        /// Time every ring again with the written capacitance defined as 2 Q50 / VDD and as C_ramp
+        /// after the opposite edge, and with each --edge-library, and write the study table
+        #[arg(long)]
+        study: bool,
+        /// NAME=PATH: a library of the same cells whose delay tables were made with another input
+        /// edge, for --study
+        #[arg(long, requires = "study")]
+        edge_library: Vec<String>,
+        /// Workers, each running one single-threaded ngspice; at most the cores this process may use
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// Corner, named as the shipped Liberty file is
+        #[arg(long, default_value = CORNER)]
+        corner: String,
+        /// Build folder that pincap characterise wrote; the rings run in BUILD/rings
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Rewrite the library without the arcs that a missed ring runs through, and list them
+        /// with the ring's error in misses.txt
+        #[arg(long)]
+        leave_out: bool,
     },
     /// Report, pin by pin, how the shipped capacitances compare with the measured ones, after pincap verify
     Findings {
@@ -182,6 +233,95 @@ fn run(cli: Cli) -> Result<bool> {
             say(&wire::report(chosen, width, length)?)?;
             Ok(true)
         }
+        Command::Ring { cell, pin, stages, tie, layer, width, length, rings, study, edge_library, jobs, corner, build, leave_out } => {
+            let _lock = start(jobs, &build)?;
+            let corner = kit.corner(&corner)?;
+            let shipped = shipped_library(&kit, &corner)?;
+            let outputs = Outputs::new(&build, &corner.name);
+            let rings = match (rings.is_empty(), cell) {
+                (false, _) => {
+                    let mut all = Vec::new();
+                    for path in &rings {
+                        all.extend(ring::read_rings(&fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?).with_context(|| path.display().to_string())?);
+                    }
+                    all
+                }
+                (true, Some(cell)) => {
+                    let pin = match pin {
+                        Some(pin) => pin,
+                        None => {
+                            let spec = cell_specs(&kit, &shipped, std::slice::from_ref(&cell))?;
+                            match spec[0].inputs.as_slice() {
+                                [only] => only.clone(),
+                                inputs => bail!("{cell} has the inputs {}: name the ring's with --pin", inputs.join(", ")),
+                            }
+                        }
+                    };
+                    vec![Ring { cell, pin, stages, ties: ring::parse_ties(&tie)?, layer, width, length }]
+                }
+                (true, None) => bail!("give --cell or --rings"),
+            };
+            let mut names: Vec<String> = rings.iter().map(|ring| ring.cell.clone()).collect();
+            names.sort();
+            names.dedup();
+            let cells = cell_specs(&kit, &shipped, &names)?;
+            for ring in &rings {
+                let cell = cells.iter().find(|cell| cell.name() == ring.cell).ok_or_else(|| anyhow!("{} is not among the built cells", ring.cell))?;
+                ring.check(cell).with_context(|| ring.label())?;
+            }
+            let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef())?;
+            let library = outputs.library();
+            if !library.is_file() {
+                bail!("{} is missing: run pincap characterise first", library.display());
+            }
+            let reference = ReferencePoint::from_csv(&fs::read_to_string(outputs.reference_csv()).with_context(|| format!("cannot read {}", outputs.reference_csv().display()))?)?;
+            let shipped_path = kit.shipped_liberty(&corner.name);
+            let folder = layout::rings(&build);
+            let setup = Setup {
+                corner: &corner,
+                cells: &cells,
+                layers: &layers,
+                library: &fs::canonicalize(&library)?,
+                shipped: &fs::canonicalize(&shipped_path)?,
+                first: Slews { rise: reference.rise_transition * 1e9, fall: reference.fall_transition * 1e9 },
+                script: &fs::canonicalize("sta/ring.tcl").context("sta/ring.tcl is missing: run pincap ring from the project's root")?,
+                folder: &folder,
+            };
+            let pool = Pool::new(jobs, &build, kit.sim_env())?;
+            let results = ring::run_rings(&pool, &setup, &rings)?;
+            check_stop()?;
+
+            let command: Vec<String> = std::iter::once("pincap".to_string()).chain(std::env::args().skip(1)).collect();
+            let report = ring::report(&results, &corner.name, &findings::made_by(&command.join(" ")))?;
+            let mut files = Vec::new();
+            let missed: Vec<&ring::RingResult> = results.iter().filter(|result| !result.passed()).collect();
+            if leave_out && !missed.is_empty() {
+                let mut text = fs::read_to_string(&library).with_context(|| format!("cannot read {}", library.display()))?;
+                for result in &missed {
+                    text = without_arcs(&text, &result.ring.cell, &result.ring.pin)?;
+                }
+                write_file(&library, text)?;
+                let rows: Vec<String> = missed.iter().map(|result| result.row()).collect();
+                let earlier = match fs::read_to_string(outputs.misses()) {
+                    Ok(text) => text,
+                    Err(error) if error.kind() == std::io::ErrorKind::NotFound => String::new(),
+                    Err(error) => return Err(error).with_context(|| format!("cannot read {}", outputs.misses().display())),
+                };
+                write_file(&outputs.misses(), with_rows(&earlier, &rows))?;
+                files.extend([library.clone(), outputs.misses()]);
+            }
+            write_file(&outputs.ring_report(), &report)?;
+            files.push(outputs.ring_report());
+            say(&report)?;
+            if study {
+                let text = ring_study(&kit, &corner, &shipped, &outputs, &pool, &setup, &names, &results, &edge_library, &command.join(" "))?;
+                write_file(&outputs.ring_study_report(), &text)?;
+                files.push(outputs.ring_study_report());
+                say(&text)?;
+            }
+            say(&files_written(&files))?;
+            Ok(missed.is_empty() || leave_out)
+        }
         Command::Findings { corner, build, cells } => {
             let folder = run_folder(&build, &cells)?;
             let _lock = start(1, &folder)?;
@@ -262,6 +402,82 @@ fn run(cli: Cli) -> Result<bool> {
     }
 }
 
+/// The ring study: every ring timed with the written capacitance defined three ways, on the
+/// written library and on each library of another input edge.
+#[allow(clippy::too_many_arguments)]
+fn ring_study(
+    kit: &Kit,
+    corner: &pincap::kit::Corner,
+    shipped: &pincap::liberty::ast::Library,
+    outputs: &Outputs,
+    pool: &Pool,
+    setup: &Setup,
+    names: &[String],
+    results: &[ring::RingResult],
+    edge_libraries: &[String],
+    command: &str,
+) -> Result<String> {
+    let thresholds = Thresholds::from_header(shipped)?;
+    let reference = ReferencePoint::from_csv(&fs::read_to_string(outputs.reference_csv()).with_context(|| format!("cannot read {}", outputs.reference_csv().display()))?)?;
+    let rows = pincap::measure::capacitance::states::rows_from_csv(&fs::read_to_string(outputs.states_csv()).with_context(|| format!("cannot read {}", outputs.states_csv().display()))?)?;
+    let after = ring::after_values(&rows, names)?;
+    let mut ramp = Vec::new();
+    let mut half = Vec::new();
+    for cell in cell_specs(kit, shipped, names)? {
+        let (ramps, halves) = ring::half_charge_values(pool, corner, &thresholds, &cell, &reference)?;
+        ramp.extend(ramps);
+        half.extend(halves);
+    }
+
+    let mut bases = vec![("FO4 edge".to_string(), setup.library.to_path_buf())];
+    for entry in edge_libraries {
+        let (name, path) = entry.split_once('=').ok_or_else(|| anyhow!("--edge-library {entry:?} is not NAME=PATH"))?;
+        bases.push((name.to_string(), fs::canonicalize(path).with_context(|| format!("cannot find {path}"))?));
+    }
+    let folder = layout::rings(outputs.folder()).join("study");
+    fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let mut variants = Vec::new();
+    for (index, (name, path)) in bases.iter().enumerate() {
+        let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        if !text.contains("capacitive_load_unit (1, pf)") {
+            bail!("{} does not give its capacitance in pF", path.display());
+        }
+        variants.push(ring::Variant { name: format!("{name}, C_ramp over the ramp"), library: path.clone() });
+        for (label, values) in [("2 Q50 / VDD", &half), ("C_ramp after the opposite edge", &after)] {
+            let file = folder.join(format!("variant{index}_{}.lib", if label.starts_with('2') { "half" } else { "after" }));
+            write_file(&file, ring::with_capacitances(&text, values, 1e-12)?)?;
+            variants.push(ring::Variant { name: format!("{name}, {label}"), library: fs::canonicalize(&file)? });
+        }
+    }
+    let errors = ring::study(setup, results, &variants)?;
+    let mut text = ring::study_report(results, &variants, &errors, &findings::made_by(command))?;
+
+    // the capacitances behind the variants, with the study's own C_ramp beside the written one
+    let written = parse_liberty(&fs::read_to_string(setup.library)?).map_err(|error| anyhow!("{}: {error}", setup.library.display()))?;
+    text.push_str(&format!("\n{:<16} {:<4} {:>27} {:>27} {:>13} {:>13} {:>13}\n", "cell", "pin", "written C_ramp rise / fall", "study C_ramp rise / fall", "2 Q50 / VDD", "after", "shipped"));
+    for ((ramp, half), after) in ramp.iter().zip(&half).zip(&after) {
+        let pin_value = |library: &pincap::liberty::ast::Library, name: &str| -> f64 {
+            library.group("cell", &ramp.cell).and_then(|cell| cell.group("pin", &ramp.pin)).and_then(|pin| pin.simple(name)).and_then(|value| value.as_f64()).unwrap_or(f64::NAN) * 1e3
+        };
+        text.push_str(&format!(
+            "{:<16} {:<4} {:>13.4} {:>13.4} {:>13.4} {:>13.4} {:>6.3} {:>6.3} {:>6.3} {:>6.3} {:>6.3} {:>6.3}\n",
+            ramp.cell,
+            ramp.pin,
+            pin_value(&written, "rise_capacitance"),
+            pin_value(&written, "fall_capacitance"),
+            ramp.rise * 1e15,
+            ramp.fall * 1e15,
+            half.rise * 1e15,
+            half.fall * 1e15,
+            after.rise * 1e15,
+            after.fall * 1e15,
+            pin_value(shipped, "rise_capacitance"),
+            pin_value(shipped, "fall_capacitance")
+        ));
+    }
+    Ok(text)
+}
+
 /// A misses list with rows added, each replacing an earlier row of the same key.
 fn with_rows(earlier: &str, rows: &[String]) -> String {
     let key = |line: &str| line.split_whitespace().next().unwrap_or_default().to_string();
@@ -289,7 +505,7 @@ mod tests {
                 assert!(argument.get_help().is_some_and(|help| !help.to_string().is_empty()), "pincap {} --{} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 19);
+        assert_eq!(options, 33);
     }
 
     #[test]

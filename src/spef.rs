@@ -2,16 +2,20 @@ use std::fmt::Write;
 
 use anyhow::{bail, Result};
 
-/// Copies of one single-input cell in series, from port `in` to port `out`.
+/// Copies of one cell in series, from port `in` to port `out`, through one input pin.
 ///
 /// Instance `x{k}` takes its input from net `n{k}` and drives `n{k+1}`. The first and last
-/// nets are the ports themselves, so `n0` is written as `in` and `n{stages}` as `out`.
+/// nets are the ports themselves, so `n0` is written as `in` and `n{stages}` as `out`. Side
+/// inputs are tied to ports `tie0` and `tie1`. With `load_copy`, one more copy `x{stages}`
+/// hangs on `out` with its output left open, so the last stage drives a gate as the others do.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Chain {
     pub cell: String,
     pub input: String,
     pub output: String,
     pub stages: usize,
+    pub ties: Vec<(String, bool)>,
+    pub load_copy: bool,
 }
 
 impl Chain {
@@ -27,7 +31,34 @@ impl Chain {
         if self.input == self.output {
             bail!("{} has the same input and output pin {}", self.cell, self.input);
         }
+        for (index, (pin, _)) in self.ties.iter().enumerate() {
+            if !is_identifier(pin) {
+                bail!("tied pin name {pin:?} is not a plain identifier");
+            }
+            if *pin == self.input || *pin == self.output || self.ties[..index].iter().any(|(other, _)| other == pin) {
+                bail!("{} pin {pin} cannot be tied: it is the chain's own pin or tied twice", self.cell);
+            }
+        }
         Ok(())
+    }
+
+    /// The tie ports in use, `tie0` before `tie1`.
+    pub fn tie_ports(&self) -> Vec<&'static str> {
+        [(false, "tie0"), (true, "tie1")].into_iter().filter(|(level, _)| self.ties.iter().any(|(_, tied)| tied == level)).map(|(_, port)| port).collect()
+    }
+
+    /// The input pin of the load copy, where a timed path through the chain ends.
+    pub fn end_pin(&self) -> Option<String> {
+        self.load_copy.then(|| format!("x{}/{}", self.stages, self.input))
+    }
+
+    fn instance(&self, index: usize, input: &str, output: &str) -> String {
+        let mut connections = vec![format!(".{}({input})", self.input)];
+        for (pin, level) in &self.ties {
+            connections.push(format!(".{pin}({})", if *level { "tie1" } else { "tie0" }));
+        }
+        connections.push(format!(".{}({output})", self.output));
+        format!("  {} x{index} ({});", self.cell, connections.join(", "))
     }
 
     pub fn net(&self, index: usize) -> String {
@@ -52,23 +83,24 @@ fn is_identifier(name: &str) -> bool {
 
 pub fn verilog(chain: &Chain) -> Result<String> {
     chain.check()?;
+    let ties = chain.tie_ports();
+    let mut ports = vec!["in", "out"];
+    ports.extend(&ties);
     let mut text = String::new();
-    writeln!(text, "module chain (in, out);")?;
+    writeln!(text, "module chain ({});", ports.join(", "))?;
     writeln!(text, "  input in;")?;
     writeln!(text, "  output out;")?;
+    for port in &ties {
+        writeln!(text, "  input {port};")?;
+    }
     for index in 1..chain.stages {
         writeln!(text, "  wire {};", chain.net(index))?;
     }
     for stage in 0..chain.stages {
-        writeln!(
-            text,
-            "  {} x{stage} (.{}({}), .{}({}));",
-            chain.cell,
-            chain.input,
-            chain.net(stage),
-            chain.output,
-            chain.net(stage + 1)
-        )?;
+        writeln!(text, "{}", chain.instance(stage, &chain.net(stage), &chain.net(stage + 1)))?;
+    }
+    if chain.load_copy {
+        writeln!(text, "{}", chain.instance(chain.stages, "out", ""))?;
     }
     writeln!(text, "endmodule")?;
     Ok(text)
@@ -113,23 +145,31 @@ pub fn write(chain: &Chain, wire_capacitance: f64) -> Result<String> {
     // stage output nets
     for stage in 0..chain.stages {
         let driver = format!("x{stage}:{}", chain.output);
-        let load = if stage + 1 == chain.stages {
-            ("*P", "out".to_string(), "O")
+        let mut loads = Vec::new();
+        if stage + 1 == chain.stages {
+            loads.push(("*P", "out".to_string(), "O"));
+            if chain.load_copy {
+                loads.push(("*I", format!("x{}:{}", chain.stages, chain.input), "I"));
+            }
         } else {
-            ("*I", format!("x{}:{}", stage + 1, chain.input), "I")
-        };
+            loads.push(("*I", format!("x{}:{}", stage + 1, chain.input), "I"));
+        }
         writeln!(text)?;
         writeln!(text, "*D_NET {} {capacitance}", chain.net(stage + 1))?;
         writeln!(text, "*CONN")?;
         writeln!(text, "*I {driver} O")?;
-        writeln!(text, "{} {} {}", load.0, load.1, load.2)?;
+        for (kind, name, direction) in &loads {
+            writeln!(text, "{kind} {name} {direction}")?;
+        }
         writeln!(text, "*CAP")?;
         writeln!(text, "1 {driver} {capacitance}")?;
-        // A zero-ohm resistor ties the load to the driver node. Without it OpenSTA leaves the
+        // A zero-ohm resistor ties each load to the driver node. Without it OpenSTA leaves the
         // load outside the parasitic network and reports the net as partially annotated, with
         // a wire capacitance short by the load pin capacitance.
         writeln!(text, "*RES")?;
-        writeln!(text, "1 {driver} {} 0", load.1)?;
+        for (index, (_, name, _)) in loads.iter().enumerate() {
+            writeln!(text, "{} {driver} {name} 0", index + 1)?;
+        }
         writeln!(text, "*END")?;
     }
     Ok(text)
@@ -140,7 +180,39 @@ mod tests {
     use super::*;
 
     fn inverters(stages: usize) -> Chain {
-        Chain { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), stages }
+        Chain { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), stages, ties: Vec::new(), load_copy: false }
+    }
+
+    fn nor3(stages: usize) -> Chain {
+        Chain { cell: "sg13g2_nor3_2".into(), input: "B".into(), output: "Y".into(), stages, ties: vec![("A".into(), false), ("C".into(), false)], load_copy: true }
+    }
+
+    #[test]
+    fn tied_pins_and_the_load_copy() {
+        let text = verilog(&nor3(3)).unwrap();
+        assert!(text.starts_with("module chain (in, out, tie0);\n"), "{text}");
+        assert!(text.contains("  sg13g2_nor3_2 x0 (.B(in), .A(tie0), .C(tie0), .Y(n1));\n"));
+        assert!(text.contains("  sg13g2_nor3_2 x3 (.B(out), .A(tie0), .C(tie0), .Y());\n"));
+        assert_eq!(nor3(3).end_pin().as_deref(), Some("x3/B"));
+        assert_eq!(inverters(3).end_pin(), None);
+
+        let mut both = nor3(3);
+        both.ties[1].1 = true;
+        assert_eq!(both.tie_ports(), ["tie0", "tie1"]);
+        assert!(verilog(&both).unwrap().starts_with("module chain (in, out, tie0, tie1);\n"));
+
+        let parasitics = write(&nor3(3), 1e-15).unwrap();
+        assert!(parasitics.contains("*D_NET out 1\n*CONN\n*I x2:Y O\n*P out O\n*I x3:B I\n*CAP\n1 x2:Y 1\n*RES\n1 x2:Y out 0\n2 x2:Y x3:B 0\n*END"), "{parasitics}");
+        assert!(!parasitics.contains("tie0"));
+    }
+
+    #[test]
+    fn a_tie_on_the_chain_pin_or_twice_is_refused() {
+        for ties in [vec![("B".to_string(), true)], vec![("Y".to_string(), true)], vec![("A".to_string(), true), ("A".to_string(), false)], vec![("A C".to_string(), true)]] {
+            let chain = Chain { ties: ties.clone(), ..nor3(3) };
+            assert!(verilog(&chain).is_err(), "{ties:?}");
+            assert!(write(&chain, 1e-15).is_err(), "{ties:?}");
+        }
     }
 
     #[test]

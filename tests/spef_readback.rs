@@ -75,7 +75,7 @@ fn opensta_reads_the_wire_capacitance_of_a_chain() {
     let segment_capacitance = segment.capacitance();
     println!("Metal2, 0.2 um by 200 um: {:.4} fF", segment_capacitance * 1e15);
 
-    let chain = Chain { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), stages: 3 };
+    let chain = Chain { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), stages: 3, ties: Vec::new(), load_copy: false };
     let directory = tempfile::tempdir().unwrap();
     fs::write(directory.path().join("chain.v"), spef::verilog(&chain).unwrap()).unwrap();
     let parasitics = spef::write(&chain, segment_capacitance).unwrap();
@@ -118,4 +118,52 @@ fn opensta_reads_the_wire_capacitance_of_a_chain() {
             "n2 wire capacitance {value} pF against {expected} pF in {line:?}"
         );
     }
+}
+
+// the opened ring: tied side inputs and a load copy after the last stage, whose output is left
+// open; every stage drives an annotated net, and only the break, the ties and that open output
+// are left without parasitics
+#[test]
+fn opensta_reads_the_opened_ring_with_every_stage_net_annotated() {
+    let chain = Chain {
+        cell: "sg13g2_nor3_2".into(),
+        input: "B".into(),
+        output: "Y".into(),
+        stages: 3,
+        ties: vec![("A".into(), false), ("C".into(), false)],
+        load_copy: true,
+    };
+    let directory = tempfile::tempdir().unwrap();
+    fs::write(directory.path().join("chain.v"), spef::verilog(&chain).unwrap()).unwrap();
+    fs::write(directory.path().join("chain.spef"), spef::write(&chain, 1.9531e-15).unwrap()).unwrap();
+    let library = Path::new(env!("CARGO_MANIFEST_DIR")).join(LIBRARY);
+    let script = format!(
+        "read_liberty {{{}}}\n\
+         read_verilog chain.v\n\
+         link_design chain\n\
+         read_spef chain.spef\n\
+         report_net -digits 6 out\n\
+         report_parasitic_annotation -report_unannotated\n",
+        library.display()
+    );
+    fs::write(directory.path().join("readback.tcl"), &script).unwrap();
+    let (success, output) = run_sta(directory.path(), "readback.tcl");
+    println!("{output}");
+    assert!(success, "sta failed:\n{output}");
+    for line in output.lines() {
+        let lower = line.to_lowercase();
+        assert!(!lower.contains("warning") && !lower.contains("error"), "sta printed {line:?}:\n{output}");
+    }
+    assert!(output.lines().any(|line| line.trim() == "Found 0 partially unannotated drivers."), "{output}");
+    assert!(output.lines().any(|line| line.trim() == "Found 3 unannotated drivers."), "{output}");
+    let unannotated: Vec<&str> = output
+        .lines()
+        .map(str::trim)
+        .skip_while(|line| *line != "Found 3 unannotated drivers.")
+        .skip(1)
+        .take_while(|line| !line.starts_with("Found"))
+        .collect();
+    assert_eq!(unannotated, ["in", "tie0", "x3/Y"], "{output}");
+    let (line, low, high) = wire_capacitance(&output, "out");
+    assert!(((low - 1.9531e-3) / 1.9531e-3).abs() < 1e-3 && low == high, "{line}");
 }

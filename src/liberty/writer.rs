@@ -291,6 +291,53 @@ pub fn without_cells(text: &str, cells: &[&str]) -> Result<String> {
     Ok(kept)
 }
 
+/// The written library without the `timing` groups of `cell` whose related pin is `pin`.
+pub fn without_arcs(text: &str, cell: &str, pin: &str) -> Result<String> {
+    let lines: Vec<&str> = text.split_inclusive('\n').collect();
+    let line = |index: usize| lines[index].trim_end_matches('\n');
+    let opening = format!("  cell ({cell}) {{");
+    let starts: Vec<usize> = (0..lines.len()).filter(|index| line(*index) == opening).collect();
+    let [start] = starts.as_slice() else {
+        bail!("the written library holds {} groups cell ({cell}), not one", starts.len());
+    };
+    let end = (*start..lines.len()).find(|index| line(*index) == "  }").ok_or_else(|| anyhow!("cell ({cell}) of the written library is not closed"))?;
+    let related = format!("        related_pin : \"{pin}\" ;");
+    let mut drop = vec![false; lines.len()];
+    let mut index = *start;
+    while index < end {
+        if line(index) == "      timing () {" {
+            let close = (index..end).find(|inner| line(*inner) == "      }").ok_or_else(|| anyhow!("a timing group of cell ({cell}) is not closed"))?;
+            if (index..close).any(|inner| line(inner) == related) {
+                drop[index..=close].iter_mut().for_each(|dropped| *dropped = true);
+            }
+            index = close;
+        }
+        index += 1;
+    }
+    let kept: String = lines.iter().zip(&drop).filter(|(_, dropped)| !**dropped).map(|(line, _)| *line).collect();
+
+    // the rest must parse, with no arc from the pin and every other arc kept
+    let arcs = |text: &str| -> Result<Vec<String>> {
+        let library = crate::liberty::parse_liberty(text).map_err(|error| anyhow!("{error}"))?;
+        let group = library.group("cell", cell).ok_or_else(|| anyhow!("no cell ({cell})"))?;
+        Ok(group
+            .groups_of("pin")
+            .flat_map(|output| output.groups_of("timing"))
+            .map(|timing| timing.simple("related_pin").map(|value| value.as_str().to_string()).unwrap_or_default())
+            .collect())
+    };
+    let before = arcs(text).context("the written library does not parse")?;
+    let after = arcs(&kept).context("the written library does not parse once arcs are taken out")?;
+    let expected: Vec<String> = before.iter().filter(|related| *related != pin).cloned().collect();
+    if before.len() == expected.len() {
+        bail!("cell ({cell}) of the written library has no arc from {pin}");
+    }
+    if after != expected {
+        bail!("taking out the arcs of {cell} from {pin} left arcs from {after:?}, not {expected:?}");
+    }
+    Ok(kept)
+}
+
 fn list(values: &[f64], unit: f64) -> String {
     values.iter().map(|value| number(value / unit)).collect::<Vec<_>>().join(", ")
 }
@@ -350,6 +397,33 @@ mod tests {
         assert!(without_cells(&twice, &["sg13g2_inv_1"]).is_err());
         let unclosed = text.replace("  }\n}\n", "");
         assert!(without_cells(&unclosed, &["sg13g2_buf_8"]).is_err());
+    }
+
+    #[test]
+    fn the_arcs_of_one_pin_are_taken_out_and_no_other() {
+        let text = include_str!("../../liberty/zante_pincap_typ_1p20V_25C.lib");
+        let kept = without_arcs(text, "sg13g2_a22oi_1", "B1").unwrap();
+        let library = crate::liberty::parse_liberty(&kept).unwrap();
+        let related = |name: &str| -> Vec<String> {
+            let cell = library.group("cell", name).unwrap();
+            cell.groups_of("pin").flat_map(|pin| pin.groups_of("timing")).map(|timing| timing.simple("related_pin").unwrap().as_str().to_string()).collect()
+        };
+        let arcs = related("sg13g2_a22oi_1");
+        assert!(!arcs.iter().any(|pin| pin == "B1") && ["A1", "A2", "B2"].iter().all(|pin| arcs.iter().any(|arc| arc == pin)), "{arcs:?}");
+        assert_eq!(related("sg13g2_nor3_2"), ["A", "B", "C"]);
+        // the input pin itself and its capacitance stay
+        assert!(kept.contains("    pin (B1) {"));
+        assert!(!kept.contains("related_pin : \"B1\"") && text.matches("related_pin : \"B1\"").count() == 4);
+    }
+
+    #[test]
+    fn an_absent_cell_or_pin_fails() {
+        let text = include_str!("../../liberty/zante_pincap_typ_1p20V_25C.lib");
+        assert!(without_arcs(text, "sg13g2_nothere_1", "A").is_err());
+        let message = without_arcs(text, "sg13g2_inv_1", "B").unwrap_err().to_string();
+        assert!(message.contains("no arc from B"), "{message}");
+        let unclosed = text.replace("  }\n}\n", "");
+        assert!(without_arcs(&unclosed, "sg13g2_buf_8", "A").is_err());
     }
 
     #[test]

@@ -51,6 +51,7 @@ pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
             ("stop", spice(stop)),
             ("t_base", spice(0.5 * T_START)),
             ("t_end", spice(t_end)),
+            ("t_half", spice(T_START + 0.5 * ramp)),
             ("side_levels", bench.side_levels(&point.state)?),
         ]);
         point_fields.push(fields);

@@ -1,0 +1,89 @@
+proc fail {message} {
+  puts stderr "ring: $message"
+  exit 1
+}
+
+proc setting {name} {
+  global env
+  if {![info exists env($name)] || $env($name) eq ""} {
+    fail "$name is not set"
+  }
+  return $env($name)
+}
+
+# Run a command with its report output captured. Any Warning line fails the
+# run, because OpenSTA carries on after a warning with the data it warned
+# about dropped.
+proc captured {label script} {
+  sta::redirect_string_begin
+  set status [catch {uplevel #0 $script} message]
+  set text [sta::redirect_string_end]
+  if {$status} {
+    fail "$label: $message"
+  }
+  if {[regexp -line {^Warning.*$} $text line]} {
+    fail "$label: $line"
+  }
+  return $text
+}
+
+set lib_file [setting LIB]
+set verilog_file [setting VERILOG]
+set spef_file [setting SPEF]
+set end_name [setting END_PIN]
+set stages [setting STAGES]
+set rise_slew [setting RISE_SLEW]
+set fall_slew [setting FALL_SLEW]
+set analysis [setting ANALYSIS]
+if {$analysis ni {min max}} {
+  fail "ANALYSIS is $analysis, not min or max"
+}
+
+# Only the when arc of the tied state may time a stage. With default arcs
+# enabled OpenSTA also keeps the arc without when, which holds the slowest
+# side state.
+set sta_cond_default_arcs_enabled 0
+
+captured "read_liberty $lib_file" [list read_liberty $lib_file]
+captured "read_verilog $verilog_file" [list read_verilog $verilog_file]
+captured "link_design chain" [list link_design chain]
+captured "read_spef $spef_file" [list read_spef $spef_file]
+
+# every stage drives an annotated net; only the break, the ties and the
+# load copy's open output may be left out
+set annotation [captured "report_parasitic_annotation" \
+  [list report_parasitic_annotation -report_unannotated]]
+if {![regexp -line {^Found 0 partially unannotated drivers\.$} $annotation]} {
+  fail "a stage net is only partly annotated:\n$annotation"
+}
+foreach line [split $annotation "\n"] {
+  if {[regexp {^\s*x(\d+)/\S+\s*$} $line -> index] && $index < $stages} {
+    fail "stage x$index drives a net with no parasitics"
+  }
+}
+
+foreach {level port} {0 tie0 1 tie1} {
+  set tie [get_ports -quiet $port]
+  if {[llength $tie] == 1} {
+    captured "set_case_analysis $level $port" [list set_case_analysis $level $tie]
+  }
+}
+
+set in_port [get_ports -quiet in]
+set end_pin [get_pins -quiet $end_name]
+if {[llength $in_port] != 1 || [llength $end_pin] != 1} {
+  fail "the chain has no port in or no pin $end_name"
+}
+captured "set_input_transition" [list set_input_transition -rise -$analysis $rise_slew $in_port]
+captured "set_input_transition" [list set_input_transition -fall -$analysis $fall_slew $in_port]
+
+# arrival and transition at the load copy's input, in ns
+foreach edge {rise fall} {
+  puts "arrival $edge = [get_property $end_pin arrival_${analysis}_$edge]"
+  puts "slew $edge = [get_property $end_pin slew_${analysis}_$edge]"
+}
+foreach edge {rise fall} {
+  puts [captured "report_checks $edge" \
+    [list report_checks -unconstrained -path_delay $analysis -${edge}_from $in_port \
+       -through $end_pin -fields {input_pins slew cap} -digits 6]]
+}

@@ -1,0 +1,192 @@
+mod common;
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use common::kit_root;
+use pincap::characterise::{cell_specs, shipped_library};
+use pincap::kit::{Kit, KIT_NAME};
+use pincap::liberty::ast::Group;
+use pincap::liberty::parse_liberty;
+use pincap::logic::State;
+use pincap::pool::Pool;
+use pincap::ring::{self, Analysis, Ring, Slews, StaDesign};
+use pincap::wire;
+
+const LIBRARY: &str = "liberty/zante_pincap_typ_1p20V_25C.lib";
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn inverter_ring(stages: usize) -> Ring {
+    Ring { cell: "sg13g2_inv_1".into(), pin: "A".into(), stages, ties: State::new(), layer: "Metal2".into(), width: 0.2, length: 50.0 }
+}
+
+/// The numbers of a table attribute such as index_1 or values, row by row.
+fn rows(group: &Group, attribute: &str) -> Vec<Vec<f64>> {
+    group
+        .complex(attribute)
+        .unwrap_or_else(|| panic!("no {attribute}"))
+        .iter()
+        .map(|row| row.as_str().split(',').map(|number| number.trim().parse::<f64>().unwrap()).collect())
+        .collect()
+}
+
+/// Bilinear interpolation over slew (rows) and load (columns), extrapolated linearly from
+/// the outer intervals.
+fn lookup(table: &Group, slew: f64, load: f64) -> f64 {
+    let slews = &rows(table, "index_1")[0];
+    let loads = &rows(table, "index_2")[0];
+    let values = rows(table, "values");
+    let interval = |axis: &[f64], value: f64| (1..axis.len() - 1).find(|index| value < axis[*index]).unwrap_or(axis.len() - 1) - 1;
+    let (i, j) = (interval(slews, slew), interval(loads, load));
+    let s = (slew - slews[i]) / (slews[i + 1] - slews[i]);
+    let l = (load - loads[j]) / (loads[j + 1] - loads[j]);
+    (1.0 - s) * (1.0 - l) * values[i][j] + s * (1.0 - l) * values[i + 1][j] + (1.0 - s) * l * values[i][j + 1] + s * l * values[i + 1][j + 1]
+}
+
+/// The path from the break through every stage, by hand from the written tables: each stage's
+/// load is the segment and the next input's capacitance for the edge it sees. Returns the
+/// summed delay and the transition at the end, in ns.
+fn by_hand(library: &Group, stages: usize, segment_pf: f64, launch_rising: bool, slew: f64) -> (f64, f64) {
+    let cell = library.group("cell", "sg13g2_inv_1").unwrap();
+    let input = cell.group("pin", "A").unwrap();
+    let capacitance = |rising: bool| input.simple(if rising { "rise_capacitance" } else { "fall_capacitance" }).unwrap().as_f64().unwrap();
+    let timing = cell.group("pin", "Y").unwrap().groups_of("timing").next().unwrap();
+    let table = |name: &'static str| -> &Group { timing.groups_of(name).next().unwrap_or_else(|| panic!("no {name}")) };
+    let (mut rising, mut slew, mut delay) = (launch_rising, slew, 0.0);
+    for _ in 0..stages {
+        // an inverter's output makes the other edge, which the next input sees
+        let load = segment_pf + capacitance(!rising);
+        let (delay_table, slew_table) = if rising { ("cell_fall", "fall_transition") } else { ("cell_rise", "rise_transition") };
+        delay += lookup(table(delay_table), slew, load);
+        slew = lookup(table(slew_table), slew, load);
+        rising = !rising;
+    }
+    (delay, slew)
+}
+
+// OpenSTA's period against the written tables at the settled transitions, stage by stage; a
+// swapped launch edge or input capacitance moves a sum by more than the bound
+#[test]
+fn the_summed_stage_delay_matches_a_hand_calculation_from_the_tables() {
+    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
+    let corner = kit.corner("typ_1p20V_25C").unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
+    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef()).unwrap();
+    let ring = inverter_ring(11);
+    ring.check(&cells[0]).unwrap();
+    let segment = ring.segment(&layers).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let design = StaDesign::write(&root().join("sta/ring.tcl"), &ring.chain(&cells[0]), segment, folder.path()).unwrap();
+    let library_path = root().join(LIBRARY);
+    let prediction = design.predict(&library_path, Analysis::Max, Slews { rise: 0.05, fall: 0.05 }, "hand").unwrap();
+    let settled = prediction.slews();
+
+    let library = parse_liberty(&fs::read_to_string(&library_path).unwrap()).unwrap();
+    let (rise_launched, fall_slew) = by_hand(&library, 11, segment * 1e12, true, settled.rise);
+    let (fall_launched, rise_slew) = by_hand(&library, 11, segment * 1e12, false, settled.fall);
+    let period = rise_launched + fall_launched;
+    println!(
+        "OpenSTA {:.6} ns ({} rounds, {:.6} and {:.6} ns at the break), by hand {period:.6} ns ({rise_launched:.6} + {fall_launched:.6})",
+        prediction.timing.period(),
+        prediction.rounds.len(),
+        settled.rise,
+        settled.fall
+    );
+    // OpenSTA prints six decimals of a nanosecond
+    let close = |a: f64, b: f64| ((a - b) / b).abs() < 1e-4;
+    assert!(close(prediction.timing.period(), period), "{} against {period}", prediction.timing.period());
+    assert!(close(prediction.timing.arrival_fall, rise_launched) && close(prediction.timing.arrival_rise, fall_launched));
+    assert!(close(prediction.timing.slew_rise, rise_slew) && close(prediction.timing.slew_fall, fall_slew));
+
+    // the two launches differ by more than the bound, so a swapped edge shows
+    assert!(!close(prediction.timing.arrival_fall, fall_launched), "{rise_launched} {fall_launched}");
+
+    // the same sum with rise and fall capacitance swapped misses by more than the bound
+    let mut swapped = fs::read_to_string(&library_path).unwrap();
+    swapped = swapped.replace("rise_capacitance :", "edge_capacitance :").replace("fall_capacitance :", "rise_capacitance :").replace("edge_capacitance :", "fall_capacitance :");
+    let swapped = parse_liberty(&swapped).unwrap();
+    let (a, _) = by_hand(&swapped, 11, segment * 1e12, true, settled.rise);
+    let (b, _) = by_hand(&swapped, 11, segment * 1e12, false, settled.fall);
+    println!("with rise and fall capacitance swapped: {:.6} ns", a + b);
+    assert!(!close(a + b, period));
+}
+
+fn pool(folder: &Path) -> Pool {
+    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
+    Pool::new(1, folder, kit.sim_env()).unwrap()
+}
+
+// the deck closes whatever count it is given, so an even ring reaches ngspice here and must fail
+// there, as a wrong tie that leaves no inverting stage would
+#[test]
+fn an_even_ring_fails_in_ngspice_and_before_it() {
+    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
+    let corner = kit.corner("typ_1p20V_25C").unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
+    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    let even = inverter_ring(6);
+    let message = format!("{}", even.check(&cells[0]).unwrap_err());
+    assert!(message.contains("does not oscillate"), "{message}");
+
+    let build = tempfile::tempdir().unwrap();
+    let error = ring::simulate(&pool(build.path()), &even, &cells[0], &corner, 3.66e-15, 500e-12, &build.path().join("even")).unwrap_err();
+    let message = format!("{error:#}");
+    println!("{message}");
+    assert!(message.contains("does not oscillate"), "{message}");
+}
+
+// halving the step of the closed ring moves its period by a small share of the limit
+#[test]
+fn the_ring_period_holds_at_half_the_step() {
+    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
+    let corner = kit.corner("typ_1p20V_25C").unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
+    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    let ring = inverter_ring(5);
+    let build = tempfile::tempdir().unwrap();
+    let pool = pool(build.path());
+    let first = ring::simulate(&pool, &ring, &cells[0], &corner, 3.6616e-15, 440e-12, &build.path().join("one")).unwrap();
+    let (times, volts) = ring::run_closed(&pool, &ring, &cells[0], &corner, 3.6616e-15, 0.5 * first.step, 14.0 * first.period, &build.path().join("two")).unwrap();
+    let (second, _) = ring::period_of(&times, &volts, corner.vdd).unwrap();
+    println!("period {:.4} ps at a {:.4} ps step, {:.4} ps at {:.4} ps", first.period * 1e12, first.step * 1e12, second * 1e12, 0.5 * first.step * 1e12);
+    assert!(((second - first.period) / first.period).abs() < 1e-3);
+}
+
+fn pincap(arguments: &[&str], build: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_pincap"))
+        .args(arguments)
+        .arg("--build")
+        .arg(build)
+        .current_dir(root())
+        .env("PDK_ROOT", kit_root())
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr))
+}
+
+#[test]
+fn the_command_refuses_an_even_ring_and_a_wrong_tie_before_it_simulates() {
+    let build = tempfile::tempdir().unwrap();
+    let (passed, text) = pincap(&["ring", "--cell", "sg13g2_inv_1", "--stages", "10"], build.path());
+    assert!(!passed && text.contains("does not oscillate"), "{text}");
+    let (passed, text) = pincap(&["ring", "--cell", "sg13g2_nor3_2", "--pin", "B", "--stages", "7", "--tie", "A=0,C=1"], build.path());
+    assert!(!passed && text.contains("does not invert"), "{text}");
+    let (passed, text) = pincap(&["ring", "--cell", "sg13g2_nor3_2", "--stages", "7"], build.path());
+    assert!(!passed && text.contains("--pin"), "{text}");
+    let (passed, text) = pincap(&["ring", "--cell", "sg13g2_nor3_2", "--pin", "B", "--stages", "7", "--tie", "A=0"], build.path());
+    assert!(!passed && text.contains("not tied"), "{text}");
+    assert!(!PathBuf::from(build.path()).join("rings").exists());
+}
+
+#[test]
+fn the_ring_lists_of_the_project_read() {
+    for file in ["tests/cases/rings.toml", "tests/cases/rings_study.toml"] {
+        let rings = ring::read_rings(&fs::read_to_string(root().join(file)).unwrap()).unwrap();
+        assert!(rings.len() >= 4, "{file}");
+    }
+}
