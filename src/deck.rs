@@ -8,6 +8,7 @@ pub const NLDM: Template = Template { name: "nldm.sp", text: include_str!("../de
 pub const C_RAMP: Template = Template { name: "c_ramp.sp", text: include_str!("../decks/c_ramp.sp") };
 pub const C_AFTER: Template = Template { name: "c_after.sp", text: include_str!("../decks/c_after.sp") };
 pub const REFERENCE: Template = Template { name: "reference.sp", text: include_str!("../decks/reference.sp") };
+pub const REFERENCE_LIGHT: Template = Template { name: "reference_light.sp", text: include_str!("../decks/reference_light.sp") };
 pub const DIRECT_CAP: Template = Template { name: "direct_cap.sp", text: include_str!("../decks/direct_cap.sp") };
 pub const C_HELD: Template = Template { name: "c_held.sp", text: include_str!("../decks/c_held.sp") };
 pub const CV: Template = Template { name: "cv.sp", text: include_str!("../decks/cv.sp") };
@@ -118,7 +119,7 @@ mod tests {
 
     #[test]
     fn shipped_templates_have_title_lines() {
-        for template in [NLDM, C_RAMP, C_AFTER, REFERENCE, DIRECT_CAP, C_HELD, CV, DIRECT_CV, DIRECT_STATES] {
+        for template in [NLDM, C_RAMP, C_AFTER, REFERENCE, REFERENCE_LIGHT, DIRECT_CAP, C_HELD, CV, DIRECT_CV, DIRECT_STATES] {
             let first = template.text.lines().next().unwrap_or("");
             assert!(!first.trim().is_empty() && !first.starts_with('.'), "{} has no title line", template.name);
             // ngspice starts two model threads unless told otherwise

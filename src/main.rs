@@ -15,7 +15,7 @@ use pincap::liberty::parse_liberty;
 use pincap::liberty::writer::without_cells;
 use pincap::measure::direct::{self, Models, UnseenPoints};
 use pincap::measure::timing::edge;
-use pincap::measure::timing::reference::{ReferencePoint, REFERENCE_CELL};
+use pincap::measure::timing::reference::{self, Chain, ReferencePoint, REFERENCE_CELL};
 use pincap::measure::Thresholds;
 use pincap::output::{check_workers, cores, write_file, BuildLock};
 use pincap::pool::{self, check_stop, Pool};
@@ -49,14 +49,20 @@ enum Command {
         #[arg(long)]
         sample: bool,
     },
-    /// Simulate the reference chain and write the input edge of the delay decks, decks/input_edge.toml
+    /// Simulate the reference chain and write the input edge of the delay decks, decks/input_edge.toml,
+    /// or with --chain light the light chain's edge for the ring study
     Edge {
         /// Build folder: the chain runs in BUILD/edge
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        /// The shape file to write; the delay decks are built with decks/input_edge.toml
-        #[arg(long, default_value = edge::INPUT_EDGE_PATH)]
-        out: PathBuf,
+        /// The chain to take the edge from: loaded (every receiver drives four inverters, the edge
+        /// of the delay decks) or light (every stage drives one inverter and 10 um of Metal2)
+        #[arg(long, default_value = "loaded")]
+        chain: Chain,
+        /// The shape file to write (default: decks/input_edge.toml, which the delay decks are built
+        /// with, or tests/cases/ring/input_edge_light_chain.toml for the light chain)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Print the plate, fringe and total capacitance of a metal segment from the kit's extraction rules
     Wire {
@@ -163,16 +169,21 @@ fn run(cli: Cli) -> Result<bool> {
             say(&files_written(&summary.files))?;
             Ok(true)
         }
-        Command::Edge { build, out } => {
+        Command::Edge { build, chain, out } => {
             let _lock = start(1, &build)?;
             let corner = kit.corner(edge::EDGE_CORNER)?;
             let inverter = kit.cell(REFERENCE_CELL)?;
             let thresholds = Thresholds::from_header(&shipped_library(&kit, &corner)?)?;
+            let wire = match chain {
+                Chain::Loaded => None,
+                Chain::Light => Some(reference::light_wire(&kit)?),
+            };
+            let out = out.unwrap_or_else(|| PathBuf::from(edge::shape_path(chain)));
             let pool = Pool::new(1, &build, kit.sim_env())?;
-            let derived = edge::run(&pool, &corner, &thresholds, &inverter, &layout::edge(&build))?;
+            let derived = edge::run(&pool, &corner, &thresholds, &inverter, chain, wire, &layout::edge(&build))?;
             check_stop()?;
-            write_file(&out, derived.to_toml())?;
-            say(&edge::report(&derived))?;
+            write_file(&out, derived.to_toml(chain))?;
+            say(&edge::report(&derived, chain))?;
             say(&files_written(&[out]))?;
             Ok(true)
         }
@@ -289,7 +300,7 @@ mod tests {
                 assert!(argument.get_help().is_some_and(|help| !help.to_string().is_empty()), "pincap {} --{} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 19);
+        assert_eq!(options, 20);
     }
 
     #[test]

@@ -40,7 +40,7 @@ process, whatever the caller's environment holds.
 | `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`; at 08bccda the six cells CI builds with `--sample` took 1,022 s on 2 cores and sg13g2_mux4_1 alone 2,033 s) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part, C_ramp after the opposite edge and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
 | `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one from DC and after the opposite edge, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
-| `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself, every receiver loaded by four more) and writes the input edge of the delay decks, `decks/input_edge.toml` (an edge with a shoulder is refused), which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them) |
+| `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself, every receiver loaded by four more) and writes the input edge of the delay decks, `decks/input_edge.toml` (an edge with a shoulder is refused), which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them); `--chain light` writes the edge of a chain whose every stage drives one inverter and 10 um of Metal2, for the ring study, to `tests/cases/ring/input_edge_light_chain.toml` |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
 | `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
