@@ -209,6 +209,30 @@ sections of the reference manual.
      - Not built yet. Z needs a rule of its own with the driver off: no load on Z, C_held equal
        to C_total and the free C-V curve alone.
      - ``zante:three_state`` row of ``signoff/pending``
+   * - 13
+     - The C_ramp row named the input edge's window, which is the whole shaped edge; on closed
+       rings that variant came out 3 to 13 percent long, and the variant within 0.8 to 4.2
+       percent took the capacitance from ideal-ramp decks.
+     - high
+     - The capacitance decks keep the ideal ramp as a stated exception. The ring study compares
+       C_ramp over the ramp with 2 Q50 / VDD and with C_ramp after the opposite edge, on the
+       loaded chain's edge and on the light chain's.
+     - the study table of the reference manual (Ring-oscillator predictor), made by
+       ``pincap ring --study``; the ring gate in CI
+   * - 14
+     - The NOR ring through an inner input was 11 percent long and was neither a CI case nor a
+       listed miss; a22oi_1 A1 and A2 sit behind other PMOS as nor3_2's inner input does.
+     - high
+     - The CI rings run through every input of sg13g2_nor3_2 and sg13g2_a22oi_1. A ring that
+       misses leaves its arcs out and stands in ``signoff/pending`` by name with its error.
+     - ``tests/cases/rings.toml`` in CI; the row ``ring:sg13g2_a22oi_1/A2`` (+10.67 percent);
+       nor3_2 through A, B and C within 5.3 percent
+   * - 15
+     - The CI budget rows add to 58 of 60 minutes with side-state screening and fault rebuilds
+       in no row.
+     - high
+     - CI characterises a fixed sample; the ring stage is budgeted at 3 minutes.
+     - CI time on 2 cores with the ring stage (reference manual, Figures)
    * - 16
      - An unseen bias such as 0.45 V becomes a grid point after one C-V split, so the check
        compares a point with itself; the C_ramp tables had no split rule yet must meet 5 percent

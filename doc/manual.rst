@@ -84,6 +84,12 @@ path                               contents
                                    ``pincap findings`` reads
 ``src/characterise.rs``            ``pincap characterise``
 ``src/findings.rs``                ``pincap findings``
+``src/wire.rs``, ``src/spef.rs``   the wire model, and the chain's Verilog and SPEF
+``src/ring.rs``                    ``pincap ring``: the opened ring's timing with OpenSTA, the
+                                   closed ring in ngspice, the gate and the study
+``sta/``                           Tcl for OpenSTA: the load on a pin (``pin_load.tcl``), the
+                                   opened ring (``ring.tcl``) and their shared procedures
+                                   (``common.tcl``)
 =================================  ===============================================================
 
 Kit and corners
@@ -378,9 +384,10 @@ The capacitance decks (``c_ramp.sp``, ``c_held.sp``, ``direct_cap.sp`` and ``dir
 keep the ideal ramp of the first release, whose 20 to 80 percent time equals the table slew, so
 the full ramp lasts slew / 0.6, and they take the charge over the ramp's own time. This is a
 stated exception: on closed ngspice rings that pairing came closest of those tried at review,
-and the ring study is to choose between it, a ramp-length window centred on the shaped edge's 50
-percent crossing and the whole shaped edge. The sign-off applies the declared waveform to delays
-and slews only.
+where windows on the shaped edge itself came out 3 to 13 percent long. The ring study
+(Ring-oscillator predictor) compares C_ramp over the ramp with the charge to the ramp's midpoint
+and with C_ramp after the opposite edge, all over the ideal ramp. The sign-off applies the
+declared waveform to delays and slews only.
 
 The step of a delay table point is the smaller of the input edge's 20 to 80 percent time (the
 table slew) and the expected output transition, divided by 20, but never finer than the
@@ -883,15 +890,136 @@ fringe, 217.612 fF in all and 892.9 ohm in the same test, with the notes' number
 SPEF of a stage chain
 ~~~~~~~~~~~~~~~~~~~~~
 
-``src/spef.rs`` writes a chain of copies of one single-input cell (instances ``x0`` on, nets
-``in``, ``n1`` on and ``out``) as structural Verilog and as an IEEE 1481 SPEF in fF and ohm, with
-the wire of each stage output as one lumped capacitor to ground. Each net also carries a zero-ohm
-resistor from the driver pin to its load. Without it OpenSTA 3.1.0 leaves the load pin out of the
-net's parasitics, reports the wire capacitance less that pin's capacitance and counts the driver
-as partly unannotated. ``tests/spef_readback.rs`` writes three sg13g2_inv_1 stages with 200 um of
-0.2 um Metal2 each (14.6464 fF from the wire model) and has OpenSTA read the committed library,
-the Verilog and the SPEF. It requires no warning, no partly unannotated driver, and
-``report_net -digits 6 n2`` to give the wire capacitance within 0.1 percent (0.014646 pF).
+``src/spef.rs`` writes a chain of copies of one cell through one input pin (instances ``x0`` on,
+nets ``in``, ``n1`` on and ``out``) as structural Verilog and as an IEEE 1481 SPEF in fF and ohm,
+with the wire of each stage output as one lumped capacitor to ground. Side inputs are tied to the
+ports ``tie0`` and ``tie1``, and a chain for the ring predictor has one more copy on ``out`` with
+its output left open. Each net also carries a zero-ohm resistor from the driver pin to each of its
+loads. Without it OpenSTA 3.1.0 leaves the load pin out of the net's parasitics, reports the wire
+capacitance less that pin's capacitance and counts the driver as partly unannotated.
+``tests/spef_readback.rs`` writes three sg13g2_inv_1 stages with 200 um of 0.2 um Metal2 each
+(14.6464 fF from the wire model) and has OpenSTA read the committed library, the Verilog and the
+SPEF. It requires no warning, no partly unannotated driver, and ``report_net -digits 6 n2`` to
+give the wire capacitance within 0.1 percent (0.014646 pF). A second case reads an opened ring of
+three sg13g2_nor3_2 through B with A and C tied low and the load copy, and requires the net
+``out`` to carry the wire and both loads and the unannotated drivers to be exactly ``in``,
+``tie0`` and the load copy's open output.
+
+Ring-oscillator predictor
+-------------------------
+
+``pincap ring`` predicts the period of a ring of an odd number of copies of an inverting cell,
+closed through one input pin, with one metal segment on every stage output, and holds the
+prediction made with the written library to the closed ring in ngspice.
+
+::
+
+   pincap ring --cell sg13g2_nor3_2 --pin B --tie A=0,C=0 --stages 7 --layer Metal3 --width 0.2 --length 30
+   pincap ring --rings tests/cases/rings.toml --leave-out
+
+The ring is refused before anything runs unless it has an odd number of at least three stages,
+every other input of the cell is tied once, and the function with those ties inverts through the
+pin. The segment's capacitance comes from the wire model.
+
+Prediction
+~~~~~~~~~~
+
+The ring is opened at the net that the last stage drives. The input port ``in`` drives the first
+stage, the last stage drives ``out``, and one more copy of the cell (``x`` followed by the stage
+count) hangs on ``out`` with its side inputs tied, so the last stage drives a gate as every other
+stage does. The timed path ends at that copy's input pin. ``sta/ring.tcl`` reads the library, the
+Verilog and the SPEF, fails on any warning, requires every stage output net to be annotated, sets
+``sta_cond_default_arcs_enabled`` to 0 before reading and ties the side inputs with
+``set_case_analysis``, so each stage is timed by the ``when`` arc of the tied state rather than by
+the arc without ``when``, which holds the slowest state. It prints the arrival and transition of
+each edge at the end pin.
+
+The transitions at ``in`` start at the reference point's (66.4 ps rising, 56.7 ps falling). Each
+round sets them to the transitions that arrive at the end pin, one edge for each, and the run
+stops when neither moves by 1 percent or more of the value set. A chain that has not settled
+after five timings is an error. The period is the arrival of the falling edge at the end (the
+rise-launched path through an odd number of inverting stages) plus that of the rising edge. The
+written library is timed in max analysis, and it has no capacitance ranges, so min gives the
+same. The shipped library is timed in min and max analysis, each settled on its own; its ranges
+make the two differ. A library with no enabled arc in the tied state gives an infinite arrival,
+which is an error for the written library and is reported as no period for the shipped one.
+
+The ties of the CI rings are chosen where the shipped library has a ``when`` arc, so both
+libraries time the same state. With the default arcs off, the shipped library gives no path
+through sg13g2_a22oi_1 A1 with B1 and B2 low, because its only ``when`` arc of A1 needs B1 high.
+
+Closed ring
+~~~~~~~~~~~
+
+``decks/ring.sp`` closes the stages on net ``n0`` with the same segment capacitors and the same
+tie levels as DC sources, and starts the nodes from alternating rails with ``.ic`` so that the
+ring leaves its metastable point at once. The transient runs at a fixed step of the predicted
+period over 2,000 for 14 predicted periods, and ``wrdata`` writes ``v(n0)``. The period is the
+mean over every whole cycle after the first three, at least six of them, between rising
+crossings of half the supply, interpolated linearly between samples. A run that holds too few
+cycles runs once more with the step and length set from the period it showed. A node that
+crosses half the supply fewer than twice is a ring that does not oscillate, which is an error
+that names the node's range, never a period. The waveform is deleted once it is read.
+
+The step rule was set on sg13g2_inv_1 rings: 11 stages with 50 um of Metal2 gave 951.78, 951.76,
+951.80 and 951.76 ps at steps of 1, 0.5, 0.25 and 0.1 ps (decks written for the purpose), and
+``the_ring_period_holds_at_half_the_step`` in ``tests/ring.rs`` runs a five-stage ring at the
+rule's step and at half of it (432.445 and 432.418 ps, bound 0.1 percent). The period settles
+from the second cycle on.
+
+Gate
+~~~~
+
+CI runs the rings of ``tests/cases/rings.toml`` after ``pincap findings``. Each prediction with
+the written library must lie within 10 percent of its closed ring. With ``--leave-out`` a ring
+that misses takes the arcs from its pin out of the written library and adds a row
+``ring:CELL/PIN`` with its error to ``misses.txt``, which must stand in ``signoff/pending``;
+without it a miss fails the run. The table goes to ``build/reports/ring_CORNER.txt``, and the
+committed ``reports/ring.txt`` is a copy of one run, with its command and commit in its first
+line.
+
+RING_TABLE
+
+Study of the written capacitance and the input edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``pincap ring --study`` times every ring again with the written library's pin capacitance of
+the ring cells replaced, and with each library given by ``--edge-library``, and writes
+``build/reports/ring_study_CORNER.txt``. The three definitions of the written capacitance, each
+the mean over every side state at the reference point, are C_ramp over the ideal ramp (the
+written one), twice the charge drawn up to the ramp's midpoint over the supply (2 Q50 / VDD,
+taken from the same ``c_ramp.sp`` decks, which integrate to the midpoint as well) and C_ramp
+after the opposite edge (``states.csv``). The second edge is that of the light chain (Input edge),
+a chain whose every stage drives one gate and a short wire, as a ring stage does. A library with
+it was characterised for sg13g2_inv_1, sg13g2_nor3_2 and sg13g2_a22oi_1 in a copy of the project
+whose ``decks/input_edge.toml`` held the light chain's shape, with the code of 58fde52 (198 s on
+four workers, every table written); its capacitance tables are the same as the written
+library's. The study runs the CI rings and four more (``tests/cases/rings_study.toml``).
+
+STUDY_TABLE
+
+The least worst error over all rings comes from the light chain's edge with 2 Q50 / VDD. Every
+combination leaves the sg13g2_a22oi_1 rings through A1 and A2 the longest. The written library
+keeps C_ramp over the ramp and the loaded chain's edge at this release, for three reasons. The
+change of definition moves the direct runs, the unseen points and the findings to a new quantity,
+and the planted rise and fall swap to another pin: 2 Q50 / VDD of sg13g2_a22oi_1 B1 differs
+between edges by 3.8 percent, in the other sense, under the direct runs' 5 percent, where C_ramp
+differs by 10 percent. The change of edge makes every delay table again and changes the
+sign-off's declared waveform. And neither removes the bias of the a22oi_1 rings through A1 and
+A2 (8.1 to 10.7 percent in every column). Part of that bias is the stack's inner nodes, which
+the delay decks start at their DC levels: with A1=1, B1=1, B2=0, the node between the A1 and A2
+NMOS sits at 1.031 V at DC and at 0.778 V 650 ps after the opposite edge, and A2's delays from
+DC are 1.55 ps (rising) and 4.46 ps (falling) longer, about 3 percent of that ring's period
+(decks of a 65 ps ramp into 1.46 fF and the next stage's pin, written for the purpose).
+
+Receiver capacitance is not in the study, because OpenSTA 3.1.0 does not use it with NLDM
+tables (Capacitance). For the study it was tried again on a chain of
+three sg13g2_inv_1 with and without a SPEF (zero and 100 ohm): the four receiver groups in a
+pin, in a ``receiver_capacitance`` group and in a ``timing`` group, at twice and at half the pin
+capacitance, were read with no warning and changed no delay or slew under any of the seven
+delay calculators ``sta::delay_calc_names`` lists, while doubling the pin capacitance moved the
+first stage's delay by 27 to 31 percent. ``ccs_ceff`` crashed in ``report_dcalc``, and
+``dmp_ceff_two_pole`` with the zero-ohm SPEF, on the unchanged library as well.
 
 Liberty writer
 --------------
@@ -904,9 +1032,11 @@ groups from the netlist's supply ports, ``related_power_pin`` and ``related_grou
 pin, and one ``lu_table_template`` for each pair of axes. Values are converted to the shipped
 units. No table is copied.
 
-The library that CI builds, of the six cells of the CI sample, is committed as
-``liberty/zante_pincap_typ_1p20V_25C.lib``, and the sign-off compares it with the one just built.
-The whole library, with sg13g2_mux4_1, is not committed.
+The library that ``pincap characterise --sample`` writes, of the six cells of the CI sample, is
+committed as ``liberty/zante_pincap_typ_1p20V_25C.lib``, and the tests read it (OpenSTA, Yosys
+and the ring's hand calculation). The sign-off reads the library that CI has just built, from
+which the ring gate may have taken arcs out. The whole library, with sg13g2_mux4_1, is not
+committed.
 
 Own checks
 ----------
@@ -962,6 +1092,19 @@ a delay point against a plain PWL deck           0.1 percent                    
                                                                                        percent)
 shoulder of the input edge (``pincap edge``)     slope rises by at most 0.05 of its    yes
                                                  peak below 0.95 of swing
+ring period from OpenSTA with the written         10 percent                            yes; a
+library against the closed ngspice ring, the                                           missed
+rings of ``tests/cases/rings.toml``                                                    ring's arcs
+(``pincap ring``)                                                                      are left out
+                                                                                       and listed
+summed stage delay and end transitions of an     0.01 percent                          yes
+sg13g2_inv_1 ring against a hand calculation
+from the written tables (``tests/ring.rs``)
+closed ring's period at half the step            0.1 percent                           yes
+(``tests/ring.rs``)
+OpenSTA reads the opened ring's Verilog and      no warning, every stage net           yes
+SPEF (``sta/ring.tcl``,                          annotated
+``tests/spef_readback.rs``)
 Yosys maps ``tests/cases/yosys/small_alu.v``     no error, every mapped cell from the  yes
 with ``abc -liberty`` on the committed library   library
 (``tests/yosys_mapping.rs``)

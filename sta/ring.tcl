@@ -1,7 +1,5 @@
-proc fail {message} {
-  puts stderr "ring: $message"
-  exit 1
-}
+set script_label ring
+source [file join [file dirname [info script]] common.tcl]
 
 proc setting {name} {
   global env
@@ -9,22 +7,6 @@ proc setting {name} {
     fail "$name is not set"
   }
   return $env($name)
-}
-
-# Run a command with its report output captured. Any Warning line fails the
-# run, because OpenSTA carries on after a warning with the data it warned
-# about dropped.
-proc captured {label script} {
-  sta::redirect_string_begin
-  set status [catch {uplevel #0 $script} message]
-  set text [sta::redirect_string_end]
-  if {$status} {
-    fail "$label: $message"
-  }
-  if {[regexp -line {^Warning.*$} $text line]} {
-    fail "$label: $line"
-  }
-  return $text
 }
 
 set lib_file [setting LIB]

@@ -41,9 +41,10 @@ process, whatever the caller's environment holds.
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part, C_ramp after the opposite edge and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
 | `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one from DC and after the opposite edge, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
 | `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself, every receiver loaded by four more) and writes the input edge of the delay decks, `decks/input_edge.toml` (an edge with a shoulder is refused), which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them); `--chain light` writes the edge of a chain whose every stage drives one inverter and 10 um of Metal2, for the ring study, to `tests/cases/ring/input_edge_light_chain.toml` |
+| `target/release/pincap ring --cell sg13g2_inv_1 --stages 11 --layer Metal2 --width 0.2 --length 50` | after `characterise`: predicts a ring oscillator's period from OpenSTA with the written and the shipped library (`--pin`, and `--tie B=1,C=0` for cells with more inputs) and runs the closed ring in ngspice; `--rings tests/cases/rings.toml` runs the CI rings and fails when a prediction from the written library misses the ngspice ring by more than 10 percent, `--leave-out` instead takes that ring's arcs out of the library and lists them in `misses.txt`, and `--study` times every ring with other definitions of the written capacitance and with libraries of another input edge (`--edge-library NAME=PATH`); tables in `build/reports/` |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
 | `cargo test --release --locked` | the tests |
-| `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks and the sign-off |
+| `bash .ci/run` | what CI runs: build, tests, characterisation, the own checks, the ring gate and the sign-off |
 
 Simulation results are cached in `build/cache`, so a second `characterise` with unchanged decks
 and models takes seconds. `--cells A,B` characterises chosen cells into `build/cells/A+B/`,
