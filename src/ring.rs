@@ -626,7 +626,15 @@ pub fn half_charge_values(
         for edge in [Edge::Rise, Edge::Fall] {
             let states = side_states(cell, pin);
             let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: edge, state: states[0].clone() };
-            let points: Vec<ramp::RampPoint> = states.iter().map(|state| ramp::RampPoint { state: state.clone(), slew: reference.slew(edge), load: reference.load(), output_transition: None }).collect();
+            // A point's step is a twentieth of the shorter of its ramp and output transition, so
+            // a tenth of the ramp given as the transition sets a step of the ramp over 200. The
+            // midpoint lies between steps, and the ramp over 20 of the table decks left 2 Q50 /
+            // VDD of sg13g2_inv_1 A rising 0.55 percent under a deck with a fixed fine step.
+            let ramp_time = thresholds.ramp(reference.slew(edge), edge);
+            let points: Vec<ramp::RampPoint> = states
+                .iter()
+                .map(|state| ramp::RampPoint { state: state.clone(), slew: reference.slew(edge), load: reference.load(), output_transition: Some(0.1 * ramp_time) })
+                .collect();
             let mut job = ramp::job(&format!("ring_study_half_{}_{pin}_{}", cell.name(), edge.name()), &bench, &points)?;
             job.records.extend((0..points.len()).map(|index| format!("half_{index}")));
             jobs.push(job);
@@ -993,6 +1001,69 @@ mod tests {
         assert!(text.contains("tran 1.500000e-13 4.200000e-9 0 1.500000e-13"));
         assert!(deck(&ring, &nor, &corner, 2e-15, 0.0, 4.2e-9, "out.txt").is_err());
         assert!(deck(&ring, &nor, &corner, 2e-15, 0.15e-12, 0.1e-12, "out.txt").is_err());
+    }
+
+    #[test]
+    fn capacitances_are_replaced_on_the_named_pins_only() {
+        let text = include_str!("../liberty/zante_pincap_typ_1p20V_25C.lib");
+        let values = [PinValues { cell: "sg13g2_inv_1".into(), pin: "A".into(), rise: 2.5e-15, fall: 2.7e-15 }];
+        let changed = with_capacitances(text, &values, 1e-12).unwrap();
+        let library = crate::liberty::parse_liberty(&changed).unwrap();
+        let pin = library.group("cell", "sg13g2_inv_1").unwrap().group("pin", "A").unwrap();
+        let value = |name: &str| pin.simple(name).unwrap().as_f64().unwrap();
+        assert_eq!((value("rise_capacitance"), value("fall_capacitance"), value("capacitance")), (0.0025, 0.0027, 0.0026));
+        let before = crate::liberty::parse_liberty(text).unwrap();
+        let other = |library: &crate::liberty::ast::Library| library.group("cell", "sg13g2_nand2_1").unwrap().group("pin", "A").unwrap().simple("rise_capacitance").unwrap().as_f64();
+        assert_eq!(other(&library), other(&before));
+        assert_eq!(changed.lines().count(), text.lines().count());
+
+        for (cell, pin, rise) in [("sg13g2_inv_2", "A", 2.5e-15), ("sg13g2_inv_1", "B", 2.5e-15), ("sg13g2_inv_1", "A", 0.0), ("sg13g2_inv_1", "A", f64::NAN)] {
+            let values = [PinValues { cell: cell.into(), pin: pin.into(), rise, fall: 2.7e-15 }];
+            assert!(with_capacitances(text, &values, 1e-12).is_err(), "{cell} {pin} {rise}");
+        }
+        let doubled = text.replacen("      rise_capacitance : 0.00299809 ;", "      rise_capacitance : 0.00299809 ;\n      rise_capacitance : 0.003 ;", 1);
+        assert!(with_capacitances(&doubled, &values, 1e-12).is_err());
+    }
+
+    #[test]
+    fn after_values_are_means_over_the_states_of_each_edge() {
+        use crate::measure::capacitance::states::StateRow;
+        use crate::measure::Edge;
+        let row = |pin: &str, edge: Edge, after: f64| StateRow {
+            cell: "sg13g2_nor3_2".into(),
+            pin: pin.into(),
+            edge,
+            state: "B=0 C=0".into(),
+            follows: true,
+            ramp: 1e-15,
+            after,
+            total: 1e-15,
+            held: 1e-15,
+        };
+        let rows = [row("A", Edge::Rise, 4e-15), row("A", Edge::Rise, 6e-15), row("A", Edge::Fall, 3e-15), row("B", Edge::Rise, 1e-15)];
+        let cells = ["sg13g2_nor3_2".to_string()];
+        assert!(after_values(&rows, &cells).is_err(), "B has no falling row");
+        let values = after_values(&rows[..3], &cells).unwrap();
+        assert_eq!(values.len(), 1);
+        assert!((values[0].rise - 5e-15).abs() < 1e-24 && (values[0].fall - 3e-15).abs() < 1e-24);
+        assert!(after_values(&rows[..3], &["sg13g2_inv_1".to_string()]).is_err());
+    }
+
+    #[test]
+    fn the_study_names_the_variant_with_the_least_worst_error_in_either_order() {
+        let result = RingResult {
+            ring: ring("sg13g2_inv_1", "A", 11, &[]),
+            segment: 3.66e-15,
+            ngspice: Oscillation { period: 1e-9, cycles: 8, step: 0.5e-12 },
+            ours: Prediction { timing: timing(0.05, 0.05), rounds: Vec::new() },
+            shipped: [Err("none".into()), Err("none".into())],
+        };
+        let variants = [Variant { name: "first".into(), library: PathBuf::new() }, Variant { name: "second".into(), library: PathBuf::new() }];
+        let results = [result.clone(), result];
+        for (errors, best) in [(vec![vec![0.08, -0.03], vec![-0.02, 0.05]], "second"), (vec![vec![0.03, -0.08], vec![-0.02, 0.05]], "first")] {
+            let text = study_report(&results, &variants, &errors, "made by a test").unwrap();
+            assert!(text.contains(&format!("least worst error: {best}")), "{text}");
+        }
     }
 
     #[test]
