@@ -1,7 +1,7 @@
 c_after {{cell}} {{pin}} {{edge}} with {{state}}
-* charge drawn by the pin over its input ramp after the opposite edge: the input starts at the
-* level the measured edge ends at, makes the opposite edge at the reference slew, holds, and
-* then makes the measured edge; output loaded and free
+* charge drawn by the pin up to the delay threshold after the opposite edge: the input starts
+* at the level the measured edge ends at, makes the opposite edge at the reference slew, holds,
+* and then makes the measured edge; output loaded and free
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
 .option reltol=1e-4 num_threads=1

@@ -1,6 +1,6 @@
 c_ramp {{cell}} {{pin}} {{edge}} with {{state}}
-* charge drawn by the pin over its input ramp, output loaded and free, and up to the ramp's
-* midpoint for the ring study
+* charge drawn by the pin from the start of its input ramp to the delay threshold, output
+* loaded and free
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
 .option reltol=1e-4 num_threads=1
@@ -24,7 +24,6 @@ alter cload = {{load}}
 tran {{step}} {{stop}} 0 {{step}}
 meas tran base_{{index}} find i(vin) at={{t_base}}
 meas tran charge_{{index}} integ i(vin) from={{t_start}} to={{t_end}}
-meas tran half_{{index}} integ i(vin) from={{t_start}} to={{t_half}}
 *@end
 .endc
 .end

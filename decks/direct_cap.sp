@@ -1,11 +1,12 @@
 direct_cap {{cell}} {{pin}} {{edge}} with {{state}}
-* one point, no table: charge over the ramp with a fixed fine step, then charge to the window
+* one point, no table: charge from the start of the ramp to the delay threshold with a fixed
+* fine step, then charge to the window
 * end, free and clamped, with a step of its own; the window takes the output transition this
 * run measures, so no table under test sets it
 * the gate current before the edge is a mean over the last steps, because after the opposite
 * edge the trapezoidal rule leaves a current that alternates from step to step
 * in the two-edge form the input first makes the opposite edge and holds, and only the charge
-* over the ramp is read: the operating point is that of the opposite level, so
+* to the threshold is read: the operating point is that of the opposite level, so
 * the clamps would hold the wrong levels, and the window analysis is not run
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
@@ -31,7 +32,7 @@ op
 {{held_levels}}
 tran {{step}} {{ramp_stop}} 0 {{step}}
 meas tran base avg i(vin) from={{t_base}} to={{t_start}}
-meas tran charge integ i(vin) from={{t_start}} to={{t_end}}
+meas tran charge integ i(vin) from={{t_start}} to={{t_threshold}}
 if {{windowed}}
 tran {{window_step}} {{stop}} 0 {{window_step}}
 {{window}}

@@ -1,7 +1,7 @@
 direct_states {{cell}} {{pin}} {{edge}} with {{state}}
-* one point per side state at the reference slew and load, no table: charge over the ramp
-* with a fixed fine step, then charge to the window end, free and clamped, with a step of its
-* own; the window takes the output transition each run measures
+* one point per side state at the reference slew and load, no table: charge from the start of
+* the ramp to the delay threshold with a fixed fine step, then charge to the window end, free
+* and clamped, with a step of its own; the window takes the output transition each run measures
 .lib cornerMOSlv.lib {{section}}
 .temp {{temp}}
 .option reltol=1e-4 num_threads=1
@@ -30,7 +30,7 @@ op
 {{held_levels}}
 tran {{step}} {{ramp_stop}} 0 {{step}}
 meas tran base_{{index}} find i(vin) at={{t_base}}
-meas tran charge_{{index}} integ i(vin) from={{t_start}} to={{t_end}}
+meas tran charge_{{index}} integ i(vin) from={{t_start}} to={{t_threshold}}
 tran {{window_step}} {{stop}} 0 {{window_step}}
 {{window}}
 print window_end_{{index}}

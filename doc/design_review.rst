@@ -215,8 +215,9 @@ sections of the reference manual.
        percent took the capacitance from ideal-ramp decks.
      - high
      - The capacitance decks keep the ideal ramp as a stated exception. The ring study compares
-       C_ramp over the ramp with 2 Q50 / VDD and with C_ramp after the opposite edge, on the
-       loaded chain's edge and on the light chain's.
+       the charge to the delay threshold (2 Q50 / VDD), over the whole ramp and after the
+       opposite edge, on the loaded chain's edge and on the light chain's; C_ramp now runs to
+       the threshold (worst ring 8.79 percent against 10.67 over the whole ramp).
      - the study table of the reference manual (Ring-oscillator predictor), made by
        ``pincap ring --study``; the ring gate in CI
    * - 14
@@ -225,8 +226,9 @@ sections of the reference manual.
      - high
      - The CI rings run through every input of sg13g2_nor3_2 and sg13g2_a22oi_1. A ring that
        misses leaves its arcs out and stands in ``signoff/pending`` by name with its error.
-     - ``tests/cases/rings.toml`` in CI; the row ``ring:sg13g2_a22oi_1/A2`` (+10.67 percent);
-       nor3_2 through A, B and C within 5.3 percent
+     - ``tests/cases/rings.toml`` in CI: nor3_2 through A, B and C within 7.6 percent, a22oi_1
+       through A1 and A2 at +8.6 and +8.8 percent; over the whole ramp a22oi_1 A2 missed at
+       +10.67 percent
    * - 15
      - The CI budget rows add to 58 of 60 minutes with side-state screening and fault rebuilds
        in no row.
@@ -449,8 +451,10 @@ corners.
        percent at the new reference point (4.345 and 4.096 fF), so the direct runs would catch
        the swap at about 1.1 of the bound.
      - medium
-     - The swap is planted on sg13g2_a22oi_1 B1, the CI pin whose written rise and fall differ
-       most (2.804 and 2.541 fF, 10.3 percent), and the fault table gives the margin.
+     - The swap is planted on the CI pin whose written rise and fall differ most, and the fault
+       table gives the margin: sg13g2_a22oi_1 B1 (2.804 and 2.541 fF, 10.3 percent) while C_ramp
+       ran over the whole ramp, sg13g2_nor3_2 C (3.837 and 4.394 fF, 14.5 percent) with C_ramp
+       to the threshold.
      - the sign-off's fault run; the swap's margin in the reference manual (Planted faults)
    * - 30
      - The unseen points of sg13g2_mux4_1 name table states that screening picks, and an edge
@@ -465,6 +469,15 @@ corners.
 
 Design changes
 --------------
+
+C_ramp, the written rise and fall capacitance, is the charge drawn from the start of the ideal
+ramp to the input's delay threshold over the voltage covered there (2 Q50 / VDD), not the charge
+over the whole ramp over VDD. The ring study chose it: over the whole ramp the ring through
+sg13g2_a22oi_1 A2 came out 10.67 percent long against the closed ngspice ring, and to the
+threshold 8.79 percent, the worst of the eight CI rings. The C_ramp tables, the reference-point
+states, the sweep after the opposite edge and the direct runs all take the new window, and the
+planted rise and fall swap moved to sg13g2_nor3_2 C. The input edge of the delay decks stays
+the loaded chain's (reference manual, Ring-oscillator predictor).
 
 The input edge of the delay decks is the rising part of the reference chain's mean edge, not the
 mean itself. The mean dips 0.019 of swing below the start rail before it rises, and the sign-off

@@ -105,8 +105,8 @@ enum Command {
         /// length; give --rings again for more than one
         #[arg(long)]
         rings: Vec<PathBuf>,
-        /// Time every ring again with the written capacitance defined as 2 Q50 / VDD and as C_ramp
-        /// after the opposite edge, and with each --edge-library, and write the study table
+        /// Time every ring again with the written capacitance taken over the whole ramp and after
+        /// the opposite edge, and with each --edge-library, and write the study table
         #[arg(long)]
         study: bool,
         /// NAME=PATH: a library of the same cells whose delay tables were made with another input
@@ -431,13 +431,11 @@ fn ring_study(
     let thresholds = Thresholds::from_header(shipped)?;
     let reference = ReferencePoint::from_csv(&fs::read_to_string(outputs.reference_csv()).with_context(|| format!("cannot read {}", outputs.reference_csv().display()))?)?;
     let rows = pincap::measure::capacitance::states::rows_from_csv(&fs::read_to_string(outputs.states_csv()).with_context(|| format!("cannot read {}", outputs.states_csv().display()))?)?;
-    let after = ring::after_values(&rows, names)?;
-    let mut ramp = Vec::new();
-    let mut half = Vec::new();
+    let threshold = ring::state_means(&rows, names, |row| row.ramp)?;
+    let after = ring::state_means(&rows, names, |row| row.after)?;
+    let mut whole = Vec::new();
     for cell in cell_specs(kit, shipped, names)? {
-        let (ramps, halves) = ring::half_charge_values(pool, corner, &thresholds, &cell, &reference)?;
-        ramp.extend(ramps);
-        half.extend(halves);
+        whole.extend(ring::whole_ramp_values(pool, corner, &thresholds, &cell, &reference)?);
     }
 
     let mut bases = vec![("FO4 edge".to_string(), setup.library.to_path_buf())];
@@ -453,9 +451,8 @@ fn ring_study(
         if !text.contains("capacitive_load_unit (1, pf)") {
             bail!("{} does not give its capacitance in pF", path.display());
         }
-        variants.push(ring::Variant { name: format!("{name}, C_ramp over the ramp"), library: path.clone() });
-        for (label, values) in [("2 Q50 / VDD", &half), ("C_ramp after the opposite edge", &after)] {
-            let file = folder.join(format!("variant{index}_{}.lib", if label.starts_with('2') { "half" } else { "after" }));
+        for (label, file_name, values) in [("C_ramp to the threshold (written)", "threshold", &threshold), ("C_ramp over the whole ramp", "whole", &whole), ("C_ramp after the opposite edge", "after", &after)] {
+            let file = folder.join(format!("variant{index}_{file_name}.lib"));
             write_file(&file, ring::with_capacitances(&text, values, 1e-12)?)?;
             variants.push(ring::Variant { name: format!("{name}, {label}"), library: fs::canonicalize(&file)? });
         }
@@ -463,23 +460,21 @@ fn ring_study(
     let errors = ring::study(setup, results, &variants)?;
     let mut text = ring::study_report(results, &variants, &errors, &findings::made_by(command))?;
 
-    // the capacitances behind the variants, with the study's own C_ramp beside the written one
+    // the capacitances behind the variants
     let written = parse_liberty(&fs::read_to_string(setup.library)?).map_err(|error| anyhow!("{}: {error}", setup.library.display()))?;
-    text.push_str(&format!("\n{:<16} {:<4} {:>27} {:>27} {:>13} {:>13} {:>13}\n", "cell", "pin", "written C_ramp rise / fall", "study C_ramp rise / fall", "2 Q50 / VDD", "after", "shipped"));
-    for ((ramp, half), after) in ramp.iter().zip(&half).zip(&after) {
+    text.push_str(&format!("\n{:<16} {:<4} {:>15} {:>15} {:>15} {:>15}   (fF, rise and fall)\n", "cell", "pin", "written", "whole ramp", "after", "shipped"));
+    for (whole, after) in whole.iter().zip(&after) {
         let pin_value = |library: &pincap::liberty::ast::Library, name: &str| -> f64 {
-            library.group("cell", &ramp.cell).and_then(|cell| cell.group("pin", &ramp.pin)).and_then(|pin| pin.simple(name)).and_then(|value| value.as_f64()).unwrap_or(f64::NAN) * 1e3
+            library.group("cell", &whole.cell).and_then(|cell| cell.group("pin", &whole.pin)).and_then(|pin| pin.simple(name)).and_then(|value| value.as_f64()).unwrap_or(f64::NAN) * 1e3
         };
         text.push_str(&format!(
-            "{:<16} {:<4} {:>13.4} {:>13.4} {:>13.4} {:>13.4} {:>6.3} {:>6.3} {:>6.3} {:>6.3} {:>6.3} {:>6.3}\n",
-            ramp.cell,
-            ramp.pin,
+            "{:<16} {:<4} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>7.3}\n",
+            whole.cell,
+            whole.pin,
             pin_value(&written, "rise_capacitance"),
             pin_value(&written, "fall_capacitance"),
-            ramp.rise * 1e15,
-            ramp.fall * 1e15,
-            half.rise * 1e15,
-            half.fall * 1e15,
+            whole.rise * 1e15,
+            whole.fall * 1e15,
             after.rise * 1e15,
             after.fall * 1e15,
             pin_value(shipped, "rise_capacitance"),

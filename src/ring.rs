@@ -583,14 +583,14 @@ pub fn with_capacitances(text: &str, values: &[PinValues], unit: f64) -> Result<
     Ok(lines.join("\n") + "\n")
 }
 
-/// Mean C_ramp after the opposite edge over the side states of every pin of `cells`, from the
-/// rows of states.csv.
-pub fn after_values(rows: &[crate::measure::capacitance::states::StateRow], cells: &[String]) -> Result<Vec<PinValues>> {
+/// The mean over the side states of every pin of `cells` of one value of the rows of
+/// states.csv, such as C_ramp after the opposite edge.
+pub fn state_means(rows: &[crate::measure::capacitance::states::StateRow], cells: &[String], value: fn(&crate::measure::capacitance::states::StateRow) -> f64) -> Result<Vec<PinValues>> {
     let mut sums: BTreeMap<(String, String), [(f64, usize); 2]> = BTreeMap::new();
     for row in rows.iter().filter(|row| cells.contains(&row.cell)) {
         let entry = sums.entry((row.cell.clone(), row.pin.clone())).or_insert([(0.0, 0); 2]);
         let slot = &mut entry[usize::from(row.edge == crate::measure::Edge::Fall)];
-        slot.0 += row.after;
+        slot.0 += value(row);
         slot.1 += 1;
     }
     for cell in cells {
@@ -608,17 +608,18 @@ pub fn after_values(rows: &[crate::measure::capacitance::states::StateRow], cell
         .collect()
 }
 
-/// C_ramp and twice the charge to the ramp's midpoint over the swing (2 Q50 / VDD) of every pin
-/// of a cell at the reference point, each the mean over every side state.
-pub fn half_charge_values(
+/// The charge over the whole ideal ramp over the supply (C_ramp as the first release defined
+/// it) of every pin of a cell at the reference point, each the mean over every side state.
+pub fn whole_ramp_values(
     pool: &Pool,
     corner: &Corner,
     thresholds: &crate::measure::Thresholds,
     cell: &CellSpec,
     reference: &crate::measure::timing::reference::ReferencePoint,
-) -> Result<(Vec<PinValues>, Vec<PinValues>)> {
-    use crate::measure::capacitance::{capacitance_of, ramp};
-    use crate::measure::{side_states, Bench, Edge};
+) -> Result<Vec<PinValues>> {
+    use crate::measure::capacitance::{capacitances_from, ramp};
+    use crate::measure::{output_follows, side_states, Bench, Edge};
+    use crate::measure::timing::nldm::rough_transition;
 
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
@@ -626,37 +627,23 @@ pub fn half_charge_values(
         for edge in [Edge::Rise, Edge::Fall] {
             let states = side_states(cell, pin);
             let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: edge, state: states[0].clone() };
-            // A point's step is a twentieth of the shorter of its ramp and output transition, so
-            // a tenth of the ramp given as the transition sets a step of the ramp over 200. The
-            // midpoint lies between steps, and the ramp over 20 of the table decks left 2 Q50 /
-            // VDD of sg13g2_inv_1 A rising 0.55 percent under a deck with a fixed fine step.
-            let ramp_time = thresholds.ramp(reference.slew(edge), edge);
-            let points: Vec<ramp::RampPoint> = states
-                .iter()
-                .map(|state| ramp::RampPoint { state: state.clone(), slew: reference.slew(edge), load: reference.load(), output_transition: Some(0.1 * ramp_time) })
-                .collect();
-            let mut job = ramp::job(&format!("ring_study_half_{}_{pin}_{}", cell.name(), edge.name()), &bench, &points)?;
-            job.records.extend((0..points.len()).map(|index| format!("half_{index}")));
-            jobs.push(job);
+            let mut points = Vec::new();
+            for state in &states {
+                let output_transition = output_follows(cell, pin, state)?.then(|| rough_transition(cell, reference.load()));
+                points.push(ramp::RampPoint { state: state.clone(), slew: reference.slew(edge), load: reference.load(), output_transition });
+            }
+            jobs.push(ramp::window_job(&format!("ring_study_whole_{}_{pin}_{}", cell.name(), edge.name()), &bench, &points, 1.0)?);
             plans.push((pin.clone(), edge, points.len()));
         }
     }
     let records = pool.run(&jobs)?;
-    let mut ramps: BTreeMap<String, [f64; 2]> = BTreeMap::new();
-    let mut halves: BTreeMap<String, [f64; 2]> = BTreeMap::new();
+    let mut means: BTreeMap<String, [f64; 2]> = BTreeMap::new();
     for ((pin, edge, count), records) in plans.iter().zip(&records) {
         let ramp = thresholds.ramp(reference.slew(*edge), *edge);
-        let (mut ramp_sum, mut half_sum) = (0.0, 0.0);
-        for index in 0..*count {
-            ramp_sum += capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), ramp, *edge, corner.vdd)?;
-            half_sum += 2.0 * capacitance_of(records, &format!("half_{index}"), &format!("base_{index}"), 0.5 * ramp, *edge, corner.vdd)?;
-        }
-        let slot = usize::from(*edge == Edge::Fall);
-        ramps.entry(pin.clone()).or_insert([0.0; 2])[slot] = ramp_sum / *count as f64;
-        halves.entry(pin.clone()).or_insert([0.0; 2])[slot] = half_sum / *count as f64;
+        let values = capacitances_from(records, &vec![ramp; *count], 1.0, *edge, corner.vdd)?;
+        means.entry(pin.clone()).or_insert([0.0; 2])[usize::from(*edge == Edge::Fall)] = values.iter().sum::<f64>() / *count as f64;
     }
-    let values = |map: BTreeMap<String, [f64; 2]>| -> Vec<PinValues> { map.into_iter().map(|(pin, [rise, fall])| PinValues { cell: cell.name().to_string(), pin, rise, fall }).collect() };
-    Ok((values(ramps), values(halves)))
+    Ok(means.into_iter().map(|(pin, [rise, fall])| PinValues { cell: cell.name().to_string(), pin, rise, fall }).collect())
 }
 
 /// One library the study times every ring with.
@@ -1021,12 +1008,14 @@ mod tests {
             let values = [PinValues { cell: cell.into(), pin: pin.into(), rise, fall: 2.7e-15 }];
             assert!(with_capacitances(text, &values, 1e-12).is_err(), "{cell} {pin} {rise}");
         }
-        let doubled = text.replacen("      rise_capacitance : 0.00299809 ;", "      rise_capacitance : 0.00299809 ;\n      rise_capacitance : 0.003 ;", 1);
+        let start = text.find("  cell (sg13g2_inv_1) {").unwrap();
+        let line = start + text[start..].find("      rise_capacitance : ").unwrap();
+        let doubled = format!("{}      rise_capacitance : 0.003 ;\n{}", &text[..line], &text[line..]);
         assert!(with_capacitances(&doubled, &values, 1e-12).is_err());
     }
 
     #[test]
-    fn after_values_are_means_over_the_states_of_each_edge() {
+    fn state_means_are_means_over_the_states_of_each_edge() {
         use crate::measure::capacitance::states::StateRow;
         use crate::measure::Edge;
         let row = |pin: &str, edge: Edge, after: f64| StateRow {
@@ -1042,11 +1031,14 @@ mod tests {
         };
         let rows = [row("A", Edge::Rise, 4e-15), row("A", Edge::Rise, 6e-15), row("A", Edge::Fall, 3e-15), row("B", Edge::Rise, 1e-15)];
         let cells = ["sg13g2_nor3_2".to_string()];
-        assert!(after_values(&rows, &cells).is_err(), "B has no falling row");
-        let values = after_values(&rows[..3], &cells).unwrap();
+        let after = |row: &StateRow| row.after;
+        assert!(state_means(&rows, &cells, after).is_err(), "B has no falling row");
+        let values = state_means(&rows[..3], &cells, after).unwrap();
         assert_eq!(values.len(), 1);
         assert!((values[0].rise - 5e-15).abs() < 1e-24 && (values[0].fall - 3e-15).abs() < 1e-24);
-        assert!(after_values(&rows[..3], &["sg13g2_inv_1".to_string()]).is_err());
+        assert!(state_means(&rows[..3], &["sg13g2_inv_1".to_string()], after).is_err());
+        let ramp = state_means(&rows[..3], &cells, |row| row.ramp).unwrap();
+        assert!((ramp[0].rise - 1e-15).abs() < 1e-24);
     }
 
     #[test]

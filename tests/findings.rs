@@ -125,14 +125,14 @@ fn a_garbled_csv_row_fails() {
 }
 
 // the values OpenSTA must report from the Liberty attributes alone: the written library's rise
-// and fall values (4.3452 and 4.0957 fF on sg13g2_nor3_2 C, copied from the committed file), and
+// and fall values (3.8369 and 4.3944 fF on sg13g2_nor3_2 C, copied from the committed file), and
 // the shipped inverter's range ends, read by the test; OpenSTA prints six decimals of a pF
 #[test]
 fn the_sta_column_against_the_liberty_values() {
     let work = tempfile::tempdir().unwrap();
     let script = Path::new("sta/pin_load.tcl");
     let written = sta_loads(script, Path::new("liberty/zante_pincap_typ_1p20V_25C.lib"), "sg13g2_nor3_2", "C", work.path()).unwrap();
-    for (load, expected) in written.0.iter().zip([0.00434516, 0.00434516, 0.00409571, 0.00409571]) {
+    for (load, expected) in written.0.iter().zip([0.00383693, 0.00383693, 0.00439435, 0.00439435]) {
         assert!((load - expected).abs() < 1e-6, "{:?}", written.0);
     }
 

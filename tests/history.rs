@@ -16,9 +16,14 @@ fn state(pairs: &[(&str, bool)]) -> State {
 
 /// C_ramp from the DC operating point at each point, from one c_ramp deck.
 fn from_dc(pool: &Pool, name: &str, bench: &Bench, points: &[RampPoint]) -> Vec<f64> {
-    let records = pool.run(&[ramp::job(name, bench, points).unwrap()]).unwrap();
+    window_from_dc(pool, name, bench, points, bench.thresholds.threshold_share(bench.input_edge))
+}
+
+/// The charge while the input covers `share` of its swing, over the voltage covered, from DC.
+fn window_from_dc(pool: &Pool, name: &str, bench: &Bench, points: &[RampPoint], share: f64) -> Vec<f64> {
+    let records = pool.run(&[ramp::window_job(name, bench, points, share).unwrap()]).unwrap();
     let ramps: Vec<f64> = points.iter().map(|point| bench.thresholds.ramp(point.slew, bench.input_edge)).collect();
-    capacitances_from(&records[0], &ramps, bench.input_edge, bench.corner.vdd).unwrap()
+    capacitances_from(&records[0], &ramps, share, bench.input_edge, bench.corner.vdd).unwrap()
 }
 
 /// A point whose step resolves a rough output transition, as the table decks' expected one does.
@@ -43,20 +48,26 @@ fn the_inverter_input_is_the_same_after_the_opposite_edge() {
 
 // sg13g2_xnor2_1 B falling with A=1 at the review's point, 557.6 ps and 26.7 fF: net4, between
 // XP2 and XP3, floats behind XP2 (off with A=1) and keeps the level B's rising edge left, so the
-// pin draws more charge than from DC; measured at review 4.663 and 4.927 fF
+// pin draws more charge than from DC; measured at review over the whole ramp, 4.663 and 4.927 fF
 #[test]
 fn xnor2_b_falling_draws_more_after_the_opposite_edge() {
     let Setup { _build, pool, corner, thresholds, point: reference, cells, .. } = setup(&["sg13g2_xnor2_1"]);
     let a_high = state(&[("A", true)]);
     let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "B".to_string(), input_edge: Edge::Fall, state: a_high.clone() };
     let points = [point(&cells[0], &a_high, 557.6e-12, 26.7e-15)];
-    let dc = from_dc(&pool, "xnor_dc", &bench, &points)[0];
-    let later = after::run(&pool, "xnor_after", &bench, &reference, &points, after::HOLD).unwrap()[0];
+    let dc = window_from_dc(&pool, "xnor_dc_whole", &bench, &points, 1.0)[0];
+    let later = after::window_run(&pool, "xnor_after_whole", &bench, &reference, &points, after::HOLD, 1.0).unwrap()[0];
     let difference = (later - dc) / dc;
-    println!("sg13g2_xnor2_1 B fall A=1: from DC {:.4} fF, after the opposite edge {:.4} fF, {:+.2} percent", dc * 1e15, later * 1e15, 100.0 * difference);
+    println!("sg13g2_xnor2_1 B fall A=1 over the whole ramp: from DC {:.4} fF, after the opposite edge {:.4} fF, {:+.2} percent", dc * 1e15, later * 1e15, 100.0 * difference);
     assert!(difference > 0.04, "{dc:e} {later:e}");
     // a factor of 2 or a lost edge would fall far outside the review's figures
     assert!((dc * 1e15 - 4.663).abs() < 0.05 && (later * 1e15 - 4.927).abs() < 0.05, "{dc:e} {later:e}");
+
+    // to the delay threshold, as written, the pin still draws more after the opposite edge
+    let dc = from_dc(&pool, "xnor_dc", &bench, &points)[0];
+    let later = after::run(&pool, "xnor_after", &bench, &reference, &points, after::HOLD).unwrap()[0];
+    println!("to the threshold: from DC {:.4} fF, after the opposite edge {:.4} fF, {:+.2} percent", dc * 1e15, later * 1e15, 100.0 * (later - dc) / dc);
+    assert!(later > dc, "{dc:e} {later:e}");
 }
 
 // the hold: 2 and 5 ns give the same value within 0.02 percent and 1 ns within 0.2 percent, so
@@ -86,17 +97,18 @@ fn the_hold_settles_and_is_short_against_leakage() {
 
 // the direct run in its two-edge form against the c_after deck, and the one-edge direct run
 // against the c_ramp deck, on the same state: each pair agrees within the bound, while the two
-// forms differ, so a direct deck that lost its opposite edge would miss
+// forms differ, so a direct deck that lost its opposite edge would miss; sg13g2_nor3_2 C falling
+// with A=1 and B=0 differs most after the opposite edge in the CI sample
 #[test]
 fn the_two_edge_direct_run_agrees_with_the_after_edge_deck() {
-    let Setup { _build, pool, corner, thresholds, point: reference, cells, .. } = setup(&["sg13g2_xnor2_1"]);
-    let a_high = state(&[("A", true)]);
-    let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "B".to_string(), input_edge: Edge::Fall, state: a_high.clone() };
+    let Setup { _build, pool, corner, thresholds, point: reference, cells, .. } = setup(&["sg13g2_nor3_2"]);
+    let sides = state(&[("A", true), ("B", false)]);
+    let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "C".to_string(), input_edge: Edge::Fall, state: sides.clone() };
     let (slew, load) = (reference.slew(Edge::Fall), reference.load());
-    let points = [point(&cells[0], &a_high, slew, load)];
-    let dc = from_dc(&pool, "xnor_dc", &bench, &points)[0];
-    let later = after::run(&pool, "xnor_after", &bench, &reference, &points, after::HOLD).unwrap()[0];
-    let direct = [DirectPoint { cell: 0, pin: "B".to_string(), edge: Edge::Fall, state: a_high, slew, load }];
+    let points = [point(&cells[0], &sides, slew, load)];
+    let dc = from_dc(&pool, "nor3_dc", &bench, &points)[0];
+    let later = after::run(&pool, "nor3_after", &bench, &reference, &points, after::HOLD).unwrap()[0];
+    let direct = [DirectPoint { cell: 0, pin: "C".to_string(), edge: Edge::Fall, state: sides, slew, load }];
     let direct_after = run_after(&pool, &corner, &thresholds, &cells, &reference, &direct).unwrap()[0];
     let direct_dc = run_points(&pool, &corner, &thresholds, &cells, &reference, &direct).unwrap()[0].ramp;
     println!(
@@ -107,7 +119,7 @@ fn the_two_edge_direct_run_agrees_with_the_after_edge_deck() {
         direct_after * 1e15
     );
     assert!(CAPACITANCE.ratio(later, direct_after) < 0.2 && CAPACITANCE.ratio(dc, direct_dc) < 0.2);
-    assert!((direct_after - direct_dc) / direct_dc > 0.03, "{direct_after:e} {direct_dc:e}");
+    assert!(((direct_after - direct_dc) / direct_dc).abs() > 0.03, "{direct_after:e} {direct_dc:e}");
 }
 
 // the gate current before the measured edge: after the opposite edge the trapezoidal rule leaves

@@ -44,9 +44,11 @@ fn nor3_c_rise_and_fall_differ_at_the_reference_point() {
     };
     let (rise, fall) = (mean(Edge::Rise), mean(Edge::Fall));
 
-    // design review finding 1: the driver-facing charge differs between edges
+    // design review finding 1: the driver-facing charge differs between edges; to the delay
+    // threshold the falling edge draws more (3.84 and 4.39 fF), over the whole ramp the rising
+    // edge did (4.35 and 4.10 fF)
     assert!(CAPACITANCE.ratio(rise, fall) > 1.0, "rise {:.4} fF and fall {:.4} fF lie within 5 percent or 0.05 fF", rise * 1e15, fall * 1e15);
-    assert!(rise > fall);
+    assert!(fall > rise);
 }
 
 // a state with tables takes its reference point from its own table decks, and the other states

@@ -191,21 +191,30 @@ fn the_ring_lists_of_the_project_read() {
     }
 }
 
-// 2 Q50 / VDD of the study's c_ramp decks against a deck written here for the one point, with a
-// PWL ramp and a fixed step four times finer; the factor of two and the midpoint are both in it
+// C_ramp to the delay threshold (2 Q50 / VDD) from the c_ramp deck against a deck written here
+// for the one point, with a PWL ramp and a fixed step fifty times finer; the factor of two and
+// the window's end are both in it
 #[test]
-fn the_charge_to_the_midpoint_agrees_with_a_plain_deck() {
-    use pincap::measure::Edge;
+fn c_ramp_to_the_threshold_agrees_with_a_plain_deck() {
+    use pincap::measure::capacitance::ramp::{self, RampPoint};
+    use pincap::measure::capacitance::{capacitance, capacitances_from};
+    use pincap::measure::timing::nldm::rough_transition;
+    use pincap::measure::{Bench, Edge};
     let common::Setup { _build, pool, corner, thresholds, point: reference, cells } = common::setup(&["sg13g2_inv_1"]);
-    let (ramps, halves) = ring::half_charge_values(&pool, &corner, &thresholds, &cells[0], &reference).unwrap();
     let subckt = cells[0].netlist.text.trim_end();
-    for (edge, (ramp_value, half_value)) in [(Edge::Rise, (ramps[0].rise, halves[0].rise)), (Edge::Fall, (ramps[0].fall, halves[0].fall))] {
+    for edge in [Edge::Rise, Edge::Fall] {
+        let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "A".to_string(), input_edge: edge, state: State::new() };
+        let point = RampPoint { state: State::new(), slew: reference.slew(edge), load: reference.load(), output_transition: Some(rough_transition(&cells[0], reference.load())) };
+        let records = pool.run(&[ramp::job(&format!("threshold_{}", edge.name()), &bench, &[point]).unwrap()]).unwrap();
         let ramp = thresholds.ramp(reference.slew(edge), edge);
+        let share = thresholds.threshold_share(edge);
+        let value = capacitances_from(&records[0], &[ramp], share, edge, corner.vdd).unwrap()[0];
+
         let (start, end) = if edge == Edge::Rise { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
         let t_start = 50e-12;
         let step = ramp / 1000.0;
         let deck = format!(
-            "plain midpoint charge\n.lib cornerMOSlv.lib {}\n.temp {}\n.option reltol=1e-4 num_threads=1\n{subckt}\nvdd vdd 0 {}\nvss vss 0 0\nvin a 0 pwl(0 {start} {t_start:e} {start} {:e} {end})\nxdut y a vdd vss sg13g2_inv_1\ncload y 0 {:e}\n.control\ntran {step:e} {:e} 0 {step:e}\nmeas tran base find i(vin) at={:e}\nmeas tran half integ i(vin) from={t_start:e} to={:e}\n.endc\n.end\n",
+            "plain charge to the threshold\n.lib cornerMOSlv.lib {}\n.temp {}\n.option reltol=1e-4 num_threads=1\n{subckt}\nvdd vdd 0 {}\nvss vss 0 0\nvin a 0 pwl(0 {start} {t_start:e} {start} {:e} {end})\nxdut y a vdd vss sg13g2_inv_1\ncload y 0 {:e}\n.control\ntran {step:e} {:e} 0 {step:e}\nmeas tran base find i(vin) at={:e}\nmeas tran half integ i(vin) from={t_start:e} to={:e}\nmeas tran whole integ i(vin) from={t_start:e} to={:e}\n.endc\n.end\n",
             corner.section,
             corner.temp,
             corner.vdd,
@@ -213,14 +222,18 @@ fn the_charge_to_the_midpoint_agrees_with_a_plain_deck() {
             reference.load(),
             t_start + 1.05 * ramp,
             0.5 * t_start,
-            t_start + 0.5 * ramp
+            t_start + 0.5 * ramp,
+            t_start + ramp
         );
-        let log = pool.run_in(&format!("plain_half_{}", edge.name()), &deck, &_build.path().join("plain")).unwrap();
-        let records = pincap::pool::records_from_log(&log, &["base".to_string(), "half".to_string()]).unwrap();
-        let plain = 2.0 * pincap::measure::capacitance::capacitance(edge, records["half"], records["base"], 0.5 * ramp, corner.vdd).unwrap();
-        println!("sg13g2_inv_1 A {}: 2 Q50 / VDD {:.4} fF from the deck, {:.4} fF plain; C_ramp {:.4} fF", edge.name(), half_value * 1e15, plain * 1e15, ramp_value * 1e15);
-        assert!(((half_value - plain) / plain).abs() < 5e-3, "{half_value:e} {plain:e}");
-        // the charge to the midpoint is most of the whole, but not all of it
-        assert!(half_value < ramp_value && half_value > 0.7 * ramp_value);
+        let log = pool.run_in(&format!("plain_threshold_{}", edge.name()), &deck, &_build.path().join("plain")).unwrap();
+        let planned = ["base".to_string(), "half".to_string(), "whole".to_string()];
+        let records = pincap::pool::records_from_log(&log, &planned).unwrap();
+        let plain = 2.0 * capacitance(edge, records["half"], records["base"], 0.5 * ramp, corner.vdd).unwrap();
+        let whole = capacitance(edge, records["whole"], records["base"], ramp, corner.vdd).unwrap();
+        println!("sg13g2_inv_1 A {}: C_ramp to the threshold {:.4} fF from the deck, {:.4} fF plain; over the whole ramp {:.4} fF", edge.name(), value * 1e15, plain * 1e15, whole * 1e15);
+        assert_eq!(share, 0.5);
+        assert!(((value - plain) / plain).abs() < 5e-3, "{value:e} {plain:e}");
+        // the charge to the threshold is most of the whole, but not all of it
+        assert!(value < whole && value > 0.7 * whole);
     }
 }

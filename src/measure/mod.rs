@@ -111,6 +111,15 @@ impl Thresholds {
         }
     }
 
+    /// The share of its swing that an input edge has covered at its delay threshold: the end
+    /// of the C_ramp window.
+    pub fn threshold_share(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.input_rise / 100.0,
+            Edge::Fall => 1.0 - self.input_fall / 100.0,
+        }
+    }
+
     pub fn output(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.output_rise,

@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::capacitance_of;
+use super::ramp_capacitance_of;
 use super::ramp::RampPoint;
 use crate::deck::{spice, vars, C_AFTER};
 use crate::logic::State;
@@ -64,8 +64,14 @@ pub fn settled(level: f64, high: bool, vdd: f64) -> Result<()> {
 }
 
 /// One c_after deck: every point makes the opposite edge at the reference slew, holds for
-/// `hold`, then makes the measured edge at its own slew into its own load.
+/// `hold`, then makes the measured edge at its own slew into its own load, with the charge to
+/// the delay threshold.
 pub fn job(name: &str, bench: &Bench, reference: &ReferencePoint, points: &[RampPoint], hold: f64) -> Result<Job> {
+    window_job(name, bench, reference, points, hold, bench.thresholds.threshold_share(bench.input_edge))
+}
+
+/// A c_after deck whose charge runs while the measured edge covers `share` of its swing.
+pub fn window_job(name: &str, bench: &Bench, reference: &ReferencePoint, points: &[RampPoint], hold: f64, share: f64) -> Result<Job> {
     let history = history(bench, reference, hold)?;
     let mut globals = bench.stepping_globals(points.iter().map(|point| &point.state))?;
     globals.insert("history".to_string(), history.points.clone());
@@ -74,14 +80,14 @@ pub fn job(name: &str, bench: &Bench, reference: &ReferencePoint, points: &[Ramp
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let ramp = bench.thresholds.ramp(point.slew, bench.input_edge);
-        // the step resolves both edges and the output transition
-        let (step, _) = transient(ramp.min(history.ramp), point.output_transition.unwrap_or(ramp));
-        let t_end = history.t_edge + ramp;
+        // the step resolves both edges, the window and the output transition
+        let (step, _) = transient((share * ramp).min(history.ramp), point.output_transition.unwrap_or(ramp));
+        let t_end = history.t_edge + share * ramp;
         let stop = t_end + 0.05 * ramp;
         check_steps(name, step, stop)?;
         point_fields.push(vars([
             ("index", index.to_string()),
-            ("ramp_end", spice(t_end)),
+            ("ramp_end", spice(history.t_edge + ramp)),
             ("load", spice(point.load)),
             ("step", spice(step)),
             ("stop", spice(stop)),
@@ -100,7 +106,7 @@ pub fn job(name: &str, bench: &Bench, reference: &ReferencePoint, points: &[Ramp
 
 /// C_ramp after the opposite edge of each point of a c_after deck, each point's output checked
 /// against its level before the measured edge (`highs`, one a point).
-pub fn values_from(records: &Records, ramps: &[f64], highs: &[bool], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
+pub fn values_from(records: &Records, ramps: &[f64], share: f64, highs: &[bool], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
     if ramps.len() != highs.len() {
         bail!("{} ramps against {} output levels", ramps.len(), highs.len());
     }
@@ -112,7 +118,7 @@ pub fn values_from(records: &Records, ramps: &[f64], highs: &[bool], edge: Edge,
             let name = format!("settled_{index}");
             let level = records.get(&name).copied().ok_or_else(|| anyhow!("record {name} is missing"))?;
             settled(level, *high, vdd).with_context(|| format!("point {index}"))?;
-            capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, edge, vdd)
+            ramp_capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, share, edge, vdd)
         })
         .collect()
 }
@@ -120,11 +126,16 @@ pub fn values_from(records: &Records, ramps: &[f64], highs: &[bool], edge: Edge,
 /// Runs one c_after deck for the points of one pin and edge and returns C_ramp after the
 /// opposite edge at each.
 pub fn run(pool: &Pool, name: &str, bench: &Bench, reference: &ReferencePoint, points: &[RampPoint], hold: f64) -> Result<Vec<f64>> {
-    let job = job(name, bench, reference, points, hold)?;
+    window_run(pool, name, bench, reference, points, hold, bench.thresholds.threshold_share(bench.input_edge))
+}
+
+/// As `run`, with the charge taken while the measured edge covers `share` of its swing.
+pub fn window_run(pool: &Pool, name: &str, bench: &Bench, reference: &ReferencePoint, points: &[RampPoint], hold: f64, share: f64) -> Result<Vec<f64>> {
+    let job = window_job(name, bench, reference, points, hold, share)?;
     let records = pool.run(&[job])?.into_iter().next().ok_or_else(|| anyhow!("{name}: no records"))?;
     let ramps: Vec<f64> = points.iter().map(|point| bench.thresholds.ramp(point.slew, bench.input_edge)).collect();
     let highs = points.iter().map(|point| level_before(bench.cell, &bench.pin, bench.input_edge, &point.state)).collect::<Result<Vec<bool>>>()?;
-    values_from(&records, &ramps, &highs, bench.input_edge, bench.corner.vdd).with_context(|| name.to_string())
+    values_from(&records, &ramps, share, &highs, bench.input_edge, bench.corner.vdd).with_context(|| name.to_string())
 }
 
 #[cfg(test)]
@@ -153,14 +164,14 @@ mod tests {
             records.insert(format!("charge_{index}"), 2.4e-15);
             records.insert(format!("settled_{index}"), level);
         }
-        let values = values_from(&records, &[100e-12, 100e-12], &[true, false], Edge::Fall, 1.2).unwrap();
+        let values = values_from(&records, &[100e-12, 100e-12], 1.0, &[true, false], Edge::Fall, 1.2).unwrap();
         assert!(values.iter().all(|value| (value - 2e-15).abs() < 1e-24), "{values:?}");
         // the levels the other way round
-        let message = format!("{:#}", values_from(&records, &[100e-12, 100e-12], &[false, true], Edge::Fall, 1.2).unwrap_err());
+        let message = format!("{:#}", values_from(&records, &[100e-12, 100e-12], 1.0, &[false, true], Edge::Fall, 1.2).unwrap_err());
         assert!(message.contains("point 0") && message.contains("has not settled"), "{message}");
         let mut missing = records.clone();
         missing.remove("settled_1");
-        assert!(values_from(&missing, &[100e-12, 100e-12], &[true, false], Edge::Fall, 1.2).unwrap_err().to_string().contains("settled_1"));
-        assert!(values_from(&records, &[100e-12], &[true, false], Edge::Fall, 1.2).is_err());
+        assert!(values_from(&missing, &[100e-12, 100e-12], 1.0, &[true, false], Edge::Fall, 1.2).unwrap_err().to_string().contains("settled_1"));
+        assert!(values_from(&records, &[100e-12], 1.0, &[true, false], Edge::Fall, 1.2).is_err());
     }
 }

@@ -30,10 +30,20 @@ pub fn capacitance_of(records: &Records, charge: &str, base: &str, window: f64, 
     capacitance(edge, get(charge)?, get(base)?, window, vdd).with_context(|| format!("record {charge}"))
 }
 
-pub fn capacitances_from(records: &Records, ramps: &[f64], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
+/// C_ramp from a charge record and its base record: the charge drawn while the input covers
+/// `share` of its swing, from the start of its ramp of `ramp` seconds to its delay threshold,
+/// over the voltage it moved (2 Q50 / VDD with the threshold at half the swing).
+pub fn ramp_capacitance_of(records: &Records, charge: &str, base: &str, ramp: f64, share: f64, edge: Edge, vdd: f64) -> Result<f64> {
+    if !(share > 0.0 && share <= 1.0) {
+        bail!("the C_ramp window covers {share} of the swing, not a share between 0 and 1");
+    }
+    capacitance_of(records, charge, base, share * ramp, edge, share * vdd)
+}
+
+pub fn capacitances_from(records: &Records, ramps: &[f64], share: f64, edge: Edge, vdd: f64) -> Result<Vec<f64>> {
     ramps
         .iter()
         .enumerate()
-        .map(|(index, ramp)| capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, edge, vdd))
+        .map(|(index, ramp)| ramp_capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, share, edge, vdd))
         .collect()
 }

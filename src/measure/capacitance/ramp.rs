@@ -33,25 +33,32 @@ pub struct RampPoint {
     pub output_transition: Option<f64>,
 }
 
+/// One c_ramp deck whose charge runs to the input's delay threshold.
 pub fn job(name: &str, bench: &Bench, points: &[RampPoint]) -> Result<Job> {
+    window_job(name, bench, points, bench.thresholds.threshold_share(bench.input_edge))
+}
+
+/// One c_ramp deck whose charge runs while the input covers `share` of its swing. The step
+/// resolves the window, so a window to the threshold takes twice the steps of the whole ramp
+/// over half the time.
+pub fn window_job(name: &str, bench: &Bench, points: &[RampPoint], share: f64) -> Result<Job> {
     let mut globals = bench.stepping_globals(points.iter().map(|point| &point.state))?;
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let ramp = bench.thresholds.ramp(point.slew, bench.input_edge);
-        let (step, _) = transient(ramp, point.output_transition.unwrap_or(ramp));
-        let t_end = T_START + ramp;
+        let (step, _) = transient(share * ramp, point.output_transition.unwrap_or(ramp));
+        let t_end = T_START + share * ramp;
         let stop = t_end + 0.05 * ramp;
         check_steps(name, step, stop)?;
         let fields = vars([
             ("index", index.to_string()),
-            ("ramp_end", spice(t_end)),
+            ("ramp_end", spice(T_START + ramp)),
             ("load", spice(point.load)),
             ("step", spice(step)),
             ("stop", spice(stop)),
             ("t_base", spice(0.5 * T_START)),
             ("t_end", spice(t_end)),
-            ("t_half", spice(T_START + 0.5 * ramp)),
             ("side_levels", bench.side_levels(&point.state)?),
         ]);
         point_fields.push(fields);
@@ -166,7 +173,7 @@ fn run_points(
         let spec = &specs[owner];
         let points = &requests[owner];
         let ramps: Vec<f64> = points.iter().map(|(slew, _)| thresholds.ramp(*slew, spec.edge)).collect();
-        let values = capacitances_from(records, &ramps, spec.edge, corner.vdd).with_context(|| format!("{} {stage}", spec.label(cells)))?;
+        let values = capacitances_from(records, &ramps, thresholds.threshold_share(spec.edge), spec.edge, corner.vdd).with_context(|| format!("{} {stage}", spec.label(cells)))?;
         for (&(slew, load), value) in points.iter().zip(values) {
             work[owner].samples.insert(key(slew, load), RampSample { c_ramp: value });
         }

@@ -118,7 +118,7 @@ pub fn characterise(
     let mut afters: Vec<(PinSpec, f64)> = Vec::new();
     for ((specs, highs, ramp), records) in after_plans.into_iter().zip(after_records) {
         let label = format!("{}/{}/{} after the opposite edge, every side state", cells[specs[0].cell].name(), specs[0].pin, specs[0].edge.name());
-        let values = after::values_from(records, &vec![ramp; specs.len()], &highs, specs[0].edge, corner.vdd).with_context(|| label)?;
+        let values = after::values_from(records, &vec![ramp; specs.len()], thresholds.threshold_share(specs[0].edge), &highs, specs[0].edge, corner.vdd).with_context(|| label)?;
         afters.extend(specs.into_iter().zip(values));
     }
     if state_records.len() != 2 * plans.len() {
@@ -128,7 +128,7 @@ pub fn characterise(
         let [ramp_records, held_records] = records else { bail!("a state sweep lost its records") };
         let edge = specs[0].edge;
         let label = || format!("{}/{}/{} every side state", cells[specs[0].cell].name(), specs[0].pin, edge.name());
-        let ramps = capacitances_from(ramp_records, &vec![ramp; specs.len()], edge, corner.vdd).with_context(label)?;
+        let ramps = capacitances_from(ramp_records, &vec![ramp; specs.len()], thresholds.threshold_share(edge), edge, corner.vdd).with_context(label)?;
         let helds = held::values_from(held_records, &windows, edge, corner.vdd).with_context(label)?;
         for (((spec, follows), ramp), (total, held)) in specs.into_iter().zip(follows).zip(ramps).zip(helds) {
             known.push((spec, follows, ramp, total, held));

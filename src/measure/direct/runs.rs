@@ -4,7 +4,7 @@ use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES};
 use crate::kit::Corner;
 use crate::logic::State;
 use crate::measure::capacitance::after::{self, History};
-use crate::measure::capacitance::capacitance_of;
+use crate::measure::capacitance::{capacitance_of, ramp_capacitance_of};
 use crate::measure::capacitance::copies::Copies;
 use crate::measure::capacitance::cv::{CvSample, FREQUENCY};
 use crate::measure::timing::nldm::rough_transition;
@@ -113,6 +113,7 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
         ("window", window.lines),
         ("t_base", spice(t_start - 0.5 * T_START)),
         ("t_end", spice(t_end)),
+        ("t_threshold", spice(t_start + bench.thresholds.threshold_share(bench.input_edge) * ramp)),
     ]));
     let deck = DIRECT_CAP.render(&fields, &[])?;
     let names: &[&str] = if history.is_some() { &["base", "charge"] } else { &["base", "charge", "window_end", "base_total", "charge_total", "base_held", "charge_held"] };
@@ -122,7 +123,8 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
 
 /// C_ramp, C_total and C_held from one direct point's records, with the window end checked
 /// against the run's span, because ngspice ends an integral at the stop time without a word.
-fn values_of(records: &Records, suffix: &str, ramp: f64, stop: f64, edge: Edge, vdd: f64, what: &str) -> Result<DirectValues> {
+#[allow(clippy::too_many_arguments)]
+fn values_of(records: &Records, suffix: &str, ramp: f64, share: f64, stop: f64, edge: Edge, vdd: f64, what: &str) -> Result<DirectValues> {
     let name = |base: &str| format!("{base}{suffix}");
     let window_end = records.get(&name("window_end")).copied().ok_or_else(|| anyhow!("record {} is missing", name("window_end")))?;
     if !(window_end > T_START + ramp && window_end <= stop) {
@@ -130,7 +132,7 @@ fn values_of(records: &Records, suffix: &str, ramp: f64, stop: f64, edge: Edge, 
     }
     let window = window_end - T_START;
     Ok(DirectValues {
-        ramp: capacitance_of(records, &name("charge"), &name("base"), ramp, edge, vdd)?,
+        ramp: ramp_capacitance_of(records, &name("charge"), &name("base"), ramp, share, edge, vdd)?,
         total: capacitance_of(records, &name("charge_total"), &name("base_total"), window, edge, vdd)?,
         held: capacitance_of(records, &name("charge_held"), &name("base_held"), window, edge, vdd)?,
     })
@@ -154,7 +156,7 @@ pub fn run_points(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         .zip(points.iter().zip(&stops))
         .map(|(records, (point, stop))| {
             let ramp = thresholds.ramp(point.slew, point.edge);
-            values_of(records, "", ramp, *stop, point.edge, corner.vdd, &format!("{} {}", cells[point.cell].name(), point.pin))
+            values_of(records, "", ramp, thresholds.threshold_share(point.edge), *stop, point.edge, corner.vdd, &format!("{} {}", cells[point.cell].name(), point.pin))
         })
         .collect()
 }
@@ -176,7 +178,7 @@ pub fn run_after(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &
         .zip(points)
         .map(|(records, point)| {
             let ramp = thresholds.ramp(point.slew, point.edge);
-            capacitance_of(records, "charge", "base", ramp, point.edge, corner.vdd)
+            ramp_capacitance_of(records, "charge", "base", ramp, thresholds.threshold_share(point.edge), point.edge, corner.vdd)
                 .with_context(|| format!("{} {} {} after the opposite edge", cells[point.cell].name(), point.pin, point.edge.name()))
         })
         .collect()
@@ -208,6 +210,7 @@ pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
             ("ramp_stop", spice(t_end + 0.05 * ramp)),
             ("t_base", spice(0.5 * T_START)),
             ("t_end", spice(t_end)),
+            ("t_threshold", spice(T_START + thresholds.threshold_share(*edge) * ramp)),
         ]));
         let mut point_fields = Vec::new();
         let mut records = Vec::new();
@@ -240,7 +243,7 @@ pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
                 .into_iter()
                 .zip(stops)
                 .enumerate()
-                .map(|(index, (state, stop))| Ok((state, values_of(records, &format!("_{index}"), ramp, stop, edge, corner.vdd, &what)?)))
+                .map(|(index, (state, stop))| Ok((state, values_of(records, &format!("_{index}"), ramp, thresholds.threshold_share(edge), stop, edge, corner.vdd, &what)?)))
                 .collect()
         })
         .collect()

@@ -2,7 +2,8 @@
 
 zante-pincap characterises IHP SG13G2 standard cells with ngspice and writes its own Liberty
 for them. For each input pin it measures the capacitance a driver sees, by integrating the
-charge drawn over the input ramp for rising and falling edges, and it builds NLDM delay and
+charge drawn from the start of the input ramp to its delay threshold for rising and falling
+edges (2 Q50 / VDD), and it builds NLDM delay and
 transition tables for every arc, driving the input with a gate-shaped edge taken from the
 reference chain (`decks/input_edge.toml`), in which every receiver drives four gates of its own
 so that the edge has no shoulder (doc/manual.rst, Input edge). Every number in the written library comes from the project's
