@@ -427,6 +427,14 @@ threshold. Against a deck with a fixed step fifty times finer, sg13g2_inv_1 A re
 low rising and 0.16 percent low falling (``c_ramp_to_the_threshold_agrees_with_a_plain_deck`` in
 ``tests/ring.rs``). At the whole ramp's step over 20 the same window read 0.55 percent low.
 
+The sign-off holds the Liberty ``capacitance`` within a factor of 1.35 of the charge over the
+whole swing to the settled state. The charge to the threshold leaves out the Miller charge drawn
+after it, so on an input whose first stage is an inverter the two part by more than that factor:
+sg13g2_inv_1 A (2.68 fF against 3.746 to 3.748 fF) and sg13g2_buf_8 A (7.031 fF against 9.685 to
+9.691 fF) fail the comparison (``bash .ci/run`` on a clean clone of commit b82d4f7). Both stand in
+``signoff/pending`` as 'tool:' rows, and ``pincap verify``'s direct runs of the written values and
+the ring gate stand in for it. Every other pin of the CI sample lies within the factor.
+
 Every side state of every pin and input edge has C_ramp, C_total and C_held at the reference
 point in ``states.csv``. A state with tables takes them from its own table decks, which run the
 reference point among their points. The other states run in one ``c_ramp.sp`` and one
@@ -995,7 +1003,34 @@ without it a miss fails the run. The table goes to ``build/reports/ring_CORNER.t
 committed ``reports/ring.txt`` is a copy of one run, with its command and commit in its first
 line.
 
-RING_TABLE
+The rings of ``tests/cases/rings.toml`` (the first eight rows) and of
+``tests/cases/rings_study.toml`` (the last four), made by ``pincap ring --rings
+tests/cases/rings.toml --rings tests/cases/rings_study.toml --study`` at commit b82d4f7 on the
+library of that commit's CI sample (2026-12-22), with the errors of the predicted period against
+the closed ring. The segment is given as layer, width and length:
+
+=================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
+ring through       ties            stages  segment um        fF       ngspice ps  ours ps  ours %  shipped min %  shipped max %
+=================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
+sg13g2_inv_1 A     none            11      Metal2 0.2 x 50   3.6616   951.8       984.5    +3.44   -11.76         -5.15
+sg13g2_nor3_2 A    B=0 C=0         7       Metal3 0.2 x 30   1.9531   1077.0      1110.4   +3.10   +1.05          +13.35
+sg13g2_nor3_2 B    A=0 C=0         7       Metal3 0.2 x 30   1.9531   1024.2      997.0    -2.65   -0.83          +14.33
+sg13g2_nor3_2 C    A=0 B=0         7       Metal3 0.2 x 30   1.9531   879.1       812.8    -7.55   -6.20          +11.85
+sg13g2_a22oi_1 A1  A2=1 B1=1 B2=0  7       Metal2 0.2 x 20   1.4646   1221.8      1326.5   +8.57   -11.09         +2.94
+sg13g2_a22oi_1 A2  A1=1 B1=1 B2=0  7       Metal2 0.2 x 20   1.4646   1317.7      1433.5   +8.79   -12.56         +0.78
+sg13g2_a22oi_1 B1  A1=1 A2=0 B2=1  7       Metal2 0.2 x 20   1.4646   1248.0      1270.7   +1.82   -17.07         -1.38
+sg13g2_a22oi_1 B2  A1=1 A2=0 B1=1  7       Metal2 0.2 x 20   1.4646   1152.9      1137.3   -1.35   -18.19         -2.36
+sg13g2_inv_1 A     none            5       Metal1 0.16 x 10  0.8477   302.9       304.3    +0.47   -11.04         -2.31
+sg13g2_inv_1 A     none            31      Metal4 0.2 x 200  11.9911  5043.9      5372.1   +6.51   -5.98          -1.72
+sg13g2_nor3_2 C    A=0 B=0         15      Metal2 0.2 x 100  7.3232   2620.6      2508.1   -4.29   -6.66          +6.70
+sg13g2_a22oi_1 B1  A1=0 A2=1 B2=1  9       Metal5 0.2 x 60   3.3889   1712.3      1816.5   +6.09   -12.00         +2.77
+=================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
+
+Every ring predicted with the written library lies within 10 percent of its closed ring, the
+worst at +8.79 percent (sg13g2_a22oi_1 through A2). The shipped library misses in min analysis
+on seven of the twelve, by as much as -18.2 percent, and in max analysis on the three sg13g2_nor3_2
+rings of the gate, by up to +14.3 percent. The eight rings of the gate take 90 s on two cores
+in CI (``bash .ci/run`` on a clean clone of commit b82d4f7).
 
 Study of the written capacitance and the input edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1014,7 +1049,33 @@ of the project whose ``decks/input_edge.toml`` held the light chain's shape, wit
 the same three ways, so only its delay tables differ. The study runs the CI rings and four more
 (``tests/cases/rings_study.toml``).
 
-STUDY_TABLE
+The errors in percent, from the same run, for each combination of edge and definition:
+
+1. loaded chain's edge, C_ramp to the threshold (the written library)
+2. loaded chain's edge, C_ramp over the whole ramp
+3. loaded chain's edge, C_ramp after the opposite edge
+4. light chain's edge, C_ramp to the threshold
+5. light chain's edge, C_ramp over the whole ramp
+6. light chain's edge, C_ramp after the opposite edge
+
+=================  ==============  ======  ================  ==========  =====  ======  =====  =====  ======  =====
+ring through       ties            stages  segment um        ngspice ps  1      2       3      4      5       6
+=================  ==============  ======  ================  ==========  =====  ======  =====  =====  ======  =====
+sg13g2_inv_1 A     none            11      Metal2 0.2 x 50   951.8       +3.44  +6.35   +3.44  +2.05  +4.86   +2.05
+sg13g2_nor3_2 A    B=0 C=0         7       Metal3 0.2 x 30   1077.0      +3.10  +4.27   +3.13  +2.76  +3.90   +2.79
+sg13g2_nor3_2 B    A=0 C=0         7       Metal3 0.2 x 30   1024.2      -2.65  -0.60   -2.79  -3.03  -0.97   -3.16
+sg13g2_nor3_2 C    A=0 B=0         7       Metal3 0.2 x 30   879.1       -7.55  -5.30   -7.61  -7.87  -5.64   -7.94
+sg13g2_a22oi_1 A1  A2=1 B1=1 B2=0  7       Metal2 0.2 x 20   1221.8      +8.57  +9.17   +8.55  +7.84  +8.43   +7.83
+sg13g2_a22oi_1 A2  A1=1 B1=1 B2=0  7       Metal2 0.2 x 20   1317.7      +8.79  +10.67  +8.81  +8.17  +10.04  +8.18
+sg13g2_a22oi_1 B1  A1=1 A2=0 B2=1  7       Metal2 0.2 x 20   1248.0      +1.82  +3.14   +1.77  +1.30  +2.63   +1.25
+sg13g2_a22oi_1 B2  A1=1 A2=0 B1=1  7       Metal2 0.2 x 20   1152.9      -1.35  -1.12   -1.44  -2.19  -1.97   -2.28
+sg13g2_inv_1 A     none            5       Metal1 0.16 x 10  302.9       +0.47  +4.32   +0.47  -0.58  +3.27   -0.58
+sg13g2_inv_1 A     none            31      Metal4 0.2 x 200  5043.9      +6.51  +7.99   +6.51  +5.06  +6.54   +5.06
+sg13g2_nor3_2 C    A=0 B=0         15      Metal2 0.2 x 100  2620.6      -4.29  -2.78   -4.35  -4.67  -3.13   -4.72
+sg13g2_a22oi_1 B1  A1=0 A2=1 B2=1  9       Metal5 0.2 x 60   1712.3      +6.09  +7.40   +6.04  +5.50  +6.81   +5.45
+worst                                                                    +8.79  +10.67  +8.81  +8.17  +10.04  +8.18
+=================  ==============  ======  ================  ==========  =====  ======  =====  =====  ======  =====
+
 
 Over the whole ramp, the definition of the first releases, the ring through sg13g2_a22oi_1 A2
 came out 10.67 percent long and every ring but one within 10 percent. The charge to the
@@ -1279,8 +1340,8 @@ patch                            what it plants                          caught 
                                  the netlist the characteriser reads     (A rising to Y falling,
                                                                          -10.9 percent at 0.607 ns
                                                                          and 55 fF)
-``swap_rise_fall.patch``         rise and fall capacitance exchanged     ``pincap verify``, at 1.91
-                                 on sg13g2_a22oi_1 B1                    and 2.02 times the bound
+``swap_rise_fall.patch``         rise and fall capacitance exchanged     ``pincap verify``, at 2.87
+                                 on sg13g2_nor3_2 C                      and 2.56 times the bound
 ``miller_output_held.patch``     C_total of sg13g2_nor3_2 C taken from   ``pincap verify`` (C_total
                                  the copy with Y and net2 clamped        and Miller)
 ``sidewall_dropped.patch``       the wire model without its fringe term  the worked example test
@@ -1288,16 +1349,57 @@ patch                            what it plants                          caught 
 ===============================  ======================================  ===========================
 
 The swap is planted on the pin of the CI sample whose written rise and fall differ most at the
-reference point, sg13g2_a22oi_1 B1 (2.804 and 2.541 fF, 10.3 percent). Swapped, its rise reads
-2.541 fF against 2.809 fF direct (-9.53 percent) and its fall 2.804 fF against 2.546 fF
-(+10.12 percent), in the sign-off's fault run of 2026-12-22. On sg13g2_nor3_2 C, where it stood
-before, rise and fall differ by 6 percent at the loaded chain's reference point, which the
-direct runs would catch at about 1.1 times the bound. The long transistor's arc was left out of
+reference point, sg13g2_nor3_2 C (3.837 and 4.394 fF, 14.5 percent, with C_ramp to the delay
+threshold). Swapped, its rise reads 4.3944 fF against 3.8435 fF direct (+14.33 percent) and its
+fall 3.8369 fF against 4.4009 fF (-12.82 percent), in the sign-off's fault run of ``bash
+.ci/run`` on a clean clone of commit b82d4f7. While C_ramp ran over the whole ramp the swap stood
+on sg13g2_a22oi_1 B1 (2.804 and 2.541 fF), whose values to the threshold differ by 3.9 percent,
+under the direct runs' bound. The long transistor's arc was left out of
 the library while the unloaded chain's edge bent its transition table, and the fault went
 uncaught; with the loaded chain's edge the arc is written and the sign-off catches it.
 
 Figures
 -------
+
+With the ring gate and C_ramp to the delay threshold, ``bash .ci/run`` on a clean clone of commit
+b82d4f7 on 2 cores gave the figures below. Its sign-off failed only on the pin capacitance of
+sg13g2_inv_1 A and sg13g2_buf_8 A (Capacitance), which the next commit lists in
+``signoff/pending`` as 'tool:' rows. The whole library was run again with the same code, its
+sg13g2_mux4_1 delay tables from the cache.
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+reference point                                         0.0664 ns rising, 0.0567 ns
+                                                        falling, 15.0 fF
+characterisation of the sample                          499 s, 973 s of ngspice time
+.ci/run in all                                          1,526 s (tests 458 s,
+                                                        characterise 502 s, verify
+                                                        170 s, ring 90 s, sign-off
+                                                        228 s)
+delay tables after refinement                           46 tables, all written
+C_ramp tables                                           every table written, in the
+                                                        whole library too
+written capacitance of sg13g2_nor3_2 C                  3.837 fF rising, 4.394 fF
+                                                        falling
+worst direct-run error, written capacitance             0.19 percent
+worst direct-run error, C_ramp of a side state          0.20 percent (108 states)
+worst direct-run error, C_ramp after the opposite edge  0.20 percent (108 states; 492
+                                                        in the whole library)
+worst direct-run error, C_ramp at unseen points         1.74 percent (sg13g2_inv_1 A
+                                                        rising at 45 ps and 1.77 fF)
+median error against the shipped capacitances           16.8 percent (26 values); 19.9
+                                                        percent in the whole library
+ring periods from the written library                   8 of 8 within 10 percent,
+                                                        worst +8.79 percent
+                                                        (sg13g2_a22oi_1 through A2)
+sign-off                                                arcs 243 of 245 (both misses
+                                                        pin capacitance), kit median
+                                                        3.69 percent, faults 5 of 5
+======================================================  ============================
+
+C_total, C_held, the Miller part and the C-V curves do not depend on the C_ramp window and
+read as in the table below. The figures below are those of earlier releases.
 
 With C_ramp after the opposite edge, ``bash .ci/run`` on a clean clone of commit 1b3acd9 on 2
 cores (``pincap characterise --sample`` and ``pincap verify`` at typ_1p20V_25C on 2 workers)

@@ -357,7 +357,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     writeln!(out, "error is (shipped - measured) / measured; bound {}; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis", capacitance_bound())?;
     writeln!(
         out,
-        "measured is C_ramp from the DC operating point, after is C_ramp of the same edge made {:.1} ns after the opposite edge, both at the reference point and mean over the side states",
+        "measured is C_ramp, the charge up to the delay threshold over the voltage covered, from the DC operating point, after is C_ramp of the same edge made {:.1} ns after the opposite edge, both at the reference point and mean over the side states",
         HOLD * 1e9
     )?;
     if inputs.verify.is_none() {

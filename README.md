@@ -67,26 +67,26 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone of commit 1b3acd9 on 2 cores at
+The figures below come from `bash .ci/run` on a clean clone of commit b82d4f7 on 2 cores at
 typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1), and
-from runs of the whole library where a row says so: `pincap verify` and `pincap findings` with
-this code, the sign-off's arcs with the code of 50f51c8, whose library has the same values. Earlier releases'
-figures are in doc/manual.rst (Figures).
+from runs of the whole library with the same code where a row says so. Earlier releases' figures
+are in doc/manual.rst (Figures).
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies, every receiver loaded) | 0.0664 ns rising, 0.0567 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample 535 s (467 s at 50f51c8, before the sweep after the opposite edge); sg13g2_mux4_1 alone 1,021 s at 50f51c8 beside other runs (doc/manual.rst, Characterisation time) |
-| .ci/run in all | 1,310 s (build 49 s, tests 362 s, characterise 538 s, verify 155 s, sign-off 203 s); 1,056 s at 50f51c8 |
+| characterisation time on 2 workers | CI sample 499 s; sg13g2_mux4_1 alone 1,021 s at 50f51c8 beside other runs (doc/manual.rst, Characterisation time) |
+| .ci/run in all | 1,526 s (tests 458 s, characterise 502 s, verify 170 s, ring 90 s, sign-off 228 s) |
 | delay and transition tables written | 46 of 46 in the CI sample, 22 of 22 for sg13g2_mux4_1 |
-| worst direct-run error of a written rise or fall capacitance | 0.23 percent |
-| worst direct-run error of C_ramp at the unseen points | 1.61 percent (CI sample), 1.07 percent on sg13g2_mux4_1 (whole library) |
+| worst direct-run error of a written rise or fall capacitance | 0.19 percent |
+| worst direct-run error of C_ramp at the unseen points | 1.74 percent (CI sample and whole library, sg13g2_inv_1 A) |
 | worst direct-run error of C_total, C_held and the Miller part | 0.15 percent, 0.15 percent, 0.12 of the bound |
-| worst direct-run error of C_ramp after the opposite edge | 0.22 percent (108 states; 492 states of the whole library, same worst) |
-| largest C_ramp difference after the opposite edge | -8.6 percent, sg13g2_nor3_2 B rising with A=1 and C=1; the findings' history cause fires on no pin |
+| worst direct-run error of C_ramp after the opposite edge | 0.20 percent (108 states; 492 states of the whole library) |
+| largest C_ramp difference after the opposite edge | -6.3 percent, sg13g2_nor3_2 C falling with A=1 and B=0; the findings' history cause fires on no pin |
 | worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
-| median error of the written capacitances against the shipped ones | 10.0 percent (CI sample), 7.6 percent (whole library) |
-| sign-off arcs | 245 of 245 (CI sample, worst 2.0 percent, kit median 3.69 percent); 355 of 355 on the whole library run with `--only` (kit median 2.83 percent) |
+| median error of the written capacitances against the shipped ones | 16.8 percent (CI sample), 19.9 percent (whole library) |
+| ring periods from the written library against the closed ngspice ring | 8 of 8 within 10 percent, worst +8.79 percent (sg13g2_a22oi_1 through A2); reports/ring.txt |
+| sign-off arcs | 243 of 245 (CI sample; the two misses are the pin capacitance of sg13g2_inv_1 A and sg13g2_buf_8 A against the charge over the whole swing, listed as 'tool:' rows), kit median 3.69 percent |
 | sign-off faults | 5 of 5 |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
