@@ -284,8 +284,8 @@ receiver also drives a gate and a wire. The last inverter drives its wire alone.
 derivation of the shape and its checks are those of the loaded chain, except that the input falls
 at 0.55 ns and the run stops at 1.05 ns, because the light chain's output settles within 0.3 ns of
 the start of its input edge. With a source ramp of 30 ps or 10 ps instead of 100 ps the measured
-stage's 20 to 80 percent times moved by less than 0.02 ps (runs of the deck by hand with the
-falling input at 1.05 ns), so two shaping stages are enough. The shape is written to
+stage's 20 to 80 percent times moved by less than 0.02 ps (copies of the deck run for the
+purpose, with the falling input at 1.05 ns), so two shaping stages are enough. The shape is written to
 ``tests/cases/ring/input_edge_light_chain.toml``, whose first line names the command, and no
 deck reads it. ``tests/input_edge.rs`` runs the command again and compares the text byte for
 byte.
@@ -1005,9 +1005,9 @@ line.
 
 The rings of ``tests/cases/rings.toml`` (the first eight rows) and of
 ``tests/cases/rings_study.toml`` (the last four), made by ``pincap ring --rings
-tests/cases/rings.toml --rings tests/cases/rings_study.toml --study`` at commit b82d4f7 on the
-library of that commit's CI sample (2026-12-22), with the errors of the predicted period against
-the closed ring. The segment is given as layer, width and length:
+tests/cases/rings.toml --rings tests/cases/rings_study.toml --study --edge-library ...`` at
+commit b82d4f7 on that commit's whole library, whose ring cells read as in the CI sample
+(2026-12-22), with the errors of the predicted period against the closed ring. The segment is given as layer, width and length:
 
 =================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
 ring through       ties            stages  segment um        fF       ngspice ps  ours ps  ours %  shipped min %  shipped max %
@@ -1396,6 +1396,13 @@ ring periods from the written library                   8 of 8 within 10 percent
 sign-off                                                arcs 243 of 245 (both misses
                                                         pin capacitance), kit median
                                                         3.69 percent, faults 5 of 5
+the whole library (``pincap characterise``,             ``pincap verify`` PASS (44
+``verify``, the sign-off with ``--only``                points, worst C_ramp at an
+liberty, arcs, reference and logic)                     unseen point 1.74 percent),
+                                                        shipped median 19.9 percent,
+                                                        sign-off arcs 353 of 355 (the
+                                                        same two misses), kit median
+                                                        2.83 percent
 ======================================================  ============================
 
 C_total, C_held, the Miller part and the C-V curves do not depend on the C_ramp window and

@@ -47,10 +47,10 @@ fn lookup(table: &Group, slew: f64, load: f64) -> f64 {
     (1.0 - s) * (1.0 - l) * values[i][j] + s * (1.0 - l) * values[i + 1][j] + (1.0 - s) * l * values[i][j + 1] + s * l * values[i + 1][j + 1]
 }
 
-/// The path from the break through every stage, by hand from the written tables: each stage's
+/// The path from the break through every stage, computed here from the written tables: each stage's
 /// load is the segment and the next input's capacitance for the edge it sees. Returns the
 /// summed delay and the transition at the end, in ns.
-fn by_hand(library: &Group, stages: usize, segment_pf: f64, launch_rising: bool, slew: f64) -> (f64, f64) {
+fn path_from_tables(library: &Group, stages: usize, segment_pf: f64, launch_rising: bool, slew: f64) -> (f64, f64) {
     let cell = library.group("cell", "sg13g2_inv_1").unwrap();
     let input = cell.group("pin", "A").unwrap();
     let capacitance = |rising: bool| input.simple(if rising { "rise_capacitance" } else { "fall_capacitance" }).unwrap().as_f64().unwrap();
@@ -87,11 +87,11 @@ fn the_summed_stage_delay_matches_a_hand_calculation_from_the_tables() {
     let settled = prediction.slews();
 
     let library = parse_liberty(&fs::read_to_string(&library_path).unwrap()).unwrap();
-    let (rise_launched, fall_slew) = by_hand(&library, 11, segment * 1e12, true, settled.rise);
-    let (fall_launched, rise_slew) = by_hand(&library, 11, segment * 1e12, false, settled.fall);
+    let (rise_launched, fall_slew) = path_from_tables(&library, 11, segment * 1e12, true, settled.rise);
+    let (fall_launched, rise_slew) = path_from_tables(&library, 11, segment * 1e12, false, settled.fall);
     let period = rise_launched + fall_launched;
     println!(
-        "OpenSTA {:.6} ns ({} rounds, {:.6} and {:.6} ns at the break), by hand {period:.6} ns ({rise_launched:.6} + {fall_launched:.6})",
+        "OpenSTA {:.6} ns ({} rounds, {:.6} and {:.6} ns at the break), from the tables {period:.6} ns ({rise_launched:.6} + {fall_launched:.6})",
         prediction.timing.period(),
         prediction.rounds.len(),
         settled.rise,
@@ -110,8 +110,8 @@ fn the_summed_stage_delay_matches_a_hand_calculation_from_the_tables() {
     let mut swapped = fs::read_to_string(&library_path).unwrap();
     swapped = swapped.replace("rise_capacitance :", "edge_capacitance :").replace("fall_capacitance :", "rise_capacitance :").replace("edge_capacitance :", "fall_capacitance :");
     let swapped = parse_liberty(&swapped).unwrap();
-    let (a, _) = by_hand(&swapped, 11, segment * 1e12, true, settled.rise);
-    let (b, _) = by_hand(&swapped, 11, segment * 1e12, false, settled.fall);
+    let (a, _) = path_from_tables(&swapped, 11, segment * 1e12, true, settled.rise);
+    let (b, _) = path_from_tables(&swapped, 11, segment * 1e12, false, settled.fall);
     println!("with rise and fall capacitance swapped: {:.6} ns", a + b);
     assert!(!close(a + b, period));
 }
