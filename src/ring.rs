@@ -1059,6 +1059,22 @@ mod tests {
     }
 
     #[test]
+    fn a_period_just_past_the_limit_misses_on_either_side() {
+        let result = |ours_ns: f64| RingResult {
+            ring: ring("sg13g2_inv_1", "A", 11, &[]),
+            segment: 3.66e-15,
+            ngspice: Oscillation { period: 1e-9, cycles: 8, step: 0.5e-12 },
+            ours: Prediction { timing: Timing { arrival_rise: 0.5 * ours_ns, arrival_fall: 0.5 * ours_ns, slew_rise: 0.05, slew_fall: 0.05 }, rounds: Vec::new() },
+            shipped: [Err("none".into()), Err("none".into())],
+        };
+        for (ours, passes) in [(1.0999, true), (1.1001, false), (0.9001, true), (0.8999, false)] {
+            assert_eq!(result(ours).passed(), passes, "{ours} ns against 1 ns");
+        }
+        let row = result(1.1001).row();
+        assert!(row.starts_with("ring:sg13g2_inv_1/A  ") && row.contains("+10.01 percent"), "{row}");
+    }
+
+    #[test]
     fn ring_lists_are_read_and_bad_entries_fail() {
         let text = "[[ring]]\ncell = \"sg13g2_nor3_2\"\npin = \"B\"\nstages = 7\nties = { A = 0, C = 0 }\nlayer = \"Metal3\"\nwidth = 0.2\nlength = 30\n";
         let rings = read_rings(text).unwrap();
