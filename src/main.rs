@@ -313,12 +313,7 @@ fn run(cli: Cli) -> Result<bool> {
                 }
                 write_file(&library, text)?;
                 let rows: Vec<String> = missed.iter().map(|result| result.row()).collect();
-                let earlier = match fs::read_to_string(outputs.misses()) {
-                    Ok(text) => text,
-                    Err(error) if error.kind() == std::io::ErrorKind::NotFound => String::new(),
-                    Err(error) => return Err(error).with_context(|| format!("cannot read {}", outputs.misses().display())),
-                };
-                write_file(&outputs.misses(), with_rows(&earlier, &rows))?;
+                add_misses(&outputs.misses(), &rows)?;
                 files.extend([library.clone(), outputs.misses()]);
             }
             write_file(&outputs.ring_report(), &report)?;
@@ -395,12 +390,7 @@ fn run(cli: Cli) -> Result<bool> {
                 let gone: Vec<&str> = verdict.left_out.iter().map(|cell| cell.cell.as_str()).collect();
                 write_file(&path, without_cells(&text, &gone)?)?;
                 let rows: Vec<String> = verdict.left_out.iter().map(|cell| cell.row(&corner.name)).collect();
-                let earlier = match fs::read_to_string(outputs.misses()) {
-                    Ok(text) => text,
-                    Err(error) if error.kind() == std::io::ErrorKind::NotFound => String::new(),
-                    Err(error) => return Err(error).with_context(|| format!("cannot read {}", outputs.misses().display())),
-                };
-                write_file(&outputs.misses(), with_rows(&earlier, &rows))?;
+                add_misses(&outputs.misses(), &rows)?;
                 files.extend([path.clone(), outputs.misses()]);
             }
             write_file(&outputs.verify_report(), &verdict.report)?;
@@ -482,6 +472,16 @@ fn ring_study(
         ));
     }
     Ok(text)
+}
+
+/// Adds rows to a misses list, which may not exist yet.
+fn add_misses(path: &Path, rows: &[String]) -> Result<()> {
+    let earlier = match fs::read_to_string(path) {
+        Ok(text) => text,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => String::new(),
+        Err(error) => return Err(error).with_context(|| format!("cannot read {}", path.display())),
+    };
+    write_file(path, with_rows(&earlier, rows))
 }
 
 /// A misses list with rows added, each replacing an earlier row of the same key.

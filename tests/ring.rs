@@ -6,7 +6,8 @@ use std::process::Command;
 
 use common::kit_root;
 use pincap::characterise::{cell_specs, shipped_library};
-use pincap::kit::{Kit, KIT_NAME};
+use pincap::kit::{Corner, Kit, KIT_NAME};
+use pincap::measure::CellSpec;
 use pincap::liberty::ast::Group;
 use pincap::liberty::parse_liberty;
 use pincap::logic::State;
@@ -18,6 +19,15 @@ const LIBRARY: &str = "liberty/zante_pincap_typ_1p20V_25C.lib";
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The kit, the typical corner and sg13g2_inv_1 as the characteriser reads it.
+fn inverter() -> (Kit, Corner, Vec<CellSpec>) {
+    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
+    let corner = kit.corner("typ_1p20V_25C").unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
+    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    (kit, corner, cells)
 }
 
 fn inverter_ring(stages: usize) -> Ring {
@@ -72,10 +82,7 @@ fn path_from_tables(library: &Group, stages: usize, segment_pf: f64, launch_risi
 // swapped launch edge or input capacitance moves a sum by more than the bound
 #[test]
 fn the_summed_stage_delay_matches_a_hand_calculation_from_the_tables() {
-    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
-    let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(&kit, &corner).unwrap();
-    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    let (kit, _, cells) = inverter();
     let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef()).unwrap();
     let ring = inverter_ring(11);
     ring.check(&cells[0]).unwrap();
@@ -125,10 +132,7 @@ fn pool(folder: &Path) -> Pool {
 // there, as a wrong tie that leaves no inverting stage would
 #[test]
 fn an_even_ring_fails_in_ngspice_and_before_it() {
-    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
-    let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(&kit, &corner).unwrap();
-    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    let (_, corner, cells) = inverter();
     let even = inverter_ring(6);
     let message = format!("{}", even.check(&cells[0]).unwrap_err());
     assert!(message.contains("does not oscillate"), "{message}");
@@ -143,10 +147,7 @@ fn an_even_ring_fails_in_ngspice_and_before_it() {
 // halving the step of the closed ring moves its period by a small share of the limit
 #[test]
 fn the_ring_period_holds_at_half_the_step() {
-    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
-    let corner = kit.corner("typ_1p20V_25C").unwrap();
-    let shipped = shipped_library(&kit, &corner).unwrap();
-    let cells = cell_specs(&kit, &shipped, &["sg13g2_inv_1".to_string()]).unwrap();
+    let (_, corner, cells) = inverter();
     let ring = inverter_ring(5);
     let build = tempfile::tempdir().unwrap();
     let pool = pool(build.path());
