@@ -467,6 +467,54 @@ corners.
        run; ``the_table_states_of_a_pin_and_edge_are_listed_once_in_their_order`` in
        ``src/measure/capacitance/ramp.rs``; ``tests/unseen_points.rs``
 
+Capacitance definition after the ring study
+-------------------------------------------
+
+Rows of the review held after the ring study made the written capacitance C_ramp to the delay
+threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - The sign-off's rough pin capacitance comparison (charge over the whole swing to the
+       settled state, within a factor of 1.35) fails sg13g2_inv_1 A (2.68 against 3.746 fF) and
+       sg13g2_buf_8 A (7.031 against 9.685 fF). Both stood as 'tool:' rows, and CI's
+       accuracy-gate check gained an exception for them, though the command serves the design
+       through its own ``[models] differs`` key and is not wrong.
+     - high
+     - ``differs = {capacitance = "..."}`` in ``signoff/pincap.toml`` declares the written
+       definition and names the ring study; both rows left ``signoff/pending``; the
+       accuracy-gate check in ``.ci/run`` is again the one before the ring issue, with no
+       exception.
+     - the sign-off in CI, which prints the capacitance items as declared and not compared;
+       ``.ci/run``'s pending step
+   * - 32
+     - With the threshold definition the findings' median shipped error rose from 10.0 to 16.8
+       percent (CI sample) and from 7.6 to 19.9 percent (whole library), and an action such as
+       "replace with the measured value" on sg13g2_nor3_2 B (+35.7 percent) read as a fault of
+       the shipped library where most of it is the definition.
+     - medium
+     - states.csv gains C_ramp over the whole ramp for every pin, edge and side state
+       (``c_ramp_whole_ff``); each findings line gives it beside the written value with an
+       error against each, and the shipped comparison, the causes but history, the action and
+       the histogram read the whole-ramp error; a pin whose shipped value agrees with the whole
+       ramp and not with the written value is a difference of definition, named so.
+     - ``the_error_follows_the_whole_ramp_whichever_definition_is_larger``,
+       ``the_action_reads_the_whole_ramp_just_past_each_limit_with_the_written_value_on_either_side``
+       and ``a_difference_of_definition_needs_both_edges_of_the_whole_ramp_and_one_written_edge``
+       in ``src/findings.rs``; ``the_line_follows_the_whole_ramp_below_the_written_value_too``,
+       ``a_difference_of_definition_is_named_so`` and
+       ``a_missing_or_garbled_whole_ramp_value_fails`` in ``tests/findings.rs``; the column's
+       garbled and missing cases in ``src/measure/capacitance/states.rs``; the whole-ramp value
+       of sg13g2_inv_1 A against a plain deck in ``tests/ring.rs``
+
 Design changes
 --------------
 

@@ -424,16 +424,27 @@ over the whole ramp.
 The window ends between time points, so the step of a C_ramp point is the window over 20 (or the
 expected output transition over 20, the shorter), and the run ends 0.05 of the ramp after the
 threshold. Against a deck with a fixed step fifty times finer, sg13g2_inv_1 A reads 0.19 percent
-low rising and 0.16 percent low falling (``c_ramp_to_the_threshold_agrees_with_a_plain_deck`` in
+low rising and 0.16 percent low falling (``c_ramp_to_the_threshold_and_over_the_whole_ramp_agree_with_a_plain_deck`` in
 ``tests/ring.rs``). At the whole ramp's step over 20 the same window read 0.55 percent low.
 
-The sign-off holds the Liberty ``capacitance`` within a factor of 1.35 of the charge over the
-whole swing to the settled state. The charge to the threshold leaves out the Miller charge drawn
-after it, so on an input whose first stage is an inverter the two part by more than that factor:
-sg13g2_inv_1 A (2.68 fF against 3.746 to 3.748 fF) and sg13g2_buf_8 A (7.031 fF against 9.685 to
-9.691 fF) fail the comparison (``bash .ci/run`` on a clean clone of commit b82d4f7). Both stand in
-``signoff/pending`` as 'tool:' rows, and ``pincap verify``'s direct runs of the written values and
-the ring gate stand in for it. Every other pin of the CI sample lies within the factor.
+The sign-off's own comparison of pin capacitance takes the charge over the whole swing to the
+settled state, within a factor of 1.35. The charge to the threshold leaves out the Miller charge
+drawn after it, so on an input whose first stage is an inverter the two part by more than that
+factor: sg13g2_inv_1 A (2.68 fF against 3.746 to 3.748 fF) and sg13g2_buf_8 A (7.031 fF against
+9.685 to 9.691 fF) at commit b82d4f7. That is a difference of definition, not a fault, and
+``signoff/pincap.toml`` declares it under ``[models]`` with ``differs = {capacitance = "..."}``,
+whose reason names the written definition and this manual's ring study; the sign-off then prints
+the capacitance items as not compared. ``pincap verify``'s direct runs of the written values
+(see Own checks) and the ring gate check the written definition.
+
+C_ramp over the whole ramp, the charge over the ideal ramp over the supply, stays in
+``states.csv`` (``c_ramp_whole_ff``) for every pin, edge and side state at the reference point,
+from one ``c_ramp.sp`` deck a pin and edge whose window is the whole ramp. The findings report
+compares the shipped values with it (see Findings report), and the ring study times its
+whole-ramp variant with it. Against a deck written for the one point with a fixed step fifty
+times finer, sg13g2_inv_1 A's whole-ramp value agrees within 0.5 percent on both edges
+(``c_ramp_to_the_threshold_and_over_the_whole_ramp_agree_with_a_plain_deck`` in
+``tests/ring.rs``).
 
 Every side state of every pin and input edge has C_ramp, C_total and C_held at the reference
 point in ``states.csv``. A state with tables takes them from its own table decks, which run the
@@ -1264,53 +1275,71 @@ of the CI sample, committed with the run named in its first line.
 column         contents
 =============  ==================================================================================
 shipped        ``rise_capacitance`` and ``fall_capacitance`` of the shipped Liberty
-measured       mean C_ramp at the reference point over every side state, rise and fall, and
-               C_held, C_total and the Miller part, each the mean over every state and edge
-after          mean C_ramp after the opposite edge (see Capacitance) over every side state,
-               rise and fall
+written        the written value: mean C_ramp to the delay threshold at the reference point
+               from DC over every side state, rise and fall
+whole          mean C_ramp over the whole ramp at the reference point from DC over every side
+               state, rise and fall (``c_ramp_whole_ff`` of ``states.csv``)
+after          mean C_ramp to the threshold after the opposite edge (see Capacitance) over
+               every side state, rise and fall
+C_held ...     C_held, C_total and the Miller part, each the mean over every state and edge
 sta            the load OpenSTA puts on a net for a rising and a falling edge, in min and max
                analysis, from ``sta/pin_load.tcl`` on a one-gate probe design, with the shipped
                library and with the written one
-error          (shipped - measured) / measured, rise and fall
-cause          the causes below that apply, in the order Miller part, rise/fall asymmetry,
-               bias dependence, history, or none known
-action         the first cause's action, or with none known: keep the shipped value within the
-               bound on both edges, prefer the measured value within 25 percent, and replace
-               it beyond
+err% written   (shipped - written) / written, rise and fall
+err% whole     (shipped - whole) / whole, rise and fall: the compared error
+compared       the definition the shipped comparison and the action read, "whole ramp"
+cause          "difference of definition", or the causes below that apply, in the order Miller
+               part, rise/fall asymmetry, bias dependence, history, or none known
+action         for a difference of definition: keep the shipped value, the written one runs to
+               the threshold; else the first cause's action, or with none known by the whole
+               ramp's error: keep the shipped value within the bound on both edges, prefer the
+               measured value within 25 percent, and replace it beyond
 C-V plot       the plot of the pin's first table state in ``build/models/CORNER/cv/``
 =============  ==================================================================================
 
 The bound is 5 percent or 0.05 fF, the larger.
+
+The written capacitance runs to the delay threshold (see Capacitance), while the shipped
+tables are nearer a charge over the whole ramp: against the shipped value the written one reads
+a difference of definition as well as any fault. So the report gives both, and the shipped
+comparison, the rules below but history, the action, the misses and the shipped histogram read
+C_ramp over the whole ramp. A pin whose shipped value lies within the bound of the whole ramp on
+both edges, and outside the bound of the written value on one edge at least, is a difference of
+definition: the line says so, names no cause and counts in none, and the report lists such pins
+after the median. The median shipped error is given against both definitions.
 
 =====================  ========================================================================
 cause                  rule
 =====================  ========================================================================
 Miller part            C_total - C_held exceeds the bound of C_total and 10 percent of C_held,
                        and the mean of the shipped rise and fall lies within the bound of C_held
-                       or of C_total while the measured mean does not lie within the bound of
+                       or of C_total while the whole ramp's mean does not lie within the bound of
                        that same one; a shipped value far from both (a third of C_held, three
                        times C_total) gives none known
-rise/fall asymmetry    measured rise and fall differ by more than the bound of their mean, and
-                       the shipped pair differs by less than half as much or the other way
+rise/fall asymmetry    rise and fall over the whole ramp differ by more than the bound of their
+                       mean, and the shipped pair differs by less than half as much or the
+                       other way
 bias dependence        on either edge the clamped C-V curves of the pin's table states span
                        more than 20 percent of their mean over the swing, and the shipped value
                        lies inside that span but outside the measured C_ramp range (states and
-                       tables) widened by the bound
+                       tables to the threshold, and the states over the whole ramp) widened by
+                       the bound
 history                on either edge the mean C_ramp after the opposite edge differs from the
-                       mean C_ramp from DC by more than the bound of the value from DC, and the
-                       shipped value of that edge lies nearer the after-edge value
+                       mean C_ramp from DC, both to the threshold, by more than the bound of the
+                       value from DC, and the shipped value of that edge lies nearer the
+                       after-edge value
 =====================  ========================================================================
 
 The history rule takes the means over side states, as the measured and shipped values are. The
 report then gives, for each cell, the pin, edge and side state whose C_ramp after the opposite
 edge differs most from its value from DC, relative to the value from DC.
 
-A pin whose shipped error exceeds 25 percent on either edge, and a pin whose C-V plot is missing,
+A pin whose shipped error against the whole ramp exceeds 25 percent on either edge, and a pin whose C-V plot is missing,
 ends the report in a list of misses. A pin whose own model missed any direct run of
 ``pincap verify`` is left out of the findings, written to ``build/reports/findings_left_out.txt``
 with its worst comparison, and must stand in ``signoff/pending``; CI checks that it does.
 
-The histograms count the shipped error of each pin and edge, with bin edges at -100, -50, -25,
+The histograms count the shipped error against the whole ramp of each pin and edge, with bin edges at -100, -50, -25,
 -10, -5, 0, 5, 10, 25, 50 and 100 percent, and the error of every comparison of
 ``pincap verify`` except the Miller parts (differences near zero), with bin edges at -5, -2, -1,
 -0.5, 0, 0.5, 1, 2 and 5 percent. A bin holds values from its lower edge up to its upper one; a

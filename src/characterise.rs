@@ -36,9 +36,10 @@ pub const CELLS: &[&str] = &[
     "sg13g2_buf_8",
     "sg13g2_mux4_1",
 ];
-/// The fixed sample CI characterises: sg13g2_mux4_1 alone takes about 30 minutes of two cores,
-/// which does not fit beside the rest in CI's hour, so it is built by the full run only.
-pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8"];
+/// The fixed sample CI characterises: every built cell. A cell joins it once CI with it, measured
+/// on a clean clone on 2 cores, ends inside 50 minutes; until then it is built by the full run
+/// only and stands in signoff/pending.
+pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8", "sg13g2_mux4_1"];
 pub const CORNER: &str = "typ_1p20V_25C";
 /// Smallest slew and load of every table: the shipped least slew and 1 fF.
 pub const LEAST_SLEW: f64 = 0.0186e-9;
@@ -729,7 +730,7 @@ mod tests {
             for edge in [Edge::Rise, Edge::Fall] {
                 for state in crate::measure::side_states(&cells[0], pin) {
                     let spec = PinSpec { cell: 0, pin: pin.clone(), edge, state };
-                    values.push(StateValues { spec: spec.clone(), follows: true, ramp: 3e-15, after: 3e-15, total: 4e-15, held: 3.5e-15 });
+                    values.push(StateValues { spec: spec.clone(), follows: true, ramp: 3e-15, after: 3e-15, whole: 3.5e-15, total: 4e-15, held: 3.5e-15 });
                     ramps.push(RampResult { spec, table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 1e-13], vec![vec![3e-15; 2]; 2]).unwrap(), reference: 3e-15, worst_centre: 0.0, worst_at: (0.0, 0.0), miss: None });
                 }
             }
@@ -759,10 +760,10 @@ mod tests {
     }
 
     #[test]
-    fn the_ci_sample_is_a_fixed_part_of_the_built_cells() {
+    fn the_ci_sample_is_every_built_cell() {
         assert!(CI_SAMPLE.iter().all(|cell| CELLS.contains(cell)));
-        assert!(!CI_SAMPLE.contains(&"sg13g2_mux4_1"));
-        assert_eq!(CI_SAMPLE.len() + 1, CELLS.len());
+        assert!(CI_SAMPLE.contains(&"sg13g2_mux4_1"));
+        assert_eq!(CI_SAMPLE.len(), CELLS.len());
     }
 
     #[test]

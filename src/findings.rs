@@ -26,16 +26,28 @@ pub const BIAS_SPAN: f64 = 0.20;
 pub const SHIPPED_EDGES: [f64; 11] = [-100.0, -50.0, -25.0, -10.0, -5.0, 0.0, 5.0, 10.0, 25.0, 50.0, 100.0];
 pub const MODEL_EDGES: [f64; 9] = [-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0];
 
+/// The definition of C_ramp that the shipped values are compared with and the action reads:
+/// the charge over the whole ramp, nearer what the shipped tables hold than the written
+/// definition, which runs to the delay threshold.
+pub const COMPARED: &str = "whole ramp";
+
 /// What is known of one pin, in farads; index 0 is the rising edge, 1 the falling one.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PinValues {
     pub shipped: [f64; 2],
-    pub measured: [f64; 2],
-    /// C_ramp at the reference point after the opposite edge, mean over the side states.
+    /// The written value: C_ramp to the delay threshold at the reference point from DC, mean
+    /// over the side states.
+    pub written: [f64; 2],
+    /// C_ramp over the whole ramp at the reference point from DC, mean over the side states:
+    /// the definition the shipped values are compared with (COMPARED).
+    pub whole: [f64; 2],
+    /// C_ramp to the threshold at the reference point after the opposite edge, mean over the
+    /// side states.
     pub after: [f64; 2],
     pub held: f64,
     pub total: f64,
-    /// Least and greatest C_ramp over the side states and the tables, per edge.
+    /// Least and greatest C_ramp over the side states and the tables, to the threshold and over
+    /// the whole ramp, per edge.
     pub ramp_range: [(f64, f64); 2],
     /// Least, greatest and mean over the swing of the clamped C-V curves, per edge.
     pub cv: [(f64, f64, f64); 2],
@@ -78,23 +90,23 @@ fn within(value: f64, reference: f64) -> bool {
 }
 
 /// The Miller part is a cause where it is larger than the bound of C_total and a tenth of
-/// C_held, and the shipped mean matches C_held or C_total while the measured mean does not
-/// match that same one.
+/// C_held, and the shipped mean matches C_held or C_total while the mean over the whole ramp
+/// does not match that same one.
 pub fn miller(values: &PinValues) -> bool {
     let part = values.total - values.held;
     if !(part > CAPACITANCE.of(values.total) && part > MILLER_SHARE * values.held) {
         return false;
     }
-    let (shipped, measured) = (mean(values.shipped), mean(values.measured));
+    let (shipped, measured) = (mean(values.shipped), mean(values.whole));
     [values.held, values.total].iter().any(|settled| within(shipped, *settled) && !within(measured, *settled))
 }
 
-/// Rise and fall differ beyond the bound, and the shipped pair differs by less than half as
-/// much or the other way round.
+/// Rise and fall over the whole ramp differ beyond the bound, and the shipped pair differs by
+/// less than half as much or the other way round.
 pub fn asymmetry(values: &PinValues) -> bool {
-    let measured = values.measured[0] - values.measured[1];
+    let measured = values.whole[0] - values.whole[1];
     let shipped = values.shipped[0] - values.shipped[1];
-    if measured.abs() <= CAPACITANCE.of(mean(values.measured)) {
+    if measured.abs() <= CAPACITANCE.of(mean(values.whole)) {
         return false;
     }
     shipped.abs() < 0.5 * measured.abs() || shipped * measured < 0.0
@@ -114,11 +126,12 @@ pub fn bias(values: &PinValues) -> bool {
     })
 }
 
-/// On either edge C_ramp after the opposite edge differs from C_ramp from DC by more than the
-/// bound of the value from DC, and the shipped value lies nearer the after-edge value.
+/// On either edge C_ramp after the opposite edge differs from C_ramp from DC, both to the
+/// threshold, by more than the bound of the value from DC, and the shipped value lies nearer the
+/// after-edge value.
 pub fn history(values: &PinValues) -> bool {
     (0..2).any(|edge| {
-        let (from_dc, after, shipped) = (values.measured[edge], values.after[edge], values.shipped[edge]);
+        let (from_dc, after, shipped) = (values.written[edge], values.after[edge], values.shipped[edge]);
         (after - from_dc).abs() > CAPACITANCE.of(from_dc) && (shipped - after).abs() < (shipped - from_dc).abs()
     })
 }
@@ -135,19 +148,41 @@ pub fn causes(values: &PinValues) -> Vec<Cause> {
     found
 }
 
-/// (shipped - measured) / measured of each edge.
+/// (shipped - whole) / whole of each edge: the error against C_ramp over the whole ramp, the
+/// definition the shipped values are compared with.
 pub fn errors(values: &PinValues) -> [f64; 2] {
-    [0, 1].map(|edge| (values.shipped[edge] - values.measured[edge]) / values.measured[edge])
+    [0, 1].map(|edge| (values.shipped[edge] - values.whole[edge]) / values.whole[edge])
 }
 
-/// The first cause's action, or with none known an action by the larger error: within the
-/// bound, within the limit of the median, or beyond it.
+/// (shipped - written) / written of each edge: the error against the written C_ramp to the
+/// threshold, shown beside the compared one.
+pub fn written_errors(values: &PinValues) -> [f64; 2] {
+    [0, 1].map(|edge| (values.shipped[edge] - values.written[edge]) / values.written[edge])
+}
+
+/// The shipped value agrees with C_ramp over the whole ramp within the bound on both edges,
+/// while the written value to the threshold differs from it beyond the bound on one edge at
+/// least: a difference of definition, not a fault of either library.
+pub fn definition(values: &PinValues) -> bool {
+    let agrees = |measured: [f64; 2]| (0..2).all(|edge| (values.shipped[edge] - measured[edge]).abs() <= CAPACITANCE.of(measured[edge]));
+    agrees(values.whole) && !agrees(values.written)
+}
+
+pub const DEFINITION: &str = "difference of definition";
+pub const DEFINITION_ACTION: &str = "keep the shipped value; the written one runs to the threshold";
+
+/// The action of a difference of definition, else the first cause's action, or with none known
+/// an action by the larger error against C_ramp over the whole ramp: within the bound, within
+/// the limit of the median, or beyond it.
 pub fn action(values: &PinValues, found: &[Cause]) -> &'static str {
-    let within = |limit: &dyn Fn(usize) -> f64| (0..2).all(|edge| (values.shipped[edge] - values.measured[edge]).abs() <= limit(edge));
+    let within = |limit: &dyn Fn(usize) -> f64| (0..2).all(|edge| (values.shipped[edge] - values.whole[edge]).abs() <= limit(edge));
+    if definition(values) {
+        return DEFINITION_ACTION;
+    }
     match found.first() {
         Some(cause) => cause.action(),
-        None if within(&|edge| CAPACITANCE.of(values.measured[edge])) => "keep the shipped value",
-        None if within(&|edge| SHIPPED_MEDIAN * values.measured[edge]) => "prefer the measured value",
+        None if within(&|edge| CAPACITANCE.of(values.whole[edge])) => "keep the shipped value",
+        None if within(&|edge| SHIPPED_MEDIAN * values.whole[edge]) => "prefer the measured value",
         None => "replace with the measured value",
     }
 }
@@ -262,7 +297,10 @@ pub struct Findings {
     pub report: String,
     /// Keys and reasons of pins left out because their own model failed its direct runs.
     pub left_out: Vec<String>,
+    /// Shipped against C_ramp over the whole ramp, in percent, one a pin and edge.
     pub shipped_errors: Vec<f64>,
+    /// Shipped against the written C_ramp to the threshold, in percent, one a pin and edge.
+    pub written_errors: Vec<f64>,
     pub model_errors: Vec<f64>,
     /// Files written by `run`, none by `findings`.
     pub files: Vec<PathBuf>,
@@ -271,7 +309,8 @@ pub struct Findings {
 /// Measured values of one pin from states.csv, capacitance.csv and cv.csv.
 fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) -> Result<(PinValues, Vec<String>)> {
     let rows: Vec<&StateRow> = inputs.states.iter().filter(|row| row.cell == cell && row.pin == pin).collect();
-    let mut measured = [0.0; 2];
+    let mut written = [0.0; 2];
+    let mut whole = [0.0; 2];
     let mut after = [0.0; 2];
     let mut ramp_range = [(f64::INFINITY, f64::NEG_INFINITY); 2];
     for (index, edge) in [Edge::Rise, Edge::Fall].iter().enumerate() {
@@ -279,10 +318,11 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
         if edge_rows.is_empty() {
             bail!("states.csv has no {} row for {cell:?} {pin}", edge.name());
         }
-        measured[index] = edge_rows.iter().map(|row| row.ramp).sum::<f64>() / edge_rows.len() as f64;
+        written[index] = edge_rows.iter().map(|row| row.ramp).sum::<f64>() / edge_rows.len() as f64;
+        whole[index] = edge_rows.iter().map(|row| row.whole).sum::<f64>() / edge_rows.len() as f64;
         after[index] = edge_rows.iter().map(|row| row.after).sum::<f64>() / edge_rows.len() as f64;
         for row in &edge_rows {
-            ramp_range[index] = (ramp_range[index].0.min(row.ramp), ramp_range[index].1.max(row.ramp));
+            ramp_range[index] = (ramp_range[index].0.min(row.ramp).min(row.whole), ramp_range[index].1.max(row.ramp).max(row.whole));
         }
     }
     let count = rows.len() as f64;
@@ -329,7 +369,7 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
     for (_, _, state) in &curves {
         plots.push(format!("{cell}_{pin}_{}.svg", state_code(&parse_state(state)?)));
     }
-    Ok((PinValues { shipped, measured, after, held, total, ramp_range, cv }, plots))
+    Ok((PinValues { shipped, written, whole, after, held, total, ramp_range, cv }, plots))
 }
 
 pub fn findings(inputs: &Inputs) -> Result<Findings> {
@@ -354,11 +394,15 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     let mut out = String::new();
     writeln!(out, "{}", inputs.made_by)?;
     writeln!(out, "pincap findings at {}: the shipped sg13g2_stdcell input capacitances against this project's measurements", inputs.corner)?;
-    writeln!(out, "error is (shipped - measured) / measured; bound {}; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis", capacitance_bound())?;
+    writeln!(out, "bound {}; loads in fF; sta is OpenSTA's load on the net for a rising (r) and falling (f) edge in min/max analysis", capacitance_bound())?;
     writeln!(
         out,
-        "measured is C_ramp, the charge up to the delay threshold over the voltage covered, from the DC operating point, after is C_ramp of the same edge made {:.1} ns after the opposite edge, both at the reference point and mean over the side states",
+        "written is C_ramp as the library holds it, the charge from the start of the input ramp to the delay threshold over the voltage covered; whole is C_ramp over the whole ramp over the supply; both from the DC operating point; after is C_ramp to the threshold of the same edge made {:.1} ns after the opposite edge; all at the reference point and mean over the side states",
         HOLD * 1e9
+    )?;
+    writeln!(
+        out,
+        "error is (shipped - value) / value against each; the shipped comparison, the causes but history, the action, the misses and the histogram use the {COMPARED} error, which is nearer what the shipped tables hold; \"{DEFINITION}\" is a pin whose shipped value agrees with the whole ramp within the bound and not with the written value"
     )?;
     if inputs.verify.is_none() {
         writeln!(out, "direct runs: none read, because pincap verify has not run on this build; no pin is left out for its direct runs and the model histogram is empty")?;
@@ -366,12 +410,29 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     writeln!(out)?;
     writeln!(
         out,
-        "{:<16} {:<3} {:>15} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15}  {:<40} {:<56} C-V plot",
-        "cell", "pin", "shipped r/f", "measured r/f", "after r/f", "C_held", "C_total", "Miller", "sta shipped r/f min/max", "sta ours r/f", "error % r/f", "cause", "action"
+        "{:<16} {:<3} {:>15} {:>15} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15} {:>15} {:<10}  {:<40} {:<62} C-V plot",
+        "cell",
+        "pin",
+        "shipped r/f",
+        "written r/f",
+        "whole r/f",
+        "after r/f",
+        "C_held",
+        "C_total",
+        "Miller",
+        "sta shipped r/f min/max",
+        "sta ours r/f",
+        "err% written",
+        "err% whole",
+        "compared",
+        "cause",
+        "action"
     )?;
 
     let mut left_out = Vec::new();
     let mut shipped_errors = Vec::new();
+    let mut threshold_errors = Vec::new();
+    let mut definitions = Vec::new();
     let mut misses = Vec::new();
     let mut range_notes = Vec::new();
     let mut fired: Vec<(Cause, String)> = Vec::new();
@@ -441,10 +502,16 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             }
 
             let error = errors(&values);
+            let written_error = written_errors(&values);
             shipped_errors.extend(error.iter().map(|error| 100.0 * error));
-            let found = causes(&values);
+            threshold_errors.extend(written_error.iter().map(|error| 100.0 * error));
+            // a difference of definition names no fault, so no cause is counted for it
+            let found = if definition(&values) { Vec::new() } else { causes(&values) };
             for cause in &found {
                 fired.push((*cause, key.clone()));
+            }
+            if definition(&values) {
+                definitions.push(key.clone());
             }
             let missing: Vec<&String> = plots.iter().filter(|plot| !inputs.plots.join(plot).is_file()).collect();
             if !missing.is_empty() {
@@ -452,34 +519,43 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             }
             if error.iter().any(|error| error.abs() > SHIPPED_MEDIAN) {
                 misses.push(format!(
-                    "{key}: shipped rise {:.4} fF, fall {:.4} fF against measured {:.4} and {:.4} fF, error {:+.1} and {:+.1} percent",
+                    "{key}: shipped rise {:.4} fF, fall {:.4} fF against C_ramp over the whole ramp {:.4} and {:.4} fF, error {:+.1} and {:+.1} percent",
                     shipped[0] * 1e15,
                     shipped[1] * 1e15,
-                    values.measured[0] * 1e15,
-                    values.measured[1] * 1e15,
+                    values.whole[0] * 1e15,
+                    values.whole[1] * 1e15,
                     100.0 * error[0],
                     100.0 * error[1]
                 ));
             }
-            let cause_text = if found.is_empty() { "none known".to_string() } else { found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ") };
+            let cause_text = if definition(&values) {
+                DEFINITION.to_string()
+            } else if found.is_empty() {
+                "none known".to_string()
+            } else {
+                found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ")
+            };
             let plot_text = match plots.len() {
                 1 => format!("cv/{}", plots[0]),
                 count => format!("cv/{} (+{} states)", plots[0], count - 1),
             };
             writeln!(
                 out,
-                "{:<16} {:<3} {:>15} {:>15} {:>15} {:>7.3} {:>7.3} {:>7.3} {:>23} {:>15} {:>15}  {:<40} {:<56} {}",
+                "{:<16} {:<3} {:>15} {:>15} {:>15} {:>15} {:>7.3} {:>7.3} {:>7.3} {:>23} {:>15} {:>15} {:>15} {:<10}  {:<40} {:<62} {}",
                 cell_name,
                 pin_name,
                 format!("{:.3}/{:.3}", shipped[0] * 1e15, shipped[1] * 1e15),
-                format!("{:.3}/{:.3}", values.measured[0] * 1e15, values.measured[1] * 1e15),
+                format!("{:.3}/{:.3}", values.written[0] * 1e15, values.written[1] * 1e15),
+                format!("{:.3}/{:.3}", values.whole[0] * 1e15, values.whole[1] * 1e15),
                 format!("{:.3}/{:.3}", values.after[0] * 1e15, values.after[1] * 1e15),
                 values.held * 1e15,
                 values.total * 1e15,
                 (values.total - values.held) * 1e15,
                 format!("{:.3}/{:.3} {:.3}/{:.3}", shipped_loads[0], shipped_loads[1], shipped_loads[2], shipped_loads[3]),
                 ours_loads.map_or("no arc".to_string(), |loads| format!("{:.3}/{:.3}", loads[0], loads[2])),
+                format!("{:+.1}/{:+.1}", 100.0 * written_error[0], 100.0 * written_error[1]),
                 format!("{:+.1}/{:+.1}", 100.0 * error[0], 100.0 * error[1]),
+                COMPARED,
                 cause_text,
                 action(&values, &found),
                 plot_text
@@ -494,11 +570,16 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     if three_state == 0 {
         writeln!(out, "three-state pins: none in the written library (sg13g2_ebufn_2 is not built yet)")?;
     }
-    let magnitudes: Vec<f64> = shipped_errors.iter().map(|error| error.abs()).collect();
-    match median(&magnitudes) {
-        Some(median) => writeln!(out, "median shipped error: {median:.1} percent over {} pin edges", magnitudes.len())?,
-        None => writeln!(out, "median shipped error: no pin left to compare")?,
+    let magnitudes = |errors: &[f64]| errors.iter().map(|error| error.abs()).collect::<Vec<f64>>();
+    match (median(&magnitudes(&shipped_errors)), median(&magnitudes(&threshold_errors))) {
+        (Some(whole), Some(written)) => writeln!(
+            out,
+            "median shipped error: {whole:.1} percent against C_ramp over the whole ramp (compared), {written:.1} percent against the written C_ramp to the threshold, over {} pin edges",
+            shipped_errors.len()
+        )?,
+        _ => writeln!(out, "median shipped error: no pin left to compare")?,
     }
+    writeln!(out, "{DEFINITION}: {}", if definitions.is_empty() { "no pin".to_string() } else { definitions.join(", ") })?;
     for cause in [Cause::Miller, Cause::Asymmetry, Cause::Bias, Cause::History] {
         let pins: Vec<&str> = fired.iter().filter(|(fired, _)| *fired == cause).map(|(_, pin)| pin.as_str()).collect();
         writeln!(out, "{}: {}", cause.name(), if pins.is_empty() { "no pin".to_string() } else { pins.join(", ") })?;
@@ -532,7 +613,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
         writeln!(out, "{note}")?;
     }
     writeln!(out)?;
-    histogram_text(&mut out, "shipped against measured, percent, one count a pin and edge", &SHIPPED_EDGES, &shipped_errors)?;
+    histogram_text(&mut out, "shipped against C_ramp over the whole ramp, percent, one count a pin and edge", &SHIPPED_EDGES, &shipped_errors)?;
     histogram_text(&mut out, "model against direct runs, percent, every comparison of pincap verify but the Miller parts", &MODEL_EDGES, &model_errors)?;
     writeln!(out)?;
     for line in &left_out {
@@ -546,7 +627,7 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             writeln!(out, "MISS {miss}")?;
         }
     }
-    Ok(Findings { report: out, left_out, shipped_errors, model_errors, files: Vec::new() })
+    Ok(Findings { report: out, left_out, shipped_errors, written_errors: threshold_errors, model_errors, files: Vec::new() })
 }
 
 /// Reads a characterised build folder, writes the findings report, its histograms and the list
@@ -588,7 +669,7 @@ pub fn run(outputs: &Outputs, shipped_path: &Path, verify: Option<&[Comparison]>
     let mut found = result?;
 
     check_stop()?;
-    crate::plot::histogram_svg(&outputs.shipped_histogram(), &format!("shipped against measured capacitance at {corner}"), "error (percent)", &bin_labels(&SHIPPED_EDGES), &histogram(&SHIPPED_EDGES, &found.shipped_errors))?;
+    crate::plot::histogram_svg(&outputs.shipped_histogram(), &format!("shipped against C_ramp over the whole ramp at {corner}"), "error (percent)", &bin_labels(&SHIPPED_EDGES), &histogram(&SHIPPED_EDGES, &found.shipped_errors))?;
     crate::plot::histogram_svg(&outputs.model_histogram(), &format!("model against direct runs at {corner}"), "error (percent)", &bin_labels(&MODEL_EDGES), &histogram(&MODEL_EDGES, &found.model_errors))?;
     crate::output::write_file(&outputs.findings_report(), &found.report)?;
     crate::output::write_file(&outputs.findings_left_out(), found.left_out.iter().map(|line| format!("{line}\n")).collect::<String>())?;
@@ -627,7 +708,8 @@ mod tests {
     fn plain() -> PinValues {
         PinValues {
             shipped: [3.0 * F, 3.0 * F],
-            measured: [3.0 * F, 3.0 * F],
+            written: [3.0 * F, 3.0 * F],
+            whole: [3.0 * F, 3.0 * F],
             after: [3.0 * F, 3.0 * F],
             held: 2.9 * F,
             total: 3.0 * F,
@@ -636,9 +718,10 @@ mod tests {
         }
     }
 
-    // measured 4 fF from a 3 fF held part and a 1.5 fF Miller part, shipped at C_held
+    // 4 fF over the whole ramp and to the threshold from a 3 fF held part and a 1.5 fF Miller
+    // part, shipped at C_held
     fn miller_pin(shipped: f64) -> PinValues {
-        PinValues { shipped: [shipped, shipped], measured: [4.0 * F, 4.0 * F], after: [4.0 * F, 4.0 * F], held: 3.0 * F, total: 4.5 * F, ..plain() }
+        PinValues { shipped: [shipped, shipped], written: [4.0 * F, 4.0 * F], whole: [4.0 * F, 4.0 * F], after: [4.0 * F, 4.0 * F], held: 3.0 * F, total: 4.5 * F, ..plain() }
     }
 
     #[test]
@@ -678,20 +761,21 @@ mod tests {
     #[test]
     fn miller_needs_a_part_above_the_bound_and_a_tenth_of_c_held() {
         // 0.28 fF is a tenth of 2.8 fF less a little, and above the bound of 3.08 fF (0.154)
-        let small = PinValues { shipped: [2.8 * F; 2], measured: [3.3 * F; 2], held: 2.8 * F, total: 3.079 * F, ..plain() };
+        let small = PinValues { shipped: [2.8 * F; 2], whole: [3.3 * F; 2], held: 2.8 * F, total: 3.079 * F, ..plain() };
         assert!(!miller(&small));
         let enough = PinValues { total: 3.081 * F, ..small.clone() };
         assert!(miller(&enough));
-        // the measured value matching the same settled value is no finding
-        let matched = PinValues { measured: [2.85 * F; 2], ..enough };
+        // the whole-ramp value matching the same settled value is no finding
+        let matched = PinValues { whole: [2.85 * F; 2], ..enough };
         assert!(!miller(&matched));
     }
 
     #[test]
     fn asymmetry_on_both_sides_and_in_both_orders() {
-        // measured rise 4.4 and fall 4.1 fF differ by 0.3, the bound of 4.25 fF being 0.2125
+        // rise 4.4 and fall 4.1 fF over the whole ramp differ by 0.3, the bound of 4.25 fF being
+        // 0.2125
         for (rise, fall) in [(4.4, 4.1), (4.1, 4.4)] {
-            let base = PinValues { measured: [rise * F, fall * F], ..plain() };
+            let base = PinValues { whole: [rise * F, fall * F], ..plain() };
             let same = PinValues { shipped: [4.2 * F, 4.2 * F], ..base.clone() };
             assert!(asymmetry(&same), "{rise} {fall}");
             // the shipped pair differing by just under and just over half as much
@@ -703,8 +787,8 @@ mod tests {
             let reversed = PinValues { shipped: [(4.2 - sign * 0.2) * F, (4.2 + sign * 0.2) * F], ..base };
             assert!(asymmetry(&reversed));
         }
-        // measured edges within the bound
-        let close = PinValues { measured: [4.3 * F, 4.1 * F], ..plain() };
+        // edges within the bound
+        let close = PinValues { whole: [4.3 * F, 4.1 * F], ..plain() };
         assert!(!asymmetry(&close));
     }
 
@@ -728,7 +812,8 @@ mod tests {
     fn causes_come_in_their_fixed_order() {
         let values = PinValues {
             shipped: [3.0 * F, 3.0 * F],
-            measured: [4.4 * F, 4.0 * F],
+            written: [4.4 * F, 4.0 * F],
+            whole: [4.4 * F, 4.0 * F],
             after: [4.4 * F, 3.0 * F],
             held: 3.0 * F,
             total: 4.5 * F,
@@ -739,9 +824,10 @@ mod tests {
         assert_eq!(action(&values, &causes(&values)), Cause::Miller.action());
     }
 
-    // measured 4 fF from DC on one edge, whose bound is 0.2 fF; the other edge stays plain
+    // 4 fF from DC on one edge, to the threshold and over the whole ramp, whose bound is 0.2 fF;
+    // the other edge stays plain
     fn history_pin(edge: usize, after: f64, shipped: f64) -> PinValues {
-        let mut values = PinValues { measured: [4.0 * F, 4.0 * F], after: [4.0 * F, 4.0 * F], shipped: [4.0 * F, 4.0 * F], ..plain() };
+        let mut values = PinValues { written: [4.0 * F, 4.0 * F], whole: [4.0 * F, 4.0 * F], after: [4.0 * F, 4.0 * F], shipped: [4.0 * F, 4.0 * F], ..plain() };
         values.after[edge] = after * F;
         values.shipped[edge] = shipped * F;
         values
@@ -770,7 +856,7 @@ mod tests {
     }
 
     fn row(pin: &str, ramp: f64, after: f64) -> StateRow {
-        StateRow { cell: "c".to_string(), pin: pin.to_string(), edge: Edge::Fall, state: "B=1".to_string(), follows: true, ramp: ramp * F, after: after * F, total: ramp * F, held: ramp * F }
+        StateRow { cell: "c".to_string(), pin: pin.to_string(), edge: Edge::Fall, state: "B=1".to_string(), follows: true, ramp: ramp * F, after: after * F, whole: ramp * F, total: ramp * F, held: ramp * F }
     }
 
     #[test]
@@ -781,6 +867,62 @@ mod tests {
         let reversed: Vec<StateRow> = rows.iter().rev().cloned().collect();
         assert_eq!(largest_history(&reversed, "c").unwrap().pin, "B");
         assert!(largest_history(&rows, "other").is_none());
+    }
+
+    #[test]
+    fn the_error_follows_the_whole_ramp_whichever_definition_is_larger() {
+        // shipped 3.2 fF; over the whole ramp 3.4 and to the threshold 3.0, then the other way round
+        for (written, whole) in [(3.0, 3.4), (3.4, 3.0)] {
+            let values = PinValues { shipped: [3.2 * F, 3.2 * F], written: [written * F; 2], whole: [whole * F; 2], ..plain() };
+            let expected = (3.2 - whole) / whole;
+            assert!((errors(&values)[0] - expected).abs() < 1e-12 && (errors(&values)[1] - expected).abs() < 1e-12, "{written} {whole}");
+            let other = (3.2 - written) / written;
+            assert!((written_errors(&values)[0] - other).abs() < 1e-12, "{written} {whole}");
+        }
+        // unequal edges, each edge's error its own
+        let values = PinValues { shipped: [3.2 * F, 2.0 * F], written: [2.0 * F, 3.2 * F], whole: [4.0 * F, 2.5 * F], ..plain() };
+        assert!((errors(&values)[0] + 0.2).abs() < 1e-12 && (errors(&values)[1] + 0.2).abs() < 1e-12);
+        assert!((written_errors(&values)[0] - 0.6).abs() < 1e-12 && (written_errors(&values)[1] + 0.375).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_action_reads_the_whole_ramp_just_past_each_limit_with_the_written_value_on_either_side() {
+        // 5 percent of 3 fF is 0.15 fF, 25 percent 0.75 fF; the written value far below or above
+        for written in [2.0, 4.0] {
+            let at = |rise: f64, fall: f64| PinValues { shipped: [rise * F, fall * F], written: [written * F; 2], whole: [3.0 * F; 2], ..plain() };
+            // within the bound of the whole ramp and far from the written value
+            assert_eq!(action(&at(3.14, 2.86), &[]), DEFINITION_ACTION, "{written}");
+            assert!(definition(&at(3.14, 2.86)) && definition(&at(2.86, 3.14)));
+            for (rise, fall) in [(3.16, 3.0), (3.0, 2.84), (3.74, 3.0), (3.0, 2.26)] {
+                assert!(!definition(&at(rise, fall)));
+                assert_eq!(action(&at(rise, fall), &[]), "prefer the measured value", "{written} {rise} {fall}");
+            }
+            for (rise, fall) in [(3.76, 3.0), (3.0, 2.24)] {
+                assert_eq!(action(&at(rise, fall), &[]), "replace with the measured value", "{written} {rise} {fall}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_difference_of_definition_needs_both_edges_of_the_whole_ramp_and_one_written_edge() {
+        let base = PinValues { shipped: [3.0 * F, 3.0 * F], written: [3.0 * F, 3.0 * F], whole: [3.0 * F, 3.0 * F], ..plain() };
+        // everything agrees: no difference to explain
+        assert!(!definition(&base));
+        assert_eq!(action(&base, &[]), "keep the shipped value");
+        // the written value past the bound on one edge, either one, and just inside it
+        for edge in [0, 1] {
+            let mut past = base.clone();
+            past.written[edge] = 2.85 * F; // 0.15 fF off, past its bound of 0.1425 fF
+            assert!(definition(&past), "{edge}");
+            let mut inside = base.clone();
+            inside.written[edge] = 2.86 * F; // 0.14 fF off, inside its bound of 0.143 fF
+            assert!(!definition(&inside), "{edge}");
+            // the whole ramp past its bound on that edge: a difference the action names
+            let mut both = past.clone();
+            both.whole[edge] = 3.16 * F;
+            assert!(!definition(&both), "{edge}");
+            assert_eq!(action(&both, &[]), "prefer the measured value");
+        }
     }
 
     #[test]

@@ -320,7 +320,7 @@ fn run(cli: Cli) -> Result<bool> {
             files.push(outputs.ring_report());
             say(&report)?;
             if study {
-                let text = ring_study(&kit, &corner, &shipped, &outputs, &pool, &setup, &names, &results, &edge_library, &command.join(" "))?;
+                let text = ring_study(&shipped, &outputs, &setup, &names, &results, &edge_library, &command.join(" "))?;
                 write_file(&outputs.ring_study_report(), &text)?;
                 files.push(outputs.ring_study_report());
                 say(&text)?;
@@ -405,28 +405,19 @@ fn run(cli: Cli) -> Result<bool> {
 
 /// The ring study: every ring timed with the written capacitance defined three ways, on the
 /// written library and on each library of another input edge.
-#[allow(clippy::too_many_arguments)]
 fn ring_study(
-    kit: &Kit,
-    corner: &pincap::kit::Corner,
     shipped: &pincap::liberty::ast::Library,
     outputs: &Outputs,
-    pool: &Pool,
     setup: &Setup,
     names: &[String],
     results: &[ring::RingResult],
     edge_libraries: &[String],
     command: &str,
 ) -> Result<String> {
-    let thresholds = Thresholds::from_header(shipped)?;
-    let reference = ReferencePoint::from_csv(&fs::read_to_string(outputs.reference_csv()).with_context(|| format!("cannot read {}", outputs.reference_csv().display()))?)?;
     let rows = pincap::measure::capacitance::states::rows_from_csv(&fs::read_to_string(outputs.states_csv()).with_context(|| format!("cannot read {}", outputs.states_csv().display()))?)?;
     let threshold = ring::state_means(&rows, names, |row| row.ramp)?;
     let after = ring::state_means(&rows, names, |row| row.after)?;
-    let mut whole = Vec::new();
-    for cell in cell_specs(kit, shipped, names)? {
-        whole.extend(ring::whole_ramp_values(pool, corner, &thresholds, &cell, &reference)?);
-    }
+    let whole = ring::state_means(&rows, names, |row| row.whole)?;
 
     let mut bases = vec![("FO4 edge".to_string(), setup.library.to_path_buf())];
     for entry in edge_libraries {

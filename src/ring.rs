@@ -608,44 +608,6 @@ pub fn state_means(rows: &[crate::measure::capacitance::states::StateRow], cells
         .collect()
 }
 
-/// The charge over the whole ideal ramp over the supply (C_ramp as the first release defined
-/// it) of every pin of a cell at the reference point, each the mean over every side state.
-pub fn whole_ramp_values(
-    pool: &Pool,
-    corner: &Corner,
-    thresholds: &crate::measure::Thresholds,
-    cell: &CellSpec,
-    reference: &crate::measure::timing::reference::ReferencePoint,
-) -> Result<Vec<PinValues>> {
-    use crate::measure::capacitance::{capacitances_from, ramp};
-    use crate::measure::{output_follows, side_states, Bench, Edge};
-    use crate::measure::timing::nldm::rough_transition;
-
-    let mut jobs = Vec::new();
-    let mut plans = Vec::new();
-    for pin in &cell.inputs {
-        for edge in [Edge::Rise, Edge::Fall] {
-            let states = side_states(cell, pin);
-            let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: edge, state: states[0].clone() };
-            let mut points = Vec::new();
-            for state in &states {
-                let output_transition = output_follows(cell, pin, state)?.then(|| rough_transition(cell, reference.load()));
-                points.push(ramp::RampPoint { state: state.clone(), slew: reference.slew(edge), load: reference.load(), output_transition });
-            }
-            jobs.push(ramp::window_job(&format!("ring_study_whole_{}_{pin}_{}", cell.name(), edge.name()), &bench, &points, 1.0)?);
-            plans.push((pin.clone(), edge, points.len()));
-        }
-    }
-    let records = pool.run(&jobs)?;
-    let mut means: BTreeMap<String, [f64; 2]> = BTreeMap::new();
-    for ((pin, edge, count), records) in plans.iter().zip(&records) {
-        let ramp = thresholds.ramp(reference.slew(*edge), *edge);
-        let values = capacitances_from(records, &vec![ramp; *count], 1.0, *edge, corner.vdd)?;
-        means.entry(pin.clone()).or_insert([0.0; 2])[usize::from(*edge == Edge::Fall)] = values.iter().sum::<f64>() / *count as f64;
-    }
-    Ok(means.into_iter().map(|(pin, [rise, fall])| PinValues { cell: cell.name().to_string(), pin, rise, fall }).collect())
-}
-
 /// One library the study times every ring with.
 #[derive(Debug, Clone)]
 pub struct Variant {
@@ -1026,6 +988,7 @@ mod tests {
             follows: true,
             ramp: 1e-15,
             after,
+            whole: 2e-15,
             total: 1e-15,
             held: 1e-15,
         };

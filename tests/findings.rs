@@ -63,13 +63,61 @@ fn run_on(written_path: &Path, states: &str, capacitance: &str, shipped: Option<
 fn the_inverter_finding_from_its_measurements() {
     let found = run(&read("states.csv"), &read("capacitance.csv"), None, None).unwrap();
     let line = found.report.lines().find(|line| line.starts_with("sg13g2_inv_1")).unwrap();
-    // shipped 2.919 and 2.816 fF against the mean C_ramp of 3.119 and 2.943 fF
-    assert!(line.contains("2.919/2.816") && line.contains("3.119/2.943") && line.contains("-6.4/-4.3"), "{line}");
-    assert!(line.contains("none known") && line.contains("prefer the measured value"), "{line}");
+    // shipped 2.919 and 2.816 fF against the written C_ramp of 3.119 and 2.943 fF and C_ramp over
+    // the whole ramp of 3.421 and 3.194 fF (the case's whole-ramp values are its written ones
+    // times 1.0970 and 1.0852, the ratios of sg13g2_inv_1 A in the CI sample at commit b82d4f7)
+    assert!(line.contains("2.919/2.816") && line.contains("3.119/2.943") && line.contains("3.421/3.194"), "{line}");
+    assert!(line.contains("-6.4/-4.3") && line.contains("-14.7/-11.8") && line.contains("whole ramp"), "{line}");
+    // over the whole ramp rise and fall differ by 0.227 fF, past the bound of their mean (0.165
+    // fF), and the shipped pair by 0.103 fF, less than half as much
+    assert!(line.contains("rise/fall asymmetry") && line.contains("use the measured rise and fall, one value per edge"), "{line}");
+    assert!((found.shipped_errors[0] + 14.68).abs() < 0.01 && (found.written_errors[0] + 6.40).abs() < 0.01, "{:?} {:?}", found.shipped_errors, found.written_errors);
+    assert!(found.report.contains("median shipped error: 13.3 percent against C_ramp over the whole ramp (compared), 5.4 percent against the written C_ramp to the threshold"), "{}", found.report);
+    assert!(found.report.contains("difference of definition: no pin"), "{}", found.report);
     assert!(found.report.contains("direct runs: none read"));
     assert!(found.report.contains("MISS sg13g2_inv_1/A: C-V plot sg13g2_inv_1_A_x.svg is missing"), "{}", found.report);
     assert_eq!(found.shipped_errors.len(), 2);
     assert!(found.left_out.is_empty() && found.model_errors.is_empty());
+}
+
+/// The case's states.csv with the whole-ramp values of both rows replaced, in fF.
+fn with_whole(rise: f64, fall: f64) -> String {
+    read("states.csv")
+        .replace("3.421161", &format!("{rise:.6}"))
+        .replace("3.193918", &format!("{fall:.6}"))
+}
+
+// the whole-ramp value below the written one instead of above it: the error column, the chosen
+// error and the action still follow the whole ramp, not the larger or the smaller value
+#[test]
+fn the_line_follows_the_whole_ramp_below_the_written_value_too() {
+    let found = run(&with_whole(2.700, 2.600), &read("capacitance.csv"), None, None).unwrap();
+    let line = found.report.lines().find(|line| line.starts_with("sg13g2_inv_1")).unwrap();
+    // (2.919 - 2.700) / 2.700 and (2.816 - 2.600) / 2.600
+    assert!(line.contains("2.700/2.600") && line.contains("+8.1/+8.3") && line.contains("-6.4/-4.3"), "{line}");
+    assert!(line.contains("prefer the measured value"), "{line}");
+    assert!(found.shipped_errors[0] > 0.0 && found.written_errors[0] < 0.0);
+}
+
+// the shipped value within the bound of the whole ramp and not of the written value: the line
+// names the definition, not a fault, and the summary lists the pin
+#[test]
+fn a_difference_of_definition_is_named_so() {
+    let found = run(&with_whole(2.950, 2.800), &read("capacitance.csv"), None, None).unwrap();
+    let line = found.report.lines().find(|line| line.starts_with("sg13g2_inv_1")).unwrap();
+    assert!(line.contains("difference of definition") && line.contains("keep the shipped value; the written one runs to the threshold"), "{line}");
+    assert!(!line.contains("none known"), "{line}");
+    assert!(found.report.contains("difference of definition: sg13g2_inv_1/A"), "{}", found.report);
+}
+
+#[test]
+fn a_missing_or_garbled_whole_ramp_value_fails() {
+    let short = read("states.csv").replace(",3.421161,", ",");
+    let message = format!("{:#}", run(&short, &read("capacitance.csv"), None, None).err().unwrap());
+    assert!(message.contains("10 fields"), "{message}");
+    let garbled = read("states.csv").replace(",3.421161,", ",3.42x,");
+    let message = format!("{:#}", run(&garbled, &read("capacitance.csv"), None, None).err().unwrap());
+    assert!(message.contains("is not a number"), "{message}");
 }
 
 #[test]

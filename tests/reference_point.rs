@@ -66,8 +66,8 @@ fn a_state_with_tables_takes_its_reference_point_from_them() {
     let simulated = pool.stats().simulated;
     let from_tables = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected, &ramps, &helds).unwrap();
     // a C_ramp and a C_held deck for each pin and edge, A falling with B=0 alone, and one
-    // after-edge deck of every state for each pin and edge
-    assert_eq!(pool.stats().simulated - simulated, 12);
+    // after-edge and one whole-ramp deck of every state for each pin and edge
+    assert_eq!(pool.stats().simulated - simulated, 16);
     let alone = states::characterise(&pool, &corner, &thresholds, &cells, &point, &expected, &[], &[]).unwrap();
     assert_eq!(from_tables.len(), 8);
     let same = |value: &&states::StateValues| value.spec.pin == "A" && value.spec.edge == Edge::Fall && value.spec.state == spec.state;
@@ -75,6 +75,7 @@ fn a_state_with_tables_takes_its_reference_point_from_them() {
     println!("C_ramp {:e} and {:e}, C_total {:e} and {:e}, C_held {:e} and {:e}", table.ramp, state.ramp, table.total, state.total, table.held, state.held);
     assert_eq!(table.ramp, ramps[0].reference);
     assert_eq!(table.after, state.after);
+    assert_eq!(table.whole, state.whole);
     assert!(Bound { relative: 1e-9, absolute: 0.0 }.ratio(table.ramp, state.ramp) <= 1.0);
     for (model, direct) in [(table.total, state.total), (table.held, state.held)] {
         assert!(Bound { relative: 1e-4, absolute: 0.0 }.ratio(model, direct) <= 1.0);

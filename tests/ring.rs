@@ -192,18 +192,21 @@ fn the_ring_lists_of_the_project_read() {
     }
 }
 
-// C_ramp to the delay threshold (2 Q50 / VDD) from the c_ramp deck, and the ring study's charge
-// over the whole ramp, against a deck written here for the one point, with a PWL ramp and a fixed
-// step fifty times finer; the factor of two and the window's end are both in it
+// C_ramp to the delay threshold (2 Q50 / VDD) from the c_ramp deck, and C_ramp over the whole
+// ramp as states.csv holds it (the findings' compared value and the ring study's whole-ramp
+// variant), against a deck written here for the one point, with a PWL ramp and a fixed step fifty
+// times finer; the factor of two and the window's end are both in it, and the two edges differ by
+// about 5 percent, ten times the tolerance, so swapped edges fail too
 #[test]
-fn c_ramp_to_the_threshold_agrees_with_a_plain_deck() {
+fn c_ramp_to_the_threshold_and_over_the_whole_ramp_agree_with_a_plain_deck() {
     use pincap::measure::capacitance::ramp::{self, RampPoint};
     use pincap::measure::capacitance::{capacitance, capacitances_from};
     use pincap::measure::timing::nldm::rough_transition;
     use pincap::measure::{Bench, Edge};
     let common::Setup { _build, pool, corner, thresholds, point: reference, cells } = common::setup(&["sg13g2_inv_1"]);
     let subckt = cells[0].netlist.text.trim_end();
-    let study = ring::whole_ramp_values(&pool, &corner, &thresholds, &cells[0], &reference).unwrap();
+    let transition = |_: &pincap::measure::PinSpec, _: f64, _: f64| Some(rough_transition(&cells[0], reference.load()));
+    let states = pincap::measure::capacitance::states::characterise(&pool, &corner, &thresholds, &cells, &reference, &transition, &[], &[]).unwrap();
     for edge in [Edge::Rise, Edge::Fall] {
         let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cells[0], pin: "A".to_string(), input_edge: edge, state: State::new() };
         let point = RampPoint { state: State::new(), slew: reference.slew(edge), load: reference.load(), output_transition: Some(rough_transition(&cells[0], reference.load())) };
@@ -232,18 +235,19 @@ fn c_ramp_to_the_threshold_agrees_with_a_plain_deck() {
         let records = pincap::pool::records_from_log(&log, &planned).unwrap();
         let plain = 2.0 * capacitance(edge, records["half"], records["base"], 0.5 * ramp, corner.vdd).unwrap();
         let whole = capacitance(edge, records["whole"], records["base"], ramp, corner.vdd).unwrap();
-        let study_whole = if edge == Edge::Rise { study[0].rise } else { study[0].fall };
+        let [state] = states.iter().filter(|value| value.spec.edge == edge).collect::<Vec<_>>()[..] else { panic!("one state of each edge") };
+        let states_whole = state.whole;
         println!(
-            "sg13g2_inv_1 A {}: C_ramp to the threshold {:.4} fF from the deck, {:.4} fF plain; over the whole ramp {:.4} fF from the study's deck, {:.4} fF plain",
+            "sg13g2_inv_1 A {}: C_ramp to the threshold {:.4} fF from the deck, {:.4} fF plain; over the whole ramp {:.4} fF in states.csv, {:.4} fF plain",
             edge.name(),
             value * 1e15,
             plain * 1e15,
-            study_whole * 1e15,
+            states_whole * 1e15,
             whole * 1e15
         );
         assert_eq!(share, 0.5);
         assert!(((value - plain) / plain).abs() < 5e-3, "{value:e} {plain:e}");
-        assert!(((study_whole - whole) / whole).abs() < 5e-3, "{study_whole:e} {whole:e}");
+        assert!(((states_whole - whole) / whole).abs() < 5e-3, "{states_whole:e} {whole:e}");
         // the charge to the threshold is most of the whole, but not all of it
         assert!(value < whole && value > 0.7 * whole);
     }

@@ -10,8 +10,8 @@ use crate::measure::timing::reference::ReferencePoint;
 use crate::measure::{output_follows, side_states, state_label, Bench, CellSpec, Edge, PinSpec, Thresholds, T_START};
 use crate::pool::Pool;
 
-/// C_ramp, C_total and C_held of one pin, edge and side state at the reference point, and
-/// C_ramp after the opposite edge.
+/// C_ramp, C_total and C_held of one pin, edge and side state at the reference point, C_ramp
+/// after the opposite edge and C_ramp over the whole ramp.
 #[derive(Debug, Clone)]
 pub struct StateValues {
     pub spec: PinSpec,
@@ -20,15 +20,18 @@ pub struct StateValues {
     pub ramp: f64,
     /// C_ramp of the same edge made after the opposite edge and the hold (after::HOLD).
     pub after: f64,
+    /// The charge over the whole ideal ramp over the supply, from DC: the charge that a
+    /// table made by the first release's definition holds, which the findings compare.
+    pub whole: f64,
     pub total: f64,
     pub held: f64,
 }
 
 /// C_ramp, C_total and C_held of every side state of each pin and edge at the reference slew
-/// and load, and C_ramp after the opposite edge. A state with tables takes the first three from
-/// its own table decks, which simulate the reference point among their points; the other states
-/// run in one c_ramp and one c_held deck per pin and edge. Every state runs in one c_after deck
-/// per pin and edge. `output_transition` sets each point's step and window as in the table
+/// and load, C_ramp after the opposite edge and C_ramp over the whole ramp. A state with tables
+/// takes the first three from its own table decks, which simulate the reference point among
+/// their points; the other states run in one c_ramp and one c_held deck per pin and edge. Every
+/// state runs in one c_after deck and one whole-ramp c_ramp deck per pin and edge. `output_transition` sets each point's step and window as in the table
 /// decks.
 #[allow(clippy::too_many_arguments)]
 pub fn characterise(
@@ -42,6 +45,7 @@ pub fn characterise(
     helds: &[HeldResult],
 ) -> Result<Vec<StateValues>> {
     let mut after_jobs = Vec::new();
+    let mut whole_jobs = Vec::new();
     let mut jobs = Vec::new();
     let mut after_plans = Vec::new();
     let mut plans = Vec::new();
@@ -61,6 +65,8 @@ pub fn characterise(
                 let after_points: Vec<RampPoint> =
                     all.iter().map(|spec| RampPoint { state: spec.state.clone(), slew, load, output_transition: output_transition(spec, slew, load) }).collect();
                 after_jobs.push(after::job(&format!("c_after_states_{name}"), &bench, reference, &after_points, after::HOLD)?);
+                // every state over the whole ramp, in one deck whose step resolves that window
+                whole_jobs.push(ramp::window_job(&format!("c_whole_states_{name}"), &bench, &after_points, 1.0)?);
                 let highs = all.iter().map(|spec| after::level_before(cell, pin, edge, &spec.state)).collect::<Result<Vec<bool>>>()?;
                 after_plans.push((all, highs, thresholds.ramp(slew, edge)));
 
@@ -107,19 +113,24 @@ pub fn characterise(
         }
     }
 
-    // the after-edge decks first, then a c_ramp and a c_held deck for each pin and edge planned
+    // the after-edge decks first, the whole-ramp decks next, then a c_ramp and a c_held deck for
+    // each pin and edge planned
     let count = after_jobs.len();
+    after_jobs.extend(whole_jobs);
     after_jobs.extend(jobs);
     let results = if after_jobs.is_empty() { Vec::new() } else { pool.run(&after_jobs)? };
-    if results.len() < count {
-        bail!("the after-edge sweep lost its records");
+    if results.len() < 2 * count {
+        bail!("the after-edge and whole-ramp sweeps lost their records");
     }
-    let (after_records, state_records) = results.split_at(count);
-    let mut afters: Vec<(PinSpec, f64)> = Vec::new();
-    for ((specs, highs, ramp), records) in after_plans.into_iter().zip(after_records) {
+    let (after_records, rest) = results.split_at(count);
+    let (whole_records, state_records) = rest.split_at(count);
+    let mut afters: Vec<(PinSpec, f64, f64)> = Vec::new();
+    for ((specs, highs, ramp), (records, whole)) in after_plans.into_iter().zip(after_records.iter().zip(whole_records)) {
         let label = format!("{}/{}/{} after the opposite edge, every side state", cells[specs[0].cell].name(), specs[0].pin, specs[0].edge.name());
-        let values = after::values_from(records, &vec![ramp; specs.len()], thresholds.threshold_share(specs[0].edge), &highs, specs[0].edge, corner.vdd).with_context(|| label)?;
-        afters.extend(specs.into_iter().zip(values));
+        let ramps = vec![ramp; specs.len()];
+        let values = after::values_from(records, &ramps, thresholds.threshold_share(specs[0].edge), &highs, specs[0].edge, corner.vdd).with_context(|| label.clone())?;
+        let wholes = capacitances_from(whole, &ramps, 1.0, specs[0].edge, corner.vdd).with_context(|| label.replace("after the opposite edge", "over the whole ramp"))?;
+        afters.extend(specs.into_iter().zip(values).zip(wholes).map(|((spec, after), whole)| (spec, after, whole)));
     }
     if state_records.len() != 2 * plans.len() {
         bail!("a state sweep lost its records");
@@ -137,12 +148,12 @@ pub fn characterise(
 
     let mut out = Vec::new();
     for (spec, follows, ramp, total, held) in known {
-        let after = afters
+        let (after, whole) = afters
             .iter()
-            .find(|(done, _)| *done == spec)
-            .map(|(_, value)| *value)
+            .find(|(done, _, _)| *done == spec)
+            .map(|(_, after, whole)| (*after, *whole))
             .ok_or_else(|| anyhow!("{}: no C_ramp after the opposite edge", spec.label(cells)))?;
-        out.push(StateValues { spec, follows, ramp, after, total, held });
+        out.push(StateValues { spec, follows, ramp, after, whole, total, held });
     }
 
     // every pin and edge in side-state order, as states.csv lists them
@@ -203,16 +214,16 @@ pub fn pin_capacitance(states: &[&StateValues], tables: &[&RampResult]) -> Resul
     Ok(PinCapacitance { rise, fall, rise_range, fall_range })
 }
 
-const CSV_HEADER: &str = "cell,pin,edge,state,follows,c_ramp_ff,c_ramp_after_ff,c_total_ff,c_held_ff,miller_ff";
+const CSV_HEADER: &str = "cell,pin,edge,state,follows,c_ramp_ff,c_ramp_after_ff,c_ramp_whole_ff,c_total_ff,c_held_ff,miller_ff";
 
 /// states.csv: one row per pin, edge and side state at the reference point, in fF, with C_ramp
-/// after the opposite edge beside C_ramp from DC.
+/// after the opposite edge and C_ramp over the whole ramp beside C_ramp from DC.
 pub fn to_csv(values: &[StateValues], cells: &[CellSpec]) -> String {
     let mut out = format!("{CSV_HEADER}\n");
     for value in values {
         let spec = &value.spec;
         out.push_str(&format!(
-            "{},{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6}\n",
+            "{},{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6},{:.6}\n",
             cells[spec.cell].name(),
             spec.pin,
             spec.edge.name(),
@@ -220,6 +231,7 @@ pub fn to_csv(values: &[StateValues], cells: &[CellSpec]) -> String {
             u8::from(value.follows),
             value.ramp * 1e15,
             value.after * 1e15,
+            value.whole * 1e15,
             value.total * 1e15,
             value.held * 1e15,
             (value.total - value.held) * 1e15
@@ -238,6 +250,7 @@ pub struct StateRow {
     pub follows: bool,
     pub ramp: f64,
     pub after: f64,
+    pub whole: f64,
     pub total: f64,
     pub held: f64,
 }
@@ -251,7 +264,7 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
     for (number, line) in lines.enumerate() {
         let line_number = number + 2;
         let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 10 {
+        if fields.len() != 11 {
             bail!("states.csv line {line_number}: {} fields", fields.len());
         }
         let parse = |text: &str| -> Result<f64> {
@@ -262,7 +275,7 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
             "1" => true,
             other => bail!("states.csv line {line_number}: follows is {other:?}, not 0 or 1"),
         };
-        let (total, held, miller) = (parse(fields[7])?, parse(fields[8])?, parse(fields[9])?);
+        let (total, held, miller) = (parse(fields[8])?, parse(fields[9])?, parse(fields[10])?);
         if (total - held - miller).abs() > 2e-6 {
             bail!("states.csv line {line_number}: Miller {miller} is not C_total {total} less C_held {held}");
         }
@@ -274,6 +287,7 @@ pub fn rows_from_csv(text: &str) -> Result<Vec<StateRow>> {
             follows,
             ramp: parse(fields[5])? * 1e-15,
             after: parse(fields[6])? * 1e-15,
+            whole: parse(fields[7])? * 1e-15,
             total: total * 1e-15,
             held: held * 1e-15,
         });
@@ -288,7 +302,7 @@ mod tests {
 
     fn value(pin: &str, edge: Edge, high: bool, ramp: f64) -> StateValues {
         let state: State = [("B".to_string(), high)].into_iter().collect();
-        StateValues { spec: PinSpec { cell: 0, pin: pin.to_string(), edge, state }, follows: high, ramp, after: ramp + 0.5e-15, total: ramp + 1e-15, held: ramp - 1e-15 }
+        StateValues { spec: PinSpec { cell: 0, pin: pin.to_string(), edge, state }, follows: high, ramp, after: ramp + 0.5e-15, whole: ramp + 0.7e-15, total: ramp + 1e-15, held: ramp - 1e-15 }
     }
 
     #[test]
@@ -331,29 +345,34 @@ mod tests {
     }
 
     #[test]
-    fn a_missing_or_garbled_after_edge_column_fails() {
+    fn a_missing_or_garbled_after_edge_or_whole_ramp_column_fails() {
         let values = vec![value("A", Edge::Rise, false, 2e-15), value("A", Edge::Fall, true, 4e-15)];
         let text = to_csv(&values, &nand2());
-        assert!(rows_from_csv(&text).is_ok());
-        // the column dropped from the header and from every row, as states.csv was before it
-        let dropped: String = text
-            .lines()
-            .map(|line| {
-                let mut fields: Vec<&str> = line.split(',').collect();
-                fields.remove(6);
-                format!("{}\n", fields.join(","))
-            })
-            .collect();
-        assert!(dropped.starts_with("cell,pin,edge,state,follows,c_ramp_ff,c_total_ff,"));
-        assert!(rows_from_csv(&dropped).unwrap_err().to_string().contains("no header"));
-        // the header kept but the value gone from one row
-        let short = text.replacen(",2.500000,", ",", 1);
-        assert_ne!(short, text);
-        assert!(rows_from_csv(&short).unwrap_err().to_string().contains("9 fields"));
-        // a value that is not a number, and one that is not finite
-        for garbled in ["2.5x", "inf", ""] {
-            let bad = text.replacen(",2.500000,", &format!(",{garbled},"), 1);
-            assert!(rows_from_csv(&bad).unwrap_err().to_string().contains("is not a number"), "{garbled}");
+        let rows = rows_from_csv(&text).unwrap();
+        assert!((rows[0].after - 2.5e-15).abs() < 1e-21 && (rows[0].whole - 2.7e-15).abs() < 1e-21);
+        // column 6 is C_ramp after the opposite edge (2.5 fF in the first row), column 7 C_ramp
+        // over the whole ramp (2.7 fF)
+        for (column, name, first) in [(6, "c_ramp_after_ff", "2.500000"), (7, "c_ramp_whole_ff", "2.700000")] {
+            // the column dropped from the header and from every row, as states.csv was before it
+            let dropped: String = text
+                .lines()
+                .map(|line| {
+                    let mut fields: Vec<&str> = line.split(',').collect();
+                    fields.remove(column);
+                    format!("{}\n", fields.join(","))
+                })
+                .collect();
+            assert!(!dropped.lines().next().unwrap().contains(name));
+            assert!(rows_from_csv(&dropped).unwrap_err().to_string().contains("no header"), "{name}");
+            // the header kept but the value gone from one row
+            let short = text.replacen(&format!(",{first},"), ",", 1);
+            assert_ne!(short, text);
+            assert!(rows_from_csv(&short).unwrap_err().to_string().contains("10 fields"), "{name}");
+            // a value that is not a number, and one that is not finite
+            for garbled in ["2.5x", "inf", ""] {
+                let bad = text.replacen(&format!(",{first},"), &format!(",{garbled},"), 1);
+                assert!(rows_from_csv(&bad).unwrap_err().to_string().contains("is not a number"), "{name} {garbled}");
+            }
         }
     }
 }
