@@ -380,10 +380,13 @@ mod tests {
         assert_eq!(kept, format!("{}{}", &text[..start], &text[end..]));
 
         // the last cell, and two at once
-        let last = without_cells(text, &["sg13g2_buf_8"]).unwrap();
-        assert!(last.ends_with("    }\n  }\n}\n") && !last.contains("sg13g2_buf_8"));
-        let two = without_cells(text, &["sg13g2_buf_8", "sg13g2_inv_1"]).unwrap();
-        assert_eq!(crate::liberty::parse_liberty(&two).unwrap().groups_of("cell").count(), 4);
+        let cells = crate::liberty::parse_liberty(text).unwrap().groups_of("cell").count();
+        let last_name = &text[text.rfind("  cell (").unwrap() + 8..];
+        let last_name = &last_name[..last_name.find(')').unwrap()];
+        let last = without_cells(text, &[last_name]).unwrap();
+        assert!(last.ends_with("    }\n  }\n}\n") && !last.contains(&format!("cell ({last_name})")));
+        let two = without_cells(text, &[last_name, "sg13g2_inv_1"]).unwrap();
+        assert_eq!(crate::liberty::parse_liberty(&two).unwrap().groups_of("cell").count(), cells - 2);
     }
 
     #[test]
@@ -396,7 +399,8 @@ mod tests {
         let twice = format!("{}{}", &text[..end], &text[start..]);
         assert!(without_cells(&twice, &["sg13g2_inv_1"]).is_err());
         let unclosed = text.replace("  }\n}\n", "");
-        assert!(without_cells(&unclosed, &["sg13g2_buf_8"]).is_err());
+        let last_name = &text[text.rfind("  cell (").unwrap() + 8..];
+        assert!(without_cells(&unclosed, &[&last_name[..last_name.find(')').unwrap()]]).is_err());
     }
 
     #[test]
