@@ -691,6 +691,7 @@ mod tests {
             function_text: function.to_string(),
             inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
             max_capacitance: 0.3,
+            three_state: None,
         }
     }
 

@@ -118,6 +118,40 @@ pub fn sense(function: &Expr, inputs: &[String], pin: &str) -> Result<Sense> {
     Ok(if found.iter().all(|(_, sense)| *sense == first) { first } else { Sense::NonUnate })
 }
 
+/// The two timing arcs from a pin that switches a three-state output on and off.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct ThreeStateEdges {
+    /// Whether the disabling edge is a rising one; the enabling edge is the other.
+    pub disable_rises: bool,
+}
+
+impl ThreeStateEdges {
+    /// `three_state_disable` times the edge that makes the expression true.
+    pub fn disable_sense(self) -> Sense {
+        if self.disable_rises { Sense::PositiveUnate } else { Sense::NegativeUnate }
+    }
+
+    pub fn enable_sense(self) -> Sense {
+        if self.disable_rises { Sense::NegativeUnate } else { Sense::PositiveUnate }
+    }
+}
+
+/// The enable and disable edges of `pin` in a side state, from the `three_state` expression
+/// (true while the output is off), never from the function, which need not name the pin. None
+/// where the pin does not switch the driver in that state.
+pub fn three_state_edges(three_state: &Expr, pin: &str, side: &State) -> Result<Option<ThreeStateEdges>> {
+    if side.contains_key(pin) {
+        bail!("the side state {side:?} names the switched pin {pin}");
+    }
+    let level = |high: bool| {
+        let mut levels = side.clone();
+        levels.insert(pin.to_string(), high);
+        three_state.eval(&levels)
+    };
+    let (off_low, off_high) = (level(false)?, level(true)?);
+    Ok((off_low != off_high).then_some(ThreeStateEdges { disable_rises: off_high }))
+}
+
 /// A `when` string for a side state, such as "!B&C".
 pub fn when_string(state: &State) -> String {
     state
@@ -398,6 +432,32 @@ mod tests {
         assert!(when_cover(&[], &sides).is_err());
         assert!(when_cover(&[state(&[("A", true)])], &sides).is_err());
         assert!(when_cover(&[state(&[("A", true), ("C", false)])], &sides).is_err());
+    }
+
+    #[test]
+    fn the_disable_edge_makes_the_three_state_expression_true() {
+        let none = State::new();
+        // three_state "TE_B": the driver is off while TE_B is high
+        let high = three_state_edges(&Expr::parse("TE_B").unwrap(), "TE_B", &none).unwrap().unwrap();
+        assert!(high.disable_rises);
+        assert_eq!((high.disable_sense(), high.enable_sense()), (Sense::PositiveUnate, Sense::NegativeUnate));
+        // three_state "!TE_B": the driver is off while TE_B is low
+        let low = three_state_edges(&Expr::parse("!TE_B").unwrap(), "TE_B", &none).unwrap().unwrap();
+        assert!(!low.disable_rises);
+        assert_eq!((low.disable_sense(), low.enable_sense()), (Sense::NegativeUnate, Sense::PositiveUnate));
+        // a pin outside the expression switches nothing, and one gated by another pin only
+        // where that pin lets it
+        let gated = Expr::parse("EN&!OE").unwrap();
+        assert_eq!(three_state_edges(&gated, "A", &state(&[("EN", true), ("OE", false)])).unwrap(), None);
+        assert_eq!(three_state_edges(&gated, "OE", &state(&[("EN", false)])).unwrap(), None);
+        assert!(!three_state_edges(&gated, "OE", &state(&[("EN", true)])).unwrap().unwrap().disable_rises);
+    }
+
+    #[test]
+    fn a_three_state_expression_with_a_missing_level_or_the_pin_as_a_side_fails() {
+        let expression = Expr::parse("TE_B&EN").unwrap();
+        assert!(three_state_edges(&expression, "TE_B", &State::new()).unwrap_err().to_string().contains("pin EN has no level"));
+        assert!(three_state_edges(&expression, "TE_B", &state(&[("TE_B", true), ("EN", true)])).is_err());
     }
 
     #[test]

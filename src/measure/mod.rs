@@ -4,12 +4,12 @@ pub mod grid;
 pub mod table;
 pub mod timing;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use crate::deck::{spice, vars, Vars};
 use crate::kit::{CellNetlist, Corner};
 use crate::liberty::Group;
-use crate::logic::{states, Expr, State};
+use crate::logic::{states, three_state_edges, Expr, State, ThreeStateEdges};
 
 /// Every deck starts its edge here, after the operating point.
 pub const T_START: f64 = 50e-12;
@@ -164,11 +164,52 @@ pub struct CellSpec {
     pub function_text: String,
     pub inputs: Vec<String>,
     pub max_capacitance: f64,
+    /// The output's `three_state` expression, true while the driver is off.
+    pub three_state: Option<ThreeState>,
+}
+
+/// A three-state output's `three_state` expression as the shipped Liberty writes it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ThreeState {
+    pub text: String,
+    pub expr: Expr,
+}
+
+impl ThreeState {
+    /// Reads the expression, which must name inputs of the cell only.
+    pub fn parse(text: &str, inputs: &[String]) -> Result<ThreeState> {
+        if text.trim().is_empty() {
+            bail!("the three_state expression is empty");
+        }
+        let expr = Expr::parse(text).map_err(|error| anyhow!("the three_state expression {text:?} does not parse: {error}"))?;
+        for pin in expr.pins() {
+            if !inputs.contains(&pin) {
+                bail!("the three_state expression {text:?} names {pin}, which is not an input");
+            }
+        }
+        Ok(ThreeState { text: text.to_string(), expr })
+    }
 }
 
 impl CellSpec {
     pub fn name(&self) -> &str {
         &self.netlist.name
+    }
+
+    /// Whether the output is driven at these input levels: always, unless the `three_state`
+    /// expression holds.
+    pub fn drives(&self, levels: &State) -> Result<bool> {
+        match &self.three_state {
+            Some(three_state) => Ok(!three_state.expr.eval(levels)?),
+            None => Ok(true),
+        }
+    }
+
+    /// The enable and disable edges of a pin in a side state, from the `three_state`
+    /// expression; a cell without one fails.
+    pub fn three_state_edges(&self, pin: &str, side: &State) -> Result<Option<ThreeStateEdges>> {
+        let three_state = self.three_state.as_ref().ok_or_else(|| anyhow!("cell {} has no three_state expression, so {pin} has no enable or disable arc", self.name()))?;
+        three_state_edges(&three_state.expr, pin, side)
     }
 
     /// Reads pins and function from the shipped Liberty and checks them against the netlist.
@@ -190,9 +231,6 @@ impl CellSpec {
         let [(output, output_pin)] = outputs.as_slice() else {
             bail!("cell {name}: only cells with one output are built");
         };
-        if output_pin.simple("three_state").is_some() {
-            bail!("cell {name}: three-state outputs are not built");
-        }
         let function_text = output_pin
             .simple("function")
             .map(|value| value.as_str().to_string())
@@ -218,6 +256,10 @@ impl CellSpec {
             }
         }
         inputs.sort();
+        let three_state = match output_pin.simple("three_state") {
+            Some(value) => Some(ThreeState::parse(value.as_str(), &inputs).with_context(|| format!("cell {name} pin {output}"))?),
+            None => None,
+        };
         Ok(CellSpec {
             netlist,
             area,
@@ -226,6 +268,7 @@ impl CellSpec {
             function_text,
             inputs,
             max_capacitance,
+            three_state,
         })
     }
 }
@@ -245,14 +288,12 @@ pub struct Bench<'a> {
 impl Bench<'_> {
     /// The output edge where the output follows the pin in this state, else None.
     pub fn output_edge(&self) -> Result<Option<Edge>> {
-        let level = |high: bool| {
-            let mut state = self.state.clone();
-            state.insert(self.pin.clone(), high);
-            self.cell.function.eval(&state)
-        };
-        let before = level(self.input_edge == Edge::Fall)?;
-        let after = level(self.input_edge == Edge::Rise)?;
-        Ok((before != after).then_some(if after { Edge::Rise } else { Edge::Fall }))
+        if !output_follows(self.cell, &self.pin, &self.state)? {
+            return Ok(None);
+        }
+        let mut state = self.state.clone();
+        state.insert(self.pin.clone(), self.input_edge == Edge::Rise);
+        Ok(Some(if self.cell.function.eval(&state)? { Edge::Rise } else { Edge::Fall }))
     }
 
     /// Fields shared by every deck of one pin and input edge.
@@ -375,15 +416,16 @@ pub fn side_states(cell: &CellSpec, pin: &str) -> Vec<State> {
     states(&sides)
 }
 
-/// Whether the output follows the pin in a side state; where it does not, the pin's charge
-/// barely depends on the load.
+/// Whether the output follows the pin in a side state, driven at both of its levels; where it
+/// does not, the pin's charge barely depends on the load.
 pub fn output_follows(cell: &CellSpec, pin: &str, state: &State) -> Result<bool> {
-    let level = |high: bool| {
+    let level = |high: bool| -> Result<(bool, bool)> {
         let mut levels = state.clone();
         levels.insert(pin.to_string(), high);
-        cell.function.eval(&levels)
+        Ok((cell.function.eval(&levels)?, cell.drives(&levels)?))
     };
-    Ok(level(false)? != level(true)?)
+    let ((low, driven_low), (high, driven_high)) = (level(false)?, level(true)?);
+    Ok(driven_low && driven_high && low != high)
 }
 
 /// Whether some side state of a pin leaves the output still, so that a table of the pin may
@@ -466,6 +508,56 @@ pub fn check_steps(name: &str, step: f64, stop: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn ebufn(three_state: &str) -> Result<CellSpec> {
+        let netlist = ".subckt sg13g2_ebufn_2 Z A TE_B VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n\n.ends\n";
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        Ok(CellSpec {
+            netlist: crate::kit::CellNetlist::read(netlist, "sg13g2_ebufn_2").unwrap(),
+            area: 18.144,
+            output: "Z".to_string(),
+            function: Expr::parse("A").unwrap(),
+            function_text: "A".to_string(),
+            three_state: Some(ThreeState::parse(three_state, &inputs)?),
+            inputs,
+            max_capacitance: 0.6,
+        })
+    }
+
+    fn levels(pairs: &[(&str, bool)]) -> State {
+        pairs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect()
+    }
+
+    #[test]
+    fn a_three_state_output_follows_its_data_pin_only_while_driven() {
+        let cell = ebufn("TE_B").unwrap();
+        assert!(output_follows(&cell, "A", &levels(&[("TE_B", false)])).unwrap());
+        assert!(!output_follows(&cell, "A", &levels(&[("TE_B", true)])).unwrap());
+        for a in [false, true] {
+            assert!(!output_follows(&cell, "TE_B", &levels(&[("A", a)])).unwrap());
+            let edges = cell.three_state_edges("TE_B", &levels(&[("A", a)])).unwrap().unwrap();
+            assert!(edges.disable_rises);
+        }
+        assert!(cell.drives(&levels(&[("A", true), ("TE_B", false)])).unwrap());
+        assert!(!cell.drives(&levels(&[("A", true), ("TE_B", true)])).unwrap());
+        // the same cell with its enable active high
+        let high = ebufn("!TE_B").unwrap();
+        assert!(output_follows(&high, "A", &levels(&[("TE_B", true)])).unwrap());
+        assert!(!high.three_state_edges("TE_B", &levels(&[("A", true)])).unwrap().unwrap().disable_rises);
+    }
+
+    #[test]
+    fn a_garbled_or_missing_three_state_expression_fails_with_a_message() {
+        for (text, message) in [("", "is empty"), ("  ", "is empty"), ("TE_B &", "does not parse"), ("(TE_B", "does not parse"), ("EN", "names EN, which is not an input")] {
+            let error = ebufn(text).unwrap_err().to_string();
+            assert!(error.contains(message), "{text:?}: {error}");
+        }
+        let mut plain = ebufn("TE_B").unwrap();
+        plain.three_state = None;
+        let error = plain.three_state_edges("TE_B", &levels(&[("A", true)])).unwrap_err().to_string();
+        assert!(error.contains("has no three_state expression"), "{error}");
+        assert!(plain.drives(&levels(&[("A", true), ("TE_B", true)])).unwrap());
+    }
 
     #[test]
     fn states_read_back() {

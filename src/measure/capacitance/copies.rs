@@ -93,6 +93,7 @@ XN2 Y C VSS VSS sg13_lv_nmos w=1.48u l=130.00n
             function_text: "!(A+B+C)".to_string(),
             inputs: vec!["A".to_string(), "B".to_string(), "C".to_string()],
             max_capacitance: 0.3,
+            three_state: None,
         }
     }
 

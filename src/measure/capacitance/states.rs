@@ -323,6 +323,7 @@ mod tests {
             function_text: "!(A*B)".to_string(),
             inputs: vec!["A".to_string(), "B".to_string()],
             max_capacitance: 0.3,
+            three_state: None,
         }]
     }
 

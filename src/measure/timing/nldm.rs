@@ -30,12 +30,23 @@ impl Arc {
     }
 }
 
-/// Every arc of a cell: each input pin, output edge and sensitising side state.
+/// Every combinational arc of a cell: each input pin, output edge and sensitising side state in
+/// which the output is driven. A pin that only switches a three-state driver has enable and
+/// disable arcs instead (timing::three_state).
 pub fn arcs_of(cells: &[CellSpec], index: usize) -> Result<Vec<Arc>> {
     let cell = &cells[index];
     let mut arcs = Vec::new();
     for pin in &cell.inputs {
-        let states = sensitising_states(&cell.function, &cell.inputs, pin)?;
+        let mut states = Vec::new();
+        for (state, sense) in sensitising_states(&cell.function, &cell.inputs, pin)? {
+            if driven_at_both_levels(cell, pin, &state)? {
+                states.push((state, sense));
+            }
+        }
+        let switches_driver = cell.three_state.as_ref().is_some_and(|three_state| three_state.expr.pins().contains(pin));
+        if states.is_empty() && switches_driver && !cell.function.pins().contains(pin) {
+            continue;
+        }
         if states.is_empty() {
             bail!("cell {} pin {pin}: the output does not depend on the pin", cell.name());
         }
@@ -51,6 +62,14 @@ pub fn arcs_of(cells: &[CellSpec], index: usize) -> Result<Vec<Arc>> {
         }
     }
     Ok(arcs)
+}
+
+fn driven_at_both_levels(cell: &CellSpec, pin: &str, side: &State) -> Result<bool> {
+    let mut levels = side.clone();
+    levels.insert(pin.to_string(), false);
+    let low = cell.drives(&levels)?;
+    levels.insert(pin.to_string(), true);
+    Ok(low && cell.drives(&levels)?)
 }
 
 /// The screening values of one pin and side state: delay and transition at the four table
