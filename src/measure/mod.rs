@@ -343,13 +343,20 @@ impl Bench<'_> {
         Ok(Bench { state: state.clone(), ..self.clone() })
     }
 
+    /// Whether the driven pin is the cell's output, as for a three-state output with its
+    /// driver off; its side state then sets every input.
+    pub fn drives_output(&self) -> bool {
+        self.pin == self.cell.output
+    }
+
     fn check_state(&self, state: &State) -> Result<()> {
         for pin in state.keys() {
             if *pin == self.pin || !self.cell.inputs.contains(pin) {
                 bail!("side state names pin {pin}, which is not a side input of {}", self.cell.name());
             }
         }
-        if state.len() + 1 != self.cell.inputs.len() {
+        let sides = self.cell.inputs.len() - usize::from(!self.drives_output());
+        if state.len() != sides {
             bail!("side state {state:?} does not cover every side input of {}", self.cell.name());
         }
         Ok(())

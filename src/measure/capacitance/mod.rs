@@ -4,6 +4,7 @@ pub mod cv;
 pub mod held;
 pub mod ramp;
 pub mod states;
+pub mod three_state;
 
 use anyhow::{anyhow, bail, Context, Result};
 
