@@ -10,13 +10,14 @@ use crate::bounds::{capacitance_bound, timing_bound};
 use crate::findings;
 use crate::kit::{Corner, Kit};
 use crate::layout::{chosen_cells, library_name, output_folder, root, Outputs};
-use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, TimingGroup};
+use crate::liberty::writer::{self, CellModel, InputPin, LibraryModel, OutputPin, ThreeStatePin, TimingGroup};
 use crate::liberty::{parse_liberty, Library};
 use crate::logic::{when_cover, Sense, State};
 use crate::measure::capacitance::cv::{self, Curve, CvResult};
 use crate::measure::capacitance::held::{self, HeldResult};
 use crate::measure::capacitance::ramp::{self, RampResult};
 use crate::measure::capacitance::states::{self, PinCapacitance, StateValues};
+use crate::measure::capacitance::three_state::{self, OutputRampResult};
 use crate::measure::grid;
 use crate::measure::table::offset_axis;
 use crate::measure::timing::nldm::{self, Arc, Characterised, Group};
@@ -189,8 +190,13 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
     let specs = table_specs(&cells, &nldm.arcs);
     pool.stage("C_ramp tables");
     let ramps = ramp::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
-    write_file(&outputs.capacitance_csv(), ramp::to_csv(&ramps, &cells))?;
+    // three-state outputs with the driver off, tabulated over slew alone
+    pool.stage("three-state outputs");
+    let outputs_off = three_state::characterise(&pool, &corner, &thresholds, &cells, &slews, &reference)?;
+    write_file(&outputs.capacitance_csv(), ramp::to_csv(&ramps, &cells) + &three_state::table_rows(&outputs_off, &cells))?;
     files.push(outputs.capacitance_csv());
+    write_file(&outputs.three_state_csv(), three_state::reference_csv(&outputs_off, &cells))?;
+    files.push(outputs.three_state_csv());
     pool.stage("C_total and C_held tables");
     let held = held::characterise(&pool, &corner, &thresholds, &cells, &specs, &slews, &loads_of, &reference, &output_transition)?;
     write_file(&outputs.held_csv(), held::to_csv(&held, &cells))?;
@@ -238,7 +244,12 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Summary> {
             misses.push(format!("{}  {miss}", result.key(&cells)));
         }
     }
-    let model = library_model(&corner, &cells, &nldm, &states, &ramps, &slews, units, &mut misses)?;
+    for result in &outputs_off {
+        if let Some(miss) = &result.miss {
+            misses.push(format!("c_ramp:{}/{}/{}/{}  {miss}", cells[result.cell].name(), result.pin, result.edge.name(), state_code(&result.state)));
+        }
+    }
+    let model = library_model(&corner, &cells, &nldm, &states, &ramps, &outputs_off, &slews, units, &mut misses)?;
     let text = writer::write(&model, &shipped)?;
     let library = outputs.library();
     write_file(&library, &text)?;
@@ -288,6 +299,7 @@ fn library_model(
     nldm: &Characterised,
     states: &[StateValues],
     ramps: &[RampResult],
+    outputs_off: &[OutputRampResult],
     slews: &[f64],
     units: writer::Units,
     misses: &mut Vec<String>,
@@ -389,6 +401,13 @@ fn library_model(
                 name: cell.output.clone(),
                 function: cell.function_text.clone(),
                 max_capacitance: cell.max_capacitance * units.capacitance,
+                three_state: match &cell.three_state {
+                    Some(three_state) => {
+                        let (rise, fall) = three_state::pin_capacitance(outputs_off, index).with_context(|| format!("{} {}", cell.name(), cell.output))?;
+                        Some(ThreeStatePin { expression: three_state.text.clone(), rise_capacitance: rise, fall_capacitance: fall })
+                    }
+                    None => None,
+                },
                 timing,
             },
         });
@@ -739,7 +758,7 @@ mod tests {
         let corner = Corner { name: CORNER.to_string(), section: "mos_tt".to_string(), vdd: 1.2, temp: 25.0 };
         let units = writer::Units { time: 1e-9, capacitance: 1e-12 };
         let mut misses = Vec::new();
-        let model = library_model(&corner, &cells, &nldm, &values, &ramps, &[1e-11, 2.5e-9], units, &mut misses).unwrap();
+        let model = library_model(&corner, &cells, &nldm, &values, &ramps, &[], &[1e-11, 2.5e-9], units, &mut misses).unwrap();
         (model, nldm, misses)
     }
 

@@ -119,6 +119,10 @@ impl Outputs {
         self.models().join("capacitance.csv")
     }
 
+    pub fn three_state_csv(&self) -> PathBuf {
+        self.models().join("three_state.csv")
+    }
+
     pub fn held_csv(&self) -> PathBuf {
         self.models().join("held.csv")
     }

@@ -62,7 +62,17 @@ pub struct OutputPin {
     pub name: String,
     pub function: String,
     pub max_capacitance: f64,
+    /// The `three_state` expression and the pin's rise and fall capacitance with the driver
+    /// off, in farads, of a three-state output.
+    pub three_state: Option<ThreeStatePin>,
     pub timing: Vec<TimingGroup>,
+}
+
+#[derive(Debug, Clone)]
+pub struct ThreeStatePin {
+    pub expression: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
 }
 
 /// Tables in seconds over input slew (s) and load (F).
@@ -215,6 +225,14 @@ fn write_cell(out: &mut String, cell: &CellModel, units: Units, template_of: &mu
     writeln!(out, "      function : \"{}\" ;", output.function)?;
     writeln!(out, "      related_power_pin : {} ;", cell.power)?;
     writeln!(out, "      related_ground_pin : {} ;", cell.ground)?;
+    if let Some(three_state) = &output.three_state {
+        let rise = three_state.rise_capacitance / units.capacitance;
+        let fall = three_state.fall_capacitance / units.capacitance;
+        writeln!(out, "      three_state : \"{}\" ;", three_state.expression)?;
+        writeln!(out, "      capacitance : {} ;", number(0.5 * (rise + fall)))?;
+        writeln!(out, "      rise_capacitance : {} ;", number(rise))?;
+        writeln!(out, "      fall_capacitance : {} ;", number(fall))?;
+    }
     writeln!(out, "      max_capacitance : {} ;", number(output.max_capacitance / units.capacitance))?;
     for timing in &output.timing {
         writeln!(out, "      timing () {{")?;

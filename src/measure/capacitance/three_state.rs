@@ -285,6 +285,121 @@ pub fn characterise(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells
         .collect()
 }
 
+/// Rows of capacitance.csv for the tables over slew, whose load field is empty.
+pub fn table_rows(results: &[OutputRampResult], cells: &[CellSpec]) -> String {
+    let mut out = String::new();
+    for result in results.iter().filter(|result| result.miss.is_none()) {
+        for (slew, value) in result.table.slews.iter().zip(&result.table.values) {
+            out.push_str(&format!("{},{},{},{},{},,{:.6}\n", cells[result.cell].name(), result.pin, result.edge.name(), state_label(&result.state), slew * 1e9, value * 1e15));
+        }
+    }
+    out
+}
+
+/// Reads a table over slew back from capacitance.csv: its rows must have an empty load field.
+pub fn table_from_csv(text: &str, cell: &str, pin: &str, edge: Edge, state: &str) -> Result<SlewTable> {
+    let mut lines = text.lines();
+    if lines.next() != Some("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff") {
+        bail!("capacitance.csv has no header line");
+    }
+    let mut points: Vec<(f64, f64)> = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            bail!("capacitance.csv line {}: {} fields", number + 2, fields.len());
+        }
+        if fields[0] != cell || fields[1] != pin || fields[2] != edge.name() || fields[3] != state {
+            continue;
+        }
+        if !fields[5].is_empty() {
+            bail!("capacitance.csv line {}: the table of {cell} {pin} has a load, not a table over slew alone", number + 2);
+        }
+        let parse = |text: &str| -> Result<f64> {
+            text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("capacitance.csv line {}: {text:?} is not a number", number + 2))
+        };
+        points.push((parse(fields[4])? * 1e-9, parse(fields[6])? * 1e-15));
+    }
+    if points.len() < 2 {
+        bail!("capacitance.csv has no table over slew for {cell} {pin} {} {state}", edge.name());
+    }
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    if points.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
+        bail!("capacitance.csv: the slews of {cell} {pin} {} {state} do not rise", edge.name());
+    }
+    Ok(SlewTable { slews: points.iter().map(|point| point.0).collect(), values: points.iter().map(|point| point.1).collect() })
+}
+
+const REFERENCE_HEADER: &str = "cell,pin,edge,state,c_ramp_ff,c_ramp_whole_ff";
+
+/// three_state.csv: C_ramp to the threshold and over the whole ramp of every three-state output
+/// at the reference slew, for each edge and set of input levels with the driver off, in fF.
+pub fn reference_csv(results: &[OutputRampResult], cells: &[CellSpec]) -> String {
+    let mut out = format!("{REFERENCE_HEADER}\n");
+    for result in results {
+        out.push_str(&format!(
+            "{},{},{},{},{:.6},{:.6}\n",
+            cells[result.cell].name(),
+            result.pin,
+            result.edge.name(),
+            state_label(&result.state),
+            result.reference * 1e15,
+            result.reference_whole * 1e15
+        ));
+    }
+    out
+}
+
+/// One row of three_state.csv, in farads.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputRow {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: String,
+    pub ramp: f64,
+    pub whole: f64,
+}
+
+pub fn rows_from_csv(text: &str) -> Result<Vec<OutputRow>> {
+    let mut lines = text.lines();
+    if lines.next() != Some(REFERENCE_HEADER) {
+        bail!("three_state.csv has no header line");
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let line_number = number + 2;
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 6 {
+            bail!("three_state.csv line {line_number}: {} fields", fields.len());
+        }
+        let parse = |text: &str| -> Result<f64> {
+            text.parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0).ok_or_else(|| anyhow!("three_state.csv line {line_number}: {text:?} is not a positive number"))
+        };
+        rows.push(OutputRow {
+            cell: fields[0].to_string(),
+            pin: fields[1].to_string(),
+            edge: Edge::parse(fields[2]).with_context(|| format!("three_state.csv line {line_number}"))?,
+            state: fields[3].to_string(),
+            ramp: parse(fields[4])? * 1e-15,
+            whole: parse(fields[5])? * 1e-15,
+        });
+    }
+    Ok(rows)
+}
+
+/// The written rise and fall capacitance of a three-state output: C_ramp to the threshold at
+/// the reference slew, each the mean over the input levels with the driver off.
+pub fn pin_capacitance(results: &[OutputRampResult], cell: usize) -> Result<(f64, f64)> {
+    let mean = |edge: Edge| -> Result<f64> {
+        let chosen: Vec<f64> = results.iter().filter(|result| result.cell == cell && result.edge == edge).map(|result| result.reference).collect();
+        if chosen.is_empty() {
+            bail!("no C_ramp of the three-state output on the {} edge", edge.name());
+        }
+        Ok(chosen.iter().sum::<f64>() / chosen.len() as f64)
+    };
+    Ok((mean(Edge::Rise)?, mean(Edge::Fall)?))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -350,6 +465,73 @@ mod tests {
             let added: Vec<f64> = grid.slews.iter().filter(|slew| !slews.contains(slew)).copied().collect();
             let expected = if first > second { offset_middle(2e-11, 3e-11, SLEW_OFFSET) } else { offset_middle(6e-11, 7e-11, SLEW_OFFSET) };
             assert_eq!(added, vec![expected]);
+        }
+    }
+
+    fn result(edge: Edge, a: bool, reference: f64) -> OutputRampResult {
+        let state: State = [("A".to_string(), a), ("TE_B".to_string(), true)].into_iter().collect();
+        OutputRampResult {
+            cell: 0,
+            pin: "Z".to_string(),
+            edge,
+            state,
+            table: SlewTable { slews: vec![1e-11, 5e-11, 2e-10], values: vec![reference, reference + 1e-16, reference + 3e-16] },
+            reference,
+            reference_whole: reference + 1e-15,
+            worst: 0.0,
+            worst_at: 0.0,
+            miss: None,
+        }
+    }
+
+    fn ebufn() -> Vec<CellSpec> {
+        let netlist = ".subckt sg13g2_ebufn_2 Z A TE_B VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n\n.ends\n";
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        vec![CellSpec {
+            netlist: crate::kit::CellNetlist::read(netlist, "sg13g2_ebufn_2").unwrap(),
+            area: 18.144,
+            output: "Z".to_string(),
+            function: crate::logic::Expr::parse("A").unwrap(),
+            function_text: "A".to_string(),
+            three_state: Some(crate::measure::ThreeState::parse("TE_B", &inputs).unwrap()),
+            inputs,
+            max_capacitance: 0.6,
+        }]
+    }
+
+    #[test]
+    fn the_written_value_is_the_mean_over_the_levels_of_each_edge() {
+        // unequal values in both orders on each edge
+        for (low, high) in [(5e-15, 2.4e-15), (2.4e-15, 5e-15)] {
+            let results = vec![result(Edge::Rise, false, low), result(Edge::Rise, true, high), result(Edge::Fall, false, 2.3e-15), result(Edge::Fall, true, 5.9e-15)];
+            let (rise, fall) = pin_capacitance(&results, 0).unwrap();
+            assert!((rise - 3.7e-15).abs() < 1e-24 && (fall - 4.1e-15).abs() < 1e-24, "{rise:e} {fall:e}");
+        }
+        assert!(pin_capacitance(&[result(Edge::Rise, false, 5e-15)], 0).unwrap_err().to_string().contains("fall edge"));
+    }
+
+    #[test]
+    fn tables_and_reference_values_read_back_and_garbled_ones_fail() {
+        let cells = ebufn();
+        let results = vec![result(Edge::Rise, false, 5e-15), result(Edge::Fall, true, 5.9e-15)];
+        let csv = format!("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff\nsg13g2_ebufn_2,A,rise,TE_B=0,0.1,0.001,2.4\n{}", table_rows(&results, &cells));
+        let table = table_from_csv(&csv, "sg13g2_ebufn_2", "Z", Edge::Rise, "A=0 TE_B=1").unwrap();
+        assert_eq!(table.slews.len(), 3);
+        assert!((table.lookup(3e-11) - 5.05e-15).abs() < 1e-21);
+        // an input's table has a load, and a table with one point or a garbled value fails
+        assert!(table_from_csv(&csv, "sg13g2_ebufn_2", "A", Edge::Rise, "TE_B=0").unwrap_err().to_string().contains("has a load"));
+        assert!(table_from_csv(&csv, "sg13g2_ebufn_2", "Z", Edge::Fall, "A=0 TE_B=1").is_err());
+        assert!(table_from_csv(&csv.replacen("5.000000", "5.0x", 1), "sg13g2_ebufn_2", "Z", Edge::Rise, "A=0 TE_B=1").unwrap_err().to_string().contains("is not a number"));
+
+        let text = reference_csv(&results, &cells);
+        let rows = rows_from_csv(&text).unwrap();
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[1].state, "A=1 TE_B=1");
+        assert!((rows[0].whole - 6e-15).abs() < 1e-21);
+        assert!(rows_from_csv(&text.replacen("cell,", "cel,", 1)).is_err());
+        assert!(rows_from_csv(&text.replacen(",5.000000,", ",", 1)).unwrap_err().to_string().contains("5 fields"));
+        for garbled in ["x", "inf", "", "-5.0"] {
+            assert!(rows_from_csv(&text.replacen("5.000000", garbled, 1)).unwrap_err().to_string().contains("not a positive number"), "{garbled}");
         }
     }
 
