@@ -14,6 +14,13 @@ use crate::logic::{states, three_state_edges, Expr, State, ThreeStateEdges};
 /// Every deck starts its edge here, after the operating point.
 pub const T_START: f64 = 50e-12;
 
+/// In every deck of a pin that switches a three-state driver, the output is held through this
+/// resistor at the rail opposite the level the driver takes when enabled, so that it starts
+/// where the enable arc starts it and not at a level set by leakage. At 1 MOhm the enabled
+/// driver moves it 2 mV off its rail, and an enable arc reads as it does with no resistor at all,
+/// which is how the sign-off times it.
+pub const HOLD_RESISTANCE: f64 = 1e6;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Edge {
     Rise,
@@ -305,6 +312,10 @@ impl Bench<'_> {
         for (pin, high) in &self.state {
             sides.push(format!("vside_{pin} {pin} 0 dc {}", level(*high)));
         }
+        if let Some(high) = self.hold_rail(&self.state)? {
+            sides.push(format!("vhold hold 0 dc {}", level(high)));
+            sides.push(format!("rhold {} hold {}", self.cell.output, spice(HOLD_RESISTANCE)));
+        }
         let connections = instance_nodes(&self.cell.netlist.ports, |port| port.to_string());
         let rising = self.input_edge == Edge::Rise;
 
@@ -343,6 +354,34 @@ impl Bench<'_> {
         Ok(Bench { state: state.clone(), ..self.clone() })
     }
 
+    /// The rail (true for VDD) at which a three-state output is held through HOLD_RESISTANCE
+    /// in a side state: the one opposite the level the driver takes once the pin enables it.
+    /// None where the pin does not switch a three-state driver in that state.
+    pub fn hold_rail(&self, state: &State) -> Result<Option<bool>> {
+        if self.cell.three_state.is_none() || self.drives_output() {
+            return Ok(None);
+        }
+        let Some(edges) = self.cell.three_state_edges(&self.pin, state)? else { return Ok(None) };
+        let mut enabled = state.clone();
+        enabled.insert(self.pin.clone(), !edges.disable_rises);
+        Ok(Some(!self.cell.function.eval(&enabled)?))
+    }
+
+    /// The hold resistor of a copy of the cell whose output node is `{copy}_{output}`, on the
+    /// hold source of the bench.
+    pub fn copy_fields(&self, copies: &capacitance::copies::Copies, names: &[&str]) -> Result<Vars> {
+        let mut fields = copies.fields(self.cell, &self.pin, names);
+        if self.hold_rail(&self.state)?.is_some() {
+            for copy in names {
+                let key = format!("{copy}_clamps");
+                let clamps = fields.get(&key).cloned().unwrap_or_default();
+                let line = format!("rhold_{copy} {copy}_{} hold {}", self.cell.output, spice(HOLD_RESISTANCE));
+                fields.insert(key, if clamps.is_empty() { line } else { format!("{clamps}\n{line}") });
+            }
+        }
+        Ok(fields)
+    }
+
     /// Whether the driven pin is the cell's output, as for a three-state output with its
     /// driver off; its side state then sets every input.
     pub fn drives_output(&self) -> bool {
@@ -366,7 +405,12 @@ impl Bench<'_> {
     pub fn side_levels(&self, state: &State) -> Result<String> {
         self.check_state(state)?;
         let vdd = self.corner.vdd;
-        let lines: Vec<String> = state.iter().map(|(pin, high)| format!("alter vside_{pin} dc = {}", if *high { vdd } else { 0.0 })).collect();
+        let mut lines: Vec<String> = state.iter().map(|(pin, high)| format!("alter vside_{pin} dc = {}", if *high { vdd } else { 0.0 })).collect();
+        match (self.hold_rail(&self.state)?, self.hold_rail(state)?) {
+            (Some(_), Some(high)) => lines.push(format!("alter vhold dc = {}", if high { vdd } else { 0.0 })),
+            (None, None) => {}
+            _ => bail!("{} {}: a deck cannot step between states with and without the hold resistor", self.cell.name(), self.pin),
+        }
         Ok(if lines.is_empty() { "* no side inputs".to_string() } else { lines.join("\n") })
     }
 }
@@ -551,6 +595,29 @@ mod tests {
         let high = ebufn("!TE_B").unwrap();
         assert!(output_follows(&high, "A", &levels(&[("TE_B", true)])).unwrap());
         assert!(!high.three_state_edges("TE_B", &levels(&[("A", true)])).unwrap().unwrap().disable_rises);
+    }
+
+    #[test]
+    fn the_enable_pin_holds_the_output_at_the_rail_opposite_its_driven_level() {
+        let cell = ebufn("TE_B").unwrap();
+        let corner = Corner { name: "typ_1p20V_25C".to_string(), section: "mos_tt".to_string(), vdd: 1.2, temp: 25.0 };
+        let thresholds = test_thresholds();
+        let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cell, pin: "TE_B".to_string(), input_edge: Edge::Fall, state: levels(&[("A", true)]) };
+        // the driver takes A's level, so A=1 holds Z at 0 V and A=0 at VDD
+        assert_eq!(bench.hold_rail(&levels(&[("A", true)])).unwrap(), Some(false));
+        assert_eq!(bench.hold_rail(&levels(&[("A", false)])).unwrap(), Some(true));
+        let sides = bench.globals().unwrap()["sides"].clone();
+        assert!(sides.contains("vhold hold 0 dc 0") && sides.contains(&format!("rhold Z hold {}", spice(HOLD_RESISTANCE))), "{sides}");
+        assert!(bench.side_levels(&levels(&[("A", false)])).unwrap().contains("alter vhold dc = 1.2"));
+        // with the enable active high the driver still takes A's level
+        let high = ebufn("!TE_B").unwrap();
+        let bench_high = Bench { cell: &high, ..bench.clone() };
+        assert_eq!(bench_high.hold_rail(&levels(&[("A", true)])).unwrap(), Some(false));
+        // the data pin and a plain cell have no hold
+        let data = Bench { pin: "A".to_string(), state: levels(&[("TE_B", true)]), ..bench.clone() };
+        assert_eq!(data.hold_rail(&levels(&[("TE_B", true)])).unwrap(), None);
+        assert!(!data.globals().unwrap()["sides"].contains("rhold"));
+        assert!(!data.side_levels(&levels(&[("TE_B", false)])).unwrap().contains("vhold"));
     }
 
     #[test]

@@ -227,7 +227,7 @@ impl CvResult {
 
 pub fn job(name: &str, bench: &Bench, copies: &Copies, load: f64, biases: &[f64]) -> Result<Job> {
     let mut globals = bench.globals()?;
-    globals.extend(copies.fields(bench.cell, &bench.pin, &["rise", "fall"]));
+    globals.extend(bench.copy_fields(&copies, &["rise", "fall"])?);
     globals.insert("load".to_string(), spice(load));
     globals.insert("frequency".to_string(), spice(FREQUENCY));
     let mut points = Vec::new();

@@ -66,7 +66,7 @@ pub fn window(ramp: f64, output_transition: Option<f64>, reference: &ReferencePo
 
 pub fn job(name: &str, bench: &Bench, copies: &Copies, reference: &ReferencePoint, points: &[HeldPoint]) -> Result<Job> {
     let mut globals = bench.stepping_globals(points.iter().map(|point| &point.state))?;
-    globals.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
+    globals.extend(bench.copy_fields(&copies, &["held"])?);
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {

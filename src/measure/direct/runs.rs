@@ -100,7 +100,7 @@ fn job(name: &str, bench: &Bench, slew: f64, load: f64, reference: &ReferencePoi
         Some(history) => history.points.clone(),
         None => format!("0 {}", fields.get("v_start").ok_or_else(|| anyhow!("the bench has no v_start"))?),
     };
-    fields.extend(copies.fields(bench.cell, &bench.pin, &["held"]));
+    fields.extend(bench.copy_fields(&copies, &["held"])?);
     fields.extend(vars([
         ("history", before),
         ("t_start", spice(t_start)),
@@ -203,7 +203,7 @@ pub fn run_states(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         let copies = Copies::new(cell, pin)?;
         let mut globals = bench.globals()?;
         globals.insert("state".to_string(), "each side state in turn".to_string());
-        globals.extend(copies.fields(cell, pin, &["held"]));
+        globals.extend(bench.copy_fields(&copies, &["held"])?);
         globals.extend(vars([
             ("load", spice(load)),
             ("step", spice(step)),
@@ -257,7 +257,7 @@ pub fn run_biases(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         let bench = Bench { corner, thresholds, cell, pin: pin.clone(), input_edge: Edge::Rise, state: state.clone() };
         let copies = Copies::new(cell, pin)?;
         let mut fields = bench.globals()?;
-        fields.extend(copies.fields(cell, pin, &["rise", "fall"]));
+        fields.extend(bench.copy_fields(&copies, &["rise", "fall"])?);
         fields.extend(vars([("load", spice(load)), ("frequency", spice(FREQUENCY)), ("bias", format!("{bias:.9}"))]));
         let name = format!("direct_cv_{}_{pin}_{}_{index}", cell.name(), state_code(state));
         let deck = DIRECT_CV.render(&fields, &[])?;
