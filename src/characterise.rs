@@ -20,7 +20,7 @@ use crate::measure::capacitance::states::{self, PinCapacitance, StateValues};
 use crate::measure::capacitance::three_state::{self, OutputRampResult};
 use crate::measure::grid;
 use crate::measure::table::offset_axis;
-use crate::measure::timing::nldm::{self, Arc, Characterised, Group};
+use crate::measure::timing::nldm::{self, Arc, ArcKind, Characterised, Group};
 use crate::measure::timing::reference::{self, ReferencePoint, REFERENCE_CELL};
 use crate::measure::{pin_specs, side_states, state_code, CellSpec, Edge, PinSpec, Thresholds};
 use crate::output::write_file;
@@ -325,6 +325,7 @@ fn library_model(
         let mut timing = Vec::new();
         for pin in &cell.inputs {
             let groups = nldm.groups_of(index, pin);
+            let switches = nldm.arcs.iter().any(|arc| arc.cell == index && arc.pin == *pin && arc.kind != ArcKind::Combinational);
             let sides: Vec<String> = cell.inputs.iter().filter(|name| *name != pin).cloned().collect();
             let mut with_tables = |group: &mut TimingGroup, edge: Edge, arc_index: usize| -> Result<()> {
                 let (arc, arc_tables) = (&nldm.arcs[arc_index], &nldm.tables[arc_index]);
@@ -358,6 +359,28 @@ fn library_model(
                 cell_fall: None,
                 fall_transition: None,
             };
+
+            // enable and disable arcs, one group of each kind without `when`
+            for kind in [ArcKind::Enable, ArcKind::Disable] {
+                let arcs: Vec<usize> = (0..nldm.arcs.len()).filter(|&arc| nldm.arcs[arc].cell == index && nldm.arcs[arc].pin == *pin && nldm.arcs[arc].kind == kind).collect();
+                let Some(&first) = arcs.first() else { continue };
+                if arcs.iter().any(|&arc| nldm.arcs[arc].sense != nldm.arcs[first].sense) {
+                    bail!("{} pin {pin}: the {} arcs differ in sense", cell.name(), kind.timing_type());
+                }
+                let mut entry = TimingGroup { timing_type: kind.timing_type().to_string(), ..empty(nldm.arcs[first].sense, None) };
+                for arc in arcs {
+                    if entry_has(&entry, nldm.arcs[arc].output_edge) {
+                        bail!("{} pin {pin}: two {} arcs of one output edge", cell.name(), kind.timing_type());
+                    }
+                    with_tables(&mut entry, nldm.arcs[arc].output_edge, arc)?;
+                }
+                if entry.cell_rise.is_some() || entry.cell_fall.is_some() {
+                    timing.push(entry);
+                }
+            }
+            if groups.is_empty() && switches {
+                continue;
+            }
 
             // one group per `when`, and the slowest of all without one
             let mut written = Vec::new();
@@ -413,6 +436,13 @@ fn library_model(
         });
     }
     Ok(LibraryModel { name: library_name(&corner.name), vdd: corner.vdd, cells: models })
+}
+
+fn entry_has(group: &TimingGroup, edge: Edge) -> bool {
+    match edge {
+        Edge::Rise => group.cell_rise.is_some(),
+        Edge::Fall => group.cell_fall.is_some(),
+    }
 }
 
 /// Raises each value of the arc without `when` to the greatest any group's tables give at that
@@ -884,7 +914,7 @@ mod tests {
         let second = crossing([[40e-12, 95e-12], [230e-12, 250e-12]]);
         for order in [[0, 1], [1, 0]] {
             let work = [first.clone(), second.clone()];
-            let arc = |edge: Edge| Arc { cell: 0, pin: "A".to_string(), output_edge: edge, input_edge: edge, state: State::new(), sense: Sense::PositiveUnate };
+            let arc = |edge: Edge| Arc { cell: 0, pin: "A".to_string(), kind: ArcKind::Combinational, output_edge: edge, input_edge: edge, state: State::new(), sense: Sense::PositiveUnate };
             let mut arcs = Vec::new();
             let mut tables = Vec::new();
             let mut groups = Vec::new();

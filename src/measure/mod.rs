@@ -305,6 +305,12 @@ impl Bench<'_> {
 
     /// Fields shared by every deck of one pin and input edge.
     pub fn globals(&self) -> Result<Vars> {
+        self.globals_with_hold(HOLD_RESISTANCE)
+    }
+
+    /// The fields of `globals` with the three-state output held through `resistance`, as the
+    /// disable arc pulls it.
+    pub fn globals_with_hold(&self, resistance: f64) -> Result<Vars> {
         let vdd = self.corner.vdd;
         let level = |high: bool| if high { format!("{vdd}") } else { "0".to_string() };
         self.check_state(&self.state)?;
@@ -314,7 +320,7 @@ impl Bench<'_> {
         }
         if let Some(high) = self.hold_rail(&self.state)? {
             sides.push(format!("vhold hold 0 dc {}", level(high)));
-            sides.push(format!("rhold {} hold {}", self.cell.output, spice(HOLD_RESISTANCE)));
+            sides.push(format!("rhold {} hold {}", self.cell.output, spice(resistance)));
         }
         let connections = instance_nodes(&self.cell.netlist.ports, |port| port.to_string());
         let rising = self.input_edge == Edge::Rise;

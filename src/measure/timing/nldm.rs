@@ -4,7 +4,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::reference::ReferencePoint;
 use crate::bounds::{Bound, TIMING};
-use crate::deck::{spice, vars, NLDM};
+use crate::deck::{spice, vars, NLDM, THREE_STATE_DISABLE};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
 use crate::measure::grid::{key, refine, Checks, Grid, Sampled, DELAY_LIMITS};
@@ -13,10 +13,41 @@ use super::edge::{input_edge, Shape};
 use crate::measure::{check_steps, first_point, state_code, Bench, CellSpec, Edge, Thresholds, T_START};
 use crate::pool::{Job, Pool, Records};
 
+/// A disable arc is pulled toward the other rail through this resistor, so that the output
+/// moves once the driver lets go. At 20 kOhm the pull's own time to move the output by the
+/// measured share (0.1 R C) is 2 ps at 1 fF, under the cell's turn-off of 30 to 50 ps, while the
+/// driver still holds the output within 0.1 V of its rail against it.
+pub const DISABLE_PULL: f64 = 20e3;
+
+/// The disable delay ends where the output has moved this share of the supply from its level
+/// just before the edge.
+pub const DISABLE_MOVE: f64 = 0.1;
+
+/// What an arc times: the output following an input, or a three-state driver switched on or off.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ArcKind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+impl ArcKind {
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable => "three_state_enable",
+            ArcKind::Disable => "three_state_disable",
+        }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Arc {
     pub cell: usize,
     pub pin: String,
+    pub kind: ArcKind,
+    /// The Liberty edge of the output: for a disable arc, rise is a move from 0 to off and fall
+    /// from 1 to off.
     pub output_edge: Edge,
     pub input_edge: Edge,
     pub state: State,
@@ -26,7 +57,11 @@ pub struct Arc {
 impl Arc {
     pub fn label(&self, cells: &[CellSpec]) -> String {
         let cell = &cells[self.cell];
-        format!("{}/{}/{}/{}/{}", cell.name(), self.pin, cell.output, self.output_edge.name(), state_code(&self.state))
+        let kind = match self.kind {
+            ArcKind::Combinational => String::new(),
+            kind => format!("/{}", kind.timing_type()),
+        };
+        format!("{}/{}/{}/{}/{}{kind}", cell.name(), self.pin, cell.output, self.output_edge.name(), state_code(&self.state))
     }
 }
 
@@ -57,8 +92,35 @@ pub fn arcs_of(cells: &[CellSpec], index: usize) -> Result<Vec<Arc>> {
                     Sense::NegativeUnate => output_edge.opposite(),
                     Sense::NonUnate => bail!("cell {} pin {pin}: a single state cannot be non-unate", cell.name()),
                 };
-                arcs.push(Arc { cell: index, pin: pin.clone(), output_edge, input_edge, state: state.clone(), sense });
+                arcs.push(Arc { cell: index, pin: pin.clone(), kind: ArcKind::Combinational, output_edge, input_edge, state: state.clone(), sense });
             }
+        }
+    }
+    if cell.three_state.is_some() {
+        arcs.extend(three_state_arcs(cell, index)?);
+    }
+    Ok(arcs)
+}
+
+/// The enable and disable arcs of every pin that switches a three-state driver, one each per
+/// side state in which it does. The edges come from the `three_state` expression: the disable
+/// edge makes it true. An enabled output ends at the function's level, and a disabled one
+/// leaves that level.
+pub fn three_state_arcs(cell: &CellSpec, index: usize) -> Result<Vec<Arc>> {
+    let mut arcs = Vec::new();
+    for pin in &cell.inputs {
+        for state in crate::measure::side_states(cell, pin) {
+            let Some(edges) = cell.three_state_edges(pin, &state)? else { continue };
+            if cell.function.pins().contains(pin) {
+                bail!("cell {} pin {pin} switches the driver and the function both, which is not built", cell.name());
+            }
+            let mut enabled = state.clone();
+            enabled.insert(pin.clone(), !edges.disable_rises);
+            let driven_high = cell.function.eval(&enabled)?;
+            let enable_edge = if edges.disable_rises { Edge::Fall } else { Edge::Rise };
+            let (driven, released) = if driven_high { (Edge::Rise, Edge::Fall) } else { (Edge::Fall, Edge::Rise) };
+            arcs.push(Arc { cell: index, pin: pin.clone(), kind: ArcKind::Enable, output_edge: driven, input_edge: enable_edge, state: state.clone(), sense: edges.enable_sense() });
+            arcs.push(Arc { cell: index, pin: pin.clone(), kind: ArcKind::Disable, output_edge: released, input_edge: enable_edge.opposite(), state, sense: edges.disable_sense() });
         }
     }
     Ok(arcs)
@@ -147,7 +209,7 @@ pub fn plan(cells: &[CellSpec], every: &[Arc], samples_of: &dyn Fn(usize) -> Res
             let mut screened: Vec<Screened> = Vec::new();
             let mut owners: Vec<BTreeMap<Edge, usize>> = Vec::new();
             for (arc_index, arc) in every.iter().enumerate() {
-                if arc.cell != index || arc.pin != *pin {
+                if arc.cell != index || arc.pin != *pin || arc.kind != ArcKind::Combinational {
                     continue;
                 }
                 let samples = samples_of(arc_index)?;
@@ -343,12 +405,31 @@ pub fn job(name: &str, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
 
 /// A delay deck driven by another input edge than the declared one.
 pub fn job_with(name: &str, bench: &Bench, points: &[PointRequest], shape: &Shape) -> Result<Job> {
-    let mut globals = bench.globals()?;
-    let thresholds = bench.thresholds;
-    let vdd = bench.corner.vdd;
     let Some(output_edge) = bench.output_edge()? else {
         bail!("{name}: the output does not follow {} in this state", bench.pin);
     };
+    render(name, bench, ArcKind::Combinational, output_edge, points, shape)
+}
+
+/// The delay deck of one arc of any kind. An enable arc runs as a combinational one, its output
+/// held at the other rail before the edge by the bench's hold resistor; a disable arc runs in
+/// three_state_disable.sp with the output pulled through DISABLE_PULL.
+pub fn arc_job(name: &str, arc: &Arc, bench: &Bench, points: &[PointRequest]) -> Result<Job> {
+    match arc.kind {
+        ArcKind::Combinational => job(name, bench, points),
+        kind => {
+            if bench.hold_rail(&bench.state)?.is_none() {
+                bail!("{name}: {} does not switch the driver of {} in this state", bench.pin, bench.cell.name());
+            }
+            render(name, bench, kind, arc.output_edge, points, input_edge()?)
+        }
+    }
+}
+
+fn render(name: &str, bench: &Bench, kind: ArcKind, output_edge: Edge, points: &[PointRequest], shape: &Shape) -> Result<Job> {
+    let mut globals = if kind == ArcKind::Disable { bench.globals_with_hold(DISABLE_PULL)? } else { bench.globals()? };
+    let thresholds = bench.thresholds;
+    let vdd = bench.corner.vdd;
     let (first, second) = thresholds.slew_crossings(output_edge, vdd);
     let side_levels = bench.side_levels(&bench.state)?;
     globals.insert("t_start_ns".to_string(), format!("{}", T_START * 1e9));
@@ -360,7 +441,7 @@ pub fn job_with(name: &str, bench: &Bench, points: &[PointRequest], shape: &Shap
     for (index, point) in points.iter().enumerate() {
         let times = point_times(shape, thresholds, bench.input_edge, point)?;
         check_steps(name, times.step, times.stop)?;
-        let fields = vars([
+        let mut fields = vars([
             ("index", index.to_string()),
             // the scale in ns keeps the source's derivatives moderate
             ("scale", spice(times.scale * 1e9)),
@@ -375,13 +456,26 @@ pub fn job_with(name: &str, bench: &Bench, points: &[PointRequest], shape: &Shap
             ("v_slew_second", format!("{second}")),
             ("side_levels", side_levels.clone()),
         ]);
+        if kind == ArcKind::Disable {
+            fields.insert("toward".to_string(), if output_edge == Edge::Rise { "+" } else { "-" }.to_string());
+            fields.insert("move".to_string(), format!("{}", DISABLE_MOVE * vdd));
+        }
         point_fields.push(fields);
         records.push(format!("delay_{index}"));
         records.push(format!("transition_{index}"));
     }
     first_point(&mut globals, &point_fields);
-    let deck = NLDM.render(&globals, &point_fields).with_context(|| name.to_string())?;
-    Ok(Job { name: name.to_string(), deck, may_fail: records.clone(), records, points: points.len() })
+    let (template, levels) = match kind {
+        ArcKind::Disable => {
+            globals.insert("move_share".to_string(), format!("{DISABLE_MOVE}"));
+            (THREE_STATE_DISABLE, (0..points.len()).map(|index| format!("level_{index}")).collect())
+        }
+        _ => (NLDM, Vec::new()),
+    };
+    let deck = template.render(&globals, &point_fields).with_context(|| name.to_string())?;
+    let may_fail = records.clone();
+    records.extend(levels);
+    Ok(Job { name: name.to_string(), deck, may_fail, records, points: points.len() })
 }
 
 /// Samples of the points of one delay deck; None for a point whose output had not crossed
@@ -450,7 +544,9 @@ pub fn characterise(
             })
             .collect()
     };
-    let (chosen, groups) = plan(cells, &every, &samples_of)?;
+    let (mut chosen, groups) = plan(cells, &every, &samples_of)?;
+    // an enable or disable arc has one side state for each output edge, so it is not grouped
+    chosen.extend(every.iter().enumerate().filter(|(_, arc)| arc.kind != ArcKind::Combinational).map(|(index, _)| index));
 
     // tables of each group's slowest states
     let arcs: Vec<Arc> = chosen.iter().map(|&index| every[index].clone()).collect();
@@ -532,14 +628,19 @@ fn run_points(
                 state: arc.state.clone(),
             };
             let name = format!(
-                "nldm_{}_{}_{}_{}_{stage}{}",
+                "nldm_{}_{}_{}_{}{}_{stage}{}",
                 cells[arc.cell].name(),
                 arc.pin,
                 arc.output_edge.name(),
                 state_code(&arc.state),
+                match arc.kind {
+                    ArcKind::Combinational => "",
+                    ArcKind::Enable => "_enable",
+                    ArcKind::Disable => "_disable",
+                },
                 if attempt > 0 { "_again" } else { "" }
             );
-            jobs.push(job(&name, &bench, points)?);
+            jobs.push(arc_job(&name, arc, &bench, points)?);
             owners.push(index);
         }
         if jobs.is_empty() {
@@ -630,6 +731,55 @@ mod tests {
             }
             Ok(())
         }
+    }
+
+    fn ebufn(three_state: &str) -> CellSpec {
+        let netlist = ".subckt sg13g2_ebufn_2 Z A TE_B VDD VSS\nXN0 net1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n\n.ends\n";
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        CellSpec {
+            netlist: crate::kit::CellNetlist::read(netlist, "sg13g2_ebufn_2").unwrap(),
+            area: 18.144,
+            output: "Z".to_string(),
+            function: crate::logic::Expr::parse("A").unwrap(),
+            function_text: "A".to_string(),
+            three_state: Some(crate::measure::ThreeState::parse(three_state, &inputs).unwrap()),
+            inputs,
+            max_capacitance: 0.6,
+        }
+    }
+
+    fn summary(arcs: &[Arc]) -> Vec<(String, ArcKind, Edge, Edge, String, Sense)> {
+        arcs.iter().map(|arc| (arc.pin.clone(), arc.kind, arc.input_edge, arc.output_edge, state_code(&arc.state), arc.sense)).collect()
+    }
+
+    #[test]
+    fn a_three_state_cell_has_its_data_arc_while_driven_and_enable_and_disable_arcs_from_its_expression() {
+        use ArcKind::*;
+        let cells = vec![ebufn("TE_B")];
+        let arcs = arcs_of(&cells, 0).unwrap();
+        let expected = vec![
+            // A to Z only with TE_B low
+            ("A".to_string(), Combinational, Edge::Rise, Edge::Rise, "0".to_string(), Sense::PositiveUnate),
+            ("A".to_string(), Combinational, Edge::Fall, Edge::Fall, "0".to_string(), Sense::PositiveUnate),
+            // TE_B falling enables: Z ends at A; TE_B rising disables: 0 to off is a rise
+            ("TE_B".to_string(), Enable, Edge::Fall, Edge::Fall, "0".to_string(), Sense::NegativeUnate),
+            ("TE_B".to_string(), Disable, Edge::Rise, Edge::Rise, "0".to_string(), Sense::PositiveUnate),
+            ("TE_B".to_string(), Enable, Edge::Fall, Edge::Rise, "1".to_string(), Sense::NegativeUnate),
+            ("TE_B".to_string(), Disable, Edge::Rise, Edge::Fall, "1".to_string(), Sense::PositiveUnate),
+        ];
+        assert_eq!(summary(&arcs), expected);
+
+        // the same cell with an active-high enable: both input edges swap, the output edges stay
+        let high = vec![ebufn("!TE_B")];
+        let swapped: Vec<(String, ArcKind, Edge, Edge, String, Sense)> = summary(&arcs_of(&high, 0).unwrap());
+        assert_eq!(swapped[0].4, "1");
+        for ((pin, kind, input, output, state, sense), original) in swapped.iter().skip(2).zip(expected.iter().skip(2)) {
+            assert_eq!((pin, kind, output, state), (&original.0, &original.1, &original.3, &original.4));
+            assert_eq!(*input, original.2.opposite());
+            let flipped = if *sense == Sense::PositiveUnate { Sense::NegativeUnate } else { Sense::PositiveUnate };
+            assert_eq!(flipped, original.5);
+        }
+        assert_eq!(arcs[3].label(&cells), "sg13g2_ebufn_2/TE_B/Z/rise/0/three_state_disable");
     }
 
     fn run(function: impl Fn(f64, f64) -> Sample) -> ArcTables {
