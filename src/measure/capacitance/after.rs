@@ -44,11 +44,15 @@ pub fn history(bench: &Bench, reference: &ReferencePoint, hold: f64) -> Result<H
     Ok(History { points, ramp, t_edge: T_START + ramp + hold })
 }
 
-/// Whether the output is high before the input makes `edge`, in a side state.
-pub fn level_before(cell: &CellSpec, pin: &str, edge: Edge, state: &State) -> Result<bool> {
+/// Whether the output is high before the input makes `edge`, in a side state; None where a
+/// three-state driver is off then, so that no level holds the output.
+pub fn level_before(cell: &CellSpec, pin: &str, edge: Edge, state: &State) -> Result<Option<bool>> {
     let mut levels = state.clone();
     levels.insert(pin.to_string(), edge == Edge::Fall);
-    cell.function.eval(&levels)
+    if !cell.drives(&levels)? {
+        return Ok(None);
+    }
+    Ok(Some(cell.function.eval(&levels)?))
 }
 
 /// Fails unless the output lies within SETTLE_LIMIT of the supply of its expected level.
@@ -106,7 +110,9 @@ pub fn window_job(name: &str, bench: &Bench, reference: &ReferencePoint, points:
 
 /// C_ramp after the opposite edge of each point of a c_after deck, each point's output checked
 /// against its level before the measured edge (`highs`, one a point).
-pub fn values_from(records: &Records, ramps: &[f64], share: f64, highs: &[bool], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
+/// C_ramp of each point after the opposite edge, each point's output first checked against its
+/// level (`highs`); a point whose output no driver holds (None) is not checked.
+pub fn values_from(records: &Records, ramps: &[f64], share: f64, highs: &[Option<bool>], edge: Edge, vdd: f64) -> Result<Vec<f64>> {
     if ramps.len() != highs.len() {
         bail!("{} ramps against {} output levels", ramps.len(), highs.len());
     }
@@ -117,7 +123,9 @@ pub fn values_from(records: &Records, ramps: &[f64], share: f64, highs: &[bool],
         .map(|(index, (ramp, high))| {
             let name = format!("settled_{index}");
             let level = records.get(&name).copied().ok_or_else(|| anyhow!("record {name} is missing"))?;
-            settled(level, *high, vdd).with_context(|| format!("point {index}"))?;
+            if let Some(high) = high {
+                settled(level, *high, vdd).with_context(|| format!("point {index}"))?;
+            }
             ramp_capacitance_of(records, &format!("charge_{index}"), &format!("base_{index}"), *ramp, share, edge, vdd)
         })
         .collect()
@@ -134,7 +142,7 @@ pub fn window_run(pool: &Pool, name: &str, bench: &Bench, reference: &ReferenceP
     let job = window_job(name, bench, reference, points, hold, share)?;
     let records = pool.run(&[job])?.into_iter().next().ok_or_else(|| anyhow!("{name}: no records"))?;
     let ramps: Vec<f64> = points.iter().map(|point| bench.thresholds.ramp(point.slew, bench.input_edge)).collect();
-    let highs = points.iter().map(|point| level_before(bench.cell, &bench.pin, bench.input_edge, &point.state)).collect::<Result<Vec<bool>>>()?;
+    let highs = points.iter().map(|point| level_before(bench.cell, &bench.pin, bench.input_edge, &point.state)).collect::<Result<Vec<Option<bool>>>>()?;
     values_from(&records, &ramps, share, &highs, bench.input_edge, bench.corner.vdd).with_context(|| name.to_string())
 }
 
@@ -164,14 +172,17 @@ mod tests {
             records.insert(format!("charge_{index}"), 2.4e-15);
             records.insert(format!("settled_{index}"), level);
         }
-        let values = values_from(&records, &[100e-12, 100e-12], 1.0, &[true, false], Edge::Fall, 1.2).unwrap();
+        let values = values_from(&records, &[100e-12, 100e-12], 1.0, &[Some(true), Some(false)], Edge::Fall, 1.2).unwrap();
         assert!(values.iter().all(|value| (value - 2e-15).abs() < 1e-24), "{values:?}");
         // the levels the other way round
-        let message = format!("{:#}", values_from(&records, &[100e-12, 100e-12], 1.0, &[false, true], Edge::Fall, 1.2).unwrap_err());
+        let message = format!("{:#}", values_from(&records, &[100e-12, 100e-12], 1.0, &[Some(false), Some(true)], Edge::Fall, 1.2).unwrap_err());
         assert!(message.contains("point 0") && message.contains("has not settled"), "{message}");
+        // an output that no driver holds is read at any level, but its record must still be there
+        assert!(values_from(&records, &[100e-12, 100e-12], 1.0, &[None, None], Edge::Fall, 1.2).is_ok());
         let mut missing = records.clone();
         missing.remove("settled_1");
-        assert!(values_from(&missing, &[100e-12, 100e-12], 1.0, &[true, false], Edge::Fall, 1.2).unwrap_err().to_string().contains("settled_1"));
-        assert!(values_from(&records, &[100e-12], 1.0, &[true, false], Edge::Fall, 1.2).is_err());
+        assert!(values_from(&missing, &[100e-12, 100e-12], 1.0, &[Some(true), Some(false)], Edge::Fall, 1.2).unwrap_err().to_string().contains("settled_1"));
+        assert!(values_from(&missing, &[100e-12, 100e-12], 1.0, &[None, None], Edge::Fall, 1.2).unwrap_err().to_string().contains("settled_1"));
+        assert!(values_from(&records, &[100e-12], 1.0, &[Some(true), Some(false)], Edge::Fall, 1.2).is_err());
     }
 }

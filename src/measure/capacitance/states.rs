@@ -67,7 +67,7 @@ pub fn characterise(
                 after_jobs.push(after::job(&format!("c_after_states_{name}"), &bench, reference, &after_points, after::HOLD)?);
                 // every state over the whole ramp, in one deck whose step resolves that window
                 whole_jobs.push(ramp::window_job(&format!("c_whole_states_{name}"), &bench, &after_points, 1.0)?);
-                let highs = all.iter().map(|spec| after::level_before(cell, pin, edge, &spec.state)).collect::<Result<Vec<bool>>>()?;
+                let highs = all.iter().map(|spec| after::level_before(cell, pin, edge, &spec.state)).collect::<Result<Vec<Option<bool>>>>()?;
                 after_plans.push((all, highs, thresholds.ramp(slew, edge)));
 
                 let mut specs = Vec::new();
