@@ -366,6 +366,7 @@ fn run(cli: Cli) -> Result<bool> {
                 held_csv: read(outputs.held_csv())?,
                 cv_csv: read(outputs.cv_csv())?,
                 states_csv: read(outputs.states_csv())?,
+                three_state_csv: read(outputs.three_state_csv())?,
             };
             let mut unseen = UnseenPoints::read(&points[0])?;
             for path in &points[1..] {

@@ -424,15 +424,23 @@ impl StartAxes {
     /// can reach, from the cell's whole load axis and, where a table of the pin may start on
     /// them, from its two ends.
     pub fn check_unseen(&self, cell: &str, slew: f64, load: f64, two_ends: bool) -> Result<()> {
-        if on_reachable_grid(&self.slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, slew) {
-            return Err(anyhow!("the slew {:.5} ns lies within a tenth of a finest interval of a slew that refinement can reach", slew * 1e9));
-        }
+        self.check_unseen_slew(slew)?;
         let full = self.loads(cell)?;
         if on_reachable_grid(full, LOAD_OFFSET, CAPACITANCE_LIMITS.loads, load) {
             return Err(anyhow!("the load {:.5} pF lies within a tenth of a finest interval of a load that refinement of {cell} can reach", load * 1e12));
         }
         if two_ends && on_reachable_grid(&starting_loads(full, false), LOAD_OFFSET, CAPACITANCE_LIMITS.loads, load) {
             return Err(anyhow!("the load {:.5} pF lies within a tenth of a finest interval of a load that refinement of {cell} can reach from the two ends of its load axis", load * 1e12));
+        }
+        Ok(())
+    }
+}
+
+impl StartAxes {
+    /// An unseen slew of a table over slew alone, such as a three-state output's C_ramp.
+    pub fn check_unseen_slew(&self, slew: f64) -> Result<()> {
+        if on_reachable_grid(&self.slews, SLEW_OFFSET, CAPACITANCE_LIMITS.slews, slew) {
+            return Err(anyhow!("the slew {:.5} ns lies within a tenth of a finest interval of a slew that refinement can reach", slew * 1e9));
         }
         Ok(())
     }

@@ -270,3 +270,46 @@ cell = "sg13g2_buf_8"
 pin = "A"
 curve = "clamped_fall"
 bias_share = 0.976888
+
+# sg13g2_ebufn_2: its input pins as for every cell, and its three-state output Z, whose C_ramp
+# with the driver off has a slew axis and no load axis, at one slew inside the axis and one in
+# its last interval
+
+[[c_ramp]]
+cell = "sg13g2_ebufn_2"
+pin = "A"
+edge = "rise"
+slew_ns = 0.15
+load_pf = 0.015
+
+[[c_ramp]]
+cell = "sg13g2_ebufn_2"
+pin = "TE_B"
+edge = "fall"
+slew_ns = 2.0
+load_pf = 0.009
+
+[[held]]
+cell = "sg13g2_ebufn_2"
+pin = "TE_B"
+edge = "rise"
+slew_ns = 0.3
+load_pf = 0.02
+
+[[cv]]
+cell = "sg13g2_ebufn_2"
+pin = "TE_B"
+curve = "free"
+bias_share = 0.716471
+
+[[output_ramp]]
+cell = "sg13g2_ebufn_2"
+pin = "Z"
+edge = "rise"
+slew_ns = 0.15
+
+[[output_ramp]]
+cell = "sg13g2_ebufn_2"
+pin = "Z"
+edge = "fall"
+slew_ns = 2.0

@@ -16,13 +16,14 @@ use crate::measure::capacitance::cv::{self, Curve};
 use crate::measure::capacitance::held;
 use crate::measure::capacitance::ramp::{states_in_csv, table_from_csv};
 use crate::measure::capacitance::states;
+use crate::measure::capacitance::three_state::{self, off_states};
 use crate::measure::grid::StartAxes;
 use crate::measure::timing::reference::ReferencePoint;
 use crate::measure::{has_still_state, parse_state, side_states, state_label, CellSpec, Edge, Thresholds};
 use crate::pool::Pool;
 use unseen::{off_axis, unseen_bias};
 
-pub use runs::{run_after, run_biases, run_points, run_states, DirectPoint, DirectValues};
+pub use runs::{run_after, run_biases, run_outputs, run_points, run_states, DirectPoint, DirectValues, OutputPoint};
 pub use unseen::UnseenPoints;
 
 pub struct Verdict {
@@ -78,6 +79,7 @@ pub struct Models {
     pub held_csv: String,
     pub cv_csv: String,
     pub states_csv: String,
+    pub three_state_csv: String,
 }
 
 /// The side states an unseen point is checked on: its own, or each state that the models in
@@ -207,8 +209,15 @@ pub fn verify(
         }
     }
 
+    // three-state outputs with the driver off: every state at the reference slew, and the
+    // tables over slew at unseen slews
+    let output_rows = three_state::rows_from_csv(&models.three_state_csv)?;
+    let (output_values, output_points, output_items) = three_state_points(cells, written, &units, &models.capacitance_csv, &output_rows, unseen, start, reference)?;
+
     pool.stage("direct runs at unseen points");
     let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
+    pool.stage("direct runs of three-state outputs");
+    let direct_outputs = run_outputs(pool, corner, thresholds, cells, &output_points)?;
     pool.stage("direct runs at unseen biases");
     let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
     pool.stage("direct runs of every side state");
@@ -293,6 +302,8 @@ pub fn verify(
             direct: measured.get(Curve::parse(&point.curve)?),
         });
     }
+
+    comparisons.extend(three_state_comparisons(cells, &output_values, &output_points, &output_items, &output_rows, &direct_outputs)?);
 
     // the clamped C-V mean over the swing against C_held, every curve and edge
     for (cell, pin, label) in cv::curves_in_csv(&models.cv_csv)? {
@@ -420,6 +431,102 @@ pub fn verify(
 
 /// The written rise and fall capacitance of every input pin (cell, pin, attribute, farads), and
 /// the pins whose `capacitance` is not the mean of the two.
+/// What a three-state output is checked on: its written rise and fall capacitance (cell, edge,
+/// value), the direct points (every state at the reference slew, then each unseen slew on each
+/// table state) and, for each unseen one, its item name and table value.
+type OutputPlan = (Vec<(usize, Edge, f64)>, Vec<OutputPoint>, Vec<(String, f64)>);
+
+#[allow(clippy::too_many_arguments)]
+fn three_state_points(
+    cells: &[CellSpec],
+    written: &Group,
+    units: &Units,
+    capacitance_csv: &str,
+    rows: &[three_state::OutputRow],
+    unseen: &UnseenPoints,
+    start: &StartAxes,
+    reference: &ReferencePoint,
+) -> Result<OutputPlan> {
+    let mut values = Vec::new();
+    let mut points = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        if cell.three_state.is_none() {
+            continue;
+        }
+        let Some(pin) = written.group("cell", cell.name()).and_then(|group| group.group("pin", &cell.output)) else { continue };
+        if pin.simple("three_state").is_none() {
+            bail!("{} {} is written without its three_state expression", cell.name(), cell.output);
+        }
+        for (edge, attribute) in [(Edge::Rise, "rise_capacitance"), (Edge::Fall, "fall_capacitance")] {
+            let value = pin.simple(attribute).and_then(|value| value.as_f64()).ok_or_else(|| anyhow!("{} {} has no {attribute}", cell.name(), cell.output))?;
+            values.push((index, edge, value * units.capacitance));
+            for state in off_states(cell)? {
+                points.push(OutputPoint { cell: index, edge, state, slew: reference.slew(edge) });
+            }
+        }
+        if !unseen.output_ramp.iter().any(|point| point.cell == cell.name()) {
+            bail!("{} has no [[output_ramp]] point in the points files, so its output's C_ramp table would go unchecked between its slews", cell.name());
+        }
+    }
+    let mut items = Vec::new();
+    for point in &unseen.output_ramp {
+        let index = cells.iter().position(|cell| cell.name() == point.cell).ok_or_else(|| anyhow!("cell {} is not characterised", point.cell))?;
+        let edge = Edge::parse(&point.edge)?;
+        let slew = point.slew_ns * 1e-9;
+        start.check_unseen_slew(slew).with_context(|| format!("unseen point {point:?}"))?;
+        let found = rows.iter().filter(|row| row.cell == point.cell && row.pin == point.pin && row.edge == edge).map(|row| row.state.clone());
+        let labels = point_states(&point.state, found, "three_state.csv").with_context(|| format!("unseen point {point:?}"))?;
+        for label in labels {
+            let table = three_state::table_from_csv(capacitance_csv, &point.cell, &point.pin, edge, &label)?;
+            off_axis(&table.slews, slew).map_err(|why| anyhow!("unseen point {point:?} on {label}: the slew {why}"))?;
+            points.push(OutputPoint { cell: index, edge, state: parse_state(&label)?, slew });
+            items.push((format!("{}/{}/{}/{label} at {} ns", point.cell, point.pin, point.edge, point.slew_ns), table.lookup(slew)));
+        }
+    }
+    Ok((values, points, items))
+}
+
+/// The written capacitance of each three-state output against the mean of its direct runs over
+/// the states with the driver off, each state against three_state.csv, and the tables at
+/// unseen slews.
+fn three_state_comparisons(
+    cells: &[CellSpec],
+    values: &[(usize, Edge, f64)],
+    points: &[OutputPoint],
+    items: &[(String, f64)],
+    rows: &[three_state::OutputRow],
+    direct: &[f64],
+) -> Result<Vec<Comparison>> {
+    if points.len() != direct.len() {
+        bail!("{} direct runs of three-state outputs for {} points", direct.len(), points.len());
+    }
+    let mut comparisons = Vec::new();
+    let states = points.len() - items.len();
+    for (cell, edge, value) in values {
+        let name = cells[*cell].name();
+        let pin = &cells[*cell].output;
+        let mut runs = Vec::new();
+        for (point, measured) in points[..states].iter().zip(direct).filter(|(point, _)| point.cell == *cell && point.edge == *edge) {
+            let label = state_label(&point.state);
+            let row = rows
+                .iter()
+                .find(|row| row.cell == name && row.pin == *pin && row.edge == *edge && row.state == label)
+                .ok_or_else(|| anyhow!("three_state.csv has no row for {name} {pin} {} {label}", edge.name()))?;
+            comparisons.push(Comparison { quantity: "c_ramp_output_state".to_string(), item: format!("{name}/{pin}/{}/{label}", edge.name()), model: row.ramp, direct: *measured });
+            runs.push(*measured);
+        }
+        if runs.is_empty() {
+            bail!("{name} {pin}: no direct run on the {} edge", edge.name());
+        }
+        let attribute = if *edge == Edge::Rise { "rise_capacitance" } else { "fall_capacitance" };
+        comparisons.push(Comparison { quantity: attribute.to_string(), item: format!("{name}/{pin}"), model: *value, direct: runs.iter().sum::<f64>() / runs.len() as f64 });
+    }
+    for ((item, value), measured) in items.iter().zip(&direct[states..]) {
+        comparisons.push(Comparison { quantity: "c_ramp".to_string(), item: item.clone(), model: *value, direct: *measured });
+    }
+    Ok(comparisons)
+}
+
 pub fn written_capacitances(written: &Group, units: &Units) -> Result<(Vec<(String, String, &'static str, f64)>, Vec<String>)> {
     let mut values = Vec::new();
     let mut misses = Vec::new();

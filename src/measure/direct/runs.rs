@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES};
+use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES, DIRECT_THREE_STATE};
 use crate::kit::Corner;
 use crate::logic::State;
 use crate::measure::capacitance::after::{self, History};
@@ -269,6 +269,52 @@ pub fn run_biases(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: 
         .map(|records| {
             let get = |name: &str| records.get(name).copied().ok_or_else(|| anyhow!("record {name} is missing"));
             Ok(CvSample { free: get("free")?, rise: get("rise")?, fall: get("fall")? })
+        })
+        .collect()
+}
+
+/// One input edge of a three-state output at one slew, at input levels with the driver off.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputPoint {
+    pub cell: usize,
+    pub edge: Edge,
+    pub state: State,
+    pub slew: f64,
+}
+
+/// C_ramp to the delay threshold of each output point, one direct_three_state deck each; a
+/// point with the driver on is refused.
+pub fn run_outputs(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], points: &[OutputPoint]) -> Result<Vec<f64>> {
+    let mut jobs = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let cell = &cells[point.cell];
+        if cell.drives(&point.state)? {
+            bail!("{}: the driver is on with {}, so {} cannot be measured there", cell.name(), crate::measure::state_label(&point.state), cell.output);
+        }
+        let bench = Bench { corner, thresholds, cell, pin: cell.output.clone(), input_edge: point.edge, state: point.state.clone() };
+        let ramp = thresholds.ramp(point.slew, point.edge);
+        let step = direct_step(ramp);
+        let stop = T_START + 1.05 * ramp;
+        let name = format!("direct_three_state_{}_{}_{}_{}_{index}", cell.name(), cell.output, point.edge.name(), state_code(&point.state));
+        check_steps(&name, step, stop)?;
+        let mut fields = bench.globals()?;
+        fields.extend(vars([
+            ("t_end", spice(T_START + ramp)),
+            ("step", spice(step)),
+            ("stop", spice(stop)),
+            ("t_base", spice(0.5 * T_START)),
+            ("t_threshold", spice(T_START + thresholds.threshold_share(point.edge) * ramp)),
+        ]));
+        let deck = DIRECT_THREE_STATE.render(&fields, &[]).with_context(|| name.clone())?;
+        jobs.push(Job { name, deck, records: vec!["base".to_string(), "charge".to_string()], points: 1, may_fail: Vec::new() });
+    }
+    let results = pool.run(&jobs)?;
+    points
+        .iter()
+        .zip(&results)
+        .map(|(point, records)| {
+            let ramp = thresholds.ramp(point.slew, point.edge);
+            ramp_capacitance_of(records, "charge", "base", ramp, thresholds.threshold_share(point.edge), point.edge, corner.vdd)
         })
         .collect()
 }

@@ -13,6 +13,21 @@ pub struct UnseenPoints {
     pub c_ramp: Vec<UnseenRamp>,
     pub held: Vec<UnseenRamp>,
     pub cv: Vec<UnseenBias>,
+    /// Slews of a three-state output's C_ramp with the driver off, which has no load axis.
+    #[serde(default)]
+    pub output_ramp: Vec<UnseenOutput>,
+}
+
+/// A slew between the axis points of a three-state output's C_ramp table; without a state it is
+/// checked on every table of its pin and edge.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnseenOutput {
+    pub cell: String,
+    pub pin: String,
+    pub edge: String,
+    pub state: Option<String>,
+    pub slew_ns: f64,
 }
 
 /// A slew and load between axis points, for C_ramp or for C_total and C_held. A point without
@@ -46,6 +61,7 @@ impl UnseenPoints {
         self.c_ramp.extend(other.c_ramp);
         self.held.extend(other.held);
         self.cv.extend(other.cv);
+        self.output_ramp.extend(other.output_ramp);
     }
 
     pub fn read(path: &Path) -> Result<UnseenPoints> {
@@ -63,6 +79,15 @@ impl UnseenPoints {
             }
             if !(point.slew_ns > 0.0 && point.load_pf > 0.0) {
                 bail!("unseen point {point:?} needs a positive slew and load");
+            }
+        }
+        for point in &points.output_ramp {
+            Edge::parse(&point.edge)?;
+            if let Some(state) = &point.state {
+                parse_state(state)?;
+            }
+            if !(point.slew_ns > 0.0) {
+                bail!("unseen point {point:?} needs a positive slew");
             }
         }
         for point in &points.cv {
@@ -87,6 +112,7 @@ impl UnseenPoints {
             c_ramp: self.c_ramp.iter().filter(|point| ours(&point.cell)).cloned().collect(),
             held: self.held.iter().filter(|point| ours(&point.cell)).cloned().collect(),
             cv: self.cv.iter().filter(|point| ours(&point.cell)).cloned().collect(),
+            output_ramp: self.output_ramp.iter().filter(|point| ours(&point.cell)).cloned().collect(),
         };
         let without: Vec<&str> = cells
             .iter()
@@ -104,7 +130,7 @@ impl UnseenPoints {
     }
 
     pub fn len(&self) -> usize {
-        self.c_ramp.len() + self.held.len() + self.cv.len()
+        self.c_ramp.len() + self.held.len() + self.cv.len() + self.output_ramp.len()
     }
 
     pub fn is_empty(&self) -> bool {
