@@ -17,6 +17,7 @@ pub const DIRECT_STATES: Template = Template { name: "direct_states.sp", text: i
 pub const RING: Template = Template { name: "ring.sp", text: include_str!("../decks/ring.sp") };
 pub const THREE_STATE_DISABLE: Template = Template { name: "three_state_disable.sp", text: include_str!("../decks/three_state_disable.sp") };
 pub const DIRECT_THREE_STATE: Template = Template { name: "direct_three_state.sp", text: include_str!("../decks/direct_three_state.sp") };
+pub const DIRECT_THREE_STATE_ARC: Template = Template { name: "direct_three_state_arc.sp", text: include_str!("../decks/direct_three_state_arc.sp") };
 pub const C_THREE_STATE: Template = Template { name: "c_three_state.sp", text: include_str!("../decks/c_three_state.sp") };
 
 const POINT_BEGIN: &str = "*@point";
@@ -123,7 +124,7 @@ mod tests {
 
     #[test]
     fn shipped_templates_have_title_lines() {
-        for template in [NLDM, C_RAMP, C_AFTER, REFERENCE, REFERENCE_LIGHT, DIRECT_CAP, C_HELD, CV, DIRECT_CV, DIRECT_STATES, C_THREE_STATE, THREE_STATE_DISABLE, DIRECT_THREE_STATE] {
+        for template in [NLDM, C_RAMP, C_AFTER, REFERENCE, REFERENCE_LIGHT, DIRECT_CAP, C_HELD, CV, DIRECT_CV, DIRECT_STATES, C_THREE_STATE, THREE_STATE_DISABLE, DIRECT_THREE_STATE, DIRECT_THREE_STATE_ARC] {
             let first = template.text.lines().next().unwrap_or("");
             assert!(!first.trim().is_empty() && !first.starts_with('.'), "{} has no title line", template.name);
             // ngspice starts two model threads unless told otherwise

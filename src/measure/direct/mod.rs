@@ -6,7 +6,7 @@ use std::fmt::Write as _;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bounds::{capacitance_bound, SHIPPED_MEDIAN};
+use crate::bounds::{capacitance_bound, SHIPPED_MEDIAN, TIMING};
 use crate::comparison::{median, worst, Comparison};
 use crate::kit::Corner;
 use crate::liberty::writer::Units;
@@ -23,7 +23,7 @@ use crate::measure::{has_still_state, parse_state, side_states, state_label, Cel
 use crate::pool::Pool;
 use unseen::{off_axis, unseen_bias};
 
-pub use runs::{run_after, run_biases, run_outputs, run_points, run_states, DirectPoint, DirectValues, OutputPoint};
+pub use runs::{run_after, run_arcs, run_biases, run_outputs, run_points, run_states, ArcPoint, DirectPoint, DirectValues, OutputPoint};
 pub use unseen::UnseenPoints;
 
 pub struct Verdict {
@@ -124,7 +124,7 @@ pub fn verify(
     let cell_index = |name: &str| cells.iter().position(|cell| cell.name() == name).ok_or_else(|| anyhow!("cell {name} is not characterised"));
 
     // Liberty rise and fall capacitance against the mean over every side state
-    let (written_values, attribute_misses) = written_capacitances(written, &units)?;
+    let (written_values, mut attribute_misses) = written_capacitances(written, &units)?;
     let mut state_pins = Vec::new();
     for (cell, pin, attribute, _) in &written_values {
         let edge = if *attribute == "rise_capacitance" { Edge::Rise } else { Edge::Fall };
@@ -218,6 +218,29 @@ pub fn verify(
     let direct = run_points(pool, corner, thresholds, cells, reference, &points)?;
     pool.stage("direct runs of three-state outputs");
     let direct_outputs = run_outputs(pool, corner, thresholds, cells, &output_points)?;
+    let (arc_points, arc_values, mut arc_lines) = three_state_arc_points(cells, written, &units)?;
+    pool.stage("direct runs of enable and disable arcs");
+    let direct_arcs = run_arcs(pool, corner, thresholds, cells, &arc_points)?;
+    for ((point, value), measured) in arc_points.iter().zip(&arc_values).zip(&direct_arcs) {
+        let ratio = TIMING.ratio(*value, *measured);
+        let line = format!(
+            "{}/{} {} {} at {:.5} ns, {:.5} pF: table {:.2} ps, direct {:.2} ps ({:+.2} %, {:.2} of the bound)",
+            cells[point.arc.cell].name(),
+            point.arc.pin,
+            point.arc.kind.timing_type(),
+            if point.arc.output_edge == Edge::Rise { "cell_rise" } else { "cell_fall" },
+            point.slew * 1e9,
+            point.load * 1e12,
+            value * 1e12,
+            measured * 1e12,
+            100.0 * (value - measured) / measured,
+            ratio
+        );
+        if ratio > 1.0 {
+            attribute_misses.push(line.clone());
+        }
+        arc_lines.push(line);
+    }
     pool.stage("direct runs at unseen biases");
     let direct_biases = run_biases(pool, corner, thresholds, cells, reference.load(), &bias_points)?;
     pool.stage("direct runs of every side state");
@@ -394,6 +417,13 @@ pub fn verify(
         }
     }
     writeln!(report)?;
+    if !arc_lines.is_empty() {
+        writeln!(report, "enable and disable delays at one table point against direct_three_state_arc.sp, bound {}", crate::bounds::timing_bound())?;
+        for line in &arc_lines {
+            writeln!(report, "  {line}")?;
+        }
+        writeln!(report)?;
+    }
     for line in &shipped_lines {
         writeln!(report, "{line}")?;
     }
@@ -404,7 +434,7 @@ pub fn verify(
     let kept_misses = misses.iter().filter(|miss| kept(cell_of(&miss.item))).count() + attribute_misses.iter().filter(|line| kept(cell_of(line))).count();
     let passed = kept_misses == 0 && median_passes && left_out.len() < names.len();
     writeln!(report)?;
-    writeln!(report, "capacitance against the mean of rise_capacitance and fall_capacitance: {} pins, {} off", written_values.len() / 2, attribute_misses.len())?;
+    writeln!(report, "capacitance against the mean of rise_capacitance and fall_capacitance, and enable and disable delays: {} pins, {} arcs, {} off", written_values.len() / 2, arc_values.len(), attribute_misses.len())?;
     for miss in &attribute_misses {
         writeln!(report, "MISS {miss}")?;
     }
@@ -525,6 +555,51 @@ fn three_state_comparisons(
         comparisons.push(Comparison { quantity: "c_ramp".to_string(), item: item.clone(), model: *value, direct: *measured });
     }
     Ok(comparisons)
+}
+
+/// Every enable and disable arc of the written three-state outputs at one point of its table,
+/// the second slew and the second load of its axes, with the table's value there; an arc left
+/// out of the library is named in the lines and not run.
+fn three_state_arc_points(cells: &[CellSpec], written: &Group, units: &Units) -> Result<(Vec<ArcPoint>, Vec<f64>, Vec<String>)> {
+    use crate::measure::timing::nldm::three_state_arcs;
+
+    let mut points = Vec::new();
+    let mut values = Vec::new();
+    let mut lines = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        if cell.three_state.is_none() {
+            continue;
+        }
+        let Some(output) = written.group("cell", cell.name()).and_then(|group| group.group("pin", &cell.output)) else { continue };
+        for arc in three_state_arcs(cell, index)? {
+            let table_name = if arc.output_edge == Edge::Rise { "cell_rise" } else { "cell_fall" };
+            let table = output
+                .groups_of("timing")
+                .filter(|timing| timing.simple("related_pin").map(|value| value.as_str()) == Some(arc.pin.as_str()))
+                .filter(|timing| timing.simple("timing_type").map(|value| value.as_str()) == Some(arc.kind.timing_type()))
+                .find_map(|timing| timing.groups_of(table_name).next());
+            let Some(table) = table else {
+                lines.push(format!("{}/{} {} {table_name}: not written (left out of the library), not run", cell.name(), arc.pin, arc.kind.timing_type()));
+                continue;
+            };
+            let axis = |name: &str| -> Result<Vec<f64>> {
+                let values = table.complex(name).and_then(|values| values.first()).map(|value| value.as_str().to_string()).ok_or_else(|| anyhow!("{} {table_name} of {} has no {name}", arc.kind.timing_type(), cell.name()))?;
+                values.split(',').map(|item| item.trim().parse::<f64>().map_err(|_| anyhow!("{} {table_name} {name}: {item:?} is not a number", cell.name()))).collect()
+            };
+            let (slews, loads) = (axis("index_1")?, axis("index_2")?);
+            let rows = table.complex("values").ok_or_else(|| anyhow!("{} {table_name} of {} has no values", arc.kind.timing_type(), cell.name()))?;
+            if slews.len() < 2 || loads.len() < 2 || rows.len() != slews.len() {
+                bail!("{} {} {table_name} is not a table of at least 2 by 2", cell.name(), arc.kind.timing_type());
+            }
+            let row: Vec<f64> = rows[1].as_str().split(',').map(|item| item.trim().parse::<f64>().map_err(|_| anyhow!("{} {table_name}: {item:?} is not a number", cell.name()))).collect::<Result<_>>()?;
+            if row.len() != loads.len() {
+                bail!("{} {} {table_name}: a row of {} values for {} loads", cell.name(), arc.kind.timing_type(), row.len(), loads.len());
+            }
+            values.push(row[1] * units.time);
+            points.push(ArcPoint { arc, slew: slews[1] * units.time, load: loads[1] * units.capacitance });
+        }
+    }
+    Ok((points, values, lines))
 }
 
 pub fn written_capacitances(written: &Group, units: &Units) -> Result<(Vec<(String, String, &'static str, f64)>, Vec<String>)> {

@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES, DIRECT_THREE_STATE};
+use crate::deck::{spice, vars, DIRECT_CAP, DIRECT_CV, DIRECT_STATES, DIRECT_THREE_STATE, DIRECT_THREE_STATE_ARC};
 use crate::kit::Corner;
 use crate::logic::State;
 use crate::measure::capacitance::after::{self, History};
@@ -317,4 +317,71 @@ pub fn run_outputs(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells:
             ramp_capacitance_of(records, "charge", "base", ramp, thresholds.threshold_share(point.edge), point.edge, corner.vdd)
         })
         .collect()
+}
+
+/// One enable or disable arc at one slew and load, for a direct run of its delay.
+#[derive(Debug, Clone)]
+pub struct ArcPoint {
+    pub arc: crate::measure::timing::nldm::Arc,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// The delay of each enable or disable arc point, one direct_three_state_arc deck each: the
+/// input edge as a PWL of the shape's points, not the behavioural source of the table decks, a
+/// fixed step of a twentieth of a picosecond, or the run over the step limit, and a stop long
+/// enough for the pull resistor's own time.
+pub fn run_arcs(pool: &Pool, corner: &Corner, thresholds: &Thresholds, cells: &[CellSpec], points: &[ArcPoint]) -> Result<Vec<f64>> {
+    use crate::measure::timing::edge::input_edge;
+    use crate::measure::timing::nldm::{ArcKind, DISABLE_MOVE, DISABLE_PULL};
+
+    let shape = input_edge()?;
+    let vdd = corner.vdd;
+    let mut jobs = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let arc = &point.arc;
+        let cell = &cells[arc.cell];
+        let bench = Bench { corner, thresholds, cell, pin: arc.pin.clone(), input_edge: arc.input_edge, state: arc.state.clone() };
+        let (mut fields, resistance, target, target_text) = match arc.kind {
+            ArcKind::Enable => {
+                let level = thresholds.output(arc.output_edge) / 100.0 * vdd;
+                (bench.globals()?, crate::measure::HOLD_RESISTANCE, format!("{level}"), format!("{level} V"))
+            }
+            ArcKind::Disable => {
+                let sign = if arc.output_edge == Edge::Rise { "+" } else { "-" };
+                (bench.globals_with_hold(DISABLE_PULL)?, DISABLE_PULL, format!("level {sign} {}", DISABLE_MOVE * vdd), format!("a move of {DISABLE_MOVE} of the supply"))
+            }
+            ArcKind::Combinational => bail!("{}: a combinational arc has no direct three-state run", arc.label(cells)),
+        };
+        if bench.hold_rail(&arc.state)?.is_none() {
+            bail!("{}: the pin does not switch the driver in this state", arc.label(cells));
+        }
+        let scale = shape.scale(point.slew, thresholds, arc.input_edge)?;
+        let (v_start, v_end) = if arc.input_edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        let mut pwl = vec![format!("0 {v_start}")];
+        pwl.extend(shape.voltage_points(scale, T_START, v_start, v_end).iter().map(|(time, volts)| format!("{} {volts}", spice(*time))));
+        // the pull's own time to move the output, and ten of it, bound the run
+        let pull = resistance * point.load;
+        let stop = T_START + shape.end() * scale + 10.0 * pull + 2e-9;
+        let step = (0.05e-12_f64).max(stop / 40_000.0);
+        let name = format!("direct_three_state_arc_{}_{}_{}_{}_{index}", cell.name(), arc.pin, arc.output_edge.name(), arc.kind.timing_type());
+        check_steps(&name, step, stop)?;
+        fields.extend(vars([
+            ("kind", arc.kind.timing_type().to_string()),
+            ("edge", arc.output_edge.name().to_string()),
+            ("edge_pwl", pwl.join(" ")),
+            ("load", spice(point.load)),
+            ("step", spice(step)),
+            ("stop", spice(stop)),
+            ("target", target),
+            ("target_text", target_text),
+            ("v_input", format!("{}", thresholds.input(arc.input_edge) / 100.0 * vdd)),
+            ("input_edge", arc.input_edge.name().to_string()),
+            ("output_edge", arc.output_edge.name().to_string()),
+        ]));
+        let deck = DIRECT_THREE_STATE_ARC.render(&fields, &[]).with_context(|| name.clone())?;
+        jobs.push(Job { name, deck, records: vec!["level".to_string(), "delay".to_string()], points: 1, may_fail: Vec::new() });
+    }
+    let results = pool.run(&jobs)?;
+    results.iter().map(|records| records.get("delay").copied().ok_or_else(|| anyhow!("record delay is missing"))).collect()
 }
