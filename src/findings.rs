@@ -13,6 +13,7 @@ use crate::liberty::Group;
 use crate::measure::capacitance::after::HOLD;
 use crate::measure::capacitance::cv::{self, Curve};
 use crate::measure::capacitance::states::{self, StateRow};
+use crate::measure::capacitance::three_state::{self, OutputRow};
 use crate::measure::{parse_state, state_code, Edge};
 use crate::pool::{check_stop, run_tool};
 /// The Miller part must also exceed this share of C_held to be a cause.
@@ -285,6 +286,8 @@ pub struct Inputs<'a> {
     pub states: &'a [StateRow],
     pub capacitance_csv: &'a str,
     pub cv_csv: &'a str,
+    /// C_ramp of every three-state output with its driver off, from three_state.csv.
+    pub outputs: &'a [OutputRow],
     pub plots: &'a Path,
     /// Comparisons of `pincap verify`, or None before it has run.
     pub verify: Option<&'a [Comparison]>,
@@ -304,6 +307,36 @@ pub struct Findings {
     pub model_errors: Vec<f64>,
     /// Files written by `run`, none by `findings`.
     pub files: Vec<PathBuf>,
+}
+
+/// The shipped rise and fall capacitance of a pin, in farads.
+fn shipped_pair(inputs: &Inputs, units: &Units, cell: &str, pin: &str) -> Result<[f64; 2]> {
+    let shipped_pin = inputs.shipped.group("cell", cell).and_then(|group| group.group("pin", pin)).ok_or_else(|| anyhow!("the shipped Liberty has no pin {pin} on cell {cell:?}"))?;
+    let value = |attribute: &str| -> Result<f64> {
+        shipped_pin.simple(attribute).and_then(|value| value.as_f64()).map(|value| value * units.capacitance).ok_or_else(|| anyhow!("the shipped Liberty has no {attribute} on {cell:?} {pin}"))
+    };
+    Ok([value("rise_capacitance")?, value("fall_capacitance")?])
+}
+
+/// The values of a three-state output with its driver off, the means over its input levels.
+/// It has no held or settled charge and no C-V curve, so those are NaN, which no rule that
+/// needs them accepts, and its after-edge value is its value from DC, so history never fires.
+pub fn output_values(rows: &[OutputRow], cell: &str, pin: &str, shipped: [f64; 2]) -> Result<PinValues> {
+    let mut written = [0.0; 2];
+    let mut whole = [0.0; 2];
+    let mut ramp_range = [(f64::INFINITY, f64::NEG_INFINITY); 2];
+    for (index, edge) in [Edge::Rise, Edge::Fall].iter().enumerate() {
+        let chosen: Vec<&OutputRow> = rows.iter().filter(|row| row.cell == cell && row.pin == pin && row.edge == *edge).collect();
+        if chosen.is_empty() {
+            bail!("three_state.csv has no {} row for {cell:?} {pin}", edge.name());
+        }
+        written[index] = chosen.iter().map(|row| row.ramp).sum::<f64>() / chosen.len() as f64;
+        whole[index] = chosen.iter().map(|row| row.whole).sum::<f64>() / chosen.len() as f64;
+        for row in &chosen {
+            ramp_range[index] = (ramp_range[index].0.min(row.ramp).min(row.whole), ramp_range[index].1.max(row.ramp).max(row.whole));
+        }
+    }
+    Ok(PinValues { shipped, written, whole, after: written, held: f64::NAN, total: f64::NAN, ramp_range, cv: [(f64::NAN, f64::NAN, f64::NAN); 2] })
 }
 
 /// Measured values of one pin from states.csv, capacitance.csv and cv.csv.
@@ -444,6 +477,65 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
             let direction = pin.simple("direction").map(|value| value.as_str().to_string());
             if pin.simple("three_state").is_some() {
                 three_state += 1;
+                let pin_name = pin.name().ok_or_else(|| anyhow!("cell {cell_name:?}: a pin has no name"))?;
+                let key = format!("{cell_name}/{pin_name}");
+                if failed.contains(&key) {
+                    left_out.push(format!("findings:{key}  left out of the findings: its own model missed a direct run"));
+                    continue;
+                }
+                let shipped = shipped_pair(inputs, &shipped_units, cell_name, pin_name)?;
+                let values = output_values(inputs.outputs, cell_name, pin_name, shipped)?;
+                let error = errors(&values);
+                let written_error = written_errors(&values);
+                shipped_errors.extend(error.iter().map(|error| 100.0 * error));
+                threshold_errors.extend(written_error.iter().map(|error| 100.0 * error));
+                let found = if definition(&values) { Vec::new() } else { causes(&values) };
+                for cause in &found {
+                    fired.push((*cause, key.clone()));
+                }
+                if definition(&values) {
+                    definitions.push(key.clone());
+                }
+                if error.iter().any(|error| error.abs() > SHIPPED_MEDIAN) {
+                    misses.push(format!(
+                        "{key}: shipped rise {:.4} fF, fall {:.4} fF against C_ramp over the whole ramp {:.4} and {:.4} fF with the driver off, error {:+.1} and {:+.1} percent",
+                        shipped[0] * 1e15,
+                        shipped[1] * 1e15,
+                        values.whole[0] * 1e15,
+                        values.whole[1] * 1e15,
+                        100.0 * error[0],
+                        100.0 * error[1]
+                    ));
+                }
+                let cause_text = if definition(&values) {
+                    DEFINITION.to_string()
+                } else if found.is_empty() {
+                    "none known".to_string()
+                } else {
+                    found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ")
+                };
+                writeln!(
+                    out,
+                    "{:<16} {:<3} {:>15} {:>15} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15} {:>15} {:<10}  {:<40} {:<62} {}",
+                    cell_name,
+                    pin_name,
+                    format!("{:.3}/{:.3}", shipped[0] * 1e15, shipped[1] * 1e15),
+                    format!("{:.3}/{:.3}", values.written[0] * 1e15, values.written[1] * 1e15),
+                    format!("{:.3}/{:.3}", values.whole[0] * 1e15, values.whole[1] * 1e15),
+                    "-",
+                    "-",
+                    "-",
+                    "-",
+                    "-",
+                    "-",
+                    format!("{:+.1}/{:+.1}", 100.0 * written_error[0], 100.0 * written_error[1]),
+                    format!("{:+.1}/{:+.1}", 100.0 * error[0], 100.0 * error[1]),
+                    COMPARED,
+                    cause_text,
+                    action(&values, &found),
+                    "driver off: no C-V curve"
+                )?;
+                continue;
             }
             if direction.as_deref() != Some("input") {
                 continue;
@@ -568,7 +660,12 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
 
     writeln!(out)?;
     if three_state == 0 {
-        writeln!(out, "three-state pins: none in the written library (sg13g2_ebufn_2 is not built yet)")?;
+        writeln!(out, "three-state pins: none in the written library")?;
+    } else {
+        writeln!(
+            out,
+            "three-state pins: {three_state}, measured with the driver off and driven by the ideal ramp, each value the mean over the input levels that keep the driver off; they have no after-edge value, C_held, C_total, C-V curve or OpenSTA probe (-)"
+        )?;
     }
     let magnitudes = |errors: &[f64]| errors.iter().map(|error| error.abs()).collect::<Vec<f64>>();
     match (median(&magnitudes(&shipped_errors)), median(&magnitudes(&threshold_errors))) {
@@ -645,6 +742,8 @@ pub fn run(outputs: &Outputs, shipped_path: &Path, verify: Option<&[Comparison]>
     let states = states::rows_from_csv(&read(states_path.clone())?).with_context(|| format!("{}", states_path.display()))?;
     let capacitance_csv = read(outputs.capacitance_csv())?;
     let cv_csv = read(outputs.cv_csv())?;
+    let three_state_path = outputs.three_state_csv();
+    let output_rows = three_state::rows_from_csv(&read(three_state_path.clone())?).with_context(|| format!("{}", three_state_path.display()))?;
     let reports = outputs.reports();
     std::fs::create_dir_all(&reports).with_context(|| format!("cannot create {}", reports.display()))?;
     let work = tempfile_folder(&reports)?;
@@ -658,6 +757,7 @@ pub fn run(outputs: &Outputs, shipped_path: &Path, verify: Option<&[Comparison]>
         states: &states,
         capacitance_csv: &capacitance_csv,
         cv_csv: &cv_csv,
+        outputs: &output_rows,
         plots: &outputs.cv_plots(),
         verify,
         script: Path::new("sta/pin_load.tcl"),
@@ -923,6 +1023,32 @@ mod tests {
             assert!(!definition(&both), "{edge}");
             assert_eq!(action(&both, &[]), "prefer the measured value");
         }
+    }
+
+    fn output_row(edge: Edge, state: &str, ramp: f64, whole: f64) -> OutputRow {
+        OutputRow { cell: "c".to_string(), pin: "Z".to_string(), edge, state: state.to_string(), ramp: ramp * F, whole: whole * F }
+    }
+
+    #[test]
+    fn a_three_state_output_takes_the_mean_over_its_levels_and_no_rule_that_needs_a_settled_charge() {
+        // the sg13g2_ebufn_2 Z values of the study decks, A=0 and A=1, and the shipped 4.50 and 7.40 fF
+        let rows = vec![
+            output_row(Edge::Rise, "A=0 TE_B=1", 5.03, 4.18),
+            output_row(Edge::Rise, "A=1 TE_B=1", 2.41, 5.35),
+            output_row(Edge::Fall, "A=0 TE_B=1", 2.29, 4.50),
+            output_row(Edge::Fall, "A=1 TE_B=1", 5.91, 4.81),
+        ];
+        let values = output_values(&rows, "c", "Z", [4.50 * F, 7.40 * F]).unwrap();
+        assert!((values.written[0] - 3.72 * F).abs() < 1e-20 && (values.written[1] - 4.10 * F).abs() < 1e-20, "{values:?}");
+        assert!((values.whole[0] - 4.765 * F).abs() < 1e-20 && (values.whole[1] - 4.655 * F).abs() < 1e-20, "{values:?}");
+        assert!(!miller(&values) && !bias(&values) && !history(&values));
+        // the shipped fall is 59 percent above the whole ramp, the rise 6 percent under it
+        assert_eq!(action(&values, &causes(&values)), "replace with the measured value");
+        // the levels in the other order give the same means, and an edge without rows fails
+        let reversed: Vec<OutputRow> = rows.iter().rev().cloned().collect();
+        let again = output_values(&reversed, "c", "Z", [4.50 * F, 7.40 * F]).unwrap();
+        assert_eq!((again.written, again.whole, again.ramp_range), (values.written, values.whole, values.ramp_range));
+        assert!(output_values(&rows[..2], "c", "Z", [4.50 * F, 7.40 * F]).unwrap_err().to_string().contains("no fall row"));
     }
 
     #[test]

@@ -50,6 +50,7 @@ fn run_on(written_path: &Path, states: &str, capacitance: &str, shipped: Option<
         states: &rows,
         capacitance_csv: capacitance,
         cv_csv: &read("cv.csv"),
+        outputs: &[],
         plots: &Path::new(CASES).join("cv"),
         verify,
         script: Path::new("sta/pin_load.tcl"),
