@@ -564,10 +564,11 @@ library takes 2,820 s of two cores and sg13g2_mux4_1 alone 1,821 s, against 25 m
 characterisation in the plan. CI therefore characterises a fixed sample, every built cell but
 sg13g2_mux4_1 (1,121 s at c6fddc7, 1,617 s at 8fce678 with the C_ramp checks), and before a
 release the full library is characterised with ``pincap characterise`` and checked with
-``pincap verify`` and both point files.
-sg13g2_mux4_1 stands in ``signoff/pending`` while CI does not build it, and its unseen points are
-in a file of their own, which ``pincap verify`` reads by default and runs only where the cell is
-built.
+``pincap verify`` and both point files. With the loaded chain's edge and the load-end start
+sg13g2_mux4_1 took 1,021 s alone on 2 workers, but CI with it still passed 50 minutes (see the
+reference manual, Characterisation time and the CI sample), so it stays outside the sample and
+stands in ``signoff/pending``. Its unseen points are in a file of their own, which
+``pincap verify`` reads by default and runs only where the cell is built.
 
 The C_ramp tables are refined with the delay tables' split rule, as case 16 asked, but check
 the middle of each cell edge as well as its centre. With centres alone every C_ramp table of the

@@ -36,10 +36,10 @@ pub const CELLS: &[&str] = &[
     "sg13g2_buf_8",
     "sg13g2_mux4_1",
 ];
-/// The fixed sample CI characterises: every built cell. A cell joins it once CI with it, measured
-/// on a clean clone on 2 cores, ends inside 50 minutes; until then it is built by the full run
+/// The fixed sample CI characterises. A cell joins it once CI with it, measured on a clean clone
+/// on 2 cores, ends inside 50 minutes; sg13g2_mux4_1 does not, so it is built by the full run
 /// only and stands in signoff/pending.
-pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8", "sg13g2_mux4_1"];
+pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8"];
 pub const CORNER: &str = "typ_1p20V_25C";
 /// Smallest slew and load of every table: the shipped least slew and 1 fF.
 pub const LEAST_SLEW: f64 = 0.0186e-9;
@@ -760,10 +760,10 @@ mod tests {
     }
 
     #[test]
-    fn the_ci_sample_is_every_built_cell() {
+    fn the_ci_sample_is_a_fixed_part_of_the_built_cells() {
         assert!(CI_SAMPLE.iter().all(|cell| CELLS.contains(cell)));
-        assert!(CI_SAMPLE.contains(&"sg13g2_mux4_1"));
-        assert_eq!(CI_SAMPLE.len(), CELLS.len());
+        assert!(!CI_SAMPLE.contains(&"sg13g2_mux4_1"));
+        assert_eq!(CI_SAMPLE.len() + 1, CELLS.len());
     }
 
     #[test]

@@ -1,6 +1,5 @@
-# The unseen points of sg13g2_mux4_1, in a file of their own because the cell joined the CI
-# sample after the others; pincap verify reads this file by default and runs the points of built
-# cells.
+# The unseen points of sg13g2_mux4_1, in a file of their own because the cell is built by the
+# full run only; pincap verify reads this file by default and runs the points of built cells.
 # Slews and loads lie between axis points, one in the last interval of each axis; biases are
 # shares of VDD half way between points that refinement or its checks can reach. No point names
 # a side state: each is checked on every table state or curve of its pin, because screening
