@@ -61,8 +61,12 @@ First review
    * - 6
      - ebufn_2 TE_B is not in the function "A", so its sense cannot come from the function.
      - low
-     - Sense from the ``three_state`` expression.
-     - not built yet (sg13g2_ebufn_2 row)
+     - Sense from the ``three_state`` expression: the disable arc times the TE_B edge that makes
+       it true.
+     - ``the_disable_edge_makes_the_three_state_expression_true`` in ``src/logic.rs`` (``TE_B``
+       and ``!TE_B``, both edges), ``a_three_state_cell_has_its_data_arc_while_driven_and_enable_and_disable_arcs_from_its_expression``
+       in ``src/measure/timing/nldm.rs``, and the sign-off's liberty check of senses on the
+       written sg13g2_ebufn_2
    * - 7
      - One ``when`` arc per side state gives 180 arc-edges, mux4_1 alone 128, on one core.
      - high
@@ -81,7 +85,10 @@ First review
      - The ebufn_2 disable arc has no 50 percent crossing into a pure capacitance.
      - medium
      - Disable measured into a pull resistor to a 10 percent move of Z.
-     - not built yet (sg13g2_ebufn_2 row)
+     - ``decks/three_state_disable.sp`` (20 kOhm, a move of 0.1 VDD from Z's level before the
+       edge); ``pincap verify`` against ``decks/direct_three_state_arc.sp`` at one table point
+       (84.50 against 84.47 ps, the sg13g2_ebufn_2 run of the reference manual's Three-state
+       outputs); the sign-off does not simulate disable arcs
    * - 10
      - At 1 MHz the leakage-held stack nodes follow their DC level, so the free C-V curve
        disagrees with the transient.
@@ -206,9 +213,12 @@ sections of the reference manual.
        transistor), so C_total, C_held and the C-V curves of Z cannot be run as built, and the
        decks' load would sit on the pin being measured.
      - medium
-     - Not built yet. Z needs a rule of its own with the driver off: no load on Z, C_held equal
-       to C_total and the free C-V curve alone.
-     - ``zante:three_state`` row of ``signoff/pending``
+     - Z is measured by a deck of its own with the driver off, ``decks/c_three_state.sp``: no
+       load on Z, C_ramp to the threshold and over the whole ramp tabulated over slew alone,
+       and no C_total, C_held or C-V curve.
+     - ``z_with_the_driver_off_agrees_with_a_plain_deck`` and
+       ``z_is_refused_where_the_driver_is_on`` in ``tests/three_state.rs``; ``pincap verify``
+       against ``decks/direct_three_state.sp`` in every state and at two unseen slews
    * - 13
      - The C_ramp row named the input edge's window, which is the whole shaped edge; on closed
        rings that variant came out 3 to 13 percent long, and the variant within 0.8 to 4.2

@@ -770,6 +770,98 @@ found, used its three splits near the small end and left sg13g2_inv_1 at 1.63 ti
 bound with both axes full. Simulating a 25 by 25 grid of six arcs and replaying the refinement
 on it chose the offsets and steps above.
 
+Three-state outputs
+-------------------
+
+sg13g2_ebufn_2 drives Z with A while TE_B is low. Its ``three_state`` expression, read from the
+shipped Liberty like its function, is true while the driver is off, and decides everything that
+depends on the driver being on or off: the input levels at which Z is measured, the side states
+in which A times Z, and the edges and senses of the TE_B arcs. The expression must parse and name
+inputs only, or the cell is refused with the expression named.
+
+Z is measured with the driver off, at every input level that keeps it off (A at 0 and at 1 with
+TE_B high). ``decks/c_three_state.sp`` drives Z with the ideal ramp and takes the charge to the
+delay threshold and over the whole ramp, as for an input, with the gate current before the edge
+taken out. A point at input levels that turn the driver on is refused. Z has no load axis: a
+capacitor on the driven pin only adds its own charge to the source's. Its C_ramp tables run over
+slew alone, in ``capacitance.csv`` with an empty load field, and are refined on the slew axis with
+the same split rule and limit as the other tables (every interval's middle within half the
+bound, at most 10 points). The written ``rise_capacitance`` and ``fall_capacitance`` are the
+means over the input levels at the reference slew, and ``three_state.csv`` gives each level's
+value to the threshold and over the whole ramp. Z has no C_total, C_held or C-V curve.
+
+With A low, the stack node under Z follows it up to a threshold short of the rail, so the charge
+of a rising Z is drawn early and C_ramp to the threshold is about twice the value with A high
+(``z_with_the_driver_off_agrees_with_a_plain_deck`` in ``tests/three_state.rs``, which also
+checks both edges and levels against a deck written for each point).
+
+=============  ===============  ===============  ===============  ===============
+Z, fF          to threshold,    to threshold,    whole ramp,      whole ramp,
+               A=0              A=1              A=0              A=1
+=============  ===============  ===============  ===============  ===============
+rise           5.029            2.408            4.174            5.353
+fall           2.285            5.914            4.496            4.810
+=============  ===============  ===============  ===============  ===============
+
+The written values are 3.718 fF rising and 4.100 fF falling against the shipped 4.50 and 7.40 fF;
+over the whole ramp 4.763 and 4.653 fF. No measure of this project comes near the shipped
+falling value (sg13g2_ebufn_2 run of ``pincap characterise --cells sg13g2_ebufn_2``, 2026-12-22).
+
+A and TE_B are inputs like any other, measured in every side state, so with the driver on and
+off, and their written values are the means over all of them. In every deck of TE_B, Z is held
+through 1 MOhm at the rail opposite the level the driver takes once enabled (A's level), on every
+copy of the cell, so that it starts where the enable arc starts it and not at a level leakage
+sets (1.082 V with A=1 and 0.631 V with A=0 at the operating point). The enabled driver moves it
+2 mV off the rail against the resistor. TE_B's C_ramp with Z held lies within 0.03 fF of its value
+with Z floating.
+
+==================  ========================  ====================================================
+arc                 ``timing_type``           how it is run
+==================  ========================  ====================================================
+A to Z              ``combinational``         in the side states with the driver on (TE_B low),
+                                              positive_unate from the function
+TE_B to Z, enable   ``three_state_enable``    the TE_B edge that makes the expression false; Z
+                                              starts at the rail opposite A's level, held there
+                                              through 1 MOhm, and is timed as any output (50
+                                              percent delay, slew thresholds) in ``nldm.sp``
+TE_B to Z, disable  ``three_state_disable``   the TE_B edge that makes the expression true; Z is
+                                              pulled toward the other rail through 20 kOhm, and
+                                              the delay runs from the input's threshold to a move
+                                              of 0.1 VDD from Z's level just before the edge, in
+                                              ``three_state_disable.sp``
+==================  ========================  ====================================================
+
+The sense of each TE_B arc comes from the expression, not from the function, which does not name
+TE_B: with ``three_state : "TE_B"`` the enable arc is negative_unate and the disable arc
+positive_unate, and with ``"!TE_B"`` the other way round (unit tests in ``src/logic.rs``,
+``src/measure/mod.rs`` and ``src/measure/timing/nldm.rs``). For a disable arc ``cell_rise`` is the
+move from 0 and ``cell_fall`` the move from 1, and its transition is Z's drift between the slew
+thresholds through the pull resistor, written because OpenSTA warns on a timing group without
+one. Each three-state arc has one side state per output edge, so it is not grouped, and its
+tables are refined as every other arc's.
+
+The hold resistor of the enable arc is large so that the arc reads as an edge into a capacitor:
+the sign-off times enable arcs with Z pulled to the opposite rail and released before the edge,
+and 1 MOhm tables agree with it where 100 kOhm tables missed two bend points by up to 38 ps
+(a scratch library of sg13g2_ebufn_2 with 3 by 3 tables, ``signoff run --only liberty,arcs``).
+A disable arc has no crossing at all without a pull, and at 1 MOhm the 0.1 VDD move at 300 fF
+takes 33 ns, which is the resistor's time and not the cell's. At 20 kOhm the pull's own time to
+move Z by 0.1 VDD is 2 ps at 1 fF, under the cell's turn-off of 36 to 51 ps there, and the
+enabled driver holds Z within 0.1 V of its rail against it (101 mV with A=1, 58 mV with A=0). The
+10 percent point is taken from Z's level just before the edge, not from the rail, because from
+the rail the offset itself would count as part of the move.
+
+The sign-off does not simulate disable arcs: it notes "entry types that are not simulated:
+three_state_disable". ``pincap verify`` runs every written enable and disable arc at one point
+of its table (its second slew and second load) in ``decks/direct_three_state_arc.sp``, a
+testbench of its own with the input edge as a PWL through the shape's points and a fixed step,
+and holds the table to it within 5 percent or 2 ps. In the run above the enable arc read 78.74 ps
+against 78.73 ps direct, and the disable arc 84.50 ps against 84.47 ps.
+
+Two of the four TE_B tables miss refinement at 12 slew and 10 load points and are left out of the
+library, and stand in ``signoff/pending`` with their errors: the enable arc with A high (Z
+rising) at slow TE_B edges and light loads, and the disable arc with A high (Z falling from 1).
+
 Characterisation time and the CI sample
 ---------------------------------------
 

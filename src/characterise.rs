@@ -36,11 +36,12 @@ pub const CELLS: &[&str] = &[
     "sg13g2_xnor2_1",
     "sg13g2_buf_8",
     "sg13g2_mux4_1",
+    "sg13g2_ebufn_2",
 ];
 /// The fixed sample CI characterises. A cell joins it once CI with it, measured on a clean clone
 /// on 2 cores, ends inside 50 minutes; sg13g2_mux4_1 does not, so it is built by the full run
 /// only and stands in signoff/pending.
-pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8"];
+pub const CI_SAMPLE: &[&str] = &["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_2", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_buf_8", "sg13g2_ebufn_2"];
 pub const CORNER: &str = "typ_1p20V_25C";
 /// Smallest slew and load of every table: the shipped least slew and 1 fF.
 pub const LEAST_SLEW: f64 = 0.0186e-9;

@@ -81,9 +81,9 @@ fn opensta_loads_nets_with_the_written_rise_and_fall_values() {
     // every cell CI characterises, and each of its input pins
     let sample: Vec<String> = CI_SAMPLE.iter().map(|cell| cell.to_string()).collect();
     assert_eq!(cells, sample);
-    assert_eq!(pins, 13);
+    assert_eq!(pins, 15);
     if !untimed.is_empty() {
-        println!("listed miss: no OpenSTA load for {} of 13 pins, whose arcs are left out: {}", untimed.len(), untimed.join(", "));
+        println!("listed miss: no OpenSTA load for {} of 15 pins, whose arcs are left out: {}", untimed.len(), untimed.join(", "));
     }
 }
 

@@ -14,10 +14,13 @@ C-V curves against DC bias at 100 MHz. The shipped sg13g2_stdcell Liberty is rea
 for its header, pin functions and limits, and for the capacitances it is compared against.
 
 The cells built at this release are sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2,
-sg13g2_a22oi_1, sg13g2_xnor2_1, sg13g2_buf_8 and sg13g2_mux4_1 at the typical corner
-(typ_1p20V_25C). Pins whose side states time the output differently get one `when` arc per
-group of states and an arc without `when` that holds the slowest. Everything else the project
-is meant to build stands in `signoff/pending` with its reason.
+sg13g2_a22oi_1, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_mux4_1 and the three-state buffer
+sg13g2_ebufn_2 at the typical corner (typ_1p20V_25C). Pins whose side states time the output
+differently get one `when` arc per group of states and an arc without `when` that holds the
+slowest. The three-state output Z is measured with its driver off and written with its
+`three_state` expression, its capacitance and its enable and disable arcs (doc/manual.rst,
+Three-state outputs). Everything else the project is meant to build stands in `signoff/pending`
+with its reason.
 
 ## Commands
 
