@@ -492,9 +492,11 @@ threshold.
      - ``differs = {capacitance = "..."}`` in ``signoff/pincap.toml`` declares the written
        definition and names the ring study; both rows left ``signoff/pending``; the
        accuracy-gate check in ``.ci/run`` is again the one before the ring issue, with no
-       exception.
+       exception. The pF-as-fF fault, which the sign-off's capacitance comparison caught, is
+       caught by ``pincap verify`` instead.
      - the sign-off in CI, which prints the capacitance items as declared and not compared;
-       ``.ci/run``'s pending step
+       ``.ci/run``'s pending step; the ``pf_as_ff`` fault entry with ``pincap verify`` as its
+       command
    * - 32
      - With the threshold definition the findings' median shipped error rose from 10.0 to 16.8
        percent (CI sample) and from 7.6 to 19.9 percent (whole library), and an action such as

@@ -1358,13 +1358,17 @@ Planted faults
 --------------
 
 Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the
-project.
+project. The sign-off compares no pin capacitance of this library, whose definition it declares
+as differing (see Capacitance), so the unit fault, which its capacitance comparison caught before,
+is caught by ``pincap verify`` (a run of the patched copy on the build's cache, 2026-12-22).
 
 ===============================  ======================================  ===========================
 patch                            what it plants                          caught by
 ===============================  ======================================  ===========================
-``pf_as_ff.patch``               capacitance written in fF under a pF    sign-off pin capacitance
-                                 unit
+``pf_as_ff.patch``               capacitance written in fF under a pF    ``pincap verify`` (the
+                                 unit                                    written sg13g2_inv_1 A,
+                                                                         2730.77 against 2.7359 fF
+                                                                         direct)
 ``long_input_transistor.patch``  XN0 of sg13g2_nor3_2 twice as long in   sign-off delays and slews
                                  the netlist the characteriser reads     (A rising to Y falling,
                                                                          -10.9 percent at 0.607 ns
