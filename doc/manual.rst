@@ -1486,11 +1486,45 @@ uncaught; with the loaded chain's edge the arc is written and the sign-off catch
 Figures
 -------
 
+With the pin capacitance declared to the sign-off, the findings in both definitions and
+sg13g2_ebufn_2 in the CI sample, ``bash .ci/run`` on a clean clone of commit 3070327 on 2 cores
+gave the figures below up to its pending step, where it stopped for want of the C-V miss of
+sg13g2_ebufn_2 A in ``signoff/pending``. The sign-off was then run on that build with the row
+added. The CI time is that of commit 8ad9022, the same code without sg13g2_ebufn_2.
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+.ci/run in all (8ad9022)                                1,302 s (tests 342 s,
+                                                        characterise 470 s, verify
+                                                        165 s, ring 76 s, sign-off
+                                                        195 s)
+characterisation of the sample (3070327)                549 s, 1,067 s of ngspice time
+sg13g2_ebufn_2 alone on 2 workers                       94 s, 159 s of ngspice time
+delay tables after refinement                           48 of 50 written
+written capacitance of sg13g2_ebufn_2 Z                 3.718 fF rising, 4.100 fF
+                                                        falling
+worst direct-run error, written capacitance             0.19 percent
+worst direct-run error, C_ramp at unseen points         1.74 percent (sg13g2_inv_1 A
+                                                        rising at 45 ps and 1.77 fF)
+enable and disable delay against a separate testbench   +0.01 and +0.03 percent
+median error against the shipped capacitances           16.2 percent (30 input pin
+(``pincap verify``)                                     edges)
+findings median shipped error                           8.9 percent against C_ramp over
+                                                        the whole ramp, 16.8 percent
+                                                        against the written value (32
+                                                        pin edges); whole library at
+                                                        cd0f7ad 7.6 and 19.9 percent
+ring periods from the written library                   8 of 8 within 10 percent,
+                                                        worst +8.79 percent
+sign-off                                                MANUAL_SIGNOFF
+======================================================  ============================
+
 With the ring gate and C_ramp to the delay threshold, ``bash .ci/run`` on a clean clone of commit
 b82d4f7 on 2 cores gave the figures below. Its sign-off failed only on the pin capacitance of
-sg13g2_inv_1 A and sg13g2_buf_8 A (Capacitance), which the next commit lists in
-``signoff/pending`` as 'tool:' rows. The whole library was run again with the same code, its
-sg13g2_mux4_1 delay tables from the cache.
+sg13g2_inv_1 A and sg13g2_buf_8 A (Capacitance), which stood in ``signoff/pending`` as 'tool:'
+rows until the definition was declared to the sign-off. The whole library was run again with
+the same code, its sg13g2_mux4_1 delay tables from the cache.
 
 ======================================================  ============================
 figure                                                  value

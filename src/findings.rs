@@ -405,6 +405,91 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
     Ok((PinValues { shipped, written, whole, after, held, total, ramp_range, cv }, plots))
 }
 
+/// What the report gathers over its pins beside their lines.
+#[derive(Default)]
+struct Tally {
+    /// Against C_ramp over the whole ramp and against the written value, percent.
+    shipped_errors: Vec<f64>,
+    threshold_errors: Vec<f64>,
+    fired: Vec<(Cause, String)>,
+    definitions: Vec<String>,
+    misses: Vec<String>,
+}
+
+/// The judged end of a pin's line: the error against each definition, the compared one, the
+/// cause and the action.
+struct Judged {
+    written_error: [f64; 2],
+    error: [f64; 2],
+    cause: String,
+    action: &'static str,
+}
+
+impl Tally {
+    /// Records a pin's errors, causes and misses; `note` follows "the whole ramp" in its miss.
+    fn judge(&mut self, key: &str, values: &PinValues, note: &str) -> Judged {
+        let error = errors(values);
+        let written_error = written_errors(values);
+        self.shipped_errors.extend(error.iter().map(|error| 100.0 * error));
+        self.threshold_errors.extend(written_error.iter().map(|error| 100.0 * error));
+        // a difference of definition names no fault, so no cause is counted for it
+        let found = if definition(values) { Vec::new() } else { causes(values) };
+        for cause in &found {
+            self.fired.push((*cause, key.to_string()));
+        }
+        if definition(values) {
+            self.definitions.push(key.to_string());
+        }
+        if error.iter().any(|error| error.abs() > SHIPPED_MEDIAN) {
+            self.misses.push(format!(
+                "{key}: shipped rise {:.4} fF, fall {:.4} fF against C_ramp over the whole ramp {:.4} and {:.4} fF{note}, error {:+.1} and {:+.1} percent",
+                values.shipped[0] * 1e15,
+                values.shipped[1] * 1e15,
+                values.whole[0] * 1e15,
+                values.whole[1] * 1e15,
+                100.0 * error[0],
+                100.0 * error[1]
+            ));
+        }
+        let cause = if definition(values) {
+            DEFINITION.to_string()
+        } else if found.is_empty() {
+            "none known".to_string()
+        } else {
+            found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ")
+        };
+        Judged { written_error, error, cause, action: action(values, &found) }
+    }
+}
+
+/// One line of the report. `middle` holds the after-edge pair, C_held, C_total, the Miller
+/// part and the two OpenSTA columns, as text.
+fn pin_line(cell: &str, pin: &str, values: &PinValues, middle: [String; 6], judged: &Judged, plot: &str) -> String {
+    let pair = |pair: [f64; 2]| format!("{:.3}/{:.3}", pair[0] * 1e15, pair[1] * 1e15);
+    let percent = |pair: [f64; 2]| format!("{:+.1}/{:+.1}", 100.0 * pair[0], 100.0 * pair[1]);
+    let [after, held, total, miller, sta_shipped, sta_ours] = middle;
+    format!(
+        "{:<16} {:<3} {:>15} {:>15} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15} {:>15} {:<10}  {:<40} {:<62} {}",
+        cell,
+        pin,
+        pair(values.shipped),
+        pair(values.written),
+        pair(values.whole),
+        after,
+        held,
+        total,
+        miller,
+        sta_shipped,
+        sta_ours,
+        percent(judged.written_error),
+        percent(judged.error),
+        COMPARED,
+        judged.cause,
+        judged.action,
+        plot
+    )
+}
+
 pub fn findings(inputs: &Inputs) -> Result<Findings> {
     let written_units = Units::from_header(inputs.written)?;
     let shipped_units = Units::from_header(inputs.shipped)?;
@@ -463,12 +548,8 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
     )?;
 
     let mut left_out = Vec::new();
-    let mut shipped_errors = Vec::new();
-    let mut threshold_errors = Vec::new();
-    let mut definitions = Vec::new();
-    let mut misses = Vec::new();
+    let mut tally = Tally::default();
     let mut range_notes = Vec::new();
-    let mut fired: Vec<(Cause, String)> = Vec::new();
     let mut three_state = 0;
     let mut untimed = Vec::new();
     for cell in inputs.written.groups_of("cell") {
@@ -485,56 +566,9 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
                 }
                 let shipped = shipped_pair(inputs, &shipped_units, cell_name, pin_name)?;
                 let values = output_values(inputs.outputs, cell_name, pin_name, shipped)?;
-                let error = errors(&values);
-                let written_error = written_errors(&values);
-                shipped_errors.extend(error.iter().map(|error| 100.0 * error));
-                threshold_errors.extend(written_error.iter().map(|error| 100.0 * error));
-                let found = if definition(&values) { Vec::new() } else { causes(&values) };
-                for cause in &found {
-                    fired.push((*cause, key.clone()));
-                }
-                if definition(&values) {
-                    definitions.push(key.clone());
-                }
-                if error.iter().any(|error| error.abs() > SHIPPED_MEDIAN) {
-                    misses.push(format!(
-                        "{key}: shipped rise {:.4} fF, fall {:.4} fF against C_ramp over the whole ramp {:.4} and {:.4} fF with the driver off, error {:+.1} and {:+.1} percent",
-                        shipped[0] * 1e15,
-                        shipped[1] * 1e15,
-                        values.whole[0] * 1e15,
-                        values.whole[1] * 1e15,
-                        100.0 * error[0],
-                        100.0 * error[1]
-                    ));
-                }
-                let cause_text = if definition(&values) {
-                    DEFINITION.to_string()
-                } else if found.is_empty() {
-                    "none known".to_string()
-                } else {
-                    found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ")
-                };
-                writeln!(
-                    out,
-                    "{:<16} {:<3} {:>15} {:>15} {:>15} {:>15} {:>7} {:>7} {:>7} {:>23} {:>15} {:>15} {:>15} {:<10}  {:<40} {:<62} {}",
-                    cell_name,
-                    pin_name,
-                    format!("{:.3}/{:.3}", shipped[0] * 1e15, shipped[1] * 1e15),
-                    format!("{:.3}/{:.3}", values.written[0] * 1e15, values.written[1] * 1e15),
-                    format!("{:.3}/{:.3}", values.whole[0] * 1e15, values.whole[1] * 1e15),
-                    "-",
-                    "-",
-                    "-",
-                    "-",
-                    "-",
-                    "-",
-                    format!("{:+.1}/{:+.1}", 100.0 * written_error[0], 100.0 * written_error[1]),
-                    format!("{:+.1}/{:+.1}", 100.0 * error[0], 100.0 * error[1]),
-                    COMPARED,
-                    cause_text,
-                    action(&values, &found),
-                    "driver off: no C-V curve"
-                )?;
+                let judged = tally.judge(&key, &values, " with the driver off");
+                let none = || "-".to_string();
+                writeln!(out, "{}", pin_line(cell_name, pin_name, &values, [none(), none(), none(), none(), none(), none()], &judged, "driver off: no C-V curve"))?;
                 continue;
             }
             if direction.as_deref() != Some("input") {
@@ -593,67 +627,27 @@ pub fn findings(inputs: &Inputs) -> Result<Findings> {
                 ));
             }
 
-            let error = errors(&values);
-            let written_error = written_errors(&values);
-            shipped_errors.extend(error.iter().map(|error| 100.0 * error));
-            threshold_errors.extend(written_error.iter().map(|error| 100.0 * error));
-            // a difference of definition names no fault, so no cause is counted for it
-            let found = if definition(&values) { Vec::new() } else { causes(&values) };
-            for cause in &found {
-                fired.push((*cause, key.clone()));
-            }
-            if definition(&values) {
-                definitions.push(key.clone());
-            }
             let missing: Vec<&String> = plots.iter().filter(|plot| !inputs.plots.join(plot).is_file()).collect();
             if !missing.is_empty() {
-                misses.push(format!("{key}: C-V plot {} is missing", missing.iter().map(|plot| plot.as_str()).collect::<Vec<_>>().join(", ")));
+                tally.misses.push(format!("{key}: C-V plot {} is missing", missing.iter().map(|plot| plot.as_str()).collect::<Vec<_>>().join(", ")));
             }
-            if error.iter().any(|error| error.abs() > SHIPPED_MEDIAN) {
-                misses.push(format!(
-                    "{key}: shipped rise {:.4} fF, fall {:.4} fF against C_ramp over the whole ramp {:.4} and {:.4} fF, error {:+.1} and {:+.1} percent",
-                    shipped[0] * 1e15,
-                    shipped[1] * 1e15,
-                    values.whole[0] * 1e15,
-                    values.whole[1] * 1e15,
-                    100.0 * error[0],
-                    100.0 * error[1]
-                ));
-            }
-            let cause_text = if definition(&values) {
-                DEFINITION.to_string()
-            } else if found.is_empty() {
-                "none known".to_string()
-            } else {
-                found.iter().map(|cause| cause.name()).collect::<Vec<_>>().join(", ")
-            };
+            let judged = tally.judge(&key, &values, "");
             let plot_text = match plots.len() {
                 1 => format!("cv/{}", plots[0]),
                 count => format!("cv/{} (+{} states)", plots[0], count - 1),
             };
-            writeln!(
-                out,
-                "{:<16} {:<3} {:>15} {:>15} {:>15} {:>15} {:>7.3} {:>7.3} {:>7.3} {:>23} {:>15} {:>15} {:>15} {:<10}  {:<40} {:<62} {}",
-                cell_name,
-                pin_name,
-                format!("{:.3}/{:.3}", shipped[0] * 1e15, shipped[1] * 1e15),
-                format!("{:.3}/{:.3}", values.written[0] * 1e15, values.written[1] * 1e15),
-                format!("{:.3}/{:.3}", values.whole[0] * 1e15, values.whole[1] * 1e15),
+            let middle = [
                 format!("{:.3}/{:.3}", values.after[0] * 1e15, values.after[1] * 1e15),
-                values.held * 1e15,
-                values.total * 1e15,
-                (values.total - values.held) * 1e15,
+                format!("{:.3}", values.held * 1e15),
+                format!("{:.3}", values.total * 1e15),
+                format!("{:.3}", (values.total - values.held) * 1e15),
                 format!("{:.3}/{:.3} {:.3}/{:.3}", shipped_loads[0], shipped_loads[1], shipped_loads[2], shipped_loads[3]),
                 ours_loads.map_or("no arc".to_string(), |loads| format!("{:.3}/{:.3}", loads[0], loads[2])),
-                format!("{:+.1}/{:+.1}", 100.0 * written_error[0], 100.0 * written_error[1]),
-                format!("{:+.1}/{:+.1}", 100.0 * error[0], 100.0 * error[1]),
-                COMPARED,
-                cause_text,
-                action(&values, &found),
-                plot_text
-            )?;
+            ];
+            writeln!(out, "{}", pin_line(cell_name, pin_name, &values, middle, &judged, &plot_text))?;
         }
     }
+    let Tally { shipped_errors, threshold_errors, fired, definitions, misses } = tally;
     if shipped_errors.is_empty() && left_out.is_empty() {
         bail!("the written library has no input pin to report");
     }

@@ -41,9 +41,9 @@ process, whatever the caller's environment holds.
 | command | what it does |
 |---|---|
 | `cargo build --release --locked` | builds the `pincap` binary alone |
-| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`; at 08bccda the six cells CI builds with `--sample` took 1,022 s on 2 cores and sg13g2_mux4_1 alone 2,033 s) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
+| `target/release/pincap characterise` | characterises every built cell on 2 workers (`--jobs N`; at 08bccda the six cells CI builds with `--sample` took 1,022 s on 2 cores and sg13g2_mux4_1 alone 2,033 s) and writes `build/lib/typ_1p20V_25C/zante_pincap_typ_1p20V_25C.lib`, the model tables in `build/models/typ_1p20V_25C/` (`states.csv`, `capacitance.csv`, `three_state.csv`, `held.csv`, `cv.csv` and C-V plots in `cv/`) and a report in `build/reports/` |
 | `target/release/pincap verify` | compares the written capacitances, C_total, C_held, the Miller part, C_ramp after the opposite edge and the C-V curves with direct ngspice runs at points no table holds, and with the shipped library, and fails on a miss; `--leave-out` instead rewrites the library without each cell that misses and lists it in `misses.txt` with its error |
-| `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the measured one from DC and after the opposite edge, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
+| `target/release/pincap findings` | after `verify`: one line per pin on how the shipped capacitance compares with the written one (to the delay threshold) and with C_ramp over the whole ramp, which the comparison and the action read, the value after the opposite edge, the load OpenSTA uses, the cause and an action, with error histograms, in `build/reports/` |
 | `target/release/pincap edge` | simulates the reference chain (sg13g2_inv_1 driving four copies of itself, every receiver loaded by four more) and writes the input edge of the delay decks, `decks/input_edge.toml` (an edge with a shoulder is refused), which is committed and built into `pincap`; rebuild after it changes, and copy its points into `[models] waveform` of `signoff/pincap.toml` (a test compares them); `--chain light` writes the edge of a chain whose every stage drives one inverter and 10 um of Metal2, for the ring study, to `tests/cases/ring/input_edge_light_chain.toml` |
 | `target/release/pincap ring --cell sg13g2_inv_1 --stages 11 --layer Metal2 --width 0.2 --length 50` | after `characterise`: predicts a ring oscillator's period from OpenSTA with the written and the shipped library (`--pin`, and `--tie B=1,C=0` for cells with more inputs) and runs the closed ring in ngspice; `--rings tests/cases/rings.toml` runs the CI rings and fails when a prediction from the written library misses the ngspice ring by more than 10 percent, `--leave-out` instead takes that ring's arcs out of the library and lists them in `misses.txt`, and `--study` times every ring with other definitions of the written capacitance and with libraries of another input edge (`--edge-library NAME=PATH`); tables in `build/reports/` |
 | `target/release/pincap wire --layer Metal2 --width 0.2 --length 50` | prints a metal segment's plate, fringe and total capacitance and its resistance, from the kit's Magic extraction rules |
@@ -70,27 +70,31 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone of commit b82d4f7 on 2 cores at
+The figures below come from `bash .ci/run` on a clean clone of commit 3070327 on 2 cores at
 typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1), and
-from runs of the whole library with the same code where a row says so. Earlier releases' figures
-are in doc/manual.rst (Figures).
+from the sign-off run on that build with the C-V miss of sg13g2_ebufn_2 A added to
+`signoff/pending` (the run had stopped at the pending step for want of that row). Rows on the
+whole library come from runs with the same code, as the row says. Earlier releases' figures are
+in doc/manual.rst (Figures).
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies, every receiver loaded) | 0.0664 ns rising, 0.0567 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample 499 s; sg13g2_mux4_1 alone 1,021 s at 50f51c8 beside other runs (doc/manual.rst, Characterisation time) |
-| .ci/run in all | 1,526 s (tests 458 s, characterise 502 s, verify 170 s, ring 90 s, sign-off 228 s) |
-| delay and transition tables written | 46 of 46 in the CI sample, 22 of 22 for sg13g2_mux4_1 |
+| characterisation time on 2 workers | CI sample 549 s; sg13g2_ebufn_2 alone 94 s and sg13g2_mux4_1 alone 1,021 s beside other runs (doc/manual.rst, Characterisation time) |
+| .ci/run in all | 1,302 s at 8ad9022 without sg13g2_ebufn_2 (tests 342 s, characterise 470 s, verify 165 s, ring 76 s, sign-off 195 s) |
+| delay and transition tables written | 48 of 50 in the CI sample (the two missed are TE_B arcs of sg13g2_ebufn_2), 22 of 22 for sg13g2_mux4_1 |
+| written capacitance of sg13g2_ebufn_2 Z with the driver off | 3.718 fF rising, 4.100 fF falling (shipped 4.50 and 7.40 fF) |
 | worst direct-run error of a written rise or fall capacitance | 0.19 percent |
 | worst direct-run error of C_ramp at the unseen points | 1.74 percent (CI sample and whole library, sg13g2_inv_1 A) |
+| enable and disable delays of sg13g2_ebufn_2 against a separate testbench | 78.74 against 78.73 ps (enable), 84.50 against 84.47 ps (disable) |
 | worst direct-run error of C_total, C_held and the Miller part | 0.15 percent, 0.15 percent, 0.12 of the bound |
 | worst direct-run error of C_ramp after the opposite edge | 0.20 percent (108 states; 492 states of the whole library) |
 | largest C_ramp difference after the opposite edge | -6.3 percent, sg13g2_nor3_2 C falling with A=1 and B=0; the findings' history cause fires on no pin |
 | worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
-| median error of the written capacitances against the shipped ones | 16.8 percent (CI sample), 19.9 percent (whole library) |
+| median error of the written capacitances against the shipped ones (pincap verify, input pins) | 16.2 percent (CI sample), 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
+| findings median shipped error, against C_ramp over the whole ramp and against the written value | 8.9 and 16.8 percent (CI sample, 32 pin edges with Z); 7.6 and 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
 | ring periods from the written library against the closed ngspice ring | 8 of 8 within 10 percent, worst +8.79 percent (sg13g2_a22oi_1 through A2); reports/ring.txt |
-| sign-off arcs | 243 of 245 (CI sample; the two misses are the pin capacitance of sg13g2_inv_1 A and sg13g2_buf_8 A against the charge over the whole swing, listed as 'tool:' rows), kit median 3.69 percent |
-| sign-off faults | 5 of 5 |
+| sign-off | SIGNOFF_FIGURES |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
 `pincap verify` reads both point files, `tests/cases/unseen_points.toml` and
