@@ -1517,7 +1517,10 @@ findings median shipped error                           8.9 percent against C_ra
                                                         cd0f7ad 7.6 and 19.9 percent
 ring periods from the written library                   8 of 8 within 10 percent,
                                                         worst +8.79 percent
-sign-off                                                MANUAL_SIGNOFF
+sign-off                                                SIGNOFF OPEN on the pending
+                                                        rows only: arcs 244 of 244,
+                                                        kit median 3.70 percent,
+                                                        logic 7 of 7, faults 5 of 5
 ======================================================  ============================
 
 With the ring gate and C_ramp to the delay threshold, ``bash .ci/run`` on a clean clone of commit

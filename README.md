@@ -94,7 +94,7 @@ in doc/manual.rst (Figures).
 | median error of the written capacitances against the shipped ones (pincap verify, input pins) | 16.2 percent (CI sample), 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
 | findings median shipped error, against C_ramp over the whole ramp and against the written value | 8.9 and 16.8 percent (CI sample, 32 pin edges with Z); 7.6 and 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
 | ring periods from the written library against the closed ngspice ring | 8 of 8 within 10 percent, worst +8.79 percent (sg13g2_a22oi_1 through A2); reports/ring.txt |
-| sign-off | SIGNOFF_FIGURES |
+| sign-off | SIGNOFF OPEN on the pending rows only: arcs 244 of 244 (sg13g2_ebufn_2 A to Z and its enable arc among them; the sign-off does not simulate disable arcs and compares no pin capacitance, whose definition is declared), kit median 3.70 percent, logic 7 of 7, rebuilt 1 of 1, faults 5 of 5 |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
 `pincap verify` reads both point files, `tests/cases/unseen_points.toml` and
