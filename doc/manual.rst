@@ -1490,15 +1490,16 @@ With the pin capacitance declared to the sign-off, the findings in both definiti
 sg13g2_ebufn_2 in the CI sample, ``bash .ci/run`` on a clean clone of commit 3070327 on 2 cores
 gave the figures below up to its pending step, where it stopped for want of the C-V miss of
 sg13g2_ebufn_2 A in ``signoff/pending``. The sign-off was then run on that build with the row
-added. The CI time is that of commit 8ad9022, the same code without sg13g2_ebufn_2.
+added. Commit a20238a, with the row, ran whole and green; its CI time is in the table.
 
 ======================================================  ============================
 figure                                                  value
 ======================================================  ============================
-.ci/run in all (8ad9022)                                1,302 s (tests 342 s,
-                                                        characterise 470 s, verify
-                                                        165 s, ring 76 s, sign-off
-                                                        195 s)
+.ci/run in all (a20238a, the same code as             1,455 s (tests 370 s,
+3070327 with the pending row added)                     characterise 536 s, verify
+                                                        203 s, ring 80 s, sign-off
+                                                        203 s); 1,302 s at 8ad9022
+                                                        without sg13g2_ebufn_2
 characterisation of the sample (3070327)                549 s, 1,067 s of ngspice time
 sg13g2_ebufn_2 alone on 2 workers                       94 s, 159 s of ngspice time
 delay tables after refinement                           48 of 50 written

@@ -363,11 +363,7 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
     let total = rows.iter().map(|row| row.total).sum::<f64>() / count;
 
     // C_ramp tables widen the range
-    for (line_number, line) in inputs.capacitance_csv.lines().enumerate().skip(1) {
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 7 {
-            bail!("capacitance.csv line {}: {} fields", line_number + 1, fields.len());
-        }
+    for (line_number, fields) in crate::measure::capacitance::ramp::csv_rows(inputs.capacitance_csv)? {
         if fields[0] != cell || fields[1] != pin {
             continue;
         }
@@ -375,7 +371,7 @@ fn measured_values(inputs: &Inputs, cell: &str, pin: &str, shipped: [f64; 2]) ->
             Edge::Rise => 0,
             Edge::Fall => 1,
         };
-        let value: f64 = fields[6].parse().map_err(|_| anyhow!("capacitance.csv line {}: {:?} is not a number", line_number + 1, fields[6]))?;
+        let value: f64 = fields[6].parse().map_err(|_| anyhow!("capacitance.csv line {line_number}: {:?} is not a number", fields[6]))?;
         let value = value * 1e-15;
         ramp_range[index] = (ramp_range[index].0.min(value), ramp_range[index].1.max(value));
     }

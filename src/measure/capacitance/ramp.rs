@@ -205,19 +205,30 @@ pub fn to_csv(results: &[RampResult], cells: &[CellSpec]) -> String {
     out
 }
 
-/// The side states whose C_ramp tables capacitance.csv holds for one pin and edge, in the
-/// order they first appear.
-pub fn states_in_csv(text: &str, cell: &str, pin: &str, edge: Edge) -> Result<Vec<String>> {
+/// The rows of capacitance.csv as their line numbers and seven fields; a file without its header
+/// or with a row of another width fails.
+pub fn csv_rows(text: &str) -> Result<Vec<(usize, Vec<&str>)>> {
     let mut lines = text.lines();
     if lines.next() != Some("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff") {
         bail!("capacitance.csv has no header line");
     }
+    lines
+        .enumerate()
+        .map(|(number, line)| {
+            let fields: Vec<&str> = line.split(',').collect();
+            if fields.len() != 7 {
+                bail!("capacitance.csv line {}: {} fields", number + 2, fields.len());
+            }
+            Ok((number + 2, fields))
+        })
+        .collect()
+}
+
+/// The side states whose C_ramp tables capacitance.csv holds for one pin and edge, in the
+/// order they first appear.
+pub fn states_in_csv(text: &str, cell: &str, pin: &str, edge: Edge) -> Result<Vec<String>> {
     let mut states: Vec<String> = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 7 {
-            bail!("capacitance.csv line {}: {} fields", number + 2, fields.len());
-        }
+    for (_, fields) in csv_rows(text)? {
         if fields[0] == cell && fields[1] == pin && fields[2] == edge.name() && !states.iter().any(|state| state == fields[3]) {
             states.push(fields[3].to_string());
         }
@@ -230,21 +241,13 @@ pub fn states_in_csv(text: &str, cell: &str, pin: &str, edge: Edge) -> Result<Ve
 
 /// Reads the C_ramp table of one pin, edge and state back from capacitance.csv.
 pub fn table_from_csv(text: &str, cell: &str, pin: &str, edge: Edge, state: &str) -> Result<Table2> {
-    let mut lines = text.lines();
-    if lines.next() != Some("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff") {
-        bail!("capacitance.csv has no header line");
-    }
     let mut points = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 7 {
-            bail!("capacitance.csv line {}: {} fields", number + 2, fields.len());
-        }
+    for (number, fields) in csv_rows(text)? {
         if fields[0] != cell || fields[1] != pin || fields[2] != edge.name() || fields[3] != state {
             continue;
         }
         let parse = |text: &str| -> Result<f64> {
-            text.parse::<f64>().map_err(|_| anyhow!("capacitance.csv line {}: {text:?} is not a number", number + 2))
+            text.parse::<f64>().map_err(|_| anyhow!("capacitance.csv line {number}: {text:?} is not a number"))
         };
         points.push((parse(fields[4])? * 1e-9, parse(fields[5])? * 1e-12, parse(fields[6])? * 1e-15));
     }

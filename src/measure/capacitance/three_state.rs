@@ -298,24 +298,16 @@ pub fn table_rows(results: &[OutputRampResult], cells: &[CellSpec]) -> String {
 
 /// Reads a table over slew back from capacitance.csv: its rows must have an empty load field.
 pub fn table_from_csv(text: &str, cell: &str, pin: &str, edge: Edge, state: &str) -> Result<SlewTable> {
-    let mut lines = text.lines();
-    if lines.next() != Some("cell,pin,edge,state,slew_ns,load_pf,c_ramp_ff") {
-        bail!("capacitance.csv has no header line");
-    }
     let mut points: Vec<(f64, f64)> = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 7 {
-            bail!("capacitance.csv line {}: {} fields", number + 2, fields.len());
-        }
+    for (number, fields) in super::ramp::csv_rows(text)? {
         if fields[0] != cell || fields[1] != pin || fields[2] != edge.name() || fields[3] != state {
             continue;
         }
         if !fields[5].is_empty() {
-            bail!("capacitance.csv line {}: the table of {cell} {pin} has a load, not a table over slew alone", number + 2);
+            bail!("capacitance.csv line {number}: the table of {cell} {pin} has a load, not a table over slew alone");
         }
         let parse = |text: &str| -> Result<f64> {
-            text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("capacitance.csv line {}: {text:?} is not a number", number + 2))
+            text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("capacitance.csv line {number}: {text:?} is not a number"))
         };
         points.push((parse(fields[4])? * 1e-9, parse(fields[6])? * 1e-15));
     }

@@ -81,7 +81,7 @@ in doc/manual.rst (Figures).
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies, every receiver loaded) | 0.0664 ns rising, 0.0567 ns falling, 15.0 fF |
 | characterisation time on 2 workers | CI sample 549 s; sg13g2_ebufn_2 alone 94 s and sg13g2_mux4_1 alone 1,021 s beside other runs (doc/manual.rst, Characterisation time) |
-| .ci/run in all | 1,302 s at 8ad9022 without sg13g2_ebufn_2 (tests 342 s, characterise 470 s, verify 165 s, ring 76 s, sign-off 195 s) |
+| .ci/run in all | 1,455 s at a20238a, the same code as 3070327 but for the pending row (tests 370 s, characterise 536 s, verify 203 s, ring 80 s, sign-off 203 s); 1,302 s at 8ad9022 without sg13g2_ebufn_2 |
 | delay and transition tables written | 48 of 50 in the CI sample (the two missed are TE_B arcs of sg13g2_ebufn_2), 22 of 22 for sg13g2_mux4_1 |
 | written capacitance of sg13g2_ebufn_2 Z with the driver off | 3.718 fF rising, 4.100 fF falling (shipped 4.50 and 7.40 fF) |
 | worst direct-run error of a written rise or fall capacitance | 0.19 percent |
