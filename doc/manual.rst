@@ -1495,7 +1495,7 @@ added. Commit a20238a, with the row, ran whole and green; its CI time is in the 
 ======================================================  ============================
 figure                                                  value
 ======================================================  ============================
-.ci/run in all (a20238a, the same code as              1,455 s (tests 370 s,
+.ci/run in all (a20238a, the same code as               1,455 s (tests 370 s,
 3070327 with the pending row added)                     characterise 536 s, verify
                                                         203 s, ring 80 s, sign-off
                                                         203 s); 1,302 s at 8ad9022
