@@ -479,11 +479,8 @@ fn three_state_points(
 ) -> Result<OutputPlan> {
     let mut values = Vec::new();
     let mut points = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        if cell.three_state.is_none() {
-            continue;
-        }
-        let Some(pin) = written.group("cell", cell.name()).and_then(|group| group.group("pin", &cell.output)) else { continue };
+    for (index, pin) in written_three_state_outputs(cells, written) {
+        let cell = &cells[index];
         if pin.simple("three_state").is_none() {
             bail!("{} {} is written without its three_state expression", cell.name(), cell.output);
         }
@@ -557,6 +554,17 @@ fn three_state_comparisons(
     Ok(comparisons)
 }
 
+/// The output pin group of every cell with a `three_state` expression that the written
+/// library holds, with the cell's index.
+fn written_three_state_outputs<'a>(cells: &[CellSpec], written: &'a Group) -> Vec<(usize, &'a Group)> {
+    cells
+        .iter()
+        .enumerate()
+        .filter(|(_, cell)| cell.three_state.is_some())
+        .filter_map(|(index, cell)| written.group("cell", cell.name()).and_then(|group| group.group("pin", &cell.output)).map(|pin| (index, pin)))
+        .collect()
+}
+
 /// Every enable and disable arc of the written three-state outputs at one point of its table,
 /// the second slew and the second load of its axes, with the table's value there; an arc left
 /// out of the library is named in the lines and not run.
@@ -566,11 +574,8 @@ fn three_state_arc_points(cells: &[CellSpec], written: &Group, units: &Units) ->
     let mut points = Vec::new();
     let mut values = Vec::new();
     let mut lines = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        if cell.three_state.is_none() {
-            continue;
-        }
-        let Some(output) = written.group("cell", cell.name()).and_then(|group| group.group("pin", &cell.output)) else { continue };
+    for (index, output) in written_three_state_outputs(cells, written) {
+        let cell = &cells[index];
         for arc in three_state_arcs(cell, index)? {
             let table_name = if arc.output_edge == Edge::Rise { "cell_rise" } else { "cell_fall" };
             let table = output
