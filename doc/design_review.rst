@@ -76,7 +76,8 @@ First review
    * - 8
      - Refinement bounded rounds but not points, up to 9,409 points a table.
      - high
-     - Split only the failing interval of the missing axis, at most 10 points an axis; a table
+     - Split only the failing interval of the missing axis, at most 10 points an axis (12 slew
+       points for delay tables, case 28, and 20 an axis for three-state arcs, case 33); a table
        that still misses is left out and listed.
      - unit tests in ``src/measure/timing/nldm.rs`` (an axis stops at 10, a kinked table is listed, the
        worst cell gets the last point in either order); ``src/characterise.rs`` (a missed table
@@ -87,8 +88,9 @@ First review
      - Disable measured into a pull resistor to a 10 percent move of Z.
      - ``decks/three_state_disable.sp`` (20 kOhm, a move of 0.1 VDD from Z's level before the
        edge); ``pincap verify`` against ``decks/direct_three_state_arc.sp`` at one table point
-       (84.50 against 84.47 ps, the sg13g2_ebufn_2 run of the reference manual's Three-state
-       outputs); the sign-off does not simulate disable arcs
+       of each disable arc (84.47 and 40.40 ps, equal to the direct runs, the sg13g2_ebufn_2
+       run of the reference manual's Three-state outputs); the sign-off does not simulate
+       disable arcs
    * - 10
      - At 1 MHz the leakage-held stack nodes follow their DC level, so the free C-V curve
        disagrees with the transient.
@@ -205,8 +207,8 @@ sections of the reference manual.
        check compared a curve with itself. A bias given in volts also falls outside the curve
        at a corner with a lower supply.
      - low
-     - Unseen biases are shares of VDD and lie at least a quarter of VDD / 1536 from every
-       reachable point.
+     - Unseen biases are shares of VDD and lie at least a quarter of the finest reachable
+       spacing (VDD / 6144 with eight C-V rounds, case 35) from every reachable point.
      - unit tests in ``src/measure/capacitance/cv.rs`` and ``src/measure/direct/unseen.rs``
    * - R6
      - The clamp rule finds no net for a three-state output (sg13g2_ebufn_2 Z is gated by no
@@ -526,6 +528,60 @@ threshold.
        ``a_missing_or_garbled_whole_ramp_value_fails`` in ``tests/findings.rs``; the column's
        garbled and missing cases in ``src/measure/capacitance/states.rs``; the whole-ramp value
        of sg13g2_inv_1 A against a plain deck in ``tests/ring.rs``
+
+Three-state arcs
+----------------
+
+Rows found by running the TE_B tables of sg13g2_ebufn_2 with A high, which missed refinement at
+the delay tables' limits, by ngspice runs of their failing centres and corners, and by the C-V
+curve of its A pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - With A high, Z follows the PMOS gated by TE_B, which conducts before TE_B reaches its
+       threshold, so at slow TE_B edges and light loads the enable and disable delays are
+       negative and cross zero inside the table, where the bound is its 2 ps floor. At 12 slew
+       and 10 load points the enable table missed by 4.28 and the disable table by 1.94 times
+       half the bound; unlimited refinement ends at 17 by 16 and 10 by 15 (with the step of
+       case 34).
+     - high
+     - Enable and disable tables take up to 20 points an axis (``THREE_STATE_LIMITS``), the
+       combinational tables keep 12 by 10; ``refine`` takes the limits of each table.
+     - ``a_three_state_table_takes_twenty_points_an_axis_and_stops_there`` and
+       ``each_table_is_refined_under_its_own_limits_and_a_missing_limit_fails`` in
+       ``src/measure/grid.rs``; the sg13g2_ebufn_2 run of the reference manual's Three-state
+       outputs (17x16 at 0.92, 10x15 at 0.90 of half the bound; the sign-off's arcs 16 of 16)
+   * - 34
+     - The disable decks took the delay decks' step, which is sized for Z's drift between the
+       slew thresholds through the pull (0.16 to 17 ns) and came to 49 to 62 ps near the failing
+       cell, so the 0.1 VDD move was timed to no better than 2.4 ps (-60.593 against
+       -58.226 ps at a 64th of the step, at 1.2389 ns and 29.655 fF).
+     - medium
+     - A disable deck runs at a quarter of the delay decks' step (``DISABLE_STEP_SHARE``),
+       within 0.12 ps of a 64th at the failing centre.
+     - ``a_disable_deck_runs_at_a_quarter_of_the_enable_decks_step_and_three_state_arcs_take_wider_axes``
+       in ``src/measure/timing/nldm.rs``; ``pincap verify``'s direct runs of both disable arcs
+       (84.47 and 40.40 ps, equal to the table)
+   * - 35
+     - The free C-V curve of sg13g2_ebufn_2 A with TE_B low has a notch about 5 mV wide inside
+       its Miller peak, where the second stage's Miller load slows the first stage at 100 MHz
+       (15.6 to 7.8 fF between 0.603 and 0.608 V), and missed by 6.46 times half the bound
+       after six rounds; sg13g2_buf_8 A and sg13g2_xnor2_1 A with B=1 missed the same way.
+     - low
+     - Eight C-V rounds (``MAX_ROUNDS``), down to 0.39 mV at 1.2 V; the unseen biases moved by
+       half of VDD / 6144 off the new reachable points. Curves whose free value changes sign
+       (sg13g2_xnor2_1 B with A=1, the sg13g2_mux4_1 selects) still miss at ten rounds and stay
+       listed.
+     - the C-V refinement tests in ``src/measure/capacitance/cv.rs``; ``tests/unseen_points.rs``
+       on the moved biases; ``pincap verify`` at every ``[[cv]]`` point of the CI sample
 
 Design changes
 --------------

@@ -652,10 +652,19 @@ into a negative Miller term. Clamped values must be positive.
 The three curves of a pin and side state share one bias grid. It starts at 13 even points. Each
 round simulates the midpoint of every open interval, and where linear interpolation between the
 interval's ends misses any of the three curves there by more than half of 5 percent or 0.05 fF,
-the midpoint joins the grid and both halves are checked in the next round. Six rounds may split,
-down to 1.5625 mV, and a seventh only checks. A curve that still misses there is listed in
-``misses.txt`` under ``cv:CELL/PIN/STATE`` and must stand in ``signoff/pending``. The grid
-points are written to ``cv.csv`` and each pin and side state is drawn as an SVG plot.
+the midpoint joins the grid and both halves are checked in the next round. Eight rounds may
+split, down to 0.39 mV at 1.2 V, and a ninth only checks. A curve that still misses there is
+listed in ``misses.txt`` under ``cv:CELL/PIN/STATE`` and must stand in ``signoff/pending``. The
+grid points are written to ``cv.csv`` and each pin and side state is drawn as an SVG plot.
+
+Where the pin drives two high-gain stages in a row, the free curve has a notch inside its
+Miller peak a few millivolts wide: with TE_B low, sg13g2_ebufn_2 A falls from 15.6 to 7.8 fF
+between 0.603 and 0.608 V and is back at 13.4 fF at 0.611 V, because the second stage's Miller
+load slows the first stage's output at 100 MHz. Six rounds left that curve, sg13g2_buf_8 A and
+sg13g2_xnor2_1 A with B=1 at 3.3 to 6.5 times half the bound, and all three pass in their
+eighth round. Where the free curve changes sign (sg13g2_xnor2_1 B with A=1 and ten curves of the
+sg13g2_mux4_1 selects) ten rounds still missed by 1.06 to 53.9 times half the bound, so those
+curves stay listed (``pincap characterise`` of those cells with ten rounds, 2026-12-22).
 
 NLDM tables
 -----------
@@ -838,7 +847,7 @@ positive_unate, and with ``"!TE_B"`` the other way round (unit tests in ``src/lo
 move from 0 and ``cell_fall`` the move from 1, and its transition is Z's drift between the slew
 thresholds through the pull resistor, written because OpenSTA warns on a timing group without
 one. Each three-state arc has one side state per output edge, so it is not grouped, and its
-tables are refined as every other arc's.
+tables are refined with the split rule of every other arc, to at most 20 points an axis.
 
 The hold resistor of the enable arc is large so that the arc reads as an edge into a capacitor:
 the sign-off times enable arcs with Z pulled to the opposite rail and released before the edge,
@@ -855,12 +864,34 @@ The sign-off does not simulate disable arcs: it notes "entry types that are not 
 three_state_disable". ``pincap verify`` runs every written enable and disable arc at one point
 of its table (its second slew and second load) in ``decks/direct_three_state_arc.sp``, a
 testbench of its own with the input edge as a PWL through the shape's points and a fixed step,
-and holds the table to it within 5 percent or 2 ps. In the run above the enable arc read 78.74 ps
-against 78.73 ps direct, and the disable arc 84.50 ps against 84.47 ps.
+and holds the table to it within 5 percent or 2 ps.
 
-Two of the four TE_B tables miss refinement at 12 slew and 10 load points and are left out of the
-library, and stand in ``signoff/pending`` with their errors: the enable arc with A high (Z
-rising) at slow TE_B edges and light loads, and the disable arc with A high (Z falling from 1).
+=========================  ==========  =========  ======  ===========  ==========  =========
+TE_B arc                   ``cell_``   A          size    at ns, pF    table ps    direct ps
+=========================  ==========  =========  ======  ===========  ==========  =========
+enable (TE_B falling)      fall        0          10x7    0.041, 7.7   78.74       78.73
+enable (TE_B falling)      rise        1          17x16   0.041, 2.0   43.99       43.99
+disable (TE_B rising)      rise        0          7x7     0.078, 7.7   84.47       84.47
+disable (TE_B rising)      fall        1          10x15   0.078, 7.7   40.40       40.40
+=========================  ==========  =========  ======  ===========  ==========  =========
+
+With A high, Z follows the PMOS gated by TE_B, which conducts from about VDD minus its
+threshold. The enable target (Z at 0.6 V) is reached at TE_B 0.838 V and the disable target at
+0.469 V in a DC sweep, both before TE_B crosses its 0.6 V threshold, so at slow TE_B edges and
+light loads both delays are negative, and the enable delay grows about as the slew times the
+log of the load. The surface has no kink, but near zero delay the bound is its 2 ps floor, and
+at 12 slew and 10 load points the enable table missed by 4.28 times half the bound at
+2.3688 ns and 5.6 fF. Enable and disable tables therefore take up to 20 points an axis; the
+enable table with A high needs 17 by 16 and the disable table 10 by 15 (table above). A disable
+deck also runs at a quarter of the delay decks' step: that step is sized for Z's drift between
+the slew thresholds through the pull, several nanoseconds, and timed the 0.1 VDD move to no
+better than 2.4 ps (1.2389 ns and 29.655 fF: -60.593 ps at the delay decks' step, -58.287 ps at
+a quarter and -58.226 ps at a 64th). The sign-off simulates both enable arcs on and off the grid
+(16 of 16 items passed on this cell, among them 438.4 ps against 440.3 ps at a slew of 1.874 ns
+and 42.35 fF between grid points of the 17 by 16 table).
+
+The table above and the sign-off figures are from ``pincap characterise --cells sg13g2_ebufn_2``
+with 4 workers (120 s) and ``signoff run --only liberty,arcs`` on that library, 2026-12-22.
 
 Characterisation time and the CI sample
 ---------------------------------------
@@ -1324,9 +1355,10 @@ the two ends of the load axis, where such a state's tables start (eight levels o
 The rule moved five points: sg13g2_nor3_2 A rising with B=1 and C=0 from 5.0 to 5.1 fF (0.0125 fF
 from the reachable 5.0125 fF) and from 38 to 36.1 fF, sg13g2_a22oi_1 B1 and sg13g2_mux4_1 S0
 from 0.25 to 0.245 pF, and sg13g2_mux4_1 A0 from 5.0 to 5.1 fF. The ``[[cv]]`` biases are given as shares of VDD, between
-grid points and at least a quarter of VDD / 1536 from every multiple of it, the finest points
+grid points and at least a quarter of VDD / 6144 from every multiple of it, the finest points
 that refinement or its last check can reach, because a bias closer than that compares the curve
-with a simulated point.
+with a simulated point. When the C-V rounds went from six to eight, every bias moved by half of
+VDD / 6144 (about 0.1 mV) off the new reachable points.
 ``pincap verify`` refuses a point that lies on an axis, on a reachable slew, load or bias, or
 outside the table.
 

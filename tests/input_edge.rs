@@ -430,7 +430,7 @@ fn refined(setup: &Setup, shape: &Shape, input_edge: Edge) -> ArcTables {
     let bench = Bench { corner: &setup.corner, thresholds: &setup.thresholds, cell, pin: "A".to_string(), input_edge, state: State::new() };
     let mut work = vec![ArcTables::new(slew_axis(&shipped).unwrap(), load_axis(cell, &shipped).unwrap())];
     let mut decks = 0;
-    refine(&mut work, &[format!("sg13g2_inv_1 A {}", input_edge.name())], Checks::Centres, DELAY_LIMITS, &mut |work, requests, stage| {
+    refine(&mut work, &[format!("sg13g2_inv_1 A {}", input_edge.name())], Checks::Centres, &[DELAY_LIMITS], &mut |work, requests, stage| {
         for (tables, points) in work.iter_mut().zip(requests).filter(|(_, points)| !points.is_empty()) {
             // half the screening guess keeps every step fine enough without a second run
             let requests: Vec<PointRequest> = points

@@ -18,6 +18,13 @@ pub struct AxisLimits {
 /// slew points and miss at 10 by 10).
 pub const DELAY_LIMITS: AxisLimits = AxisLimits { slews: 12, loads: 10 };
 
+/// Enable and disable tables of a three-state output: where the driver turns on or off before
+/// the input reaches its threshold, the delay crosses zero inside the table and the 2 ps floor
+/// of the bound rules there. sg13g2_ebufn_2 TE_B with A=1 needs 17 slews by 16 loads (enable)
+/// and 10 by 15 (disable) at typ_1p20V_25C, and the other corners have room for three more
+/// points an axis.
+pub const THREE_STATE_LIMITS: AxisLimits = AxisLimits { slews: 20, loads: 20 };
+
 /// C_ramp, C_total and C_held tables, which the unseen points test.
 pub const CAPACITANCE_LIMITS: AxisLimits = AxisLimits { slews: 10, loads: 10 };
 
@@ -275,7 +282,10 @@ pub type Simulate<'a, S> = dyn FnMut(&mut [Grid<S>], &[Vec<(f64, f64)>], &str) -
 
 /// The grid, its check points and refinement rounds, until every check passes or no failing
 /// interval can be split. A table that still misses gets its reason, with its error, in `miss`.
-pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Checks, limits: AxisLimits, simulate: &mut Simulate<S>) -> Result<()> {
+pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Checks, limits: &[AxisLimits], simulate: &mut Simulate<S>) -> Result<()> {
+    if limits.len() != work.len() {
+        return Err(anyhow!("{} tables under refinement but {} axis limits", work.len(), limits.len()));
+    }
     let mut round = 0;
     loop {
         round += 1;
@@ -314,7 +324,7 @@ pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Check
             simulate(work, &requests, &format!("edges{round}"))?;
         }
 
-        for ((grid, cells_failing), label) in work.iter_mut().zip(&failing).zip(labels) {
+        for (((grid, cells_failing), label), &limits) in work.iter_mut().zip(&failing).zip(labels).zip(limits) {
             if cells_failing.is_empty() {
                 continue;
             }
@@ -499,7 +509,7 @@ mod tests {
     fn run_checking<S: Sampled>(checks: Checks, function: impl Fn(f64, f64) -> S) -> Grid<S> {
         let (slews, loads) = axes();
         let mut work = vec![Grid::new(slews, loads)];
-        refine(&mut work, &["test".to_string()], checks, CAPACITANCE_LIMITS, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], checks, &[CAPACITANCE_LIMITS], &mut simulator(function)).unwrap();
         work.remove(0)
     }
 
@@ -604,7 +614,7 @@ mod tests {
         let (slews, loads) = axes();
         let mut work = vec![Grid::new(slews, loads)];
         let function = |slew: f64, load: f64| One(3.0 + (slew - 0.3333e-9).abs() * 40e9 + (load - 0.04444e-12).abs() * 8e14);
-        refine(&mut work, &["test".to_string()], Checks::Centres, DELAY_LIMITS, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], Checks::Centres, &[DELAY_LIMITS], &mut simulator(function)).unwrap();
         let grid = work.remove(0);
         assert_eq!((grid.slews.len(), grid.loads.len()), (12, 10));
         let miss = grid.miss.expect("the kinked table must be listed as a miss");
@@ -614,9 +624,9 @@ mod tests {
         // passes with the eleventh and twelfth (0.28)
         let kink = |slew: f64, _load: f64| One(3.0 + (slew - 0.9e-9).abs() * 4e9);
         let mut narrow = vec![Grid::new(axes().0, axes().1)];
-        refine(&mut narrow, &["test".to_string()], Checks::Centres, CAPACITANCE_LIMITS, &mut simulator(kink)).unwrap();
+        refine(&mut narrow, &["test".to_string()], Checks::Centres, &[CAPACITANCE_LIMITS], &mut simulator(kink)).unwrap();
         let mut wide = vec![Grid::new(axes().0, axes().1)];
-        refine(&mut wide, &["test".to_string()], Checks::Centres, DELAY_LIMITS, &mut simulator(kink)).unwrap();
+        refine(&mut wide, &["test".to_string()], Checks::Centres, &[DELAY_LIMITS], &mut simulator(kink)).unwrap();
         assert!(narrow[0].miss.is_some() && narrow[0].slews.len() == 10, "{:?}", narrow[0].miss);
         assert!(wide[0].miss.is_none() && wide[0].slews.len() == 12 && wide[0].loads.len() == 7, "{:?}", wide[0].slews);
     }
@@ -625,6 +635,52 @@ mod tests {
     fn axis_limits_describe_themselves() {
         assert_eq!(CAPACITANCE_LIMITS.describe(), "both axes at 10 points");
         assert_eq!(DELAY_LIMITS.describe(), "the slew axis at 12 and the load axis at 10 points");
+        assert_eq!(THREE_STATE_LIMITS.describe(), "both axes at 20 points");
+    }
+
+    fn step(slew: f64, load: f64) -> One {
+        One(3.0 + if slew > 0.3333e-9 { 1.0 } else { 0.0 } + if load > 0.04444e-12 { 1.0 } else { 0.0 })
+    }
+
+    #[test]
+    fn a_three_state_table_takes_twenty_points_an_axis_and_stops_there() {
+        // a delay that crosses zero at light loads and slow slews, as an enable arc does where
+        // the driver turns on before the input's threshold
+        let crossing = |slew: f64, load: f64| One(2.0 + 0.5 * (load * 1e15 + 0.3).ln() - 3.0 * slew * 1e9);
+        let refined = |limits: AxisLimits| {
+            let (slews, loads) = axes();
+            let mut work = vec![Grid::new(slews, loads)];
+            refine(&mut work, &["test".to_string()], Checks::Centres, &[limits], &mut simulator(crossing)).unwrap();
+            work.remove(0)
+        };
+        let tight = refined(DELAY_LIMITS);
+        assert!(tight.miss.as_deref().is_some_and(|miss| miss.ends_with("with the slew axis at 12 and the load axis at 10 points")), "{:?}", tight.miss);
+        let wide = refined(THREE_STATE_LIMITS);
+        assert!(wide.miss.is_none() && wide.worst_centre <= 1.0, "{:?}", wide.miss);
+        assert!(wide.slews.len() > DELAY_LIMITS.slews || wide.loads.len() > DELAY_LIMITS.loads, "{} by {}", wide.slews.len(), wide.loads.len());
+
+        // a step in each axis, which no split closes, fills both axes and is listed
+        let (slews, loads) = axes();
+        let mut work = vec![Grid::new(slews, loads)];
+        refine(&mut work, &["test".to_string()], Checks::Centres, &[THREE_STATE_LIMITS], &mut simulator(step)).unwrap();
+        assert_eq!((work[0].slews.len(), work[0].loads.len()), (20, 20));
+        assert!(work[0].miss.as_deref().is_some_and(|miss| miss.ends_with("with both axes at 20 points")), "{:?}", work[0].miss);
+    }
+
+    #[test]
+    fn each_table_is_refined_under_its_own_limits_and_a_missing_limit_fails() {
+        let (slews, loads) = axes();
+        let labels = ["first".to_string(), "second".to_string()];
+        for limits in [[DELAY_LIMITS, THREE_STATE_LIMITS], [THREE_STATE_LIMITS, DELAY_LIMITS]] {
+            let mut work = vec![Grid::new(slews.clone(), loads.clone()), Grid::new(slews.clone(), loads.clone())];
+            refine(&mut work, &labels, Checks::Centres, &limits, &mut simulator(step)).unwrap();
+            for (grid, limits) in work.iter().zip(limits) {
+                assert_eq!((grid.slews.len(), grid.loads.len()), (limits.slews, limits.loads));
+            }
+        }
+        let mut work = vec![Grid::new(slews.clone(), loads.clone()), Grid::new(slews, loads)];
+        let error = refine(&mut work, &labels, Checks::Centres, &[DELAY_LIMITS], &mut simulator(step)).unwrap_err();
+        assert!(error.to_string().contains("2 tables under refinement but 1 axis limits"), "{error}");
     }
 
     #[test]
@@ -686,7 +742,7 @@ mod tests {
     fn run_on_two_loads<S: Sampled>(function: impl Fn(f64, f64) -> S) -> Grid<S> {
         let (slews, loads) = axes();
         let mut work = vec![Grid::new(slews, starting_loads(&loads, false))];
-        refine(&mut work, &["test".to_string()], Checks::CentresAndEdges, CAPACITANCE_LIMITS, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], Checks::CentresAndEdges, &[CAPACITANCE_LIMITS], &mut simulator(function)).unwrap();
         work.remove(0)
     }
 

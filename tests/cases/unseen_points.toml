@@ -196,80 +196,80 @@ slew_ns = 0.1
 load_pf = 1.45
 
 # C-V: biases as shares of VDD between grid points, half way between points that refinement or
-# its checks can reach (multiples of VDD / 1536), on every curve of the pin, one in the first
+# its checks can reach (multiples of VDD / 6144), on every curve of the pin, one in the first
 # and one in the last interval
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "C"
 curve = "free"
-bias_share = 0.476237
+bias_share = 0.476318
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "C"
 curve = "clamped_rise"
-bias_share = 0.361654
+bias_share = 0.361735
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "C"
 curve = "clamped_fall"
-bias_share = 0.981445
+bias_share = 0.981527
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "A"
 curve = "clamped_fall"
-bias_share = 0.027669
+bias_share = 0.027751
 
 [[cv]]
 cell = "sg13g2_nor3_2"
 pin = "B"
 curve = "free"
-bias_share = 0.709961
+bias_share = 0.710042
 
 [[cv]]
 cell = "sg13g2_nand2_1"
 pin = "A"
 curve = "free"
-bias_share = 0.524414
+bias_share = 0.524495
 
 [[cv]]
 cell = "sg13g2_nand2_1"
 pin = "B"
 curve = "clamped_rise"
-bias_share = 0.260091
+bias_share = 0.260173
 
 [[cv]]
 cell = "sg13g2_inv_1"
 pin = "A"
 curve = "free"
-bias_share = 0.461263
+bias_share = 0.461344
 
 [[cv]]
 cell = "sg13g2_inv_1"
 pin = "A"
 curve = "clamped_fall"
-bias_share = 0.617513
+bias_share = 0.617594
 
 [[cv]]
 cell = "sg13g2_a22oi_1"
 pin = "A1"
 curve = "clamped_rise"
-bias_share = 0.260742
+bias_share = 0.260824
 
 [[cv]]
 cell = "sg13g2_xnor2_1"
 pin = "A"
 curve = "free"
-bias_share = 0.716471
+bias_share = 0.716553
 
 [[cv]]
 cell = "sg13g2_buf_8"
 pin = "A"
 curve = "clamped_fall"
-bias_share = 0.976888
+bias_share = 0.976969
 
 # sg13g2_ebufn_2: its input pins as for every cell, and its three-state output Z, whose C_ramp
 # with the driver off has a slew axis and no load axis, at one slew inside the axis and one in
@@ -300,7 +300,7 @@ load_pf = 0.02
 cell = "sg13g2_ebufn_2"
 pin = "TE_B"
 curve = "free"
-bias_share = 0.716471
+bias_share = 0.716553
 
 [[output_ramp]]
 cell = "sg13g2_ebufn_2"

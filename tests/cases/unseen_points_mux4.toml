@@ -37,10 +37,10 @@ load_pf = 0.0051
 cell = "sg13g2_mux4_1"
 pin = "S1"
 curve = "clamped_rise"
-bias_share = 0.400716
+bias_share = 0.400798
 
 [[cv]]
 cell = "sg13g2_mux4_1"
 pin = "A0"
 curve = "free"
-bias_share = 0.716471
+bias_share = 0.716553

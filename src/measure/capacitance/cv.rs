@@ -15,7 +15,7 @@ use crate::pool::{Job, Pool, Records};
 pub const FREQUENCY: f64 = 100e6;
 pub const START_INTERVALS: usize = 12;
 /// Splitting rounds; one more round only checks, so a curve that still misses is known.
-pub const MAX_ROUNDS: usize = 6;
+pub const MAX_ROUNDS: usize = 8;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Curve {
@@ -420,9 +420,10 @@ mod tests {
         let grid = run(|bias| sample(if bias < edge { 4e-15 } else { 5e-15 }));
         assert_eq!(grid.rounds, MAX_ROUNDS);
         let spacing = grid.grid.windows(2).map(|pair| pair[1] - pair[0]).fold(f64::INFINITY, f64::min);
-        assert!((spacing - 0.1 / 64.0).abs() < 1e-12, "{spacing}");
+        // eight splits of a 0.1 V start interval
+        assert!((spacing - 0.1 / 256.0).abs() < 1e-12, "{spacing}");
         let miss = grid.miss.expect("a step no spacing resolves must be listed");
-        assert!(miss.starts_with("test: the free curve misses"), "{miss}");
+        assert!(miss.starts_with("test: the free curve misses") && miss.ends_with("after 8 rounds"), "{miss}");
     }
 
     #[test]

@@ -120,7 +120,7 @@ pub fn characterise(
         .collect();
     simulate(&mut work, &first, "grid0")?;
     let labels: Vec<String> = specs.iter().map(|spec| format!("C_ramp {}", spec.label(cells))).collect();
-    refine(&mut work, &labels, Checks::CentresAndEdges, CAPACITANCE_LIMITS, &mut simulate)?;
+    refine(&mut work, &labels, Checks::CentresAndEdges, &vec![CAPACITANCE_LIMITS; specs.len()], &mut simulate)?;
 
     let mut out = Vec::new();
     for (spec, grid) in specs.iter().zip(work) {

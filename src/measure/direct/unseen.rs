@@ -176,11 +176,13 @@ mod tests {
     #[test]
     fn an_unseen_bias_on_a_reachable_point_is_refused() {
         let grid: Vec<f64> = (0..=12).map(|step| 0.1 * step as f64).collect();
-        assert!(unseen_bias(0.4340, 1.2, &grid).is_ok());
+        assert!(unseen_bias(0.43408, 1.2, &grid).is_ok());
+        // 0.4340 V lies 0.08 of the finest step from a point that eight splits add
+        assert!(unseen_bias(0.4340, 1.2, &grid).is_err());
         // 0.45 V is a midpoint that one split adds, and 0.4375 V one that four splits add
         assert!(unseen_bias(0.45, 1.2, &grid).unwrap_err().contains("refinement"));
         assert!(unseen_bias(0.4375, 1.2, &grid).is_err());
-        assert!(unseen_bias(1.2004, 1.2, &grid).unwrap_err().contains("outside"));
+        assert!(unseen_bias(1.20029, 1.2, &grid).unwrap_err().contains("outside"));
     }
 
     const POINTS: &str = "[[c_ramp]]\ncell = \"c\"\npin = \"A\"\nedge = \"rise\"\nstate = \"B=1\"\nslew_ns = 0.1\nload_pf = 0.01\n\n\

@@ -7,7 +7,7 @@ use crate::bounds::{Bound, TIMING};
 use crate::deck::{spice, vars, NLDM, THREE_STATE_DISABLE};
 use crate::kit::Corner;
 use crate::logic::{sensitising_states, Sense, State};
-use crate::measure::grid::{key, refine, Checks, Grid, Sampled, DELAY_LIMITS};
+use crate::measure::grid::{key, refine, AxisLimits, Checks, Grid, Sampled, DELAY_LIMITS, THREE_STATE_LIMITS};
 use crate::measure::table::Table2;
 use super::edge::{input_edge, Shape};
 use crate::measure::{check_steps, first_point, state_code, Bench, CellSpec, Edge, Thresholds, T_START};
@@ -23,6 +23,13 @@ pub const DISABLE_PULL: f64 = 20e3;
 /// just before the edge.
 pub const DISABLE_MOVE: f64 = 0.1;
 
+/// A disable deck runs at this share of the delay decks' step. That step is sized for the
+/// output's drift between the slew thresholds, several nanoseconds through the pull, and times
+/// the far smaller move to no better than 2.4 ps (sg13g2_ebufn_2 TE_B falling with A=1 at
+/// 1.2389 ns and 29.655 fF: -60.593 ps at the delay decks' step, -58.287 ps at a quarter and
+/// -58.226 ps at a 64th).
+pub const DISABLE_STEP_SHARE: f64 = 0.25;
+
 /// What an arc times: the output following an input, or a three-state driver switched on or off.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum ArcKind {
@@ -37,6 +44,14 @@ impl ArcKind {
             ArcKind::Combinational => "combinational",
             ArcKind::Enable => "three_state_enable",
             ArcKind::Disable => "three_state_disable",
+        }
+    }
+
+    /// Most points each axis of the arc's tables may take.
+    pub fn limits(self) -> AxisLimits {
+        match self {
+            ArcKind::Combinational => DELAY_LIMITS,
+            ArcKind::Enable | ArcKind::Disable => THREE_STATE_LIMITS,
         }
     }
 }
@@ -439,7 +454,10 @@ fn render(name: &str, bench: &Bench, kind: ArcKind, output_edge: Edge, points: &
     let mut point_fields = Vec::new();
     let mut records = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let times = point_times(shape, thresholds, bench.input_edge, point)?;
+        let mut times = point_times(shape, thresholds, bench.input_edge, point)?;
+        if kind == ArcKind::Disable {
+            times.step *= DISABLE_STEP_SHARE;
+        }
         check_steps(name, times.step, times.stop)?;
         let mut fields = vars([
             ("index", index.to_string()),
@@ -565,7 +583,8 @@ pub fn characterise(
     }
 
     let labels: Vec<String> = arcs.iter().map(|arc| arc.label(cells)).collect();
-    refine(&mut work, &labels, Checks::Centres, DELAY_LIMITS, &mut |work, requests, stage| {
+    let limits: Vec<AxisLimits> = arcs.iter().map(|arc| arc.kind.limits()).collect();
+    refine(&mut work, &labels, Checks::Centres, &limits, &mut |work, requests, stage| {
         run_points(pool, corner, thresholds, cells, &arcs, &expected, work, requests, stage)
     })?;
     Ok(Characterised { arcs, tables: work, groups })
@@ -748,6 +767,26 @@ mod tests {
         }
     }
 
+    #[test]
+    fn a_disable_deck_runs_at_a_quarter_of_the_enable_decks_step_and_three_state_arcs_take_wider_axes() {
+        let cell = ebufn("TE_B");
+        let corner = Corner { name: "typ_1p20V_25C".to_string(), section: "mos_tt".to_string(), vdd: 1.2, temp: 25.0 };
+        let thresholds = thresholds();
+        let arcs = three_state_arcs(&cell, 0).unwrap();
+        let point = PointRequest::new(1.1084e-9, 42.354e-15, 0.0, 2e-9);
+        let step_of = |kind: ArcKind| -> f64 {
+            let arc = arcs.iter().find(|arc| arc.kind == kind && state_code(&arc.state) == "1").unwrap();
+            let bench = Bench { corner: &corner, thresholds: &thresholds, cell: &cell, pin: arc.pin.clone(), input_edge: arc.input_edge, state: arc.state.clone() };
+            let job = arc_job("test", arc, &bench, &[point]).unwrap();
+            let line = job.deck.lines().find(|line| line.starts_with("tran ")).unwrap().to_string();
+            line.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap()
+        };
+        let (enable, disable) = (step_of(ArcKind::Enable), step_of(ArcKind::Disable));
+        assert!((disable / enable - DISABLE_STEP_SHARE).abs() < 1e-6, "{disable:e} against {enable:e}");
+        assert_eq!(ArcKind::Combinational.limits(), DELAY_LIMITS);
+        assert_eq!((ArcKind::Enable.limits(), ArcKind::Disable.limits()), (THREE_STATE_LIMITS, THREE_STATE_LIMITS));
+    }
+
     fn summary(arcs: &[Arc]) -> Vec<(String, ArcKind, Edge, Edge, String, Sense)> {
         arcs.iter().map(|arc| (arc.pin.clone(), arc.kind, arc.input_edge, arc.output_edge, state_code(&arc.state), arc.sense)).collect()
     }
@@ -785,7 +824,7 @@ mod tests {
     fn run(function: impl Fn(f64, f64) -> Sample) -> ArcTables {
         let (slews, loads) = axes();
         let mut work = vec![ArcTables::new(slews, loads)];
-        refine(&mut work, &["test".to_string()], Checks::Centres, DELAY_LIMITS, &mut simulator(function)).unwrap();
+        refine(&mut work, &["test".to_string()], Checks::Centres, &[DELAY_LIMITS], &mut simulator(function)).unwrap();
         work.remove(0)
     }
 
