@@ -77,7 +77,7 @@ First review
      - Refinement bounded rounds but not points, up to 9,409 points a table.
      - high
      - Split only the failing interval of the missing axis, at most 10 points an axis (12 slew
-       points for delay tables, case 28, and 20 an axis for three-state arcs, case 33); a table
+       points for delay tables, case 28, and 24 an axis for three-state arcs, case 33); a table
        that still misses is left out and listed.
      - unit tests in ``src/measure/timing/nldm.rs`` (an axis stops at 10, a kinked table is listed, the
        worst cell gets the last point in either order); ``src/characterise.rs`` (a missed table
@@ -534,7 +534,10 @@ Three-state arcs
 
 Rows found by running the TE_B tables of sg13g2_ebufn_2 with A high, which missed refinement at
 the delay tables' limits, by ngspice runs of their failing centres and corners, and by the C-V
-curve of its A pin.
+curve of its A pin. One reviewer, with the brief and the change, ran the cell at the three
+corners and recomputed the step counts, and found the first limit too tight at the cold corner
+(row 33), the unseen-point test blind to biases (row 35) and no case just past the limit, whose
+test then showed row 36.
 
 .. list-table::
    :header-rows: 1
@@ -553,9 +556,14 @@ curve of its A pin.
        half the bound; unlimited refinement ends at 17 by 16 and 10 by 15 (with the step of
        case 34).
      - high
-     - Enable and disable tables take up to 20 points an axis (``THREE_STATE_LIMITS``), the
-       combinational tables keep 12 by 10; ``refine`` takes the limits of each table.
-     - ``a_three_state_table_takes_twenty_points_an_axis_and_stops_there`` and
+     - Enable and disable tables take up to 24 points an axis (``THREE_STATE_LIMITS``), the
+       combinational tables keep 12 by 10; ``refine`` takes the limits of each table. A review
+       run of the changed tree at the three corners needed 17x16 and 10x15 at typ_1p20V_25C,
+       13x13 and 12x17 at slow_1p08V_125C and 20x20 and 9x9 at fast_1p32V_m40C (enable and
+       disable with A high, ``pincap characterise --cells sg13g2_ebufn_2 --corner``), so a first
+       limit of 20 left the cold corner's enable table no room; 24 leaves four points an axis.
+     - ``a_three_state_table_takes_twenty_four_points_an_axis_and_stops_there`` (a surface that
+       needs 23 slew points passes, one that needs 25 misses at 24, the first misses at 20) and
        ``each_table_is_refined_under_its_own_limits_and_a_missing_limit_fails`` in
        ``src/measure/grid.rs``; the sg13g2_ebufn_2 run of the reference manual's Three-state
        outputs (17x16 at 0.92, 10x15 at 0.90 of half the bound; the sign-off's arcs 16 of 16)
@@ -580,8 +588,22 @@ curve of its A pin.
        half of VDD / 6144 off the new reachable points. Curves whose free value changes sign
        (sg13g2_xnor2_1 B with A=1, the sg13g2_mux4_1 selects) still miss at ten rounds and stay
        listed.
-     - the C-V refinement tests in ``src/measure/capacitance/cv.rs``; ``tests/unseen_points.rs``
-       on the moved biases; ``pincap verify`` at every ``[[cv]]`` point of the CI sample
+     - the C-V refinement tests in ``src/measure/capacitance/cv.rs``; ``tests/unseen_points.rs``,
+       which now checks every committed ``[[cv]]`` bias and ``[[output_ramp]]`` slew against the
+       reachable points (it read only the slews and loads before); ``pincap verify`` at every
+       ``[[cv]]`` point of the CI sample
+   * - 36
+     - With 24 points an axis, one interval can be split down to the axes' five significant
+       figures (0.01 ps at 0.3 ns), where a cell's rounded centre falls on its own corner and the
+       check compares a grid point with itself and passes. A step in slew and load, which no
+       split closes, passed at 22 by 22 that way.
+     - medium
+     - A cell whose rounded centre is not strictly inside it counts as failing and is not split
+       further on either axis; a split that rounds onto an end is no room; a table left with
+       such a cell is listed as too narrow to check.
+     - ``a_cell_whose_centre_rounds_onto_its_corner_cannot_be_checked`` and the single-step case
+       of ``a_three_state_table_takes_twenty_four_points_an_axis_and_stops_there`` in
+       ``src/measure/grid.rs``
 
 Design changes
 --------------

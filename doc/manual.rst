@@ -737,9 +737,12 @@ an axis go where the miss is greatest. The slew axis stops at twelve points and 
 ten, because at slow slews and light loads a cell's delay can fall with slew and bend the last
 slew interval, which needs a split after ten slew points are spent (at fast_1p32V_m40C the
 review found sg13g2_nor3_2 C rising and sg13g2_nand2_1 A falling at 1.14 and 1.13 of half the
-bound with 10 by 10, and passing with an eleventh slew point). The C_ramp tables stop at ten
-points on both axes. A table that still misses is left out of the library and listed in
-``misses.txt``, and must stand in ``signoff/pending``.
+bound with 10 by 10, and passing with an eleventh slew point). Enable and disable tables stop
+at 24 points an axis (Three-state outputs), and the C_ramp tables at ten on both axes. A cell
+whose centre, rounded to the axes' five significant figures, falls on its own corner cannot be
+checked, so it is not split further and the table is listed as too narrow. A table that still
+misses is left out of the library and listed in ``misses.txt``, and must stand in
+``signoff/pending``.
 
 Refinement of the CI sample with the loaded chain's edge (``pincap characterise --sample`` on 6
 workers, 2026-12-22, this release's code; worst centre as a multiple of half of 5 percent or
@@ -847,7 +850,7 @@ positive_unate, and with ``"!TE_B"`` the other way round (unit tests in ``src/lo
 move from 0 and ``cell_fall`` the move from 1, and its transition is Z's drift between the slew
 thresholds through the pull resistor, written because OpenSTA warns on a timing group without
 one. Each three-state arc has one side state per output edge, so it is not grouped, and its
-tables are refined with the split rule of every other arc, to at most 20 points an axis.
+tables are refined with the split rule of every other arc, to at most 24 points an axis.
 
 The hold resistor of the enable arc is large so that the arc reads as an edge into a capacitor:
 the sign-off times enable arcs with Z pulled to the opposite rail and released before the edge,
@@ -881,8 +884,9 @@ threshold. The enable target (Z at 0.6 V) is reached at TE_B 0.838 V and the dis
 light loads both delays are negative, and the enable delay grows about as the slew times the
 log of the load. The surface has no kink, but near zero delay the bound is its 2 ps floor, and
 at 12 slew and 10 load points the enable table missed by 4.28 times half the bound at
-2.3688 ns and 5.6 fF. Enable and disable tables therefore take up to 20 points an axis; the
-enable table with A high needs 17 by 16 and the disable table 10 by 15 (table above). A disable
+2.3688 ns and 5.6 fF. Enable and disable tables therefore take up to 24 points an axis. The
+enable table with A high needs 17 by 16 and the disable table 10 by 15 (table above), and at
+fast_1p32V_m40C the enable table needs 20 by 20. A disable
 deck also runs at a quarter of the delay decks' step: that step is sized for Z's drift between
 the slew thresholds through the pull, several nanoseconds, and timed the 0.1 VDD move to no
 better than 2.4 ps (1.2389 ns and 29.655 fF: -60.593 ps at the delay decks' step, -58.287 ps at
@@ -1517,6 +1521,32 @@ uncaught; with the loaded chain's edge the arc is written and the sign-off catch
 
 Figures
 -------
+
+With the three-state tables at up to 24 points an axis, the quarter step of the disable decks
+and eight C-V rounds, ``bash .ci/run`` on a clean clone of commit 2b64cc3 (tables limited to 20
+points an axis, which the typical corner does not reach) on 2 cores with HOME empty gave the
+figures below.
+
+======================================================  ============================
+figure                                                  value
+======================================================  ============================
+.ci/run in all                                          1,655 s (tests 434 s,
+                                                        characterise 662 s, verify
+                                                        176 s, ring 77 s, sign-off
+                                                        233 s)
+sg13g2_ebufn_2 alone on 2 workers, empty cache          196 s, 320 s of ngspice time
+delay tables after refinement                           50 of 50 written
+C-V curves listed as misses                             1 (sg13g2_xnor2_1 B with A=1)
+worst direct-run error, C_ramp at unseen points         1.74 percent (sg13g2_inv_1 A
+                                                        rising at 45 ps and 1.77 fF)
+worst direct-run error, C-V at unseen biases            2.97 percent (sg13g2_ebufn_2
+                                                        TE_B free curve with A=1)
+enable and disable delay against a separate testbench   within 0.02 percent, four arcs
+sign-off                                                SIGNOFF OPEN on the pending
+                                                        rows only: arcs 248 of 248,
+                                                        kit median 3.81 percent,
+                                                        logic 7 of 7, faults 5 of 5
+======================================================  ============================
 
 With the pin capacitance declared to the sign-off, the findings in both definitions and
 sg13g2_ebufn_2 in the CI sample, ``bash .ci/run`` on a clean clone of commit 3070327 on 2 cores

@@ -5,11 +5,13 @@ use std::path::Path;
 use common::kit_root;
 use pincap::characterise::{cell_specs, shipped_library, start_axes, CELLS};
 use pincap::kit::{Kit, KIT_NAME};
+use pincap::measure::capacitance::cv;
 use pincap::measure::direct::UnseenPoints;
 use pincap::measure::has_still_state;
 
-// every slew and load of the committed point files against every grid that refinement can
-// reach from the starting axes a table of the point's pin may use, before any direct run
+// every slew, load and bias of the committed point files against every grid that refinement
+// can reach from the starting axes a table or curve of the point's pin may use, before any
+// direct run
 #[test]
 fn the_committed_unseen_points_lie_off_every_reachable_grid() {
     let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
@@ -29,5 +31,19 @@ fn the_committed_unseen_points_lie_off_every_reachable_grid() {
             refused.push(format!("{point:?}: {error}"));
         }
     }
+    for point in &points.output_ramp {
+        if let Err(error) = start.check_unseen_slew(point.slew_ns * 1e-9) {
+            refused.push(format!("{point:?}: {error}"));
+        }
+    }
+
+    // biases are shares of VDD, so one check holds at every corner
+    for point in &points.cv {
+        let bias = point.bias_share * corner.vdd;
+        if !(point.bias_share > 0.0 && point.bias_share < 1.0) || cv::on_reachable_grid(bias, corner.vdd) {
+            refused.push(format!("{point:?}: lies outside the curve or on a point that C-V refinement can reach"));
+        }
+    }
+    assert!(!points.cv.is_empty() && !points.output_ramp.is_empty(), "a point file lost its C-V or output points");
     assert!(refused.is_empty(), "{}", refused.join("\n"));
 }

@@ -20,10 +20,9 @@ pub const DELAY_LIMITS: AxisLimits = AxisLimits { slews: 12, loads: 10 };
 
 /// Enable and disable tables of a three-state output: where the driver turns on or off before
 /// the input reaches its threshold, the delay crosses zero inside the table and the 2 ps floor
-/// of the bound rules there. sg13g2_ebufn_2 TE_B with A=1 needs 17 slews by 16 loads (enable)
-/// and 10 by 15 (disable) at typ_1p20V_25C, and the other corners have room for three more
-/// points an axis.
-pub const THREE_STATE_LIMITS: AxisLimits = AxisLimits { slews: 20, loads: 20 };
+/// of the bound rules there. sg13g2_ebufn_2 TE_B with A=1 needs up to 20 by 20 points (the
+/// enable table at fast_1p32V_m40C), and four more an axis leave room for a shift of the surface.
+pub const THREE_STATE_LIMITS: AxisLimits = AxisLimits { slews: 24, loads: 24 };
 
 /// C_ramp, C_total and C_held tables, which the unseen points test.
 pub const CAPACITANCE_LIMITS: AxisLimits = AxisLimits { slews: 10, loads: 10 };
@@ -78,6 +77,10 @@ pub fn middle(low: f64, high: f64) -> f64 {
     round_sig(0.5 * (low + high), 5)
 }
 
+fn inside(low: f64, high: f64, value: f64) -> bool {
+    value > low && value < high
+}
+
 /// One table under refinement: its axes and every point simulated so far.
 #[derive(Debug, Clone)]
 pub struct Grid<S> {
@@ -118,6 +121,12 @@ impl<S: Sampled> Grid<S> {
             }
         }
         centres
+    }
+
+    /// Whether the centre of a cell lies strictly inside it on both axes once rounded to the
+    /// axes' five significant figures.
+    pub fn checkable(&self, (i, j): (usize, usize)) -> bool {
+        inside(self.slews[i], self.slews[i + 1], middle(self.slews[i], self.slews[i + 1])) && inside(self.loads[j], self.loads[j + 1], middle(self.loads[j], self.loads[j + 1]))
     }
 
     /// The points not simulated yet, each once.
@@ -161,6 +170,11 @@ impl<S: Sampled> Grid<S> {
         let tables: Vec<Table2> = (0..S::QUANTITIES.len()).map(|quantity| self.table(quantity)).collect::<Result<_>>()?;
         let mut worst: BTreeMap<(usize, usize), CellMiss> = BTreeMap::new();
         for (cell, (slew, load)) in self.check_points(checks) {
+            // a centre rounded onto the cell's own corner would compare a grid point with itself
+            if !self.checkable(cell) {
+                worst.insert(cell, CellMiss { cell, at: (slew, load), ratio: f64::INFINITY, quantity: 0, percent: f64::NAN });
+                continue;
+            }
             let Some(direct) = self.sample(slew, load) else { continue };
             let modelled: Vec<f64> = tables.iter().map(|table| table.lookup(slew, load)).collect();
             let miss = check_miss::<S>(cell, (slew, load), &modelled, direct);
@@ -247,9 +261,15 @@ pub fn refine_round<S: Sampled>(grid: &mut Grid<S>, failing: &[CellMiss], limits
     let mut load_splits = BTreeSet::new();
     for miss in ordered {
         let cell = miss.cell;
+        // splitting the other axis never widens a cell too narrow to check
+        if !grid.checkable(cell) {
+            continue;
+        }
         let axis = split_axis(grid, cell).ok_or_else(|| anyhow!("mid-edge points of cell {cell:?} were not simulated"))?;
-        let slew_room = grid.slews.len() + slew_splits.len() < limits.slews || slew_splits.contains(&cell.0);
-        let load_room = grid.loads.len() + load_splits.len() < limits.loads || load_splits.contains(&cell.1);
+        // a split that rounds onto an end of its interval is no room either
+        let (s0, s1, l0, l1) = (grid.slews[cell.0], grid.slews[cell.0 + 1], grid.loads[cell.1], grid.loads[cell.1 + 1]);
+        let slew_room = inside(s0, s1, offset_middle(s0, s1, SLEW_OFFSET)) && (grid.slews.len() + slew_splits.len() < limits.slews || slew_splits.contains(&cell.0));
+        let load_room = inside(l0, l1, offset_middle(l0, l1, LOAD_OFFSET)) && (grid.loads.len() + load_splits.len() < limits.loads || load_splits.contains(&cell.1));
         let chosen = match axis {
             Axis::Slew if slew_room => Some(Axis::Slew),
             Axis::Load if load_room => Some(Axis::Load),
@@ -331,6 +351,17 @@ pub fn refine<S: Sampled>(work: &mut [Grid<S>], labels: &[String], checks: Check
             if !refine_round(grid, cells_failing, limits)? {
                 let worst = worst_miss(&grid.cell_misses(checks)?).ok_or_else(|| anyhow!("{label}: a failing table has no check point"))?;
                 let (i, j) = worst.cell;
+                if worst.ratio.is_infinite() {
+                    grid.miss = Some(format!(
+                        "{label}: the cell from {:.5} to {:.5} ns and {:.5} to {:.5} pF is too narrow for its centre to be checked at five significant figures, with {}",
+                        grid.slews[i] * 1e9,
+                        grid.slews[i + 1] * 1e9,
+                        grid.loads[j] * 1e12,
+                        grid.loads[j + 1] * 1e12,
+                        limits.describe()
+                    ));
+                    continue;
+                }
                 let kind = if worst.at == (middle(grid.slews[i], grid.slews[i + 1]), middle(grid.loads[j], grid.loads[j + 1])) { "cell centre" } else { "mid-edge point" };
                 grid.miss = Some(format!(
                     "{label}: the {kind} at {:.4} ns, {:.4} pF misses bilinear interpolation of {} by {:.2} times half the bound ({:+.2} percent) with {}",
@@ -635,36 +666,78 @@ mod tests {
     fn axis_limits_describe_themselves() {
         assert_eq!(CAPACITANCE_LIMITS.describe(), "both axes at 10 points");
         assert_eq!(DELAY_LIMITS.describe(), "the slew axis at 12 and the load axis at 10 points");
-        assert_eq!(THREE_STATE_LIMITS.describe(), "both axes at 20 points");
+        assert_eq!(THREE_STATE_LIMITS.describe(), "both axes at 24 points");
     }
 
     fn step(slew: f64, load: f64) -> One {
         One(3.0 + if slew > 0.3333e-9 { 1.0 } else { 0.0 } + if load > 0.04444e-12 { 1.0 } else { 0.0 })
     }
 
+    fn two_steps(slew: f64, load: f64) -> One {
+        let count = [slew > 0.3333e-9, slew > 1.7777e-9, load > 0.04444e-12, load > 0.2222e-12].iter().filter(|&&above| above).count();
+        One(3.0 + count as f64)
+    }
+
     #[test]
-    fn a_three_state_table_takes_twenty_points_an_axis_and_stops_there() {
+    fn a_three_state_table_takes_twenty_four_points_an_axis_and_stops_there() {
         // a delay that crosses zero at light loads and slow slews, as an enable arc does where
         // the driver turns on before the input's threshold
         let crossing = |slew: f64, load: f64| One(2.0 + 0.5 * (load * 1e15 + 0.3).ln() - 3.0 * slew * 1e9);
-        let refined = |limits: AxisLimits| {
+        let refined = |limits: AxisLimits, surface: &dyn Fn(f64, f64) -> One| {
             let (slews, loads) = axes();
             let mut work = vec![Grid::new(slews, loads)];
-            refine(&mut work, &["test".to_string()], Checks::Centres, &[limits], &mut simulator(crossing)).unwrap();
+            refine(&mut work, &["test".to_string()], Checks::Centres, &[limits], &mut simulator(surface)).unwrap();
             work.remove(0)
         };
-        let tight = refined(DELAY_LIMITS);
+        let tight = refined(DELAY_LIMITS, &crossing);
         assert!(tight.miss.as_deref().is_some_and(|miss| miss.ends_with("with the slew axis at 12 and the load axis at 10 points")), "{:?}", tight.miss);
-        let wide = refined(THREE_STATE_LIMITS);
+        let wide = refined(THREE_STATE_LIMITS, &crossing);
         assert!(wide.miss.is_none() && wide.worst_centre <= 1.0, "{:?}", wide.miss);
         assert!(wide.slews.len() > DELAY_LIMITS.slews || wide.loads.len() > DELAY_LIMITS.loads, "{} by {}", wide.slews.len(), wide.loads.len());
 
-        // a step in each axis, which no split closes, fills both axes and is listed
-        let (slews, loads) = axes();
-        let mut work = vec![Grid::new(slews, loads)];
-        refine(&mut work, &["test".to_string()], Checks::Centres, &[THREE_STATE_LIMITS], &mut simulator(step)).unwrap();
-        assert_eq!((work[0].slews.len(), work[0].loads.len()), (20, 20));
-        assert!(work[0].miss.as_deref().is_some_and(|miss| miss.ends_with("with both axes at 20 points")), "{:?}", work[0].miss);
+        // waves in slew: four cycles need 23 slew points and pass, three and a half of a lower
+        // wave need 25 and miss at 24, and the first misses at 20
+        let (low, high) = ((0.0186e-9f64 + SLEW_OFFSET).ln(), (2.5074e-9f64 + SLEW_OFFSET).ln());
+        let wave = move |cycles: f64, amplitude: f64| move |slew: f64, _load: f64| {
+            One(3.0 + amplitude * (std::f64::consts::TAU * cycles * ((slew + SLEW_OFFSET).ln() - low) / (high - low)).sin())
+        };
+        let inside = refined(THREE_STATE_LIMITS, &wave(4.0, 0.6));
+        assert!(inside.miss.is_none() && inside.slews.len() == 23, "{} slews: {:?}", inside.slews.len(), inside.miss);
+        let past = refined(THREE_STATE_LIMITS, &wave(3.5, 0.5));
+        assert!(past.miss.as_deref().is_some_and(|miss| miss.ends_with("with both axes at 24 points")) && past.slews.len() == 24, "{:?}", past.miss);
+        let twenty = refined(AxisLimits { slews: 20, loads: 20 }, &wave(4.0, 0.6));
+        assert!(twenty.miss.is_some() && twenty.slews.len() == 20, "{:?}", twenty.miss);
+
+        // two steps in each axis, which no split closes, fill both axes and are listed
+        let filled = refined(THREE_STATE_LIMITS, &two_steps);
+        assert_eq!((filled.slews.len(), filled.loads.len()), (24, 24));
+        assert!(filled.miss.as_deref().is_some_and(|miss| miss.ends_with("with both axes at 24 points")), "{:?}", filled.miss);
+
+        // one step in each axis is split down to the axes' rounding, where a centre would fall on
+        // its own corner, and is listed before the limit
+        let narrow = refined(THREE_STATE_LIMITS, &step);
+        assert!(narrow.slews.len() < 24 && narrow.loads.len() < 24, "{} by {}", narrow.slews.len(), narrow.loads.len());
+        assert!(narrow.miss.as_deref().is_some_and(|miss| miss.contains("is too narrow for its centre to be checked")), "{:?}", narrow.miss);
+    }
+
+    #[test]
+    fn a_cell_whose_centre_rounds_onto_its_corner_cannot_be_checked() {
+        let mut grid: Grid<One> = Grid::new(vec![1.0e-10, 1.0001e-10, 2.0e-10], vec![1e-15, 2e-15]);
+        for (slew, load) in grid.grid_points() {
+            grid.samples.insert(key(slew, load), One(3.0));
+        }
+        assert!(!grid.checkable((0, 0)) && grid.checkable((1, 0)));
+        let misses = grid.cell_misses(Checks::Centres).unwrap();
+        let narrow = misses.iter().find(|miss| miss.cell == (0, 0)).unwrap();
+        assert!(narrow.ratio.is_infinite());
+        // no room on a slew axis whose split rounds onto an end
+        let failing = vec![CellMiss { cell: (0, 0), at: (0.0, 0.0), ratio: f64::INFINITY, quantity: 0, percent: f64::NAN }];
+        for (slew, load) in mid_edges(&grid, (0, 0)) {
+            grid.samples.insert(key(slew, load), One(3.0));
+        }
+        let before = grid.slews.clone();
+        refine_round(&mut grid, &failing, THREE_STATE_LIMITS).unwrap();
+        assert_eq!(grid.slews, before);
     }
 
     #[test]
@@ -673,13 +746,13 @@ mod tests {
         let labels = ["first".to_string(), "second".to_string()];
         for limits in [[DELAY_LIMITS, THREE_STATE_LIMITS], [THREE_STATE_LIMITS, DELAY_LIMITS]] {
             let mut work = vec![Grid::new(slews.clone(), loads.clone()), Grid::new(slews.clone(), loads.clone())];
-            refine(&mut work, &labels, Checks::Centres, &limits, &mut simulator(step)).unwrap();
+            refine(&mut work, &labels, Checks::Centres, &limits, &mut simulator(two_steps)).unwrap();
             for (grid, limits) in work.iter().zip(limits) {
                 assert_eq!((grid.slews.len(), grid.loads.len()), (limits.slews, limits.loads));
             }
         }
         let mut work = vec![Grid::new(slews.clone(), loads.clone()), Grid::new(slews, loads)];
-        let error = refine(&mut work, &labels, Checks::Centres, &[DELAY_LIMITS], &mut simulator(step)).unwrap_err();
+        let error = refine(&mut work, &labels, Checks::Centres, &[DELAY_LIMITS], &mut simulator(two_steps)).unwrap_err();
         assert!(error.to_string().contains("2 tables under refinement but 1 axis limits"), "{error}");
     }
 

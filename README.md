@@ -70,31 +70,29 @@ here.
 
 ## Figures
 
-The figures below come from `bash .ci/run` on a clean clone of commit 3070327 on 2 cores at
-typ_1p20V_25C, which characterises the fixed CI sample (every built cell but sg13g2_mux4_1), and
-from the sign-off run on that build with the C-V miss of sg13g2_ebufn_2 A added to
-`signoff/pending` (the run had stopped at the pending step for want of that row). Rows on the
-whole library come from runs with the same code, as the row says. Earlier releases' figures are
-in doc/manual.rst (Figures).
+The figures below come from `bash .ci/run` on a clean clone of commit 2b64cc3 on 2 cores at
+typ_1p20V_25C (HOME empty), which characterises the fixed CI sample (every built cell but
+sg13g2_mux4_1) and ends with the sign-off. Rows on the whole library come from earlier runs, as
+the row says. Earlier releases' figures are in doc/manual.rst (Figures).
 
 | figure | value |
 |---|---|
 | reference point (sg13g2_inv_1 driving four copies, every receiver loaded) | 0.0664 ns rising, 0.0567 ns falling, 15.0 fF |
-| characterisation time on 2 workers | CI sample 549 s; sg13g2_ebufn_2 alone 94 s and sg13g2_mux4_1 alone 1,021 s beside other runs (doc/manual.rst, Characterisation time) |
-| .ci/run in all | 1,455 s at a20238a, the same code as 3070327 but for the pending row (tests 370 s, characterise 536 s, verify 203 s, ring 80 s, sign-off 203 s); 1,302 s at 8ad9022 without sg13g2_ebufn_2 |
-| delay and transition tables written | 48 of 50 in the CI sample (the two missed are TE_B arcs of sg13g2_ebufn_2), 22 of 22 for sg13g2_mux4_1 |
+| characterisation time on 2 workers | CI sample 662 s; sg13g2_ebufn_2 alone 196 s with an empty cache (2b64cc3, its TE_B tables with A high at 17x16 and 10x15); sg13g2_mux4_1 alone 1,021 s beside other runs (doc/manual.rst, Characterisation time) |
+| .ci/run in all | 1,655 s (tests 434 s, characterise 662 s, verify 176 s, findings 4 s, ring 77 s, sign-off 233 s) |
+| delay and transition tables written | 50 of 50 in the CI sample, 22 of 22 for sg13g2_mux4_1 (whole library at cd0f7ad) |
 | written capacitance of sg13g2_ebufn_2 Z with the driver off | 3.718 fF rising, 4.100 fF falling (shipped 4.50 and 7.40 fF) |
 | worst direct-run error of a written rise or fall capacitance | 0.19 percent |
 | worst direct-run error of C_ramp at the unseen points | 1.74 percent (CI sample and whole library, sg13g2_inv_1 A) |
-| enable and disable delays of sg13g2_ebufn_2 against a separate testbench | 78.74 against 78.73 ps (enable), 84.50 against 84.47 ps (disable) |
+| enable and disable delays of sg13g2_ebufn_2 against a separate testbench | enable 78.74 against 78.73 ps (A low) and 43.99 against 43.99 ps (A high); disable 84.47 against 84.47 ps (A low) and 40.40 against 40.40 ps (A high) |
 | worst direct-run error of C_total, C_held and the Miller part | 0.15 percent, 0.15 percent, 0.12 of the bound |
 | worst direct-run error of C_ramp after the opposite edge | 0.20 percent (108 states; 492 states of the whole library) |
 | largest C_ramp difference after the opposite edge | -6.3 percent, sg13g2_nor3_2 C falling with A=1 and B=0; the findings' history cause fires on no pin |
-| worst direct-run error of a C-V curve at an unseen bias | 1.8 percent |
+| worst direct-run error of a C-V curve at an unseen bias | 2.97 percent (sg13g2_ebufn_2 TE_B with A high, free curve at 0.8599 V, 0.59 of the bound) |
 | median error of the written capacitances against the shipped ones (pincap verify, input pins) | 16.2 percent (CI sample), 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
 | findings median shipped error, against C_ramp over the whole ramp and against the written value | 8.9 and 16.8 percent (CI sample, 32 pin edges with Z); 7.6 and 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
 | ring periods from the written library against the closed ngspice ring | 8 of 8 within 10 percent, worst +8.79 percent (sg13g2_a22oi_1 through A2); reports/ring.txt |
-| sign-off | SIGNOFF OPEN on the pending rows only: arcs 244 of 244 (sg13g2_ebufn_2 A to Z and its enable arc among them; the sign-off does not simulate disable arcs and compares no pin capacitance, whose definition is declared), kit median 3.70 percent, logic 7 of 7, rebuilt 1 of 1, faults 5 of 5 |
+| sign-off | SIGNOFF OPEN on the pending rows only (liberty open on sg13g2_mux4_1 and the two corners): arcs 248 of 248 (sg13g2_ebufn_2 A to Z and both its enable arcs among them; the sign-off does not simulate disable arcs and compares no pin capacitance, whose definition is declared), kit median 3.81 percent, logic 7 of 7, rebuilt 1 of 1, faults 5 of 5 |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
 `pincap verify` reads both point files, `tests/cases/unseen_points.toml` and
