@@ -534,7 +534,7 @@ Three-state arcs
 
 Rows found by running the TE_B tables of sg13g2_ebufn_2 with A high, which missed refinement at
 the delay tables' limits, by ngspice runs of their failing centres and corners, and by the C-V
-curve of its A pin. One reviewer, with the brief and the change, ran the cell at the three
+curve of its A pin. One reviewer, with the specification and the change, ran the cell at the three
 corners and recomputed the step counts, and found the first limit too tight at the cold corner
 (row 33), the unseen-point test blind to biases (row 35) and no case just past the limit, whose
 test then showed row 36.
