@@ -5,7 +5,8 @@ use std::path::Path;
 use common::kit_root;
 use pincap::characterise::{cell_specs, shipped_library, start_axes, CELLS};
 use pincap::kit::{Kit, KIT_NAME};
-use pincap::measure::capacitance::cv;
+use pincap::measure::capacitance::cv::BiasGrid;
+use pincap::measure::direct::unseen::unseen_bias;
 use pincap::measure::direct::UnseenPoints;
 use pincap::measure::has_still_state;
 
@@ -38,10 +39,10 @@ fn the_committed_unseen_points_lie_off_every_reachable_grid() {
     }
 
     // biases are shares of VDD, so one check holds at every corner
+    let start_biases = BiasGrid::new(corner.vdd).grid;
     for point in &points.cv {
-        let bias = point.bias_share * corner.vdd;
-        if !(point.bias_share > 0.0 && point.bias_share < 1.0) || cv::on_reachable_grid(bias, corner.vdd) {
-            refused.push(format!("{point:?}: lies outside the curve or on a point that C-V refinement can reach"));
+        if let Err(error) = unseen_bias(point.bias_share * corner.vdd, corner.vdd, &start_biases) {
+            refused.push(format!("{point:?}: {error}"));
         }
     }
     assert!(!points.cv.is_empty() && !points.output_ramp.is_empty(), "a point file lost its C-V or output points");
