@@ -51,6 +51,19 @@ foreach {level port} {0 tie0 1 tie1} {
   }
 }
 
+# The case analysis and the setting above keep the other arcs out of the
+# delays but not out of the slews: OpenSTA 3.1.0 gives a driver the greatest
+# transition of every arc into it, the disabled when arcs, the arc without when
+# and the arcs from the tied pins included. Disabling those arcs as constraints
+# as well leaves the tied state's arc to time each stage's delay and slew.
+foreach cell [get_cells *] {
+  foreach edge [join [get_timing_edges -of_objects $cell]] {
+    if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
+      captured "set_disable_timing [$edge to_string]" [list set_disable_timing $edge]
+    }
+  }
+}
+
 set in_port [get_ports -quiet in]
 set end_pin [get_pins -quiet $end_name]
 if {[llength $in_port] != 1 || [llength $end_pin] != 1} {

@@ -57,25 +57,47 @@ fn lookup(table: &Group, slew: f64, load: f64) -> f64 {
     (1.0 - s) * (1.0 - l) * values[i][j] + s * (1.0 - l) * values[i + 1][j] + (1.0 - s) * l * values[i][j + 1] + s * l * values[i + 1][j + 1]
 }
 
-/// The path from the break through every stage, computed here from the written tables: each stage's
-/// load is the segment and the next input's capacitance for the edge it sees. Returns the
-/// summed delay and the transition at the end, in ns.
-fn path_from_tables(library: &Group, stages: usize, segment_pf: f64, launch_rising: bool, slew: f64) -> (f64, f64) {
-    let cell = library.group("cell", "sg13g2_inv_1").unwrap();
-    let input = cell.group("pin", "A").unwrap();
+/// The timing group of `cell` from `pin` with the given `when`, or the one without `when`.
+fn arc<'a>(cell: &'a Group, pin: &str, when: Option<&str>) -> &'a Group {
+    let found: Vec<&Group> = cell
+        .groups_of("pin")
+        .flat_map(|output| output.groups_of("timing"))
+        .filter(|timing| timing.simple("related_pin").map(|value| value.as_str()) == Some(pin))
+        .filter(|timing| timing.simple("when").map(|value| value.as_str()) == when)
+        .collect();
+    let [timing] = found[..] else { panic!("{} timing groups from {pin} with when {when:?}", found.len()) };
+    timing
+}
+
+fn table<'a>(timing: &'a Group, name: &'a str) -> &'a Group {
+    timing.groups_of(name).next().unwrap_or_else(|| panic!("no {name}"))
+}
+
+/// The path from the break through every stage of an inverting chain, computed here from the
+/// written tables: each stage's load is the segment and the next input's capacitance for the
+/// edge it sees. The delay comes from the arc `delay_arc`, the transition from the greatest of
+/// the arcs `slew_arcs` at the stage's slew and load. Returns the summed delay and the
+/// transition at the end, in ns.
+fn path_through(cell: &Group, pin: &str, delay_arc: &Group, slew_arcs: &[&Group], stages: usize, segment_pf: f64, launch_rising: bool, slew: f64) -> (f64, f64) {
+    let input = cell.group("pin", pin).unwrap();
     let capacitance = |rising: bool| input.simple(if rising { "rise_capacitance" } else { "fall_capacitance" }).unwrap().as_f64().unwrap();
-    let timing = cell.group("pin", "Y").unwrap().groups_of("timing").next().unwrap();
-    let table = |name: &'static str| -> &Group { timing.groups_of(name).next().unwrap_or_else(|| panic!("no {name}")) };
     let (mut rising, mut slew, mut delay) = (launch_rising, slew, 0.0);
     for _ in 0..stages {
-        // an inverter's output makes the other edge, which the next input sees
+        // an inverting stage's output makes the other edge, which the next input sees
         let load = segment_pf + capacitance(!rising);
         let (delay_table, slew_table) = if rising { ("cell_fall", "fall_transition") } else { ("cell_rise", "rise_transition") };
-        delay += lookup(table(delay_table), slew, load);
-        slew = lookup(table(slew_table), slew, load);
+        delay += lookup(table(delay_arc, delay_table), slew, load);
+        slew = slew_arcs.iter().map(|timing| lookup(table(timing, slew_table), slew, load)).fold(f64::NEG_INFINITY, f64::max);
         rising = !rising;
     }
     (delay, slew)
+}
+
+/// The same path through sg13g2_inv_1, whose one arc gives delay and transition.
+fn path_from_tables(library: &Group, stages: usize, segment_pf: f64, launch_rising: bool, slew: f64) -> (f64, f64) {
+    let cell = library.group("cell", "sg13g2_inv_1").unwrap();
+    let timing = arc(cell, "A", None);
+    path_through(cell, "A", timing, &[timing], stages, segment_pf, launch_rising, slew)
 }
 
 // OpenSTA's period against the written tables at the settled transitions, stage by stage; a
@@ -121,6 +143,50 @@ fn the_summed_stage_delay_matches_a_hand_calculation_from_the_tables() {
     let (b, _) = path_from_tables(&swapped, 11, segment * 1e12, false, settled.fall);
     println!("with rise and fall capacitance swapped: {:.6} ns", a + b);
     assert!(!close(a + b, period));
+}
+
+// with the other pair of sg13g2_a22oi_1 tied low, each stage through A2 must take its delay
+// and its transition from the arc of that state alone; the arc without when and the other when
+// arcs hold longer transitions, which OpenSTA would otherwise hand to the next stage, and the
+// shipped library, with no arc in that state, gives no path
+#[test]
+fn a_tied_stage_takes_its_delay_and_its_transition_from_the_tied_arc_alone() {
+    let kit = Kit::open(&kit_root(), KIT_NAME).unwrap();
+    let corner = kit.corner("typ_1p20V_25C").unwrap();
+    let shipped = shipped_library(&kit, &corner).unwrap();
+    let cells = cell_specs(&kit, &shipped, &["sg13g2_a22oi_1".to_string()]).unwrap();
+    let layers = wire::read_layers(&kit.extraction_rules(), &kit.tech_lef()).unwrap();
+    let ties = State::from([("A1".to_string(), true), ("B1".to_string(), false), ("B2".to_string(), false)]);
+    let ring = Ring { cell: "sg13g2_a22oi_1".into(), pin: "A2".into(), stages: 5, ties, layer: "Metal2".into(), width: 0.2, length: 50.0 };
+    ring.check(&cells[0]).unwrap();
+    let segment = ring.segment(&layers).unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let design = StaDesign::write(&root().join("sta/ring.tcl"), &ring.chain(&cells[0]), segment, folder.path()).unwrap();
+    let slews = Slews { rise: 0.08, fall: 0.07 };
+    let timing = design.time(&root().join(LIBRARY), Analysis::Max, slews, "tied.log").unwrap();
+
+    let library = parse_liberty(&fs::read_to_string(root().join(LIBRARY)).unwrap()).unwrap();
+    let cell = library.group("cell", "sg13g2_a22oi_1").unwrap();
+    let tied = arc(cell, "A2", Some("A1&!B1&!B2"));
+    let every: Vec<&Group> = [None, Some("A1&!B1&!B2"), Some("A1&B1&!B2"), Some("A1&!B1&B2")].into_iter().map(|when| arc(cell, "A2", when)).collect();
+    let (rise_launched, fall_slew) = path_through(cell, "A2", tied, &[tied], 5, segment * 1e12, true, slews.rise);
+    let (fall_launched, rise_slew) = path_through(cell, "A2", tied, &[tied], 5, segment * 1e12, false, slews.fall);
+    let (widest_rise_launched, widest_fall_slew) = path_through(cell, "A2", tied, &every, 5, segment * 1e12, true, slews.rise);
+    let (widest_fall_launched, widest_rise_slew) = path_through(cell, "A2", tied, &every, 5, segment * 1e12, false, slews.fall);
+    println!(
+        "OpenSTA {:.6} and {:.6} ns, transitions {:.6} and {:.6} ns; tied arc {rise_launched:.6} and {fall_launched:.6} ns, {fall_slew:.6} and {rise_slew:.6} ns; greatest transition of every arc {widest_rise_launched:.6} and {widest_fall_launched:.6} ns, {widest_fall_slew:.6} and {widest_rise_slew:.6} ns",
+        timing.arrival_fall, timing.arrival_rise, timing.slew_fall, timing.slew_rise
+    );
+    let close = |a: f64, b: f64| ((a - b) / b).abs() < 1e-4;
+    assert!(close(timing.arrival_fall, rise_launched) && close(timing.arrival_rise, fall_launched), "{timing:?}");
+    assert!(close(timing.slew_fall, fall_slew) && close(timing.slew_rise, rise_slew), "{timing:?}");
+
+    // the greatest transition over every arc moves the path by far more than the bound
+    assert!(widest_rise_launched > rise_launched * 1.01 && widest_fall_launched > fall_launched * 1.01);
+    assert!(widest_rise_slew > rise_slew * 1.05 && widest_fall_slew > fall_slew * 1.05);
+
+    let error = design.time(&kit.shipped_liberty(&corner.name), Analysis::Max, slews, "shipped.log").unwrap_err();
+    assert!(format!("{error:#}").contains("no timing arc is enabled in the tied state"), "{error:#}");
 }
 
 fn pool(folder: &Path) -> Pool {
