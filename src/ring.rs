@@ -524,7 +524,8 @@ pub fn run_ring(pool: &Pool, setup: &Setup, ring: &Ring) -> Result<RingResult> {
     let folder = setup.folder.join(ring.folder_name());
     let design = StaDesign::write(setup.script, &ring.chain(cell), segment, &folder)?;
     let ours = design.predict(setup.library, Analysis::Max, setup.first, "ours").with_context(|| format!("{} with {}", ring.label(), setup.library.display()))?;
-    let shipped = [Analysis::Min, Analysis::Max].map(|analysis| design.predict(setup.shipped, analysis, setup.first, "shipped").map_err(|error| format!("{error:#}")));
+    // the report gives the cause alone, without the script's and the library's paths
+    let shipped = [Analysis::Min, Analysis::Max].map(|analysis| design.predict(setup.shipped, analysis, setup.first, "shipped").map_err(|error| error.root_cause().to_string()));
     let ngspice = simulate(pool, ring, cell, setup.corner, segment, ours.period(), &folder).with_context(|| ring.label())?;
     Ok(RingResult { ring: ring.clone(), segment, ngspice, ours, shipped })
 }
