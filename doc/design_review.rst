@@ -221,6 +221,14 @@ sections of the reference manual.
      - ``z_with_the_driver_off_agrees_with_a_plain_deck`` and
        ``z_is_refused_where_the_driver_is_on`` in ``tests/three_state.rs``; ``pincap verify``
        against ``decks/direct_three_state.sp`` in every state and at two unseen slews
+   * - R7
+     - OpenSTA 3.1.0 gives a stage the greatest transition of every arc into it, disabled ones
+       included, so sg13g2_a22oi_1 rings with the other pair low ran up to 12.3 percent
+       long.
+     - high
+     - ``sta/ring.tcl`` disables them.
+     - ``a_tied_stage_takes_its_delay_and_its_transition_from_the_tied_arc_alone``; four CI
+       rings
    * - 13
      - The C_ramp row named the input edge's window, which is the whole shaped edge; on closed
        rings that variant came out 3 to 13 percent long, and the variant within 0.8 to 4.2
@@ -229,7 +237,7 @@ sections of the reference manual.
      - The capacitance decks keep the ideal ramp as a stated exception. The ring study compares
        the charge to the delay threshold (2 Q50 / VDD), over the whole ramp and after the
        opposite edge, on the loaded chain's edge and on the light chain's; C_ramp now runs to
-       the threshold (worst ring 8.79 percent against 10.67 over the whole ramp).
+       the threshold (worst of sixteen rings 7.55 percent against 8.00 over the whole ramp).
      - the study table of the reference manual (Ring-oscillator predictor), made by
        ``pincap ring --study``; the ring gate in CI
    * - 14
@@ -239,8 +247,7 @@ sections of the reference manual.
      - The CI rings run through every input of sg13g2_nor3_2 and sg13g2_a22oi_1. A ring that
        misses leaves its arcs out and stands in ``signoff/pending`` by name with its error.
      - ``tests/cases/rings.toml`` in CI: nor3_2 through A, B and C within 7.6 percent, a22oi_1
-       through A1 and A2 at +8.6 and +8.8 percent; over the whole ramp a22oi_1 A2 missed at
-       +10.67 percent
+       through every input with either pair of ties within 5.9 percent
    * - 15
      - The CI budget rows add to 58 of 60 minutes with side-state screening and fault rebuilds
        in no row.
@@ -610,9 +617,9 @@ Design changes
 
 C_ramp, the written rise and fall capacitance, is the charge drawn from the start of the ideal
 ramp to the input's delay threshold over the voltage covered there (2 Q50 / VDD), not the charge
-over the whole ramp over VDD. The ring study chose it: over the whole ramp the ring through
-sg13g2_a22oi_1 A2 came out 10.67 percent long against the closed ngspice ring, and to the
-threshold 8.79 percent, the worst of the eight CI rings. The C_ramp tables, the reference-point
+over the whole ramp over VDD. The ring study chose it: with the loaded chain's edge the worst of
+its sixteen rings is 7.55 percent short to the threshold and 8.00 percent long over the whole
+ramp, against the closed ngspice rings. The C_ramp tables, the reference-point
 states, the sweep after the opposite edge and the direct runs all take the new window, and the
 planted rise and fall swap moved to sg13g2_nor3_2 C. The input edge of the delay decks stays
 the loaded chain's (reference manual, Ring-oscillator predictor).

@@ -1092,10 +1092,14 @@ stage, the last stage drives ``out``, and one more copy of the cell (``x`` follo
 count) hangs on ``out`` with its side inputs tied, so the last stage drives a gate as every other
 stage does. The timed path ends at that copy's input pin. ``sta/ring.tcl`` reads the library, the
 Verilog and the SPEF, fails on any warning, requires every stage output net to be annotated, sets
-``sta_cond_default_arcs_enabled`` to 0 before reading and ties the side inputs with
-``set_case_analysis``, so each stage is timed by the ``when`` arc of the tied state rather than by
-the arc without ``when``, which holds the slowest state. It prints the arrival and transition of
-each edge at the end pin.
+``sta_cond_default_arcs_enabled`` to 0 before reading, ties the side inputs with
+``set_case_analysis``, and then disables with ``set_disable_timing`` every arc that the setting
+or the case analysis disables. Each stage then takes its delay and its transition from the
+``when`` arc of the tied state alone. The last step is needed because OpenSTA 3.1.0 gives a
+driver pin the greatest transition of every arc into it, including those that the setting and
+the case analysis disable: the arc without ``when``, which holds the slowest state, the other
+``when`` arcs and the arcs from the tied pins. It prints the arrival and transition of each
+edge at the end pin.
 
 The transitions at ``in`` start at the reference point's (66.4 ps rising, 56.7 ps falling). Each
 round sets them to the transitions that arrive at the end pin, one edge for each, and the run
@@ -1107,9 +1111,11 @@ same. The shipped library is timed in min and max analysis, each settled on its 
 make the two differ. A library with no enabled arc in the tied state gives an infinite arrival,
 which is an error for the written library and is reported as no period for the shipped one.
 
-The ties of the CI rings are chosen where the shipped library has a ``when`` arc, so both
-libraries time the same state. With the default arcs off, the shipped library gives no path
-through sg13g2_a22oi_1 A1 with B1 and B2 low, because its only ``when`` arc of A1 needs B1 high.
+The first eight rings of the gate tie their side inputs where the shipped library has a
+``when`` arc, so both libraries time the same state. The last four tie the other pair of
+sg13g2_a22oi_1 low, where the shipped library has none (its only ``when`` arc of A1 needs A2 and
+B1 high), so with the default arcs off it gives no path there and only the written library is
+timed.
 
 Closed ring
 ~~~~~~~~~~~
@@ -1141,34 +1147,41 @@ without it a miss fails the run. The table goes to ``build/reports/ring_CORNER.t
 committed ``reports/ring.txt`` is a copy of one run, with its command and commit in its first
 line.
 
-The rings of ``tests/cases/rings.toml`` (the first eight rows) and of
+The rings of ``tests/cases/rings.toml`` (the first twelve rows) and of
 ``tests/cases/rings_study.toml`` (the last four), made by ``pincap ring --rings
 tests/cases/rings.toml --rings tests/cases/rings_study.toml --study --edge-library ...`` at
-commit b82d4f7 on that commit's whole library, whose ring cells read as in the CI sample
-(2026-12-22), with the errors of the predicted period against the closed ring. The segment is given as layer, width and length:
+commit 1e0532c on the library of ``pincap characterise --sample`` at commit 98811bd, which equals
+the committed Liberty sample, with the errors of the predicted period against the closed ring.
+The segment is given as layer, width and length:
 
 =================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
 ring through       ties            stages  segment um        fF       ngspice ps  ours ps  ours %  shipped min %  shipped max %
 =================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
 sg13g2_inv_1 A     none            11      Metal2 0.2 x 50   3.6616   951.8       984.5    +3.44   -11.76         -5.15
-sg13g2_nor3_2 A    B=0 C=0         7       Metal3 0.2 x 30   1.9531   1077.0      1110.4   +3.10   +1.05          +13.35
-sg13g2_nor3_2 B    A=0 C=0         7       Metal3 0.2 x 30   1.9531   1024.2      997.0    -2.65   -0.83          +14.33
-sg13g2_nor3_2 C    A=0 B=0         7       Metal3 0.2 x 30   1.9531   879.1       812.8    -7.55   -6.20          +11.85
-sg13g2_a22oi_1 A1  A2=1 B1=1 B2=0  7       Metal2 0.2 x 20   1.4646   1221.8      1326.5   +8.57   -11.09         +2.94
-sg13g2_a22oi_1 A2  A1=1 B1=1 B2=0  7       Metal2 0.2 x 20   1.4646   1317.7      1433.5   +8.79   -12.56         +0.78
-sg13g2_a22oi_1 B1  A1=1 A2=0 B2=1  7       Metal2 0.2 x 20   1.4646   1248.0      1270.7   +1.82   -17.07         -1.38
-sg13g2_a22oi_1 B2  A1=1 A2=0 B1=1  7       Metal2 0.2 x 20   1.4646   1152.9      1137.3   -1.35   -18.19         -2.36
+sg13g2_nor3_2 A    B=0 C=0         7       Metal3 0.2 x 30   1.9531   1077.0      1110.4   +3.10   +6.79          +13.35
+sg13g2_nor3_2 B    A=0 C=0         7       Metal3 0.2 x 30   1.9531   1024.2      997.0    -2.65   +4.44          +14.33
+sg13g2_nor3_2 C    A=0 B=0         7       Metal3 0.2 x 30   1.9531   879.1       812.8    -7.55   -2.73          +11.85
+sg13g2_a22oi_1 A1  A2=1 B1=1 B2=0  7       Metal2 0.2 x 20   1.4646   1221.8      1252.1   +2.48   -4.89          +0.37
+sg13g2_a22oi_1 A2  A1=1 B1=1 B2=0  7       Metal2 0.2 x 20   1.4646   1317.7      1371.2   +4.06   -5.70          +0.15
+sg13g2_a22oi_1 B1  A1=1 A2=0 B2=1  7       Metal2 0.2 x 20   1.4646   1248.0      1261.0   +1.04   -8.07          -1.38
+sg13g2_a22oi_1 B2  A1=1 A2=0 B1=1  7       Metal2 0.2 x 20   1.4646   1152.9      1137.3   -1.35   -9.98          -2.36
+sg13g2_a22oi_1 A2  A1=1 B1=0 B2=0  11      Metal2 0.2 x 50   3.6616   2295.4      2428.8   +5.81   no path        no path
+sg13g2_a22oi_1 B1  A1=0 A2=0 B2=1  11      Metal2 0.2 x 50   3.6616   1846.1      1889.5   +2.35   no path        no path
+sg13g2_a22oi_1 A1  A2=1 B1=0 B2=0  11      Metal2 0.2 x 50   3.6616   2182.9      2288.2   +4.82   no path        no path
+sg13g2_a22oi_1 B2  A1=0 A2=0 B1=1  11      Metal2 0.2 x 50   3.6616   1728.4      1735.3   +0.40   no path        no path
 sg13g2_inv_1 A     none            5       Metal1 0.16 x 10  0.8477   302.9       304.3    +0.47   -11.04         -2.31
 sg13g2_inv_1 A     none            31      Metal4 0.2 x 200  11.9911  5043.9      5372.1   +6.51   -5.98          -1.72
-sg13g2_nor3_2 C    A=0 B=0         15      Metal2 0.2 x 100  7.3232   2620.6      2508.1   -4.29   -6.66          +6.70
-sg13g2_a22oi_1 B1  A1=0 A2=1 B2=1  9       Metal5 0.2 x 60   3.3889   1712.3      1816.5   +6.09   -12.00         +2.77
+sg13g2_nor3_2 C    A=0 B=0         15      Metal2 0.2 x 100  7.3232   2620.6      2508.1   -4.29   -3.07          +6.70
+sg13g2_a22oi_1 B1  A1=0 A2=1 B2=1  9       Metal5 0.2 x 60   3.3889   1712.3      1734.8   +1.31   -6.93          -0.67
 =================  ==============  ======  ================  =======  ==========  =======  ======  =============  =============
 
 Every ring predicted with the written library lies within 10 percent of its closed ring, the
-worst at +8.79 percent (sg13g2_a22oi_1 through A2). The shipped library misses in min analysis
-on seven of the twelve, by as much as -18.2 percent, and in max analysis on the three sg13g2_nor3_2
-rings of the gate, by up to +14.3 percent. The eight rings of the gate take 90 s on two cores
-in CI (``bash .ci/run`` on a clean clone of commit b82d4f7).
+worst at -7.55 percent (sg13g2_nor3_2 through C). The shipped library gives no path through the
+four sg13g2_a22oi_1 rings with the other pair low, misses in min analysis on the two
+sg13g2_inv_1 rings of 5 and 11 stages (-11.04 and -11.76 percent), and in max analysis on the
+three sg13g2_nor3_2 rings of the gate, by up to +14.3 percent. The twelve rings of the gate
+take 218 s on two workers with an empty cache (``pincap ring --rings tests/cases/rings.toml
+--leave-out --jobs 2`` at commit 1e0532c).
 
 Study of the written capacitance and the input edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1183,9 +1196,9 @@ end) and C_ramp after the opposite edge (``states.csv``). The second edge is tha
 chain (Input edge), whose every stage drives one gate and a short wire, as a ring stage does. A
 library with it was characterised for sg13g2_inv_1, sg13g2_nor3_2 and sg13g2_a22oi_1 in a copy
 of the project whose ``decks/input_edge.toml`` held the light chain's shape, with the code of
-58fde52 (198 s on four workers, every table written); the study replaces its pin capacitance in
-the same three ways, so only its delay tables differ. The study runs the CI rings and four more
-(``tests/cases/rings_study.toml``).
+98811bd (280 s on four workers beside other runs, every table written); the study replaces its
+pin capacitance in the same three ways, so only its delay tables differ. The study runs the CI
+rings and four more (``tests/cases/rings_study.toml``).
 
 The errors in percent, from the same run, for each combination of edge and definition:
 
@@ -1196,46 +1209,53 @@ The errors in percent, from the same run, for each combination of edge and defin
 5. light chain's edge, C_ramp over the whole ramp
 6. light chain's edge, C_ramp after the opposite edge
 
-=================  ==============  ======  ================  ==========  =====  ======  =====  =====  ======  =====
-ring through       ties            stages  segment um        ngspice ps  1      2       3      4      5       6
-=================  ==============  ======  ================  ==========  =====  ======  =====  =====  ======  =====
-sg13g2_inv_1 A     none            11      Metal2 0.2 x 50   951.8       +3.44  +6.35   +3.44  +2.05  +4.86   +2.05
-sg13g2_nor3_2 A    B=0 C=0         7       Metal3 0.2 x 30   1077.0      +3.10  +4.27   +3.13  +2.76  +3.90   +2.79
-sg13g2_nor3_2 B    A=0 C=0         7       Metal3 0.2 x 30   1024.2      -2.65  -0.60   -2.79  -3.03  -0.97   -3.16
-sg13g2_nor3_2 C    A=0 B=0         7       Metal3 0.2 x 30   879.1       -7.55  -5.30   -7.61  -7.87  -5.64   -7.94
-sg13g2_a22oi_1 A1  A2=1 B1=1 B2=0  7       Metal2 0.2 x 20   1221.8      +8.57  +9.17   +8.55  +7.84  +8.43   +7.83
-sg13g2_a22oi_1 A2  A1=1 B1=1 B2=0  7       Metal2 0.2 x 20   1317.7      +8.79  +10.67  +8.81  +8.17  +10.04  +8.18
-sg13g2_a22oi_1 B1  A1=1 A2=0 B2=1  7       Metal2 0.2 x 20   1248.0      +1.82  +3.14   +1.77  +1.30  +2.63   +1.25
-sg13g2_a22oi_1 B2  A1=1 A2=0 B1=1  7       Metal2 0.2 x 20   1152.9      -1.35  -1.12   -1.44  -2.19  -1.97   -2.28
-sg13g2_inv_1 A     none            5       Metal1 0.16 x 10  302.9       +0.47  +4.32   +0.47  -0.58  +3.27   -0.58
-sg13g2_inv_1 A     none            31      Metal4 0.2 x 200  5043.9      +6.51  +7.99   +6.51  +5.06  +6.54   +5.06
-sg13g2_nor3_2 C    A=0 B=0         15      Metal2 0.2 x 100  2620.6      -4.29  -2.78   -4.35  -4.67  -3.13   -4.72
-sg13g2_a22oi_1 B1  A1=0 A2=1 B2=1  9       Metal5 0.2 x 60   1712.3      +6.09  +7.40   +6.04  +5.50  +6.81   +5.45
-worst                                                                    +8.79  +10.67  +8.81  +8.17  +10.04  +8.18
-=================  ==============  ======  ================  ==========  =====  ======  =====  =====  ======  =====
+=================  ==============  ======  ================  ==========  =====  =====  =====  =====  =====  =====
+ring through       ties            stages  segment um        ngspice ps  1      2      3      4      5      6
+=================  ==============  ======  ================  ==========  =====  =====  =====  =====  =====  =====
+sg13g2_inv_1 A     none            11      Metal2 0.2 x 50   951.8       +3.44  +6.37  +3.44  +2.05  +4.88  +2.05
+sg13g2_nor3_2 A    B=0 C=0         7       Metal3 0.2 x 30   1077.0      +3.10  +4.27  +3.13  +2.76  +3.90  +2.79
+sg13g2_nor3_2 B    A=0 C=0         7       Metal3 0.2 x 30   1024.2      -2.65  -0.60  -2.79  -3.03  -0.96  -3.16
+sg13g2_nor3_2 C    A=0 B=0         7       Metal3 0.2 x 30   879.1       -7.55  -5.29  -7.61  -7.87  -5.63  -7.94
+sg13g2_a22oi_1 A1  A2=1 B1=1 B2=0  7       Metal2 0.2 x 20   1221.8      +2.48  +3.13  +2.46  +1.65  +2.28  +1.63
+sg13g2_a22oi_1 A2  A1=1 B1=1 B2=0  7       Metal2 0.2 x 20   1317.7      +4.06  +6.01  +4.08  +3.42  +5.35  +3.43
+sg13g2_a22oi_1 B1  A1=1 A2=0 B2=1  7       Metal2 0.2 x 20   1248.0      +1.04  +2.44  +0.99  +0.35  +1.76  +0.30
+sg13g2_a22oi_1 B2  A1=1 A2=0 B1=1  7       Metal2 0.2 x 20   1152.9      -1.35  -1.12  -1.44  -2.19  -1.97  -2.28
+sg13g2_a22oi_1 A2  A1=1 B1=0 B2=0  11      Metal2 0.2 x 50   2295.4      +5.81  +7.25  +5.83  +4.98  +6.43  +5.00
+sg13g2_a22oi_1 B1  A1=0 A2=0 B2=1  11      Metal2 0.2 x 50   1846.1      +2.35  +3.55  +2.30  +0.92  +2.10  +0.87
+sg13g2_a22oi_1 A1  A2=1 B1=0 B2=0  11      Metal2 0.2 x 50   2182.9      +4.82  +5.42  +4.82  +3.76  +4.39  +3.75
+sg13g2_a22oi_1 B2  A1=0 A2=0 B1=1  11      Metal2 0.2 x 50   1728.4      +0.40  +0.63  +0.32  -0.64  -0.41  -0.72
+sg13g2_inv_1 A     none            5       Metal1 0.16 x 10  302.9       +0.47  +4.35  +0.47  -0.58  +3.30  -0.58
+sg13g2_inv_1 A     none            31      Metal4 0.2 x 200  5043.9      +6.51  +8.00  +6.51  +5.06  +6.55  +5.06
+sg13g2_nor3_2 C    A=0 B=0         15      Metal2 0.2 x 100  2620.6      -4.29  -2.78  -4.35  -4.67  -3.13  -4.72
+sg13g2_a22oi_1 B1  A1=0 A2=1 B2=1  9       Metal5 0.2 x 60   1712.3      +1.31  +2.66  +1.27  +0.57  +1.92  +0.53
+worst                                                                    -7.55  +8.00  -7.61  -7.87  +6.55  -7.94
+=================  ==============  ======  ================  ==========  =====  =====  =====  =====  =====  =====
 
+With the loaded chain's edge, C_ramp over the whole ramp, the definition of the first releases,
+makes every ring longer than the charge to the threshold does, by 0.2 to 3.9 percent, and its
+worst ring is 8.00 percent long (sg13g2_inv_1, 31 stages) against 7.55 percent short for the
+threshold (sg13g2_nor3_2 through C). The charge to the threshold leaves out the Miller
+charge that the switching output draws after it, which does not delay the driver's own 50
+percent crossing. The written capacitance takes the window to the threshold, and the direct
+runs, the unseen points, the history sweep and the findings follow it. C_ramp after the
+opposite edge moves no ring by more than 0.14 percent.
 
-Over the whole ramp, the definition of the first releases, the ring through sg13g2_a22oi_1 A2
-came out 10.67 percent long and every ring but one within 10 percent. The charge to the
-threshold leaves out the Miller charge that the switching output draws after it, which does not
-delay the driver's own 50 percent crossing, and brings the worst ring to 8.79 percent. The
-written capacitance therefore takes the window to the threshold, and the direct runs, the unseen
-points, the history sweep and the findings follow it. C_ramp after the opposite edge moves no
-ring by more than 0.14 percent.
+The light chain's edge with C_ramp over the whole ramp gives the least worst error (6.55
+percent), 1.00 percent less than the written library. With the charge to the threshold the light
+chain's edge shortens every ring, by 0.3 to 1.5 percent, so its worst ring is 7.87 percent short
+(sg13g2_nor3_2 through C) against the loaded chain's 7.55 percent. The delay tables keep the
+loaded chain's edge at this release. The light chain's edges dip 0.067 of swing below the start
+rail before they rise, three times the loaded chain's dip, and the declared waveform can carry
+no dip (``zante:input_edge_dip``), so the sign-off would simulate an edge that lies 0.063 to
+0.079 of swing from the chain's own. The change would also make every delay table again,
+sg13g2_mux4_1's outside CI among them.
 
-The light chain's edge gives the least worst error (8.17 percent), 0.62 percent less than the
-loaded chain's. The delay tables keep the loaded chain's edge at this release. The light chain's
-edges dip 0.067 of swing below the start rail before they rise, three times the loaded chain's
-dip, and the declared waveform can carry no dip (``zante:input_edge_dip``), so the sign-off
-would simulate an edge that lies 0.063 to 0.079 of swing from the chain's own. The change would
-also make every delay table again, sg13g2_mux4_1's outside CI among them.
-
-Every combination leaves the sg13g2_a22oi_1 rings through A1 and A2 the longest (7.8 to 10.7
+The sg13g2_a22oi_1 rings through A1 and A2 come out long in every combination (1.6 to 7.3
 percent). Part of that is the stack's inner nodes, which the delay decks start at their DC
 levels: with A1=1, B1=1, B2=0 the node between the A1 and A2 NMOS sits at 1.031 V at DC and at
 0.778 V 650 ps after the opposite edge, and A2's delays from DC are 1.55 ps (rising) and 4.46
-ps (falling) longer, about 3 percent of that ring's period (decks of a 65 ps ramp into 1.46 fF
-and the next stage's pin, written for the purpose).
+ps (falling) longer, about 3 percent of the 7-stage ring's period (decks of a 65 ps ramp into
+1.46 fF and the next stage's pin, written for the purpose).
 
 Receiver capacitance is not in the study, because OpenSTA 3.1.0 does not use it with NLDM
 tables (Capacitance). For the study it was tried again on a chain of

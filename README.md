@@ -91,7 +91,7 @@ the row says. Earlier releases' figures are in doc/manual.rst (Figures).
 | worst direct-run error of a C-V curve at an unseen bias | 2.97 percent (sg13g2_ebufn_2 TE_B with A high, free curve at 0.8599 V, 0.59 of the bound) |
 | median error of the written capacitances against the shipped ones (pincap verify, input pins) | 16.2 percent (CI sample), 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
 | findings median shipped error, against C_ramp over the whole ramp and against the written value | 8.9 and 16.8 percent (CI sample, 32 pin edges with Z); 7.6 and 19.9 percent (whole library at cd0f7ad, without sg13g2_ebufn_2) |
-| ring periods from the written library against the closed ngspice ring | 8 of 8 within 10 percent, worst +8.79 percent (sg13g2_a22oi_1 through A2); reports/ring.txt |
+| ring periods from the written library against the closed ngspice ring | 12 of 12 within 10 percent, worst -7.55 percent (sg13g2_nor3_2 through C), from `pincap ring --rings tests/cases/rings.toml --leave-out` at bec1491 on the CI sample's library; reports/ring.txt |
 | sign-off | SIGNOFF OPEN on the pending rows only (liberty open on sg13g2_mux4_1 and the two corners): arcs 248 of 248 (sg13g2_ebufn_2 A to Z and both its enable arcs among them; the sign-off does not simulate disable arcs and compares no pin capacitance, whose definition is declared), kit median 3.81 percent, logic 7 of 7, rebuilt 1 of 1, faults 5 of 5 |
 
 `pincap characterise --sample` builds the CI sample and `pincap characterise` the whole library.
